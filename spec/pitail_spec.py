@@ -1,0 +1,74 @@
+"""Read spec/pitail.toml, the one source of Pitail's template numbers, corners and limits.
+
+Also the kit: where it lies, and its design-rule values by their manual names (M1_b, Cnt_f, ...)
+from the kit's tech JSON. Without the kit, `require_kit()` says `nokit` and exits non-zero:
+nothing that needs the kit passes silently without it.
+"""
+import json
+import os
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC_FILE = ROOT / "spec" / "pitail.toml"
+
+
+def load():
+    with open(SPEC_FILE, "rb") as f:
+        return tomllib.load(f)
+
+
+def cell_dir(name):
+    return ROOT / "cells" / name
+
+
+def cell_params(name):
+    with open(cell_dir(name) / "params.toml", "rb") as f:
+        return tomllib.load(f)
+
+
+def cell_datasheet(name):
+    with open(cell_dir(name) / "datasheet.toml", "rb") as f:
+        return tomllib.load(f)
+
+
+class NoKit(RuntimeError):
+    pass
+
+
+def kit_root():
+    """$PDK_ROOT/ihp-sg13g2, or NoKit."""
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    kit = pathlib.Path(pdk_root) / load()["kit"]["name"] if pdk_root else None
+    if kit is None or not (kit / "libs.tech" / "klayout").is_dir():
+        raise NoKit(f"nokit: the kit {load()['kit']['name']} is not under PDK_ROOT={pdk_root!r}")
+    return kit
+
+
+def require_kit():
+    """Return the kit root, or print `nokit` and exit 1 (never a silent pass)."""
+    try:
+        return kit_root()
+    except NoKit as e:
+        print(str(e), file=sys.stderr)
+        print("nokit", file=sys.stdout)
+        sys.exit(1)
+
+
+def tech_json_path():
+    return kit_root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+
+def rules():
+    """The kit's rule values by manual name, e.g. rules()['M1_b'] == 0.18."""
+    with open(tech_json_path()) as f:
+        return json.load(f)["techParams"]
+
+
+def corner(name):
+    return load()["corners"][name]
+
+
+def python_exe():
+    return os.environ.get("PYTHON_EXE", sys.executable)
