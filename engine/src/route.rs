@@ -1,0 +1,710 @@
+//! Pitail's grid router.
+//!
+//! # The grid
+//! Tracks come from the spec: vertical tracks at `x = x_offset + i * x_pitch`, horizontal tracks
+//! at `y = y_offset + j * y_pitch`. A node is (layer, i, j). Invariants the cell builder keeps:
+//! * the cell width is an odd number of sites, so the mirror axis `x = width / 2` is a track
+//!   (`axis_i`), and mirroring maps tracks onto tracks (`i -> 2 * axis_i - i`);
+//! * every terminal a net must reach holds at least one node centre on its routing layer;
+//! * wires are as wide as a via plus its side enclosure and run past a node by half a via plus
+//!   the end-cap enclosure, all from the kit's rule values, so any node a wire touches can take a
+//!   via without a separate pad.
+//!
+//! # Routing
+//! Each net is routed as a tree: a Dijkstra wave from everything already connected to the
+//! nearest unconnected terminal, repeated. A move (wire edge or via) is legal only if the metal
+//! and cut it adds keep the kit's spacing to every shape of every other net, fixed or routed.
+//! Symmetry (ALIGN's way): a net with a partner is routed once and its partner gets the mirror
+//! image; a self-symmetric net is routed on the left half (x <= axis) and united with its
+//! mirror. The mirrored geometry is checked like any other.
+
+use crate::geom::{snap_up, Nm, Rect};
+use crate::shape::Shape;
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
+
+#[derive(Clone, Debug)]
+pub struct RouteLayer {
+    /// kit layer name of the metal, e.g. "Metal1.drawing"
+    pub name: String,
+    pub width: Nm,
+    /// extension of a wire past a node (half a via + end-cap enclosure)
+    pub ext: Nm,
+    pub space: Nm,
+    /// shapes wider than this need `wide_space`
+    pub wide_width: Nm,
+    pub wide_space: Nm,
+    pub min_area: i128,
+    pub horizontal: bool,
+    pub vertical: bool,
+    pub cost_h: u32,
+    pub cost_v: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct ViaLayer {
+    pub name: String,
+    pub size: Nm,
+    pub space: Nm,
+    pub cost: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub xs: Vec<Nm>,
+    pub ys: Vec<Nm>,
+    pub layers: Vec<RouteLayer>,
+    /// vias[k] joins layers[k] and layers[k + 1]
+    pub vias: Vec<ViaLayer>,
+    pub axis_i: usize,
+    pub mfg_grid: Nm,
+}
+
+pub type Node = (usize, usize, usize); // (layer, i, j)
+
+/// Tear-up-and-reroute rounds per net: a count, not a time.
+pub const MAX_ATTEMPTS: usize = 24;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Sym {
+    /// no symmetry constraint
+    None,
+    /// the net is its own mirror image
+    SelfSym,
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct NetRoute {
+    /// wire edges, each (a, b) with a < b, same layer, neighbouring nodes
+    pub edges: BTreeSet<(Node, Node)>,
+    /// vias, by the lower node
+    pub vias: BTreeSet<Node>,
+    /// nodes used (for bookkeeping)
+    pub nodes: BTreeSet<Node>,
+}
+
+impl Grid {
+    pub fn x(&self, i: usize) -> Nm {
+        self.xs[i]
+    }
+    pub fn y(&self, j: usize) -> Nm {
+        self.ys[j]
+    }
+    pub fn mirror(&self, n: Node) -> Node {
+        (n.0, 2 * self.axis_i - n.1, n.2)
+    }
+    /// Metal rectangle of a wire edge.
+    pub fn edge_rect(&self, a: Node, b: Node) -> Rect {
+        let l = &self.layers[a.0];
+        let (x0, x1) = (self.x(a.1).min(self.x(b.1)), self.x(a.1).max(self.x(b.1)));
+        let (y0, y1) = (self.y(a.2).min(self.y(b.2)), self.y(a.2).max(self.y(b.2)));
+        if a.2 == b.2 {
+            Rect::new(x0 - l.ext, y0 - l.width / 2, x1 + l.ext, y0 - l.width / 2 + l.width)
+        } else {
+            Rect::new(x0 - l.width / 2, y0 - l.ext, x0 - l.width / 2 + l.width, y1 + l.ext)
+        }
+    }
+    /// Metal landing of a via on layer `l` at node (i, j): long along the layer's direction.
+    pub fn pad_rect(&self, l: usize, i: usize, j: usize) -> Rect {
+        let ly = &self.layers[l];
+        let (x, y) = (self.x(i), self.y(j));
+        if ly.horizontal {
+            Rect::new(x - ly.ext, y - ly.width / 2, x + ly.ext, y - ly.width / 2 + ly.width)
+        } else {
+            Rect::new(x - ly.width / 2, y - ly.ext, x - ly.width / 2 + ly.width, y + ly.ext)
+        }
+    }
+    pub fn cut_rect(&self, k: usize, i: usize, j: usize) -> Rect {
+        let s = self.vias[k].size;
+        Rect::centered(self.x(i), self.y(j), s, s)
+    }
+    fn neighbours(&self, n: Node) -> Vec<(Node, u32, bool)> {
+        // (next, cost, is_via)
+        let (l, i, j) = n;
+        let ly = &self.layers[l];
+        let mut v = Vec::new();
+        if ly.horizontal {
+            if i > 0 { v.push(((l, i - 1, j), ly.cost_h, false)); }
+            if i + 1 < self.xs.len() { v.push(((l, i + 1, j), ly.cost_h, false)); }
+        }
+        if ly.vertical {
+            if j > 0 { v.push(((l, i, j - 1), ly.cost_v, false)); }
+            if j + 1 < self.ys.len() { v.push(((l, i, j + 1), ly.cost_v, false)); }
+        }
+        if l > 0 { v.push(((l - 1, i, j), self.vias[l - 1].cost, true)); }
+        if l + 1 < self.layers.len() { v.push(((l + 1, i, j), self.vias[l].cost, true)); }
+        v
+    }
+}
+
+/// One element of a route: a wire edge or a via (by its lower node).
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Elem {
+    Edge(Node, Node),
+    Via(Node),
+}
+
+impl Elem {
+    pub fn of(a: Node, b: Node) -> Elem {
+        if a.0 == b.0 {
+            if a < b { Elem::Edge(a, b) } else { Elem::Edge(b, a) }
+        } else if a.0 < b.0 {
+            Elem::Via(a)
+        } else {
+            Elem::Via(b)
+        }
+    }
+    pub fn mirror(&self, g: &Grid) -> Elem {
+        match *self {
+            Elem::Edge(a, b) => Elem::of(g.mirror(a), g.mirror(b)),
+            Elem::Via(n) => Elem::Via(g.mirror(n)),
+        }
+    }
+}
+
+/// Geometry of each route element.
+pub fn route_elements(grid: &Grid, r: &NetRoute, net: &str) -> Vec<(Elem, Shape)> {
+    let mut out = Vec::new();
+    for &(a, b) in &r.edges {
+        out.push((Elem::Edge(a, b), Shape::new(&grid.layers[a.0].name, grid.edge_rect(a, b), Some(net))));
+    }
+    for &(l, i, j) in &r.vias {
+        let e = Elem::Via((l, i, j));
+        out.push((e, Shape::new(&grid.vias[l].name, grid.cut_rect(l, i, j), Some(net))));
+        out.push((e, Shape::new(&grid.layers[l].name, grid.pad_rect(l, i, j), Some(net))));
+        out.push((e, Shape::new(&grid.layers[l + 1].name, grid.pad_rect(l + 1, i, j), Some(net))));
+    }
+    out
+}
+
+/// Geometry a route adds.
+pub fn route_shapes(grid: &Grid, r: &NetRoute, net: &str) -> Vec<Shape> {
+    route_elements(grid, r, net).into_iter().map(|(_, s)| s).collect()
+}
+
+/// The region between two disjoint rectangles that a spacing check measures across.
+pub fn gap_rect(a: &Rect, b: &Rect) -> Rect {
+    let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    if ox0 < ox1 {
+        Rect::new(ox0, a.y1.min(b.y1), ox1, a.y0.max(b.y0))
+    } else if oy0 < oy1 {
+        Rect::new(a.x1.min(b.x1), oy0, a.x0.max(b.x0), oy1)
+    } else {
+        Rect::new(a.x1.min(b.x1), a.y1.min(b.y1), a.x0.max(b.x0), a.y0.max(b.y0))
+    }
+}
+
+pub fn clip(r: &Rect, to: &Rect) -> Option<Rect> {
+    let c = Rect { x0: r.x0.max(to.x0), y0: r.y0.max(to.y0), x1: r.x1.min(to.x1), y1: r.y1.min(to.y1) };
+    if c.x0 < c.x1 && c.y0 < c.y1 { Some(c) } else { None }
+}
+
+pub struct Router {
+    pub grid: Grid,
+    /// every shape on a routing or via layer, with its net (None blocks every net)
+    pub obstacles: Vec<Shape>,
+    /// how many of `obstacles` (the first ones) are fixed: terminals, rails, pins
+    pub n_fixed: usize,
+    pub routes: BTreeMap<String, NetRoute>,
+}
+
+#[derive(Debug)]
+pub struct RouteError(pub String);
+
+impl Router {
+    pub fn new(grid: Grid, shapes: &[Shape]) -> Router {
+        let names: BTreeSet<&str> = grid
+            .layers
+            .iter()
+            .map(|l| l.name.as_str())
+            .chain(grid.vias.iter().map(|v| v.name.as_str()))
+            .collect();
+        let obstacles: Vec<Shape> = shapes.iter().filter(|s| names.contains(s.layer.as_str())).cloned().collect();
+        let n_fixed = obstacles.len();
+        Router { grid, obstacles, n_fixed, routes: BTreeMap::new() }
+    }
+
+    fn spacing(&self, layer: &str, a: &Rect, b: &Rect) -> Nm {
+        if let Some(l) = self.grid.layers.iter().find(|l| l.name == layer) {
+            let wide = |r: &Rect| r.w().min(r.h()) > l.wide_width;
+            if wide(a) || wide(b) { l.wide_space } else { l.space }
+        } else if let Some(v) = self.grid.vias.iter().find(|v| v.name == layer) {
+            v.space
+        } else {
+            0
+        }
+    }
+
+    /// Is `rect` on `layer` for `net` clear of every other net's shape?
+    pub fn clear(&self, layer: &str, rect: &Rect, net: &str) -> bool {
+        self.blocker(layer, rect, net).is_none()
+    }
+
+    /// The first shape that `rect` would come too near, if any.
+    pub fn blocker(&self, layer: &str, rect: &Rect, net: &str) -> Option<&Shape> {
+        for (k, s) in self.obstacles.iter().enumerate() {
+            if s.layer != layer {
+                continue;
+            }
+            // the net's own shapes are judged on the finished route (see `notches`)
+            if s.net.as_deref() == Some(net) {
+                continue;
+            }
+            let _ = k;
+            let d2 = rect.dist2(&s.rect);
+            let sp = self.spacing(layer, rect, &s.rect) as i128;
+            if d2 < sp * sp {
+                return Some(s);
+            }
+        }
+        None
+    }
+
+    fn move_ok(&self, a: Node, b: Node, is_via: bool, net: &str, limit_i: Option<usize>, banned: &BTreeSet<Elem>) -> bool {
+        if let Some(li) = limit_i {
+            if b.1 > li {
+                return false;
+            }
+        }
+        if banned.contains(&Elem::of(a, b)) {
+            return false;
+        }
+        let g = &self.grid;
+        if is_via {
+            let lo = a.0.min(b.0);
+            let (i, j) = (a.1, a.2);
+            self.clear(&g.vias[lo].name, &g.cut_rect(lo, i, j), net)
+                && self.clear(&g.layers[lo].name, &g.pad_rect(lo, i, j), net)
+                && self.clear(&g.layers[lo + 1].name, &g.pad_rect(lo + 1, i, j), net)
+        } else {
+            self.clear(&g.layers[a.0].name, &g.edge_rect(a, b), net)
+        }
+    }
+
+    /// Terminal groups of a net: its obstacle shapes on routing layers, joined where they touch
+    /// on one layer; each group as the set of grid nodes whose centre lies in one of its shapes.
+    pub fn terminal_groups(&self, net: &str, limit_i: Option<usize>) -> Result<Vec<BTreeSet<Node>>, RouteError> {
+        let g = &self.grid;
+        let shapes: Vec<(usize, Rect)> = self
+            .obstacles
+            .iter()
+            .filter(|s| s.net.as_deref() == Some(net))
+            .filter_map(|s| g.layers.iter().position(|l| l.name == s.layer).map(|li| (li, s.rect)))
+            .collect();
+        // union-find over shapes touching on the same layer
+        let mut parent: Vec<usize> = (0..shapes.len()).collect();
+        fn find(p: &mut Vec<usize>, x: usize) -> usize {
+            let mut r = x;
+            while p[r] != r { r = p[r]; }
+            let mut c = x;
+            while p[c] != r { let n = p[c]; p[c] = r; c = n; }
+            r
+        }
+        for a in 0..shapes.len() {
+            for b in a + 1..shapes.len() {
+                if shapes[a].0 == shapes[b].0 && shapes[a].1.touches(&shapes[b].1) {
+                    let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+                    if ra != rb { parent[ra] = rb; }
+                }
+            }
+        }
+        let mut groups: BTreeMap<usize, BTreeSet<Node>> = BTreeMap::new();
+        for (k, (li, r)) in shapes.iter().enumerate() {
+            let root = find(&mut parent, k);
+            let set = groups.entry(root).or_default();
+            let _ = &set;
+            for (i, &x) in g.xs.iter().enumerate() {
+                if let Some(lim) = limit_i { if i > lim { continue; } }
+                for (j, &y) in g.ys.iter().enumerate() {
+                    if r.contains(x, y) {
+                        set.insert((*li, i, j));
+                    }
+                }
+            }
+        }
+        // a group wholly right of the axis (self-symmetric half routing) comes from the mirror;
+        // any other group without a node is a terminal the router cannot reach: an error
+        let mut v = Vec::new();
+        for (root, set) in groups {
+            if set.is_empty() {
+                let members: Vec<Rect> = (0..shapes.len()).filter(|&k| find(&mut parent, k) == root).map(|k| shapes[k].1).collect();
+                let right_only = limit_i.map(|li| members.iter().all(|r| r.x0 > g.xs[li])).unwrap_or(false);
+                if right_only {
+                    continue;
+                }
+                return Err(RouteError(format!("net {net}: terminal {:?} holds no grid node", members)));
+            }
+            v.push(set);
+        }
+        v.sort();
+        Ok(v)
+    }
+
+    /// Route one net. `Sym::SelfSym` routes the left half and adds the mirror image.
+    /// A route whose own shapes would leave a gap below the spacing rule between parts of the
+    /// net (a notch, or a wire passing near a terminal it does not touch) is torn up: the
+    /// offending wire or via is banned for this net and the net routed again, a bounded
+    /// number of times.
+    pub fn route(&mut self, net: &str, sym: Sym) -> Result<(), RouteError> {
+        let mut banned: BTreeSet<Elem> = BTreeSet::new();
+        for _attempt in 0..MAX_ATTEMPTS {
+            let route = self.route_once(net, sym, &banned)?;
+            let bad = self.notches(net, &route);
+            if bad.is_empty() {
+                if let Sym::SelfSym = sym {
+                    self.check_legal(net, &route)?;
+                }
+                if std::env::var("PITAIL_DEBUG").is_ok() {
+                    eprintln!("route {net}: edges {:?} vias {:?}", route.edges, route.vias);
+                }
+                self.commit_shapes(net, &route);
+                self.routes.insert(net.to_string(), route);
+                return Ok(());
+            }
+            if std::env::var("PITAIL_DEBUG").is_ok() {
+                eprintln!("route {net}: tearing up {:?}", bad);
+            }
+            let before = banned.len();
+            for e in bad {
+                banned.insert(e);
+                if sym == Sym::SelfSym {
+                    banned.insert(e.mirror(&self.grid));
+                }
+            }
+            if banned.len() == before {
+                break;
+            }
+        }
+        Err(RouteError(format!("net {net}: no route without a notch after {MAX_ATTEMPTS} attempts")))
+    }
+
+    fn route_once(&self, net: &str, sym: Sym, banned: &BTreeSet<Elem>) -> Result<NetRoute, RouteError> {
+        let limit = if sym == Sym::SelfSym { Some(self.grid.axis_i) } else { None };
+        let mut groups = self.terminal_groups(net, limit)?;
+        if groups.is_empty() {
+            return Err(RouteError(format!("net {net}: no terminal")));
+        }
+        let mut route = NetRoute::default();
+        let mut tree: BTreeSet<Node> = groups.remove(0);
+        while !groups.is_empty() {
+            let targets: BTreeMap<Node, usize> = groups
+                .iter()
+                .enumerate()
+                .flat_map(|(gi, s)| s.iter().map(move |n| (*n, gi)))
+                .collect();
+            let (path, hit) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
+                RouteError(format!("net {net}: no legal path to {} more terminal group(s)", groups.len()))
+            })?;
+            for w in path.windows(2) {
+                let (a, b) = (w[0], w[1]);
+                if a.0 == b.0 {
+                    route.edges.insert(if a < b { (a, b) } else { (b, a) });
+                } else {
+                    route.vias.insert(if a.0 < b.0 { a } else { b });
+                }
+            }
+            for n in &path {
+                route.nodes.insert(*n);
+                tree.insert(*n);
+            }
+            let g = groups.remove(hit);
+            tree.extend(g);
+        }
+        if sym == Sym::SelfSym {
+            let m = self.mirrored(&route);
+            route.edges.extend(m.edges);
+            route.vias.extend(m.vias);
+            route.nodes.extend(m.nodes);
+        }
+        Ok(route)
+    }
+
+    /// Route elements whose metal comes nearer than the spacing to another part of the same net
+    /// without the gap between them being filled by the net's own metal.
+    pub fn notches(&self, net: &str, r: &NetRoute) -> Vec<Elem> {
+        let g = &self.grid;
+        let mut bad = BTreeSet::new();
+        let elems = route_elements(g, r, net);
+        for ly in &g.layers {
+            let own: Vec<Rect> = self
+                .obstacles
+                .iter()
+                .filter(|s| s.layer == ly.name && s.net.as_deref() == Some(net))
+                .map(|s| s.rect)
+                .chain(elems.iter().filter(|(_, s)| s.layer == ly.name).map(|(_, s)| s.rect))
+                .collect();
+            for (e, s) in elems.iter().filter(|(_, s)| s.layer == ly.name) {
+                for o in &own {
+                    let d2 = s.rect.dist2(o);
+                    if d2 == 0 {
+                        continue;
+                    }
+                    let sp = self.spacing(&ly.name, &s.rect, o) as i128;
+                    if d2 >= sp * sp {
+                        continue;
+                    }
+                    let gap = gap_rect(&s.rect, o);
+                    let clipped: Vec<Rect> = own
+                        .iter()
+                        .filter_map(|x| clip(x, &gap))
+                        .collect();
+                    if gap.area() > 0 && union_area(&clipped) >= gap.area() {
+                        continue;
+                    }
+                    bad.insert(*e);
+                }
+            }
+        }
+        bad.into_iter().collect()
+    }
+
+    /// Give `partner` the mirror image of `net`'s route (and check it).
+    pub fn mirror_to(&mut self, net: &str, partner: &str) -> Result<(), RouteError> {
+        let r = self.routes.get(net).cloned().ok_or_else(|| RouteError(format!("net {net} not routed")))?;
+        let m = self.mirrored(&r);
+        self.check_legal(partner, &m)?;
+        let bad = self.notches(partner, &m);
+        if !bad.is_empty() {
+            return Err(RouteError(format!("net {partner}: the mirror of {net} leaves notches at {:?}", bad)));
+        }
+        self.commit_shapes(partner, &m);
+        self.routes.insert(partner.to_string(), m);
+        Ok(())
+    }
+
+    pub fn mirrored(&self, r: &NetRoute) -> NetRoute {
+        let g = &self.grid;
+        let mut m = NetRoute::default();
+        for &(a, b) in &r.edges {
+            let (ma, mb) = (g.mirror(a), g.mirror(b));
+            m.edges.insert(if ma < mb { (ma, mb) } else { (mb, ma) });
+        }
+        for &v in &r.vias {
+            m.vias.insert(g.mirror(v));
+        }
+        for &n in &r.nodes {
+            m.nodes.insert(g.mirror(n));
+        }
+        m
+    }
+
+    fn check_legal(&self, net: &str, r: &NetRoute) -> Result<(), RouteError> {
+        for s in route_shapes(&self.grid, r, net) {
+            if let Some(b) = self.blocker(&s.layer, &s.rect, net) {
+                return Err(RouteError(format!(
+                    "net {net}: mirrored geometry {} {:?} comes too near {:?}", s.layer, s.rect, b
+                )));
+            }
+        }
+        Ok(())
+    }
+
+    fn commit_shapes(&mut self, net: &str, r: &NetRoute) {
+        let mut have: BTreeSet<Shape> = self.obstacles.iter().cloned().collect();
+        for s in route_shapes(&self.grid, r, net) {
+            if have.insert(s.clone()) {
+                self.obstacles.push(s);
+            }
+        }
+    }
+
+    /// Dijkstra from the tree to the nearest target; returns the node path and the target's group.
+    fn wave(
+        &self,
+        net: &str,
+        tree: &BTreeSet<Node>,
+        targets: &BTreeMap<Node, usize>,
+        limit: Option<usize>,
+        banned: &BTreeSet<Elem>,
+    ) -> Option<(Vec<Node>, usize)> {
+        let mut dist: BTreeMap<Node, u32> = BTreeMap::new();
+        let mut prev: BTreeMap<Node, Node> = BTreeMap::new();
+        let mut heap = BinaryHeap::new();
+        for &n in tree {
+            dist.insert(n, 0);
+            heap.push(Reverse((0u32, n)));
+        }
+        while let Some(Reverse((d, n))) = heap.pop() {
+            if dist.get(&n).copied().unwrap_or(u32::MAX) < d {
+                continue;
+            }
+            if let Some(&gi) = targets.get(&n) {
+                let mut path = vec![n];
+                let mut c = n;
+                while let Some(&p) = prev.get(&c) {
+                    path.push(p);
+                    c = p;
+                }
+                path.reverse();
+                return Some((path, gi));
+            }
+            for (m, c, is_via) in self.grid.neighbours(n) {
+                let nd = d + c;
+                if nd >= dist.get(&m).copied().unwrap_or(u32::MAX) {
+                    continue;
+                }
+                if !self.move_ok(n, m, is_via, net, limit, banned) {
+                    continue;
+                }
+                dist.insert(m, nd);
+                prev.insert(m, n);
+                heap.push(Reverse((nd, m)));
+            }
+        }
+        None
+    }
+
+    /// Lengthen wire runs and lone via landings on layers with a minimum area until they meet it.
+    /// A run that touches a fixed shape of its own net is part of a larger polygon and is left be.
+    pub fn fix_min_area(&mut self, fixed: &[Shape]) -> Result<Vec<Shape>, RouteError> {
+        let mut extra = Vec::new();
+        let nets: Vec<String> = self.routes.keys().cloned().collect();
+        for net in nets {
+            let shapes = route_shapes(&self.grid, &self.routes[&net], &net);
+            for (li, ly) in self.grid.layers.clone().iter().enumerate() {
+                // group this net's route rects on this layer into touching components
+                let rects: Vec<Rect> = shapes.iter().filter(|s| s.layer == ly.name).map(|s| s.rect).collect();
+                let comps = components(&rects);
+                for comp in comps {
+                    let bbox = comp.iter().skip(1).fold(comp[0], |a, r| a.union(r));
+                    let touches_fixed = fixed.iter().any(|s| {
+                        s.layer == ly.name && s.net.as_deref() == Some(net.as_str()) && comp.iter().any(|r| r.touches(&s.rect))
+                    });
+                    if touches_fixed {
+                        continue;
+                    }
+                    // only straight runs (bbox covered by one direction) are lengthened
+                    let area = union_area(&comp);
+                    if area >= ly.min_area {
+                        continue;
+                    }
+                    let along_x = ly.horizontal && !ly.vertical || (ly.horizontal && bbox.w() >= bbox.h());
+                    let width = if along_x { bbox.h() } else { bbox.w() };
+                    let need = snap_up(((ly.min_area + width as i128 - 1) / width as i128) as Nm, self.grid.mfg_grid);
+                    let have = if along_x { bbox.w() } else { bbox.h() };
+                    let grow = need - have;
+                    let half = snap_up((grow + 1) / 2, self.grid.mfg_grid);
+                    let tries = [(half, half), (grow, 0), (0, grow)];
+                    let mut done = false;
+                    for (lo, hi) in tries {
+                        let r = if along_x {
+                            Rect::new(bbox.x0 - lo, bbox.y0, bbox.x1 + hi, bbox.y1)
+                        } else {
+                            Rect::new(bbox.x0, bbox.y0 - lo, bbox.x1, bbox.y1 + hi)
+                        };
+                        if self.clear(&ly.name, &r, &net) {
+                            let s = Shape::new(&ly.name, r, Some(&net));
+                            self.obstacles.push(s.clone());
+                            extra.push(s);
+                            done = true;
+                            break;
+                        }
+                    }
+                    if !done {
+                        return Err(RouteError(format!(
+                            "net {net}: {} run {:?} is below the minimum area and cannot grow", ly.name, bbox
+                        )));
+                    }
+                    let _ = li;
+                }
+            }
+        }
+        Ok(extra)
+    }
+}
+
+/// Touching components of a set of rectangles.
+pub fn components(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    let n = rects.len();
+    let mut seen = vec![false; n];
+    let mut out = Vec::new();
+    for s in 0..n {
+        if seen[s] { continue; }
+        seen[s] = true;
+        let mut stack = vec![s];
+        let mut comp = Vec::new();
+        while let Some(k) = stack.pop() {
+            comp.push(rects[k]);
+            for m in 0..n {
+                if !seen[m] && rects[k].touches(&rects[m]) {
+                    seen[m] = true;
+                    stack.push(m);
+                }
+            }
+        }
+        comp.sort();
+        out.push(comp);
+    }
+    out.sort();
+    out
+}
+
+/// Area of a union of rectangles (coordinate compression).
+pub fn union_area(rects: &[Rect]) -> i128 {
+    let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<Nm> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort(); xs.dedup(); ys.sort(); ys.dedup();
+    let mut a = 0i128;
+    for xi in 0..xs.len().saturating_sub(1) {
+        for yi in 0..ys.len().saturating_sub(1) {
+            let (cx, cy) = ((xs[xi] + xs[xi + 1]) / 2, (ys[yi] + ys[yi + 1]) / 2);
+            if rects.iter().any(|r| cx > r.x0 && cx < r.x1 && cy > r.y0 && cy < r.y1) {
+                a += (xs[xi + 1] - xs[xi]) as i128 * (ys[yi + 1] - ys[yi]) as i128;
+            }
+        }
+    }
+    a
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn grid() -> Grid {
+        let l = |name: &str, h: bool, v: bool| RouteLayer {
+            name: name.into(), width: 200, ext: 145, space: 210, wide_width: 390, wide_space: 240,
+            min_area: 144_000, horizontal: h, vertical: v, cost_h: 10, cost_v: 10,
+        };
+        Grid {
+            xs: (0..9).map(|i| 240 + 480 * i).collect(),
+            ys: (0..10).map(|j| 420 * j).collect(),
+            layers: vec![l("M1", true, true), l("M2", false, true), l("M3", true, false)],
+            vias: vec![
+                ViaLayer { name: "V1".into(), size: 190, space: 220, cost: 30 },
+                ViaLayer { name: "V2".into(), size: 190, space: 220, cost: 30 },
+            ],
+            axis_i: 4,
+            mfg_grid: 5,
+        }
+    }
+
+    #[test]
+    fn routes_around_a_blockage_and_mirrors() {
+        let g = grid();
+        let a = Shape::new("M1", Rect::centered(g.x(1), g.y(2), 300, 300), Some("a"));
+        let b = Shape::new("M1", Rect::centered(g.x(1), g.y(7), 300, 300), Some("a"));
+        let am = a.mirror_x(g.x(4));
+        let bm = b.mirror_x(g.x(4));
+        let am = Shape { net: Some("b".into()), ..am };
+        let bm = Shape { net: Some("b".into()), ..bm };
+        // a foreign wall on M1 across the straight path
+        let wall = Shape::new("M1", Rect::new(0, g.y(4) - 100, 4000, g.y(4) + 100), Some("w"));
+        let mut r = Router::new(g.clone(), &[a, b, am, bm, wall]);
+        r.route("a", Sym::None).unwrap();
+        r.mirror_to("a", "b").unwrap();
+        let ra = &r.routes["a"];
+        assert!(!ra.vias.is_empty(), "must leave Metal1 to pass the wall");
+        assert_eq!(&r.mirrored(ra), &r.routes["b"]);
+        // nothing of net a on M1 comes closer than the spacing to the wall
+        for s in route_shapes(&r.grid, ra, "a") {
+            assert!(r.clear(&s.layer, &s.rect, "a"));
+        }
+    }
+
+    #[test]
+    fn union_area_counts_overlap_once() {
+        let r = [Rect::new(0, 0, 10, 10), Rect::new(5, 0, 15, 10)];
+        assert_eq!(union_area(&r), 150);
+    }
+}

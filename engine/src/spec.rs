@@ -1,0 +1,91 @@
+//! The parts of `spec/pitail.toml` the engine reads. The spec is the one source of the
+//! template's numbers; nothing here restates them.
+
+use serde::Deserialize;
+use std::path::Path;
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Spec {
+    pub kit: Kit,
+    pub template: Template,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Kit {
+    pub name: String,
+    pub device_library: String,
+    pub nmos: String,
+    pub resistor: String,
+    pub tap: String,
+    pub dbu: f64,
+    pub grid: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Template {
+    pub site: f64,
+    pub site_count_odd: bool,
+    pub row: f64,
+    pub height: f64,
+    pub x_pitch: f64,
+    pub x_offset: f64,
+    pub y_pitch: f64,
+    pub y_offset: f64,
+    pub cell_margin: f64,
+    pub rails: Rails,
+    pub bias: Bias,
+    pub pins: Pins,
+    pub implants: Implants,
+    pub tap: Tap,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Rails {
+    pub layer: String,
+    pub width: f64,
+    pub vss_y: f64,
+    pub vdd_y: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Bias {
+    pub layer: String,
+    pub net: String,
+    pub track: i64,
+    pub width: f64,
+    pub pitch: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Pins {
+    pub layer: String,
+    pub width: f64,
+    pub track_lo: i64,
+    pub track_hi: i64,
+    pub inp: i64,
+    pub inn: i64,
+    pub outn: i64,
+    pub outp: i64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Implants {
+    pub nwell: String,
+    pub psd_edge_margin: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Tap {
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub positions: Vec<[f64; 2]>,
+}
+
+impl Spec {
+    pub fn load(path: &Path) -> Result<Spec, String> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("cannot read spec {}: {e}", path.display()))?;
+        toml::from_str(&text).map_err(|e| format!("spec {}: {e}", path.display()))
+    }
+}

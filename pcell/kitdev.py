@@ -1,0 +1,166 @@
+"""The kit's device PCells (library SG13_dev), instantiated safely, and measured.
+
+Runs inside KLayout (`klayout -zz -r`, KLAYOUT_PATH at the kit's klayout folder, layouts with
+technology_name 'sg13g2'). The kit's PCell code can fail half-way and leave a partial cell with
+only a message on stderr (rppd with b=2 or b=3, for instance): `instantiate` captures stderr at
+the file-descriptor level around the call and checks the result's layers, and raises
+`KitDeviceError` on either, so a caller never keeps a partial device.
+"""
+import json
+import os
+import pathlib
+import re
+import sys
+import tempfile
+import xml.etree.ElementTree as ET
+
+import pya
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "spec"))
+import pitail_spec as spec  # noqa: E402
+
+
+class KitDeviceError(RuntimeError):
+    pass
+
+
+# What every kit device must hold, by kit layer name, to count as whole.
+REQUIRED = {
+    "nmos": ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing"],
+    "rppd": ["GatPoly.drawing", "PolyRes.drawing", "SalBlock.drawing", "pSD.drawing",
+             "Cont.drawing", "Metal1.drawing"],
+    "ptap1": ["Activ.drawing", "pSD.drawing", "Substrate.drawing", "Cont.drawing", "Metal1.drawing"],
+    "ntap1": ["Activ.drawing", "NWell.drawing", "Cont.drawing", "Metal1.drawing"],
+}
+
+
+def layer_names():
+    """Kit layer name ('Metal1.drawing') -> (layer, datatype), read from the kit's .lyp."""
+    lyp = spec.kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    names = {}
+    for p in ET.parse(lyp).getroot().iter("properties"):
+        n, s = p.findtext("name"), p.findtext("source")
+        if not n or not s:
+            continue
+        m = re.match(r"\s*(\d+)/(\d+)", s)
+        if m and n not in names:
+            names[n] = (int(m.group(1)), int(m.group(2)))
+    return names
+
+
+class _StderrCapture:
+    """Capture what C++ and Python write to fd 2 while active."""
+
+    def __enter__(self):
+        sys.stderr.flush()
+        self._tmp = tempfile.TemporaryFile(mode="w+b")
+        self._saved = os.dup(2)
+        os.dup2(self._tmp.fileno(), 2)
+        return self
+
+    def __exit__(self, *exc):
+        sys.stderr.flush()
+        os.dup2(self._saved, 2)
+        os.close(self._saved)
+        self._tmp.seek(0)
+        self.text = self._tmp.read().decode(errors="replace")
+        self._tmp.close()
+        return False
+
+
+_ERR = re.compile(r"(Error|Exception|Traceback|UnboundLocalError|NameError|TypeError|ValueError)")
+
+
+def instantiate(layout, pcell, params):
+    """Create a variant of SG13_dev.<pcell> with string parameters; raise on any kit error.
+
+    Returns the pya.Cell. On failure the partial variant is deleted before raising.
+    """
+    lib = pya.Library.library_by_name(spec.load()["kit"]["device_library"])
+    if lib is None:
+        raise KitDeviceError("nokit: KLayout library SG13_dev not found (KLAYOUT_PATH must name the kit's klayout folder)")
+    decl = lib.layout().pcell_declaration(pcell)
+    if decl is None:
+        raise KitDeviceError(f"kit PCell {pcell!r} not found in SG13_dev")
+    known = {p.name for p in decl.get_parameters()}
+    unknown = sorted(set(params) - known)
+    if unknown:
+        raise KitDeviceError(f"kit PCell {pcell}: unknown parameter(s) {unknown}")
+    with _StderrCapture() as cap:
+        try:
+            cell = layout.create_cell(pcell, lib.name(), dict(params))
+            err = None
+        except Exception as e:  # the kit code raised through KLayout
+            cell, err = None, e
+    problems = []
+    if err is not None:
+        problems.append(f"{type(err).__name__}: {err}")
+    if cap.text and _ERR.search(cap.text):
+        problems.append(cap.text.strip().splitlines()[-1])
+    if cell is not None and not problems:
+        names = {str(layout.get_info(li).name): li for li in layout.layer_indexes()}
+        for need in REQUIRED.get(pcell, []):
+            li = names.get(need)
+            if li is None or cell.bbox_per_layer(li).empty():
+                problems.append(f"the result has no {need} shape")
+    if problems:
+        if cell is not None:
+            try:
+                layout.delete_cell(cell.cell_index())
+            except Exception:
+                pass
+        raise KitDeviceError(f"kit PCell {pcell} {params}: " + "; ".join(problems))
+    return cell
+
+
+def shapes_of(layout, cell):
+    """Every shape of a (device) cell as {'layer': name, 'rect': {x0,y0,x1,y1}} in nm, sorted."""
+    out = []
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        name = info.name or f"{info.layer}/{info.datatype}"
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if not s.is_text():
+                b = s.bbox().transformed(it.trans())
+                if s.is_box() or (s.is_polygon() and s.polygon.transformed(it.trans()).is_box()) \
+                        or (s.is_path() and s.path.polygon().transformed(it.trans()).is_box()):
+                    rects = [b]
+                else:  # decompose polygons into boxes
+                    reg = pya.Region(s.polygon.transformed(it.trans()) if s.is_polygon() else
+                                     s.path.polygon().transformed(it.trans()))
+                    rects = [p.bbox() for p in reg.decompose_trapezoids_to_region().each()]
+                for r in rects:
+                    out.append({"layer": name,
+                                "rect": {"x0": r.left, "y0": r.bottom, "x1": r.right, "y1": r.top}})
+            it.next()
+    out.sort(key=lambda s: (s["layer"], s["rect"]["x0"], s["rect"]["y0"], s["rect"]["x1"], s["rect"]["y1"]))
+    dedup = []
+    for s in out:
+        if not dedup or dedup[-1] != s:
+            dedup.append(s)
+    return dedup
+
+
+def new_layout():
+    ly = pya.Layout()
+    ly.technology_name = spec.load()["kit"]["technology"]
+    ly.dbu = spec.load()["kit"]["dbu"]
+    return ly
+
+
+def measure(requests):
+    """Measure each requested kit device; return the kit-abstracts dict the engine reads."""
+    kit = spec.kit_root()
+    ly = new_layout()
+    devices = []
+    for req in requests:
+        cell = instantiate(ly, req["pcell"], req["params"])
+        devices.append({"pcell": req["pcell"], "params": dict(sorted(req["params"].items())),
+                        "shapes": shapes_of(ly, cell)})
+    rules = {k: v for k, v in sorted(spec.rules().items())
+             if isinstance(v, (int, float)) and not isinstance(v, bool)}
+    layers = {k: list(v) for k, v in sorted(layer_names().items())}
+    return {"kit": kit.name, "layers": layers, "rules": rules, "devices": devices}
