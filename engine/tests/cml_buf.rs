@@ -1,0 +1,186 @@
+//! The CML buffer from the spec and the committed kit measurement (no kit needed).
+
+use pitail::cell::Cell;
+use pitail::cml_buf::{self, Fault, Params};
+use pitail::geom::Rect;
+use pitail::kit::KitAbstracts;
+use pitail::spec::Spec;
+use std::path::PathBuf;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
+}
+
+fn inputs() -> (Spec, KitAbstracts, Params) {
+    let r = root();
+    (
+        Spec::load(&r.join("spec/pitail.toml")).unwrap(),
+        KitAbstracts::load(&r.join("tests/fixtures/kit_abstracts.json")).unwrap(),
+        Params::load(&r.join("cells/cml_buf_x1/params.toml")).unwrap(),
+    )
+}
+
+fn build(fault: Fault) -> Cell {
+    let (s, k, p) = inputs();
+    cml_buf::build(&s, &k, &p, fault).unwrap()
+}
+
+fn mirrored(cell: &Cell, net: &str) -> Vec<(String, Rect)> {
+    let mut v: Vec<(String, Rect)> = cell.net_shapes(net).iter().map(|s| (s.layer.clone(), s.rect.mirror_x(cell.axis))).collect();
+    v.sort();
+    v.dedup();
+    v
+}
+
+fn plain(cell: &Cell, net: &str) -> Vec<(String, Rect)> {
+    let mut v: Vec<(String, Rect)> = cell.net_shapes(net).iter().map(|s| (s.layer.clone(), s.rect)).collect();
+    v.sort();
+    v.dedup();
+    v
+}
+
+#[test]
+fn true_and_complement_are_mirror_images() {
+    let c = build(Fault::None);
+    assert_eq!(c.partners, vec![("inp".to_string(), "inn".to_string()), ("outn".to_string(), "outp".to_string())]);
+    for (a, b) in &c.partners {
+        let ma = mirrored(&c, a);
+        assert!(ma.len() > 5, "net {a} has too few shapes to mean anything");
+        assert_eq!(ma, plain(&c, b), "{b} is not the mirror image of {a}");
+    }
+    for n in &c.self_symmetric {
+        assert_eq!(mirrored(&c, n), plain(&c, n), "{n} is not its own mirror image");
+    }
+    // and the check can fail: a mirrored net is not its partner when shifted one track
+    let mut shifted = plain(&c, "inn");
+    shifted.iter_mut().for_each(|(_, r)| *r = r.translate(480, 0));
+    assert_ne!(mirrored(&c, "inp"), shifted);
+}
+
+#[test]
+fn same_input_same_bytes() {
+    let (s, k, p) = inputs();
+    let a = cml_buf::build(&s, &k, &p, Fault::None).unwrap();
+    let b = cml_buf::build(&s, &k, &p, Fault::None).unwrap();
+    let dir = std::env::temp_dir().join(format!("pitail_det_{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    pitail::gds::write(&[&a], &k, "a", &dir.join("a.gds")).unwrap();
+    pitail::gds::write(&[&b], &k, "a", &dir.join("b.gds")).unwrap();
+    let ga = std::fs::read(dir.join("a.gds")).unwrap();
+    let gb = std::fs::read(dir.join("b.gds")).unwrap();
+    assert!(!ga.is_empty());
+    assert_eq!(ga, gb, "GDS differs between two runs");
+    assert_eq!(pitail::lef::to_string(&a).unwrap(), pitail::lef::to_string(&b).unwrap());
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn lef_matches_golden() {
+    let c = build(Fault::None);
+    let lef = pitail::lef::to_string(&c).unwrap();
+    let golden = root().join("engine/tests/golden/cml_buf_x1.lef");
+    if std::env::var("PITAIL_BLESS").is_ok() {
+        std::fs::write(&golden, &lef).unwrap();
+    }
+    let want = std::fs::read_to_string(&golden).expect("golden LEF missing (PITAIL_BLESS=1 cargo test writes it)");
+    assert_eq!(lef, want, "LEF differs from the golden file");
+    assert!(!lef.lines().any(|l| l.trim_start().starts_with("MACRO") && l.trim_end().ends_with(';')),
+        "MACRO line with ';' (OpenROAD rejects it)");
+}
+
+#[test]
+fn every_shape_on_the_manufacturing_grid_and_inside() {
+    let c = build(Fault::None);
+    for s in c.shapes.iter().chain(c.device_shapes.iter()) {
+        let r = s.rect;
+        for v in [r.x0, r.y0, r.x1, r.y1] {
+            assert_eq!(v % 5, 0, "{} {:?} off the 5 nm grid", s.layer, r);
+        }
+    }
+    for s in &c.shapes {
+        if s.layer.starts_with("Metal1") && (s.net.as_deref() == Some("VDD") || s.net.as_deref() == Some("VSS")) {
+            continue; // rails straddle the boundary
+        }
+        assert!(s.rect.x0 >= 0 && s.rect.x1 <= c.width, "{} {:?} outside the cell", s.layer, s.rect);
+    }
+    assert_eq!(c.width % 480, 0);
+    assert_eq!((c.width / 480) % 2, 1, "odd number of sites");
+}
+
+#[test]
+fn every_net_is_connected() {
+    let c = build(Fault::None);
+    for net in ["inp", "inn", "outp", "outn", "tail", "vbias", "VDD", "VSS"] {
+        assert_eq!(components(&c, net), 1, "net {net} is not one piece");
+    }
+    // the planted cut leaves the tail in pieces
+    let cut = build(Fault::CutTail);
+    assert!(components(&cut, "tail") > 1);
+}
+
+/// Conducting pieces of a net: shapes joined where they touch on one layer or meet through a via.
+fn components(c: &Cell, net: &str) -> usize {
+    let sh = c.net_shapes(net);
+    let layer_of = |l: &str| -> Option<usize> {
+        ["Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing"].iter().position(|x| *x == l)
+    };
+    let v: Vec<(usize, Rect)> = sh.iter().filter_map(|s| layer_of(&s.layer).map(|l| (l, s.rect))).collect();
+    let n = v.len();
+    let mut parent: Vec<usize> = (0..n).collect();
+    fn find(p: &mut Vec<usize>, x: usize) -> usize { if p[x] != x { let r = find(p, p[x]); p[x] = r; } p[x] }
+    for a in 0..n {
+        for b in a + 1..n {
+            let (la, lb) = (v[a].0, v[b].0);
+            let joined = if la == lb { v[a].1.touches(&v[b].1) } else { la.abs_diff(lb) == 1 && v[a].1.overlaps(&v[b].1) };
+            if joined {
+                let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+                parent[ra] = rb;
+            }
+        }
+    }
+    (0..n).filter(|&k| find(&mut parent, k) == k).count()
+}
+
+#[test]
+fn bad_parameters_are_refused_with_a_reason() {
+    let (s, k, p) = inputs();
+    let mut q = p.clone();
+    q.pair_ng = "3".into();
+    let e = cml_buf::build(&s, &k, &q, Fault::None).unwrap_err();
+    assert!(e.contains("ng = 2"), "{e}");
+    let mut q = p.clone();
+    q.pair_w = "-4u".into();
+    assert!(cml_buf::build(&s, &k, &q, Fault::None).unwrap_err().contains("pair_w"));
+    let mut q = p.clone();
+    q.load_l = "4x".into();
+    assert!(cml_buf::build(&s, &k, &q, Fault::None).unwrap_err().contains("load_l"));
+    // a size that was never measured is named, not guessed
+    let mut q = p.clone();
+    q.pair_w = "5u".into();
+    assert!(cml_buf::build(&s, &k, &q, Fault::None).unwrap_err().contains("was not measured"));
+}
+
+#[test]
+fn bias_rail_fault_moves_the_rail_only() {
+    let good = build(Fault::None);
+    let bad = build(Fault::BiasOffTrack);
+    let rail = |c: &Cell| c.pins.iter().find(|p| p.name == "vbias").unwrap().rect;
+    assert_eq!(rail(&bad).y0 - rail(&good).y0, 420);
+}
+
+#[test]
+fn chain_swap_crosses_one_stage() {
+    let (s, k, p) = inputs();
+    let cell = cml_buf::build(&s, &k, &p, Fault::None).unwrap();
+    let straight = pitail::chain::build(&s, &k, &cell, 2, None, "c").unwrap();
+    let crossed = pitail::chain::build(&s, &k, &cell, 2, Some(2), "c").unwrap();
+    let inst_pin = |c: &Cell, net: &str| -> Vec<Rect> {
+        c.device_shapes.iter().filter(|s| s.net.as_deref() == Some(net) && s.layer == "Metal2.pin").map(|s| s.rect).collect()
+    };
+    // n1p reaches stage 2's inp stripe straight, its inn stripe when crossed
+    let x_inp2 = cell.width + cell.pins.iter().find(|p| p.name == "inp").unwrap().rect.cx();
+    let x_inn2 = cell.width + cell.pins.iter().find(|p| p.name == "inn").unwrap().rect.cx();
+    assert!(inst_pin(&straight, "n1p").iter().any(|r| r.cx() == x_inp2));
+    assert!(inst_pin(&crossed, "n1p").iter().any(|r| r.cx() == x_inn2));
+    assert!(pitail::chain::build(&s, &k, &cell, 2, Some(1), "c").is_err());
+}
