@@ -50,26 +50,29 @@ def layer_names():
 
 
 class _StderrCapture:
-    """Capture what C++ and Python write to fd 2 while active."""
+    """Capture what C++ and Python write to fds 1 and 2 while active (the kit prints its range
+    messages to stdout and its tracebacks through KLayout's log)."""
 
     def __enter__(self):
+        sys.stdout.flush()
         sys.stderr.flush()
         self._tmp = tempfile.TemporaryFile(mode="w+b")
-        self._saved = os.dup(2)
+        self._saved = (os.dup(1), os.dup(2))
+        os.dup2(self._tmp.fileno(), 1)
         os.dup2(self._tmp.fileno(), 2)
         return self
 
     def __exit__(self, *exc):
+        sys.stdout.flush()
         sys.stderr.flush()
-        os.dup2(self._saved, 2)
-        os.close(self._saved)
+        os.dup2(self._saved[0], 1)
+        os.dup2(self._saved[1], 2)
+        os.close(self._saved[0])
+        os.close(self._saved[1])
         self._tmp.seek(0)
         self.text = self._tmp.read().decode(errors="replace")
         self._tmp.close()
         return False
-
-
-_ERR = re.compile(r"(Error|Exception|Traceback|UnboundLocalError|NameError|TypeError|ValueError)")
 
 
 def instantiate(layout, pcell, params):
@@ -96,8 +99,12 @@ def instantiate(layout, pcell, params):
     problems = []
     if err is not None:
         problems.append(f"{type(err).__name__}: {err}")
-    if cap.text and _ERR.search(cap.text):
-        problems.append(cap.text.strip().splitlines()[-1])
+    # the kit reports range problems ("Width < 0.5") and clamps by printing, and crashes
+    # half-way with a traceback: anything it prints means the device is not what was asked
+    plain = re.sub(r"\x1b\[[0-9;]*m|[\x00-\x08]", "", cap.text)
+    said = [ln.strip() for ln in plain.splitlines() if ln.strip()]
+    if said:
+        problems.append(" / ".join(said[-3:]))
     if cell is not None and not problems:
         names = {str(layout.get_info(li).name): li for li in layout.layer_indexes()}
         for need in REQUIRED.get(pcell, []):

@@ -26,6 +26,7 @@ sys.path.insert(0, str(HERE))
 import kitdev  # noqa: E402
 
 SPEC = ROOT / "spec" / "pitail.toml"
+# PCell parameter names; "cellname" is the engine's "cell" (PCellDeclarationHelper owns `cell`)
 PARAM_NAMES = ["cell", "pair_w", "pair_l", "pair_ng", "tail_w", "tail_l", "tail_ng", "load_w", "load_l"]
 DEFAULTS = {"cell": "cml_buf_x1", "pair_w": "4u", "pair_l": "0.13u", "pair_ng": "2",
             "tail_w": "4u", "tail_l": "0.26u", "tail_ng": "2", "load_w": "1u", "load_l": "5.32u"}
@@ -33,6 +34,15 @@ DEFAULTS = {"cell": "cml_buf_x1", "pair_w": "4u", "pair_l": "0.13u", "pair_ng": 
 
 class PitailError(RuntimeError):
     pass
+
+
+def _pcell_name(k):
+    return "cellname" if k == "cell" else k
+
+
+def pcell_params(params):
+    """Engine parameter dict -> the PCell's parameter dict."""
+    return {_pcell_name(k): v for k, v in params.items()}
 
 
 def engine_binary():
@@ -116,13 +126,13 @@ class CmlBuf(pya.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         for k in PARAM_NAMES:
-            self.param(k, self.TypeString, k, default=DEFAULTS[k])
+            self.param(_pcell_name(k), self.TypeString, k, default=DEFAULTS[k])
 
     def display_text_impl(self):
-        return f"cml_buf {self.cell} pair {self.pair_w}/{self.pair_l} tail {self.tail_w}/{self.tail_l}"
+        return f"cml_buf {self.cellname} pair {self.pair_w}/{self.pair_l} tail {self.tail_w}/{self.tail_l}"
 
     def produce_impl(self):
-        params = {k: getattr(self, k) for k in PARAM_NAMES}
+        params = {k: getattr(self, _pcell_name(k)) for k in PARAM_NAMES}
         with tempfile.TemporaryDirectory(prefix="pitail_") as d:
             cellj, place, files = run_engine(params, d)
             draw(self.layout, self.cell, files["gds"], place)
