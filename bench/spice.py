@@ -5,6 +5,11 @@
   substrate tie, a short in simulation), and `sub!` becomes an extra last port `sub`.
 - `corner_lines(corner)` gives the .lib/.temp lines of a spec corner.
 - `run(deck, run_dir)` writes the deck beside a copy of the kit's .spiceinit and runs `ngspice -b`.
+- `read_wrdata(path)` reads a `wrdata` file (wr_singlescale, wr_vecnames) into name -> list.
+- `cell_netlist(path, cell, fmt=None)` -> (ngspice text, ports): the hand CDL (*.cdl) or an
+  extracted netlist (`extracted_to_spice`: klayout-pex / KLayout LVS form, `sub!` port, escaped
+  names); `instance(name, cell, ports, conn)` instantiates it by port name.
+- `subckt_ports`, `cdl_devices`, `cdl_device` read .SUBCKT ports and CDL device lines.
 """
 import os
 import pathlib
@@ -89,3 +94,195 @@ def read_wrdata(path):
         for n, v in zip(names, vals):
             cols[n].append(float(v))
     return cols
+
+
+# ---------------------------------------------------------------------------------------------
+# Netlists: CDL devices, .SUBCKT ports, extracted (klayout-pex) netlists, instances by port name.
+# ---------------------------------------------------------------------------------------------
+
+SUBSTRATE_PORTS = ("sub", "sub!", "vsubs")   # the substrate port, whatever the netlist calls it
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RES_MODELS = ("rppd", "rsil", "rhigh")
+TIE_MODELS = ("ptap1", "ntap1")
+
+
+def logical_lines(text):
+    """Lines with SPICE `+` continuations joined; comments and blank lines kept as they are."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and out and not out[-1].lstrip().startswith("*"):
+            out[-1] = out[-1] + " " + s[1:].strip()
+        else:
+            out.append(raw)
+    return out
+
+
+def subckt_ports(text, cell):
+    """Port names (as written) of `.SUBCKT cell ...` in a netlist; ValueError if it is not there."""
+    for line in logical_lines(text):
+        toks = line.split()
+        if len(toks) >= 2 and toks[0].upper() == ".SUBCKT" and toks[1].lower() == cell.lower():
+            return [t for t in toks[2:] if "=" not in t]
+    raise ValueError(f"no .SUBCKT {cell} in netlist")
+
+
+def _is_number(tok):
+    return re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*", tok) is not None
+
+
+def cdl_devices(cdl_text, cell=None):
+    """Devices of a hand CDL: list of dicts {name, kind ('mos'|'res'|'tie'), nodes, model, params}."""
+    devs, inside = [], cell is None
+    for line in logical_lines(cdl_text):
+        toks = line.split()
+        if not toks or toks[0].startswith("*"):
+            continue
+        up = toks[0].upper()
+        if up == ".SUBCKT":
+            inside = cell is None or toks[1].lower() == cell.lower()
+            continue
+        if up.startswith(".ENDS"):
+            inside = cell is None
+            continue
+        if not inside or up.startswith("."):
+            continue
+        params = {t.split("=", 1)[0].lower(): t.split("=", 1)[1] for t in toks if "=" in t}
+        plain = [t for t in toks[1:] if "=" not in t]
+        model = plain[-1]
+        nodes = plain[:-1]
+        kind = ("mos" if model in MOS_MODELS else "res" if model in RES_MODELS
+                else "tie" if model in TIE_MODELS else None)
+        if kind is None:
+            raise ValueError(f"cdl_devices: model not understood: {line}")
+        devs.append(dict(name=toks[0], kind=kind, nodes=nodes, model=model, params=params))
+    return devs
+
+
+def cdl_device(cdl_text, name, cell=None):
+    for d in cdl_devices(cdl_text, cell):
+        if d["name"].lower() == name.lower():
+            return d
+    raise KeyError(f"no device {name} in the CDL")
+
+
+def _sanitize(node):
+    """A node name ngspice reads: KLayout escapes (\\$12) and !, $, ;, ... become plain characters."""
+    n = node.replace("\\", "")
+    out = []
+    for ch in n:
+        if ch.isalnum() or ch in "_.":
+            out.append(ch)
+        elif ch == "!":
+            out.append("_b")
+        elif ch == "$":
+            out.append("_d")
+        else:
+            out.append(f"_x{ord(ch):02x}")
+    return "".join(out)
+
+
+def extracted_to_spice(text, cell):
+    """An extracted netlist (klayout-pex, KLayout LVS writer) as an ngspice subcircuit.
+
+    Kit devices become subcircuit calls (M.. -> XM.., R.. rppd -> XR.. rppd with 3 terminals; a
+    2-terminal rppd with a value gets the substrate port as bulk), substrate ties are dropped (a
+    short in simulation), parasitic R and C are kept, node names are made ngspice-safe. A node
+    named VSUBS that is not a port is tied to the substrate port. The port list is unchanged in
+    order; its names are sanitized the same way, so instantiate by `subckt_ports()` of the input.
+    """
+    ports = subckt_ports(text, cell)
+    sub_port = next((p for p in ports if p.lower() in SUBSTRATE_PORTS), None)
+
+    def node(n):
+        if n.lower() == "vsubs" and sub_port is not None and n not in ports:
+            return _sanitize(sub_port)
+        return _sanitize(n)
+
+    out = [f"* {cell}: extracted netlist translated for ngspice by bench/spice.py"]
+    for line in logical_lines(text):
+        toks = line.split()
+        if not toks or toks[0].startswith("*"):
+            out.append(line)
+            continue
+        head = toks[0].upper()
+        if head == ".SUBCKT":
+            out.append(" ".join([".SUBCKT", toks[1]] + [node(t) for t in toks[2:]]))
+            continue
+        if head.startswith(".ENDS"):
+            out.append(".ENDS")
+            continue
+        if head == ".END":
+            continue
+        if head.startswith("."):
+            raise ValueError(f"extracted_to_spice: control line not understood: {line}")
+        name = _sanitize(toks[0])
+        params = [t for t in toks[1:] if "=" in t]
+        plain = [t for t in toks[1:] if "=" not in t]
+        letter = head[0]
+        if letter == "M":
+            if len(plain) != 5 or plain[4] not in MOS_MODELS:
+                raise ValueError(f"extracted_to_spice: MOS line not understood: {line}")
+            out.append(" ".join(["X" + name] + [node(n) for n in plain[:4]] + [plain[4]] + params))
+        elif letter == "R" and plain and plain[-1] in TIE_MODELS:
+            out.append("* " + line + "   (substrate tie: a short in simulation)")
+        elif letter == "R" and plain and plain[-1] in RES_MODELS:
+            nodes = plain[:-1]
+            if len(nodes) == 3 and _is_number(nodes[2]) and not _is_number(nodes[1]):
+                # a numeric third token is the value written by a plain writer: bulk = substrate
+                nodes = nodes[:2]
+            if len(nodes) == 2:
+                if sub_port is None:
+                    raise ValueError(f"extracted_to_spice: 2-terminal {plain[-1]} and no substrate port: {line}")
+                nodes = nodes + [sub_port]
+            if len(nodes) != 3:
+                raise ValueError(f"extracted_to_spice: resistor line not understood: {line}")
+            out.append(" ".join(["X" + name] + [node(n) for n in nodes] + [plain[-1]] + params))
+        elif letter in "RC" and len(plain) == 3 and _is_number(plain[2]):
+            out.append(" ".join([name] + [node(n) for n in plain[:2]] + [plain[2]] + params))
+        elif letter == "X" and len(plain) >= 2:
+            out.append(" ".join([name] + [node(n) for n in plain[:-1]] + [plain[-1]] + params))
+        else:
+            raise ValueError(f"extracted_to_spice: line not understood: {line}")
+    return "\n".join(out) + "\n"
+
+
+def cell_netlist(path, cell, fmt=None):
+    """Read a cell netlist for simulation: (ngspice text, port names in order).
+
+    fmt 'cdl' (the hand CDL, default for *.cdl) goes through cdl_to_spice; 'spice' (default
+    otherwise) through extracted_to_spice. Port names are returned as the subcircuit has them
+    after translation, in order; match them by name (case-insensitive) with `instance()`.
+    """
+    text = pathlib.Path(path).read_text()
+    fmt = fmt or ("cdl" if str(path).lower().endswith(".cdl") else "spice")
+    if fmt == "cdl":
+        sp = cdl_to_spice(text)
+    elif fmt == "spice":
+        sp = extracted_to_spice(text, cell)
+    else:
+        raise ValueError(f"unknown netlist format {fmt}")
+    return sp, subckt_ports(sp, cell)
+
+
+def instance(name, cell, ports, conn):
+    """`X<name> <nodes in port order> <cell>`, nodes taken by port name from conn.
+
+    conn maps port names (case-insensitive) to bench nodes; the key 'sub' stands for any
+    substrate port (sub, sub!, VSUBS and their sanitized forms). Every port must be connected
+    and every key of conn must be a port: a netlist with other ports fails loudly.
+    """
+    low = {k.lower(): v for k, v in conn.items()}
+    used, nodes = set(), []
+    for p in ports:
+        key = p.lower()
+        if key not in low and (key in SUBSTRATE_PORTS or key in [_sanitize(s) for s in SUBSTRATE_PORTS]):
+            key = "sub"
+        if key not in low:
+            raise ValueError(f"instance {name}: port {p} of {cell} is not connected")
+        used.add(key)
+        nodes.append(low[key])
+    unused = set(low) - used
+    if unused:
+        raise ValueError(f"instance {name}: {sorted(unused)} are not ports of {cell} ({ports})")
+    return f"X{name} " + " ".join(nodes) + f" {cell}"

@@ -1,0 +1,363 @@
+"""Liberty characterization of one CML cell at one corner (ngspice, kit models).
+
+    $PYTHON_EXE bench/characterize.py --netlist N --cell C --corner typ|slow --out DIR [--jobs 1|2]
+
+N is the hand CDL (*.cdl, translated by bench/spice.py) or an extracted SPICE netlist
+(klayout-pex; its extra `sub!` port and its port order are handled: the cell is instantiated by
+port name). Writes DIR/char.json (read by bench/liberty.py) and one run folder per ngspice run
+under DIR (levels/, p<i>_<j>/ for table point slew i, load j).
+
+Bench (every deck)
+    supply and models from spec corners.<corner>; vbias from a diode-connected copy of the tail
+    device (model, w, l, ng, m of the cell CDL's MT line) fed with spec bias.iref_ua from VDD;
+    substrate port to VSS. inp and inn are driven by ideal complementary linear ramps between
+    the cell's own static output levels VL and VH (a CML input is driven by a CML output), both
+    outputs carry the table load to ground (a CML stage is always loaded on both sides).
+
+Static levels (levels/)
+    VH, VL: fixed point of the DC operating point with the inputs at the outputs' levels, both
+    input states (VH = mean of the high outputs, VL = mean of the low ones), at most
+    LEVEL_ITERATIONS operating points, stop when a level moves less than LEVEL_TOL_V.
+
+Definitions (a CML signal swings from VDD down to VDD - swing; it never crosses VDD/2)
+    s = VH - VL. Every level is a fraction of the swing above VL, written into the Liberty as a
+    percentage of the corner's VDD (rounded to 0.01 %); the measurements use the rounded levels.
+    delay:       input and output both at DELAY_FRACTION (0.5: mid-swing). For complementary
+                 signals this is the differential zero crossing, so delays add up along a chain
+                 and are never negative. Rise and fall differ by the circuit only (most at a slow
+                 input and a light load).
+    transition:  from SLEW_FRACTIONS[0] to SLEW_FRACTIONS[1] of the swing (0.5 -> 0.9: the upper
+                 half, next to VDD). There a rising output creeps up to VDD through the load
+                 resistor (its RC tail) while a falling output is pulled away from VDD by the
+                 tail current: rise transitions are the longer ones at every table point,
+                 so a swapped edge (rise <-> fall) shows. The input ramps are linear, their
+                 SLEW_FRACTIONS time equals the table's slew index (full ramp = index / 0.4).
+    capacitance: inp, inn: charge delivered by the pin's source over a whole edge divided by the
+                 swing (rise: pin rising, fall: pin falling), with the other input moving
+                 complementary (Miller charge included), mean over all table points;
+                 `capacitance` is the mean of rise and fall. vbias: small-signal at the static
+                 operating point (a bias pin does not switch), AC at AC_FREQ_HZ.
+    Each deck has two edges: edge 1 (inp rises, inn falls: outp rises, outn falls) at
+    EDGE1_PS and edge 2 (the reverse) EDGE_WINDOW_PS later; each edge settles in its window.
+"""
+import argparse
+import concurrent.futures
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "spec"))
+import pitail_spec as spec  # noqa: E402
+import spice  # noqa: E402
+
+# Definitions (see the module doc); written into the Liberty header and threshold attributes.
+DELAY_FRACTION = 0.5
+SLEW_FRACTIONS = (0.5, 0.9)
+PCT_DIGITS = 2                 # thresholds in % of VDD, rounded to 0.01 %
+
+# Bench timing (simulated time, not wall clock).
+EDGE1_PS = 100.0
+EDGE_WINDOW_PS = 1000.0        # each edge settles within its window (>= 15 RC at the largest load)
+AC_FREQ_HZ = 1e8               # far below the output pole (> 3 GHz)
+LEVEL_ITERATIONS = 30
+LEVEL_TOL_V = 1e-5
+
+INPUTS = ("inp", "inn")
+OUTPUTS = ("outp", "outn")
+# (related pin, pin, timing sense)
+ARCS = (("inp", "outp", "positive_unate"), ("inn", "outp", "negative_unate"),
+        ("inp", "outn", "negative_unate"), ("inn", "outn", "positive_unate"))
+# direction of each pin on edge 1 (edge 2 is the reverse)
+EDGE1_DIR = {"inp": "rise", "inn": "fall", "outp": "rise", "outn": "fall"}
+FLIP = {"rise": "fall", "fall": "rise"}
+
+
+def pin_edge(pin, direction):
+    """Which edge (1 or 2) moves `pin` in `direction`."""
+    return 1 if EDGE1_DIR[pin] == direction else 2
+
+
+class Cell:
+    """The cell under test: netlist text, ports, tail device, corner."""
+
+    def __init__(self, netlist, cell, corner):
+        self.spec = spec.load()
+        self.cell = cell
+        self.corner_name = corner
+        self.corner = spec.corner(corner)
+        self.vdd = float(self.corner["vdd"])
+        self.netlist = pathlib.Path(netlist).resolve()
+        self.sp_text, self.ports = spice.cell_netlist(self.netlist, cell)
+        cdl = (spec.cell_dir(cell) / f"{cell}.cdl").read_text()
+        self.tail = spice.cdl_device(cdl, "MT", cell)
+
+    def header(self, title):
+        p = self.tail["params"]
+        ref = " ".join(f"{k}={p[k]}" for k in ("w", "l", "ng", "m") if k in p)
+        return [
+            f"* {title}: {self.cell} ({self.netlist.name}) at corner {self.corner_name}",
+            *spice.corner_lines(self.corner_name),
+            self.sp_text,
+            f"Vdd vdd 0 {self.vdd}",
+            f"Iref vdd vb {self.spec['bias']['iref_ua']}u",
+            f"Xref vb vb 0 0 {self.tail['model']} {ref}",
+        ]
+
+    def inst(self, name, inp, inn, outp, outn, vbias="vb"):
+        return spice.instance(name, self.cell, self.ports, dict(
+            inp=inp, inn=inn, outp=outp, outn=outn, vbias=vbias, VDD="vdd", VSS="0", sub="0"))
+
+
+def run_deck(lines, run_dir, name):
+    t = time.monotonic()
+    log = spice.run("\n".join(lines) + "\n.end\n", run_dir, name=name)
+    return log, time.monotonic() - t
+
+
+def parse_meas(log, names):
+    """Values of `name = value` lines ngspice prints for meas/print; KeyError if one is missing."""
+    out = {}
+    for n in names:
+        m = re.search(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not m:
+            raise KeyError(f"ngspice gave no value for {n}")
+        out[n] = float(m.group(1))
+    return out
+
+
+# ------------------------------------------------------------------------------- static levels
+
+def static_levels(c, run_dir):
+    """VH, VL by fixed-point iteration of DC operating points (module doc)."""
+    run_dir = pathlib.Path(run_dir)
+    vh, vl = c.vdd, 0.0
+    hist, secs = [], 0.0
+    for k in range(LEVEL_ITERATIONS):
+        deck = c.header(f"static levels, iteration {k}") + [
+            f"Vp1 a_p 0 {vh:.9f}", f"Vn1 a_n 0 {vl:.9f}",
+            c.inst("a", "a_p", "a_n", "a_op", "a_on"),
+            f"Vp2 b_p 0 {vl:.9f}", f"Vn2 b_n 0 {vh:.9f}",
+            c.inst("b", "b_p", "b_n", "b_op", "b_on"),
+            ".control", "op", "print v(a_op) v(a_on) v(b_op) v(b_on) i(vdd)", ".endc"]
+        log, s = run_deck(deck, run_dir, f"op{k}")
+        secs += s
+        v = parse_meas(log, ["v(a_op)", "v(a_on)", "v(b_op)", "v(b_on)"])
+        nvh = 0.5 * (v["v(a_op)"] + v["v(b_on)"])
+        nvl = 0.5 * (v["v(a_on)"] + v["v(b_op)"])
+        hist.append([nvh, nvl])
+        done = abs(nvh - vh) < LEVEL_TOL_V and abs(nvl - vl) < LEVEL_TOL_V
+        vh, vl = nvh, nvl
+        if done:
+            break
+    else:
+        raise RuntimeError(f"static levels did not settle in {LEVEL_ITERATIONS} operating points: {hist}")
+    if not (vl > c.vdd / 2 and vh > vl):
+        raise RuntimeError(f"static levels VH={vh} VL={vl} are not a CML swing at VDD={c.vdd}")
+    return {"vh": vh, "vl": vl, "iterations": len(hist), "history": hist, "run_s": round(secs, 2)}
+
+
+def thresholds(vdd, vh, vl):
+    """Liberty thresholds (% of VDD, rounded) and the levels (V) they stand for."""
+    def pct(frac):
+        return round(100.0 * (vl + frac * (vh - vl)) / vdd, PCT_DIGITS)
+    t = {"delay_pct": pct(DELAY_FRACTION), "slew_lower_pct": pct(SLEW_FRACTIONS[0]),
+         "slew_upper_pct": pct(SLEW_FRACTIONS[1])}
+    for k in list(t):
+        t[k.replace("_pct", "_v")] = t[k] * vdd / 100.0
+    return t
+
+
+# ------------------------------------------------------------------------------ table points
+
+def ramp_ps(slew_ps, th, lev):
+    """Full VL->VH length of a linear ramp whose slew-threshold time is slew_ps."""
+    return slew_ps * (lev["vh"] - lev["vl"]) / (th["slew_upper_v"] - th["slew_lower_v"])
+
+
+def edge_times():
+    t1 = EDGE1_PS
+    t2 = t1 + EDGE_WINDOW_PS
+    return t1, t2, t2 + EDGE_WINDOW_PS
+
+
+def point_deck(c, lev, th, slew_ps, load_ff):
+    t1, t2, tstop = edge_times()
+    T = ramp_ps(slew_ps, th, lev)
+    vh, vl = lev["vh"], lev["vl"]
+    up = f"0 {vl:.9f} {t1}p {vl:.9f} {t1 + T:.6f}p {vh:.9f} {t2}p {vh:.9f} {t2 + T:.6f}p {vl:.9f}"
+    dn = f"0 {vh:.9f} {t1}p {vh:.9f} {t1 + T:.6f}p {vl:.9f} {t2}p {vl:.9f} {t2 + T:.6f}p {vh:.9f}"
+    ts = c.spec["bench"]["tstep_ps"]
+    start = {1: t1, 2: t2}
+    meas, names = [], []
+    vd, vlo, vhi = th["delay_v"], th["slew_lower_v"], th["slew_upper_v"]
+    for rel, pin, _ in ARCS:
+        for odir in ("rise", "fall"):
+            e = pin_edge(pin, odir)
+            idir = EDGE1_DIR[rel] if e == 1 else FLIP[EDGE1_DIR[rel]]
+            n = f"d_{rel}_{pin}_{odir}"
+            meas.append(f"meas tran {n} trig v({rel}) val={vd:.9f} td={start[e]}p {idir}=1 "
+                        f"targ v({pin}) val={vd:.9f} td={start[e]}p {odir}=1")
+            names.append(n)
+    for pin in OUTPUTS:
+        for odir in ("rise", "fall"):
+            e = pin_edge(pin, odir)
+            a, b = (vlo, vhi) if odir == "rise" else (vhi, vlo)
+            n = f"t_{pin}_{odir}"
+            meas.append(f"meas tran {n} trig v({pin}) val={a:.9f} td={start[e]}p {odir}=1 "
+                        f"targ v({pin}) val={b:.9f} td={start[e]}p {odir}=1")
+            names.append(n)
+    for pin in INPUTS:
+        for e, (lo, hi) in ((1, (t1, t2)), (2, (t2, tstop))):
+            n = f"q_{pin}_{e}"
+            meas.append(f"meas tran {n} integ i(v{pin}) from={lo}p to={hi}p")
+            names.append(n)
+    deck = c.header(f"table point slew {slew_ps} ps, load {load_ff} fF") + [
+        f"Vinp inp 0 PWL({up})", f"Vinn inn 0 PWL({dn})",
+        c.inst("dut", "inp", "inn", "outp", "outn"),
+        f"Cloadp outp 0 {load_ff}f", f"Cloadn outn 0 {load_ff}f",
+        f".tran {ts}p {tstop}p 0 {ts}p",
+        ".control", "run", *meas, ".endc"]
+    return deck, names
+
+
+def run_point(c, lev, th, i, j, slew_ps, load_ff, out):
+    deck, names = point_deck(c, lev, th, slew_ps, load_ff)
+    log, secs = run_deck(deck, out / f"p{i}_{j}", "point")
+    m = parse_meas(log, names)
+    swing = lev["vh"] - lev["vl"]
+    r = {"slew_ps": slew_ps, "load_ff": load_ff, "run_s": round(secs, 2), "delay_ps": {},
+         "transition_ps": {}, "cap_ff": {}}
+    for k, v in m.items():
+        kind, rest = k.split("_", 1)
+        if kind == "d":
+            r["delay_ps"][rest] = v * 1e12
+        elif kind == "t":
+            r["transition_ps"][rest] = v * 1e12
+            if v <= 0:
+                raise RuntimeError(f"point {i},{j}: non-positive transition {k}={v}")
+        else:
+            pin, e = rest.rsplit("_", 1)
+            direction = EDGE1_DIR[pin] if e == "1" else FLIP[EDGE1_DIR[pin]]
+            r["cap_ff"][f"{pin}_{direction}"] = abs(v) / swing * 1e15
+    return i, j, r
+
+
+def vbias_cap(c, lev, run_dir):
+    """Small-signal capacitance (fF) of the vbias pin at the static state, at AC_FREQ_HZ."""
+    vh, vl = lev["vh"], lev["vl"]
+    deck = c.header("vbias pin capacitance (AC)") + [
+        ".control", "op", "print v(vb)", ".endc"]
+    log, s1 = run_deck(deck, run_dir, "vb_op")
+    vb = parse_meas(log, ["v(vb)"])["v(vb)"]
+    deck = c.header("vbias pin capacitance (AC)") + [
+        f"Vp a_p 0 {vh:.9f}", f"Vn a_n 0 {vl:.9f}",
+        f"Vbx a_b 0 DC {vb:.9f} AC 1",
+        c.inst("a", "a_p", "a_n", "a_op", "a_on", vbias="a_b"),
+        ".control", f"ac lin 1 {AC_FREQ_HZ:g} {AC_FREQ_HZ:g}",
+        "let cb = -imag(i(vbx)) / (2*pi*frequency)", "print cb", ".endc"]
+    log, s2 = run_deck(deck, run_dir, "vb_ac")
+    return parse_meas(log, ["cb"])["cb"] * 1e15, vb, s1 + s2
+
+
+# ------------------------------------------------------------------------------------ driver
+
+def characterize(netlist, cell, corner, out, jobs=1):
+    spec.require_kit()
+    if jobs not in (1, 2):
+        raise ValueError("--jobs is 1 or 2 (the machine is shared)")
+    t0 = time.monotonic()
+    out = pathlib.Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    c = Cell(netlist, cell, corner)
+    s = c.spec
+    slews = [float(x) for x in s["bench"]["slew_index_ps"]]
+    loads = [float(x) for x in s["bench"]["load_index_ff"]]
+    lev = static_levels(c, out / "levels")
+    th = thresholds(c.vdd, lev["vh"], lev["vl"])
+    cb, vb, vb_s = vbias_cap(c, lev, out / "vbias")
+    pts = [(i, j, sl, ld) for i, sl in enumerate(slews) for j, ld in enumerate(loads)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
+        done = list(ex.map(lambda p: run_point(c, lev, th, *p, out), pts))
+    res = {(i, j): r for i, j, r in done}
+
+    def table(get):
+        return [[get(res[(i, j)]) for j in range(len(loads))] for i in range(len(slews))]
+
+    arcs = []
+    for rel, pin, sense in ARCS:
+        arcs.append({
+            "related_pin": rel, "pin": pin, "timing_sense": sense,
+            "cell_rise": table(lambda r: r["delay_ps"][f"{rel}_{pin}_rise"]),
+            "cell_fall": table(lambda r: r["delay_ps"][f"{rel}_{pin}_fall"]),
+            "rise_transition": table(lambda r: r["transition_ps"][f"{pin}_rise"]),
+            "fall_transition": table(lambda r: r["transition_ps"][f"{pin}_fall"]),
+        })
+    caps = {}
+    for pin in INPUTS:
+        rise = [r["cap_ff"][f"{pin}_rise"] for r in res.values()]
+        fall = [r["cap_ff"][f"{pin}_fall"] for r in res.values()]
+        cr, cf = sum(rise) / len(rise), sum(fall) / len(fall)
+        caps[pin] = {"rise": cr, "fall": cf, "mean": 0.5 * (cr + cf),
+                     "spread": [min(rise + fall), max(rise + fall)]}
+    caps["vbias"] = {"mean": cb, "method": f"AC {AC_FREQ_HZ:g} Hz at vbias = {vb:.4f} V"}
+    try:
+        root_rel = str(c.netlist.relative_to(spec.ROOT))
+    except ValueError:
+        root_rel = str(c.netlist)
+    point_s = [r["run_s"] for r in res.values()]
+    char = {
+        "cell": cell, "corner": corner, "netlist": root_rel,
+        "vdd": c.vdd, "vss": float(s["supply"]["vss"]), "temp": float(c.corner["temp"]),
+        "mos": c.corner["mos"], "res": c.corner["res"], "rc": c.corner.get("rc"),
+        "iref_ua": float(s["bias"]["iref_ua"]),
+        "tail": {"model": c.tail["model"], **c.tail["params"]},
+        "levels": lev, "thresholds": th,
+        "definitions": {"delay_fraction": DELAY_FRACTION, "slew_fractions": list(SLEW_FRACTIONS),
+                        "edge1_ps": EDGE1_PS, "edge_window_ps": EDGE_WINDOW_PS,
+                        "tstep_ps": s["bench"]["tstep_ps"]},
+        "slew_index_ps": slews, "load_index_ff": loads,
+        "arcs": arcs, "capacitance_ff": caps,
+        "run_s": {"total": round(time.monotonic() - t0, 2), "levels": lev["run_s"],
+                  "vbias": round(vb_s, 2), "points": point_s, "points_sum": round(sum(point_s), 2),
+                  "jobs": jobs},
+        "ngspice": ngspice_version(),
+    }
+    (out / "char.json").write_text(json.dumps(char, indent=1) + "\n")
+    return char
+
+
+def ngspice_version():
+    try:
+        p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+        m = re.search(r"ngspice-(\S+)", p.stdout + p.stderr)
+        return m.group(1) if m else "unknown"
+    except OSError:
+        return "unknown"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--corner", required=True, choices=sorted(spec.load()["corners"]))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--jobs", type=int, default=1)
+    a = ap.parse_args(argv)
+    spec.require_kit()
+    ch = characterize(a.netlist, a.cell, a.corner, a.out, a.jobs)
+    a0 = ch["arcs"][0]
+    print(f"characterize {a.cell} {a.corner}: VH {ch['levels']['vh']:.4f} V, VL {ch['levels']['vl']:.4f} V, "
+          f"{a0['related_pin']}->{a0['pin']} cell_rise[0][0] {a0['cell_rise'][0][0]:.2f} ps, "
+          f"Cin(inp) {ch['capacitance_ff']['inp']['mean']:.3f} fF; "
+          f"{len(ch['run_s']['points'])} points in {ch['run_s']['total']} s -> {a.out}/char.json")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+"""Collect bench results of all cells and corners into a datasheet; list the unmet figures.
+
+    $PYTHON_EXE bench/datasheet.py --results R1.json [R2.json ...] --out reports/datasheet.tsv \\
+        --unmet FILE [--views views] [--area CELL=UM2 ...]
+
+Every cell with a cells/<cell>/datasheet.toml and every corner table in it is a row of the
+datasheet, measured or not: a (cell, corner) with no results file is reported with every
+figure `missing`, and missing figures are unmet (never a silent pass). Two results files for
+the same (cell, corner) are an error (schematic and extracted results go to separate runs).
+
+Datasheet columns: cell, corner, swing_v, tail_ua, delay_ps, max_rate_gbps, eye_at_max, area_um2.
+delay_ps is the worse of the rising and falling fan-out-one delays (what the stated
+delay_ps_max is compared with). area_um2 comes from the SIZE line of views/<cell>.lef, or from
+--area CELL=UM2 when there is no LEF yet (a LEF, when there is one, wins only if --area is not
+given for that cell).
+
+Unmet file: one row per figure not met: cell, corner, figure, stated, measured. The limits and
+the checker are bench/limits.py's, the same as every bench gate's.
+"""
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "spec"))
+import pitail_spec as spec  # noqa: E402
+import limits  # noqa: E402
+
+COLUMNS = ["cell", "corner", "swing_v", "tail_ua", "delay_ps", "max_rate_gbps", "eye_at_max",
+           "area_um2"]
+FORMATS = {"swing_v": "{:.4f}", "tail_ua": "{:.1f}", "delay_ps": "{:.2f}",
+           "max_rate_gbps": "{:g}", "eye_at_max": "{:.3f}", "area_um2": "{:.3f}"}
+
+
+def lef_area(lef_path, cell):
+    """Width * height of MACRO cell's SIZE line in a LEF file; None when not there."""
+    p = pathlib.Path(lef_path)
+    if not p.is_file():
+        return None
+    inside = False
+    for line in p.read_text().splitlines():
+        toks = line.replace(";", " ; ").split()
+        if len(toks) >= 2 and toks[0] == "MACRO":
+            inside = toks[1] == cell
+        elif inside and toks and toks[0] == "SIZE":
+            m = re.match(r"\s*SIZE\s+([-+0-9.eE]+)\s+BY\s+([-+0-9.eE]+)", line)
+            if not m:
+                raise ValueError(f"{lef_path}: SIZE line not understood: {line}")
+            return float(m.group(1)) * float(m.group(2))
+        elif inside and toks[:2] == ["END", cell]:
+            inside = False
+    return None
+
+
+def fmt(figure, value):
+    if value is None:
+        return "missing"
+    return FORMATS.get(figure, "{}").format(value)
+
+
+def stated(lim):
+    if lim.lo is not None and lim.hi is not None:
+        return f"[{lim.lo:g}, {lim.hi:g}]"
+    if lim.hi is not None:
+        return f"<= {lim.hi:g}"
+    return f">= {lim.lo:g}"
+
+
+def cells_with_datasheet():
+    return sorted(p.parent.name for p in (spec.ROOT / "cells").glob("*/datasheet.toml"))
+
+
+def collect(result_files, views_dir, areas):
+    by_key = {}
+    for f in result_files:
+        r = json.loads(pathlib.Path(f).read_text())
+        key = (r["cell"], r["corner"])
+        if key in by_key:
+            raise ValueError(f"two results for {key}: {by_key[key]['_file']} and {f}")
+        r["_file"] = str(f)
+        by_key[key] = r
+    rows, unmet = [], []
+    cells = sorted(set(cells_with_datasheet()) | {c for c, _ in by_key})
+    for cell in cells:
+        corners = limits.datasheet_corners(cell)
+        for c, k in by_key:
+            if c == cell and k not in corners:
+                raise ValueError(f"results for {cell} at corner {k}, which its datasheet does not state")
+        area = areas.get(cell)
+        if area is None:
+            area = lef_area(pathlib.Path(views_dir) / f"{cell}.lef", cell)
+        for corner in corners:
+            r = dict(by_key.get((cell, corner), {}))
+            r["area_um2"] = area
+            row = {"cell": cell, "corner": corner}
+            for col in COLUMNS[2:]:
+                row[col] = limits.figure_value(r, col)
+            rows.append(row)
+            for lim, value, ok in limits.check_results(r, limits.datasheet_limits(cell, corner)):
+                if not ok:
+                    unmet.append({"cell": cell, "corner": corner, "figure": lim.figure,
+                                  "stated": stated(lim), "measured": fmt(lim.figure, value)})
+    return rows, unmet
+
+
+def write_tsv(path, header, rows):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["\t".join(header)]
+    lines += ["\t".join(r[h] if isinstance(r[h], str) else fmt(h, r[h]) for h in header) for r in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--results", nargs="*", default=[], help="results.json files of run_bench.py")
+    ap.add_argument("--out", required=True, help="datasheet TSV (e.g. reports/datasheet.tsv)")
+    ap.add_argument("--unmet", required=True, help="unmet figures TSV")
+    ap.add_argument("--views", default=str(spec.ROOT / "views"), help="folder of <cell>.lef")
+    ap.add_argument("--area", action="append", default=[], metavar="CELL=UM2",
+                    help="cell area when views/<cell>.lef has none yet")
+    a = ap.parse_args(argv)
+    areas = {}
+    for item in a.area:
+        cell, _, val = item.partition("=")
+        areas[cell] = float(val)
+    rows, unmet = collect(a.results, a.views, areas)
+    write_tsv(a.out, COLUMNS, rows)
+    write_tsv(a.unmet, ["cell", "corner", "figure", "stated", "measured"], unmet)
+    for u in unmet:
+        print(f"unmet: {u['cell']} {u['corner']} {u['figure']}: stated {u['stated']}, measured {u['measured']}")
+    print(f"{len(rows)} datasheet rows -> {a.out}; {len(unmet)} unmet -> {a.unmet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,351 @@
+"""Liberty views of the Pitail cells: writer (from bench/characterize.py's char.json) and reader.
+
+    $PYTHON_EXE bench/liberty.py --char DIR/char.json --out views/cml_buf_x1_typ.lib
+
+Units as in the kit's standard-cell Liberty files (1 ns, 1 pF, 1 V), so a view can be read next
+to them: table figures are written in ns / pF with 6 / 7 decimals (1 fs, 0.1 aF).
+Operating conditions (voltage, temperature) are spec corners.<corner>; the table indices are spec
+bench.slew_index_ps x bench.load_index_ff; every threshold is the characterization's, written
+as a percentage of the corner's VDD (see the header comment each file carries).
+
+Reader: `parse(text)` -> Group tree (type, args, attrs [(name, value)], groups); `cell()`,
+`arcs()`, `table()`, `pin_caps()` pick the figures the gates compare; `interp()` is the
+bilinear table look-up OpenSTA does inside a table (and its linear extrapolation outside).
+"""
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "spec"))
+import pitail_spec as spec  # noqa: E402
+
+TEMPLATE = "pitail_delay_{n1}x{n2}"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIME_DIGITS = 6
+CAP_DIGITS = 7
+PS_PER_UNIT = 1000.0     # time_unit 1ns
+FF_PER_UNIT = 1000.0     # capacitive_load_unit 1pf
+
+
+def lib_name(cell, corner):
+    return f"pitail_{cell}_{corner}"
+
+
+def _t(ps):
+    return f"{ps / PS_PER_UNIT:.{TIME_DIGITS}f}"
+
+
+def _c(ff):
+    return f"{ff / FF_PER_UNIT:.{CAP_DIGITS}f}"
+
+
+def _num(x):
+    return f"{x:g}"
+
+
+def header_comment(ch):
+    lev, th, d = ch["levels"], ch["thresholds"], ch["definitions"]
+    swing = lev["vh"] - lev["vl"]
+    lo, hi = d["slew_fractions"]
+    return f"""/*
+ * Pitail {ch['cell']}, corner {ch['corner']}: {ch['mos']}, {ch['res']}, {_num(ch['temp'])} C, VDD {_num(ch['vdd'])} V.
+ * Written by bench/liberty.py from bench/characterize.py (ngspice {ch['ngspice']}).
+ * Netlist: {ch['netlist']}
+ * Regenerate, never edit by hand (signoff/views_regen.py compares).
+ *
+ * CML levels: the signals swing from VH = {lev['vh']:.4f} V (next to VDD) down to VL = {lev['vl']:.4f} V
+ * (swing s = {swing:.4f} V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
+ * never be reached. Every threshold below is a fraction of the swing above VL, given as a
+ * percentage of VDD (the Liberty convention), rounded to 0.01 %; the tables were measured at
+ * the rounded levels.
+ *   delay:       input and output at {d['delay_fraction']:g} of the swing = {th['delay_v']:.5f} V = {th['delay_pct']:.2f} % of VDD
+ *                (mid-swing: for complementary signals the differential zero crossing).
+ *   transition:  {lo:g} -> {hi:g} of the swing = {th['slew_lower_v']:.5f} V -> {th['slew_upper_v']:.5f} V
+ *                = {th['slew_lower_pct']:.2f} % -> {th['slew_upper_pct']:.2f} % of VDD: the upper half, next to VDD, where a
+ *                rising output creeps up through the load resistor and a falling one is pulled
+ *                down by the tail current, so rise and fall transitions differ at every point.
+ *   Stimulus:    inp and inn complementary linear ramps VL <-> VH, the index_1 slew being the
+ *                ramp's {lo:g} -> {hi:g} time; both outputs carry the index_2 load. Arcs of one
+ *                output share its transition tables (one output edge per input edge).
+ *   capacitance: inp, inn: charge over a whole edge / swing (other input complementary),
+ *                mean over the table; rise/fall: pin rising/falling. vbias: small signal
+ *                ({ch['capacitance_ff']['vbias']['method']}); a bias pin, it does not switch.
+ * Bias in characterization: vbias from a diode-connected {ch['tail']['model']} w={ch['tail'].get('w')} l={ch['tail'].get('l')} ng={ch['tail'].get('ng')}
+ * fed with {_num(ch['iref_ua'])} uA (spec bias.iref_ua).
+ * Outputs carry no `function`: a differential output is not a Boolean function of one input
+ * (inp = inn is not a valid state); the arcs and timing_sense give the behaviour.
+ */
+"""
+
+
+def write(ch):
+    """Liberty text of one characterization (a char.json dict)."""
+    cell, corner = ch["cell"], ch["corner"]
+    slews, loads = ch["slew_index_ps"], ch["load_index_ff"]
+    tmpl = TEMPLATE.format(n1=len(slews), n2=len(loads))
+    idx1 = ", ".join(_t(x) for x in slews)
+    idx2 = ", ".join(_c(x) for x in loads)
+    th = ch["thresholds"]
+    L = [header_comment(ch).rstrip("\n"), f"library ({lib_name(cell, corner)}) {{"]
+    a = L.append
+    a('  delay_model : table_lookup;')
+    a('  time_unit : "1ns";')
+    a('  voltage_unit : "1V";')
+    a('  current_unit : "1uA";')
+    a('  pulling_resistance_unit : "1kohm";')
+    a('  leakage_power_unit : "1nW";')
+    a('  capacitive_load_unit (1, pf);')
+    a('  nom_process : 1;')
+    a(f'  nom_voltage : {_num(ch["vdd"])};')
+    a(f'  nom_temperature : {_num(ch["temp"])};')
+    a(f'  voltage_map (VDD, {_num(ch["vdd"])});')
+    a(f'  voltage_map (VSS, {_num(ch["vss"])});')
+    a(f'  operating_conditions ({corner}) {{')
+    a('    process : 1;')
+    a(f'    voltage : {_num(ch["vdd"])};')
+    a(f'    temperature : {_num(ch["temp"])};')
+    a('  }')
+    a(f'  default_operating_conditions : {corner};')
+    for edge in ("rise", "fall"):
+        a(f'  input_threshold_pct_{edge} : {th["delay_pct"]:.2f};')
+        a(f'  output_threshold_pct_{edge} : {th["delay_pct"]:.2f};')
+        a(f'  slew_lower_threshold_pct_{edge} : {th["slew_lower_pct"]:.2f};')
+        a(f'  slew_upper_threshold_pct_{edge} : {th["slew_upper_pct"]:.2f};')
+    a('  slew_derate_from_library : 1;')
+    a(f'  lu_table_template ({tmpl}) {{')
+    a('    variable_1 : input_net_transition;')
+    a('    variable_2 : total_output_net_capacitance;')
+    a(f'    index_1 ("{idx1}");')
+    a(f'    index_2 ("{idx2}");')
+    a('  }')
+    a(f'  cell ({cell}) {{')
+    a('    pg_pin (VDD) {')
+    a('      voltage_name : VDD;')
+    a('      pg_type : primary_power;')
+    a('    }')
+    a('    pg_pin (VSS) {')
+    a('      voltage_name : VSS;')
+    a('      pg_type : primary_ground;')
+    a('    }')
+    caps = ch["capacitance_ff"]
+    for pin in ("inp", "inn"):
+        a(f'    pin ({pin}) {{')
+        a('      direction : input;')
+        a('      related_power_pin : VDD;')
+        a('      related_ground_pin : VSS;')
+        a(f'      capacitance : {_c(caps[pin]["mean"])};')
+        a(f'      rise_capacitance : {_c(caps[pin]["rise"])};')
+        a(f'      fall_capacitance : {_c(caps[pin]["fall"])};')
+        a('    }')
+    a('    pin (vbias) {')
+    a('      direction : input;')
+    a('      related_power_pin : VDD;')
+    a('      related_ground_pin : VSS;')
+    a(f'      capacitance : {_c(caps["vbias"]["mean"])};')
+    a('    }')
+    for pin in ("outp", "outn"):
+        a(f'    pin ({pin}) {{')
+        a('      direction : output;')
+        a('      related_power_pin : VDD;')
+        a('      related_ground_pin : VSS;')
+        a(f'      max_capacitance : {_c(max(loads))};')
+        for arc in ch["arcs"]:
+            if arc["pin"] != pin:
+                continue
+            a('      timing () {')
+            a(f'        related_pin : "{arc["related_pin"]}";')
+            a(f'        timing_sense : {arc["timing_sense"]};')
+            a('        timing_type : combinational;')
+            for tab in TABLES:
+                a(f'        {tab} ({tmpl}) {{')
+                a(f'          index_1 ("{idx1}");')
+                a(f'          index_2 ("{idx2}");')
+                rows = ['"' + ", ".join(_t(v) for v in row) + '"' for row in arc[tab]]
+                a('          values ( \\')
+                a('            ' + ", \\\n            ".join(rows) + ' \\')
+                a('          );')
+                a('        }')
+            a('      }')
+        a('    }')
+    a('  }')
+    a('}')
+    return "\n".join(L) + "\n"
+
+
+# ------------------------------------------------------------------------------------ reader
+
+class Group:
+    def __init__(self, gtype, args):
+        self.type = gtype
+        self.args = args
+        self.attrs = []      # [(name, value)]; value: str (simple) or list of str (complex)
+        self.groups = []
+
+    def attr(self, name, default=None):
+        for n, v in self.attrs:
+            if n == name:
+                return v
+        return default
+
+    def find(self, gtype, arg=None):
+        return [g for g in self.groups if g.type == gtype and (arg is None or (g.args and g.args[0] == arg))]
+
+    def one(self, gtype, arg=None):
+        f = self.find(gtype, arg)
+        if len(f) != 1:
+            raise ValueError(f"{self.type}({','.join(self.args)}): {len(f)} groups {gtype}({arg}), one expected")
+        return f[0]
+
+
+_TOK = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def _tokens(text):
+    for m in _TOK.finditer(text):
+        t = m.group(0)
+        if t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
+            continue
+        yield t
+
+
+def parse(text):
+    """The top group (library) of a Liberty text."""
+    toks = list(_tokens(text))
+    pos = 0
+
+    def unq(t):
+        return t[1:-1] if t.startswith('"') else t
+
+    def statement(parent):
+        nonlocal pos
+        name = toks[pos]
+        pos += 1
+        if toks[pos] == ":":
+            pos += 1
+            val = []
+            while toks[pos] != ";":
+                val.append(unq(toks[pos]))
+                pos += 1
+            pos += 1
+            parent.attrs.append((name, " ".join(val)))
+            return
+        if toks[pos] != "(":
+            raise ValueError(f"liberty: '(' or ':' expected after {name}, got {toks[pos]}")
+        pos += 1
+        args = []
+        while toks[pos] != ")":
+            if toks[pos] != ",":
+                args.append(unq(toks[pos]))
+            pos += 1
+        pos += 1
+        if toks[pos] == "{":
+            pos += 1
+            g = Group(name, args)
+            while toks[pos] != "}":
+                statement(g)
+            pos += 1
+            parent.groups.append(g)
+        else:
+            if toks[pos] == ";":
+                pos += 1
+            parent.attrs.append((name, args))
+
+    root = Group("<root>", [])
+    while pos < len(toks):
+        statement(root)
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise ValueError("liberty: one library group expected")
+    return libs[0]
+
+
+def read(path):
+    return parse(pathlib.Path(path).read_text())
+
+
+def netlist_of(text):
+    """The netlist a view was characterized on (its header's `Netlist:` line), or None."""
+    m = re.search(r"^ \* Netlist: (\S+)$", text, re.M)
+    return m.group(1) if m else None
+
+
+def floats(s):
+    """Numbers of a table string / list of strings ("0.1, 0.2", ...)."""
+    if isinstance(s, (list, tuple)):
+        s = ",".join(s)
+    return [float(x) for x in s.replace('"', "").split(",") if x.strip()]
+
+
+def cell(lib, name):
+    return lib.one("cell", name)
+
+
+def arcs(c):
+    """{(related_pin, pin): timing group} of a cell; ValueError on a duplicate arc."""
+    out = {}
+    for p in c.find("pin"):
+        for t in p.find("timing"):
+            key = (t.attr("related_pin"), p.args[0])
+            if key in out:
+                raise ValueError(f"liberty: arc {key} twice")
+            out[key] = t
+    return out
+
+
+def table(timing, name):
+    """(index_1, index_2, values[i][j]) of one table of a timing group, in the file's units."""
+    g = timing.one(name)
+    i1, i2 = floats(g.attr("index_1")), floats(g.attr("index_2"))
+    vals = floats(g.attr("values"))
+    if len(vals) != len(i1) * len(i2):
+        raise ValueError(f"liberty: {name} has {len(vals)} values for {len(i1)}x{len(i2)} indices")
+    return i1, i2, [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
+
+
+def pin_caps(c):
+    out = {}
+    for p in c.find("pin"):
+        if p.attr("direction") == "input":
+            out[p.args[0]] = {k: float(p.attr(k)) for k in ("capacitance", "rise_capacitance",
+                                                            "fall_capacitance") if p.attr(k) is not None}
+    return out
+
+
+def _seg(index, x):
+    """Segment k (index[k] <= x <= index[k+1], clamped to the ends for extrapolation)."""
+    k = 0
+    while k < len(index) - 2 and x > index[k + 1]:
+        k += 1
+    return k
+
+
+def interp(i1, i2, vals, x, y):
+    """Bilinear interpolation (linear extrapolation outside), as OpenSTA's table model does."""
+    a = _seg(i1, x)
+    b = _seg(i2, y)
+    x0, x1, y0, y1 = i1[a], i1[a + 1], i2[b], i2[b + 1]
+    fx, fy = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    v00, v01, v10, v11 = vals[a][b], vals[a][b + 1], vals[a + 1][b], vals[a + 1][b + 1]
+    return ((1 - fx) * (1 - fy) * v00 + (1 - fx) * fy * v01 + fx * (1 - fy) * v10 + fx * fy * v11)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="write a Liberty view from a characterization")
+    ap.add_argument("--char", required=True, help="char.json of bench/characterize.py")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    ch = json.loads(pathlib.Path(a.char).read_text())
+    text = write(ch)
+    parse(text)   # a file this module cannot read back is not written
+    out = pathlib.Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"liberty: {out} ({ch['cell']} {ch['corner']}, {len(ch['arcs'])} arcs)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,138 @@
+"""The simulating view gates on the committed views (needs the kit: without it, `nokit` and fail).
+
+- views_indep passes on the committed typ and slow views and fails on damaged copies: a delay,
+  a transition or a capacitance times 2 or 1/2, a swapped edge (cell_rise <-> cell_fall,
+  rise_transition <-> fall_transition) on every arc, a swapped sense on every arc, the smallest-
+  and largest-load entries swapped ("min for max"), a delay halved;
+- views_resim passes on the committed views (middle table point, arc inp->outp);
+- views_regen: the typ view regenerated is the committed one.
+Every simulation runs on the netlist the committed view names in its header (`Netlist:`).
+The independent simulations run once per corner (setUpClass); each damaged copy is checked
+against them. Run folders: build/tests_views/.
+"""
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "signoff"))
+import views_lib as vl  # noqa: E402
+import views_indep  # noqa: E402
+import views_resim  # noqa: E402
+import views_regen  # noqa: E402
+import characterize  # noqa: E402
+
+CELL = "cml_buf_x1"
+CORNERS = ("typ", "slow")
+RUN = ROOT / "build" / "tests_views"
+ARCS = [(r, p) for r, p, _ in characterize.ARCS]
+
+
+def netlist(corner):
+    """The netlist the committed view was made from (its header); it must exist."""
+    n = vl.view_netlist(vl.lib_path(CELL, corner))
+    if n is None or not pathlib.Path(n).is_file():
+        raise AssertionError(f"the {corner} view names netlist {n}, which is not there")
+    return n
+
+
+def need_kit():
+    try:
+        vl.spec.kit_root()
+    except vl.spec.NoKit as e:
+        print("nokit", file=sys.stderr)
+        raise AssertionError(f"nokit: {e}")
+
+
+class IndependentGate(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        need_kit()
+        cls.text, cls.sim = {}, {}
+        for corner in CORNERS:
+            cls.text[corner] = vl.lib_path(CELL, corner).read_text()
+            out = RUN / f"indep_{corner}"
+            cls.sim[corner] = views_indep.simulate(cls.text[corner], netlist(corner), CELL, corner, out, jobs=2)
+
+    def misses(self, corner, text):
+        return views_indep.check(text, CELL, self.sim[corner])[0]
+
+    def assert_caught(self, corner, kind, want, **kw):
+        bad = vl.damage(self.text[corner], CELL, kind, **kw)
+        m = self.misses(corner, bad)
+        self.assertTrue(m, f"{corner} {kind} {kw} not caught")
+        self.assertTrue(any(want in x for x in m), m)
+
+    def test_committed_views_pass(self):
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                self.assertEqual(self.misses(corner, self.text[corner]), [])
+
+    def test_factor_two(self):
+        for corner in CORNERS:
+            for f in (2.0, 0.5):
+                for tab in vl.TIME_TABLES:
+                    with self.subTest(corner=corner, factor=f, table=tab):
+                        self.assert_caught(corner, "scale", tab, table=tab, factor=f)
+                for pin in ("inp", "inn", "vbias"):
+                    with self.subTest(corner=corner, factor=f, pin=pin):
+                        self.assert_caught(corner, "scale_cap", pin, pin=pin, factor=f)
+
+    def test_one_entry_doubled(self):
+        for corner in CORNERS:
+            for tab in vl.TIME_TABLES:
+                with self.subTest(corner=corner, table=tab):
+                    self.assert_caught(corner, "scale", f"{tab}[0][0]", table=tab, factor=2.0, entry=(0, 0))
+
+    def test_swapped_edge(self):
+        for corner in CORNERS:
+            for arc in ARCS:
+                for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+                    with self.subTest(corner=corner, arc=arc, tables=a):
+                        self.assert_caught(corner, "swap_edges", a, arc=arc, table=a, other=b)
+
+    def test_swapped_sense(self):
+        for corner in CORNERS:
+            for arc in ARCS:
+                with self.subTest(corner=corner, arc=arc):
+                    self.assert_caught(corner, "swap_sense", "timing_sense", arc=arc)
+
+    def test_min_for_max(self):
+        for corner in CORNERS:
+            for tab in vl.TIME_TABLES:
+                with self.subTest(corner=corner, table=tab):
+                    self.assert_caught(corner, "swap_loads", tab, table=tab)
+
+    def test_delay_halved(self):
+        for corner in CORNERS:
+            for arc in ARCS:
+                with self.subTest(corner=corner, arc=arc):
+                    self.assert_caught(corner, "scale", "cell_rise", arc=arc, table="cell_rise", factor=0.5)
+
+
+class ResimGate(unittest.TestCase):
+    def test_committed_views(self):
+        need_kit()
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                text = vl.lib_path(CELL, corner).read_text()
+                f = views_indep.lib_facts(text, CELL)
+                point = (len(f["slews"]) // 2, len(f["loads"]) // 2)
+                sim, _ = views_resim.simulate(text, netlist(corner), CELL, corner, RUN / f"resim_{corner}",
+                                              ("inp", "outp"), point)
+                misses, rows = views_resim.check(text, CELL, ("inp", "outp"), point, sim)
+                self.assertEqual(misses, [])
+                bad = vl.damage(text, CELL, "scale", table="cell_rise", factor=0.5)
+                self.assertTrue(views_resim.check(bad, CELL, ("inp", "outp"), point, sim)[0])
+
+
+class RegenGate(unittest.TestCase):
+    def test_typ_regenerates(self):
+        need_kit()
+        lib, ch = views_regen.regenerate(netlist("typ"), CELL, "typ", RUN / "regen_typ", jobs=2)
+        self.assertEqual(views_regen.compare(vl.lib_path(CELL, "typ"), lib), [])
+        self.assertEqual(len(ch["run_s"]["points"]), 9)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,211 @@
+"""Committed views against the spec, each other and the tools (no ngspice):
+
+- the Liberty views: indices = spec bench.slew_index_ps x load_index_ff, operating conditions =
+  spec corners (voltage, temperature), four arcs with the senses of a differential buffer;
+- the Verilog view: regenerated from cells/C/C.v and the typ Liberty it is the committed file,
+  its delays equal the Liberty look-up at spec [sta]; a changed delay is caught;
+- Icarus runs the view: an edge comes out with the arc's delay; the PRBS7 comes back bit for
+  bit, and a bits file with one bit flipped fails signoff/views_bits.py;
+- signoff/sta.sdc: regenerated it is the committed file, its values are spec [sta] (converted to
+  ns / pF); a changed period is caught;
+- OpenSTA reads both Liberty views (arc count, senses, delays = tables at the SDC point); a
+  table naming a missing template fails views_sta.
+Needs iverilog, vvp and sta on PATH (a missing tool fails, never skips).
+"""
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "signoff"))
+import views_lib as vl  # noqa: E402
+import views_sdc  # noqa: E402
+import views_sta  # noqa: E402
+import views_verilog  # noqa: E402
+import views_bits  # noqa: E402
+import prbs  # noqa: E402
+
+CELL = "cml_buf_x1"
+CORNERS = ("typ", "slow")
+VIEW = vl.VIEWS / f"{CELL}.v"
+
+
+def tool(name):
+    p = shutil.which(name)
+    if p is None:
+        raise AssertionError(f"{name} is not on PATH")
+    return p
+
+
+class LibertyViews(unittest.TestCase):
+    def test_indices_and_operating_conditions(self):
+        s = vl.spec.load()
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                text = vl.lib_path(CELL, corner).read_text()
+                lib = vl.liberty.parse(text)
+                oc = lib.one("operating_conditions", corner)
+                self.assertEqual(float(oc.attr("voltage")), s["corners"][corner]["vdd"])
+                self.assertEqual(float(oc.attr("temperature")), s["corners"][corner]["temp"])
+                self.assertEqual(lib.attr("default_operating_conditions"), corner)
+                arcs = vl.arc_tables_ps(text, CELL)
+                self.assertEqual(arcs and {k: d["sense"] for k, d in arcs.items()}, {
+                    ("inp", "outp"): "positive_unate", ("inn", "outp"): "negative_unate",
+                    ("inp", "outn"): "negative_unate", ("inn", "outn"): "positive_unate"})
+                for d in arcs.values():
+                    for tab in vl.TIME_TABLES:
+                        i1, i2, vals = d[tab]
+                        self.assertEqual([round(x, 9) for x in i1], s["bench"]["slew_index_ps"])
+                        self.assertEqual([round(x, 9) for x in i2], s["bench"]["load_index_ff"])
+                        self.assertTrue(all(v > 0 for row in vals for v in row))
+                caps = vl.input_caps_ff(text, CELL)
+                self.assertEqual(set(caps), {"inp", "inn", "vbias"})
+
+    def test_thresholds_are_cml_levels(self):
+        """Every threshold lies in the CML range (above 50 % of VDD), rise and fall transitions differ."""
+        for corner in CORNERS:
+            lib = vl.liberty.parse(vl.lib_path(CELL, corner).read_text())
+            pct = {k: float(lib.attr(k)) for k in vl.REL_ATTRS if "threshold" in k}
+            self.assertTrue(all(50 < v < 100 for v in pct.values()), pct)
+            self.assertLess(pct["slew_lower_threshold_pct_rise"], pct["slew_upper_threshold_pct_rise"])
+            for d in vl.arc_tables_ps(vl.lib_path(CELL, corner).read_text(), CELL).values():
+                r, f = d["rise_transition"][2], d["fall_transition"][2]
+                for i, row in enumerate(r):
+                    for j, v in enumerate(row):
+                        self.assertGreater(v, 1.1 * f[i][j], (corner, i, j))
+
+
+class VerilogView(unittest.TestCase):
+    def test_regenerates_to_the_committed_file(self):
+        self.assertEqual(views_verilog.generate(CELL, vl.lib_path(CELL, "typ")), VIEW.read_text())
+
+    def test_delays_equal_the_liberty(self):
+        misses, d = views_verilog.check(CELL, vl.lib_path(CELL, "typ"), VIEW)
+        self.assertEqual(misses, [])
+        self.assertEqual(len(d), 8)
+        text = VIEW.read_text()
+        bad = re.sub(r"(D_INN_OUTN_FALL\s*=\s*)([0-9.]+)", lambda m: m.group(1) + f"{float(m.group(2)) + 0.01:.3f}", text)
+        self.assertNotEqual(bad, text)
+        with tempfile.TemporaryDirectory() as t:
+            p = pathlib.Path(t) / "v.v"
+            p.write_text(bad)
+            misses, _ = views_verilog.check(CELL, vl.lib_path(CELL, "typ"), p)
+            self.assertEqual(len(misses), 1, misses)
+
+    def test_icarus_edge_delays(self):
+        """inp rises / inn falls at 1000 ps: outp rises after D_INP_OUTP_RISE (from inp: same time
+        step), outn falls after D_INP_OUTN_FALL; and back."""
+        tool("iverilog")
+        tool("vvp")
+        d = views_verilog.view_delays(VIEW.read_text())
+        tb = f"""`timescale 1ps/1fs
+module tb;
+  reg a, b; wire p, n;
+  {CELL} u (.inp(a), .inn(b), .outp(p), .outn(n), .vbias(1'b0), .VDD(), .VSS());
+  initial begin
+    a = 0; b = 1;
+    #1000 a = 1; b = 0;
+    #1000 a = 0; b = 1;
+    #1000 $finish;
+  end
+  always @(p) $display("P %0.3f %b", $realtime, p);
+  always @(n) $display("N %0.3f %b", $realtime, n);
+endmodule
+"""
+        with tempfile.TemporaryDirectory() as t:
+            t = pathlib.Path(t)
+            (t / "tb.v").write_text(tb)
+            subprocess.run(["iverilog", "-g2012", "-o", str(t / "a.vvp"), str(t / "tb.v"), str(VIEW)],
+                           check=True, capture_output=True)
+            out = subprocess.run(["vvp", "-n", str(t / "a.vvp")], check=True, capture_output=True,
+                                 text=True).stdout
+        ev = re.findall(r"^([PN]) ([0-9.]+) ([01x])$", out, re.M)
+        got = {(k, v): float(tt) for k, tt, v in ev if float(tt) > 500}
+        self.assertAlmostEqual(got[("P", "1")], 1000 + d["D_INP_OUTP_RISE"], places=3)
+        self.assertAlmostEqual(got[("N", "0")], 1000 + d["D_INP_OUTN_FALL"], places=3)
+        self.assertAlmostEqual(got[("P", "0")], 2000 + d["D_INP_OUTP_FALL"], places=3)
+        self.assertAlmostEqual(got[("N", "1")], 2000 + d["D_INP_OUTN_RISE"], places=3)
+
+    def test_prbs_bits_and_a_flipped_bit(self):
+        tool("iverilog")
+        rate = vl.spec.load()["bench"]["rates_gbps"][0]
+        bits = [str(b) for b in prbs.spec_bits()]
+        with tempfile.TemporaryDirectory() as t:
+            t = pathlib.Path(t)
+            bench = t / "bench"
+            bench.mkdir()
+            tag = views_bits.rate_tag(rate)
+            (bench / f"bits_{tag}.txt").write_text("".join(b + "\n" for b in bits))
+            cmd = [sys.executable, str(ROOT / "signoff" / "views_bits.py"), "--cell", CELL,
+                   "--rate", str(rate), "--bits-dir", str(bench), "--view", str(VIEW)]
+            r = subprocess.run(cmd + ["--out", str(t / "run1")], capture_output=True, text=True)
+            self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+            self.assertEqual((t / "run1" / f"vbits_{tag}.txt").read_text().split(), bits)
+            flipped = list(bits)
+            flipped[100] = "1" if flipped[100] == "0" else "0"
+            (bench / f"bits_{tag}.txt").write_text("".join(b + "\n" for b in flipped))
+            r = subprocess.run(cmd + ["--out", str(t / "run2")], capture_output=True, text=True)
+            self.assertNotEqual(r.returncode, 0, r.stdout)
+            self.assertIn("first at bit 100", r.stdout)
+
+
+class Sdc(unittest.TestCase):
+    def test_sdc_is_the_spec(self):
+        text = views_sdc.SDC.read_text()
+        self.assertEqual(text, views_sdc.text())
+        self.assertEqual(views_sdc.check(text), [])
+        s = vl.spec.load()["sta"]
+        got = views_sdc.read(text)
+        self.assertAlmostEqual(got["period"][0] * 1000.0, s["period_ps"])
+        self.assertAlmostEqual(got["input_transition"][0] * 1000.0, s["input_transition_ps"])
+        self.assertAlmostEqual(got["load"][0] * 1000.0, s["load_ff"])
+        self.assertEqual(got["derate_early"][0], s["derate_early"])
+        self.assertEqual(got["derate_late"][0], s["derate_late"])
+
+    def test_changed_period_is_caught(self):
+        text = views_sdc.SDC.read_text()
+        bad = re.sub(r"-period (\S+)", lambda m: f"-period {float(m.group(1)) * 1.5:g}", text)
+        self.assertEqual(len(views_sdc.check(bad)), 1)
+
+
+class OpenSta(unittest.TestCase):
+    def test_reads_both_views(self):
+        tool("sta")
+        with tempfile.TemporaryDirectory() as t:
+            for corner in CORNERS:
+                with self.subTest(corner=corner):
+                    view = VIEW if corner == "typ" else None
+                    misses, got = views_sta.check(vl.lib_path(CELL, corner), CELL,
+                                                  pathlib.Path(t) / corner, views_sdc.SDC, view)
+                    self.assertEqual(misses, [])
+                    self.assertEqual(len(got), 16)      # 4 arcs x (2 delays + 2 slews)
+
+    def test_missing_template_fails(self):
+        tool("sta")
+        text = vl.lib_path(CELL, "typ").read_text()
+        bad = re.sub(r"cell_fall \(\S+\)", "cell_fall (no_such_template)", text, count=1)
+        self.assertNotEqual(bad, text)
+        with tempfile.TemporaryDirectory() as t:
+            p = pathlib.Path(t) / "bad.lib"
+            p.write_text(bad)
+            misses, _ = views_sta.check(p, CELL, pathlib.Path(t) / "run", views_sdc.SDC)
+        self.assertTrue(any("no_such_template" in m for m in misses), misses)
+
+    def test_dropped_arc_fails(self):
+        tool("sta")
+        lib = vl.liberty.parse(vl.lib_path(CELL, "typ").read_text())
+        pin = vl.liberty.cell(lib, CELL).one("pin", "outn")
+        pin.groups = [g for g in pin.groups if g.attr("related_pin") != "inn"]
+        with tempfile.TemporaryDirectory() as t:
+            p = pathlib.Path(t) / "three.lib"
+            p.write_text(vl.dump(lib))
+            misses, _ = views_sta.check(p, CELL, pathlib.Path(t) / "run", views_sdc.SDC)
+        self.assertTrue(any("not the cell's" in m for m in misses), misses)
+
+
+if __name__ == "__main__":
+    unittest.main()
