@@ -1,0 +1,225 @@
+"""LEF-vs-GDS gate.
+
+    $PYTHON_EXE signoff/lef_check.py --lef L --gds G --top T [--out DIR]
+
+(a) OpenROAD reads the kit's tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), then L.
+    Any LEFPARS / ODB error or warning while reading L fails (OpenROAD discards a whole file
+    on a parse error, e.g. `MACRO name ;`), and so does a MACRO of L missing after the read.
+(b) Macro T: each PIN's PORT RECT / POLYGON must lie on one GDS shape of the same layer (the
+    layer's drawing purpose, through the kit's sg13g2.map) that carries a label with the pin's
+    name (the map's NAME layer, where the kit LVS reads labels). A pin moved off its shape fails.
+(c) SIZE equals the GDS prBoundary outline when the cell has one; ORIGIN and the FOREIGN offset
+    must be 0 0 (other offsets are not supported here and fail rather than be guessed).
+"""
+import argparse
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gatelib as g  # noqa: E402
+
+GATE = "lefcheck"
+
+
+# ---------------------------------------------------------------- a small LEF reader
+
+def _strip(text):
+    """LEF text without comments and PROPERTYDEFINITIONS (whose `MACRO name TYPE ;` is no macro)."""
+    text = re.sub(r"#[^\n]*", "", text)
+    return re.sub(r"\bPROPERTYDEFINITIONS\b.*?\bEND\s+PROPERTYDEFINITIONS\b", "", text, flags=re.S)
+
+
+def _tokens(text):
+    text = _strip(text)
+    return re.findall(r'"[^"]*"|;|[^\s;]+', text)
+
+
+def parse_lef(path):
+    """{macro: {'size':(w,h), 'origin':(x,y), 'foreign':(name,(x,y)), 'pins':{name:[(layer, kind, coords)]}}}."""
+    toks = _tokens(pathlib.Path(path).read_text(errors="replace"))
+    macros, i = {}, 0
+    while i < len(toks):
+        if toks[i] == "MACRO" and i + 1 < len(toks):
+            name = toks[i + 1]
+            m = macros[name] = {"size": None, "origin": (0.0, 0.0), "foreign": None, "pins": {}}
+            i += 2
+            pin, layer, in_port, in_obs = None, None, False, False
+            while i < len(toks) and not (toks[i] == "END" and i + 1 < len(toks) and toks[i + 1] == name
+                                          and pin is None and not in_obs):
+                t = toks[i]
+                if t == "SIZE" and pin is None:
+                    m["size"] = (float(toks[i + 1]), float(toks[i + 3]))
+                    i += 4
+                elif t == "ORIGIN" and pin is None:
+                    m["origin"] = (float(toks[i + 1]), float(toks[i + 2]))
+                    i += 3
+                elif t == "FOREIGN" and pin is None:
+                    pt = (0.0, 0.0)
+                    if i + 3 < len(toks) and toks[i + 2] != ";":
+                        pt = (float(toks[i + 2]), float(toks[i + 3]))
+                    m["foreign"] = (toks[i + 1], pt)
+                    i += 2
+                elif t == "PIN" and pin is None and not in_obs:
+                    pin = toks[i + 1]
+                    m["pins"].setdefault(pin, [])
+                    i += 2
+                elif t == "OBS" and pin is None:
+                    in_obs = True
+                    i += 1
+                elif t == "PORT":
+                    in_port, layer = True, None
+                    i += 1
+                elif t == "END" and in_port:
+                    in_port = False
+                    i += 1
+                elif t == "END" and in_obs:
+                    in_obs = False
+                    i += 1
+                elif t == "END" and pin is not None and i + 1 < len(toks) and toks[i + 1] == pin:
+                    pin = None
+                    i += 2
+                elif t == "LAYER" and (in_port or in_obs):
+                    layer = toks[i + 1]
+                    i += 2
+                elif t in ("RECT", "POLYGON") and in_port and pin is not None:
+                    j = i + 1
+                    vals = []
+                    while toks[j] != ";":
+                        if toks[j] == "MASK":
+                            j += 2
+                            continue
+                        vals.append(float(toks[j]))
+                        j += 1
+                    m["pins"][pin].append((layer, t, vals))
+                    i = j + 1
+                else:
+                    i += 1
+            i += 2
+        else:
+            i += 1
+    return macros
+
+
+# ---------------------------------------------------------------- (a) OpenROAD
+
+def openroad_read(lef, out):
+    tech = g.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    names = re.findall(r"^\s*MACRO\s+([^\s;]+)", _strip(pathlib.Path(lef).read_text(errors="replace")), re.M)
+    tcl = out / "read_lef.tcl"
+    lines = [f"read_lef {{{tech}}}", 'puts "=== pitail: tech read"', f"read_lef {{{pathlib.Path(lef).resolve()}}}",
+             "set db [ord::get_db]"]
+    for n in names:
+        lines.append(f'if {{[$db findMaster {{{n}}}] ne "NULL" && [$db findMaster {{{n}}}] ne ""}} '
+                     f'{{ puts "=== pitail: found {n}" }} else {{ puts "=== pitail: missing {n}" }}')
+    tcl.write_text("\n".join(lines) + "\n")
+    log = out / "openroad.log"
+    rc, secs = g.run(["openroad", "-no_init", "-no_splash", "-exit", tcl], log)
+    text = log.read_text(errors="replace")
+    problems = []
+    if "=== pitail: tech read" not in text:
+        problems.append("the kit tech LEF did not read")
+    after = text.split("=== pitail: tech read", 1)[-1]
+    for ln in after.splitlines():
+        if re.search(r"\[(ERROR|WARNING)\s|LEFPARS|^Error", ln):
+            problems.append(ln.strip())
+    if not names:
+        problems.append(f"no MACRO in {lef}")
+    for n in names:
+        if f"=== pitail: found {n}" not in text:
+            problems.append(f"macro {n} missing after read")
+    if rc != 0 and not problems:
+        problems.append(f"openroad exit {rc}")
+    return problems, names, secs
+
+
+# ---------------------------------------------------------------- (b) pins on labelled shapes
+
+def pin_check(macro, ly, cell):
+    import klayout.db as db
+    lmap = g.lef_layer_map()
+    dbu = ly.dbu
+    problems, n_shapes = [], 0
+    cache = {}
+    for pin, shapes in macro["pins"].items():
+        if not shapes:
+            problems.append(f"pin {pin}: no PORT shape")
+        for layer, kind, vals in shapes:
+            if layer not in lmap or "shape" not in lmap[layer] or "label" not in lmap[layer]:
+                problems.append(f"pin {pin}: LEF layer {layer} has no drawing/label layer in the kit map")
+                continue
+            if layer not in cache:
+                polys = g.region(ly, cell, lmap[layer]["shape"]).merged()
+                cache[layer] = (polys, g.texts(ly, cell, lmap[layer]["label"]))
+            polys, labels = cache[layer]
+            pts = [p for s, p in labels if s == pin]
+            probe = db.Region()
+            for p in pts:
+                probe.insert(db.Box(round(p.x / dbu) - 1, round(p.y / dbu) - 1, round(p.x / dbu) + 1, round(p.y / dbu) + 1))
+            carrying = polys.interacting(probe) if pts else db.Region()
+            if (kind == "RECT" and len(vals) != 4) or (kind == "POLYGON" and (len(vals) < 6 or len(vals) % 2)):
+                problems.append(f"pin {pin}: malformed {kind} {vals}")
+                continue
+            if kind == "RECT":
+                x1, y1, x2, y2 = vals
+                shape = db.Region(db.DBox(x1, y1, x2, y2).to_itype(dbu))
+                desc = f"RECT {x1} {y1} {x2} {y2}"
+            else:
+                shape = db.Region(db.DPolygon([db.DPoint(vals[k], vals[k + 1])
+                                               for k in range(0, len(vals), 2)]).to_itype(dbu))
+                desc = f"POLYGON {' '.join(str(v) for v in vals)}"
+            n_shapes += 1
+            if not pts:
+                problems.append(f"pin {pin}: no label '{pin}' on {layer} ({lmap[layer]['label']}) in the GDS")
+            elif not (shape - carrying).is_empty():
+                under = "not on any shape" if (shape & polys).is_empty() else "not within one shape"
+                problems.append(f"pin {pin} {layer} {desc}: {under} of {layer} carrying label '{pin}'")
+    return problems, n_shapes
+
+
+def gate(lef, gds, top, out=None):
+    lef = pathlib.Path(lef).resolve()
+    if not lef.is_file():
+        raise g.GateFail(f"no LEF {lef}")
+    ly, cell = g.read_layout(gds, top)
+    out = g.run_dir(out or g.ROOT / "build" / "lef_check" / top)
+    problems, names, secs = openroad_read(lef, out)
+    macros = parse_lef(lef)
+    if top not in macros:
+        problems.append(f"no MACRO {top} in {lef.name} (macros: {sorted(macros)})")
+        n_shapes = 0
+    else:
+        m = macros[top]
+        if m["origin"] != (0.0, 0.0):
+            problems.append(f"ORIGIN {m['origin']}: only 0 0 is supported")
+        if m["foreign"] is None or m["foreign"][0] != top or m["foreign"][1] != (0.0, 0.0):
+            problems.append(f"FOREIGN {m['foreign']}: want {top} 0 0")
+        box = g.outline(ly, cell)
+        if m["size"] is None:
+            problems.append("no SIZE")
+        elif box is not None and (abs(m["size"][0] - box.width()) > ly.dbu / 2 or
+                                  abs(m["size"][1] - box.height()) > ly.dbu / 2 or
+                                  abs(box.left) > ly.dbu / 2 or abs(box.bottom) > ly.dbu / 2):
+            problems.append(f"SIZE {m['size'][0]} BY {m['size'][1]} vs GDS prBoundary {box}")
+        pp, n_shapes = pin_check(m, ly, cell)
+        problems += pp
+    for p in problems:
+        print("  " + p)
+    if problems:
+        raise g.GateFail(f"{len(problems)} problem(s) in {lef.name}: {problems[0]}")
+    return (f"{lef.name}: OpenROAD read {len(names)} macro(s) cleanly ({secs:.1f} s); "
+            f"{len(macros[top]['pins'])} pins, {n_shapes} port shapes on labelled GDS shapes")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out", help="run folder (default build/lef_check/<top>)")
+    a = ap.parse_args(argv)
+    g.gate_main(GATE, lambda: gate(a.lef, a.gds, a.top, a.out))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,166 @@
+"""LVS gate: the kit's run_lvs.py in deep mode, verdict from its log, plus a port-name check.
+
+    $PYTHON_EXE signoff/lvs.py --gds G --cdl C --top T --out DIR
+
+- run_lvs.py exits 0 on a mismatch: the verdict is read from DIR/<gds stem>.log
+  ("Congratulations! Netlists match." and no "Netlists don't match"), and the log must show
+  IGNORE_TOP_PORTS_MISMATCH false (the kit turns it on by itself for some SRAM cells).
+- Port names: every port of `.SUBCKT T` in the CDL must be a pin of the extracted top circuit,
+  and the layout net on that pin must be cross-referenced (lvsdb xref) to the schematic net of
+  the same name. Inputs swapped on a symmetric cell match as a netlist; only this sees it.
+On a mismatch the unmatched nets, devices and pins from the lvsdb are printed.
+"""
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gatelib as g  # noqa: E402
+
+GATE = "lvs"
+MATCH = "Congratulations! Netlists match."
+NOMATCH = "Netlists don't match"
+
+
+def _name(x):
+    if x is None:
+        return None
+    n = x.name() if callable(getattr(x, "name", None)) else x.name
+    return n if n else (x.expanded_name() if hasattr(x, "expanded_name") else "?")
+
+
+def xref_report(lvsdb, top):
+    """(pairs of the top circuit, list of text lines about non-matching objects)."""
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    lines, top_pair = [], None
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        an, bn = (a.name if a else None), (b.name if b else None)
+        if (an or "").lower() == top.lower() or (bn or "").lower() == top.lower():
+            top_pair = cp
+        if str(cp.status()) != "Match":
+            lines.append(f"circuit {an} <-> {bn}: {cp.status()}")
+        for np_ in xref.each_net_pair(cp):
+            if str(np_.status()) != "Match":
+                lines.append(f"  net {np_.first() and np_.first().expanded_name()} <-> "
+                             f"{np_.second() and np_.second().expanded_name()}: {np_.status()}")
+        for dp in xref.each_device_pair(cp):
+            if str(dp.status()) != "Match":
+                lines.append(f"  device {dp.first() and dp.first().expanded_name()} <-> "
+                             f"{dp.second() and dp.second().expanded_name()}: {dp.status()}")
+        for pp in xref.each_pin_pair(cp):
+            if str(pp.status()) != "Match":
+                lines.append(f"  pin {pp.first() and pp.first().name()} <-> "
+                             f"{pp.second() and pp.second().name()}: {pp.status()}")
+    return lvs, xref, top_pair, lines
+
+
+def log_messages(lvsdb):
+    """Comparer messages stored in the lvsdb (`M(E B('...'))`): [(severity, text)]."""
+    text = pathlib.Path(lvsdb).read_text(errors="replace")
+    out = []
+    for sev, msg in re.findall(r"M\((E|W|I)\s+B\('((?:[^'\\]|\\.)*)'\)", text):
+        out.append((sev, msg.replace("\\'", "'")))
+    return out
+
+
+def port_check(lvsdb, cdl, top):
+    """(problems, ports): problems is empty when every CDL port is a same-named, cross-referenced layout pin)."""
+    ports = g.parse_cdl_ports(cdl, top)
+    lvs, xref, cp, _ = xref_report(lvsdb, top)
+    lay = lvs.netlist().circuit_by_name(top)
+    if lay is None:
+        return [f"no circuit {top} in the extracted layout netlist"], ports
+    if cp is None:
+        return [f"no cross-reference for circuit {top}"], ports
+    pins = {}
+    for p in lay.each_pin():
+        pins.setdefault((p.name() or "").lower(), p)
+    net_xref = {}
+    for np_ in xref.each_net_pair(cp):
+        if np_.first() is not None:
+            net_xref[np_.first().cluster_id] = np_.second()
+    problems = []
+    for port in ports:
+        p = pins.get(port.lower())
+        if p is None:
+            problems.append(f"port {port}: no top-level pin of that name in the layout "
+                            f"(layout pins: {sorted(n for n in pins if n)})")
+            continue
+        net = lay.net_for_pin(p.id())
+        if net is None:
+            problems.append(f"port {port}: layout pin has no net")
+            continue
+        other = net_xref.get(net.cluster_id)
+        if other is None:
+            problems.append(f"port {port}: layout net {net.expanded_name()} is not cross-referenced")
+        elif (other.name or "").lower() != port.lower():
+            problems.append(f"port {port}: layout net {net.expanded_name()} is matched to schematic net "
+                            f"{other.name}")
+    extra = sorted(n for n in pins if n and n not in {q.lower() for q in ports})
+    if extra:
+        print(f"  note: layout pins not among the CDL ports (labels on other nets): {extra}")
+    return problems, ports
+
+
+def gate(gds, cdl, top, out):
+    gds = pathlib.Path(gds).resolve()
+    cdl = pathlib.Path(cdl).resolve()
+    g.read_layout(gds, top)
+    if not cdl.is_file():
+        raise g.GateFail(f"no CDL {cdl}")
+    ports = g.parse_cdl_ports(cdl, top)
+    out = g.run_dir(out)
+    runner = g.kit_klayout_tech() / "lvs" / "run_lvs.py"
+    cmd = [g.python_exe(), runner, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+           f"--run_dir={out}", "--run_mode=deep"]
+    rc, secs = g.run(cmd, out / "run_lvs.out")
+    stem = gds.name.split(".")[0]
+    log, lvsdb = out / f"{stem}.log", out / f"{stem}.lvsdb"
+    if not log.exists() or not lvsdb.exists():
+        raise g.GateFail(f"tool error: kit LVS exit {rc}, no {log.name} / {lvsdb.name} (see {out / 'run_lvs.out'})")
+    text = log.read_text(errors="replace")
+    # Ruby prints `false || nil` as an empty value: both mean off.
+    m = re.search(r"Selected IGNORE_TOP_PORTS_MISMATCH option: *(\S*)", text)
+    if m is None or m.group(1) not in ("", "false"):
+        raise g.GateFail(f"the kit run ignored top port mismatches (see {log})")
+    m = re.search(r"Selected IMPLICIT_NETS option: *(.*)", text)
+    if m is None or m.group(1).strip() != "(none)":
+        raise g.GateFail(f"the kit run joined nets implicitly (see {log})")
+    matched = MATCH in text and NOMATCH not in text
+    _, _, _, lines = xref_report(lvsdb, top)
+    lines += [f"comparer {'error' if sev == 'E' else 'warning'}: {msg}" for sev, msg in log_messages(lvsdb)
+              if sev in "EW"]
+    problems, _ = port_check(lvsdb, cdl, top)
+    (out / "lvs_summary.json").write_text(json.dumps(
+        {"gds": str(gds), "cdl": str(cdl), "top": top, "match": matched, "ports": ports,
+         "port_problems": problems, "xref_mismatches": lines, "seconds": round(secs, 2)}, indent=1))
+    for s in lines[:40]:
+        print("  " + s)
+    for s in problems:
+        print("  " + s)
+    if not matched:
+        raise g.GateFail(f"netlists don't match for {top} ({len(lines)} problems listed above; {lvsdb})")
+    if problems:
+        raise g.GateFail(f"netlists match but {len(problems)} port name(s) wrong: " +
+                         "; ".join(problems))
+    return f"netlists match, {len(ports)} ports by name ({', '.join(ports)}), kit LVS {secs:.1f} s"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--cdl", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out", required=True, help="run folder (made fresh)")
+    a = ap.parse_args(argv)
+    g.gate_main(GATE, lambda: gate(a.gds, a.cdl, a.top, a.out))
+
+
+if __name__ == "__main__":
+    main()
