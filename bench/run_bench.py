@@ -191,17 +191,26 @@ class Bench:
         deck.append(f"Vdutx vdd_x 0 {self.vdd}")
         deck += self.chain("x", "x_sp", "x_sn", "vdd_x")
         ts = self.s["bench"]["tstep_ps"]
+        # the solver's step is bounded by a fraction of the unit interval and otherwise set by its
+        # truncation-error control; read_tran puts the waveforms on the tstep grid
+        tmax = max(ts, self.s["bench"]["max_step_ui"] * 1000.0 / rate)
         vecs = "v(x_sp) v(x_sn) v(x_ip) v(x_in) v(x_op) v(x_on)"
-        deck += [f".tran {ts}p {tstop_ps:.6f}p 0 {ts}p", f".save {vecs}", ".control", "run",
+        deck += [f".tran {ts}p {tstop_ps:.6f}p 0 {tmax:g}p", f".save {vecs}", ".control", "run",
                  "set wr_singlescale", "set wr_vecnames", f"wrdata tran.txt {vecs}", ".endc"]
         return deck
 
-    @staticmethod
-    def read_tran(run_dir):
+    def read_tran(self, run_dir):
+        """Waveforms on a uniform grid of spec bench.tstep_ps (linear interpolation of the
+        solver's points), time in ps."""
         r = spice.read_wrdata(pathlib.Path(run_dir) / "tran.txt")
         w = {k: np.array(v) for k, v in r.items()}
-        w["t"] = w.pop("time") * 1e12
-        return w
+        t = w.pop("time") * 1e12
+        keep = np.concatenate(([True], np.diff(t) > 0))  # drop repeated time points
+        ts = self.s["bench"]["tstep_ps"]
+        grid = np.arange(0.0, t[keep][-1] + ts / 2, ts)
+        out = {k: np.interp(grid, t[keep], v[keep]) for k, v in w.items()}
+        out["t"] = grid
+        return out
 
     def delay(self):
         rate = min(self.s["bench"]["rates_gbps"])

@@ -1,18 +1,18 @@
 /*
  * Pitail cml_buf_x1, corner slow: mos_ss, res_wcs, 125 C, VDD 1.08 V.
  * Written by bench/liberty.py from bench/characterize.py (ngspice 45).
- * Netlist: cells/cml_buf_x1/cml_buf_x1.cdl
+ * Netlist: build/pex/cml_buf_x1/cml_buf_x1.spice
  * Regenerate, never edit by hand (signoff/views_regen.py compares).
  *
- * CML levels: the signals swing from VH = 1.0667 V (next to VDD) down to VL = 0.7213 V
- * (swing s = 0.3453 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
+ * CML levels: the signals swing from VH = 1.0665 V (next to VDD) down to VL = 0.7226 V
+ * (swing s = 0.3439 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
  * never be reached. Every threshold below is a fraction of the swing above VL, given as a
  * percentage of VDD (the Liberty convention), rounded to 0.01 %; the tables were measured at
  * the rounded levels.
- *   delay:       input and output at 0.5 of the swing = 0.89402 V = 82.78 % of VDD
+ *   delay:       input and output at 0.5 of the swing = 0.89456 V = 82.83 % of VDD
  *                (mid-swing: for complementary signals the differential zero crossing).
- *   transition:  0.5 -> 0.9 of the swing = 0.89402 V -> 1.03216 V
- *                = 82.78 % -> 95.57 % of VDD: the upper half, next to VDD, where a
+ *   transition:  0.5 -> 0.9 of the swing = 0.89456 V -> 1.03216 V
+ *                = 82.83 % -> 95.57 % of VDD: the upper half, next to VDD, where a
  *                rising output creeps up through the load resistor and a falling one is pulled
  *                down by the tail current, so rise and fall transitions differ at every point.
  *   Stimulus:    inp and inn complementary linear ramps VL <-> VH, the index_1 slew being the
@@ -45,13 +45,13 @@ library (pitail_cml_buf_x1_slow) {
     temperature : 125;
   }
   default_operating_conditions : slow;
-  input_threshold_pct_rise : 82.78;
-  output_threshold_pct_rise : 82.78;
-  slew_lower_threshold_pct_rise : 82.78;
+  input_threshold_pct_rise : 82.83;
+  output_threshold_pct_rise : 82.83;
+  slew_lower_threshold_pct_rise : 82.83;
   slew_upper_threshold_pct_rise : 95.57;
-  input_threshold_pct_fall : 82.78;
-  output_threshold_pct_fall : 82.78;
-  slew_lower_threshold_pct_fall : 82.78;
+  input_threshold_pct_fall : 82.83;
+  output_threshold_pct_fall : 82.83;
+  slew_lower_threshold_pct_fall : 82.83;
   slew_upper_threshold_pct_fall : 95.57;
   slew_derate_from_library : 1;
   lu_table_template (pitail_delay_3x3) {
@@ -73,23 +73,23 @@ library (pitail_cml_buf_x1_slow) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0071632;
-      rise_capacitance : 0.0071605;
-      fall_capacitance : 0.0071660;
+      capacitance : 0.0103422;
+      rise_capacitance : 0.0103328;
+      fall_capacitance : 0.0103516;
     }
     pin (inn) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0071632;
-      rise_capacitance : 0.0071605;
-      fall_capacitance : 0.0071660;
+      capacitance : 0.0103422;
+      rise_capacitance : 0.0103328;
+      fall_capacitance : 0.0103516;
     }
     pin (vbias) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0128915;
+      capacitance : 0.0150649;
     }
     pin (outp) {
       direction : output;
@@ -104,36 +104,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009005, 0.017399, 0.038307", \
-            "0.007466, 0.018107, 0.039778", \
-            "0.005336, 0.016740, 0.041596" \
+            "0.013705, 0.021569, 0.042939", \
+            "0.012430, 0.022839, 0.044219", \
+            "0.010367, 0.021697, 0.046397" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.010528, 0.017307, 0.037550", \
-            "0.012911, 0.022601, 0.041246", \
-            "0.015212, 0.026186, 0.049413" \
+            "0.014096, 0.021183, 0.041930", \
+            "0.017704, 0.026950, 0.045184", \
+            "0.020220, 0.031030, 0.053832" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014665, 0.032941, 0.082876", \
-            "0.031712, 0.039562, 0.083011", \
-            "0.059024, 0.062045, 0.090085" \
+            "0.018782, 0.038647, 0.089089", \
+            "0.032770, 0.043709, 0.089225", \
+            "0.061135, 0.064134, 0.095426" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009180, 0.012825, 0.028445", \
-            "0.025763, 0.029506, 0.039173", \
-            "0.052005, 0.054794, 0.064716" \
+            "0.009394, 0.013728, 0.030142", \
+            "0.026073, 0.030022, 0.039825", \
+            "0.051814, 0.055110, 0.065292" \
           );
         }
       }
@@ -145,36 +145,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009008, 0.017402, 0.038310", \
-            "0.007475, 0.018116, 0.039787", \
-            "0.005354, 0.016758, 0.041615" \
+            "0.013706, 0.021570, 0.042940", \
+            "0.012433, 0.022841, 0.044221", \
+            "0.010373, 0.021703, 0.046403" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.010525, 0.017304, 0.037547", \
-            "0.012902, 0.022592, 0.041236", \
-            "0.015193, 0.026167, 0.049395" \
+            "0.014095, 0.021182, 0.041929", \
+            "0.017701, 0.026947, 0.045181", \
+            "0.020215, 0.031025, 0.053827" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014665, 0.032941, 0.082876", \
-            "0.031712, 0.039562, 0.083011", \
-            "0.059024, 0.062045, 0.090085" \
+            "0.018782, 0.038647, 0.089089", \
+            "0.032770, 0.043709, 0.089225", \
+            "0.061135, 0.064134, 0.095426" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009180, 0.012825, 0.028445", \
-            "0.025763, 0.029506, 0.039173", \
-            "0.052005, 0.054794, 0.064716" \
+            "0.009394, 0.013728, 0.030142", \
+            "0.026073, 0.030022, 0.039825", \
+            "0.051814, 0.055110, 0.065292" \
           );
         }
       }
@@ -192,36 +192,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009008, 0.017402, 0.038310", \
-            "0.007475, 0.018116, 0.039787", \
-            "0.005354, 0.016758, 0.041615" \
+            "0.013706, 0.021570, 0.042940", \
+            "0.012433, 0.022841, 0.044221", \
+            "0.010373, 0.021703, 0.046403" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.010525, 0.017304, 0.037547", \
-            "0.012902, 0.022592, 0.041236", \
-            "0.015193, 0.026167, 0.049395" \
+            "0.014095, 0.021182, 0.041929", \
+            "0.017701, 0.026947, 0.045181", \
+            "0.020215, 0.031025, 0.053827" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014665, 0.032941, 0.082876", \
-            "0.031712, 0.039562, 0.083011", \
-            "0.059024, 0.062045, 0.090085" \
+            "0.018782, 0.038647, 0.089089", \
+            "0.032770, 0.043709, 0.089225", \
+            "0.061135, 0.064134, 0.095426" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009180, 0.012825, 0.028445", \
-            "0.025763, 0.029506, 0.039173", \
-            "0.052005, 0.054794, 0.064716" \
+            "0.009394, 0.013728, 0.030142", \
+            "0.026073, 0.030022, 0.039825", \
+            "0.051814, 0.055110, 0.065292" \
           );
         }
       }
@@ -233,36 +233,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009005, 0.017399, 0.038307", \
-            "0.007466, 0.018107, 0.039778", \
-            "0.005336, 0.016740, 0.041596" \
+            "0.013705, 0.021569, 0.042939", \
+            "0.012430, 0.022839, 0.044219", \
+            "0.010367, 0.021697, 0.046397" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.010528, 0.017307, 0.037550", \
-            "0.012911, 0.022601, 0.041246", \
-            "0.015212, 0.026186, 0.049413" \
+            "0.014096, 0.021183, 0.041930", \
+            "0.017704, 0.026950, 0.045184", \
+            "0.020220, 0.031030, 0.053832" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014665, 0.032941, 0.082876", \
-            "0.031712, 0.039562, 0.083011", \
-            "0.059024, 0.062045, 0.090085" \
+            "0.018782, 0.038647, 0.089089", \
+            "0.032770, 0.043709, 0.089225", \
+            "0.061135, 0.064134, 0.095426" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009180, 0.012825, 0.028445", \
-            "0.025763, 0.029506, 0.039173", \
-            "0.052005, 0.054794, 0.064716" \
+            "0.009394, 0.013728, 0.030142", \
+            "0.026073, 0.030022, 0.039825", \
+            "0.051814, 0.055110, 0.065292" \
           );
         }
       }

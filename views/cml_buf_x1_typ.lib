@@ -1,18 +1,18 @@
 /*
  * Pitail cml_buf_x1, corner typ: mos_tt, res_typ, 27 C, VDD 1.2 V.
  * Written by bench/liberty.py from bench/characterize.py (ngspice 45).
- * Netlist: cells/cml_buf_x1/cml_buf_x1.cdl
+ * Netlist: build/pex/cml_buf_x1/cml_buf_x1.spice
  * Regenerate, never edit by hand (signoff/views_regen.py compares).
  *
- * CML levels: the signals swing from VH = 1.1953 V (next to VDD) down to VL = 0.8180 V
- * (swing s = 0.3773 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
+ * CML levels: the signals swing from VH = 1.1952 V (next to VDD) down to VL = 0.8205 V
+ * (swing s = 0.3746 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
  * never be reached. Every threshold below is a fraction of the swing above VL, given as a
  * percentage of VDD (the Liberty convention), rounded to 0.01 %; the tables were measured at
  * the rounded levels.
- *   delay:       input and output at 0.5 of the swing = 1.00668 V = 83.89 % of VDD
+ *   delay:       input and output at 0.5 of the swing = 1.00788 V = 83.99 % of VDD
  *                (mid-swing: for complementary signals the differential zero crossing).
- *   transition:  0.5 -> 0.9 of the swing = 1.00668 V -> 1.15764 V
- *                = 83.89 % -> 96.47 % of VDD: the upper half, next to VDD, where a
+ *   transition:  0.5 -> 0.9 of the swing = 1.00788 V -> 1.15776 V
+ *                = 83.99 % -> 96.48 % of VDD: the upper half, next to VDD, where a
  *                rising output creeps up through the load resistor and a falling one is pulled
  *                down by the tail current, so rise and fall transitions differ at every point.
  *   Stimulus:    inp and inn complementary linear ramps VL <-> VH, the index_1 slew being the
@@ -45,14 +45,14 @@ library (pitail_cml_buf_x1_typ) {
     temperature : 27;
   }
   default_operating_conditions : typ;
-  input_threshold_pct_rise : 83.89;
-  output_threshold_pct_rise : 83.89;
-  slew_lower_threshold_pct_rise : 83.89;
-  slew_upper_threshold_pct_rise : 96.47;
-  input_threshold_pct_fall : 83.89;
-  output_threshold_pct_fall : 83.89;
-  slew_lower_threshold_pct_fall : 83.89;
-  slew_upper_threshold_pct_fall : 96.47;
+  input_threshold_pct_rise : 83.99;
+  output_threshold_pct_rise : 83.99;
+  slew_lower_threshold_pct_rise : 83.99;
+  slew_upper_threshold_pct_rise : 96.48;
+  input_threshold_pct_fall : 83.99;
+  output_threshold_pct_fall : 83.99;
+  slew_lower_threshold_pct_fall : 83.99;
+  slew_upper_threshold_pct_fall : 96.48;
   slew_derate_from_library : 1;
   lu_table_template (pitail_delay_3x3) {
     variable_1 : input_net_transition;
@@ -73,23 +73,23 @@ library (pitail_cml_buf_x1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0074530;
-      rise_capacitance : 0.0074506;
-      fall_capacitance : 0.0074554;
+      capacitance : 0.0106407;
+      rise_capacitance : 0.0106309;
+      fall_capacitance : 0.0106505;
     }
     pin (inn) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0074530;
-      rise_capacitance : 0.0074506;
-      fall_capacitance : 0.0074554;
+      capacitance : 0.0106407;
+      rise_capacitance : 0.0106309;
+      fall_capacitance : 0.0106505;
     }
     pin (vbias) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0128411;
+      capacitance : 0.0151147;
     }
     pin (outp) {
       direction : output;
@@ -104,36 +104,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007968, 0.015793, 0.034667", \
-            "0.007393, 0.016762, 0.036441", \
-            "0.006666, 0.016704, 0.038680" \
+            "0.012546, 0.019555, 0.038885", \
+            "0.011726, 0.020933, 0.040576", \
+            "0.011140, 0.021089, 0.042980" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009219, 0.015232, 0.033430", \
-            "0.010638, 0.019355, 0.036538", \
-            "0.011650, 0.021537, 0.042534" \
+            "0.012805, 0.018678, 0.037396", \
+            "0.015036, 0.023362, 0.039985", \
+            "0.016239, 0.025975, 0.046618" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013786, 0.029968, 0.075578", \
-            "0.030045, 0.036635, 0.075783", \
-            "0.053284, 0.057518, 0.082726" \
+            "0.017111, 0.035183, 0.081307", \
+            "0.031023, 0.040522, 0.081398", \
+            "0.055606, 0.059761, 0.087790" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007999, 0.011234, 0.025362", \
-            "0.022610, 0.025984, 0.035196", \
-            "0.045947, 0.048470, 0.057526" \
+            "0.008544, 0.011968, 0.026856", \
+            "0.022942, 0.026502, 0.035628", \
+            "0.045876, 0.048818, 0.058120" \
           );
         }
       }
@@ -145,36 +145,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007971, 0.015796, 0.034669", \
-            "0.007401, 0.016770, 0.036449", \
-            "0.006681, 0.016719, 0.038695" \
+            "0.012551, 0.019560, 0.038890", \
+            "0.011741, 0.020948, 0.040591", \
+            "0.011170, 0.021119, 0.043010" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009217, 0.015229, 0.033428", \
-            "0.010630, 0.019347, 0.036530", \
-            "0.011635, 0.021522, 0.042518" \
+            "0.012800, 0.018673, 0.037391", \
+            "0.015021, 0.023347, 0.039970", \
+            "0.016209, 0.025945, 0.046588" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013786, 0.029968, 0.075578", \
-            "0.030045, 0.036635, 0.075783", \
-            "0.053284, 0.057518, 0.082726" \
+            "0.017111, 0.035183, 0.081307", \
+            "0.031023, 0.040522, 0.081398", \
+            "0.055606, 0.059761, 0.087790" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007999, 0.011234, 0.025362", \
-            "0.022610, 0.025984, 0.035196", \
-            "0.045947, 0.048470, 0.057526" \
+            "0.008544, 0.011968, 0.026856", \
+            "0.022942, 0.026502, 0.035628", \
+            "0.045876, 0.048818, 0.058120" \
           );
         }
       }
@@ -192,36 +192,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007971, 0.015796, 0.034669", \
-            "0.007401, 0.016770, 0.036449", \
-            "0.006681, 0.016719, 0.038695" \
+            "0.012551, 0.019560, 0.038890", \
+            "0.011741, 0.020948, 0.040591", \
+            "0.011170, 0.021119, 0.043010" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009217, 0.015229, 0.033428", \
-            "0.010630, 0.019347, 0.036530", \
-            "0.011635, 0.021522, 0.042518" \
+            "0.012800, 0.018673, 0.037391", \
+            "0.015021, 0.023347, 0.039970", \
+            "0.016209, 0.025945, 0.046588" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013786, 0.029968, 0.075578", \
-            "0.030045, 0.036635, 0.075783", \
-            "0.053284, 0.057518, 0.082726" \
+            "0.017111, 0.035183, 0.081307", \
+            "0.031023, 0.040522, 0.081398", \
+            "0.055606, 0.059761, 0.087790" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007999, 0.011234, 0.025362", \
-            "0.022610, 0.025984, 0.035196", \
-            "0.045947, 0.048470, 0.057526" \
+            "0.008544, 0.011968, 0.026856", \
+            "0.022942, 0.026502, 0.035628", \
+            "0.045876, 0.048818, 0.058120" \
           );
         }
       }
@@ -233,36 +233,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007968, 0.015793, 0.034667", \
-            "0.007393, 0.016762, 0.036441", \
-            "0.006666, 0.016704, 0.038680" \
+            "0.012546, 0.019555, 0.038885", \
+            "0.011726, 0.020933, 0.040576", \
+            "0.011140, 0.021089, 0.042980" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009219, 0.015232, 0.033430", \
-            "0.010638, 0.019355, 0.036538", \
-            "0.011650, 0.021537, 0.042534" \
+            "0.012805, 0.018678, 0.037396", \
+            "0.015036, 0.023362, 0.039985", \
+            "0.016239, 0.025975, 0.046618" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013786, 0.029968, 0.075578", \
-            "0.030045, 0.036635, 0.075783", \
-            "0.053284, 0.057518, 0.082726" \
+            "0.017111, 0.035183, 0.081307", \
+            "0.031023, 0.040522, 0.081398", \
+            "0.055606, 0.059761, 0.087790" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.007999, 0.011234, 0.025362", \
-            "0.022610, 0.025984, 0.035196", \
-            "0.045947, 0.048470, 0.057526" \
+            "0.008544, 0.011968, 0.026856", \
+            "0.022942, 0.026502, 0.035628", \
+            "0.045876, 0.048818, 0.058120" \
           );
         }
       }

@@ -1,0 +1,127 @@
+# Pitail: CML cells for IHP SG13G2.
+#
+#   make        build every cell and sign it off into build/ (template, DRC, LVS, abutment, XOR,
+#               LEF in OpenROAD, klayout-pex, benches at every corner, view gates, datasheet)
+#   make test   everything `make` does, then the engine's and every gate's own tests, the planted
+#               faults and the damaged copies
+#
+# Other targets: engine, cells, views (rewrite views/ from the extracted netlists), reports
+# (rewrite reports/ from the benches), unmet (print reports/unmet.tsv), clean.
+# Variables: CELLS, PYTHON_EXE, PDK_ROOT, JOBS (ngspice runs at once: 2 from 4 cores up, else 1).
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+MAKEFLAGS += --no-print-directory
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE PDK_ROOT
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+JOBS ?= $(shell [ "$$(nproc)" -ge 4 ] && echo 2 || echo 1)
+CELLS ?= cml_buf_x1
+CORNERS := typ slow
+
+ENGINE := engine/target/release/pitail
+ENGINE_SRC := $(wildcard engine/src/*.rs) engine/Cargo.toml engine/Cargo.lock
+PCELL_SRC := $(wildcard pcell/*.py)
+KPEX := build/venv-kpex/bin/kpex
+PY := $(PYTHON_EXE)
+RATE_CHECK := 10
+
+.DEFAULT_GOAL := all
+.PHONY: all engine cells signoff views reports unmet test test-engine test-py test-faults clean nokit-check
+
+all: nokit-check $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv
+	@echo "make: every cell built and signed off: $(CELLS)"
+	@$(MAKE) unmet
+
+nokit-check:
+	@test -d "$(KIT)/libs.tech/klayout" || { echo "nokit: the kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+engine: $(ENGINE)
+$(ENGINE): $(ENGINE_SRC)
+	cd engine && cargo build --release --locked
+	@touch $@
+
+$(KPEX):
+	bash .ci/install_kpex.sh
+
+cells: $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
+
+# ---- one cell: build, sign off, extract, bench, check its views ---------------------------
+define CELL_RULES
+build/cells/$(1)/$(1).gds: $(ENGINE) $(PCELL_SRC) spec/pitail.toml cells/$(1)/params.toml | nokit-check
+	klayout -zz -r pcell/build_cell.py -rd params=cells/$(1)/params.toml -rd out=build/cells/$(1)
+
+build/signoff/$(1)/gates.ok: build/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl
+	$(PY) signoff/template.py --gds build/cells/$(1)/$(1).gds --top $(1) --lef build/cells/$(1)/$(1).lef
+	$(PY) signoff/drc.py --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/drc
+	$(PY) signoff/lvs.py --gds build/cells/$(1)/$(1).gds --cdl cells/$(1)/$(1).cdl --top $(1) --out build/signoff/$(1)/lvs
+	$(PY) signoff/abut.py --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/abut/$(1)_abut.gds \
+	    --top2 $(1)_abut --drc-out build/signoff/$(1)/abut/drc
+	$(PY) signoff/xor_kit.py --gds build/cells/$(1)/$(1).gds --top $(1)
+	$(PY) signoff/lef_check.py --lef build/cells/$(1)/$(1).lef --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/lefcheck
+	@# the committed LEF is the one the build writes, and it loads in OpenROAD too
+	diff -u views/$(1).lef build/cells/$(1)/$(1).lef || { echo "FAIL views/lef: views/$(1).lef differs from the build's"; exit 1; }
+	@touch $$@
+
+build/pex/$(1)/$(1).spice: build/signoff/$(1)/gates.ok | $(KPEX)
+	$(PY) signoff/pex.py --gds build/cells/$(1)/$(1).gds --top $(1) --out build/pex/$(1)/run --mode RC --cdl cells/$(1)/$(1).cdl
+	cp "$$$$(find build/pex/$(1)/run -name '$(1)_k25d_pex_netlist.spice' | head -n 1)" $$@
+
+build/bench/pex/$(1)/%/results.json: build/pex/$(1)/$(1).spice
+	$(PY) bench/run_bench.py --netlist $$< --format spice --cell $(1) --corner $$* --out build/bench/pex/$(1)/$$* --jobs $(JOBS)
+
+build/views/$(1)/checks.ok: $(foreach k,$(CORNERS),build/bench/pex/$(1)/$(k)/results.json) views/$(1)_typ.lib views/$(1)_slow.lib views/$(1).v
+	$(MAKE) -f views/views.mk views-check-all CELL=$(1) NETLIST=build/pex/$(1)/$(1).spice JOBS=$(JOBS) OUT=build/views/$(1)
+	$(MAKE) -f views/views.mk views-bits CELL=$(1) CORNER=typ RATE=$(RATE_CHECK) BENCH_DIR=build/bench/pex/$(1)/typ OUT=build/views/$(1)
+	@touch $$@
+
+signoff-$(1): build/signoff/$(1)/gates.ok build/views/$(1)/checks.ok
+.PHONY: signoff-$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+signoff: $(foreach c,$(CELLS),signoff-$(c))
+
+# ---- datasheet and the unmet list ---------------------------------------------------------
+BENCH_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/bench/pex/$(c)/$(k)/results.json))
+build/reports/datasheet.tsv: $(BENCH_JSON) $(foreach c,$(CELLS),views/$(c).lef cells/$(c)/datasheet.toml)
+	@mkdir -p build/reports
+	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out $@ --unmet build/reports/unmet.tsv
+	$(PY) signoff/reports_check.py --datasheet reports/datasheet.tsv --fresh $@ \
+	    --unmet reports/unmet.tsv --fresh-unmet build/reports/unmet.tsv
+
+reports: $(BENCH_JSON)
+	@mkdir -p build/reports
+	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out reports/datasheet.tsv --unmet reports/unmet.tsv
+
+unmet:
+	@echo "---- reports/unmet.tsv: stated figures not yet met ----"
+	@cat reports/unmet.tsv
+	@echo "---- $$(grep -cvE '^\s*(#|$$)' reports/unmet.tsv || true) row(s) ----"
+
+# rewrite the committed views from the extracted netlists (then review and commit)
+views: $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice)
+	@set -e; for c in $(CELLS); do \
+	  cp build/cells/$$c/$$c.lef views/$$c.lef; \
+	  $(MAKE) -f views/views.mk views CELL=$$c NETLIST=build/pex/$$c/$$c.spice JOBS=$(JOBS) OUT=build/views/$$c; done
+
+# ---- tests --------------------------------------------------------------------------------
+test: all test-engine test-py test-faults
+	@echo "make test: all gates and tests passed"
+	@$(MAKE) unmet
+
+test-engine:
+	cd engine && cargo test --release --locked
+
+test-py: all $(KPEX)
+	$(PY) -m unittest discover -s tests -p "test_*.py"
+
+test-faults: all
+	$(PY) signoff/faults.py --cell cml_buf_x1 --out build/faults
+
+clean:
+	rm -rf build

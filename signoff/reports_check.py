@@ -1,0 +1,78 @@
+"""Reports gate: the committed datasheet and unmet list are what the benches give now.
+
+    python signoff/reports_check.py --datasheet reports/datasheet.tsv --fresh build/reports/datasheet.tsv \\
+        --unmet reports/unmet.tsv --fresh-unmet build/reports/unmet.tsv
+
+Each committed figure must lie within spec limits.views_rel of the regenerated one (numbers;
+text cells equal); the two unmet lists must hold the same (cell, corner, figure) rows. `make
+reports` rewrites the committed files. Exit 1 naming each difference (`FAIL reports: ...`).
+"""
+import argparse
+import csv
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "spec"))
+import pitail_spec as spec  # noqa: E402
+
+
+def rows(path):
+    with open(path, newline="") as f:
+        return [r for r in csv.reader((ln for ln in f if ln.strip() and not ln.startswith("#")), delimiter="\t")]
+
+
+def number(s):
+    try:
+        return float(s)
+    except ValueError:
+        return None
+
+
+def compare_datasheet(old, new, rel):
+    bad = []
+    ro, rn = rows(old), rows(new)
+    if not ro or not rn or ro[0] != rn[0]:
+        return [f"datasheet columns differ: {ro[:1]} vs {rn[:1]}"]
+    head = ro[0]
+    key = lambda r: (r[0], r[1])  # noqa: E731
+    mo, mn = {key(r): r for r in ro[1:]}, {key(r): r for r in rn[1:]}
+    if set(mo) != set(mn):
+        bad.append(f"datasheet rows differ: {sorted(set(mo) ^ set(mn))}")
+    for k in sorted(set(mo) & set(mn)):
+        for col, a, b in zip(head, mo[k], mn[k]):
+            x, y = number(a), number(b)
+            if x is None or y is None:
+                if a != b:
+                    bad.append(f"{k} {col}: committed {a!r}, now {b!r}")
+            elif abs(x - y) > rel * max(abs(x), abs(y)):
+                bad.append(f"{k} {col}: committed {a}, now {b} (more than {rel:.0%} apart)")
+    return bad
+
+
+def compare_unmet(old, new):
+    ro, rn = rows(old), rows(new)
+    ko = {tuple(r[:3]) for r in ro[1:]} if ro else set()
+    kn = {tuple(r[:3]) for r in rn[1:]} if rn else set()
+    return [f"unmet list differs: committed only {sorted(ko - kn)}, now only {sorted(kn - ko)}"] if ko != kn else []
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--datasheet", required=True)
+    ap.add_argument("--fresh", required=True)
+    ap.add_argument("--unmet", required=True)
+    ap.add_argument("--fresh-unmet", required=True)
+    a = ap.parse_args()
+    rel = spec.load()["limits"]["views_rel"]
+    bad = compare_datasheet(a.datasheet, a.fresh, rel) + compare_unmet(a.unmet, a.fresh_unmet)
+    for b in bad:
+        print(f"FAIL reports: {b}")
+    if bad:
+        print("(run `make reports` to rewrite reports/ after a deliberate change)")
+        return 1
+    print(f"PASS reports: {a.datasheet} within {rel:.0%} of the benches, {a.unmet} the same rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
