@@ -1,0 +1,105 @@
+"""Planted faults: each must fail, and the test names the gate that caught it.
+
+  swap      a two-stage chain with stage 2's inp/inn driven crossed (the output inverts)  -> lvs
+  cut-tail  the tail net left unrouted (the pair's sources float from the tail drain)    -> lvs
+  bias      the bias rail one Metal3 track off the spec's                                -> template
+and, as the control, the straight chain passes LVS and DRC (abutted stages, engine-routed).
+Needs the kit and the engine binary (`make` builds it); without the kit: `nokit`, failure.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "spec"))
+import pitail_spec as spec  # noqa: E402
+
+CELL = "cml_buf_x1"
+OUT = ROOT / "build" / "tests" / "faults"
+PY = spec.python_exe()
+
+
+def run(args, **kw):
+    return subprocess.run([str(a) for a in args], cwd=ROOT, capture_output=True, text=True, **kw)
+
+
+def klayout(script, **rd):
+    kit = spec.kit_root()
+    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
+    args = ["klayout", "-zz", "-r", ROOT / "pcell" / script]
+    for k, v in rd.items():
+        args += ["-rd", f"{k}={v}"]
+    p = subprocess.run([str(a) for a in args], cwd=ROOT, env=env, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise AssertionError(f"{script} failed: {p.stdout[-1500:]}{p.stderr[-1500:]}")
+    return p
+
+
+def gate(name, *args):
+    """Run one gate script; return (passed, last line)."""
+    p = run([PY, ROOT / "signoff" / f"{name}.py", *args])
+    text = (p.stdout + p.stderr).strip()
+    verdict = [ln for ln in text.splitlines() if re.match(rf"(PASS|FAIL) {name}\b", ln)]
+    return p.returncode == 0, (verdict[-1] if verdict else text[-300:])
+
+
+class PlantedFaults(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        spec.require_kit()
+        OUT.mkdir(parents=True, exist_ok=True)
+        cls.cellgds = ROOT / "build" / "cells" / CELL / f"{CELL}.gds"
+        if not cls.cellgds.exists():
+            raise AssertionError(f"{cls.cellgds} missing: run `make` first")
+        cls.params = ROOT / "cells" / CELL / "params.toml"
+        # the chain's netlist: the cell's hand CDL with its substrate as a port, then the chain
+        cdl = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
+        cdl = re.sub(rf"^(\.SUBCKT {CELL} .*)$", r"\1 sub!", cdl, flags=re.M | re.I)
+        chain = (ROOT / "tests" / "cases" / "chain2" / f"{CELL}_chain2.cdl").read_text()
+        cls.chain_cdl = OUT / "chain2.cdl"
+        cls.chain_cdl.write_text(cdl + chain)
+
+    def chain(self, sub, swap=None):
+        out = OUT / sub
+        rd = dict(params=self.params, cellgds=self.cellgds, stages=2, out=out, name=f"{CELL}_chain2")
+        if swap:
+            rd["swap"] = swap
+        klayout("build_chain.py", **rd)
+        return out / f"{CELL}_chain2.gds"
+
+    def test_control_straight_chain_passes(self):
+        gds = self.chain("chain_straight")
+        ok, line = gate("lvs", "--gds", gds, "--cdl", self.chain_cdl, "--top", f"{CELL}_chain2", "--out", OUT / "lvs_straight")
+        self.assertTrue(ok, line)
+        ok, line = gate("drc", "--gds", gds, "--top", f"{CELL}_chain2", "--out", OUT / "drc_straight")
+        self.assertTrue(ok, line)
+
+    def test_swapped_inputs_in_chain_caught_by_lvs(self):
+        gds = self.chain("chain_swap", swap=2)
+        ok, line = gate("lvs", "--gds", gds, "--cdl", self.chain_cdl, "--top", f"{CELL}_chain2", "--out", OUT / "lvs_swap")
+        self.assertFalse(ok, "a crossed stage passed LVS")
+        print(f"\nplanted fault swap (stage 2 inp/inn crossed): caught by lvs: {line}")
+
+    def test_cut_tail_caught_by_lvs(self):
+        out = OUT / "cut_tail"
+        klayout("build_cell.py", params=self.params, out=out, fault="cut-tail")
+        gds = out / f"{CELL}.gds"
+        ok, line = gate("lvs", "--gds", gds, "--cdl", ROOT / "cells" / CELL / f"{CELL}.cdl", "--top", CELL, "--out", OUT / "lvs_cut")
+        self.assertFalse(ok, "a cell with its tail cut passed LVS")
+        print(f"\nplanted fault cut-tail: caught by lvs: {line}")
+
+    def test_bias_rail_off_track_caught_by_template(self):
+        out = OUT / "bias_off"
+        klayout("build_cell.py", params=self.params, out=out, fault="bias-off-track")
+        ok, line = gate("template", "--gds", out / f"{CELL}.gds", "--top", CELL, "--lef", out / f"{CELL}.lef")
+        self.assertFalse(ok, "a bias rail off its track passed the template gate")
+        p = run([PY, ROOT / "signoff" / "template.py", "--gds", out / f"{CELL}.gds", "--top", CELL])
+        self.assertIn("FAIL template/bias", p.stdout)
+        print(f"\nplanted fault bias rail off track: caught by template: {p.stdout.splitlines()[0]}")
+
+
+if __name__ == "__main__":
+    unittest.main()
