@@ -1,0 +1,82 @@
+"""The README's template table, written from spec/pitail.toml (never typed by hand).
+
+    python signoff/readme_template.py            # print the table
+    python signoff/readme_template.py --write    # replace it in README.md between the markers
+    python signoff/readme_template.py --check    # exit 1 if README.md's table is not the spec's
+"""
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "spec"))
+import pitail_spec as spec  # noqa: E402
+
+BEGIN = "<!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->"
+END = "<!-- end template -->"
+DS_BEGIN = "<!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->"
+DS_END = "<!-- end datasheet -->"
+
+
+def datasheet():
+    lines = [ln.split("\t") for ln in (ROOT / "reports" / "datasheet.tsv").read_text().splitlines()
+             if ln.strip() and not ln.startswith("#")]
+    head, body = lines[0], lines[1:]
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(r) + " |" for r in body]
+    return "\n".join(out)
+
+
+def table():
+    s = spec.load()
+    t = s["template"]
+    yp, yo = t["y_pitch"], t["y_offset"]
+    by = yo + t["bias"]["track"] * yp
+    p = t["pins"]
+    rows = [
+        ("cell height", f"{t['height']} um ({t['height'] / t['row']:g} kit rows of {t['row']} um)"),
+        ("cell width", f"k x {t['site']} um (kit CoreSite), k {'odd: the mirror axis x = W/2 is a Metal2 track' if t['site_count_odd'] else 'any'}"),
+        ("Metal2 tracks (vertical)", f"x = {t['x_offset']} + i x {t['x_pitch']} um"),
+        ("Metal1 / Metal3 tracks (horizontal)", f"y = {yo} + j x {yp} um"),
+        ("rails", f"{t['rails']['layer']}, {t['rails']['width']} um wide, VSS centred on y = {t['rails']['vss_y']}, VDD on y = {t['rails']['vdd_y']}, edge to edge"),
+        ("tail-bias rail", f"{t['bias']['layer']} track {t['bias']['track']} (y = {by:g} um), {t['bias']['width']} um, net `{t['bias']['net']}`, edge to edge, once per {t['bias']['pitch']} um; never a supply"),
+        ("differential pins", f"{p['layer']} stripes {p['width']} um wide from y track {p['track_lo']} ({yo + p['track_lo'] * yp:g} um) to {p['track_hi']} ({yo + p['track_hi'] * yp:g} um); tracks from the axis: inp {p['inp']:+d}, inn {p['inn']:+d}, outn {p['outn']:+d}, outp {p['outp']:+d}"),
+        ("NWell", f"{t['implants']['nwell']} (all-NMOS cells)"),
+        ("pSD", f"at least {t['implants']['psd_edge_margin']} um from the left and right boundary"),
+        ("other shapes", f"at least {t['cell_margin']} um from the left and right boundary (rails and bias rail excepted)"),
+        ("taps", f"{t['tap']['device']} {t['tap']['w']} x {t['tap']['l']} um at (axis {', '.join(f'{x:+g}' for x, _ in t['tap']['positions'])} um, VSS rail), Metal1 onto the rail"),
+        ("supply", f"{s['supply']['vdd']} V"),
+    ]
+    for name, c in s["corners"].items():
+        rows.append((f"corner {name}", f"{c['mos']} / {c['res']}, {c['temp']:g} C, VDD {c['vdd']} V, RC {c['rc']}"))
+    out = ["| item | value |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows]
+    return "\n".join(out)
+
+
+def main():
+    readme = ROOT / "README.md"
+    blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
+              (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}")]
+    if "--write" in sys.argv or "--check" in sys.argv:
+        text = readme.read_text()
+        bad = []
+        for b, e, block in blocks:
+            i, j = text.index(b), text.index(e) + len(e)
+            if text[i:j] != block:
+                bad.append(b)
+            text = text[:i] + block + text[j:]
+        if "--check" in sys.argv:
+            if bad:
+                print("FAIL readme: README.md's generated tables are not the spec's and the datasheet's "
+                      "(run signoff/readme_template.py --write)")
+                return 1
+            print("PASS readme: template table equals the spec, datasheet table equals reports/datasheet.tsv")
+            return 0
+        readme.write_text(text)
+        return 0
+    for _, _, block in blocks:
+        print(block)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
