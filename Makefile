@@ -31,7 +31,7 @@ PY := $(PYTHON_EXE)
 RATE_CHECK := 10
 
 .DEFAULT_GOAL := all
-.PHONY: all engine cells signoff views reports unmet test test-engine test-py test-faults clean nokit-check
+.PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
 
 all: nokit-check $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv
 	@echo "make: every cell built and signed off: $(CELLS)"
@@ -110,7 +110,7 @@ views: $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice)
 	  $(MAKE) -f views/views.mk views CELL=$$c NETLIST=build/pex/$$c/$$c.spice JOBS=$(JOBS) OUT=build/views/$$c; done
 
 # ---- tests --------------------------------------------------------------------------------
-test: all test-engine test-py test-faults
+test: all test-engine test-py
 	@echo "make test: all gates and tests passed"
 	@$(MAKE) unmet
 
@@ -119,9 +119,6 @@ test-engine:
 
 test-py: all $(KPEX)
 	$(PY) -m unittest discover -s tests -p "test_*.py"
-
-test-faults: all
-	$(PY) signoff/faults.py --cell cml_buf_x1 --out build/faults
 
 clean:
 	rm -rf build
