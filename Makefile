@@ -28,7 +28,6 @@ ENGINE_SRC := $(wildcard engine/src/*.rs) engine/Cargo.toml engine/Cargo.lock
 PCELL_SRC := $(wildcard pcell/*.py)
 KPEX := build/venv-kpex/bin/kpex
 PY := $(PYTHON_EXE)
-RATE_CHECK := 10
 
 .DEFAULT_GOAL := all
 .PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
@@ -76,7 +75,8 @@ build/bench/pex/$(1)/%/results.json: build/pex/$(1)/$(1).spice
 
 build/views/$(1)/checks.ok: $(foreach k,$(CORNERS),build/bench/pex/$(1)/$(k)/results.json) views/$(1)_typ.lib views/$(1)_slow.lib views/$(1).v
 	$(MAKE) -f views/views.mk views-check-all CELL=$(1) NETLIST=build/pex/$(1)/$(1).spice JOBS=$(JOBS) OUT=build/views/$(1)
-	$(MAKE) -f views/views.mk views-bits CELL=$(1) CORNER=typ RATE=$(RATE_CHECK) BENCH_DIR=build/bench/pex/$(1)/typ OUT=build/views/$(1)
+	@# the analog bits at each corner's maximum data rate equal the Verilog model's
+	$(foreach k,$(CORNERS),$(MAKE) -f views/views.mk views-bits CELL=$(1) CORNER=$(k) RATE=max BENCH_DIR=build/bench/pex/$(1)/$(k) OUT=build/views/$(1)/bits_$(k);)
 	@touch $$@
 
 signoff-$(1): build/signoff/$(1)/gates.ok build/views/$(1)/checks.ok

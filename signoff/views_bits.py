@@ -13,6 +13,7 @@ with BENCHDIR/bits_<R>.txt (written by bench/run_bench.py: one 0/1 a line, one l
 spec_bits(), decoded from the DUT's differential output). Exit 0 when they are equal.
 """
 import argparse
+import json
 import pathlib
 import subprocess
 import sys
@@ -113,7 +114,7 @@ def compare(vbits, abits):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
-    ap.add_argument("--rate", required=True, type=float, help="Gb/s")
+    ap.add_argument("--rate", required=True, help="Gb/s, or 'max': the bench's maximum data rate (results.json)")
     ap.add_argument("--bits-dir", required=True, help="bench/run_bench.py --out folder")
     ap.add_argument("--out", required=True)
     ap.add_argument("--view")
@@ -121,6 +122,14 @@ def main(argv=None):
     view = pathlib.Path(a.view or vl.VIEWS / f"{a.cell}.v")
     t0 = time.monotonic()
     try:
+        if a.rate == "max":
+            res = pathlib.Path(a.bits_dir) / "results.json"
+            if not res.is_file():
+                raise gatelib.GateFail(f"no {res} (run bench/run_bench.py first)")
+            a.rate = json.loads(res.read_text())["max_rate_gbps"]
+            if a.rate is None:
+                raise gatelib.GateFail(f"{res}: no passing data rate")
+        a.rate = float(a.rate)
         out = gatelib.run_dir(a.out)
         abits_file = pathlib.Path(a.bits_dir) / f"bits_{rate_tag(a.rate)}.txt"
         if not abits_file.is_file():

@@ -4,6 +4,8 @@
   cut-tail  the tail net left unrouted (the pair's sources float from the tail drain)    -> lvs
   bias      the bias rail one Metal3 track off the spec's                                -> template
 and, as the control, the straight chain passes LVS and DRC (abutted stages, engine-routed).
+CI's damaged copies of the cell's GDS and LEF go through their gates in test_signoff_damage.py;
+the damaged Liberty (one delay halved by signoff/damage.py) goes through the views gate here.
 Needs the kit and the engine binary (`make` builds it); without the kit: `nokit`, failure.
 """
 import os
@@ -99,6 +101,18 @@ class PlantedFaults(unittest.TestCase):
         p = run([PY, ROOT / "signoff" / "template.py", "--gds", out / f"{CELL}.gds", "--top", CELL])
         self.assertIn("FAIL template/bias", p.stdout)
         print(f"\nplanted fault bias rail off track: caught by template: {p.stdout.splitlines()[0]}")
+
+
+    def test_liberty_delay_halved_caught_by_views_regen(self):
+        lib = ROOT / "views" / f"{CELL}_typ.lib"
+        bad = OUT / "halved_typ.lib"
+        p = run([PY, ROOT / "signoff" / "damage.py", "--kind", "libdelay", "--lib", lib, "--out", bad])
+        self.assertEqual(p.returncode, 0, p.stdout + p.stderr)
+        ok, line = gate("views_regen", "--lib", bad, "--regenerated", lib)
+        self.assertFalse(ok, "a Liberty with a delay halved passed the views gate")
+        ok2, line2 = gate("views_regen", "--lib", lib, "--regenerated", lib)
+        self.assertTrue(ok2, line2)
+        print(f"\ndamaged copy libdelay: caught by views_regen: {line}")
 
 
 if __name__ == "__main__":
