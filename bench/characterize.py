@@ -22,6 +22,7 @@ Static levels (levels/)
 Definitions (a CML signal swings from VDD down to VDD - swing; it never crosses VDD/2)
     s = VH - VL. Every level is a fraction of the swing above VL, written into the Liberty as a
     percentage of the corner's VDD (rounded to 0.01 %); the measurements use the rounded levels.
+    DELAY_FRACTION and SLEW_FRACTIONS are spec views.delay_fraction and views.slew_fractions.
     delay:       input and output both at DELAY_FRACTION (0.5: mid-swing). For complementary
                  signals this is the differential zero crossing, so delays add up along a chain
                  and are never negative. Rise and fall differ by the circuit only (most at a slow
@@ -56,9 +57,16 @@ sys.path.insert(0, str(HERE.parent / "spec"))
 import pitail_spec as spec  # noqa: E402
 import spice  # noqa: E402
 
-# Definitions (see the module doc); written into the Liberty header and threshold attributes.
-DELAY_FRACTION = 0.5
-SLEW_FRACTIONS = (0.5, 0.9)
+# Definitions (see the module doc), from spec [views]; written into the Liberty header and
+# threshold attributes.
+_VIEWS = spec.load()["views"]
+DELAY_FRACTION = float(_VIEWS["delay_fraction"])
+SLEW_FRACTIONS = tuple(float(x) for x in _VIEWS["slew_fractions"])
+if not (len(SLEW_FRACTIONS) == 2 and 0.0 <= SLEW_FRACTIONS[0] < SLEW_FRACTIONS[1] <= 1.0
+        and 0.0 < DELAY_FRACTION < 1.0):
+    raise ValueError(f"spec [views]: delay_fraction {DELAY_FRACTION}, slew_fractions "
+                     f"{SLEW_FRACTIONS}: fractions of the swing, 0 < delay < 1, "
+                     "0 <= lower < upper <= 1")
 PCT_DIGITS = 2                 # thresholds in % of VDD, rounded to 0.01 %
 
 # Bench timing (simulated time, not wall clock).
