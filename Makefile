@@ -97,6 +97,8 @@ build/reports/datasheet.tsv: $(BENCH_JSON) $(foreach c,$(CELLS),views/$(c).lef c
 reports: $(BENCH_JSON)
 	@mkdir -p build/reports
 	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out reports/datasheet.tsv --unmet reports/unmet.tsv
+	$(PY) bench/kit_compare.py --jobs $(JOBS)
+	$(PY) signoff/readme_template.py --write
 
 unmet:
 	@echo "---- reports/unmet.tsv: stated figures not yet met ----"
