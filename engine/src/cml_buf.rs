@@ -19,7 +19,6 @@ use crate::shape::{Label, Shape};
 use crate::spec::Spec;
 use crate::tech::{Tech, M1, M2, M3};
 use serde::Deserialize;
-use std::collections::BTreeMap;
 
 /// The PCell parameters (strings, as KLayout PCells take them).
 #[derive(Clone, Debug, Deserialize)]
@@ -189,10 +188,6 @@ impl Draw {
     }
 }
 
-pub struct Built {
-    pub cell: Cell,
-}
-
 pub fn build(spec: &Spec, kit: &KitAbstracts, p: &Params, fault: Fault) -> Result<Cell, String> {
     p.validate()?;
     let t = Tech::new(spec, kit)?;
@@ -307,8 +302,7 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, p: &Params, fault: Fault) -> Resul
             pair_left_act = tr(&pair.activ).x0;
         }
         let name = if mirror { "MN2" } else { "MN1" };
-        let (g_net, d_net) = (gate.to_string(), drain.to_string());
-        let _ = &g_net;
+        let d_net = drain.to_string();
         d.place(name, lib, pair.abs, x0, pair_y0, mirror, &|r: &Rect| {
             let pr = tr(r);
             Some(if pr == dcol { d_net.clone() } else if scols.contains(&pr) { "tail".to_string() } else { "?".to_string() })
@@ -488,15 +482,4 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, p: &Params, fault: Fault) -> Resul
         partners: nets_pairs,
         self_symmetric: self_sym,
     })
-}
-
-/// The nets each kit device terminal belongs to, for reports.
-pub fn device_nets(cell: &Cell) -> BTreeMap<String, Vec<String>> {
-    let mut m: BTreeMap<String, Vec<String>> = BTreeMap::new();
-    for s in &cell.device_shapes {
-        if let Some(n) = &s.net {
-            m.entry(n.clone()).or_default().push(format!("{:?}", s.rect));
-        }
-    }
-    m
 }

@@ -204,8 +204,6 @@ pub struct Router {
     pub grid: Grid,
     /// every shape on a routing or via layer, with its net (None blocks every net)
     pub obstacles: Vec<Shape>,
-    /// how many of `obstacles` (the first ones) are fixed: terminals, rails, pins
-    pub n_fixed: usize,
     pub routes: BTreeMap<String, NetRoute>,
 }
 
@@ -221,8 +219,7 @@ impl Router {
             .chain(grid.vias.iter().map(|v| v.name.as_str()))
             .collect();
         let obstacles: Vec<Shape> = shapes.iter().filter(|s| names.contains(s.layer.as_str())).cloned().collect();
-        let n_fixed = obstacles.len();
-        Router { grid, obstacles, n_fixed, routes: BTreeMap::new() }
+        Router { grid, obstacles, routes: BTreeMap::new() }
     }
 
     fn spacing(&self, layer: &str, a: &Rect, b: &Rect) -> Nm {
@@ -243,7 +240,7 @@ impl Router {
 
     /// The first shape that `rect` would come too near, if any.
     pub fn blocker(&self, layer: &str, rect: &Rect, net: &str) -> Option<&Shape> {
-        for (k, s) in self.obstacles.iter().enumerate() {
+        for s in &self.obstacles {
             if s.layer != layer {
                 continue;
             }
@@ -251,7 +248,6 @@ impl Router {
             if s.net.as_deref() == Some(net) {
                 continue;
             }
-            let _ = k;
             let d2 = rect.dist2(&s.rect);
             let sp = self.spacing(layer, rect, &s.rect) as i128;
             if d2 < sp * sp {
@@ -562,7 +558,7 @@ impl Router {
         let nets: Vec<String> = self.routes.keys().cloned().collect();
         for net in nets {
             let shapes = route_shapes(&self.grid, &self.routes[&net], &net);
-            for (li, ly) in self.grid.layers.clone().iter().enumerate() {
+            for ly in self.grid.layers.clone().iter() {
                 // group this net's route rects on this layer into touching components
                 let rects: Vec<Rect> = shapes.iter().filter(|s| s.layer == ly.name).map(|s| s.rect).collect();
                 let comps = components(&rects);
@@ -606,7 +602,6 @@ impl Router {
                             "net {net}: {} run {:?} is below the minimum area and cannot grow", ly.name, bbox
                         )));
                     }
-                    let _ = li;
                 }
             }
         }
