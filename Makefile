@@ -103,7 +103,7 @@ reports: $(BENCH_JSON)
 unmet:
 	@echo "---- reports/unmet.tsv: stated figures not yet met ----"
 	@cat reports/unmet.tsv
-	@echo "---- $$(grep -cvE '^\s*(#|$$)' reports/unmet.tsv || true) row(s) ----"
+	@echo "---- $$(grep -cvE '^[[:space:]]*(#|$$)' reports/unmet.tsv || true) row(s) ----"
 
 # rewrite the committed views from the extracted netlists (then review and commit)
 views: $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice)

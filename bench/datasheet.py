@@ -14,7 +14,8 @@ delay_ps_max is compared with). area_um2 comes from the SIZE line of views/<cell
 --area CELL=UM2 when there is no LEF yet (a LEF, when there is one, wins only if --area is not
 given for that cell).
 
-Unmet file: one row per figure not met: cell, corner, figure, stated, measured. The limits and
+Unmet file: one row per figure not met: cell, corner, figure, stated, measured (the column
+names on a `#` line, so that the file holds exactly one line per unmet figure). The limits and
 the checker are bench/limits.py's, the same as every bench gate's.
 """
 import argparse
@@ -106,10 +107,10 @@ def collect(result_files, views_dir, areas):
     return rows, unmet
 
 
-def write_tsv(path, header, rows):
+def write_tsv(path, header, rows, comment_header=False):
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["\t".join(header)]
+    lines = [("# " if comment_header else "") + "\t".join(header)]
     lines += ["\t".join(r[h] if isinstance(r[h], str) else fmt(h, r[h]) for h in header) for r in rows]
     path.write_text("\n".join(lines) + "\n")
 
@@ -129,7 +130,8 @@ def main(argv=None):
         areas[cell] = float(val)
     rows, unmet = collect(a.results, a.views, areas)
     write_tsv(a.out, COLUMNS, rows)
-    write_tsv(a.unmet, ["cell", "corner", "figure", "stated", "measured"], unmet)
+    # the unmet list's header is a comment: every other line is one figure not met
+    write_tsv(a.unmet, ["cell", "corner", "figure", "stated", "measured"], unmet, comment_header=True)
     for u in unmet:
         print(f"unmet: {u['cell']} {u['corner']} {u['figure']}: stated {u['stated']}, measured {u['measured']}")
     print(f"{len(rows)} datasheet rows -> {a.out}; {len(unmet)} unmet -> {a.unmet}")

@@ -50,9 +50,9 @@ def compare_datasheet(old, new, rel):
 
 
 def compare_unmet(old, new):
-    ro, rn = rows(old), rows(new)
-    ko = {tuple(r[:3]) for r in ro[1:]} if ro else set()
-    kn = {tuple(r[:3]) for r in rn[1:]} if rn else set()
+    # the unmet list's column names are on a `#` line: every row is a figure
+    ko = {tuple(r[:3]) for r in rows(old)}
+    kn = {tuple(r[:3]) for r in rows(new)}
     return [f"unmet list differs: committed only {sorted(ko - kn)}, now only {sorted(kn - ko)}"] if ko != kn else []
 
 
