@@ -2,7 +2,8 @@
 
 - `cdl_to_spice(cdl_text)` turns a hand-written CDL (kit LVS form) into an ngspice subcircuit:
   M... sg13_lv_nmos -> X... sg13_lv_nmos, R... rppd -> X... rppd, ptap1 dropped (it is the
-  substrate tie, a short in simulation), and `sub!` becomes an extra last port `sub`.
+  substrate tie, a short in simulation), and `sub!`, where devices use it, becomes an extra last
+  port `sub`.
 - `corner_lines(corner)` gives the .lib/.temp lines of a spec corner.
 - `run(deck, run_dir)` writes the deck beside a copy of the kit's .spiceinit and runs `ngspice -b`.
 - `read_wrdata(path)` reads a `wrdata` file (wr_singlescale, wr_vecnames) into name -> list.
@@ -23,6 +24,8 @@ import pitail_spec as spec  # noqa: E402
 
 
 def cdl_to_spice(cdl_text):
+    # a cell whose devices sit on `sub!` gets it as a last port; one tied to VSS inside does not
+    has_sub = "sub!" in "\n".join(ln for ln in cdl_text.splitlines() if not ln.lstrip().startswith("*"))
     out = []
     for raw in cdl_text.splitlines():
         line = raw.strip()
@@ -32,7 +35,7 @@ def cdl_to_spice(cdl_text):
         up = line.upper()
         if up.startswith(".SUBCKT"):
             toks = line.split()
-            out.append(" ".join(toks + ["sub"]))
+            out.append(" ".join(toks + (["sub"] if has_sub else [])))
             continue
         if up.startswith(".ENDS"):
             out.append(".ENDS")
@@ -269,8 +272,10 @@ def instance(name, cell, ports, conn):
     """`X<name> <nodes in port order> <cell>`, nodes taken by port name from conn.
 
     conn maps port names (case-insensitive) to bench nodes; the key 'sub' stands for any
-    substrate port (sub, sub!, VSUBS and their sanitized forms). Every port must be connected
-    and every key of conn must be a port: a netlist with other ports fails loudly.
+    substrate port (sub, sub!, VSUBS and their sanitized forms), and it may go unused: a cell
+    whose substrate is tied to VSS inside (template v2's tie strips) has no substrate port. Every
+    port must be connected and every other key of conn must be a port: a netlist with other
+    ports fails loudly.
     """
     low = {k.lower(): v for k, v in conn.items()}
     used, nodes = set(), []
@@ -282,7 +287,7 @@ def instance(name, cell, ports, conn):
             raise ValueError(f"instance {name}: port {p} of {cell} is not connected")
         used.add(key)
         nodes.append(low[key])
-    unused = set(low) - used
+    unused = set(low) - used - {"sub"}
     if unused:
         raise ValueError(f"instance {name}: {sorted(unused)} are not ports of {cell} ({ports})")
     return f"X{name} " + " ".join(nodes) + f" {cell}"

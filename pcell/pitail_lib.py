@@ -2,7 +2,7 @@
 
 The PCell takes string parameters, asks the engine which kit devices it needs, measures those
 kit PCells (kitdev.measure), runs the engine, then draws what the engine wrote: its shapes and
-labels, and the SG13_dev devices (sg13_lv_nmos, rppd, ptap1) where the engine placed them.
+labels, and the SG13_dev devices (sg13_lv_nmos, rppd) where the engine placed them.
 Nothing is drawn until every step has succeeded: a bad parameter gives a clear error and no
 partial cell.
 

@@ -6,6 +6,8 @@
                                                   [--lvsdb F]
     $PYTHON_EXE signoff/damage.py --kind swap     --gds G --top T --out G2 --nets A,B
     $PYTHON_EXE signoff/damage.py --kind lefpin   --lef L --out L2 [--pin P] [--gds G --top T]
+    $PYTHON_EXE signoff/damage.py --kind lefdrop  --lef L --out L2 --pin P [--top T]
+    $PYTHON_EXE signoff/damage.py --kind lefobs   --lef L --out L2 [--top T]
     $PYTHON_EXE signoff/damage.py --kind libdelay --lib L --out L2
 
 spacing  Metal1: the facing edge of one shape moves towards its neighbour until they are
@@ -21,6 +23,9 @@ cut      cuts one wire of a net (found by tracing from a label NAME on a kit tex
 swap     swaps two labels (e.g. inp/inn): the netlist of a symmetric cell still matches;
          only the port-name check sees it.                                         lvs.
 lefpin   moves one PIN RECT of a LEF copy off its labelled GDS shape.              lefcheck.
+lefdrop  removes one PIN block (`PIN P ... END P`) from a LEF copy: the GDS still labels P.
+                                                                           lefcheck.
+lefobs   removes the OBS block of the macro from a LEF copy.                       lefcheck.
 libdelay halves the first cell_rise value of a Liberty copy.      the views' Liberty gate.
 The GDS copies keep the top cell's name, so the damaged copy goes through the same gate command.
 Cells are flattened in the copy where a damage needs it (spacing never does).
@@ -417,6 +422,52 @@ def damage_lefpin(lef, out, pin=None, gds=None, top=None):
     return [f"moved pin {pin} RECT {x1:g} {y1:g} {x2:g} {y2:g} -> {' '.join(f'{v:g}' for v in new)}"]
 
 
+# ---------------------------------------------------------------- LEF pin or OBS dropped
+
+def _macro_span(text, macros, top):
+    name = top if top in macros else next(iter(macros))
+    m = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$", text, re.M)
+    e = re.search(rf"^\s*END\s+{re.escape(name)}\s*$", text[m.end():], re.M) if m else None
+    if m is None or e is None:
+        raise g.GateFail(f"no MACRO {name} ... END {name} in the LEF")
+    return name, m.start(), m.end() + e.end()
+
+
+def damage_lefdrop(lef, out, pin, top=None):
+    import lef_check
+    text = pathlib.Path(lef).read_text()
+    macros = lef_check.parse_lef(lef)
+    name, ms, me = _macro_span(text, macros, top)
+    if pin not in macros[name]["pins"]:
+        raise g.GateFail(f"lefdrop: no PIN {pin} in MACRO {name} (pins: {sorted(macros[name]['pins'])})")
+    b = re.search(rf"^[ \t]*PIN\s+{re.escape(pin)}\s*\n.*?^[ \t]*END\s+{re.escape(pin)}[ \t]*\n", text[ms:me],
+                  re.M | re.S)
+    if b is None:
+        raise g.GateFail(f"lefdrop: PIN {pin} block not found")
+    text2 = text[:ms + b.start()] + text[ms + b.end():]
+    if pin in lef_check.parse_lef_text(text2)[name]["pins"]:
+        raise g.GateFail(f"lefdrop: PIN {pin} still there after the cut")
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(out).write_text(text2)
+    return [f"dropped PIN {pin} ({b.group(0).count(chr(10))} lines) from MACRO {name}"]
+
+
+def damage_lefobs(lef, out, top=None):
+    import lef_check
+    text = pathlib.Path(lef).read_text()
+    macros = lef_check.parse_lef(lef)
+    name, ms, me = _macro_span(text, macros, top)
+    b = re.search(r"^[ \t]*OBS\s*\n.*?^[ \t]*END[ \t]*\n", text[ms:me], re.M | re.S)
+    if b is None or not macros[name]["obs"]:
+        raise g.GateFail(f"lefobs: MACRO {name} has no OBS")
+    text2 = text[:ms + b.start()] + text[ms + b.end():]
+    if lef_check.parse_lef_text(text2)[name]["obs"]:
+        raise g.GateFail("lefobs: an OBS is still there after the cut")
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(out).write_text(text2)
+    return [f"removed the OBS of MACRO {name} (layers {', '.join(macros[name]['obs'])})"]
+
+
 # ---------------------------------------------------------------- Liberty delay
 
 def halve_cell_rise(text):
@@ -459,6 +510,14 @@ def damage(a):
         if not a.lef:
             raise g.GateFail("lefpin: --lef is needed")
         return damage_lefpin(a.lef, a.out, a.pin, a.gds, a.top)
+    if k in ("lefdrop", "lefobs") and not a.lef:
+        raise g.GateFail(f"{k}: --lef is needed")
+    if k == "lefdrop":
+        if not a.pin:
+            raise g.GateFail("lefdrop: --pin is needed")
+        return damage_lefdrop(a.lef, a.out, a.pin, a.top)
+    if k == "lefobs":
+        return damage_lefobs(a.lef, a.out, a.top)
     if k == "libdelay":
         if not a.lib:
             raise g.GateFail("libdelay: --lib is needed")
@@ -468,7 +527,8 @@ def damage(a):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--kind", required=True, choices=["spacing", "contact", "cut", "swap", "lefpin", "libdelay"])
+    ap.add_argument("--kind", required=True, choices=["spacing", "contact", "cut", "swap", "lefpin", "lefdrop",
+                                                           "lefobs", "libdelay"])
     ap.add_argument("--gds")
     ap.add_argument("--top")
     ap.add_argument("--out", required=True, help="the damaged copy to write")
@@ -479,7 +539,7 @@ def main(argv=None):
     ap.add_argument("--lvsdb", help="cut: lvsdb of a passing kit LVS run, to find a schematic net")
     ap.add_argument("--nets", help="swap: A,B")
     ap.add_argument("--lef", help="lefpin: LEF to copy")
-    ap.add_argument("--pin", help="lefpin: pin to move (default: the first signal pin)")
+    ap.add_argument("--pin", help="lefpin: pin to move (default: the first signal pin); lefdrop: pin to drop")
     ap.add_argument("--lib", help="libdelay: Liberty file to copy")
     a = ap.parse_args(argv)
 

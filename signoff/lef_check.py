@@ -2,7 +2,8 @@
 
     $PYTHON_EXE signoff/lef_check.py --lef L --gds G --top T [--out DIR]
 
-(a) OpenROAD reads the kit's tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), then L.
+(a) OpenROAD reads the kit's tech LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) and the kit's
+    SITE definitions (CoreSite, from the SITE blocks of sg13g2_stdcell.lef), then L.
     Any LEFPARS / ODB error or warning while reading L fails (OpenROAD discards a whole file
     on a parse error, e.g. `MACRO name ;`), and so does a MACRO of L missing after the read.
 (b) Macro T: each PIN's PORT RECT / POLYGON must lie on one GDS shape of the same layer (the
@@ -10,6 +11,14 @@
     name (the map's NAME layer, where the kit LVS reads labels). A pin moved off its shape fails.
 (c) SIZE equals the GDS prBoundary outline when the cell has one; ORIGIN and the FOREIGN offset
     must be 0 0 (other offsets are not supported here and fail rather than be guessed).
+(d) The other way: every labelled GDS pin of T -- a text of T itself (not of a sub-cell) on a
+    label layer of the kit's map (NAME Metal1/PIN 8/25, Metal2 10/25, Metal3 30/25, Metal4 50/25,
+    Metal5 67/25, TopMetal1 126/25, TopMetal2 134/25) that lies on a drawn shape of its metal, so
+    that it names a net of T -- must be a PIN of the macro, with a PORT shape on that layer lying
+    on the labelled shape. A LEF that drops a pin (e.g. vbias) fails. A label on no shape names
+    no net: it is listed as a note.
+(e) OBS: the macro has an OBS with at least one shape on every metal layer the GDS cell draws
+    (Metal1, Metal2 and Metal3 for the Pitail cells; Metal1 for a kit standard cell).
 """
 import argparse
 import pathlib
@@ -36,13 +45,19 @@ def _tokens(text):
 
 
 def parse_lef(path):
-    """{macro: {'size':(w,h), 'origin':(x,y), 'foreign':(name,(x,y)), 'pins':{name:[(layer, kind, coords)]}}}."""
-    toks = _tokens(pathlib.Path(path).read_text(errors="replace"))
+    """{macro: {'size':(w,h), 'origin':(x,y), 'foreign':(name,(x,y)), 'pins':{name:[(layer, kind, coords)]},
+    'obs': {layer: [(kind, coords)]}}}."""
+    return parse_lef_text(pathlib.Path(path).read_text(errors="replace"))
+
+
+def parse_lef_text(text):
+    """parse_lef() on LEF text."""
+    toks = _tokens(text)
     macros, i = {}, 0
     while i < len(toks):
         if toks[i] == "MACRO" and i + 1 < len(toks):
             name = toks[i + 1]
-            m = macros[name] = {"size": None, "origin": (0.0, 0.0), "foreign": None, "pins": {}}
+            m = macros[name] = {"size": None, "origin": (0.0, 0.0), "foreign": None, "pins": {}, "obs": {}}
             i += 2
             pin, layer, in_port, in_obs = None, None, False, False
             while i < len(toks) and not (toks[i] == "END" and i + 1 < len(toks) and toks[i + 1] == name
@@ -65,7 +80,7 @@ def parse_lef(path):
                     m["pins"].setdefault(pin, [])
                     i += 2
                 elif t == "OBS" and pin is None:
-                    in_obs = True
+                    in_obs, layer = True, None
                     i += 1
                 elif t == "PORT":
                     in_port, layer = True, None
@@ -81,7 +96,20 @@ def parse_lef(path):
                     i += 2
                 elif t == "LAYER" and (in_port or in_obs):
                     layer = toks[i + 1]
+                    if in_obs:
+                        m["obs"].setdefault(layer, [])
                     i += 2
+                elif t in ("RECT", "POLYGON") and in_obs and layer is not None:
+                    j = i + 1
+                    vals = []
+                    while toks[j] != ";":
+                        if toks[j] == "MASK":
+                            j += 2
+                            continue
+                        vals.append(float(toks[j]))
+                        j += 1
+                    m["obs"][layer].append((t, vals))
+                    i = j + 1
                 elif t in ("RECT", "POLYGON") and in_port and pin is not None:
                     j = i + 1
                     vals = []
@@ -106,9 +134,19 @@ def parse_lef(path):
 def openroad_read(lef, out):
     tech = g.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     names = re.findall(r"^\s*MACRO\s+([^\s;]+)", _strip(pathlib.Path(lef).read_text(errors="replace")), re.M)
+    # the kit's sites (CoreSite, ...) are defined in its stdcell LEF, not in the tech LEF: read
+    # them from there (only the SITE blocks, so a kit macro under test is not read twice)
+    stdlef = g.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    std = stdlef.read_text(errors="replace")
+    blocks = [m.group(0) for m in re.finditer(r"^SITE\s+(\S+)\s*\n.*?^END\s+\1\s*$", std, re.M | re.S)]
+    if not blocks:
+        raise g.GateFail(f"no SITE in {stdlef}")
+    head = re.search(r"^VERSION[^\n]*\n", std, re.M)
+    site_lef = out / "kit_sites.lef"
+    site_lef.write_text((head.group(0) if head else "VERSION 5.8 ;\n") + "\n".join(blocks) + "\nEND LIBRARY\n")
     tcl = out / "read_lef.tcl"
-    lines = [f"read_lef {{{tech}}}", 'puts "=== pitail: tech read"', f"read_lef {{{pathlib.Path(lef).resolve()}}}",
-             "set db [ord::get_db]"]
+    lines = [f"read_lef {{{tech}}}", f"read_lef {{{site_lef}}}", 'puts "=== pitail: tech read"',
+             f"read_lef {{{pathlib.Path(lef).resolve()}}}", "set db [ord::get_db]"]
     for n in names:
         lines.append(f'if {{[$db findMaster {{{n}}}] ne "NULL" && [$db findMaster {{{n}}}] ne ""}} '
                      f'{{ puts "=== pitail: found {n}" }} else {{ puts "=== pitail: missing {n}" }}')
@@ -177,6 +215,67 @@ def pin_check(macro, ly, cell):
     return problems, n_shapes
 
 
+def _lef_shape(kind, vals, dbu):
+    import klayout.db as db
+    if kind == "RECT":
+        return db.Region(db.DBox(*vals).to_itype(dbu))
+    return db.Region(db.DPolygon([db.DPoint(vals[k], vals[k + 1]) for k in range(0, len(vals), 2)]).to_itype(dbu))
+
+
+def label_check(macro, ly, cell):
+    """(d): (problems, notes, number of labelled pins) -- every labelled GDS pin of the cell is a LEF
+    pin with a PORT shape on the labelled shape."""
+    import klayout.db as db
+    lmap = g.lef_layer_map()
+    dbu = ly.dbu
+    problems, notes, n = [], [], 0
+    lower = {p.lower(): p for p in macro["pins"]}
+    for layer, ent in lmap.items():
+        if "label" not in ent or "shape" not in ent:
+            continue
+        li = ly.find_layer(*ent["label"])
+        if li is None:
+            continue
+        polys = None
+        for s in cell.shapes(li).each():
+            if not s.is_text():
+                continue
+            name, x, y = s.text.string, s.text.x, s.text.y
+            if polys is None:
+                polys = g.region(ly, cell, ent["shape"]).merged()
+            carrying = polys.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+            where = f"{layer} ({ent['label'][0]}/{ent['label'][1]}) at ({x * dbu:g}, {y * dbu:g})"
+            if carrying.is_empty():
+                notes.append(f"label '{name}' on {where} lies on no {layer} shape: names no net")
+                continue
+            n += 1
+            if name not in macro["pins"]:
+                hint = f" (LEF has '{lower[name.lower()]}')" if name.lower() in lower else ""
+                problems.append(f"labelled GDS pin '{name}' on {where} is not a LEF pin{hint}")
+                continue
+            on = [(k, v) for lyr, k, v in macro["pins"][name] if lyr == layer]
+            if not any((_lef_shape(k, v, dbu) - carrying).is_empty() for k, v in on):
+                problems.append(f"labelled GDS pin '{name}' on {where}: no PORT shape of LEF pin {name} on "
+                                f"{layer} lies on the labelled shape ({len(on)} {layer} shape(s) elsewhere)")
+    return problems, notes, n
+
+
+def obs_check(macro, ly, cell):
+    """(e): problems -- an OBS shape on every metal layer the GDS cell draws."""
+    lmap = g.lef_layer_map()
+    problems, layers = [], []
+    for layer, ent in lmap.items():
+        if not re.fullmatch(r"Metal\d|TopMetal\d", layer) or "shape" not in ent:
+            continue
+        if g.region(ly, cell, ent["shape"]).is_empty():
+            continue
+        layers.append(layer)
+        if not macro["obs"].get(layer):
+            problems.append(f"OBS missing on {layer} (the GDS draws {layer})" if macro["obs"] else
+                            f"OBS missing: no OBS at all (the GDS draws {layer})")
+    return problems, layers
+
+
 def gate(lef, gds, top, out=None):
     lef = pathlib.Path(lef).resolve()
     if not lef.is_file():
@@ -203,12 +302,19 @@ def gate(lef, gds, top, out=None):
             problems.append(f"SIZE {m['size'][0]} BY {m['size'][1]} vs GDS prBoundary {box}")
         pp, n_shapes = pin_check(m, ly, cell)
         problems += pp
+        lp, notes, n_labels = label_check(m, ly, cell)
+        problems += lp
+        for s in notes:
+            print("  note: " + s)
+        op, obs_layers = obs_check(m, ly, cell)
+        problems += op
     for p in problems:
         print("  " + p)
     if problems:
         raise g.GateFail(f"{len(problems)} problem(s) in {lef.name}: {problems[0]}")
     return (f"{lef.name}: OpenROAD read {len(names)} macro(s) cleanly ({secs:.1f} s); "
-            f"{len(macros[top]['pins'])} pins, {n_shapes} port shapes on labelled GDS shapes")
+            f"{len(macros[top]['pins'])} pins, {n_shapes} port shapes on labelled GDS shapes; "
+            f"{n_labels} labelled GDS pins all LEF pins on their shapes; OBS on {', '.join(obs_layers) or '-'}")
 
 
 def main(argv=None):

@@ -32,18 +32,22 @@ def table():
     yp, yo = t["y_pitch"], t["y_offset"]
     by = yo + t["bias"]["track"] * yp
     p = t["pins"]
+    r = t["rails"]
+    reach = t["kit_reach"]
     rows = [
-        ("cell height", f"{t['height']} um ({t['height'] / t['row']:g} kit rows of {t['row']} um)"),
-        ("cell width", f"k x {t['site']} um (kit CoreSite), k {'odd: the mirror axis x = W/2 is a Metal2 track' if t['site_count_odd'] else 'any'}"),
-        ("Metal2 tracks (vertical)", f"x = {t['x_offset']} + i x {t['x_pitch']} um"),
-        ("Metal1 / Metal3 tracks (horizontal)", f"y = {yo} + j x {yp} um"),
-        ("rails", f"{t['rails']['layer']}, {t['rails']['width']} um wide, VSS centred on y = {t['rails']['vss_y']}, VDD on y = {t['rails']['vdd_y']}, edge to edge"),
-        ("tail-bias rail", f"{t['bias']['layer']} track {t['bias']['track']} (y = {by:g} um), {t['bias']['width']} um, net `{t['bias']['net']}`, edge to edge, once per {t['bias']['pitch']} um; never a supply"),
+        ("template", f"v{t['version']}: LEF CLASS {t['lef_class']}" + (f", SITE {t['site_name']}" if t["lef_class"] == "CORE" else "")),
+        ("cell height", f"{t['height']} um ({t['rows']} kit rows of {t['row']} um)"),
+        ("cell width", f"k x {t['site']} um (kit {t['site_name']}), k {'even: the mirror axis x = W/2 and every pin stripe lie on the tech LEF Metal2 tracks' if t['site_count_even'] else 'any'}"),
+        ("Metal2 tracks (vertical)", f"x = {t['x_offset']} + i x {t['x_pitch']} um (the tech LEF's)"),
+        ("Metal1 / Metal3 tracks (horizontal)", f"y = {yo} + j x {yp} um (the tech LEF's)"),
+        ("rails", f"{r['layer']}, {r['width']} um wide, edge to edge, on the kit's row lines: VSS centred on y = {', '.join(f'{y:g}' for y in r['vss_y'])}, VDD on y = {', '.join(f'{y:g}' for y in r['vdd_y'])}"),
+        ("substrate ties", "on each VSS line, as the kit's cells draw them: Activ and pSD strips centred on the line across the width, a contact on the line at each site centre; NMOS bulks and rppd substrate on VSS"),
+        ("tail-bias rail", f"{t['bias']['layer']} track {t['bias']['track']} (y = {by:g} um; mirrored cell: y = {t['height'] - by:g} um), {t['bias']['width']} um, net `{t['bias']['net']}`, edge to edge; never a supply"),
         ("differential pins", f"{p['layer']} stripes {p['width']} um wide from y track {p['track_lo']} ({yo + p['track_lo'] * yp:g} um) to {p['track_hi']} ({yo + p['track_hi'] * yp:g} um); tracks from the axis: inp {p['inp']:+d}, inn {p['inn']:+d}, outn {p['outn']:+d}, outp {p['outp']:+d}"),
+        ("LEF OBS", f"{', '.join(t['obs']['layers'])} over the whole cell but the pins (Metal2 stripes with a spacing gap) and a Metal3 window over each stripe on y tracks {', '.join(str(j) for j in t['obs']['access_tracks'])} (a Via2 landing and its spacing), reached from Metal4"),
         ("NWell", f"{t['implants']['nwell']} (all-NMOS cells)"),
-        ("pSD", f"at least {t['implants']['psd_edge_margin']} um from the left and right boundary"),
-        ("other shapes", f"at least {t['cell_margin']} um from the left and right boundary (rails and bias rail excepted)"),
-        ("taps", f"{t['tap']['device']} {t['tap']['w']} x {t['tap']['l']} um at (axis {', '.join(f'{x:+g}' for x, _ in t['tap']['positions'])} um, VSS rail), Metal1 onto the rail"),
+        ("kit neighbours", "what the kit's cells draw past their edge (measured): left/right " + ", ".join(f"{k} {v:g}" for k, v in reach["side"].items()) + " um; on a row line " + ", ".join(f"{k} {v:g}" for k, v in reach["line"].items()) + " um"),
+        ("keep-outs", f"left/right: each layer a rule's distance from those (Activ NW_d / pSD_d, pSD pSD_b, EXTBlock EXTB_c, Metal1 M1_b), at least {t['cell_margin']} um for Metal1-3; rails, ties and the bias rail run edge to edge"),
         ("supply", f"{s['supply']['vdd']} V"),
     ]
     for name, c in s["corners"].items():

@@ -47,7 +47,15 @@ R$6 VSS sub! ptap1 A=0.6084p P=3.12u
 
 class Cdl(unittest.TestCase):
     def test_cdl_to_spice_ports_and_devices(self):
+        # the shipped CDL: bulks on VSS (tie strips), no substrate port
         sp = spice.cdl_to_spice(CDL)
+        self.assertEqual(spice.subckt_ports(sp, CELL),
+                         ["inp", "inn", "outp", "outn", "vbias", "VDD", "VSS"])
+        self.assertIn("XMT tail vbias VSS VSS sg13_lv_nmos", sp)
+        # a CDL with its devices on sub! (and a ptap1) gets `sub` as a last port
+        old = CDL.replace("VSS sg13_lv_nmos", "sub! sg13_lv_nmos").replace("VDD VSS rppd", "VDD sub! rppd")
+        old = old.replace(".ENDS", "RT1 VSS sub! ptap1 A=0.6084p P=3.12u\n.ENDS")
+        sp = spice.cdl_to_spice(old)
         self.assertEqual(spice.subckt_ports(sp, CELL),
                          ["inp", "inn", "outp", "outn", "vbias", "VDD", "VSS", "sub"])
         self.assertIn("XMT tail vbias VSS sub sg13_lv_nmos", sp)
@@ -107,7 +115,10 @@ class InstanceByName(unittest.TestCase):
             nodes = line.split()[1:-1]
             got = {p.lower(): n for p, n in zip(ports, nodes)}
             for k, v in self.conn.items():
-                key = k.lower() if k != "sub" else next(p.lower() for p in ports if p.lower().startswith("sub"))
+                subs = [p.lower() for p in ports if p.lower().startswith("sub")]
+                if k == "sub" and not subs:
+                    continue  # no substrate port (the shipped CDL): the key may go unused
+                key = k.lower() if k != "sub" else subs[0]
                 self.assertEqual(got[key], v, f"{fmt}: {k}")
 
     def test_unconnected_or_unknown_port_fails(self):

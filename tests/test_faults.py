@@ -57,9 +57,8 @@ class PlantedFaults(unittest.TestCase):
         if not cls.cellgds.exists():
             raise AssertionError(f"{cls.cellgds} missing: run `make` first")
         cls.params = ROOT / "cells" / CELL / "params.toml"
-        # the chain's netlist: the cell's hand CDL with its substrate as a port, then the chain
+        # the chain's netlist: the cell's hand CDL as shipped, then the chain
         cdl = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
-        cdl = re.sub(rf"^(\.SUBCKT {CELL} .*)$", r"\1 sub!", cdl, flags=re.M | re.I)
         chain = (ROOT / "tests" / "cases" / "chain2" / f"{CELL}_chain2.cdl").read_text()
         cls.chain_cdl = OUT / "chain2.cdl"
         cls.chain_cdl.write_text(cdl + chain)

@@ -30,7 +30,7 @@ class PCellLibrary(unittest.TestCase):
 
     def test_default_cell_has_the_kit_devices(self):
         self.assertTrue(self.r["default_cell"])
-        self.assertEqual(self.r["default_devices"], ["nmos", "nmos", "nmos", "ptap1", "ptap1", "rppd", "rppd"])
+        self.assertEqual(self.r["default_devices"], ["nmos", "nmos", "nmos", "rppd", "rppd"])
         self.assertGreater(self.r["default_shapes"], 50)
 
     def test_bad_parameters_give_a_clear_error_and_no_cell(self):

@@ -6,7 +6,8 @@ the built Pitail cell cml_buf_x1 (a failure, not a skip, if it has not been buil
 - spacing (one Metal1 space just below M1_b): drc fails with limits.drc_errors + 1 errors, M1.b;
 - contact (the only Cont of a gate removed), cut (the inner net's wire cut), swap (two input
   labels swapped): lvs fails;
-- lefpin (a PIN RECT moved off its shape): lefcheck fails;
+- lefpin (a PIN RECT moved off its shape), lefdrop (a labelled pin's PIN block removed: vbias of
+  the Pitail cell, A of the kit cell), lefobs (the OBS removed): lefcheck fails;
 - libdelay: one cell_rise value halved in a Liberty copy (the Liberty gate belongs to the views).
 Run: $PYTHON_EXE -m unittest discover -s tests -p 'test_signoff*.py'   (from the repo root)
 """
@@ -28,8 +29,9 @@ def _errors(line):
 
 
 class _Damage:
-    """Mixin; subclasses set TAG and subject()."""
+    """Mixin; subclasses set TAG, DROP_PIN and subject()."""
     TAG = None
+    DROP_PIN = None
 
     @classmethod
     def subject(cls, where):
@@ -126,9 +128,36 @@ class _Damage:
         self.assertTrue(line.startswith("FAIL lefcheck:"), line)
         self.assertIn("carrying label", line)
 
+    def test_labelled_pin_dropped_from_lef_fails_lefcheck(self):
+        s = self.s
+        bad = self.dir / "lefdrop.lef"
+        rc, text, _ = ts.gate("damage.py", "--kind", "lefdrop", "--pin", self.DROP_PIN, "--lef", s["lef"],
+                              "--top", s["top"], "--out", bad)
+        self.assertEqual(rc, 0, text)
+        self.assertNotRegex(bad.read_text(), rf"\bPIN\s+{self.DROP_PIN}\b")
+        rc, text, line = ts.gate("lef_check.py", "--lef", bad, "--gds", s["gds"], "--top", s["top"],
+                                 "--out", self.dir / "lef_drop")
+        self.assertEqual(rc, 1, text)
+        self.assertTrue(line.startswith("FAIL lefcheck:"), line)
+        self.assertIn(f"labelled GDS pin '{self.DROP_PIN}'", line)
+        self.assertIn("is not a LEF pin", line)
+
+    def test_obs_removed_fails_lefcheck(self):
+        s = self.s
+        bad = self.dir / "lefobs.lef"
+        rc, text, _ = ts.gate("damage.py", "--kind", "lefobs", "--lef", s["lef"], "--top", s["top"], "--out", bad)
+        self.assertEqual(rc, 0, text)
+        rc, text, line = ts.gate("lef_check.py", "--lef", bad, "--gds", s["gds"], "--top", s["top"],
+                                 "--out", self.dir / "lef_obs")
+        self.assertEqual(rc, 1, text)
+        self.assertTrue(line.startswith("FAIL lefcheck:"), line)
+        self.assertIn("OBS missing", line)
+        self.assertIn("OBS missing", text)
+
 
 class KitCellDamage(_Damage, unittest.TestCase):
     TAG = "kit"
+    DROP_PIN = "A"
 
     @classmethod
     def subject(cls, where):
@@ -153,6 +182,7 @@ class KitCellDamage(_Damage, unittest.TestCase):
 
 class PitailCellDamage(_Damage, unittest.TestCase):
     TAG = "cml_buf_x1"
+    DROP_PIN = "vbias"
 
     @classmethod
     def subject(cls, where):

@@ -91,15 +91,50 @@ class TemplateLimits(unittest.TestCase):
         f = self.fails(self.copy("rail_narrow", edit))
         self.assertIn("rails", f)
 
-    def test_psd_one_step_inside_margin(self):
-        m = nm(self.tp["implants"]["psd_edge_margin"])
+    def test_pin_stripe_half_pitch_off(self):
+        """A pin stripe one half-pitch (0.24 um) off its track, in the GDS and the LEF alike."""
+        half = nm(self.tp["x_pitch"]) // 2
+        def edit(ly, top):
+            bnd = [s.bbox() for s in top.shapes(ly.find_layer(189, 4)).each()][0]
+            x = bnd.width() // 2 + self.tp["pins"]["inp"] * nm(self.tp["x_pitch"])
+            sel = lambda s: (s.is_text() and s.text.string == "inp") or (not s.is_text() and s.bbox().center().x == x and s.bbox().height() > 2000)  # noqa: E731
+            for lay in ((10, 0), (10, 2), (10, 25)):
+                self.move_top(lay, sel, half, 0)(ly, top)
+        lines = self.lef.read_text().splitlines()
+        i = next(k for k, ln in enumerate(lines) if ln.strip() == "PIN inp")
+        j = next(k for k in range(i, len(lines)) if lines[k].strip().startswith("RECT"))
+        x0, y0, x1, y1 = (float(v) for v in lines[j].strip().rstrip(";").split()[1:5])
+        lines[j] = re.sub(r"RECT .*", f"RECT {x0 + half / 1000:g} {y0:g} {x1 + half / 1000:g} {y1:g} ;", lines[j])
+        lef = OUT / "pin_half.lef"
+        lef.write_text("\n".join(lines) + "\n")
+        f = self.fails(self.copy("pin_half", edit), str(lef))
+        self.assertIn("pins", f)
+        self.assertIn("tech LEF Metal2 track", f["pins"])
+
+    def side_margin(self, key):
+        return template.side_margins(self.tp, spec.rules())[key]
+
+    def test_activ_one_step_inside_side_margin(self):
+        m = self.side_margin("Activ")
+        self.assertGreaterEqual(m, nm(self.tp["kit_reach"]["side"]["NWell"]) + nm(spec.rules()["NW_d"]))
         def add(at):
             def edit(ly, top):
-                top.shapes(ly.layer(14, 0)).insert(db.Box(at, 3000, at + 500, 3400))
+                top.shapes(ly.layer(1, 0)).insert(db.Box(at, 5000, at + 500, 5400))
             return edit
-        self.assertNotIn("psd", self.fails(self.copy("psd_at_margin", add(m))))
-        f = self.fails(self.copy("psd_past_margin", add(m - STEP)))
-        self.assertIn("psd", f)
+        self.assertNotIn("side", self.fails(self.copy("act_at_margin", add(m))))
+        self.assertIn("side", self.fails(self.copy("act_past_margin", add(m - STEP))))
+
+    def test_psd_one_step_inside_side_margin(self):
+        m = self.side_margin("pSD")
+        def add(at, right=False):
+            def edit(ly, top):
+                W = [s.bbox() for s in top.shapes(ly.find_layer(189, 4)).each()][0].width()
+                x0 = W - at - 500 if right else at
+                top.shapes(ly.layer(14, 0)).insert(db.Box(x0, 3000, x0 + 500, 3400))
+            return edit
+        self.assertNotIn("side", self.fails(self.copy("psd_at_margin", add(m))))
+        self.assertIn("side", self.fails(self.copy("psd_past_margin", add(m - STEP))))
+        self.assertIn("side", self.fails(self.copy("psd_past_margin_r", add(m - STEP, True))))
 
     def test_shape_one_step_inside_cell_margin(self):
         m = nm(self.tp["cell_margin"])
@@ -107,8 +142,48 @@ class TemplateLimits(unittest.TestCase):
             def edit(ly, top):
                 top.shapes(ly.layer(10, 0)).insert(db.Box(at, 3000, at + 200, 4000))
             return edit
-        self.assertNotIn("margin", self.fails(self.copy("m2_at_margin", add(m))))
-        self.assertIn("margin", self.fails(self.copy("m2_past_margin", add(m - STEP))))
+        self.assertNotIn("side", self.fails(self.copy("m2_at_margin", add(m))))
+        self.assertIn("side", self.fails(self.copy("m2_past_margin", add(m - STEP))))
+
+    def test_contact_one_step_near_the_vss_line(self):
+        m = template.line_margins(self.tp, spec.rules())["Cont"]
+        def add(y):
+            def edit(ly, top):
+                top.shapes(ly.layer(6, 0)).insert(db.Box(3000, y, 3160, y + 160))
+            return edit
+        self.assertNotIn("line", self.fails(self.copy("cnt_at_line", add(m))))
+        self.assertIn("line", self.fails(self.copy("cnt_past_line", add(m - STEP))))
+        H = nm(self.tp["height"])
+        self.assertIn("line", self.fails(self.copy("cnt_past_top_line", add(H - m - 160 + STEP))))
+
+    def test_tie_contact_missing(self):
+        def edit(ly, top):
+            li = ly.find_layer(6, 0)
+            for s in list(top.shapes(li).each()):
+                if s.bbox().center().y == 0:
+                    s.delete()
+                    break
+        self.assertIn("ties", self.fails(self.copy("no_tie_cnt", edit)))
+
+    def test_old_rails_fail(self):
+        """VDD on the top edge (template v1): the label on the top rail says VDD."""
+        H = nm(self.tp["height"])
+        def edit(ly, top):
+            li = ly.find_layer(8, 25)
+            for s in list(top.shapes(li).each()):
+                if s.is_text() and s.text.string == "VSS" and s.text.trans.disp.y == H:
+                    s.text = db.Text("VDD", s.text.trans)
+        self.assertIn("rails", self.fails(self.copy("old_rails", edit)))
+
+    def test_lef_without_obs(self):
+        text = self.lef.read_text()
+        i = text.index("    OBS")
+        j = text.index("    END\n", i) + len("    END\n")
+        bad = OUT / "no_obs.lef"
+        bad.write_text(text[:i] + text[j:])
+        f = self.fails(str(self.gds), str(bad))
+        self.assertIn("lef", f)
+        self.assertIn("OBS", f["lef"])
 
     def test_width_even_sites(self):
         def edit(ly, top):
@@ -123,14 +198,6 @@ class TemplateLimits(unittest.TestCase):
         def edit(ly, top):
             top.shapes(ly.layer(31, 0)).insert(db.Box(3000, 3000, 4000, 4000))
         self.assertIn("nwell", self.fails(self.copy("nwell", edit)))
-
-    def test_tap_missing(self):
-        def edit(ly, top):
-            for inst in list(top.each_inst()):
-                if ly.cell(inst.cell_index).name.startswith("ptap1"):
-                    inst.delete()
-                    break
-        self.assertIn("tap", self.fails(self.copy("no_tap", edit)))
 
     def test_lef_pin_one_step_off(self):
         text = self.lef.read_text()

@@ -4,15 +4,15 @@
  * Netlist: build/pex/cml_buf_x1/cml_buf_x1.spice
  * Regenerate, never edit by hand (signoff/views_regen.py compares).
  *
- * CML levels: the signals swing from VH = 1.0665 V (next to VDD) down to VL = 0.7226 V
- * (swing s = 0.3439 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
+ * CML levels: the signals swing from VH = 1.0657 V (next to VDD) down to VL = 0.7230 V
+ * (swing s = 0.3428 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
  * never be reached. Every threshold below is a fraction of the swing above VL, given as a
  * percentage of VDD (the Liberty convention), rounded to 0.01 %; the tables were measured at
  * the rounded levels.
- *   delay:       input and output at 0.5 of the swing = 0.89456 V = 82.83 % of VDD
+ *   delay:       input and output at 0.5 of the swing = 0.89435 V = 82.81 % of VDD
  *                (mid-swing: for complementary signals the differential zero crossing).
- *   transition:  0.5 -> 0.9 of the swing = 0.89456 V -> 1.03216 V
- *                = 82.83 % -> 95.57 % of VDD: the upper half, next to VDD, where a
+ *   transition:  0.5 -> 0.9 of the swing = 0.89435 V -> 1.03151 V
+ *                = 82.81 % -> 95.51 % of VDD: the upper half, next to VDD, where a
  *                rising output creeps up through the load resistor and a falling one is pulled
  *                down by the tail current, so rise and fall transitions differ at every point.
  *   Stimulus:    inp and inn complementary linear ramps VL <-> VH, the index_1 slew being the
@@ -45,14 +45,14 @@ library (pitail_cml_buf_x1_slow) {
     temperature : 125;
   }
   default_operating_conditions : slow;
-  input_threshold_pct_rise : 82.83;
-  output_threshold_pct_rise : 82.83;
-  slew_lower_threshold_pct_rise : 82.83;
-  slew_upper_threshold_pct_rise : 95.57;
-  input_threshold_pct_fall : 82.83;
-  output_threshold_pct_fall : 82.83;
-  slew_lower_threshold_pct_fall : 82.83;
-  slew_upper_threshold_pct_fall : 95.57;
+  input_threshold_pct_rise : 82.81;
+  output_threshold_pct_rise : 82.81;
+  slew_lower_threshold_pct_rise : 82.81;
+  slew_upper_threshold_pct_rise : 95.51;
+  input_threshold_pct_fall : 82.81;
+  output_threshold_pct_fall : 82.81;
+  slew_lower_threshold_pct_fall : 82.81;
+  slew_upper_threshold_pct_fall : 95.51;
   slew_derate_from_library : 1;
   lu_table_template (pitail_delay_3x3) {
     variable_1 : input_net_transition;
@@ -73,23 +73,23 @@ library (pitail_cml_buf_x1_slow) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0103422;
-      rise_capacitance : 0.0103328;
-      fall_capacitance : 0.0103516;
+      capacitance : 0.0104042;
+      rise_capacitance : 0.0103939;
+      fall_capacitance : 0.0104144;
     }
     pin (inn) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0103422;
-      rise_capacitance : 0.0103328;
-      fall_capacitance : 0.0103516;
+      capacitance : 0.0104042;
+      rise_capacitance : 0.0103939;
+      fall_capacitance : 0.0104144;
     }
     pin (vbias) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0150649;
+      capacitance : 0.0150872;
     }
     pin (outp) {
       direction : output;
@@ -104,36 +104,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013705, 0.021569, 0.042939", \
-            "0.012430, 0.022839, 0.044219", \
-            "0.010367, 0.021697, 0.046397" \
+            "0.013898, 0.021783, 0.043134", \
+            "0.012716, 0.023109, 0.044426", \
+            "0.010615, 0.021948, 0.046655" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014096, 0.021183, 0.041930", \
-            "0.017704, 0.026950, 0.045184", \
-            "0.020220, 0.031030, 0.053832" \
+            "0.014342, 0.021458, 0.042165", \
+            "0.018075, 0.027301, 0.045502", \
+            "0.020656, 0.031463, 0.054257" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.018782, 0.038647, 0.089089", \
-            "0.032770, 0.043709, 0.089225", \
-            "0.061135, 0.064134, 0.095426" \
+            "0.019088, 0.038915, 0.089293", \
+            "0.032857, 0.043892, 0.089427", \
+            "0.061337, 0.064297, 0.095605" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009394, 0.013728, 0.030142", \
-            "0.026073, 0.030022, 0.039825", \
-            "0.051814, 0.055110, 0.065292" \
+            "0.009493, 0.013858, 0.030222", \
+            "0.026351, 0.030296, 0.040047", \
+            "0.052255, 0.055567, 0.065729" \
           );
         }
       }
@@ -145,36 +145,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013706, 0.021570, 0.042940", \
-            "0.012433, 0.022841, 0.044221", \
-            "0.010373, 0.021703, 0.046403" \
+            "0.013898, 0.021783, 0.043133", \
+            "0.012714, 0.023107, 0.044424", \
+            "0.010613, 0.021946, 0.046652" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014095, 0.021182, 0.041929", \
-            "0.017701, 0.026947, 0.045181", \
-            "0.020215, 0.031025, 0.053827" \
+            "0.014342, 0.021458, 0.042166", \
+            "0.018076, 0.027303, 0.045503", \
+            "0.020659, 0.031466, 0.054259" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.018782, 0.038647, 0.089089", \
-            "0.032770, 0.043709, 0.089225", \
-            "0.061135, 0.064134, 0.095426" \
+            "0.019088, 0.038915, 0.089293", \
+            "0.032857, 0.043892, 0.089427", \
+            "0.061337, 0.064297, 0.095605" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009394, 0.013728, 0.030142", \
-            "0.026073, 0.030022, 0.039825", \
-            "0.051814, 0.055110, 0.065292" \
+            "0.009493, 0.013858, 0.030222", \
+            "0.026351, 0.030296, 0.040047", \
+            "0.052255, 0.055567, 0.065729" \
           );
         }
       }
@@ -192,36 +192,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013706, 0.021570, 0.042940", \
-            "0.012433, 0.022841, 0.044221", \
-            "0.010373, 0.021703, 0.046403" \
+            "0.013898, 0.021783, 0.043133", \
+            "0.012714, 0.023107, 0.044424", \
+            "0.010613, 0.021946, 0.046652" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014095, 0.021182, 0.041929", \
-            "0.017701, 0.026947, 0.045181", \
-            "0.020215, 0.031025, 0.053827" \
+            "0.014342, 0.021458, 0.042166", \
+            "0.018076, 0.027303, 0.045503", \
+            "0.020659, 0.031466, 0.054259" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.018782, 0.038647, 0.089089", \
-            "0.032770, 0.043709, 0.089225", \
-            "0.061135, 0.064134, 0.095426" \
+            "0.019088, 0.038915, 0.089293", \
+            "0.032857, 0.043892, 0.089427", \
+            "0.061337, 0.064297, 0.095605" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009394, 0.013728, 0.030142", \
-            "0.026073, 0.030022, 0.039825", \
-            "0.051814, 0.055110, 0.065292" \
+            "0.009492, 0.013858, 0.030222", \
+            "0.026351, 0.030296, 0.040047", \
+            "0.052255, 0.055567, 0.065729" \
           );
         }
       }
@@ -233,36 +233,36 @@ library (pitail_cml_buf_x1_slow) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.013705, 0.021569, 0.042939", \
-            "0.012430, 0.022839, 0.044219", \
-            "0.010367, 0.021697, 0.046397" \
+            "0.013898, 0.021783, 0.043134", \
+            "0.012716, 0.023109, 0.044426", \
+            "0.010615, 0.021948, 0.046655" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.014096, 0.021183, 0.041930", \
-            "0.017704, 0.026950, 0.045184", \
-            "0.020220, 0.031030, 0.053832" \
+            "0.014342, 0.021458, 0.042165", \
+            "0.018075, 0.027301, 0.045502", \
+            "0.020656, 0.031463, 0.054257" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.018782, 0.038647, 0.089089", \
-            "0.032770, 0.043709, 0.089225", \
-            "0.061135, 0.064134, 0.095426" \
+            "0.019088, 0.038915, 0.089293", \
+            "0.032857, 0.043892, 0.089427", \
+            "0.061337, 0.064297, 0.095605" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.009394, 0.013728, 0.030142", \
-            "0.026073, 0.030022, 0.039825", \
-            "0.051814, 0.055110, 0.065292" \
+            "0.009492, 0.013858, 0.030222", \
+            "0.026351, 0.030296, 0.040047", \
+            "0.052255, 0.055567, 0.065729" \
           );
         }
       }

@@ -4,15 +4,15 @@
  * Netlist: build/pex/cml_buf_x1/cml_buf_x1.spice
  * Regenerate, never edit by hand (signoff/views_regen.py compares).
  *
- * CML levels: the signals swing from VH = 1.1952 V (next to VDD) down to VL = 0.8205 V
- * (swing s = 0.3746 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
+ * CML levels: the signals swing from VH = 1.1951 V (next to VDD) down to VL = 0.8170 V
+ * (swing s = 0.3781 V); they never cross VDD/2, so the usual 50 % of VDD thresholds would
  * never be reached. Every threshold below is a fraction of the swing above VL, given as a
  * percentage of VDD (the Liberty convention), rounded to 0.01 %; the tables were measured at
  * the rounded levels.
- *   delay:       input and output at 0.5 of the swing = 1.00788 V = 83.99 % of VDD
+ *   delay:       input and output at 0.5 of the swing = 1.00596 V = 83.83 % of VDD
  *                (mid-swing: for complementary signals the differential zero crossing).
- *   transition:  0.5 -> 0.9 of the swing = 1.00788 V -> 1.15776 V
- *                = 83.99 % -> 96.48 % of VDD: the upper half, next to VDD, where a
+ *   transition:  0.5 -> 0.9 of the swing = 1.00596 V -> 1.15728 V
+ *                = 83.83 % -> 96.44 % of VDD: the upper half, next to VDD, where a
  *                rising output creeps up through the load resistor and a falling one is pulled
  *                down by the tail current, so rise and fall transitions differ at every point.
  *   Stimulus:    inp and inn complementary linear ramps VL <-> VH, the index_1 slew being the
@@ -45,14 +45,14 @@ library (pitail_cml_buf_x1_typ) {
     temperature : 27;
   }
   default_operating_conditions : typ;
-  input_threshold_pct_rise : 83.99;
-  output_threshold_pct_rise : 83.99;
-  slew_lower_threshold_pct_rise : 83.99;
-  slew_upper_threshold_pct_rise : 96.48;
-  input_threshold_pct_fall : 83.99;
-  output_threshold_pct_fall : 83.99;
-  slew_lower_threshold_pct_fall : 83.99;
-  slew_upper_threshold_pct_fall : 96.48;
+  input_threshold_pct_rise : 83.83;
+  output_threshold_pct_rise : 83.83;
+  slew_lower_threshold_pct_rise : 83.83;
+  slew_upper_threshold_pct_rise : 96.44;
+  input_threshold_pct_fall : 83.83;
+  output_threshold_pct_fall : 83.83;
+  slew_lower_threshold_pct_fall : 83.83;
+  slew_upper_threshold_pct_fall : 96.44;
   slew_derate_from_library : 1;
   lu_table_template (pitail_delay_3x3) {
     variable_1 : input_net_transition;
@@ -73,23 +73,23 @@ library (pitail_cml_buf_x1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0106407;
-      rise_capacitance : 0.0106309;
-      fall_capacitance : 0.0106505;
+      capacitance : 0.0106985;
+      rise_capacitance : 0.0106874;
+      fall_capacitance : 0.0107095;
     }
     pin (inn) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0106407;
-      rise_capacitance : 0.0106309;
-      fall_capacitance : 0.0106505;
+      capacitance : 0.0106985;
+      rise_capacitance : 0.0106875;
+      fall_capacitance : 0.0107095;
     }
     pin (vbias) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0151147;
+      capacitance : 0.0152321;
     }
     pin (outp) {
       direction : output;
@@ -104,36 +104,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012546, 0.019555, 0.038885", \
-            "0.011726, 0.020933, 0.040576", \
-            "0.011140, 0.021089, 0.042980" \
+            "0.012727, 0.019733, 0.039045", \
+            "0.011968, 0.021154, 0.040730", \
+            "0.011361, 0.021299, 0.043168" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012805, 0.018678, 0.037396", \
-            "0.015036, 0.023362, 0.039985", \
-            "0.016239, 0.025975, 0.046618" \
+            "0.013035, 0.018932, 0.037609", \
+            "0.015393, 0.023695, 0.040251", \
+            "0.016656, 0.026382, 0.047003" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.017111, 0.035183, 0.081307", \
-            "0.031023, 0.040522, 0.081398", \
-            "0.055606, 0.059761, 0.087790" \
+            "0.017351, 0.035422, 0.081507", \
+            "0.031065, 0.040668, 0.081591", \
+            "0.055728, 0.059842, 0.087944" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.008544, 0.011968, 0.026856", \
-            "0.022942, 0.026502, 0.035628", \
-            "0.045876, 0.048818, 0.058120" \
+            "0.008600, 0.012052, 0.026895", \
+            "0.023126, 0.026682, 0.035740", \
+            "0.046143, 0.049100, 0.058387" \
           );
         }
       }
@@ -145,36 +145,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012551, 0.019560, 0.038890", \
-            "0.011741, 0.020948, 0.040591", \
-            "0.011170, 0.021119, 0.043010" \
+            "0.012720, 0.019725, 0.039038", \
+            "0.011947, 0.021132, 0.040709", \
+            "0.011318, 0.021256, 0.043125" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012800, 0.018673, 0.037391", \
-            "0.015021, 0.023347, 0.039970", \
-            "0.016209, 0.025945, 0.046588" \
+            "0.013042, 0.018939, 0.037616", \
+            "0.015415, 0.023716, 0.040272", \
+            "0.016699, 0.026425, 0.047046" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.017111, 0.035183, 0.081307", \
-            "0.031023, 0.040522, 0.081398", \
-            "0.055606, 0.059761, 0.087790" \
+            "0.017351, 0.035422, 0.081507", \
+            "0.031065, 0.040668, 0.081591", \
+            "0.055728, 0.059842, 0.087944" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.008544, 0.011968, 0.026856", \
-            "0.022942, 0.026502, 0.035628", \
-            "0.045876, 0.048818, 0.058120" \
+            "0.008600, 0.012052, 0.026895", \
+            "0.023126, 0.026682, 0.035740", \
+            "0.046143, 0.049100, 0.058387" \
           );
         }
       }
@@ -192,36 +192,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012551, 0.019560, 0.038890", \
-            "0.011741, 0.020948, 0.040591", \
-            "0.011170, 0.021119, 0.043010" \
+            "0.012720, 0.019725, 0.039038", \
+            "0.011947, 0.021132, 0.040709", \
+            "0.011318, 0.021256, 0.043125" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012800, 0.018673, 0.037391", \
-            "0.015021, 0.023347, 0.039970", \
-            "0.016209, 0.025945, 0.046588" \
+            "0.013042, 0.018939, 0.037616", \
+            "0.015415, 0.023716, 0.040272", \
+            "0.016699, 0.026425, 0.047046" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.017111, 0.035183, 0.081307", \
-            "0.031023, 0.040522, 0.081398", \
-            "0.055606, 0.059761, 0.087790" \
+            "0.017351, 0.035422, 0.081507", \
+            "0.031065, 0.040668, 0.081591", \
+            "0.055728, 0.059842, 0.087944" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.008544, 0.011968, 0.026856", \
-            "0.022942, 0.026502, 0.035628", \
-            "0.045876, 0.048818, 0.058120" \
+            "0.008600, 0.012052, 0.026895", \
+            "0.023126, 0.026682, 0.035740", \
+            "0.046143, 0.049100, 0.058387" \
           );
         }
       }
@@ -233,36 +233,36 @@ library (pitail_cml_buf_x1_typ) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012546, 0.019555, 0.038885", \
-            "0.011726, 0.020933, 0.040576", \
-            "0.011140, 0.021089, 0.042980" \
+            "0.012727, 0.019733, 0.039045", \
+            "0.011968, 0.021154, 0.040730", \
+            "0.011361, 0.021299, 0.043168" \
           );
         }
         cell_fall (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.012805, 0.018678, 0.037396", \
-            "0.015036, 0.023362, 0.039985", \
-            "0.016239, 0.025975, 0.046618" \
+            "0.013035, 0.018932, 0.037609", \
+            "0.015393, 0.023694, 0.040251", \
+            "0.016656, 0.026382, 0.047003" \
           );
         }
         rise_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.017111, 0.035183, 0.081307", \
-            "0.031023, 0.040522, 0.081398", \
-            "0.055606, 0.059761, 0.087790" \
+            "0.017351, 0.035422, 0.081507", \
+            "0.031065, 0.040668, 0.081591", \
+            "0.055728, 0.059842, 0.087944" \
           );
         }
         fall_transition (pitail_delay_3x3) {
           index_1 ("0.010000, 0.030000, 0.060000");
           index_2 ("0.0020000, 0.0100000, 0.0300000");
           values ( \
-            "0.008544, 0.011968, 0.026856", \
-            "0.022942, 0.026502, 0.035628", \
-            "0.045876, 0.048818, 0.058120" \
+            "0.008600, 0.012052, 0.026895", \
+            "0.023126, 0.026682, 0.035740", \
+            "0.046143, 0.049100, 0.058387" \
           );
         }
       }

@@ -49,6 +49,14 @@ pub struct Cell {
     pub partners: Vec<(String, String)>,
     /// nets that are their own mirror image
     pub self_symmetric: Vec<String>,
+    /// LEF OBS by kit layer name (empty: every metal shape that is not a pin)
+    #[serde(default)]
+    pub obs: Vec<Shape>,
+    /// LEF CLASS ("CORE" or "BLOCK") and SITE (CORE only)
+    #[serde(default)]
+    pub lef_class: String,
+    #[serde(default)]
+    pub site: Option<String>,
 }
 
 impl Cell {

@@ -119,5 +119,8 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, cell: &Cell, stages: usize, swap: 
         device_shapes: fixed,
         partners: vec![],
         self_symmetric: vec![],
+        obs: vec![],
+        lef_class: "BLOCK".into(),
+        site: None,
     })
 }

@@ -1,7 +1,7 @@
 //! `pitail` — the engine's command line.
 //!
 //!   pitail devices --spec S --params P              kit devices to measure (JSON on stdout)
-//!   pitail build --spec S --params P --kit K --out DIR [--fault cut-tail|bias-off-track]
+//!   pitail build --spec S --params P --kit K --out DIR [--fault cut-tail|bias-off-track|old-rails]
 //!       writes DIR/<cell>.gds (engine shapes), DIR/<cell>.place.json (kit devices to
 //!       instantiate), DIR/<cell>.lef, DIR/<cell>.cell.json (everything, for the checks)
 //!   pitail chain --spec S --params P --kit K --stages N --out DIR [--swap-stage K]
@@ -37,6 +37,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
                 None | Some("none") => Fault::None,
                 Some("cut-tail") => Fault::CutTail,
                 Some("bias-off-track") => Fault::BiasOffTrack,
+                Some("old-rails") => Fault::OldRails,
                 Some(f) => return Err(format!("unknown fault {f}")),
             };
             let cell = cml_buf::build(&spec, &kit, &params, fault)?;

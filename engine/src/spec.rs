@@ -2,6 +2,7 @@
 //! template's numbers; nothing here restates them.
 
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::Path;
 
 #[derive(Debug, Clone, Deserialize)]
@@ -23,10 +24,14 @@ pub struct Kit {
 
 #[derive(Debug, Clone, Deserialize)]
 pub struct Template {
+    pub version: i64,
     pub site: f64,
-    pub site_count_odd: bool,
+    pub site_name: String,
+    pub site_count_even: bool,
     pub row: f64,
+    pub rows: i64,
     pub height: f64,
+    pub lef_class: String,
     pub x_pitch: f64,
     pub x_offset: f64,
     pub y_pitch: f64,
@@ -35,16 +40,18 @@ pub struct Template {
     pub rails: Rails,
     pub bias: Bias,
     pub pins: Pins,
+    pub obs: Obs,
+    pub ties: Ties,
+    pub kit_reach: KitReach,
     pub implants: Implants,
-    pub tap: Tap,
 }
 
 #[derive(Debug, Clone, Deserialize)]
 pub struct Rails {
     pub layer: String,
     pub width: f64,
-    pub vss_y: f64,
-    pub vdd_y: f64,
+    pub vss_y: Vec<f64>,
+    pub vdd_y: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -53,7 +60,6 @@ pub struct Bias {
     pub net: String,
     pub track: i64,
     pub width: f64,
-    pub pitch: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -69,17 +75,32 @@ pub struct Pins {
 }
 
 #[derive(Debug, Clone, Deserialize)]
-pub struct Implants {
-    pub nwell: String,
-    pub psd_edge_margin: f64,
+pub struct Obs {
+    pub layers: Vec<String>,
+    pub access_tracks: Vec<i64>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
-pub struct Tap {
-    pub device: String,
-    pub w: f64,
-    pub l: f64,
-    pub positions: Vec<[f64; 2]>,
+pub struct Ties {
+    pub lines: String,
+}
+
+/// How far kit standard cells draw past their outline, by kit layer name (um).
+#[derive(Debug, Clone, Deserialize)]
+pub struct KitReach {
+    pub side: BTreeMap<String, f64>,
+    pub line: BTreeMap<String, f64>,
+}
+
+impl KitReach {
+    pub fn side_nm(&self, layer: &str) -> i64 {
+        self.side.get(layer).map(|v| (v * 1000.0).round() as i64).unwrap_or(i64::MIN / 4)
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Implants {
+    pub nwell: String,
 }
 
 impl Spec {

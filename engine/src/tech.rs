@@ -29,6 +29,13 @@ pub struct Tech {
     pub psd_d: Nm,
     pub sal_d: Nm,
     pub m1_c1: Nm,
+    pub cnt_b: Nm,
+    pub cnt_c: Nm,
+    pub nw_d: Nm,
+    pub psd_b: Nm,
+    pub psd_c1: Nm,
+    pub extb_c: Nm,
+    pub gat_b: Nm,
 }
 
 pub const M1: &str = "Metal1.drawing";
@@ -71,6 +78,8 @@ impl Tech {
             cnt_a: r("Cnt_a")?, cnt_d: r("Cnt_d")?, cnt_e: r("Cnt_e")?,
             m1_b: r("M1_b")?, m1_e: r("M1_e")?, m1_d: um2("M1_d")?, gat_d: r("Gat_d")?,
             act_b: r("Act_b")?, psd_d: r("pSD_d")?, sal_d: r("Sal_d")?, m1_c1: r("M1_c1")?,
+            cnt_b: r("Cnt_b")?, cnt_c: r("Cnt_c")?, nw_d: r("NW_d")?, psd_b: r("pSD_b")?,
+            psd_c1: r("pSD_c1")?, extb_c: r("EXTB_c")?, gat_b: r("Gat_b")?,
         })
     }
 

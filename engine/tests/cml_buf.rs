@@ -101,18 +101,82 @@ fn every_shape_on_the_manufacturing_grid_and_inside() {
         if s.layer.starts_with("Metal1") && (s.net.as_deref() == Some("VDD") || s.net.as_deref() == Some("VSS")) {
             continue; // rails straddle the boundary
         }
+        if s.layer == "pSD.drawing" && (s.rect.cy() == 0 || s.rect.cy() == c.height) {
+            continue; // the tie strips' pSD runs past the ends, as the kit's cells draw theirs
+        }
         assert!(s.rect.x0 >= 0 && s.rect.x1 <= c.width, "{} {:?} outside the cell", s.layer, s.rect);
     }
     assert_eq!(c.width % 480, 0);
-    assert_eq!((c.width / 480) % 2, 1, "odd number of sites");
+    assert_eq!((c.width / 480) % 2, 0, "even number of sites");
+    assert_eq!(c.axis % 480, 0, "the axis on a tech LEF Metal2 track");
+    for p in &c.pins {
+        if p.layer == "Metal2.drawing" {
+            assert_eq!(p.rect.cx() % 480, 0, "pin {} off the tech LEF Metal2 tracks", p.name);
+        }
+    }
+}
+
+#[test]
+fn rails_follow_the_kit_rows() {
+    let c = build(Fault::None);
+    assert_eq!(c.height, 7560);
+    let rail = |net: &str| -> Vec<i64> {
+        let mut v: Vec<i64> = c.pins.iter().filter(|p| p.name == net).map(|p| p.rect.cy()).collect();
+        v.sort();
+        v
+    };
+    assert_eq!(rail("VSS"), vec![0, 7560]);
+    assert_eq!(rail("VDD"), vec![3780]);
+    for p in c.pins.iter().filter(|p| p.name == "VSS" || p.name == "VDD") {
+        assert_eq!((p.rect.x0, p.rect.x1, p.rect.h()), (0, c.width, 440));
+    }
+    // a tie contact on each VSS line at each site centre, none on the VDD line
+    for y in [0, 3780, 7560] {
+        let n = c.shapes.iter().filter(|s| s.layer == "Cont.drawing" && s.rect.cy() == y).count() as i64;
+        assert_eq!(n, if y == 3780 { 0 } else { c.width / 480 }, "contacts on y={y}");
+    }
+    // the planted fault: VDD on the top edge, as template v1 had it
+    let old = build(Fault::OldRails);
+    assert!(old.pins.iter().any(|p| p.name == "VDD" && p.rect.cy() == 7560));
+    assert!(!old.shapes.iter().any(|s| s.layer == "Cont.drawing" && s.rect.cy() == 7560));
+}
+
+#[test]
+fn obs_covers_the_cell_but_the_pins() {
+    let c = build(Fault::None);
+    for l in ["Metal1.drawing", "Metal2.drawing", "Metal3.drawing"] {
+        let obs: Vec<Rect> = c.obs.iter().filter(|s| s.layer == l).map(|s| s.rect).collect();
+        assert!(!obs.is_empty(), "no OBS on {l}");
+        for p in c.pins.iter().filter(|p| p.layer == l) {
+            assert!(!obs.iter().any(|o| o.overlaps(&p.rect)), "OBS over pin {}", p.name);
+        }
+        // every other metal of the cell lies under OBS, but for its part on or next to a pin
+        let cellbox = Rect::new(0, 0, c.width, c.height);
+        for s in c.shapes.iter().chain(c.device_shapes.iter()).filter(|s| s.layer == l) {
+            let Some(inside) = pitail::route::clip(&s.rect, &cellbox) else { continue };
+            let mut cover: Vec<Rect> = obs.iter().filter_map(|o| pitail::route::clip(&inside, o)).collect();
+            cover.extend(c.pins.iter().filter(|p| p.layer == l).filter_map(|p| pitail::route::clip(&inside, &p.rect.grow(280))));
+            assert_eq!(pitail::route::union_area(&cover), inside.area(), "{l} {:?} of net {:?} not under OBS", s.rect, s.net);
+        }
+    }
+    // a Metal3 window over each pin stripe on each access track
+    let m3: Vec<Rect> = c.obs.iter().filter(|s| s.layer == "Metal3.drawing").map(|s| s.rect).collect();
+    for p in c.pins.iter().filter(|p| p.layer == "Metal2.drawing") {
+        for y in [1680, 2100, 2520] {
+            assert!(!m3.iter().any(|o| o.contains(p.rect.cx(), y)), "no window over {} at y={y}", p.name);
+        }
+    }
 }
 
 #[test]
 fn every_net_is_connected() {
     let c = build(Fault::None);
-    for net in ["inp", "inn", "outp", "outn", "tail", "vbias", "VDD", "VSS"] {
+    for net in ["inp", "inn", "outp", "outn", "tail", "vbias", "VDD"] {
         assert_eq!(components(&c, net), 1, "net {net} is not one piece");
     }
+    // VSS: one piece per VSS line, joined by the tie strips through the substrate (and in a block
+    // by the rows' rails)
+    assert_eq!(components(&c, "VSS"), 2);
     // the planted cut leaves the tail in pieces
     let cut = build(Fault::CutTail);
     assert!(components(&cut, "tail") > 1);

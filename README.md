@@ -4,7 +4,7 @@ Current-mode-logic (CML) cells for the IHP SG13G2 open process. A Rust engine pl
 device primitives on the template's grid, routes them with its own grid router (every
 true/complement pair a mirror image about the cell's axis) and writes GDS (`gds21`) and LEF
 (`lef21`). A thin KLayout PCell library (`Pitail`, PCell `cml_buf`) runs the engine and draws the
-kit's own `SG13_dev` devices (`sg13_lv_nmos`, `rppd`, `ptap1`) where the engine placed them.
+kit's own `SG13_dev` devices (`sg13_lv_nmos`, `rppd`) where the engine placed them.
 Every cell is signed off with the kit's DRC and LVS against a hand-written CDL, extracted with
 klayout-pex, and simulated in ngspice at a typical and a slow corner.
 
@@ -24,7 +24,7 @@ print `reports/unmet.tsv`, the stated figures not yet met (no release while it h
 
 | cell | what | files |
 |---|---|---|
-| `cml_buf_x1` | CML buffer, drive 1: NMOS pair w=4u ng=2, tail w=4u l=0.26u, rppd 1 x 5.32 um loads | `cells/cml_buf_x1/` (CDL, Verilog model, params, stated datasheet), `views/` (LEF, Liberty typ/slow, Verilog view) |
+| `cml_buf_x1` | CML buffer, drive 1: NMOS pair w=4u ng=2, tail w=4u l=0.26u, rppd 1 x 5.32 um loads; 7.68 x 7.56 um (16 sites, 2 rows) | `cells/cml_buf_x1/` (CDL, Verilog model, params, stated datasheet), `views/` (LEF, Liberty typ/slow, Verilog view) |
 
 Measured after extraction (`reports/datasheet.tsv`; fan-out one; PRBS7 from the spec's seed;
 vbias from a diode-connected copy of the tail device fed 300 uA):
@@ -32,8 +32,8 @@ vbias from a diode-connected copy of the tail device fed 300 uA):
 <!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->
 | cell | corner | swing_v | tail_ua | delay_ps | max_rate_gbps | eye_at_max | area_um2 |
 |---|---|---|---|---|---|---|---|
-| cml_buf_x1 | typ | 0.3773 | 264.8 | 22.40 | 15 | 0.628 | 54.432 |
-| cml_buf_x1 | slow | 0.3574 | 231.9 | 25.46 | 15 | 0.529 | 54.432 |
+| cml_buf_x1 | typ | 0.3808 | 267.5 | 22.75 | 15 | 0.619 | 58.061 |
+| cml_buf_x1 | slow | 0.3574 | 232.5 | 25.84 | 15 | 0.517 | 58.061 |
 <!-- end datasheet -->
 
 Comparison with the kit's own buffers: `reports/kit_compare.tsv`.
@@ -50,26 +50,33 @@ kit is `tests/fixtures/kit_abstracts.json`).
 <!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->
 | item | value |
 |---|---|
+| template | v2: LEF CLASS CORE, SITE CoreSite |
 | cell height | 7.56 um (2 kit rows of 3.78 um) |
-| cell width | k x 0.48 um (kit CoreSite), k odd: the mirror axis x = W/2 is a Metal2 track |
-| Metal2 tracks (vertical) | x = 0.24 + i x 0.48 um |
-| Metal1 / Metal3 tracks (horizontal) | y = 0.0 + j x 0.42 um |
-| rails | Metal1, 0.44 um wide, VSS centred on y = 0.0, VDD on y = 7.56, edge to edge |
-| tail-bias rail | Metal3 track 2 (y = 0.84 um), 0.2 um, net `vbias`, edge to edge, once per 7.56 um; never a supply |
-| differential pins | Metal2 stripes 0.2 um wide from y track 3 (1.26 um) to 16 (6.72 um); tracks from the axis: inp -3, inn +3, outn -4, outp +4 |
+| cell width | k x 0.48 um (kit CoreSite), k even: the mirror axis x = W/2 and every pin stripe lie on the tech LEF Metal2 tracks |
+| Metal2 tracks (vertical) | x = 0.0 + i x 0.48 um (the tech LEF's) |
+| Metal1 / Metal3 tracks (horizontal) | y = 0.0 + j x 0.42 um (the tech LEF's) |
+| rails | Metal1, 0.44 um wide, edge to edge, on the kit's row lines: VSS centred on y = 0, 7.56, VDD on y = 3.78 |
+| substrate ties | on each VSS line, as the kit's cells draw them: Activ and pSD strips centred on the line across the width, a contact on the line at each site centre; NMOS bulks and rppd substrate on VSS |
+| tail-bias rail | Metal3 track 2 (y = 0.84 um; mirrored cell: y = 6.72 um), 0.2 um, net `vbias`, edge to edge; never a supply |
+| differential pins | Metal2 stripes 0.2 um wide from y track 3 (1.26 um) to 16 (6.72 um); tracks from the axis: inp -4, inn +4, outn -5, outp +5 |
+| LEF OBS | Metal1, Metal2, Metal3 over the whole cell but the pins (Metal2 stripes with a spacing gap) and a Metal3 window over each stripe on y tracks 4, 5, 6 (a Via2 landing and its spacing), reached from Metal4 |
 | NWell | none (all-NMOS cells) |
-| pSD | at least 0.21 um from the left and right boundary |
-| other shapes | at least 0.21 um from the left and right boundary (rails and bias rail excepted) |
-| taps | ptap1 0.78 x 0.78 um at (axis -1.5, +0.72 um, VSS rail), Metal1 onto the rail |
+| kit neighbours | what the kit's cells draw past their edge (measured): left/right NWell 0.3, pSD 0.3, Metal1 0.005 um; on a row line Activ 0.15, pSD 0.18, Cont 0.08, Metal1 0.22 um |
+| keep-outs | left/right: each layer a rule's distance from those (Activ NW_d / pSD_d, pSD pSD_b, EXTBlock EXTB_c, Metal1 M1_b), at least 0.21 um for Metal1-3; rails, ties and the bias rail run edge to edge |
 | supply | 1.2 V |
 | corner typ | mos_tt / res_typ, 27 C, VDD 1.2 V, RC nominal |
 | corner slow | mos_ss / res_wcs, 125 C, VDD 1.08 V, RC nominal |
 <!-- end template -->
 
-Inside a cell, bottom to top: the VSS rail and the taps; the tail device centred on the axis,
-its gate contact on the bias track so that vbias is a via stack onto the Metal3 rail; the
-differential pair (left: gate inp, drain outn; right: the mirror image) with its sources
-strapped on a Metal1 bar; the rppd loads in the outer columns, their top pads on the VDD rail.
+Inside a cell (template v2, two kit rows): the tie strips and VSS rails on both edges, the VDD
+rail on the middle row line. Bottom row: the tail device centred on the axis, its gate contact on
+the bias track so that vbias is a via stack onto the Metal3 rail, its source columns strapped
+straight down onto the VSS rail. Top row: the differential pair (left: gate inp, drain outn;
+right: the mirror image), its gate contacts on a track under the top VSS rail; the tail net
+crosses the VDD rail on Metal2 on the axis to reach the pair's sources. The rppd loads fill the
+outer columns, across the VDD rail (poly under the Metal1 rail): the bottom pad strapped up to
+VDD, the top pad the output. The LEF is `CLASS CORE` with `SITE CoreSite`, so the cell sits in a
+block's rows beside the kit's cells (see "In your own OpenROAD block").
 
 ## Layout of the repository
 

@@ -12,10 +12,19 @@ Make targets: `signoff/signoff.mk` (`make -f signoff/signoff.mk drc GDS=… TOP=
 | pex | `pex.py --gds G --top T --out DIR [--mode RC\|CC]` | `kpex extract --2.5D` from `build/venv-kpex` (`.ci/install_kpex.sh`) | no extracted netlist / no `.SUBCKT T` / no parasitics |
 | abut | `abut.py --gds G --top T --out G2 --top2 T2 [--width W] [--flip]` | 3 rows × N (≥ 3) copies, rows above/below mirrored about the shared rails, pitch from prBoundary (189/4, as the kit cells) | the drc gate on (G2, T2) |
 | xor | `xor_kit.py --gds G --top T` | XOR of Activ, GatPoly, Metal1 against each kit standard cell: at the origin, and lower-left aligned (all layers / each layer; R0, MX, MY, R180) | any kit cell equal on all three; a kit cell name inside our layout |
-| lefcheck | `lef_check.py --lef L --gds G --top T [--out DIR]` | OpenROAD reads the kit tech LEF then L; pins checked against the GDS | any LEFPARS/ODB error or warning, a macro missing after read, a PIN shape not within one GDS shape of its layer carrying the pin's label, SIZE ≠ prBoundary |
+| abutkit | `abut_kit.py --gds G --top T --cdl C --out DIR [--shift DX]` | T (R0) and T mirrored (MY) spanning kit rows 0 (R0) and 1 (MX) between kit cells from the kit's own GDS (fill_1, decaps, inv_1, nand2_1; slgcp_1, the furthest-reaching, abutting each edge in both rows), kit rows below (MX) and above (R0) across the width, all on the 0.48 site grid; Metal2 straps join the supply rails; every signal pin labelled at the top; the gate writes the top CDL (kit CDL subckts + C) | kit DRC items > `limits.drc_errors`; LVS mismatch or a port not matched by name; a cell's VDD/VSS pin on another supply's net (short) or on an unnamed one (open); outline not 2 rows / not whole sites |
+| lefcheck | `lef_check.py --lef L --gds G --top T [--out DIR]` | OpenROAD reads the kit tech LEF and the kit's SITE definitions, then L; pins checked against the GDS both ways; OBS | any LEFPARS/ODB error or warning, a macro missing after read, a PIN shape not within one GDS shape of its layer carrying the pin's label, a labelled GDS pin (top-level text on 8/25, 10/25, 30/25, 50/25, 67/25, 126/25, 134/25 lying on its metal) that is no LEF pin or has no PORT shape on its labelled shape, no OBS on a metal layer the GDS draws, SIZE ≠ prBoundary |
 
-`damage.py --kind spacing|contact|cut|swap|lefpin|libdelay` writes damaged copies (see its
-docstring); `tests/test_signoff_damage.py` runs each through its gate.
+`damage.py --kind spacing|contact|cut|swap|lefpin|lefdrop|lefobs|libdelay` writes damaged copies
+(see its docstring); `tests/test_signoff_damage.py` runs each through its gate.
+
+`kit_reach.py` prints (JSON) how far the kit's standard cells draw past their own outline, per
+layer and side; `tests/test_abut_kit.py` checks spec `template.kit_reach` against it. Measured
+(84 cells): past the left/right edge NWell 0.30, pSD 0.30, Metal1 0.005 (sg13g2_nor3_2's rail);
+past the VSS line Activ 0.15, pSD 0.18, Cont 0.08, Metal1 0.22; past the VDD line Activ 0.15,
+Cont 0.08, Metal1 0.22, NWell 0.39.
 
 Run times seen here (one core): drc 10 s, lvs 3–4 s, pex 4–7 s, abut (9 copies) 10–14 s,
-xor 1.3 s, lefcheck 0.3 s; `test_signoff_damage` 75 s, `test_signoff_gates` 65 s.
+xor 1.3 s, lefcheck 0.3 s, abutkit 37–44 s (kit DRC of the 58.6 × 15.1 um assembly ~31 s, LVS
+~5.5 s); `test_signoff_damage` 75 s, `test_signoff_gates` 65 s, `test_abut_kit` 95 s (four
+abutkit runs, two at a time).
