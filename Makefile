@@ -1,7 +1,9 @@
 # Pitail: CML cells for IHP SG13G2.
 #
-#   make        build every cell and sign it off into build/ (template, DRC, LVS, abutment, XOR,
-#               LEF in OpenROAD, klayout-pex, benches at every corner, view gates, datasheet)
+#   make        build every cell and sign it off into build/ (template, DRC, LVS, abutment with
+#               itself and with kit cells, XOR, LEF in OpenROAD, klayout-pex, benches at every
+#               corner, view gates, datasheet), then the block gate: an OpenROAD block holding the
+#               cells, routed, power-checked, its merged GDS through kit DRC and LVS (make block)
 #   make test   everything `make` does, then the engine's and every gate's own tests, the planted
 #               faults and the damaged copies
 #
@@ -32,8 +34,8 @@ PY := $(PYTHON_EXE)
 .DEFAULT_GOAL := all
 .PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
 
-all: nokit-check $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv
-	@echo "make: every cell built and signed off: $(CELLS)"
+all: nokit-check $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv block
+	@echo "make: every cell built and signed off: $(CELLS); block gate passed"
 	@$(MAKE) unmet
 
 nokit-check:
@@ -86,6 +88,9 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 signoff: $(foreach c,$(CELLS),signoff-$(c))
+
+# ---- the block gate: an OpenROAD block holding the cells (signoff/block.mk) --------------
+include signoff/block.mk
 
 # ---- datasheet and the unmet list ---------------------------------------------------------
 BENCH_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/bench/pex/$(c)/$(k)/results.json))

@@ -78,10 +78,10 @@ MACRO cml_buf_x1
         LAYER Metal3 ;
             RECT 0 0 7.68 0.53 ;
             RECT 0 1.15 7.68 1.34 ;
-            RECT 0 1.34 0.625 2.86 ;
-            RECT 0 2.86 7.68 7.56 ;
-            RECT 2.735 1.34 4.945 2.86 ;
-            RECT 7.055 1.34 7.68 2.86 ;
+            RECT 0 1.34 0.625 3.7 ;
+            RECT 0 3.7 7.68 7.56 ;
+            RECT 2.735 1.34 4.945 3.7 ;
+            RECT 7.055 1.34 7.68 3.7 ;
     END
 END cml_buf_x1
 END LIBRARY

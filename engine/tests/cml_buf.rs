@@ -162,7 +162,7 @@ fn obs_covers_the_cell_but_the_pins() {
     // a Metal3 window over each pin stripe on each access track
     let m3: Vec<Rect> = c.obs.iter().filter(|s| s.layer == "Metal3.drawing").map(|s| s.rect).collect();
     for p in c.pins.iter().filter(|p| p.layer == "Metal2.drawing") {
-        for y in [1680, 2100, 2520] {
+        for y in [1680, 2100, 2520, 2940, 3360] {
             assert!(!m3.iter().any(|o| o.contains(p.rect.cx(), y)), "no window over {} at y={y}", p.name);
         }
     }

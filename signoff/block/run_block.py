@@ -1,0 +1,322 @@
+"""Block gate: OpenROAD-flow-scripts builds a block that holds our CML cells, then signs it off.
+
+    $PYTHON_EXE signoff/block/run_block.py [--work build/block/main] [--lef L --gds G --lib LIB --cdl C]
+        [--damage no-vdd|no-obs] [--gates flow,route,power,nobuf,crossing,drc,lvs]
+        [--synth-netlist build/block/main/.../1_2_yosys.v]
+
+The design is tests/cases/block (config.mk and its Tcl, Verilog, SDC); the flow's run folder is
+--work (WORK_HOME: results/, logs/, reports/, objects/ all under it; made fresh). The gates, in
+order, each ending in `PASS <gate>: ...` or `FAIL <gate>: ...`; the first FAIL stops the run:
+
+  flow      the ORFS flow (synthesis .. final report, merged GDS) ran to its end
+  route     detailed route ended with 0 violations; no DRT-0419 (pin off the tracks) in any log
+  power     the flow's final power check: PSM-0040 "All shapes on net VDD/VSS are connected",
+            no PSM-0039 (unconnected instance) / PSM-0069
+  nobuf     the CML nets and vbias join only CML pins and ports, all dont-touch (nobuf.py)
+  crossing  no foreign net over a CML cell on Metal1..Metal3 (crossing.py)
+  drc       kit DRC on the merged GDS (signoff/drc.py: run_drc.py --no_density, 0 errors)
+  lvs       kit LVS on the merged GDS against openroad's write_cdl -include_fillers
+            -masters {kit stdcell CDL, our hand CDL}, with both CDLs (signoff/lvs.py)
+
+--damage writes a damaged copy of the cell LEF (lef_variant.py) into the run folder and builds
+the block with it: the must-fail cases. --synth-netlist reuses a synthesized netlist (ORFS
+SYNTH_NETLIST_FILES) so such a run starts at the floorplan.
+The last line is `PASS block: ...` or `FAIL block: <gate> ...`; a summary is written to
+WORK/summary.json. Without the kit (or ORFS, or openroad) it prints `nokit` and fails.
+"""
+import argparse
+import hashlib
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+CASE = ROOT / "tests" / "cases" / "block"
+GATES = ["flow", "route", "power", "nobuf", "crossing", "drc", "lvs"]
+MARKER = ".block_run"
+PLATFORM, NICK, VARIANT = "ihp-sg13g2", "block", "base"
+TOP = "pitail_block"
+CML_MASTERS = ["cml_buf_x1"]
+N_CML = 4
+
+
+class GateFail(Exception):
+    def __init__(self, gate, msg):
+        super().__init__(msg)
+        self.gate = gate
+
+
+def sha256(path):
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest() if pathlib.Path(path).is_file() else None
+
+
+def say(gate, ok, msg):
+    print(f"{'PASS' if ok else 'FAIL'} {gate}: {msg}", flush=True)
+
+
+def kit_paths():
+    """(kit root, FLOW_HOME) or raise SystemExit after printing nokit."""
+    pdk = os.environ.get("PDK_ROOT", "")
+    kit = pathlib.Path(pdk) / "ihp-sg13g2" if pdk else None
+    flow = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    missing = []
+    if kit is None or not (kit / "libs.tech" / "klayout").is_dir():
+        missing.append(f"the kit under PDK_ROOT={pdk!r}")
+    if not (flow / "platforms" / PLATFORM / "config.mk").is_file():
+        missing.append(f"OpenROAD-flow-scripts with platform {PLATFORM} at FLOW_HOME={flow}")
+    if shutil.which("openroad") is None:
+        missing.append("openroad on PATH")
+    if missing:
+        print("missing: " + "; ".join(missing), file=sys.stderr, flush=True)
+        print("nokit", flush=True)
+        say("block", False, "nokit")
+        sys.exit(1)
+    return kit, flow
+
+
+def fresh_dir(path):
+    path = pathlib.Path(path).resolve()
+    if path.exists():
+        if any(path.iterdir()) and not (path / MARKER).exists():
+            raise SystemExit(f"run folder {path} exists and was not made by run_block.py; give a new --work")
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    (path / MARKER).write_text("made by signoff/block/run_block.py; cleared on the next run into this folder\n")
+    return path
+
+
+def run(cmd, log, env=None, cwd=None):
+    t0 = time.monotonic()
+    with open(log, "w") as f:
+        f.write("$ " + " ".join(str(c) for c in cmd) + "\n")
+        f.flush()
+        p = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd,
+                           stdin=subprocess.DEVNULL)
+    return p.returncode, time.monotonic() - t0
+
+
+def tool_env(work):
+    """The environment for the flow and openroad: the project's Python/KLayout settings removed
+    (ORFS picks its own), one TMPDIR per run (the kit's KLayout loader writes fixed names in it)."""
+    env = dict(os.environ)
+    for k in ("PYTHON_EXE", "KLAYOUT_PATH", "MAKEFLAGS", "MAKELEVEL", "MFLAGS"):
+        env.pop(k, None)
+    tmp = pathlib.Path(work) / "tmp"
+    tmp.mkdir(exist_ok=True)
+    env["TMPDIR"] = str(tmp)
+    return env
+
+
+class Block:
+    def __init__(self, a, kit, flow):
+        self.a, self.kit, self.flow = a, kit, flow
+        self.work = fresh_dir(a.work)
+        self.results = self.work / "results" / PLATFORM / NICK / VARIANT
+        self.logs = self.work / "logs" / PLATFORM / NICK / VARIANT
+        self.reports = self.work / "reports" / PLATFORM / NICK / VARIANT
+        self.env = tool_env(self.work)
+        self.lef = pathlib.Path(a.lef).resolve()
+        self.seconds = {}
+
+    def log_text(self, stem):
+        p = self.logs / f"{stem}.log"
+        return p.read_text(errors="replace") if p.exists() else ""
+
+    # ---- flow, route, power --------------------------------------------------------------
+    def flow_gate(self):
+        if self.a.damage:
+            from lef_variant import damage
+            bad = self.work / "cell" / f"{self.lef.stem}_{self.a.damage}.lef"
+            bad.parent.mkdir(parents=True, exist_ok=True)
+            bad.write_text(damage(self.lef.read_text(), self.a.damage, CML_MASTERS[0]))
+            print(f"  damaged LEF ({self.a.damage}): {bad}")
+            self.lef = bad
+        for p in (self.lef, pathlib.Path(self.a.gds), pathlib.Path(self.a.lib)):
+            if not p.is_file():
+                raise GateFail("flow", f"missing input {p}")
+        cmd = ["make", "-C", self.flow, f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={self.work}",
+               f"NUM_CORES={self.a.cores}", f"CML_LEF={self.lef}", f"CML_GDS={pathlib.Path(self.a.gds).resolve()}",
+               f"CML_LIB={pathlib.Path(self.a.lib).resolve()}"]
+        if self.a.synth_netlist:
+            cmd.append(f"SYNTH_NETLIST_FILES={pathlib.Path(self.a.synth_netlist).resolve()}")
+        cmd.append("finish")
+        rc, secs = run(cmd, self.work / "flow.log", env=self.env)
+        self.seconds["flow"] = round(secs, 1)
+        if rc != 0:
+            # name the gate whose check the flow stopped on
+            rep = self.log_text("6_report")
+            if re.search(r"PSM-00(39|69)", rep):
+                self.power_gate()  # raises with the PSM lines
+            for stem in ("5_1_grt", "5_2_route"):
+                t = self.log_text(stem)
+                if "[ERROR" in t:
+                    err = [ln for ln in t.splitlines() if "[ERROR" in ln][:3]
+                    raise GateFail("route", f"flow stopped in {stem}: {' | '.join(err)} ({self.logs / stem}.log)")
+            tail = (self.work / "flow.log").read_text(errors="replace").splitlines()
+            err = [ln for ln in tail if ln.startswith("Error") or "[ERROR" in ln][-3:]
+            raise GateFail("flow", f"ORFS make finish exit {rc}: {' | '.join(err)} (see {self.work / 'flow.log'})")
+        gds = self.results / "6_final.gds"
+        odb = self.results / "6_final.odb"
+        if not gds.is_file() or not odb.is_file():
+            raise GateFail("flow", f"no {gds.name} / {odb.name} in {self.results}")
+        fp = self.log_text("2_1_floorplan")
+        placed = re.findall(r"^place\.tcl: (\S+) ", fp, flags=re.M)
+        if len(placed) < N_CML:
+            raise GateFail("flow", f"place.tcl placed {len(placed)} CML cells (< {N_CML}); see 2_1_floorplan.log")
+        if "pdn_post.tcl: removed" not in self.log_text("2_4_floorplan_pdn"):
+            raise GateFail("flow", "the PDN keep-outs were not removed (pdn_post.tcl did not run)")
+        return f"ORFS {PLATFORM} synth..final in {secs:.0f} s, {len(placed)} CML cells placed ({', '.join(placed)})"
+
+    def route_gate(self):
+        bad = []
+        for p in sorted(self.logs.glob("*.log")):
+            for ln in p.read_text(errors="replace").splitlines():
+                if "DRT-0419" in ln or "DRT-0073" in ln:
+                    bad.append(f"{p.name}: {ln.strip()}")
+        if bad:
+            raise GateFail("route", f"{len(bad)} pin-access/track messages: {' | '.join(bad[:3])}")
+        t = self.log_text("5_2_route")
+        counts = [int(n) for n in re.findall(r"Number of violations = (\d+)", t)]
+        if not counts:
+            raise GateFail("route", "no detailed-route violation count in 5_2_route.log")
+        if counts[-1] != 0:
+            raise GateFail("route", f"detailed route ended with {counts[-1]} violations "
+                                    f"(reports in {self.reports})")
+        return f"detailed route: 0 violations after {len(counts)} iterations; no DRT-0419/DRT-0073"
+
+    def power_gate(self):
+        t = self.log_text("6_report")
+        bad = [ln.strip() for ln in t.splitlines() if re.search(r"PSM-00(39|69)", ln)]
+        if bad:
+            raise GateFail("power", f"final power check: {' | '.join(bad[:4])}")
+        ok = [n for n in ("VDD", "VSS") if f"All shapes on net {n} are connected" in t]
+        if ok != ["VDD", "VSS"]:
+            raise GateFail("power", f"no PSM-0040 'All shapes ... connected' for {sorted({'VDD', 'VSS'} - set(ok))} "
+                                    f"in 6_report.log")
+        return "final report (analyze_power_grid): all shapes on VDD and VSS connected, no unconnected instance"
+
+    # ---- openroad checks on the final database --------------------------------------------
+    def or_python(self, gate, script, *args):
+        cmd = ["openroad", "-python", "-exit", "-no_init", "-no_splash", HERE / script,
+               "--odb", self.results / "6_final.odb", *args]
+        rc, secs = run(cmd, self.work / f"{gate}.log", env=self.env)
+        self.seconds[gate] = round(secs, 1)
+        text = (self.work / f"{gate}.log").read_text(errors="replace")
+        for ln in text.splitlines():
+            if ln.startswith("  "):
+                print(ln)
+        m = re.search(rf"^(PASS|FAIL) {gate}: (.*)$", text, flags=re.M)
+        if m is None:
+            raise GateFail(gate, f"{script} exit {rc} without a verdict (see {self.work / (gate + '.log')})")
+        if rc != 0 or m.group(1) != "PASS":
+            raise GateFail(gate, m.group(2))
+        return m.group(2)
+
+    def nobuf_gate(self):
+        return self.or_python("nobuf", "nobuf.py", "--min-insts", str(N_CML), "--masters", *CML_MASTERS)
+
+    def crossing_gate(self):
+        return self.or_python("crossing", "crossing.py", "--min-insts", str(N_CML), "--masters", *CML_MASTERS,
+                              "--out", self.work / "crossing.txt")
+
+    # ---- kit DRC and LVS through the project's gates ---------------------------------------
+    def sub_gate(self, gate, cmd):
+        env = dict(os.environ)
+        tmp = self.work / "tmp" / gate
+        tmp.mkdir(parents=True, exist_ok=True)
+        env["TMPDIR"] = str(tmp)
+        t0 = time.monotonic()
+        p = subprocess.run([str(c) for c in cmd], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                           env=env, stdin=subprocess.DEVNULL)
+        self.seconds[gate] = round(time.monotonic() - t0, 1)
+        (self.work / f"{gate}.log").write_text(p.stdout)
+        lines = p.stdout.splitlines()
+        for ln in lines:
+            if ln.startswith("  "):
+                print(ln)
+        m = [ln for ln in lines if re.match(rf"(PASS|FAIL) {gate}: ", ln)]
+        if not m:
+            raise GateFail(gate, f"exit {p.returncode} without a verdict (see {self.work / (gate + '.log')})")
+        if p.returncode != 0 or not m[-1].startswith("PASS"):
+            raise GateFail(gate, m[-1].split(": ", 1)[1])
+        return m[-1].split(": ", 1)[1]
+
+    def drc_gate(self):
+        return self.sub_gate("drc", [sys.executable, ROOT / "signoff" / "drc.py", "--gds", self.results / "6_final.gds",
+                                     "--top", TOP, "--out", self.work / "drc", "--threads", str(self.a.drc_threads)])
+
+    def lvs_gate(self):
+        kit_cdl = self.kit / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+        hand = pathlib.Path(self.a.cdl).resolve()
+        block_cdl = self.work / "lvs_in" / f"{TOP}.cdl"
+        block_cdl.parent.mkdir(parents=True, exist_ok=True)
+        env = dict(self.env, PITAIL_ODB=str(self.results / "6_final.odb"), PITAIL_CDL_OUT=str(block_cdl),
+                   PITAIL_CDL_MASTERS=f"{kit_cdl} {hand}")
+        rc, secs = run(["openroad", "-exit", "-no_init", "-no_splash", HERE / "write_cdl.tcl"],
+                       self.work / "write_cdl.log", env=env)
+        if rc != 0 or not block_cdl.is_file():
+            raise GateFail("lvs", f"write_cdl exit {rc} (see {self.work / 'write_cdl.log'})")
+        full = self.work / "lvs_in" / f"{TOP}_lvs.cdl"
+        full.write_text("* block netlist for LVS: kit stdcell CDL + our hand CDL + openroad write_cdl\n" +
+                        kit_cdl.read_text() + "\n" + hand.read_text() + "\n" + block_cdl.read_text())
+        return self.sub_gate("lvs", [sys.executable, ROOT / "signoff" / "lvs.py", "--gds", self.results / "6_final.gds",
+                                     "--cdl", full, "--top", TOP, "--out", self.work / "lvs"])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--work", default=str(ROOT / "build" / "block" / "main"))
+    ap.add_argument("--lef", default=str(ROOT / "build" / "cells" / "cml_buf_x1" / "cml_buf_x1.lef"))
+    ap.add_argument("--gds", default=str(ROOT / "build" / "cells" / "cml_buf_x1" / "cml_buf_x1.gds"))
+    ap.add_argument("--lib", default=str(ROOT / "views" / "cml_buf_x1_typ.lib"))
+    ap.add_argument("--cdl", default=str(ROOT / "cells" / "cml_buf_x1" / "cml_buf_x1.cdl"))
+    ap.add_argument("--damage", choices=["no-vdd", "no-obs"])
+    ap.add_argument("--gates", default=",".join(GATES))
+    ap.add_argument("--synth-netlist")
+    ncpu = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    ap.add_argument("--cores", type=int, default=min(4, ncpu), help="NUM_CORES for the flow (default: min(4, cores given))")
+    ap.add_argument("--drc-threads", type=int, default=min(2, ncpu))
+    a = ap.parse_args(argv)
+    gates = [g.strip() for g in a.gates.split(",") if g.strip()]
+    unknown = [g for g in gates if g not in GATES]
+    if unknown or "flow" not in gates:
+        ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
+    kit, flow = kit_paths()
+    sys.path.insert(0, str(HERE))
+    b = Block(a, kit, flow)
+    t0 = time.monotonic()
+    summary = {"work": str(b.work), "lef": str(a.lef), "damage": a.damage, "gates": {}, "failed": None,
+               "inputs": {k: {"path": str(pathlib.Path(getattr(a, k)).resolve()), "sha256": sha256(getattr(a, k))}
+                          for k in ("lef", "gds", "lib", "cdl")}}
+    failed = None
+    for g in GATES:
+        if g not in gates:
+            continue
+        try:
+            msg = getattr(b, f"{g}_gate")()
+            say(g, True, msg)
+            summary["gates"][g] = {"pass": True, "msg": msg}
+        except GateFail as e:
+            say(e.gate, False, str(e))
+            summary["gates"][e.gate] = {"pass": False, "msg": str(e)}
+            failed = e.gate
+            break
+    total = time.monotonic() - t0
+    summary.update(failed=failed, seconds=b.seconds, total_seconds=round(total, 1))
+    (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
+    times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items())
+    if failed:
+        say("block", False, f"{failed} (damage: {a.damage or 'none'}; {times}; total {total:.0f} s)")
+        return 1
+    say("block", True, f"{', '.join(gates)} passed ({times}; total {total:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

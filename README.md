@@ -11,10 +11,10 @@ klayout-pex, and simulated in ngspice at a typical and a slow corner.
 ## Two commands
 
 On a fresh machine of this kind (the kit under `$PDK_ROOT`, `$PYTHON_EXE` with KLayout's Python
-module, ngspice, KLayout, OpenROAD/OpenSTA, Icarus Verilog and Rust on PATH; `.ci/run` installs
-the rest):
+module, ngspice, KLayout, OpenROAD/OpenSTA, Yosys, Icarus Verilog and Rust on PATH,
+OpenROAD-flow-scripts under `$FLOW_HOME`; `.ci/run` installs the rest):
 
-    make          # build every cell and sign it off into build/
+    make          # build every cell and sign it off into build/, then the block gate
     make test     # everything `make` does, then every gate's and the engine's own tests
 
 `make` stops at the first gate that fails and says which (`FAIL <gate>: ...`). Its last lines
@@ -59,7 +59,7 @@ kit is `tests/fixtures/kit_abstracts.json`).
 | substrate ties | on each VSS line, as the kit's cells draw them: Activ and pSD strips centred on the line across the width, a contact on the line at each site centre; NMOS bulks and rppd substrate on VSS |
 | tail-bias rail | Metal3 track 2 (y = 0.84 um; mirrored cell: y = 6.72 um), 0.2 um, net `vbias`, edge to edge; never a supply |
 | differential pins | Metal2 stripes 0.2 um wide from y track 3 (1.26 um) to 16 (6.72 um); tracks from the axis: inp -4, inn +4, outn -5, outp +5 |
-| LEF OBS | Metal1, Metal2, Metal3 over the whole cell but the pins (Metal2 stripes with a spacing gap) and a Metal3 window over each stripe on y tracks 4, 5, 6 (a Via2 landing and its spacing), reached from Metal4 |
+| LEF OBS | Metal1, Metal2, Metal3 over the whole cell but the pins (Metal2 stripes with a spacing gap) and a Metal3 window over each stripe on y tracks 4, 5, 6, 7, 8 (a Via2 landing and its spacing), reached from Metal4 |
 | NWell | none (all-NMOS cells) |
 | kit neighbours | what the kit's cells draw past their edge (measured): left/right NWell 0.3, pSD 0.3, Metal1 0.005 um; on a row line Activ 0.15, pSD 0.18, Cont 0.08, Metal1 0.22 um |
 | keep-outs | left/right: each layer a rule's distance from those (Activ NW_d / pSD_d, pSD pSD_b, EXTBlock EXTB_c, Metal1 M1_b), at least 0.21 um for Metal1-3; rails, ties and the bias rail run edge to edge |
@@ -78,6 +78,30 @@ outer columns, across the VDD rail (poly under the Metal1 rail): the bottom pad 
 VDD, the top pad the output. The LEF is `CLASS CORE` with `SITE CoreSite`, so the cell sits in a
 block's rows beside the kit's cells (see "In your own OpenROAD block").
 
+## In your own OpenROAD block
+
+The cells are LEF `CLASS CORE` with `SITE CoreSite`, two rows tall, VSS on both edges: they sit
+in the rows of an OpenROAD-flow-scripts block on the `ihp-sg13g2` platform, beside the kit's
+cells, and the platform's Metal1 followpins lie on their rails. `tests/cases/block/` is a working
+example (`make block` builds and signs it off: four `cml_buf_x1` in a chain, plain and mirrored,
+beside a 4-bit counter of kit flops, `vbias` from a top pin). What your `config.mk` needs:
+
+| variable | value |
+|---|---|
+| `ADDITIONAL_LEFS` | `views/cml_buf_x1.lef` (or the build's `build/cells/<cell>/<cell>.lef`) |
+| `ADDITIONAL_GDS` | `build/cells/<cell>/<cell>.gds` (`make` writes it; GDS is never committed) |
+| `ADDITIONAL_TYP_LIBS` | `views/cml_buf_x1_typ.lib` (plain `ADDITIONAL_LIBS` is ignored on this platform) |
+| `POST_FLOORPLAN_TCL` | a placement script like `tests/cases/block/place.tcl`: each CML cell `FIXED` on an even row (counted from the core's bottom row, whose bottom rail is VSS), on a site boundary, `R0` or `MY` |
+| `PRE_FLOORPLAN_TCL` | `tests/cases/block/keep_nets.tcl`: `set_dont_touch` on every net on a CML signal pin and on `vbias`, before the first resizer step, so the resizer puts no buffer on them (`DONT_BUFFER_PORTS=1` alone stops only the port buffers) |
+| `PDN_TCL`, `POST_PDN_TCL` | `tests/cases/block/pdn.tcl`, `pdn_post.tcl`: the platform's grid, with routing blockages on Metal2-Metal5 over the CML cells while pdngen runs (pdngen ignores a CORE cell's OBS and would drop Metal1-TopMetal1 via stacks onto its rails), removed after; the followpins on the cells' rails stay and feed them |
+| `MAKE_TRACKS` | `tests/cases/block/make_tracks.tcl`: the tech LEF's tracks (Metal2 x pitch 0.48, Metal3 y pitch 0.42), on which the cells' pins lie; the platform's own set-up differs |
+
+Block LVS: `write_cdl -include_fillers -masters {kit stdcell CDL, cells/<cell>/<cell>.cdl}` from
+the final ODB (`signoff/block/write_cdl.tcl`), then the kit's `run_lvs.py --run_mode=deep` on the
+merged GDS with both CDLs; the hand CDL serves as shipped (the cells' substrate is VSS, as in the
+kit's cells). `signoff/block/crossing.py` checks that no foreign net runs over a cell on
+Metal1-Metal3.
+
 ## Layout of the repository
 
 | folder | what |
@@ -87,10 +111,10 @@ block's rows beside the kit's cells (see "In your own OpenROAD block").
 | `pcell/` | the KLayout library (`pitail_lib.py`), the kit-device wrapper (`kitdev.py`), build scripts |
 | `cells/<name>/` | hand-written CDL, Verilog model, PCell parameters, stated datasheet |
 | `bench/` | ngspice benches (DC, delay, PRBS7 eye and data rate), characterization, Liberty writer |
-| `signoff/` | the gates: template, DRC, LVS, abutment, XOR, LEF, PEX, views, reports, damaged copies |
+| `signoff/` | the gates: template, DRC, LVS, abutment (with itself and with kit cells), XOR, LEF, PEX, views, reports, damaged copies; `signoff/block/` the block gate |
 | `views/` | committed LEF, Liberty (typ, slow), Verilog view |
 | `reports/` | `datasheet.tsv`, `unmet.tsv`, `kit_compare.tsv` |
-| `tests/` | `cases/` (inputs we write), `fixtures/` (files from elsewhere), the unittest files |
+| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block), `fixtures/` (files from elsewhere), the unittest files |
 
 ## Using the PCell
 
