@@ -253,6 +253,20 @@ def build(gds, top, out_gds, top2, shift=0.0):
     our_labels = _cell_labels(src, ours, lab_layers)
     insts, nets = [], set(SUPPLIES)
     texts = []                                   # (string, (l, d), DPoint)
+
+    def label_pins(iname, labels, t):
+        """A placed cell's pins -> top nets: supplies by name, every other pin `<iname>_<pin>`,
+        labelled at the cell's own label position."""
+        pins = {}
+        for s, ld, p in labels:
+            if s.upper() in SUPPLIES:
+                pins[s.upper()] = s.upper()
+                continue
+            net = f"{iname}_{s}"
+            pins[s] = net
+            texts.append((net, ld, t.to_dtype(dbu) * p))
+            nets.add(net)
+        return pins
     tiles = db.Region()
     counts = {}
     for name, kind, xs, r, mirror in places:
@@ -273,15 +287,7 @@ def build(gds, top, out_gds, top2, shift=0.0):
             iname = f"k{'b' if r < 0 else ('t' if r > 1 else r)}_{counts[r]}"
             top_cell.insert(db.CellInstArray(kit_ci[name].cell_index(), t))
             tiles.insert(kboxes[name].transformed(t))
-            pins = {}
-            for s, ld, p in kit_labels[name]:
-                if s.upper() in SUPPLIES:
-                    pins[s.upper()] = s.upper()
-                    continue
-                net = f"{iname}_{s}"
-                pins[s] = net
-                texts.append((net, ld, t.to_dtype(dbu) * p))
-                nets.add(net)
+            pins = label_pins(iname, kit_labels[name], t)
             insts.append({"inst": iname, "cell": name, "pins": pins, "trans": str(t)})
         else:
             bx, by = round(box.left / dbu), round(box.bottom / dbu)
@@ -294,15 +300,7 @@ def build(gds, top, out_gds, top2, shift=0.0):
             top_cell.insert(db.CellInstArray(oc.cell_index(), t))
             tiles.insert(box.to_itype(dbu).transformed(t))
             iname = f"c{name}"
-            pins = {}
-            for s, ld, p in our_labels:
-                if s.upper() in SUPPLIES:
-                    pins[s.upper()] = s.upper()
-                    continue
-                net = f"{iname}_{s}"
-                pins[s] = net
-                texts.append((net, ld, t.to_dtype(dbu) * p))
-                nets.add(net)
+            pins = label_pins(iname, our_labels, t)
             insts.append({"inst": iname, "cell": top, "pins": pins, "trans": str(t)})
 
     # supply straps over the fill_4 column at the left end (Metal2 + Via1 onto every rail)

@@ -44,9 +44,21 @@ def _tokens(text):
     return re.findall(r'"[^"]*"|;|[^\s;]+', text)
 
 
+def _values(toks, j):
+    """The numbers of a RECT / POLYGON from toks[j] up to its `;` (MASK n skipped); (values, index after)."""
+    vals = []
+    while toks[j] != ";":
+        if toks[j] == "MASK":
+            j += 2
+            continue
+        vals.append(float(toks[j]))
+        j += 1
+    return vals, j + 1
+
+
 def parse_lef(path):
-    """{macro: {'size':(w,h), 'origin':(x,y), 'foreign':(name,(x,y)), 'pins':{name:[(layer, kind, coords)]},
-    'obs': {layer: [(kind, coords)]}}}."""
+    """{macro: {'size':(w,h), 'origin':(x,y), 'foreign':(name,(x,y)), 'class': C, 'site': S,
+    'pins':{name:[(layer, kind, coords)]}, 'obs': {layer: [(kind, coords)]}}}."""
     return parse_lef_text(pathlib.Path(path).read_text(errors="replace"))
 
 
@@ -57,13 +69,17 @@ def parse_lef_text(text):
     while i < len(toks):
         if toks[i] == "MACRO" and i + 1 < len(toks):
             name = toks[i + 1]
-            m = macros[name] = {"size": None, "origin": (0.0, 0.0), "foreign": None, "pins": {}, "obs": {}}
+            m = macros[name] = {"size": None, "origin": (0.0, 0.0), "foreign": None, "class": None, "site": None,
+                                "pins": {}, "obs": {}}
             i += 2
             pin, layer, in_port, in_obs = None, None, False, False
             while i < len(toks) and not (toks[i] == "END" and i + 1 < len(toks) and toks[i + 1] == name
                                           and pin is None and not in_obs):
                 t = toks[i]
-                if t == "SIZE" and pin is None:
+                if t in ("CLASS", "SITE") and pin is None and not in_obs:
+                    m[t.lower()] = toks[i + 1]
+                    i += 2
+                elif t == "SIZE" and pin is None:
                     m["size"] = (float(toks[i + 1]), float(toks[i + 3]))
                     i += 4
                 elif t == "ORIGIN" and pin is None:
@@ -100,27 +116,11 @@ def parse_lef_text(text):
                         m["obs"].setdefault(layer, [])
                     i += 2
                 elif t in ("RECT", "POLYGON") and in_obs and layer is not None:
-                    j = i + 1
-                    vals = []
-                    while toks[j] != ";":
-                        if toks[j] == "MASK":
-                            j += 2
-                            continue
-                        vals.append(float(toks[j]))
-                        j += 1
+                    vals, i = _values(toks, i + 1)
                     m["obs"][layer].append((t, vals))
-                    i = j + 1
                 elif t in ("RECT", "POLYGON") and in_port and pin is not None:
-                    j = i + 1
-                    vals = []
-                    while toks[j] != ";":
-                        if toks[j] == "MASK":
-                            j += 2
-                            continue
-                        vals.append(float(toks[j]))
-                        j += 1
+                    vals, i = _values(toks, i + 1)
                     m["pins"][pin].append((layer, t, vals))
-                    i = j + 1
                 else:
                     i += 1
             i += 2

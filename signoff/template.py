@@ -35,6 +35,8 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
 import pitail_spec as spec  # noqa: E402
+sys.path.insert(0, str(ROOT / "signoff"))
+import lef_check  # noqa: E402
 
 LAYERS = {  # kit layer numbers by name, as the kit's layer map gives them
     "Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Substrate": (40, 0), "Cont": (6, 0),
@@ -97,34 +99,6 @@ def region(layout, cell, key):
     return db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
 
 
-def parse_lef(text):
-    """SIZE and each PIN's (layer, rect) list, from a LEF macro."""
-    size = None
-    pins = {}
-    cur = None
-    layer = None
-    in_obs = False
-    for raw in text.splitlines():
-        t = raw.strip().rstrip(";").split()
-        if not t:
-            continue
-        if t[0] == "SIZE":
-            size = (nm(float(t[1])), nm(float(t[3])))
-        elif t[0] == "PIN":
-            cur = t[1]
-            pins[cur] = []
-        elif t[0] == "OBS":
-            in_obs, cur = True, None
-        elif t[0] == "END" and len(t) > 1 and cur is not None and t[1] == cur:
-            cur = None
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT" and cur is not None and not in_obs:
-            x0, y0, x1, y1 = (nm(float(v)) for v in t[1:5])
-            pins[cur].append((layer, db.Box(x0, y0, x1, y1)))
-    return size, pins
-
-
 def tech_lef_tracks():
     """{layer: (direction, pitch_nm, offset_nm)} from the kit's tech LEF (Metal1..Metal5)."""
     path = spec.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
@@ -172,39 +146,19 @@ def line_margins(tp, rules):
     }
 
 
-def parse_lef_full(text):
-    """SIZE, CLASS, SITE, each PIN's (layer, rect) list and OBS (layer, rect) list of a macro."""
-    size, klass, site = None, None, None
-    pins, obs = {}, []
-    cur, layer, in_obs = None, None, False
-    for raw in text.splitlines():
-        t = raw.strip().rstrip(";").split()
-        if not t:
-            continue
-        if t[0] == "SIZE":
-            size = (nm(float(t[1])), nm(float(t[3])))
-        elif t[0] == "CLASS" and cur is None and not in_obs:
-            klass = t[1]
-        elif t[0] == "SITE" and cur is None and not in_obs:
-            site = t[1]
-        elif t[0] == "PIN":
-            cur = t[1]
-            pins[cur] = []
-        elif t[0] == "OBS":
-            in_obs, cur = True, None
-        elif t[0] == "END" and len(t) > 1 and cur is not None and t[1] == cur:
-            cur = None
-        elif t[0] == "END" and in_obs and len(t) == 1:
-            in_obs = False
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT":
-            x0, y0, x1, y1 = (nm(float(v)) for v in t[1:5])
-            if in_obs:
-                obs.append((layer, db.Box(x0, y0, x1, y1)))
-            elif cur is not None:
-                pins[cur].append((layer, db.Box(x0, y0, x1, y1)))
-    return {"size": size, "class": klass, "site": site, "pins": pins, "obs": obs}
+def lef_macro(path, top):
+    """The macro `top` of a LEF (signoff/lef_check's reader), its rects as nm boxes: SIZE, CLASS,
+    SITE, each PIN's [(layer, box)] and the OBS [(layer, box)]."""
+    m = lef_check.parse_lef(path).get(top)
+    if m is None:
+        return {"size": None, "class": None, "site": None, "pins": {}, "obs": []}
+    box = lambda v: db.Box(*(nm(x) for x in v[:4]))  # noqa: E731
+    return {
+        "size": tuple(nm(v) for v in m["size"]) if m["size"] else None,
+        "class": m["class"], "site": m["site"],
+        "pins": {p: [(l, box(v)) for l, k, v in shapes if k == "RECT"] for p, shapes in m["pins"].items()},
+        "obs": [(l, box(v)) for l, shapes in m["obs"].items() for k, v in shapes if k == "RECT"],
+    }
 
 
 def check(gds, top, lef):
@@ -365,7 +319,7 @@ def check(gds, top, lef):
 
     # LEF
     if lef:
-        L = parse_lef_full(pathlib.Path(lef).read_text())
+        L = lef_macro(lef, top)
         if L["size"] != (W, H):
             fail("lef", f"LEF SIZE {L['size']} is not the outline {(W, H)}")
         if L["class"] != tp["lef_class"]:

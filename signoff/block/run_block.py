@@ -35,11 +35,13 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import gatelib as g  # noqa: E402
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 CASE = ROOT / "tests" / "cases" / "block"
 GATES = ["flow", "route", "power", "nobuf", "crossing", "drc", "lvs"]
-MARKER = ".block_run"
 PLATFORM, NICK, VARIANT = "ihp-sg13g2", "block", "base"
 TOP = "pitail_block"
 CML_MASTERS = ["cml_buf_x1"]
@@ -81,24 +83,14 @@ def kit_paths():
 
 
 def fresh_dir(path):
-    path = pathlib.Path(path).resolve()
-    if path.exists():
-        if any(path.iterdir()) and not (path / MARKER).exists():
-            raise SystemExit(f"run folder {path} exists and was not made by run_block.py; give a new --work")
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    (path / MARKER).write_text("made by signoff/block/run_block.py; cleared on the next run into this folder\n")
-    return path
+    """A fresh run folder (signoff/gatelib.run_dir: it clears only a folder a gate made)."""
+    try:
+        return g.run_dir(path)
+    except g.GateFail as e:
+        raise SystemExit(str(e)) from None
 
 
-def run(cmd, log, env=None, cwd=None):
-    t0 = time.monotonic()
-    with open(log, "w") as f:
-        f.write("$ " + " ".join(str(c) for c in cmd) + "\n")
-        f.flush()
-        p = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd,
-                           stdin=subprocess.DEVNULL)
-    return p.returncode, time.monotonic() - t0
+run = g.run
 
 
 def tool_env(work):
