@@ -125,6 +125,7 @@ def setUpModule():
         "standin": (standin["gds"], STANDIN, standin["cdl"], "standin_run"),
         "cell": (cell["gds"], CELL, cell["cdl"], "cell"),
         "shift": (cell["gds"], CELL, cell["cdl"], "cell_shift5nm", "--shift", "0.005"),
+        "shift_left": (cell["gds"], CELL, cell["cdl"], "cell_shift-5nm", "--shift", "-0.005"),
         "old_rails": (old, CELL, cell["cdl"], "old_rails"),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:   # two cores at most
@@ -161,6 +162,12 @@ class AbutKit(unittest.TestCase):
         self.assertTrue(line.startswith("FAIL abutkit:"), line)
         self.assertRegex(line, r"DRC [1-9]\d* errors")
         self.assertIn("shifted 0.005 um off the site grid", line)
+
+    def test_one_grid_step_the_other_way_fails(self):
+        rc, text, line = RESULTS["shift_left"]
+        self.assertEqual(rc, 1, text[-3000:])
+        self.assertTrue(line.startswith("FAIL abutkit:"), line)
+        self.assertRegex(line, r"DRC [1-9]\d* errors")
 
     def test_old_rails_short_vdd_to_vss_beside_kit_cells(self):
         rc, text, line = RESULTS["old_rails"]

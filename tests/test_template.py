@@ -123,6 +123,13 @@ class TemplateLimits(unittest.TestCase):
             return edit
         self.assertNotIn("side", self.fails(self.copy("act_at_margin", add(m))))
         self.assertIn("side", self.fails(self.copy("act_past_margin", add(m - STEP))))
+        def add_right(at):
+            def edit(ly, top):
+                w = [s.bbox() for s in top.shapes(ly.find_layer(189, 4)).each()][0].width()
+                top.shapes(ly.layer(1, 0)).insert(db.Box(w - at - 500, 5000, w - at, 5400))
+            return edit
+        self.assertNotIn("side", self.fails(self.copy("act_at_margin_r", add_right(m))))
+        self.assertIn("side", self.fails(self.copy("act_past_margin_r", add_right(m - STEP))))
 
     def test_psd_one_step_inside_side_margin(self):
         m = self.side_margin("pSD")
