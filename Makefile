@@ -1,14 +1,15 @@
 # Pitail: CML cells for IHP SG13G2.
 #
-#   make        build every cell and sign it off into build/ (template, DRC, LVS, abutment with
-#               itself and with kit cells, XOR, LEF in OpenROAD, klayout-pex, benches at every
-#               corner, view gates, datasheet), then the block gate: an OpenROAD block holding the
-#               cells, routed, power-checked, its merged GDS through kit DRC and LVS (make block)
+#   make        the primitive PCells alone (make prims); every cell built and signed off into
+#               build/ (template, DRC, LVS, abutment with itself and with kit cells, XOR, LEF in
+#               OpenROAD, klayout-pex, benches at every corner, view gates, datasheet); then the
+#               block gate: an OpenROAD block holding the cells, routed, power-checked, its
+#               merged GDS through kit DRC and LVS (make block)
 #   make test   everything `make` does, then the engine's and every gate's own tests, the planted
-#               faults and the damaged copies
+#               faults and the damaged copies, and the fixed-seed sweep of every PCell (make sweep)
 #
-# Other targets: engine, cells, views (rewrite views/ from the extracted netlists), reports
-# (rewrite reports/ from the benches), unmet (print reports/unmet.tsv), clean.
+# Other targets: engine, cells, prims, sweep, views (rewrite views/ from the extracted netlists),
+# reports (rewrite reports/ from the benches), speed (reports/speed.tsv), unmet, clean.
 # Variables: CELLS, PYTHON_EXE, PDK_ROOT, JOBS (ngspice runs at once: 2 from 4 cores up, else 1).
 
 SHELL := /bin/bash
@@ -34,7 +35,7 @@ PY := $(PYTHON_EXE)
 .DEFAULT_GOAL := all
 .PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
 
-all: nokit-check $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv block
+all: nokit-check prims $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv block
 	@echo "make: every cell built and signed off: $(CELLS); block gate passed"
 	@$(MAKE) unmet
 
@@ -53,8 +54,10 @@ cells: $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
 
 # ---- one cell: build, sign off, extract, bench, check its views ---------------------------
 define CELL_RULES
-build/cells/$(1)/$(1).gds: $(ENGINE) $(PCELL_SRC) spec/pitail.toml cells/$(1)/params.toml | nokit-check
-	klayout -zz -r pcell/build_cell.py -rd params=cells/$(1)/params.toml -rd out=build/cells/$(1)
+build/cells/$(1)/$(1).gds: $(ENGINE) $(PCELL_SRC) spec/pitail.toml cells/$(1)/recipe.toml | nokit-check
+	@# its own TMPDIR: the kit's library loader writes fixed-name files into the temp folder
+	@rm -rf build/tmp/cell_$(1) && mkdir -p build/tmp/cell_$(1)
+	TMPDIR=$(CURDIR)/build/tmp/cell_$(1) klayout -zz -r pcell/build_cell.py -rd cell=$(1) -rd out=build/cells/$(1)
 
 build/signoff/$(1)/gates.ok: build/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl
 	$(PY) signoff/template.py --gds build/cells/$(1)/$(1).gds --top $(1) --lef build/cells/$(1)/$(1).lef
@@ -118,7 +121,7 @@ views: $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice)
 	  $(MAKE) -f views/views.mk views CELL=$$c NETLIST=build/pex/$$c/$$c.spice JOBS=$(JOBS) OUT=build/views/$$c; done
 
 # ---- tests --------------------------------------------------------------------------------
-test: all test-engine test-py
+test: all test-engine test-py sweep
 	@echo "make test: all gates and tests passed"
 	@$(MAKE) unmet
 
@@ -130,3 +133,23 @@ test-py: all $(KPEX)
 
 clean:
 	rm -rf build
+
+# ---- speed: the engine per cell and the PCell redrawn in one KLayout (a benchmark, not a test)
+.PHONY: speed
+speed: $(ENGINE) | nokit-check
+	@rm -rf build/tmp/speed && mkdir -p build/tmp/speed
+	TMPDIR=$(CURDIR)/build/tmp/speed klayout -zz -r pcell/speed.py -rd out=reports/speed.tsv
+	@cat reports/speed.tsv
+
+# ---- the primitive PCells alone (part of all) and the fixed-seed sweep (part of test) -----
+#   prims  each primitive built alone at its defaults (kit DRC 0, kit LVS against
+#          tests/cases/prims/<prim>.cdl; tap_strip DRC and abutment) and at its parameter limits
+#   sweep  a fixed count of seeded parameter sets per primitive and recipe cell: built, kit DRC
+#          and LVS against a CDL written from the parameters, or refused naming the limit;
+#          table build/sweep/sweep.tsv
+.PHONY: prims sweep
+prims: $(ENGINE) | nokit-check
+	$(PY) signoff/prims.py --out build/prims
+
+sweep: $(ENGINE) | nokit-check
+	$(PY) tests/sweep.py --out build/sweep

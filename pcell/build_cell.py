@@ -1,41 +1,70 @@
-"""Build one Pitail cell into a GDS (and its LEF) with the PCell library.
+"""Build one Pitail cell (a recipe cell or a primitive) into GDS and LEF with the PCell library.
 
-    klayout -zz -r pcell/build_cell.py -rd params=cells/<cell>/params.toml -rd out=build/cells/<cell>
-        [-rd fault=cut-tail|bias-off-track]
+    klayout -zz -r pcell/build_cell.py -rd cell=cml_buf_x1 -rd out=build/cells/cml_buf_x1
+        [-rd params=OVERRIDES.toml] [-rd fault=cut-tail|bias-off-track|old-rails]
 
-Writes OUT/<cell>.gds (top cell <cell>: the engine's shapes plus the kit devices as sub-cells),
-OUT/<cell>.lef (the engine's), OUT/kit_abstracts.json (what was measured). Exit 1 with the
-engine's or the kit's message on any failure; nothing is written then.
+cell: a recipe's name (cells/<cell>/recipe.toml) or a primitive (diff_pair, load_pair, tail,
+tap_strip). params: a TOML of string overrides, handed to the engine as it is (missing keys take
+the defaults). The work happens in a temporary folder; on success OUT gets <name>.gds (top cell
+<name>: the engine's shapes plus the kit devices as sub-cells; no timestamps, so the same
+parameters give the same bytes), <name>.lef, <name>.cell.json and kit_abstracts.json. On any
+refusal or failure nothing at all is written and the exit code is 1, with the engine's or the
+kit's message. Run it with KLAYOUT_PATH at the kit's klayout folder and a TMPDIR of its own.
 """
 import pathlib
 import shutil
 import sys
-import tomllib
+import tempfile
+import traceback
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import pitail_lib  # noqa: E402
 
+
+def _arg(name):
+    v = globals().get(name)  # -rd name=value
+    return v if v not in (None, "") else None
+
+
+def main():
+    cell, out = _arg("cell"), _arg("out")
+    if cell is None or out is None:
+        raise pitail_lib.PitailError("usage: klayout -zz -r pcell/build_cell.py -rd cell=NAME -rd out=DIR "
+                                     "[-rd params=F.toml] [-rd fault=F]")
+    params, fault = _arg("params"), _arg("fault")
+    if params is not None and not pathlib.Path(params).is_file():
+        raise pitail_lib.PitailError(f"no params file {params}")
+    out = pathlib.Path(out).resolve()
+    pitail_lib.kitdev.kit_library()  # no kit, or a kit that failed to load: say so before anything
+    work = pathlib.Path(tempfile.mkdtemp(prefix="pitail_build_"))
+    try:
+        res = pitail_lib.run_engine(cell, work, params_file=params, fault=fault, cached=False)
+        ly, _top = pitail_lib.build_layout(res)
+        name = res["name"]
+        gds = work / f"{name}.gds"
+        pitail_lib.save_gds(ly, gds)
+        files = [(gds, f"{name}.gds"), (res["lef"], f"{name}.lef"), (res["cell_json"], f"{name}.cell.json"),
+                 (res["abstracts"], "kit_abstracts.json")]
+        for src, _ in files:
+            if not pathlib.Path(src).is_file():
+                raise pitail_lib.PitailError(f"the build wrote no {src.name}")
+        out.mkdir(parents=True, exist_ok=True)
+        for src, dst in files:
+            part = out / f".{dst}.part"
+            shutil.copyfile(src, part)
+            part.replace(out / dst)
+        print(f"built {out / (name + '.gds')}")
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
 try:
-    _params = tomllib.loads(pathlib.Path(params).read_text())  # noqa: F821  (-rd params)
-    _out = pathlib.Path(out)  # noqa: F821  (-rd out)
-    _fault = globals().get("fault") or None
-    _name = _params["cell"]
-    _work = _out / "work"
-    if _work.exists():
-        shutil.rmtree(_work)
-    cellj, place, files = pitail_lib.run_engine(_params, _work, fault=_fault)
-    ly = pitail_lib.kitdev.new_layout()
-    top = ly.create_cell(_name)
-    pitail_lib.draw(ly, top, files["gds"], place)
-    _out.mkdir(parents=True, exist_ok=True)
-    opt = pitail_lib.pya.SaveLayoutOptions()
-    opt.write_context_info = False  # plain GDS: the kit devices as static cells
-    ly.write(str(_out / f"{_name}.gds"), opt)
-    shutil.copy(files["lef"], _out / f"{_name}.lef")
-    shutil.copy(files["abstracts"], _out / "kit_abstracts.json")
-    shutil.copy(files["gds"].with_suffix(".cell.json"), _out / f"{_name}.cell.json")
-    print(f"built {_out / (_name + '.gds')}")
-except (pitail_lib.PitailError, KeyError, OSError) as e:
+    main()
+except (pitail_lib.PitailError, pitail_lib.kitdev.KitDeviceError, OSError) as e:
     print(f"build_cell: {e}", file=sys.stderr)
+    sys.exit(1)
+except Exception as e:  # a crash is a failure too, with its trace
+    traceback.print_exc()
+    print(f"build_cell: internal error {type(e).__name__}: {e}", file=sys.stderr)
     sys.exit(1)

@@ -1,61 +1,86 @@
 """Build a chain of abutted cells (the engine routes stage to stage) into a GDS.
 
-    klayout -zz -r pcell/build_chain.py -rd params=cells/<cell>/params.toml -rd cellgds=build/cells/<cell>/<cell>.gds
-        -rd stages=2 -rd out=DIR [-rd name=NAME] [-rd swap=K]
+    klayout -zz -r pcell/build_chain.py -rd cell=cml_buf_x1 -rd cellgds=build/cells/cml_buf_x1/cml_buf_x1.gds
+        -rd stages=2 -rd out=DIR [-rd name=NAME] [-rd swap=K] [-rd params=OVERRIDES.toml]
 
-`swap=K` plants a fault: stage K's inp/inn are driven crossed, so the chain output inverts.
-Writes DIR/<name>.gds with the built cell as a sub-cell.
+The cell is the recipe cells/<cell>/recipe.toml, built before (build_cell.py): its GDS and the
+kit_abstracts.json beside it. `swap=K` plants a fault: stage K's inp/inn are driven crossed, so
+the chain output inverts. The work happens in a temporary folder; on success OUT gets
+<name>.gds (default name <cell>_chain<stages>) with the built cell as a sub-cell; on failure
+nothing is written and the exit code is 1.
 """
 import json
 import pathlib
+import shutil
 import subprocess
 import sys
-import tomllib
+import tempfile
+import traceback
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import pitail_lib  # noqa: E402
 
 pya = pitail_lib.pya
+
+
+def _arg(name):
+    v = globals().get(name)  # -rd name=value
+    return v if v not in (None, "") else None
+
+
+def main():
+    cell, cellgds, out, stages = _arg("cell"), _arg("cellgds"), _arg("out"), _arg("stages")
+    if None in (cell, cellgds, out, stages):
+        raise pitail_lib.PitailError("usage: klayout -zz -r pcell/build_chain.py -rd cell=NAME -rd cellgds=G "
+                                     "-rd stages=N -rd out=DIR [-rd name=NAME] [-rd swap=K] [-rd params=F]")
+    recipe = pitail_lib.spec.recipe_path(cell)
+    if not recipe.is_file():
+        raise pitail_lib.PitailError(f"no recipe {recipe}")
+    cellgds, out = pathlib.Path(cellgds).resolve(), pathlib.Path(out).resolve()
+    stages = str(int(stages))
+    name = _arg("name") or f"{cell}_chain{stages}"
+    swap, params = _arg("swap"), _arg("params")
+    kitj = cellgds.parent / "kit_abstracts.json"
+    if not kitj.is_file():
+        raise pitail_lib.PitailError(f"no {kitj}: build the cell with pcell/build_cell.py first")
+    work = pathlib.Path(tempfile.mkdtemp(prefix="pitail_chain_"))
+    try:
+        args = ["chain", "--spec", pitail_lib.SPEC, "--recipe", recipe, "--kit", kitj,
+                "--stages", stages, "--out", work, "--name", name]
+        if params:
+            args += ["--params", pathlib.Path(params).resolve()]
+        if swap:
+            args += ["--swap-stage", str(int(swap))]
+        pitail_lib.call_engine(*args)
+        place = json.loads((work / f"{name}.place.json").read_text())
+        ly = pitail_lib.kitdev.new_layout()
+        ly.read(str(cellgds))
+        sub = ly.cell(cell)
+        if sub is None:
+            raise pitail_lib.PitailError(f"{cellgds} has no cell {cell}")
+        top = ly.create_cell(name)
+        pitail_lib.copy_shapes(work / f"{name}.gds", ly, top)
+        for inst in place["instances"]:
+            t = pya.Trans(pya.Trans.M90 if inst.get("mirror") else pya.Trans.R0, inst["x"], inst["y"])
+            top.insert(pya.CellInstArray(sub.cell_index(), t))
+        gds = work / f"{name}.out.gds"
+        pitail_lib.save_gds(ly, gds)
+        out.mkdir(parents=True, exist_ok=True)
+        part = out / f".{name}.gds.part"
+        shutil.copyfile(gds, part)
+        part.replace(out / f"{name}.gds")
+        print(f"built {out / (name + '.gds')}")
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
 try:
-    _params = tomllib.loads(pathlib.Path(params).read_text())  # noqa: F821
-    _cellgds = pathlib.Path(cellgds)  # noqa: F821
-    _out = pathlib.Path(out)  # noqa: F821
-    _stages = str(int(stages))  # noqa: F821
-    _name = globals().get("name") or f"{_params['cell']}_chain{_stages}"
-    _swap = globals().get("swap")
-    work = _out / f"work_{_name}"
-    work.mkdir(parents=True, exist_ok=True)
-    kitj = _cellgds.parent / "kit_abstracts.json"
-    exe = pitail_lib.engine_binary()
-    args = [exe, "chain", "--spec", str(pitail_lib.SPEC), "--params", str(params), "--kit", str(kitj),  # noqa: F821
-            "--stages", _stages, "--out", str(work), "--name", _name]
-    if _swap:
-        args += ["--swap-stage", str(int(_swap))]
-    p = subprocess.run(args, capture_output=True, text=True)
-    if p.returncode != 0:
-        raise pitail_lib.PitailError(p.stderr.strip())
-    place = json.loads((work / f"{_name}.place.json").read_text())
-    ly = pitail_lib.kitdev.new_layout()
-    ly.read(str(_cellgds))
-    sub = ly.cell(_params["cell"])
-    if sub is None:
-        raise pitail_lib.PitailError(f"{_cellgds} has no cell {_params['cell']}")
-    top = ly.create_cell(_name)
-    src = pya.Layout()
-    src.read(str(work / f"{_name}.gds"))
-    for li in src.layer_indexes():
-        info = src.get_info(li)
-        tli = ly.layer(info.layer, info.datatype)
-        for s in src.top_cell().shapes(li).each():
-            top.shapes(tli).insert(s)
-    for inst in place["instances"]:
-        top.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(pya.Trans.R0, inst["x"], inst["y"])))
-    _out.mkdir(parents=True, exist_ok=True)
-    opt = pya.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(str(_out / f"{_name}.gds"), opt)
-    print(f"built {_out / (_name + '.gds')}")
-except (pitail_lib.PitailError, KeyError, OSError, NameError) as e:
+    main()
+except (pitail_lib.PitailError, OSError, ValueError, subprocess.SubprocessError) as e:
     print(f"build_chain: {e}", file=sys.stderr)
+    sys.exit(1)
+except Exception as e:
+    traceback.print_exc()
+    print(f"build_chain: internal error {type(e).__name__}: {e}", file=sys.stderr)
     sys.exit(1)

@@ -5,7 +5,12 @@ technology_name 'sg13g2'). The kit's PCell code can fail half-way and leave a pa
 only a message on stderr (rppd with b=2 or b=3, for instance): `instantiate` captures stderr at
 the file-descriptor level around the call and checks the result's layers, and raises
 `KitDeviceError` on either, so a caller never keeps a partial device.
+
+`kit_library()` says what is wrong when SG13_dev is missing: no kit on KLAYOUT_PATH ("nokit: ..."),
+or a kit whose loader failed at KLayout's start (its message replayed and captured).
+`measure_cached()` measures each distinct device request once per process (PCell redraws).
 """
+import importlib
 import json
 import os
 import pathlib
@@ -35,8 +40,18 @@ REQUIRED = {
 }
 
 
+_LAYER_NAMES = None
+
+
 def layer_names():
     """Kit layer name ('Metal1.drawing') -> (layer, datatype), read from the kit's .lyp."""
+    global _LAYER_NAMES
+    if _LAYER_NAMES is None:
+        _LAYER_NAMES = _read_layer_names()
+    return dict(_LAYER_NAMES)
+
+
+def _read_layer_names():
     lyp = spec.kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     names = {}
     for p in ET.parse(lyp).getroot().iter("properties"):
@@ -75,14 +90,70 @@ class _StderrCapture:
         return False
 
 
+def _klayout_path():
+    return [p for p in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if p]
+
+
+def kit_on_path():
+    """The KLAYOUT_PATH folder that holds the kit (tech/sg13g2.lyt and python/sg13g2_pycell_lib),
+    or None."""
+    for p in _klayout_path():
+        d = pathlib.Path(p)
+        if (d / "tech" / "sg13g2.lyt").is_file() and (d / "python" / "sg13g2_pycell_lib").is_dir():
+            return d
+    return None
+
+
+def _replay_loader(kitdir):
+    """Run the kit's library loader again under capture, only to learn what it says."""
+    if "sg13g2_pycell_lib" in sys.modules:
+        return "its module is imported but registered no library"
+    for p in (kitdir / "python", kitdir / "python" / "pycell4klayout-api" / "source" / "python"):
+        if str(p) not in sys.path:
+            sys.path.append(str(p))
+    with _StderrCapture() as cap:
+        try:
+            importlib.import_module("sg13g2_pycell_lib")
+            outcome = None
+        except BaseException as e:  # the loader ends in sys.exit(1) on some failures
+            outcome = f"{type(e).__name__}: {e}"
+    plain = re.sub(r"\x1b\[[0-9;]*m|[\x00-\x08]", "", cap.text)
+    said = [ln.strip() for ln in plain.splitlines() if ln.strip()]
+    parts = []
+    if said:
+        parts.append("the loader printed: " + " / ".join(said[-4:]))
+    if outcome:
+        parts.append("a second load in this process: " + outcome)
+    else:
+        parts.append("a second load in this process succeeded: a transient failure, such as another "
+                     "KLayout process sharing the temp folder")
+    return "; ".join(parts)
+
+
+def kit_library():
+    """The kit's device library (SG13_dev), or KitDeviceError saying why it is missing."""
+    name = spec.load()["kit"]["device_library"]
+    lib = pya.Library.library_by_name(name)
+    if lib is not None:
+        return lib
+    kitdir = kit_on_path()
+    kp = os.environ.get("KLAYOUT_PATH")
+    if kitdir is None:
+        raise KitDeviceError(
+            f"nokit: no kit on KLAYOUT_PATH={kp!r}: none of its folders holds the kit's tech/sg13g2.lyt "
+            f"and python/sg13g2_pycell_lib (set it to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
+    tmp = os.environ.get("TMPDIR") or tempfile.gettempdir()
+    raise KitDeviceError(
+        f"the kit's device library {name} failed to load (kit {kitdir}, TMPDIR={tmp}: the loader writes "
+        f"fixed-name files there; {_replay_loader(kitdir)})")
+
+
 def instantiate(layout, pcell, params):
     """Create a variant of SG13_dev.<pcell> with string parameters; raise on any kit error.
 
     Returns the pya.Cell. On failure the partial variant is deleted before raising.
     """
-    lib = pya.Library.library_by_name(spec.load()["kit"]["device_library"])
-    if lib is None:
-        raise KitDeviceError("nokit: KLayout library SG13_dev not found (KLAYOUT_PATH must name the kit's klayout folder)")
+    lib = kit_library()
     decl = lib.layout().pcell_declaration(pcell)
     if decl is None:
         raise KitDeviceError(f"kit PCell {pcell!r} not found in SG13_dev")
@@ -106,9 +177,11 @@ def instantiate(layout, pcell, params):
     if said:
         problems.append(" / ".join(said[-3:]))
     if cell is not None and not problems:
-        names = {str(layout.get_info(li).name): li for li in layout.layer_indexes()}
+        # by GDS number from the kit's table: a layout that already held the layer unnamed (a
+        # PCell library's layout, after the engine's shapes) maps the device's layer onto it
+        table = layer_names()
         for need in REQUIRED.get(pcell, []):
-            li = names.get(need)
+            li = layout.find_layer(*table[need]) if need in table else None
             if li is None or cell.bbox_per_layer(li).empty():
                 problems.append(f"the result has no {need} shape")
     if problems:
@@ -158,16 +231,45 @@ def new_layout():
     return ly
 
 
-def measure(requests):
-    """Measure each requested kit device; return the kit-abstracts dict the engine reads."""
+def _measure_one(ly, req):
+    cell = instantiate(ly, req["pcell"], req["params"])
+    return {"pcell": req["pcell"], "params": dict(sorted(req["params"].items())),
+            "shapes": shapes_of(ly, cell)}
+
+
+def _kit_tables():
     kit = spec.kit_root()
-    ly = new_layout()
-    devices = []
-    for req in requests:
-        cell = instantiate(ly, req["pcell"], req["params"])
-        devices.append({"pcell": req["pcell"], "params": dict(sorted(req["params"].items())),
-                        "shapes": shapes_of(ly, cell)})
     rules = {k: v for k, v in sorted(spec.rules().items())
              if isinstance(v, (int, float)) and not isinstance(v, bool)}
     layers = {k: list(v) for k, v in sorted(layer_names().items())}
-    return {"kit": kit.name, "layers": layers, "rules": rules, "devices": devices}
+    return {"kit": kit.name, "layers": layers, "rules": rules}
+
+
+def measure(requests):
+    """Measure each requested kit device; return the kit-abstracts dict the engine reads."""
+    ly = new_layout()
+    devices = [_measure_one(ly, req) for req in requests]
+    return dict(_kit_tables(), devices=devices)
+
+
+_TABLES = None
+_MEASURED = {}  # request (canonical JSON) -> measured device
+stats = {"measured": 0, "cached": 0}
+
+
+def measure_cached(requests):
+    """measure(), remembering each device request's result in this process: a PCell redrawn with
+    a parameter changed measures only the devices that changed. Same result as measure()."""
+    global _TABLES
+    if _TABLES is None:
+        _TABLES = _kit_tables()
+    devices = []
+    for req in requests:
+        key = json.dumps({"pcell": req["pcell"], "params": req["params"]}, sort_keys=True)
+        if key not in _MEASURED:
+            _MEASURED[key] = _measure_one(new_layout(), req)
+            stats["measured"] += 1
+        else:
+            stats["cached"] += 1
+        devices.append(_MEASURED[key])
+    return dict(_TABLES, devices=devices)  # shared with the cache: read, do not modify

@@ -1,15 +1,19 @@
-"""KLayout library `Pitail`: the PCell `cml_buf`, a thin wrapper around the Rust engine.
+"""KLayout library `Pitail` (technology sg13g2): a thin wrapper around the Rust engine.
 
-The PCell takes string parameters, asks the engine which kit devices it needs, measures those
-kit PCells (kitdev.measure), runs the engine, then draws what the engine wrote: its shapes and
-labels, and the SG13_dev devices (sg13_lv_nmos, rppd) where the engine placed them.
-Nothing is drawn until every step has succeeded: a bad parameter gives a clear error and no
-partial cell.
+PCells: the primitives diff_pair, load_pair, tail, tap_strip, and one per cells/*/recipe.toml,
+named by the recipe (cml_buf_x1). Their parameters (all strings: "4u", "130n", "2", "inp") and
+ranges come from `pitail params`. Drawing a PCell: write its values to a params TOML, ask the
+engine which kit devices it needs (`pitail devices`, which refuses bad values first), measure
+those kit PCells (kitdev.measure_cached: each distinct device once per process), run
+`pitail build`, then draw what the engine wrote: the SG13_dev devices where it placed them, then
+its own shapes and labels. Nothing is drawn until every step has succeeded: a bad parameter gives
+an error that names it and no partial cell.
 
-Use (KLAYOUT_PATH at the kit's klayout folder):
-    klayout -zz -r pcell/build_cell.py -rd params=cells/cml_buf_x1/params.toml -rd out=DIR
+Use (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:<this folder> registers the library at
+KLayout's start through pymacros/pitail.lym):
+    klayout -zz -r pcell/build_cell.py -rd cell=cml_buf_x1 -rd out=DIR
 or, in a script, `import pitail_lib; pitail_lib.register()` and
-    layout.create_cell("cml_buf", "Pitail", {"pair_w": "4u", ...}).
+    layout.create_cell("cml_buf_x1", "Pitail", {"pair_w": "4u", ...}).
 """
 import json
 import os
@@ -23,80 +27,132 @@ import pya
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "spec"))
 import kitdev  # noqa: E402
+import pitail_spec as spec  # noqa: E402
 
-SPEC = ROOT / "spec" / "pitail.toml"
-# PCell parameter names; "cellname" is the engine's "cell" (PCellDeclarationHelper owns `cell`)
-PARAM_NAMES = ["cell", "pair_w", "pair_l", "pair_ng", "tail_w", "tail_l", "tail_ng", "load_w", "load_l"]
-DEFAULTS = {"cell": "cml_buf_x1", "pair_w": "4u", "pair_l": "0.13u", "pair_ng": "2",
-            "tail_w": "4u", "tail_l": "0.26u", "tail_ng": "2", "load_w": "1u", "load_l": "5.32u"}
+SPEC = spec.SPEC_FILE
+PRIMITIVES = spec.PRIMITIVES
+LIBRARY = "Pitail"
 
 
 class PitailError(RuntimeError):
     pass
 
 
-def _pcell_name(k):
-    return "cellname" if k == "cell" else k
-
-
-def pcell_params(params):
-    """Engine parameter dict -> the PCell's parameter dict."""
-    return {_pcell_name(k): v for k, v in params.items()}
-
-
 def engine_binary():
-    exe = os.environ.get("PITAIL_ENGINE") or str(ROOT / "engine" / "target" / "release" / "pitail")
-    if not pathlib.Path(exe).is_file():
-        raise PitailError(f"the engine binary {exe} is missing: build it with `cargo build --release` in engine/")
-    return exe
+    exe = spec.engine_binary()
+    if not exe.is_file():
+        raise PitailError(f"the engine binary {exe} is missing: build it with "
+                          "`cargo build --release --locked` in engine/ (or `make engine`)")
+    return str(exe)
+
+
+def cell_names():
+    """The library's PCells: the primitives, then the recipe cells."""
+    return list(PRIMITIVES) + sorted(spec.recipes())
+
+
+def source_args(cell):
+    """The engine's --prim/--recipe arguments for a PCell name."""
+    if cell in PRIMITIVES:
+        return ["--prim", cell]
+    rec = spec.recipes().get(cell)
+    if rec is None:
+        raise PitailError(f"unknown cell {cell!r}: not a primitive ({', '.join(PRIMITIVES)}) "
+                          f"and no cells/*/recipe.toml names it")
+    return ["--recipe", str(rec)]
+
+
+def call_engine(*args):
+    """Run the engine; its stdout, or PitailError with its message."""
+    p = subprocess.run([engine_binary(), *[str(a) for a in args]], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    if p.returncode != 0:
+        raise PitailError((p.stderr or p.stdout).strip() or f"engine failed ({p.returncode})")
+    return p.stdout
+
+
+_DECLS = {}
+
+
+def declarations(cell):
+    """`pitail params` of a cell: [{"name", "kind", "default", "min", "max", "doc"}, ...]."""
+    if cell not in _DECLS:
+        _DECLS[cell] = json.loads(call_engine("params", "--spec", SPEC, *source_args(cell)))
+    return _DECLS[cell]
+
+
+def defaults(cell):
+    return {d["name"]: d["default"] for d in declarations(cell)}
 
 
 def _toml_value(v):
     return '"' + str(v).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def run_engine(params, workdir, fault=None):
-    """Run `pitail devices`, measure, `pitail build`; return (cell.json dict, place dict, files)."""
+def write_params(path, values):
+    """A params TOML of string values (what the PCell hands the engine)."""
+    pathlib.Path(path).write_text("".join(f"{k} = {_toml_value(v)}\n" for k, v in values.items()))
+
+
+def run_engine(cell, workdir, params_file=None, values=None, fault=None, name=None, cached=True):
+    """`pitail devices`, measure the kit devices, `pitail build` into workdir.
+
+    params_file goes to the engine as it is (the engine refuses non-strings, unknown keys, ...);
+    values (a dict of strings) is written to a params TOML first. Returns a dict: name, place
+    (the engine's place.json), gds, lef, cell_json, abstracts (paths in workdir).
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    missing = [k for k in PARAM_NAMES if k not in params]
-    if missing:
-        raise PitailError(f"cml_buf: missing parameter(s) {missing}")
-    pfile = workdir / "params.toml"
-    pfile.write_text("".join(f"{k} = {_toml_value(params[k])}\n" for k in PARAM_NAMES))
-    exe = engine_binary()
-
-    def call(*args):
-        p = subprocess.run([exe, *args], capture_output=True, text=True)
-        if p.returncode != 0:
-            raise PitailError((p.stderr or p.stdout).strip() or f"engine failed ({p.returncode})")
-        return p.stdout
-
-    reqs = json.loads(call("devices", "--spec", str(SPEC), "--params", str(pfile)))
+    src = source_args(cell)
+    pargs = []
+    if values is not None:
+        params_file = workdir / "params.toml"
+        write_params(params_file, values)
+    if params_file is not None:
+        pargs = ["--params", pathlib.Path(params_file).resolve()]
+    reqs = json.loads(call_engine("devices", "--spec", SPEC, *src, *pargs))
     (workdir / "requests.json").write_text(json.dumps(reqs, indent=1))
     try:
-        abstracts = kitdev.measure(reqs)
+        abstracts = (kitdev.measure_cached if cached else kitdev.measure)(reqs)
     except kitdev.KitDeviceError as e:
         raise PitailError(str(e)) from None
     kfile = workdir / "kit_abstracts.json"
     kfile.write_text(json.dumps(abstracts, indent=1, sort_keys=True) + "\n")
     out = workdir / "engine"
-    args = ["build", "--spec", str(SPEC), "--params", str(pfile), "--kit", str(kfile), "--out", str(out)]
+    args = ["build", "--spec", SPEC, *src, *pargs, "--kit", kfile, "--out", out]
     if fault:
         args += ["--fault", fault]
-    call(*args)
-    name = params["cell"]
-    cell = json.loads((out / f"{name}.cell.json").read_text())
-    place = json.loads((out / f"{name}.place.json").read_text())
-    return cell, place, {"gds": out / f"{name}.gds", "lef": out / f"{name}.lef", "abstracts": kfile}
+    if name:
+        args += ["--name", name]
+    call_engine(*args)
+    places = sorted(out.glob("*.place.json"))
+    if len(places) != 1:
+        raise PitailError(f"the engine wrote {len(places)} place files into {out}")
+    place = json.loads(places[0].read_text())
+    n = place.get("cell") or places[0].name[:-len(".place.json")]
+    return {"name": n, "place": place, "gds": out / f"{n}.gds", "lef": out / f"{n}.lef",
+            "cell_json": out / f"{n}.cell.json", "abstracts": kfile}
+
+
+def copy_shapes(engine_gds, layout, target):
+    """Copy the top cell's shapes of engine_gds into target (layers by GDS number)."""
+    src = pya.Layout()
+    src.read(str(engine_gds))
+    scell = src.top_cell()
+    for li in src.layer_indexes():
+        info = src.get_info(li)
+        tli = layout.layer(info.layer, info.datatype)
+        for s in scell.shapes(li).each():
+            target.shapes(tli).insert(s)
 
 
 def draw(layout, target, engine_gds, place):
-    """Copy the engine's shapes into `target` and instantiate the kit devices it placed.
+    """Instantiate the kit devices the engine placed, then copy the engine's shapes into target.
 
     All kit devices are created first; if one fails, the ones made are deleted and nothing is
-    drawn into `target`.
+    drawn into target.
     """
     made = []
     try:
@@ -104,52 +160,128 @@ def draw(layout, target, engine_gds, place):
             made.append((inst, kitdev.instantiate(layout, inst["pcell"], inst["params"])))
     except kitdev.KitDeviceError as e:
         for _, c in made:
-            layout.delete_cell(c.cell_index())
+            try:
+                layout.delete_cell(c.cell_index())
+            except Exception:
+                pass
         raise PitailError(str(e)) from None
-    src = pya.Layout()
-    src.read(str(engine_gds))
-    scell = src.top_cell()
-    for li in src.layer_indexes():
-        info = src.get_info(li)
-        tli = layout.layer(info.layer, info.datatype)
-        it = scell.shapes(li).each()
-        for s in it:
-            target.shapes(tli).insert(s)
+    copy_shapes(engine_gds, layout, target)
     for inst, c in made:
         t = pya.Trans(pya.Trans.M90 if inst["mirror"] else pya.Trans.R0, inst["x"], inst["y"])
         target.insert(pya.CellInstArray(c.cell_index(), t))
 
 
-class CmlBuf(pya.PCellDeclarationHelper):
-    """CML buffer: NMOS pair, tail source, rppd loads, tap. Parameters are strings ('4u')."""
+def build_layout(result):
+    """A new sg13g2 layout holding the built cell (top cell = result["name"])."""
+    ly = kitdev.new_layout()
+    top = ly.create_cell(result["name"])
+    draw(ly, top, result["gds"], result["place"])
+    return ly, top
 
-    def __init__(self):
+
+def save_gds(layout, path):
+    """Plain GDS (the kit devices as static cells), no timestamps: same cell -> same bytes."""
+    opt = pya.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.write_context_info = False
+    opt.gds2_write_timestamps = False
+    layout.write(str(path), opt)
+
+
+# ---------------------------------------------------------------- the PCells
+
+def _describe(d):
+    if d.get("kind") == "net":
+        rng = "net"
+    else:
+        rng = f"{d.get('min')}..{d.get('max')}" + (", even" if d.get("even") else "")
+    doc = (d.get("doc") or "").strip()
+    return f"{d['name']}: {doc} ({rng})" if doc else f"{d['name']} ({rng})"
+
+
+produced = {"calls": 0}  # how many times a Pitail PCell was drawn in this process (speed.py)
+
+
+class PitailPCell(pya.PCellDeclaration):
+    """One engine cell (a primitive or a recipe) as a PCell. All parameters are strings."""
+
+    def __init__(self, cell, decls):
         super().__init__()
-        for k in PARAM_NAMES:
-            self.param(_pcell_name(k), self.TypeString, k, default=DEFAULTS[k])
+        self.cellname = cell
+        self.decls = decls
+        self.names = [d["name"] for d in decls]
 
-    def display_text_impl(self):
-        return f"cml_buf {self.cellname} pair {self.pair_w}/{self.pair_l} tail {self.tail_w}/{self.tail_l}"
+    def get_parameters(self):
+        out = []
+        for d in self.decls:
+            p = pya.PCellParameterDeclaration(d["name"], pya.PCellParameterDeclaration.TypeString,
+                                              _describe(d), d["default"])
+            if d.get("doc"):
+                p.tooltip = d["doc"]
+            out.append(p)
+        return out
 
-    def produce_impl(self):
-        params = {k: getattr(self, _pcell_name(k)) for k in PARAM_NAMES}
-        with tempfile.TemporaryDirectory(prefix="pitail_") as d:
-            cellj, place, files = run_engine(params, d)
-            draw(self.layout, self.cell, files["gds"], place)
+    def get_layers(self, parameters):
+        return []
+
+    def display_text(self, parameters):
+        changed = [f"{k}={v}" for k, v, d in zip(self.names, parameters, self.decls) if str(v) != d["default"]]
+        return f"{self.cellname}" + (" " + " ".join(changed) if changed else "")
+
+    def values(self, parameters):
+        out = {}
+        for k, v in zip(self.names, parameters):
+            if not isinstance(v, str):  # create_cell(..., {"pair_w": 4}) keeps the number
+                raise PitailError(f"{k} = {v!r}: not a string (parameters are strings with their unit, e.g. \"4u\")")
+            out[k] = v
+        return out
+
+    def produce(self, layout, layers, parameters, cell):
+        produced["calls"] += 1
+        try:
+            values = self.values(parameters)
+            with tempfile.TemporaryDirectory(prefix="pitail_pcell_") as d:
+                res = run_engine(self.cellname, d, values=values)
+                draw(layout, cell, res["gds"], res["place"])
+        except (PitailError, kitdev.KitDeviceError) as e:
+            raise PitailError(f"{LIBRARY}.{self.cellname}: {e}") from None
 
 
 class PitailLibrary(pya.Library):
     def __init__(self):
         self.description = "Pitail CML cells for IHP SG13G2"
-        self.layout().register_pcell("cml_buf", CmlBuf())
-        self.register("Pitail")
+        tech = technology()
+        self.add_technology(tech)  # shown in the library browser for sg13g2 layouts
+        self.layout().dbu = spec.load()["kit"]["dbu"]
+        self.layout().technology_name = tech
+        failed = []
+        for cell in cell_names():
+            try:
+                self.layout().register_pcell(cell, PitailPCell(cell, declarations(cell)))
+            except PitailError as e:  # one bad recipe does not take the others with it
+                failed.append(f"{cell}: {e}")
+        if len(failed) == len(cell_names()):
+            raise PitailError("no Pitail PCell could be declared: " + "; ".join(failed))
+        for f in failed:
+            sys.stderr.write(f"Pitail: PCell not registered: {f}\n")
+        self.register(LIBRARY)
+
+
+def technology():
+    return spec.load()["kit"]["technology"]
 
 
 _lib = None
 
 
+def library():
+    """The registered library Pitail (it is bound to the sg13g2 technology), or None."""
+    return pya.Library.library_by_name(LIBRARY, technology())
+
+
 def register():
+    """Register the library Pitail once per process; return it."""
     global _lib
-    if pya.Library.library_by_name("Pitail") is None:
+    if library() is None:
         _lib = PitailLibrary()
-    return pya.Library.library_by_name("Pitail")
+    return library()

@@ -1,19 +1,24 @@
 """PCell library self-test, run inside KLayout (tests/test_pcell.py calls it):
 
-    klayout -zz -r pcell/selftest.py -rd out=RESULT.json
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:pcell klayout -zz -r pcell/selftest.py -rd out=RESULT.json
 
-1. the PCell `Pitail.cml_buf` with its defaults draws the cell: the engine's shapes and the kit
-   devices (3 sg13_lv_nmos, 2 rppd, taps);
-2. a bad parameter (pair_ng = 3, pair_w = "abc") gives an error naming it and an empty cell;
-3. the kit's rppd with b = -1 fails half-way inside the kit code (ZeroDivisionError): `kitdev.instantiate` raises and
-   leaves no cell behind;
-4. measuring the devices of cells/cml_buf_x1 again gives exactly tests/fixtures/kit_abstracts.json.
+0. the library Pitail was registered at KLayout's start (pcell/pymacros/pitail.lym), for the
+   technology sg13g2, with the PCells diff_pair, load_pair, tail, tap_strip and one per recipe;
+1. every PCell with its defaults draws: the engine's shapes and the kit devices;
+2. bad parameters (cml_buf_x1: pair_ng = "3", pair_w = "abc", load_w = "1000u", pair_w = 4 not
+   a string; diff_pair: w = "4.0004u") give an error naming the parameter and an empty cell;
+3. the kit's rppd with b = -1 fails half-way inside the kit code (ZeroDivisionError), w = 0.1u is
+   clamped with a printed message: `kitdev.instantiate` raises and leaves no cell behind;
+4. measuring the devices the engine asks for cml_buf_x1 gives exactly tests/fixtures/kit_abstracts.json,
+   and measuring those of tests/fixtures/kit_abstracts_more.json gives exactly that file
+   (measure and measure_cached alike);
+5. a redraw with one parameter changed (pair_w) measures one new kit device, not three.
 Writes a JSON of findings; the unittest judges them.
 """
 import json
 import pathlib
 import sys
-import tomllib
+import traceback
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -22,54 +27,83 @@ import pitail_lib  # noqa: E402
 
 pya = pitail_lib.pya
 res = {}
-pitail_lib.register()
+OUT = pathlib.Path(out)  # noqa: F821  (-rd out)
 
-# 1. defaults
-ly = kitdev.new_layout()
-c = ly.create_cell("cml_buf", "Pitail", pitail_lib.pcell_params(pitail_lib.DEFAULTS))
-res["default_cell"] = c is not None
-if c is not None:
-    names = sorted(ly.cell(i.cell_index).name.split("$")[0] for i in c.each_inst())
-    res["default_devices"] = names
-    res["default_shapes"] = sum(c.shapes(li).size() for li in ly.layer_indexes())
 
-# 2. bad parameters through the library (errors go to KLayout's log; the cell must stay empty)
-for key, val in (("pair_ng", "3"), ("pair_w", "abc")):
-    p = dict(pitail_lib.DEFAULTS)
-    p[key] = val
-    ly2 = kitdev.new_layout()
-    with kitdev._StderrCapture() as cap:
-        bad = ly2.create_cell("cml_buf", "Pitail", pitail_lib.pcell_params(p))
-    empty = bad is None or (bad.child_instances() == 0 and all(bad.shapes(li).is_empty() for li in ly2.layer_indexes()))
-    try:
-        pitail_lib.run_engine(p, pathlib.Path(out).parent / f"bad_{key}")  # noqa: F821
-        direct = "no error"
-    except pitail_lib.PitailError as e:
-        direct = str(e)
-    res[f"bad_{key}"] = {"empty": bool(empty), "log": cap.text[-400:], "error": direct}
+def cell_summary(ly, c):
+    if c is None:
+        return None
+    return {"devices": sorted(ly.cell(i.cell_index).name.split("$")[0] for i in c.each_inst()),
+            "shapes": sum(c.shapes(li).size() for li in ly.layer_indexes())}
 
-# 3. the kit's own partial cell
-ly3 = kitdev.new_layout()
-n_before = len(list(ly3.each_cell()))
+
+def empty(ly, c):
+    return c is None or (c.child_instances() == 0 and all(c.shapes(li).is_empty() for li in ly.layer_indexes()))
+
+
 try:
-    kitdev.instantiate(ly3, "rppd", {"w": "1u", "l": "5u", "b": -1})
-    res["rppd_partial"] = {"raised": False}
-except kitdev.KitDeviceError as e:
-    res["rppd_partial"] = {"raised": True, "message": str(e)[:300], "cells_left": len(list(ly3.each_cell())) - n_before}
-try:
-    kitdev.instantiate(ly3, "rppd", {"w": "0.1u", "l": "5u"})
-    res["rppd_narrow"] = {"raised": False}
-except kitdev.KitDeviceError as e:
-    res["rppd_narrow"] = {"raised": True, "message": str(e)[:300], "cells_left": len(list(ly3.each_cell())) - n_before}
+    # 0. registered at start-up by the autorun macro (before this script ran)
+    lib = pitail_lib.library()
+    res["registered_at_start"] = lib is not None
+    lib = pitail_lib.register()
+    res["library"] = {"technologies": list(lib.technologies()), "pcells": sorted(lib.layout().pcell_names())}
+    res["cells"] = pitail_lib.cell_names()
 
-# 4. measurement equals the committed fixture
-params = tomllib.loads((pitail_lib.ROOT / "cells" / "cml_buf_x1" / "params.toml").read_text())
-import subprocess  # noqa: E402
-pf = pathlib.Path(out).parent / "selftest_params.toml"  # noqa: F821
-pf.write_text("".join(f'{k} = "{v}"\n' for k, v in params.items()))
-reqs = json.loads(subprocess.run([pitail_lib.engine_binary(), "devices", "--spec", str(pitail_lib.SPEC), "--params", str(pf)],
-                                 capture_output=True, text=True, check=True).stdout)
-fresh = kitdev.measure(reqs)
-fixture = json.loads((pitail_lib.ROOT / "tests" / "fixtures" / "kit_abstracts.json").read_text())
-res["fixture_equal"] = fresh == fixture
-pathlib.Path(out).write_text(json.dumps(res, indent=1))  # noqa: F821
+    # 1. defaults
+    res["default"] = {}
+    for name in pitail_lib.cell_names():
+        ly = kitdev.new_layout()
+        c = ly.create_cell(name, "Pitail", {})
+        res["default"][name] = cell_summary(ly, c)
+
+    # 2. bad parameters through the library (errors go to KLayout's log; the cell must stay empty)
+    bad = [("cml_buf_x1", "pair_ng", "3"), ("cml_buf_x1", "pair_w", "abc"), ("cml_buf_x1", "load_w", "1000u"),
+           ("cml_buf_x1", "pair_w", 4), ("diff_pair", "w", "4.0004u")]
+    res["bad"] = []
+    for name, key, val in bad:
+        p = pitail_lib.defaults(name)
+        p[key] = val
+        ly2 = kitdev.new_layout()
+        with kitdev._StderrCapture() as cap:
+            c = ly2.create_cell(name, "Pitail", p)
+        res["bad"].append({"cell": name, "key": key, "value": repr(val), "empty": bool(empty(ly2, c)),
+                           "log": cap.text[-600:]})
+
+    # 3. the kit's own partial cells
+    ly3 = kitdev.new_layout()
+    n_before = len(list(ly3.each_cell()))
+    for tag, params in (("rppd_partial", {"w": "1u", "l": "5u", "b": -1}), ("rppd_narrow", {"w": "0.1u", "l": "5u"})):
+        try:
+            kitdev.instantiate(ly3, "rppd", params)
+            res[tag] = {"raised": False}
+        except kitdev.KitDeviceError as e:
+            res[tag] = {"raised": True, "message": str(e)[:300], "cells_left": len(list(ly3.each_cell())) - n_before}
+
+    # 4. measurement equals the committed fixture
+    reqs = json.loads(pitail_lib.call_engine("devices", "--spec", pitail_lib.SPEC,
+                                             *pitail_lib.source_args("cml_buf_x1")))
+    res["fixture_requests"] = reqs
+    fixture = json.loads((pitail_lib.ROOT / "tests" / "fixtures" / "kit_abstracts.json").read_text())
+    fresh = kitdev.measure(reqs)
+    res["fixture_equal"] = fresh == fixture
+    res["cached_equal"] = kitdev.measure_cached(reqs) == fresh
+    # the engine's tests also read kit_abstracts_more.json (multi-finger devices, other loads)
+    more = json.loads((pitail_lib.ROOT / "tests" / "fixtures" / "kit_abstracts_more.json").read_text())
+    res["more_equal"] = kitdev.measure([{"pcell": d["pcell"], "params": d["params"]} for d in more["devices"]]) == more
+
+    # 5. a redraw after one change measures only the new device
+    ly5 = kitdev.new_layout()
+    top = ly5.create_cell("top")
+    p = pitail_lib.defaults("cml_buf_x1")
+    inst = top.insert(pya.CellInstArray(ly5.create_cell("cml_buf_x1", "Pitail", p).cell_index(), pya.Trans()))
+    before = dict(kitdev.stats)
+    p["pair_w"] = "3u"
+    calls = pitail_lib.produced["calls"]
+    inst.change_pcell_parameters(p)
+    res["redraw"] = {"measured": kitdev.stats["measured"] - before["measured"],
+                     "cached": kitdev.stats["cached"] - before["cached"],
+                     "produced": pitail_lib.produced["calls"] - calls,
+                     "cell": cell_summary(ly5, ly5.cell(inst.cell_index))}
+except Exception:
+    res["crash"] = traceback.format_exc()
+OUT.write_text(json.dumps(res, indent=1))

@@ -7,6 +7,7 @@
 - One run folder per run: `run_dir()` makes OUT, and clears it only if an earlier gate run made it
   (marker file), so a mistyped OUT never wipes anything else.
 """
+import os
 import pathlib
 import re
 import shutil
@@ -83,13 +84,23 @@ def run_dir(out):
 
 
 def run(cmd, log, env=None, cwd=None):
-    """Run cmd (list), stdout+stderr to log; return (returncode, seconds)."""
+    """Run cmd (list), stdout+stderr to log; return (returncode, seconds).
+
+    The process gets a fresh TMPDIR of its own (build/tmp/run_*, removed afterwards): the kit's
+    KLayout library loader writes fixed-name files into the temp folder, so KLayout processes
+    (DRC, LVS, kpex) started together must not share one.
+    """
     t0 = time.monotonic()
-    with open(log, "w") as f:
-        f.write("$ " + " ".join(str(c) for c in cmd) + "\n")
-        f.flush()
-        p = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT,
-                           env=env, cwd=cwd, stdin=subprocess.DEVNULL)
+    tmp = spec.fresh_tmpdir("run_")
+    env = dict(os.environ if env is None else env, TMPDIR=str(tmp))
+    try:
+        with open(log, "w") as f:
+            f.write("$ " + " ".join(str(c) for c in cmd) + "\n")
+            f.flush()
+            p = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT,
+                               env=env, cwd=cwd, stdin=subprocess.DEVNULL)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     return p.returncode, time.monotonic() - t0
 
 

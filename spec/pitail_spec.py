@@ -23,11 +23,6 @@ def cell_dir(name):
     return ROOT / "cells" / name
 
 
-def cell_params(name):
-    with open(cell_dir(name) / "params.toml", "rb") as f:
-        return tomllib.load(f)
-
-
 def cell_datasheet(name):
     with open(cell_dir(name) / "datasheet.toml", "rb") as f:
         return tomllib.load(f)
@@ -72,3 +67,49 @@ def corner(name):
 
 def python_exe():
     return os.environ.get("PYTHON_EXE", sys.executable)
+
+
+# ---------------------------------------------------------------- cells, primitives, KLayout runs
+
+PRIMITIVES = ("diff_pair", "load_pair", "tail", "tap_strip")
+
+
+def recipes():
+    """{recipe name: path of cells/<dir>/recipe.toml} for every recipe cell."""
+    out = {}
+    for p in sorted((ROOT / "cells").glob("*/recipe.toml")):
+        with open(p, "rb") as f:
+            out[tomllib.load(f).get("name", p.parent.name)] = p
+    return out
+
+
+def recipe_path(name):
+    """cells/<name>/recipe.toml (the folder's name is the recipe's name)."""
+    return cell_dir(name) / "recipe.toml"
+
+
+def engine_binary():
+    """The engine binary: $PITAIL_ENGINE, or engine/target/release/pitail."""
+    return pathlib.Path(os.environ.get("PITAIL_ENGINE") or ROOT / "engine" / "target" / "release" / "pitail")
+
+
+def fresh_tmpdir(prefix="klayout_", base=None):
+    """A new, empty folder (under base, default build/tmp/) for one process's TMPDIR: the kit's
+    library loader writes fixed-name files into the temp folder, so KLayout processes must not
+    share one."""
+    import tempfile
+    base = pathlib.Path(base) if base else ROOT / "build" / "tmp"
+    base.mkdir(parents=True, exist_ok=True)
+    return pathlib.Path(tempfile.mkdtemp(prefix=prefix, dir=base))
+
+
+def klayout_env(extra_path=None, env=None, tmpdir=None, base=None):
+    """Environment for one `klayout` process: KLAYOUT_PATH at the kit's klayout folder (plus
+    extra_path, e.g. pcell/), and its own fresh TMPDIR (tmpdir, or a new folder under base)."""
+    env = dict(os.environ if env is None else env)
+    paths = [str(kit_root() / "libs.tech" / "klayout")]
+    if extra_path:
+        paths.append(str(extra_path))
+    env["KLAYOUT_PATH"] = os.pathsep.join(paths)
+    env["TMPDIR"] = str(tmpdir or fresh_tmpdir(base=base))
+    return env

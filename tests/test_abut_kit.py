@@ -98,7 +98,7 @@ def build_old_rails(out):
     env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"),
                TMPDIR=tempfile.mkdtemp(prefix="klayout_", dir=RUNS))
     p = subprocess.run(["klayout", "-zz", "-r", str(ts.ROOT / "pcell" / "build_cell.py"),
-                        "-rd", f"params={ts.ROOT / 'cells' / CELL / 'params.toml'}", "-rd", f"out={out}",
+                        "-rd", f"cell={CELL}", "-rd", f"out={out}",
                         "-rd", "fault=old-rails"], cwd=ts.ROOT, env=env, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     gds = pathlib.Path(out) / f"{CELL}.gds"

@@ -8,9 +8,9 @@ CI's damaged copies of the cell's GDS and LEF go through their gates in test_sig
 the damaged Liberty (one delay halved by signoff/damage.py) goes through the views gate here.
 Needs the kit and the engine binary (`make` builds it); without the kit: `nokit`, failure.
 """
-import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import unittest
@@ -29,8 +29,7 @@ def run(args, **kw):
 
 
 def klayout(script, **rd):
-    kit = spec.kit_root()
-    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
+    env = spec.klayout_env(base=OUT / "tmp")  # the kit's KLAYOUT_PATH and a TMPDIR of its own
     args = ["klayout", "-zz", "-r", ROOT / "pcell" / script]
     for k, v in rd.items():
         args += ["-rd", f"{k}={v}"]
@@ -53,10 +52,10 @@ class PlantedFaults(unittest.TestCase):
     def setUpClass(cls):
         spec.require_kit()
         OUT.mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(OUT / "tmp", ignore_errors=True)  # the KLayout processes' TMPDIRs of a run before
         cls.cellgds = ROOT / "build" / "cells" / CELL / f"{CELL}.gds"
         if not cls.cellgds.exists():
             raise AssertionError(f"{cls.cellgds} missing: run `make` first")
-        cls.params = ROOT / "cells" / CELL / "params.toml"
         # the chain's netlist: the cell's hand CDL as shipped, then the chain
         cdl = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
         chain = (ROOT / "tests" / "cases" / "chain2" / f"{CELL}_chain2.cdl").read_text()
@@ -65,7 +64,7 @@ class PlantedFaults(unittest.TestCase):
 
     def chain(self, sub, swap=None):
         out = OUT / sub
-        rd = dict(params=self.params, cellgds=self.cellgds, stages=2, out=out, name=f"{CELL}_chain2")
+        rd = dict(cell=CELL, cellgds=self.cellgds, stages=2, out=out, name=f"{CELL}_chain2")
         if swap:
             rd["swap"] = swap
         klayout("build_chain.py", **rd)
@@ -86,7 +85,7 @@ class PlantedFaults(unittest.TestCase):
 
     def test_cut_tail_caught_by_lvs(self):
         out = OUT / "cut_tail"
-        klayout("build_cell.py", params=self.params, out=out, fault="cut-tail")
+        klayout("build_cell.py", cell=CELL, out=out, fault="cut-tail")
         gds = out / f"{CELL}.gds"
         ok, line = gate("lvs", "--gds", gds, "--cdl", ROOT / "cells" / CELL / f"{CELL}.cdl", "--top", CELL, "--out", OUT / "lvs_cut")
         self.assertFalse(ok, "a cell with its tail cut passed LVS")
@@ -94,7 +93,7 @@ class PlantedFaults(unittest.TestCase):
 
     def test_bias_rail_off_track_caught_by_template(self):
         out = OUT / "bias_off"
-        klayout("build_cell.py", params=self.params, out=out, fault="bias-off-track")
+        klayout("build_cell.py", cell=CELL, out=out, fault="bias-off-track")
         ok, line = gate("template", "--gds", out / f"{CELL}.gds", "--top", CELL, "--lef", out / f"{CELL}.lef")
         self.assertFalse(ok, "a bias rail off its track passed the template gate")
         p = run([PY, ROOT / "signoff" / "template.py", "--gds", out / f"{CELL}.gds", "--top", CELL])

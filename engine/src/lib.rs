@@ -4,16 +4,19 @@
 //! from the placement this engine writes; their geometry reaches the engine only as measured
 //! abstracts.
 //!
-//! Modules follow the data: spec and kit facts -> tech (rule-derived dimensions) -> the cell
-//! template (primitives, placement) -> route -> gds / lef.
+//! Modules follow the data: spec and kit facts -> tech (rule-derived dimensions) -> params and
+//! primitives -> recipe (a cell as data) -> builder (the template, placement) -> route -> gds / lef.
 
+pub mod builder;
 pub mod cell;
 pub mod chain;
-pub mod cml_buf;
 pub mod gds;
 pub mod geom;
 pub mod kit;
 pub mod lef;
+pub mod params;
+pub mod prim;
+pub mod recipe;
 pub mod route;
 pub mod shape;
 pub mod spec;

@@ -1,14 +1,25 @@
-//! `pitail` — the engine's command line.
+//! `pitail` — the engine's command line. A cell is a recipe (`--recipe cells/<name>/recipe.toml`)
+//! or a primitive alone (`--prim diff_pair|load_pair|tail|tap_strip`); `--params F` gives
+//! overrides (a TOML file of strings), missing keys take the defaults.
 //!
-//!   pitail devices --spec S --params P              kit devices to measure (JSON on stdout)
-//!   pitail build --spec S --params P --kit K --out DIR [--fault cut-tail|bias-off-track|old-rails]
-//!       writes DIR/<cell>.gds (engine shapes), DIR/<cell>.place.json (kit devices to
-//!       instantiate), DIR/<cell>.lef, DIR/<cell>.cell.json (everything, for the checks)
-//!   pitail chain --spec S --params P --kit K --stages N --out DIR [--swap-stage K]
+//!   pitail params  --spec S (--recipe R | --prim P)                  the PCell parameters (JSON)
+//!   pitail devices --spec S (--recipe R | --prim P) [--params F]     kit devices to measure (JSON)
+//!   pitail build   --spec S (--recipe R | --prim P) [--params F] --kit K --out DIR [--name N]
+//!                  [--fault cut-tail|bias-off-track|old-rails]
+//!       writes DIR/<name>.gds (engine shapes), <name>.place.json (kit devices to instantiate),
+//!       <name>.lef, <name>.cell.json (everything, for the checks)
+//!   pitail chain   --spec S --recipe R [--params F] --kit K --stages N --out DIR [--swap-stage K]
+//!                  [--name N (the chain's)]
+//!
+//! A refused parameter set exits 2 with the reason on stderr and writes nothing.
 
-use pitail::cml_buf::{self, Fault, Params};
-use pitail::kit::KitAbstracts;
+use pitail::builder::{self, Fault};
+use pitail::kit::{DeviceRequest, KitAbstracts};
+use pitail::params::{load_overrides, Decl};
+use pitail::prim::PrimKind;
+use pitail::recipe::{prim_decls, prim_plan, Plan, Recipe};
 use pitail::spec::Spec;
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -20,14 +31,67 @@ fn need(args: &[String], name: &str) -> Result<String, String> {
     arg(args, name).ok_or_else(|| format!("missing {name}"))
 }
 
+enum Source {
+    Recipe(Recipe),
+    Prim(PrimKind),
+}
+
+impl Source {
+    fn from_args(args: &[String]) -> Result<Source, String> {
+        match (arg(args, "--recipe"), arg(args, "--prim")) {
+            (Some(r), None) => Ok(Source::Recipe(Recipe::load(&PathBuf::from(r))?)),
+            (None, Some(p)) => Ok(Source::Prim(PrimKind::from_name(&p)?)),
+            _ => Err("give one of --recipe R or --prim P".into()),
+        }
+    }
+    fn decls(&self, spec: &Spec) -> Result<Vec<Decl>, String> {
+        match self {
+            Source::Recipe(r) => r.decls(spec),
+            Source::Prim(k) => prim_decls(spec, *k),
+        }
+    }
+    fn plan(&self, spec: &Spec, given: &BTreeMap<String, String>) -> Result<Plan, String> {
+        match self {
+            Source::Recipe(r) => r.plan(spec, given),
+            Source::Prim(k) => prim_plan(spec, *k, given),
+        }
+    }
+}
+
+fn requests(spec: &Spec, plan: &Plan) -> Vec<DeviceRequest> {
+    let mut v: Vec<DeviceRequest> = plan.insts.iter().filter_map(|i| i.request(spec)).collect();
+    v.sort();
+    v.dedup();
+    v
+}
+
 fn run(args: Vec<String>) -> Result<(), String> {
     let cmd = args.get(1).cloned().unwrap_or_default();
+    let usage = "usage: pitail params|devices|build|chain --spec S (--recipe R | --prim P) [--params F] [--kit K --out DIR]";
+    if !["params", "devices", "build", "chain"].contains(&cmd.as_str()) {
+        return Err(usage.into());
+    }
     let spec = Spec::load(&PathBuf::from(need(&args, "--spec")?))?;
-    let params = Params::load(&PathBuf::from(need(&args, "--params")?))?;
+    let src = Source::from_args(&args)?;
+    if cmd == "params" {
+        let v: Vec<serde_json::Value> = src.decls(&spec)?.iter().map(|d| d.json()).collect();
+        println!("{}", serde_json::to_string_pretty(&v).unwrap());
+        return Ok(());
+    }
+    let given = match arg(&args, "--params") {
+        Some(p) => load_overrides(&PathBuf::from(p))?,
+        None => BTreeMap::new(),
+    };
+    let mut plan = src.plan(&spec, &given)?;
+    if let Some(n) = arg(&args, "--name").filter(|_| cmd != "chain") {
+        if n.is_empty() || !n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(format!("--name {n:?}: letters, digits and _ only"));
+        }
+        plan.name = n;
+    }
     match cmd.as_str() {
         "devices" => {
-            let reqs = params.device_requests(&spec);
-            println!("{}", serde_json::to_string_pretty(&reqs).unwrap());
+            println!("{}", serde_json::to_string_pretty(&requests(&spec, &plan)).unwrap());
             Ok(())
         }
         "build" => {
@@ -40,21 +104,22 @@ fn run(args: Vec<String>) -> Result<(), String> {
                 Some("old-rails") => Fault::OldRails,
                 Some(f) => return Err(format!("unknown fault {f}")),
             };
-            let cell = cml_buf::build(&spec, &kit, &params, fault)?;
+            let cell = builder::build(&spec, &kit, &plan, fault)?;
             write_cell(&cell, &kit, &out)
         }
         "chain" => {
+            let Source::Recipe(_) = src else { return Err("chain: give --recipe".into()) };
             let kit = KitAbstracts::load(&PathBuf::from(need(&args, "--kit")?))?;
             let out = PathBuf::from(need(&args, "--out")?);
             let stages: usize = need(&args, "--stages")?.parse().map_err(|_| "--stages: a number")?;
             let swap: Option<usize> = arg(&args, "--swap-stage").map(|s| s.parse().unwrap_or(0));
-            let name = arg(&args, "--name").unwrap_or_else(|| format!("{}_chain{}", params.cell, stages));
-            let cell = cml_buf::build(&spec, &kit, &params, Fault::None)?;
+            let cellname = plan.name.clone();
+            let name = arg(&args, "--name").unwrap_or_else(|| format!("{cellname}_chain{stages}"));
+            let cell = builder::build(&spec, &kit, &plan, Fault::None)?;
             let chain = pitail::chain::build(&spec, &kit, &cell, stages, swap, &name)?;
-            std::fs::create_dir_all(&out).map_err(|e| e.to_string())?;
             write_cell(&chain, &kit, &out)
         }
-        _ => Err("usage: pitail devices|build|chain --spec S --params P [--kit K --out DIR]".into()),
+        _ => Err(usage.into()),
     }
 }
 

@@ -3,8 +3,9 @@
 //! # The grid
 //! Tracks come from the spec: vertical tracks at `x = x_offset + i * x_pitch`, horizontal tracks
 //! at `y = y_offset + j * y_pitch`. A node is (layer, i, j). Invariants the cell builder keeps:
-//! * the cell width is an odd number of sites, so the mirror axis `x = width / 2` is a track
-//!   (`axis_i`), and mirroring maps tracks onto tracks (`i -> 2 * axis_i - i`);
+//! * the mirror axis `x = width / 2` is a grid line (`axis_i`) and the lines lie in mirror pairs
+//!   about it (the tracks, and any line added through a terminal with its mirror image), so
+//!   mirroring maps lines onto lines (`i -> 2 * axis_i - i`);
 //! * every terminal a net must reach holds at least one node centre on its routing layer;
 //! * wires are as wide as a via plus its side enclosure and run past a node by half a via plus
 //!   the end-cap enclosure, all from the kit's rule values, so any node a wire touches can take a
@@ -15,8 +16,8 @@
 //! nearest unconnected terminal, repeated. A move (wire edge or via) is legal only if the metal
 //! and cut it adds keep the kit's spacing to every shape of every other net, fixed or routed.
 //! Symmetry (ALIGN's way): a net with a partner is routed once and its partner gets the mirror
-//! image; a self-symmetric net is routed on the left half (x <= axis) and united with its
-//! mirror. The mirrored geometry is checked like any other.
+//! image; a self-symmetric net is routed on the left half (x <= axis), reaching the axis when no
+//! terminal lies on it, and united with its mirror. The mirrored geometry is checked like any other.
 
 use crate::geom::{snap_up, Nm, Rect};
 use crate::shape::Shape;
@@ -406,6 +407,25 @@ impl Router {
             }
             let g = groups.remove(hit);
             tree.extend(g);
+        }
+        if sym == Sym::SelfSym && !tree.iter().any(|n| n.1 == self.grid.axis_i) {
+            // no terminal on the axis: the left half reaches it, so that it meets its mirror
+            let targets: BTreeMap<Node, usize> = (0..self.grid.layers.len())
+                .flat_map(|l| (0..self.grid.ys.len()).map(move |j| (l, j)))
+                .map(|(l, j)| ((l, self.grid.axis_i, j), 0))
+                .collect();
+            let (path, _) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
+                RouteError(format!("net {net}: its left half cannot reach the mirror axis"))
+            })?;
+            for w in path.windows(2) {
+                let (a, b) = (w[0], w[1]);
+                if a.0 == b.0 {
+                    route.edges.insert(if a < b { (a, b) } else { (b, a) });
+                } else {
+                    route.vias.insert(if a.0 < b.0 { a } else { b });
+                }
+            }
+            route.nodes.extend(path.iter().copied());
         }
         if sym == Sym::SelfSym {
             let m = self.mirrored(&route);

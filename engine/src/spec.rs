@@ -9,6 +9,8 @@ use std::path::Path;
 pub struct Spec {
     pub kit: Kit,
     pub template: Template,
+    /// primitive -> parameter -> [least, greatest], as PCell strings
+    pub primitives: BTreeMap<String, BTreeMap<String, [String; 2]>>,
 }
 
 #[derive(Debug, Clone, Deserialize)]

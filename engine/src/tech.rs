@@ -36,6 +36,8 @@ pub struct Tech {
     pub psd_c1: Nm,
     pub extb_c: Nm,
     pub gat_b: Nm,
+    pub sal_b: Nm,
+    pub extb_b: Nm,
 }
 
 pub const M1: &str = "Metal1.drawing";
@@ -80,6 +82,7 @@ impl Tech {
             act_b: r("Act_b")?, psd_d: r("pSD_d")?, sal_d: r("Sal_d")?, m1_c1: r("M1_c1")?,
             cnt_b: r("Cnt_b")?, cnt_c: r("Cnt_c")?, nw_d: r("NW_d")?, psd_b: r("pSD_b")?,
             psd_c1: r("pSD_c1")?, extb_c: r("EXTB_c")?, gat_b: r("Gat_b")?,
+            sal_b: r("Sal_b")?, extb_b: r("EXTB_b")?,
         })
     }
 

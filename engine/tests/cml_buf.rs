@@ -1,28 +1,40 @@
-//! The CML buffer from the spec and the committed kit measurement (no kit needed).
+//! The CML buffer from its recipe, the spec and the committed kit measurement (no kit needed).
 
+use pitail::builder::{self, Fault};
 use pitail::cell::Cell;
-use pitail::cml_buf::{self, Fault, Params};
 use pitail::geom::Rect;
 use pitail::kit::KitAbstracts;
+use pitail::params::parse_overrides;
+use pitail::recipe::{Plan, Recipe};
 use pitail::spec::Spec;
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
 }
 
-fn inputs() -> (Spec, KitAbstracts, Params) {
+fn inputs() -> (Spec, KitAbstracts, Recipe) {
     let r = root();
     (
         Spec::load(&r.join("spec/pitail.toml")).unwrap(),
         KitAbstracts::load(&r.join("tests/fixtures/kit_abstracts.json")).unwrap(),
-        Params::load(&r.join("cells/cml_buf_x1/params.toml")).unwrap(),
+        Recipe::load(&r.join("cells/cml_buf_x1/recipe.toml")).unwrap(),
     )
 }
 
+fn plan_with(over: &str) -> Result<Plan, String> {
+    let (s, _, r) = inputs();
+    r.plan(&s, &parse_overrides(over)?)
+}
+
+fn build_with(over: &str, fault: Fault) -> Result<Cell, String> {
+    let (s, k, _) = inputs();
+    builder::build(&s, &k, &plan_with(over)?, fault)
+}
+
 fn build(fault: Fault) -> Cell {
-    let (s, k, p) = inputs();
-    cml_buf::build(&s, &k, &p, fault).unwrap()
+    build_with("", fault).unwrap()
 }
 
 fn mirrored(cell: &Cell, net: &str) -> Vec<(String, Rect)> {
@@ -59,9 +71,9 @@ fn true_and_complement_are_mirror_images() {
 
 #[test]
 fn same_input_same_bytes() {
-    let (s, k, p) = inputs();
-    let a = cml_buf::build(&s, &k, &p, Fault::None).unwrap();
-    let b = cml_buf::build(&s, &k, &p, Fault::None).unwrap();
+    let (_, k, _) = inputs();
+    let a = build(Fault::None);
+    let b = build(Fault::None);
     let dir = std::env::temp_dir().join(format!("pitail_det_{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     pitail::gds::write(&[&a], &k, "a", &dir.join("a.gds")).unwrap();
@@ -207,21 +219,34 @@ fn components(c: &Cell, net: &str) -> usize {
 
 #[test]
 fn bad_parameters_are_refused_with_a_reason() {
-    let (s, k, p) = inputs();
-    let mut q = p.clone();
-    q.pair_ng = "3".into();
-    let e = cml_buf::build(&s, &k, &q, Fault::None).unwrap_err();
-    assert!(e.contains("ng = 2"), "{e}");
-    let mut q = p.clone();
-    q.pair_w = "-4u".into();
-    assert!(cml_buf::build(&s, &k, &q, Fault::None).unwrap_err().contains("pair_w"));
-    let mut q = p.clone();
-    q.load_l = "4x".into();
-    assert!(cml_buf::build(&s, &k, &q, Fault::None).unwrap_err().contains("load_l"));
+    let refused = |over: &str, words: &[&str]| {
+        let e = build_with(over, Fault::None).unwrap_err();
+        for w in words {
+            assert!(e.contains(w), "{over:?}: {e:?} does not say {w:?}");
+        }
+    };
+    refused("pair_ng = \"3\"\n", &["pair_ng", "even"]);
+    refused("pair_w = \"-4u\"\n", &["pair_w"]);
+    refused("load_l = \"4x\"\n", &["load_l", "unit"]);
+    refused("load_w = \"1000u\"\n", &["load_w", "greatest", "10u"]);
+    refused("pair_w = \"4.0004u\"\n", &["pair_w", "grid", "\"4u\""]);
+    refused("pair_w = \"0.000004\"\n", &["pair_w", "unit"]);
+    refused("pair_w = 4\n", &["pair_w", "strings"]);
+    refused("pair_x = \"4u\"\n", &["unknown parameter", "pair_x"]);
+    refused("cell = \"x\"\n", &["unknown parameter"]);
+    // a finger off the grid: 4.005 um in two fingers is 2.0025 um each
+    refused("pair_w = \"4.005u\"\n", &["pair_w", "pair_ng", "finger", "grid"]);
+    // (what does not fit the template, with what would: tests/prims.rs)
     // a size that was never measured is named, not guessed
-    let mut q = p.clone();
-    q.pair_w = "5u".into();
-    assert!(cml_buf::build(&s, &k, &q, Fault::None).unwrap_err().contains("was not measured"));
+    refused("pair_w = \"4.4u\"\n", &["was not measured"]);
+}
+
+#[test]
+fn recipe_sizes_reach_the_kit_in_canonical_strings() {
+    let (s, _, _) = inputs();
+    let p = plan_with("pair_w = \"4000n\"\npair_l = \"130n\"\n").unwrap();
+    let req: Vec<BTreeMap<String, String>> = p.insts.iter().filter_map(|i| i.request(&s)).map(|r| r.params).collect();
+    assert!(req.iter().any(|m| m["w"] == "4u" && m["l"] == "0.13u" && m["ng"] == "2"));
 }
 
 #[test]
@@ -234,8 +259,8 @@ fn bias_rail_fault_moves_the_rail_only() {
 
 #[test]
 fn chain_swap_crosses_one_stage() {
-    let (s, k, p) = inputs();
-    let cell = cml_buf::build(&s, &k, &p, Fault::None).unwrap();
+    let (s, k, _) = inputs();
+    let cell = build(Fault::None);
     let straight = pitail::chain::build(&s, &k, &cell, 2, None, "c").unwrap();
     let crossed = pitail::chain::build(&s, &k, &cell, 2, Some(2), "c").unwrap();
     let inst_pin = |c: &Cell, net: &str| -> Vec<Rect> {

@@ -1,0 +1,189 @@
+//! A cell as data: `cells/<name>/recipe.toml` names primitive instances with their sizes and
+//! nets, the order of the levels bottom to top, which nets are true/complement partners, which
+//! are their own mirror image, and which nets are the cell's pins. The cell's PCell parameters
+//! are the instances' sizes, `<instance>_<size>` (the recipe's values are the defaults).
+//! A primitive drawn alone is a one-instance plan of the same kind.
+
+use crate::params::{resolve, Decl};
+use crate::prim::{net_decls, size_decls, Inst, PrimKind};
+use crate::spec::Spec;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RecipeFile {
+    name: String,
+    #[serde(default)]
+    description: String,
+    /// instance names, bottom to top
+    levels: Vec<Vec<String>>,
+    #[serde(default)]
+    partners: Vec<[String; 2]>,
+    #[serde(default)]
+    symmetric: Vec<String>,
+    #[serde(default)]
+    pins: Vec<String>,
+    inst: BTreeMap<String, InstFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct InstFile {
+    prim: String,
+    #[serde(default)]
+    params: BTreeMap<String, String>,
+    #[serde(default)]
+    nets: BTreeMap<String, String>,
+}
+
+/// What the builder draws: instances by level, the routing order and the pins.
+#[derive(Clone, Debug)]
+pub struct Plan {
+    pub name: String,
+    pub description: String,
+    pub insts: Vec<Inst>,
+    /// indices into `insts`, bottom to top
+    pub levels: Vec<Vec<usize>>,
+    /// routed first (in this order), each its own mirror image
+    pub symmetric: Vec<String>,
+    /// then each left net routed and mirrored onto its right partner
+    pub partners: Vec<(String, String)>,
+    /// Metal2 pin stripes on the spec's tracks (recipe cells)
+    pub pins: Vec<String>,
+    /// a primitive alone: its nets labelled on their terminals instead of pin stripes
+    pub alone: bool,
+}
+
+/// A recipe's declarations, parsed.
+pub struct Recipe {
+    file: RecipeFile,
+}
+
+impl Recipe {
+    pub fn load(path: &Path) -> Result<Recipe, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read recipe {}: {e}", path.display()))?;
+        let file: RecipeFile = toml::from_str(&text).map_err(|e| format!("recipe {}: {e}", path.display()))?;
+        Ok(Recipe { file })
+    }
+
+    /// The cell's PCell parameters: each instance's sizes as `<instance>_<size>`, in level order.
+    pub fn decls(&self, spec: &Spec) -> Result<Vec<Decl>, String> {
+        let mut v = Vec::new();
+        for name in self.order()? {
+            let i = &self.file.inst[&name];
+            let kind = PrimKind::from_name(&i.prim).map_err(|e| format!("instance {name}: {e}"))?;
+            for k in i.params.keys() {
+                if !kind.sizes().iter().any(|(p, _, _)| p == k) {
+                    return Err(format!("recipe {}: instance {name}: {} has no size {k:?}", self.file.name, kind.name()));
+                }
+            }
+            v.extend(size_decls(spec, kind, &format!("{name}_"), &i.params)?);
+        }
+        Ok(v)
+    }
+
+    fn order(&self) -> Result<Vec<String>, String> {
+        let mut seen = Vec::new();
+        for lv in &self.file.levels {
+            for n in lv {
+                if !self.file.inst.contains_key(n) {
+                    return Err(format!("recipe {}: level names {n:?}, which is no instance", self.file.name));
+                }
+                if seen.contains(n) {
+                    return Err(format!("recipe {}: {n:?} is in two levels", self.file.name));
+                }
+                seen.push(n.clone());
+            }
+        }
+        for n in self.file.inst.keys() {
+            if !seen.contains(n) {
+                return Err(format!("recipe {}: instance {n:?} is in no level", self.file.name));
+            }
+        }
+        Ok(seen)
+    }
+
+    pub fn plan(&self, spec: &Spec, given: &BTreeMap<String, String>) -> Result<Plan, String> {
+        let decls = self.decls(spec)?;
+        let (_, nums) = resolve(&decls, given)?;
+        let order = self.order()?;
+        let mut insts = Vec::new();
+        for name in &order {
+            let i = &self.file.inst[name];
+            let kind = PrimKind::from_name(&i.prim)?;
+            for role in i.nets.keys() {
+                if !kind.roles().iter().any(|(r, _, _)| r == role) {
+                    return Err(format!("recipe {}: instance {name}: {} has no net {role:?}", self.file.name, kind.name()));
+                }
+            }
+            let size = kind.sizes().iter().map(|(p, _, _)| (p.to_string(), nums[&format!("{name}_{p}")])).collect();
+            let inst = Inst { name: name.clone(), kind, prefix: format!("{name}_"), size, nets: i.nets.clone() };
+            inst.check(spec)?;
+            insts.push(inst);
+        }
+        let idx = |n: &String| order.iter().position(|o| o == n).unwrap();
+        let levels = self.file.levels.iter().map(|lv| lv.iter().map(idx).collect()).collect();
+        Ok(Plan {
+            name: self.file.name.clone(),
+            description: self.file.description.clone(),
+            insts,
+            levels,
+            symmetric: self.file.symmetric.clone(),
+            partners: self.file.partners.iter().map(|[a, b]| (a.clone(), b.clone())).collect(),
+            pins: self.file.pins.clone(),
+            alone: false,
+        })
+    }
+}
+
+/// The parameters of a primitive drawn alone: its sizes, then its nets.
+pub fn prim_decls(spec: &Spec, kind: PrimKind) -> Result<Vec<Decl>, String> {
+    let mut v = size_decls(spec, kind, "", &BTreeMap::new())?;
+    v.extend(net_decls(kind));
+    Ok(v)
+}
+
+/// A primitive alone on the template, its nets named by the caller.
+pub fn prim_plan(spec: &Spec, kind: PrimKind, given: &BTreeMap<String, String>) -> Result<Plan, String> {
+    let decls = prim_decls(spec, kind)?;
+    let (strs, nums) = resolve(&decls, given)?;
+    let size = kind.sizes().iter().map(|(p, _, _)| (p.to_string(), nums[*p])).collect();
+    let nets: BTreeMap<String, String> = kind.roles().iter().map(|(r, _, _)| (r.to_string(), strs[*r].clone())).collect();
+    // nets of different roles must differ (but a load pair's b may be any supply)
+    let mut seen: Vec<&String> = Vec::new();
+    for (r, n) in &nets {
+        if seen.contains(&n) {
+            return Err(format!("net {r} = {n:?}: each net of a {} is its own", kind.name()));
+        }
+        for fixed in [&spec.template.bias.net, "VSS"] {
+            if n == fixed && !(kind == PrimKind::LoadPair && r == "b") {
+                return Err(format!("net {r} = {n:?}: {n} is the template's own net"));
+            }
+        }
+        seen.push(n);
+    }
+    let inst = Inst { name: kind.name().to_string(), kind, prefix: String::new(), size, nets: nets.clone() };
+    inst.check(spec)?;
+    let (pairs, syms) = kind.symmetry();
+    let level: Vec<Vec<usize>> = match kind {
+        // a pair alone stands where a buffer has it: the top row
+        PrimKind::DiffPair => vec![vec![], vec![0]],
+        _ => vec![vec![0]],
+    };
+    Ok(Plan {
+        name: kind.name().to_string(),
+        description: String::new(),
+        insts: vec![inst],
+        levels: level,
+        // a tail's gate reaches the bias rail: that net is routed first
+        symmetric: (if kind == PrimKind::Tail { vec![spec.template.bias.net.clone()] } else { vec![] })
+            .into_iter()
+            .chain(syms.iter().map(|r| nets[*r].clone()))
+            .collect(),
+        partners: pairs.iter().map(|(a, b)| (nets[*a].clone(), nets[*b].clone())).collect(),
+        pins: vec![],
+        alone: true,
+    })
+}

@@ -1,0 +1,150 @@
+//! The primitives alone and the buffer recipe beyond its defaults, from the committed kit
+//! measurements (tests/fixtures/kit_abstracts.json and kit_abstracts_more.json; no kit needed).
+
+use pitail::builder::{self, Fault};
+use pitail::cell::Cell;
+use pitail::kit::KitAbstracts;
+use pitail::params::parse_overrides;
+use pitail::prim::{PrimKind, ALL};
+use pitail::recipe::{prim_decls, prim_plan, Recipe};
+use pitail::spec::Spec;
+use std::path::PathBuf;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
+}
+
+fn spec() -> Spec {
+    Spec::load(&root().join("spec/pitail.toml")).unwrap()
+}
+
+fn kit() -> KitAbstracts {
+    let mut k = KitAbstracts::load(&root().join("tests/fixtures/kit_abstracts.json")).unwrap();
+    let more = KitAbstracts::load(&root().join("tests/fixtures/kit_abstracts_more.json")).unwrap();
+    k.devices.extend(more.devices);
+    k
+}
+
+fn prim(kind: PrimKind, over: &str) -> Result<Cell, String> {
+    let s = spec();
+    let plan = prim_plan(&s, kind, &parse_overrides(over)?)?;
+    builder::build(&s, &kit(), &plan, Fault::None)
+}
+
+fn buf(over: &str) -> Result<Cell, String> {
+    let s = spec();
+    let r = Recipe::load(&root().join("cells/cml_buf_x1/recipe.toml")).unwrap();
+    let plan = r.plan(&s, &parse_overrides(over)?)?;
+    builder::build(&s, &kit(), &plan, Fault::None)
+}
+
+/// A net's conducting shapes (pin markers of a primitive alone sit on one terminal only).
+fn conducting(c: &Cell, net: &str) -> Vec<pitail::shape::Shape> {
+    c.net_shapes(net).into_iter().filter(|s| !s.layer.ends_with(".pin")).collect()
+}
+
+fn mirrored(c: &Cell, net: &str) -> Vec<(String, pitail::geom::Rect)> {
+    let mut v: Vec<_> = conducting(c, net).iter().map(|s| (s.layer.clone(), s.rect.mirror_x(c.axis))).collect();
+    v.sort();
+    v.dedup();
+    v
+}
+
+fn plain(c: &Cell, net: &str) -> Vec<(String, pitail::geom::Rect)> {
+    let mut v: Vec<_> = conducting(c, net).iter().map(|s| (s.layer.clone(), s.rect)).collect();
+    v.sort();
+    v.dedup();
+    v
+}
+
+fn check_symmetry(c: &Cell) {
+    for (a, b) in &c.partners {
+        assert_eq!(mirrored(c, a), plain(c, b), "{}: {b} is not the mirror image of {a}", c.name);
+    }
+    for n in &c.self_symmetric {
+        assert_eq!(mirrored(c, n), plain(c, n), "{}: {n} is not its own mirror image", c.name);
+    }
+    for s in c.shapes.iter().chain(c.device_shapes.iter()) {
+        for v in [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1] {
+            assert_eq!(v % 5, 0, "{}: {} {:?} off the grid", c.name, s.layer, s.rect);
+        }
+    }
+    assert_eq!(c.height, 7560);
+    assert_eq!(c.width % 480, 0);
+}
+
+#[test]
+fn every_primitive_alone_at_its_defaults() {
+    for kind in ALL {
+        let c = prim(kind, "").unwrap_or_else(|e| panic!("{}: {e}", kind.name()));
+        check_symmetry(&c);
+        assert_eq!(c.name, kind.name());
+        let devices: Vec<&str> = c.instances.iter().map(|i| i.pcell.as_str()).collect();
+        let want: &[&str] = match kind {
+            PrimKind::DiffPair => &["nmos", "nmos"],
+            PrimKind::LoadPair => &["rppd", "rppd"],
+            PrimKind::Tail => &["nmos"],
+            PrimKind::TapStrip => &[],
+        };
+        assert_eq!(devices, want, "{}", kind.name());
+        // each net of the primitive is labelled on its terminal (what LVS names the ports by)
+        for d in prim_decls(&spec(), kind).unwrap().iter().filter(|d| d.kind == pitail::params::Kind::Net) {
+            if d.default == "VDD" {
+                continue;
+            }
+            assert!(c.labels.iter().any(|l| l.text == d.default), "{}: no label {}", kind.name(), d.default);
+        }
+    }
+    assert_eq!(prim(PrimKind::TapStrip, "sites = \"6\"\n").unwrap().width, 6 * 480);
+}
+
+#[test]
+fn nets_named_by_the_caller() {
+    let c = prim(PrimKind::DiffPair, "g1 = \"dp\"\ng2 = \"dn\"\nd1 = \"qn\"\nd2 = \"qp\"\ns = \"t\"\n").unwrap();
+    assert_eq!(c.partners, vec![("dp".to_string(), "dn".to_string()), ("qn".to_string(), "qp".to_string())]);
+    check_symmetry(&c);
+    let e = prim(PrimKind::DiffPair, "g1 = \"x\"\ng2 = \"x\"\n").unwrap_err();
+    assert!(e.contains("its own"), "{e}");
+    let e = prim(PrimKind::DiffPair, "s = \"VSS\"\n").unwrap_err();
+    assert!(e.contains("template"), "{e}");
+    let e = prim(PrimKind::DiffPair, "g1 = \"1x\"\n").unwrap_err();
+    assert!(e.contains("g1"), "{e}");
+}
+
+#[test]
+fn more_fingers_build_and_stay_symmetric() {
+    for over in [
+        "pair_w = \"8u\"\npair_ng = \"4\"\n",
+        "pair_w = \"12u\"\npair_ng = \"6\"\n",
+        "tail_w = \"8u\"\ntail_ng = \"4\"\n",
+        "tail_w = \"12u\"\ntail_ng = \"6\"\n",
+        "pair_w = \"12u\"\npair_ng = \"6\"\ntail_w = \"12u\"\ntail_ng = \"6\"\nload_w = \"2u\"\n",
+        "load_w = \"0.5u\"\nload_l = \"4u\"\n",
+    ] {
+        let c = buf(over).unwrap_or_else(|e| panic!("{over:?}: {e}"));
+        check_symmetry(&c);
+        // no pin stripe passes over a device's Activ
+        let act: Vec<_> = c.device_shapes.iter().filter(|s| s.layer == "Activ.drawing").map(|s| s.rect).collect();
+        for p in c.pins.iter().filter(|p| p.layer == "Metal2.drawing") {
+            assert!(!act.iter().any(|a| a.x0 < p.rect.x1 && p.rect.x0 < a.x1 && a.y0 < p.rect.y1 && p.rect.y0 < a.y1),
+                "{over:?}: pin {} over a device", p.name);
+            assert_eq!(p.rect.cx() % 480, 0, "pin {} off the tracks", p.name);
+        }
+    }
+    for (kind, over) in [(PrimKind::DiffPair, "w = \"8u\"\nng = \"4\"\n"), (PrimKind::Tail, "w = \"8u\"\nng = \"4\"\nl = \"0.26u\"\n"),
+                         (PrimKind::LoadPair, "w = \"0.5u\"\nl = \"4u\"\n")] {
+        check_symmetry(&prim(kind, over).unwrap_or_else(|e| panic!("{over:?}: {e}")));
+    }
+}
+
+#[test]
+fn what_does_not_fit_is_refused_with_what_would() {
+    let e = buf("pair_w = \"10u\"\npair_ng = \"4\"\n").unwrap_err();
+    assert!(e.contains("pair_w") && e.contains("0.6..2.2 um") && e.contains("take pair_ng in [8, 10, 16]"), "{e}");
+    let e = buf("load_l = \"12u\"\n").unwrap_err();
+    assert!(e.contains("load_l") && e.contains("greatest value \"5.34u\""), "{e}");
+    let e = prim(PrimKind::TapStrip, "sites = \"1\"\n").unwrap_err();
+    assert!(e.contains("sites") && e.contains("2..64"), "{e}");
+    let e = prim(PrimKind::Tail, "w = \"4u\"\nng = \"8\"\n").unwrap_err();
+    assert!(e.contains("finger") && e.contains("0.5"), "{e}");
+}

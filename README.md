@@ -3,8 +3,11 @@
 Current-mode-logic (CML) cells for the IHP SG13G2 open process. A Rust engine places symbolic
 device primitives on the template's grid, routes them with its own grid router (every
 true/complement pair a mirror image about the cell's axis) and writes GDS (`gds21`) and LEF
-(`lef21`). A thin KLayout PCell library (`Pitail`, PCell `cml_buf`) runs the engine and draws the
-kit's own `SG13_dev` devices (`sg13_lv_nmos`, `rppd`) where the engine placed them.
+(`lef21`). A cell is data: a recipe (`cells/<name>/recipe.toml`) of four primitives (a
+differential pair, an rppd load pair, a tail source, a tie strip), which one generic builder
+places on the template and routes. A thin KLayout PCell library (`Pitail`: one PCell per recipe
+and one per primitive) runs the engine and draws the kit's own `SG13_dev` devices
+(`sg13_lv_nmos`, `rppd`) where the engine placed them.
 Every cell is signed off with the kit's DRC and LVS against a hand-written CDL, extracted with
 klayout-pex, and simulated in ngspice at a typical and a slow corner.
 
@@ -24,7 +27,7 @@ print `reports/unmet.tsv`, the stated figures not yet met (no release while it h
 
 | cell | what | files |
 |---|---|---|
-| `cml_buf_x1` | CML buffer, drive 1: NMOS pair w=4u ng=2, tail w=4u l=0.26u, rppd 1 x 5.32 um loads; 7.68 x 7.56 um (16 sites, 2 rows) | `cells/cml_buf_x1/` (CDL, Verilog model, params, stated datasheet), `views/` (LEF, Liberty typ/slow, Verilog view) |
+| `cml_buf_x1` | CML buffer, drive 1: NMOS pair w=4u ng=2, tail w=4u l=0.26u, rppd 1 x 5.32 um loads; 7.68 x 7.56 um (16 sites, 2 rows) | `cells/cml_buf_x1/` (recipe, CDL, Verilog model, stated datasheet), `views/` (LEF, Liberty typ/slow, Verilog view) |
 
 Measured after extraction (`reports/datasheet.tsv`; fan-out one; PRBS7 from the spec's seed;
 vbias from a diode-connected copy of the tail device fed 300 uA):
@@ -68,6 +71,35 @@ kit is `tests/fixtures/kit_abstracts.json`).
 | corner slow | mos_ss / res_wcs, 125 C, VDD 1.08 V, RC nominal |
 <!-- end template -->
 
+## Primitives and recipes
+
+The engine (`engine/src/prim.rs`, `builder.rs`) knows four primitives; each is also a PCell of the
+library, drawn alone on the template (rails, tie strips, bias rail), its nets named by you:
+
+| primitive | kit devices and local wiring | sizes (ranges: `spec/pitail.toml` `[primitives]`, or `pitail params`) | nets |
+|---|---|---|---|
+| `diff_pair` | two `sg13_lv_nmos`, mirror images about the axis; fingers joined by a poly bar above, one gate contact each | `w` (each device, all fingers), `l`, `ng` (even), `w/ng` on the 5 nm grid | `g1 g2 d1 d2 s` |
+| `load_pair` | two `rppd`, mirror images, across the VDD rail: lower ends strapped to it | `w`, `l` | `a1 a2` (and `b` = VDD) |
+| `tail` | one `sg13_lv_nmos` centred on the axis, gate contacted on the bias track, sources strapped to VSS | `w`, `l`, `ng` (even), `w/ng` on the grid | `d` (gate vbias, source VSS) |
+| `tap_strip` | the tie strip on each VSS line (Activ, pSD, a contact per site, as the kit's cells draw theirs; the bulk is VSS) | `sites` | (VSS) |
+
+A set outside a range, off the grid, without a unit or not a string is refused before anything is
+measured or drawn; inside the ranges a set the two-row template cannot hold is refused with what
+would fit (`... take pair_ng in [8, 10, 16]`). A primitive alone is DRC clean at its defaults and
+limits and matches its hand CDL (`tests/cases/prims/`) in the kit LVS (`make prims`); the kit LVS
+finds no device in a `tap_strip`, so that one is checked by DRC alone and in abutment.
+
+**Adding a cell is adding a folder** `cells/<name>/` with
+- `recipe.toml`: the instances (`[inst.<name>]` with `prim`, `params` = its sizes, `nets` = its
+  roles' nets), `levels` bottom to top (a `tail` or `diff_pair` level takes one kit row, the tail
+  the bottom one; a `load_pair` level stands outside everything before it), `symmetric` (nets that
+  are their own mirror image, routed first), `partners` (true/complement pairs: the left net routed,
+  the right one its mirror image) and `pins` (Metal2 stripes on the spec's tracks);
+  `cells/cml_buf_x1/recipe.toml` is 28 lines;
+- `<name>.cdl`, the hand-written netlist LVS compares with; `<name>.v` and `datasheet.toml`;
+- then `make CELLS="cml_buf_x1 <name>"`: the cell's PCell takes `<instance>_<size>` parameters,
+  with the recipe's values as defaults.
+
 Inside a cell (template v2, two kit rows): the tie strips and VSS rails on both edges, the VDD
 rail on the middle row line. Bottom row: the tail device centred on the axis, its gate contact on
 the bias track so that vbias is a via stack onto the Metal3 rail, its source columns strapped
@@ -107,9 +139,9 @@ Metal1-Metal3.
 | folder | what |
 |---|---|
 | `spec/` | `pitail.toml` and its loader |
-| `engine/` | the Rust crate and its CLI `pitail` (devices, build, chain); `engine/tests/` with a golden LEF |
+| `engine/` | the Rust crate and its CLI `pitail` (params, devices, build, chain): primitives, recipes, the builder, the router; `engine/tests/` with a golden LEF |
 | `pcell/` | the KLayout library (`pitail_lib.py`), the kit-device wrapper (`kitdev.py`), build scripts |
-| `cells/<name>/` | hand-written CDL, Verilog model, PCell parameters, stated datasheet |
+| `cells/<name>/` | recipe, hand-written CDL, Verilog model, stated datasheet |
 | `bench/` | ngspice benches (DC, delay, PRBS7 eye and data rate), characterization, Liberty writer |
 | `signoff/` | the gates: template, DRC, LVS, abutment (with itself and with kit cells), XOR, LEF, PEX, views, reports, damaged copies; `signoff/block/` the block gate |
 | `views/` | committed LEF, Liberty (typ, slow), Verilog view |
@@ -118,13 +150,39 @@ Metal1-Metal3.
 
 ## Using the PCell
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r pcell/build_cell.py \
-        -rd params=cells/cml_buf_x1/params.toml -rd out=build/cells/cml_buf_x1
+Install: put this repository's `pcell/` folder on `KLAYOUT_PATH` after the kit's klayout folder,
+and build the engine once (`make engine`, or `cargo build --release --locked` in `engine/`):
 
-or, in KLayout Python with a layout whose `technology_name` is `sg13g2`:
+    export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:/path/to/pitail/pcell
+    klayout
 
-    import pitail_lib; pitail_lib.register()
-    cell = layout.create_cell("cml_buf", "Pitail", {"cellname": "my_buf", "pair_w": "4u", ...})
+KLayout then runs `pcell/pymacros/pitail.lym` at start-up, which registers the library `Pitail`
+for the technology `sg13g2`: in a layout of that technology its library browser lists the PCells
+`cml_buf_x1` (one per `cells/*/recipe.toml`) and the primitives `diff_pair`, `load_pair`,
+`tail`, `tap_strip`. Each parameter's range shows beside it (`pair_w: ... (1u..32u)`).
 
-Parameters are strings (`"4u"`, `"130n"`). A bad parameter gives an error that names it and no
-partial cell; a kit device that fails or is clamped inside the kit code is caught the same way.
+Build a cell's GDS and LEF from the command line (`cell` any recipe cell or primitive; add
+`-rd params=my.toml`, a TOML of string overrides, for other than the defaults):
+
+    TMPDIR=$(mktemp -d) KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+        klayout -zz -r pcell/build_cell.py -rd cell=cml_buf_x1 -rd out=build/cells/cml_buf_x1
+
+It writes `<cell>.gds` (no timestamps: the same parameters give the same bytes), `<cell>.lef`,
+`<cell>.cell.json` and `kit_abstracts.json` into `out`, or, on a refused parameter, nothing at all
+and exit 1 with the reason. Give every KLayout process its own `TMPDIR`: the kit's library loader
+writes fixed-name files into the temp folder, and two processes sharing one can break each
+other's kit (reported as "the kit's device library SG13_dev failed to load"; no kit on
+`KLAYOUT_PATH` is reported as `nokit`).
+
+Or, in KLayout Python (with `pcell/` on `KLAYOUT_PATH`, or after `import pitail_lib;
+pitail_lib.register()` with `pcell/` on `sys.path`), in a layout whose `technology_name` is `sg13g2`:
+
+    cell = layout.create_cell("cml_buf_x1", "Pitail", {"pair_w": "4u", "load_l": "5.32u"})
+
+Parameters are strings with their unit (`"4u"`, `"130n"`, `"2"`); `cml_buf_x1` takes `pair_w
+pair_l pair_ng tail_w tail_l tail_ng load_w load_l`, a primitive its sizes and its nets (`pitail
+params --spec spec/pitail.toml --prim diff_pair` lists them). A bad parameter (out of range, off
+the 5 nm grid, a finger off the grid, no unit, not a string) gives an error that names it and an
+empty cell; a kit device that fails or is clamped inside the kit code is caught the same way.
+Each kit device is measured once per KLayout session, so changing a parameter redraws at once
+(`make speed` writes the figures to `reports/speed.tsv`).
