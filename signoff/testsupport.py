@@ -27,6 +27,15 @@ def python():
     return g.python_exe()
 
 
+def require_kit():
+    """The kit root; without it `nokit` and a failure (never a silent pass)."""
+    try:
+        return g.spec.kit_root()
+    except g.spec.NoKit as e:
+        print("nokit")
+        raise AssertionError(str(e))
+
+
 def fresh(path):
     path = pathlib.Path(path)
     if path.exists():

@@ -112,11 +112,7 @@ def abutkit(gds, top, cdl, tag, *extra):
 
 
 def setUpModule():
-    try:
-        g.spec.kit_root()
-    except g.spec.NoKit as e:
-        print("nokit")
-        raise AssertionError(str(e))
+    ts.require_kit()
     ts.fresh(RUNS)
     cell = ts.cell_subject(CELL)
     standin = make_standin(RUNS / "standin_cell")

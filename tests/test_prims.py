@@ -23,11 +23,7 @@ RUNS = ts.ROOT / "build" / "test_prims"
 
 def setUpModule():
     global DIR, DP
-    try:
-        g.spec.kit_root()
-    except g.spec.NoKit as e:
-        print("nokit")
-        raise AssertionError(str(e))
+    ts.require_kit()
     DIR = ts.fresh(RUNS)
     s = prims.build(prims.Set("diff_pair.default", "diff_pair"), DIR / "built")
     if s.outcome is not None:

@@ -39,11 +39,7 @@ class _Damage:
 
     @classmethod
     def setUpClass(cls):
-        try:
-            g.spec.kit_root()
-        except g.spec.NoKit as e:
-            print("nokit")
-            raise AssertionError(str(e))
+        ts.require_kit()
         cls.dir = ts.fresh(RUNS / cls.TAG)
         cls.s = cls.subject(cls.dir / "subject")
         cls.limit = g.spec.load()["limits"]["drc_errors"]

@@ -22,11 +22,7 @@ RUNS = ts.ROOT / "build" / "test_signoff" / "gates"
 
 def setUpModule():
     global DIR, KIT, CELL
-    try:
-        g.spec.kit_root()
-    except g.spec.NoKit as e:
-        print("nokit")
-        raise AssertionError(str(e))
+    ts.require_kit()
     DIR = ts.fresh(RUNS)
     KIT = ts.kit_subject(DIR / "kit")
     CELL = ts.cell_subject("cml_buf_x1")

@@ -106,11 +106,7 @@ class Cdl(unittest.TestCase):
 
 class SmallRun(unittest.TestCase):
     def test_clean_refused_and_wrong_cdl(self):
-        try:
-            g.spec.kit_root()
-        except g.spec.NoKit as e:
-            print("nokit")
-            raise AssertionError(str(e))
+        ts.require_kit()
         run = ts.fresh(RUNS / "run")
         cell, _, vals = next(x for x in sweep.all_sets() if x[0] == "diff_pair")
         good = prims.Set("good", cell, vals, cdl=run / "good.cdl")

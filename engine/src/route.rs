@@ -84,6 +84,21 @@ pub struct NetRoute {
     pub nodes: BTreeSet<Node>,
 }
 
+impl NetRoute {
+    /// Add a node path (neighbours on one layer: a wire edge; on adjacent layers: a via).
+    pub fn add_path(&mut self, path: &[Node]) {
+        for w in path.windows(2) {
+            let (a, b) = (w[0], w[1]);
+            if a.0 == b.0 {
+                self.edges.insert(if a < b { (a, b) } else { (b, a) });
+            } else {
+                self.vias.insert(if a.0 < b.0 { a } else { b });
+            }
+        }
+        self.nodes.extend(path.iter().copied());
+    }
+}
+
 impl Grid {
     pub fn x(&self, i: usize) -> Nm {
         self.xs[i]
@@ -393,18 +408,8 @@ impl Router {
             let (path, hit) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
                 RouteError(format!("net {net}: no legal path to {} more terminal group(s)", groups.len()))
             })?;
-            for w in path.windows(2) {
-                let (a, b) = (w[0], w[1]);
-                if a.0 == b.0 {
-                    route.edges.insert(if a < b { (a, b) } else { (b, a) });
-                } else {
-                    route.vias.insert(if a.0 < b.0 { a } else { b });
-                }
-            }
-            for n in &path {
-                route.nodes.insert(*n);
-                tree.insert(*n);
-            }
+            route.add_path(&path);
+            tree.extend(path.iter().copied());
             let g = groups.remove(hit);
             tree.extend(g);
         }
@@ -417,15 +422,7 @@ impl Router {
             let (path, _) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
                 RouteError(format!("net {net}: its left half cannot reach the mirror axis"))
             })?;
-            for w in path.windows(2) {
-                let (a, b) = (w[0], w[1]);
-                if a.0 == b.0 {
-                    route.edges.insert(if a < b { (a, b) } else { (b, a) });
-                } else {
-                    route.vias.insert(if a.0 < b.0 { a } else { b });
-                }
-            }
-            route.nodes.extend(path.iter().copied());
+            route.add_path(&path);
         }
         if sym == Sym::SelfSym {
             let m = self.mirrored(&route);
