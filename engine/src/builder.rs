@@ -255,17 +255,15 @@ impl Frame {
     }
 }
 
-/// Even finger counts that would hold `w` with fingers no wider than `fmax`, on the grid.
+/// What would fit: the even finger counts that give fingers of at most `fmax` from `w`.
 fn ng_hint(inst: &Inst, spec: &Spec, fmax: Nm) -> String {
     let w = inst.len("w");
-    let lo = spec.primitives.get(inst.kind.name()).and_then(|t| t.get("ng")).and_then(|r| r[0].parse::<i64>().ok()).unwrap_or(2);
-    let hi = spec.primitives.get(inst.kind.name()).and_then(|t| t.get("ng")).and_then(|r| r[1].parse::<i64>().ok()).unwrap_or(32);
-    let fits: Vec<i64> = (lo..=hi).filter(|k| k % 2 == 0 && w % k == 0 && (w / k) % 5 == 0 && w / k <= fmax).take(4).collect();
     let p = &inst.prefix;
+    let fits: Vec<String> = inst.fitting_ng(spec, 0, fmax).unwrap_or_default().iter().take(4).map(|k| k.to_string()).collect();
     if fits.is_empty() {
-        format!("no even {p}ng up to {hi} gives fingers of at most {} um from {p}w = {:?}", fmax as f64 / 1000.0, fmt_len(w))
+        format!("no even {p}ng in range gives fingers of at most {} um from {p}w = {:?}", fmax as f64 / 1000.0, fmt_len(w))
     } else {
-        format!("with {p}w = {:?} take {p}ng = {}", fmt_len(w), fits.iter().map(|k| k.to_string()).collect::<Vec<_>>().join(" or "))
+        format!("with {p}w = {:?} take {p}ng = {}", fmt_len(w), fits.join(" or "))
     }
 }
 
@@ -274,7 +272,7 @@ fn ng_hint(inst: &Inst, spec: &Spec, fmax: Nm) -> String {
 /// source columns strapped straight down onto the VSS rail.
 fn place_tail(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts, inst: &Inst) -> Result<(), String> {
     let tp = &spec.template;
-    let abs = kit.device(&inst.request(spec).unwrap())?;
+    let abs = kit.device(&inst.request().unwrap())?;
     let ng = inst.len("ng");
     let m = Mos::new(abs, ng)?;
     let (bot_lo, bot_hi) = f.band(t, 0);
@@ -351,7 +349,7 @@ fn place_tail(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts
 /// (g2, d2), anchors on whole tracks either side of the axis, Activ a rule apart; fingers joined
 /// by a poly bar above, one gate contact over the anchor column on a track.
 fn place_pair(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts, inst: &Inst, row: i64) -> Result<(), String> {
-    let abs = kit.device(&inst.request(spec).unwrap())?;
+    let abs = kit.device(&inst.request().unwrap())?;
     let ng = inst.len("ng");
     let m = Mos::new(abs, ng)?;
     let (lo, hi) = f.band(t, row);
@@ -431,8 +429,8 @@ fn place_pair(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts
 
 /// The rppd pair in the outer columns across the VDD rail: lower pad strapped to VDD, upper pad
 /// (the signal end) reaching a track.
-fn place_loads(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts, inst: &Inst) -> Result<(), String> {
-    let abs = kit.device(&inst.request(spec).unwrap())?;
+fn place_loads(d: &mut Draw, f: &Frame, t: &Tech, kit: &KitAbstracts, inst: &Inst) -> Result<(), String> {
+    let abs = kit.device(&inst.request().unwrap())?;
     let p = &inst.prefix;
     if inst.net("b") != "VDD" {
         return Err(format!("load pair {}: its b end is strapped to the VDD rail: net b must be VDD", inst.name));
@@ -620,7 +618,7 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
                 place_pair(&mut d, &f, &t, spec, kit, inst, row)?;
                 row += 1;
             }
-            PrimKind::LoadPair => place_loads(&mut d, &f, &t, spec, kit, inst)?,
+            PrimKind::LoadPair => place_loads(&mut d, &f, &t, kit, inst)?,
             PrimKind::TapStrip => {
                 if !plan.alone {
                     return Err(format!("recipe {}: the template draws the tie strips itself", plan.name));
@@ -716,10 +714,8 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
     if pw < t.m2.width {
         return Err("spec: pin stripes narrower than a Metal2 wire".into());
     }
-    let axis_i = ((axis - x_off) / x_pitch) as i64;
     let (ylo, yhi) = (f.track_y(tp.pins.track_lo) - t.m2.ext, f.track_y(tp.pins.track_hi) + t.m2.ext);
     let mut stripes = Vec::new();
-    let _ = axis_i;
     for (net, off) in &pin_off {
         let dir = if net.starts_with("out") { "OUTPUT" } else { "INPUT" };
         let x = axis + pin_x(*off);

@@ -58,8 +58,8 @@ impl Source {
     }
 }
 
-fn requests(spec: &Spec, plan: &Plan) -> Vec<DeviceRequest> {
-    let mut v: Vec<DeviceRequest> = plan.insts.iter().filter_map(|i| i.request(spec)).collect();
+fn requests(plan: &Plan) -> Vec<DeviceRequest> {
+    let mut v: Vec<DeviceRequest> = plan.insts.iter().filter_map(|i| i.request()).collect();
     v.sort();
     v.dedup();
     v
@@ -91,7 +91,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
     }
     match cmd.as_str() {
         "devices" => {
-            println!("{}", serde_json::to_string_pretty(&requests(&spec, &plan)).unwrap());
+            println!("{}", serde_json::to_string_pretty(&requests(&plan)).unwrap());
             Ok(())
         }
         "build" => {

@@ -162,12 +162,7 @@ impl Inst {
             }
             let f = w / ng;
             if f < lo || f > hi {
-                let (ng_lo, ng_hi) = range(spec, self.kind, "ng")?;
-                let ng_lo: i64 = ng_lo.parse().unwrap_or(2);
-                let ng_hi: i64 = ng_hi.parse().unwrap_or(2);
-                let ng_fit: Vec<i64> = (ng_lo..=ng_hi).filter(|k| k % 2 == 0).filter(|k| {
-                    w % k == 0 && (w / k) % GRID_NM == 0 && w / k >= lo && w / k <= hi
-                }).collect();
+                let ng_fit = self.fitting_ng(spec, lo, hi)?;
                 let hint = if ng_fit.is_empty() {
                     "no even finger count fits".to_string()
                 } else {
@@ -187,8 +182,21 @@ impl Inst {
         Ok(())
     }
 
+    /// The even finger counts in the spec's range that split this instance's `w` into fingers
+    /// on the grid no narrower than `lo` and no wider than `hi`.
+    pub fn fitting_ng(&self, spec: &Spec, lo: Nm, hi: Nm) -> Result<Vec<i64>, String> {
+        let (ng_lo, ng_hi) = range(spec, self.kind, "ng")?;
+        let bad = |v: &str| format!("spec: {}.ng bound {v:?}", self.kind.name());
+        let ng_lo: i64 = ng_lo.parse().map_err(|_| bad(&ng_lo))?;
+        let ng_hi: i64 = ng_hi.parse().map_err(|_| bad(&ng_hi))?;
+        let w = self.size["w"];
+        Ok((ng_lo..=ng_hi)
+            .filter(|k| k % 2 == 0 && w % k == 0 && (w / k) % GRID_NM == 0 && w / k >= lo && w / k <= hi)
+            .collect())
+    }
+
     /// The kit device this instance needs measured (parameters in canonical strings).
-    pub fn request(&self, spec: &Spec) -> Option<DeviceRequest> {
+    pub fn request(&self) -> Option<DeviceRequest> {
         let s = |k: &str| fmt_len(self.size[k]);
         let (pcell, kv): (&str, Vec<(&str, String)>) = match self.kind {
             PrimKind::DiffPair | PrimKind::Tail => (
@@ -198,7 +206,6 @@ impl Inst {
             PrimKind::LoadPair => ("rppd", vec![("w", s("w")), ("l", s("l"))]),
             PrimKind::TapStrip => return None,
         };
-        let _ = spec;
         Some(DeviceRequest { pcell: pcell.to_string(), params: kv.into_iter().map(|(k, v)| (k.to_string(), v)).collect() })
     }
 

@@ -19,7 +19,6 @@ pub struct Kit {
     pub device_library: String,
     pub nmos: String,
     pub resistor: String,
-    pub tap: String,
     pub dbu: f64,
     pub grid: f64,
 }

@@ -243,9 +243,8 @@ fn bad_parameters_are_refused_with_a_reason() {
 
 #[test]
 fn recipe_sizes_reach_the_kit_in_canonical_strings() {
-    let (s, _, _) = inputs();
     let p = plan_with("pair_w = \"4000n\"\npair_l = \"130n\"\n").unwrap();
-    let req: Vec<BTreeMap<String, String>> = p.insts.iter().filter_map(|i| i.request(&s)).map(|r| r.params).collect();
+    let req: Vec<BTreeMap<String, String>> = p.insts.iter().filter_map(|i| i.request()).map(|r| r.params).collect();
     assert!(req.iter().any(|m| m["w"] == "4u" && m["l"] == "0.13u" && m["ng"] == "2"));
 }
 

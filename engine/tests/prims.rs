@@ -148,3 +148,53 @@ fn what_does_not_fit_is_refused_with_what_would() {
     let e = prim(PrimKind::Tail, "w = \"4u\"\nng = \"8\"\n").unwrap_err();
     assert!(e.contains("finger") && e.contains("0.5"), "{e}");
 }
+
+/// Every stated limit, on each side: the value at the limit passes, one step past it is refused
+/// with the parameter named (lengths: one grid step, 5 nm; ng: 2; sites: 1).
+#[test]
+fn one_step_past_each_limit_is_refused() {
+    use pitail::params::{fmt_len, parse_len_strict, Kind};
+    let s = spec();
+    let mut decls: Vec<pitail::params::Decl> = Vec::new();
+    for kind in ALL {
+        decls.extend(prim_decls(&s, kind).unwrap());
+    }
+    decls.extend(Recipe::load(&root().join("cells/cml_buf_x1/recipe.toml")).unwrap().decls(&s).unwrap());
+    let mut n = 0;
+    for d in &decls {
+        let (at, past): (Vec<String>, Vec<String>) = match &d.kind {
+            Kind::Length { min, max } => (vec![fmt_len(*min), fmt_len(*max)], vec![fmt_len(min - 5), fmt_len(max + 5)]),
+            Kind::Int { min, max, even } => {
+                let step = if *even { 2 } else { 1 };
+                (vec![min.to_string(), max.to_string()], vec![(min - step).to_string(), (max + step).to_string()])
+            }
+            Kind::Net => continue,
+        };
+        for v in at {
+            assert!(d.check(&v).is_ok(), "{} = {v:?} at its limit refused", d.name);
+        }
+        for v in past {
+            let e = d.check(&v).unwrap_err();
+            assert!(e.contains(&d.name), "{} = {v:?}: {e}", d.name);
+            n += 1;
+        }
+    }
+    assert!(n >= 34, "too few limits checked: {n}"); // 9 primitive sizes and 8 of cml_buf_x1, each side
+    // the finger width, both sides (4 fingers: w = 4 x finger)
+    let (lo, hi) = {
+        let r = &s.primitives["diff_pair"]["finger_w"];
+        (parse_len_strict(&r[0]).unwrap(), parse_len_strict(&r[1]).unwrap())
+    };
+    for kind in [PrimKind::DiffPair, PrimKind::Tail] {
+        for (f, ok) in [(lo, true), (hi, true), (lo - 5, false), (hi + 5, false)] {
+            let over = format!("w = \"{}\"\nng = \"4\"\n", fmt_len(4 * f));
+            let r = prim_plan(&s, kind, &parse_overrides(&over).unwrap());
+            match (ok, r) {
+                (true, Err(e)) => panic!("{}: finger {f} nm at its limit refused: {e}", kind.name()),
+                (false, Ok(_)) => panic!("{}: finger {f} nm past its limit accepted", kind.name()),
+                (false, Err(e)) => assert!(e.contains("finger") && e.contains("take ng in"), "{e}"),
+                _ => {}
+            }
+        }
+    }
+}
