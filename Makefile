@@ -1,8 +1,9 @@
 # Pitail: CML cells for IHP SG13G2.
 #
 #   make        the primitive PCells alone (make prims); every cell built and signed off into
-#               build/ (template, DRC, LVS, abutment with itself and with kit cells, XOR, LEF in
-#               OpenROAD, klayout-pex, benches at every corner, view gates, datasheet); then the
+#               build/ (template, DRC, LVS, abutment with itself, with the other cells and with
+#               kit cells, XOR, LEF in OpenROAD, klayout-pex, benches at every corner, view
+#               gates, datasheet); then the
 #               block gate: an OpenROAD block holding the cells, routed, power-checked, its
 #               merged GDS through kit DRC and LVS (make block)
 #   make test   everything `make` does, then the engine's and every gate's own tests, the planted
@@ -10,7 +11,8 @@
 #
 # Other targets: engine, cells, prims, sweep, views (rewrite views/ from the extracted netlists),
 # reports (rewrite reports/ from the benches), speed (reports/speed.tsv), unmet, clean.
-# Variables: CELLS, PYTHON_EXE, PDK_ROOT, JOBS (ngspice runs at once: 2 from 4 cores up, else 1).
+# Variables: CELLS, PYTHON_EXE, PDK_ROOT, JOBS (ngspice runs at once per bench: 2 from 4 cores up,
+# else 1), MAKE_JOBS (targets at once: 3 from 6 cores up, else 1).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -23,7 +25,11 @@ export PYTHON_EXE PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 JOBS ?= $(shell [ "$$(nproc)" -ge 4 ] && echo 2 || echo 1)
-CELLS ?= cml_buf_x1
+# targets at once (the cells' pipelines side by side): 3 from 6 cores up, else 1; each target's
+# output is printed together when it ends
+MAKE_JOBS ?= $(shell [ "$$(nproc)" -ge 6 ] && echo 3 || echo 1)
+MAKEFLAGS += -j$(MAKE_JOBS) --output-sync=target
+CELLS ?= cml_buf_x1 cml_buf_x2 cml_buf_x4
 CORNERS := typ slow
 
 ENGINE := engine/target/release/pitail
@@ -35,7 +41,8 @@ PY := $(PYTHON_EXE)
 .DEFAULT_GOAL := all
 .PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
 
-all: nokit-check prims $(foreach c,$(CELLS),signoff-$(c)) build/reports/datasheet.tsv block
+all: nokit-check prims $(foreach c,$(CELLS),signoff-$(c)) $(if $(word 2,$(CELLS)),build/signoff/abut_mix.ok) \
+     build/reports/datasheet.tsv block
 	@echo "make: every cell built and signed off: $(CELLS); block gate passed"
 	@$(MAKE) unmet
 
@@ -91,6 +98,12 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 signoff: $(foreach c,$(CELLS),signoff-$(c))
+
+# ---- the cells with each other: every ordered pair abutted, rows mirrored, every other column MY
+build/signoff/abut_mix.ok: $(foreach c,$(CELLS),build/signoff/$(c)/gates.ok)
+	$(PY) signoff/abut.py --gds $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds) --top $(CELLS) \
+	    --out build/signoff/abut_mix/abut_mix.gds --top2 abut_mix --flip --drc-out build/signoff/abut_mix/drc
+	@touch $@
 
 # ---- the block gate: an OpenROAD block holding the cells (signoff/block.mk) --------------
 include signoff/block.mk

@@ -5,11 +5,11 @@
 N is the hand CDL (*.cdl, translated by bench/spice.py) or an extracted SPICE netlist
 (klayout-pex; its extra `sub!` port and its port order are handled: the cell is instantiated by
 port name). Writes DIR/char.json (read by bench/liberty.py) and one run folder per ngspice run
-under DIR (levels/, p<i>_<j>/ for table point slew i, load j).
+under DIR (levels/, vbias/, supply/, p<i>_<j>/ for table point slew i, load j).
 
 Bench (every deck)
-    supply and models from spec corners.<corner>; vbias from a diode-connected copy of the tail
-    device (model, w, l, ng, m of the cell CDL's MT line) fed with spec bias.iref_ua from VDD;
+    supply and models from spec corners.<corner>; vbias from spice.bias_reference(), a diode-connected copy
+    of the unit tail device (spec bias.unit_cell's MT) fed with spec bias.iref_ua from VDD;
     substrate port to VSS. inp and inn are driven by ideal complementary linear ramps between
     the cell's own static output levels VL and VH (a CML input is driven by a CML output), both
     outputs carry the table load to ground (a CML stage is always loaded on both sides).
@@ -18,6 +18,11 @@ Static levels (levels/)
     VH, VL: fixed point of the DC operating point with the inputs at the outputs' levels, both
     input states (VH = mean of the high outputs, VL = mean of the low ones), at most
     LEVEL_ITERATIONS operating points, stop when a level moves less than LEVEL_TOL_V.
+
+Static power (supply/)
+    A CML cell's power is static: VDD x its supply current, which the tail sets. One operating
+    point with two copies of the cell, each on its own VDD source (the bias reference keeps the
+    deck's Vdd): state1 inp = VH, inn = VL (Liberty `when : "inp&!inn"`), state0 the reverse.
 
 Definitions (a CML signal swings from VDD down to VDD - swing; it never crosses VDD/2)
     s = VH - VL. Every level is a fraction of the swing above VL, written into the Liberty as a
@@ -84,6 +89,9 @@ ARCS = (("inp", "outp", "positive_unate"), ("inn", "outp", "negative_unate"),
 # direction of each pin on edge 1 (edge 2 is the reverse)
 EDGE1_DIR = {"inp": "rise", "inn": "fall", "outp": "rise", "outn": "fall"}
 FLIP = {"rise": "fall", "fall": "rise"}
+# static input states: (inp, inn) levels and the Liberty `when` of each
+STATES = {"state1": ("vh", "vl"), "state0": ("vl", "vh")}
+WHEN = {"state1": "inp&!inn", "state0": "!inp&inn"}
 
 
 def pin_edge(pin, direction):
@@ -102,24 +110,21 @@ class Cell:
         self.vdd = float(self.corner["vdd"])
         self.netlist = pathlib.Path(netlist).resolve()
         self.sp_text, self.ports = spice.cell_netlist(self.netlist, cell)
-        cdl = (spec.cell_dir(cell) / f"{cell}.cdl").read_text()
-        self.tail = spice.cdl_device(cdl, "MT", cell)
+        self.ref, self.ref_params = spice.bias_reference()
 
     def header(self, title):
-        p = self.tail["params"]
-        ref = " ".join(f"{k}={p[k]}" for k in ("w", "l", "ng", "m") if k in p)
         return [
             f"* {title}: {self.cell} ({self.netlist.name}) at corner {self.corner_name}",
             *spice.corner_lines(self.corner_name),
             self.sp_text,
             f"Vdd vdd 0 {self.vdd}",
             f"Iref vdd vb {self.spec['bias']['iref_ua']}u",
-            f"Xref vb vb 0 0 {self.tail['model']} {ref}",
+            f"Xref vb vb 0 0 {self.ref['model']} {self.ref_params}",
         ]
 
-    def inst(self, name, inp, inn, outp, outn, vbias="vb"):
+    def inst(self, name, inp, inn, outp, outn, vbias="vb", vdd="vdd"):
         return spice.instance(name, self.cell, self.ports, dict(
-            inp=inp, inn=inn, outp=outp, outn=outn, vbias=vbias, VDD="vdd", VSS="0", sub="0"))
+            inp=inp, inn=inn, outp=outp, outn=outn, vbias=vbias, VDD=vdd, VSS="0", sub="0"))
 
 
 def run_deck(lines, run_dir, name):
@@ -168,6 +173,26 @@ def static_levels(c, run_dir):
     if not (vl > c.vdd / 2 and vh > vl):
         raise RuntimeError(f"static levels VH={vh} VL={vl} are not a CML swing at VDD={c.vdd}")
     return {"vh": vh, "vl": vl, "iterations": len(hist), "history": hist, "run_s": round(secs, 2)}
+
+
+def static_power(c, lev, run_dir):
+    """Supply current (uA) and static power (uW) of the cell in each input state (module doc)."""
+    deck = c.header("static supply current, both input states")
+    for st, (p, n) in STATES.items():
+        deck += [f"Vdd_{st} vdd_{st} 0 {c.vdd}", f"Vp_{st} p_{st} 0 {lev[p]:.9f}",
+                 f"Vn_{st} n_{st} 0 {lev[n]:.9f}",
+                 c.inst(st, f"p_{st}", f"n_{st}", f"op_{st}", f"on_{st}", vdd=f"vdd_{st}")]
+    names = [f"i(vdd_{st})" for st in STATES]
+    deck += [".control", "set numdgt=12", "op", "print " + " ".join(names), ".endc"]
+    log, secs = run_deck(deck, run_dir, "supply")
+    i = parse_meas(log, names)
+    out = {"run_s": round(secs, 2), "when": {st: WHEN[st] for st in STATES}}
+    for st in STATES:
+        ua = -i[f"i(vdd_{st})"] * 1e6
+        if ua <= 0:
+            raise RuntimeError(f"supply current of state {st} is {ua} uA: the cell draws none")
+        out[st] = {"i_ua": ua, "p_uw": c.vdd * ua}
+    return out
 
 
 def thresholds(vdd, vh, vl):
@@ -285,10 +310,11 @@ def characterize(netlist, cell, corner, out, jobs=1):
     c = Cell(netlist, cell, corner)
     s = c.spec
     slews = [float(x) for x in s["bench"]["slew_index_ps"]]
-    loads = [float(x) for x in s["bench"]["load_index_ff"]]
+    loads = spec.load_index_ff(cell, s)
     lev = static_levels(c, out / "levels")
     th = thresholds(c.vdd, lev["vh"], lev["vl"])
     cb, vb, vb_s = vbias_cap(c, lev, out / "vbias")
+    power = static_power(c, lev, out / "supply")
     pts = [(i, j, sl, ld) for i, sl in enumerate(slews) for j, ld in enumerate(loads)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
         done = list(ex.map(lambda p: run_point(c, lev, th, *p, out), pts))
@@ -324,15 +350,16 @@ def characterize(netlist, cell, corner, out, jobs=1):
         "vdd": c.vdd, "vss": float(s["supply"]["vss"]), "temp": float(c.corner["temp"]),
         "mos": c.corner["mos"], "res": c.corner["res"], "rc": c.corner.get("rc"),
         "iref_ua": float(s["bias"]["iref_ua"]),
-        "tail": {"model": c.tail["model"], **c.tail["params"]},
+        "bias_reference": {"cell": s["bias"]["unit_cell"], "model": c.ref["model"], **c.ref["params"]},
         "levels": lev, "thresholds": th,
         "definitions": {"delay_fraction": DELAY_FRACTION, "slew_fractions": list(SLEW_FRACTIONS),
                         "edge1_ps": EDGE1_PS, "edge_window_ps": EDGE_WINDOW_PS,
                         "tstep_ps": s["bench"]["tstep_ps"]},
         "slew_index_ps": slews, "load_index_ff": loads,
-        "arcs": arcs, "capacitance_ff": caps,
+        "arcs": arcs, "capacitance_ff": caps, "static_power": power,
         "run_s": {"total": round(time.monotonic() - t0, 2), "levels": lev["run_s"],
-                  "vbias": round(vb_s, 2), "points": point_s, "points_sum": round(sum(point_s), 2),
+                  "vbias": round(vb_s, 2), "supply": power["run_s"], "points": point_s,
+                  "points_sum": round(sum(point_s), 2),
                   "jobs": jobs},
         "ngspice": ngspice_version(),
     }
@@ -362,7 +389,8 @@ def main(argv=None):
     a0 = ch["arcs"][0]
     print(f"characterize {a.cell} {a.corner}: VH {ch['levels']['vh']:.4f} V, VL {ch['levels']['vl']:.4f} V, "
           f"{a0['related_pin']}->{a0['pin']} cell_rise[0][0] {a0['cell_rise'][0][0]:.2f} ps, "
-          f"Cin(inp) {ch['capacitance_ff']['inp']['mean']:.3f} fF; "
+          f"Cin(inp) {ch['capacitance_ff']['inp']['mean']:.3f} fF, supply "
+          f"{ch['static_power']['state1']['i_ua']:.2f} / {ch['static_power']['state0']['i_ua']:.2f} uA; "
           f"{len(ch['run_s']['points'])} points in {ch['run_s']['total']} s -> {a.out}/char.json")
     return 0
 

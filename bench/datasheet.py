@@ -8,11 +8,17 @@ datasheet, measured or not: a (cell, corner) with no results file is reported wi
 figure `missing`, and missing figures are unmet (never a silent pass). Two results files for
 the same (cell, corner) are an error (schematic and extracted results go to separate runs).
 
-Datasheet columns: cell, corner, swing_v, tail_ua, delay_ps, max_rate_gbps, eye_at_max, area_um2.
-delay_ps is the worse of the rising and falling fan-out-one delays (what the stated
-delay_ps_max is compared with). area_um2 comes from the SIZE line of views/<cell>.lef, or from
+Datasheet columns: cell, corner, swing_v, tail_ua, power_uw, delay_ps, fo4_delay_ps,
+delay_vs_unit, max_rate_gbps, eye_at_max, area_um2. delay_ps and fo4_delay_ps are the worse of
+the rising and falling delays at fan-out one and four (what the stated delay_ps_max and
+fo4_delay_ps_max are compared with); power_uw is the DUT's static power (corner VDD x the larger
+supply current of the two input states; the bias reference not counted). delay_vs_unit is
+delay_ps over that of the unit cell (spec bias.unit_cell) at the same corner: a drive above one
+states delay_vs_unit_max = 1 (no slower than the unit), so a slower one is an unmet row; without
+the unit's results it is missing. area_um2 comes from the SIZE line of views/<cell>.lef, or from
 --area CELL=UM2 when there is no LEF yet (a LEF, when there is one, wins only if --area is not
-given for that cell).
+given for that cell). A results file of a `--function-only` run is refused (it holds no
+datasheet figures).
 
 Unmet file: one row per figure not met: cell, corner, figure, stated, measured (the column
 names on a `#` line, so that the file holds exactly one line per unmet figure). The limits and
@@ -30,10 +36,11 @@ sys.path.insert(0, str(HERE.parent / "spec"))
 import pitail_spec as spec  # noqa: E402
 import limits  # noqa: E402
 
-COLUMNS = ["cell", "corner", "swing_v", "tail_ua", "delay_ps", "max_rate_gbps", "eye_at_max",
-           "area_um2"]
-FORMATS = {"swing_v": "{:.4f}", "tail_ua": "{:.1f}", "delay_ps": "{:.2f}",
-           "max_rate_gbps": "{:g}", "eye_at_max": "{:.3f}", "area_um2": "{:.3f}"}
+COLUMNS = ["cell", "corner", "swing_v", "tail_ua", "power_uw", "delay_ps", "fo4_delay_ps",
+           "delay_vs_unit", "max_rate_gbps", "eye_at_max", "area_um2"]
+FORMATS = {"swing_v": "{:.4f}", "tail_ua": "{:.1f}", "power_uw": "{:.1f}", "delay_ps": "{:.2f}",
+           "fo4_delay_ps": "{:.2f}", "delay_vs_unit": "{:.3f}", "max_rate_gbps": "{:g}",
+           "eye_at_max": "{:.3f}", "area_um2": "{:.3f}"}
 
 
 def lef_area(lef_path, cell):
@@ -78,12 +85,15 @@ def collect(result_files, views_dir, areas):
     by_key = {}
     for f in result_files:
         r = json.loads(pathlib.Path(f).read_text())
+        if r.get("mode", "full") != "full":
+            raise ValueError(f"{f}: a {r['mode']} run holds no datasheet figures")
         key = (r["cell"], r["corner"])
         if key in by_key:
             raise ValueError(f"two results for {key}: {by_key[key]['_file']} and {f}")
         r["_file"] = str(f)
         by_key[key] = r
     rows, unmet = [], []
+    unit = spec.load()["bias"]["unit_cell"]
     cells = sorted(set(cells_with_datasheet()) | {c for c, _ in by_key})
     for cell in cells:
         corners = limits.datasheet_corners(cell)
@@ -96,6 +106,7 @@ def collect(result_files, views_dir, areas):
         for corner in corners:
             r = dict(by_key.get((cell, corner), {}))
             r["area_um2"] = area
+            r["delay_vs_unit"] = limits.delay_vs_unit(r, by_key.get((unit, corner)))
             row = {"cell": cell, "corner": corner}
             for col in COLUMNS[2:]:
                 row[col] = limits.figure_value(r, col)

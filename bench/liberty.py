@@ -2,14 +2,21 @@
 
     $PYTHON_EXE bench/liberty.py --char DIR/char.json --out views/cml_buf_x1_typ.lib
 
-Units as in the kit's standard-cell Liberty files (1 ns, 1 pF, 1 V), so a view can be read next
-to them: table figures are written in ns / pF with 6 / 7 decimals (1 fs, 0.1 aF).
+Units as in the kit's standard-cell Liberty files (1 ns, 1 pF, 1 V, 1 pW), so a view can be read
+next to them: table figures are written in ns / pF with 6 / 7 decimals (1 fs, 0.1 aF).
+area: the committed LEF's SIZE W x H (views/<cell>.lef, um^2), read by lef_area(), never retyped.
+Power: a CML cell's power is all static (VDD x supply current, characterize.py's supply/ run):
+`leakage_power () { value; when }` per input state (inp&!inn, !inp&inn), in pW, and
+`cell_leakage_power` = their mean, as the kit's files do (sg13g2_buf_1: 110.317 = mean of
+113.99 and 106.645). OpenSTA weights each `when` value by the state's probability and gives
+cell_leakage_power the probability no `when` covers; at its default input duty 0.5 that is
+0.25 + 0.25 for the two states, 0.5 for the mean: the mean again.
 Operating conditions (voltage, temperature) are spec corners.<corner>; the table indices are spec
 bench.slew_index_ps x bench.load_index_ff; every threshold is the characterization's, written
 as a percentage of the corner's VDD (see the header comment each file carries).
 
 Reader: `parse(text)` -> Group tree (type, args, attrs [(name, value)], groups); `cell()`,
-`arcs()`, `table()`, `pin_caps()` pick the figures the gates compare; `interp()` is the
+`arcs()`, `table()`, `pin_caps()`, `area()`, `leakage_uw()` pick the figures the gates compare; `interp()` is the
 bilinear table look-up OpenSTA does inside a table (and its linear extrapolation outside).
 """
 import argparse
@@ -20,7 +27,9 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "spec"))
+sys.path.insert(0, str(HERE.parent / "signoff"))
 import pitail_spec as spec  # noqa: E402
+import lef_check  # noqa: E402  (signoff/lef_check.py: the LEF reader)
 
 TEMPLATE = "pitail_delay_{n1}x{n2}"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -28,6 +37,23 @@ TIME_DIGITS = 6
 CAP_DIGITS = 7
 PS_PER_UNIT = 1000.0     # time_unit 1ns
 FF_PER_UNIT = 1000.0     # capacitive_load_unit 1pf
+PW_PER_UW = 1e6          # leakage_power_unit 1pW; power figures (char.json) in uW
+AREA_DIGITS = 6          # um^2: the LEF's 1 nm grid squared
+
+
+def lef_size(cell, lef=None):
+    """(W, H) um of MACRO cell's SIZE in a LEF (default the committed views/<cell>.lef)."""
+    lef = pathlib.Path(lef) if lef else spec.ROOT / "views" / f"{cell}.lef"
+    m = lef_check.parse_lef(lef).get(cell)
+    if m is None or m["size"] is None:
+        raise ValueError(f"{lef}: no MACRO {cell} with a SIZE")
+    return m["size"]
+
+
+def lef_area(cell, lef=None):
+    """W x H (um^2) of the LEF's SIZE, rounded to the file's AREA_DIGITS."""
+    w, h = lef_size(cell, lef)
+    return round(w * h, AREA_DIGITS)
 
 
 def lib_name(cell, corner):
@@ -40,6 +66,10 @@ def _t(ps):
 
 def _c(ff):
     return f"{ff / FF_PER_UNIT:.{CAP_DIGITS}f}"
+
+
+def _p(uw):
+    return f"{uw * PW_PER_UW:.0f}"
 
 
 def _num(x):
@@ -73,16 +103,19 @@ def header_comment(ch):
  *   capacitance: inp, inn: charge over a whole edge / swing (other input complementary),
  *                mean over the table; rise/fall: pin rising/falling. vbias: small signal
  *                ({ch['capacitance_ff']['vbias']['method']}); a bias pin, it does not switch.
- * Bias in characterization: vbias from a diode-connected {ch['tail']['model']} w={ch['tail'].get('w')} l={ch['tail'].get('l')} ng={ch['tail'].get('ng')}
- * fed with {_num(ch['iref_ua'])} uA (spec bias.iref_ua).
+ *   power:       all static: VDD x the cell's own supply current (its VDD source apart from the
+ *                bias reference's), inputs at VH / VL; one leakage_power per input state (when),
+ *                cell_leakage_power = their mean. area: SIZE W x H of the committed LEF.
+ * Bias in characterization: vbias from a diode-connected {ch['bias_reference']['model']} w={ch['bias_reference'].get('w')} l={ch['bias_reference'].get('l')} ng={ch['bias_reference'].get('ng')}
+ * (the tail of {ch['bias_reference']['cell']}, spec bias.unit_cell) fed with {_num(ch['iref_ua'])} uA (spec bias.iref_ua).
  * Outputs carry no `function`: a differential output is not a Boolean function of one input
  * (inp = inn is not a valid state); the arcs and timing_sense give the behaviour.
  */
 """
 
 
-def write(ch):
-    """Liberty text of one characterization (a char.json dict)."""
+def write(ch, lef=None):
+    """Liberty text of one characterization (a char.json dict); area from `lef` (lef_area)."""
     cell, corner = ch["cell"], ch["corner"]
     slews, loads = ch["slew_index_ps"], ch["load_index_ff"]
     tmpl = TEMPLATE.format(n1=len(slews), n2=len(loads))
@@ -96,7 +129,7 @@ def write(ch):
     a('  voltage_unit : "1V";')
     a('  current_unit : "1uA";')
     a('  pulling_resistance_unit : "1kohm";')
-    a('  leakage_power_unit : "1nW";')
+    a('  leakage_power_unit : "1pW";')
     a('  capacitive_load_unit (1, pf);')
     a('  nom_process : 1;')
     a(f'  nom_voltage : {_num(ch["vdd"])};')
@@ -121,7 +154,10 @@ def write(ch):
     a(f'    index_1 ("{idx1}");')
     a(f'    index_2 ("{idx2}");')
     a('  }')
+    pw = ch["static_power"]
     a(f'  cell ({cell}) {{')
+    a(f'    area : {lef_area(cell, lef):.{AREA_DIGITS}f};')
+    a(f'    cell_leakage_power : {_p(sum(pw[s]["p_uw"] for s in pw["when"]) / len(pw["when"]))};')
     a('    pg_pin (VDD) {')
     a('      voltage_name : VDD;')
     a('      pg_type : primary_power;')
@@ -130,6 +166,11 @@ def write(ch):
     a('      voltage_name : VSS;')
     a('      pg_type : primary_ground;')
     a('    }')
+    for s in pw["when"]:
+        a('    leakage_power () {')
+        a(f'      value : {_p(pw[s]["p_uw"])};')
+        a(f'      when : "{pw["when"][s]}";')
+        a('    }')
     caps = ch["capacitance_ff"]
     for pin in ("inp", "inn"):
         a(f'    pin ({pin}) {{')
@@ -314,6 +355,23 @@ def pin_caps(c):
     return out
 
 
+def area(c):
+    return float(c.attr("area"))
+
+
+def leakage_uw(c):
+    """{'cell': cell_leakage_power, <when>: value} of a cell, in uW (file unit 1pW)."""
+    if c.attr("cell_leakage_power") is None:
+        raise ValueError(f"liberty: cell {c.args[0]} has no cell_leakage_power")
+    out = {"cell": float(c.attr("cell_leakage_power")) / PW_PER_UW}
+    for g in c.find("leakage_power"):
+        w = g.attr("when")
+        if w in out:
+            raise ValueError(f"liberty: leakage_power when {w} twice")
+        out[w] = float(g.attr("value")) / PW_PER_UW
+    return out
+
+
 def _seg(index, x):
     """Segment k (index[k] <= x <= index[k+1], clamped to the ends for extrapolation)."""
     k = 0
@@ -336,14 +394,18 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="write a Liberty view from a characterization")
     ap.add_argument("--char", required=True, help="char.json of bench/characterize.py")
     ap.add_argument("--out", required=True)
+    ap.add_argument("--lef", help="LEF whose SIZE gives the area (default views/<cell>.lef)")
     a = ap.parse_args(argv)
     ch = json.loads(pathlib.Path(a.char).read_text())
-    text = write(ch)
+    text = write(ch, a.lef)
     parse(text)   # a file this module cannot read back is not written
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    print(f"liberty: {out} ({ch['cell']} {ch['corner']}, {len(ch['arcs'])} arcs)")
+    c = cell(parse(text), ch["cell"])
+    lk = leakage_uw(c)
+    print(f"liberty: {out} ({ch['cell']} {ch['corner']}, {len(ch['arcs'])} arcs, area {area(c):g} um2, "
+          f"leakage " + ", ".join(f"{k} {v:.2f} uW" for k, v in lk.items()) + ")")
     return 0
 
 

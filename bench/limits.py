@@ -7,8 +7,9 @@ Datasheet keys, per corner table ([typ], [slow], ...):
     figure = [lo, hi]      both sides
     figure_min = x         lower side only
     figure_max = x         upper side only
-Top-level keys that are not tables (cell, drive) are not limits. Any other form is an error:
-no key of a datasheet is silently skipped.
+Top-level keys that are not tables (cell, drive, polarity) are not limits. Any other form is an
+error: no key of a datasheet is silently skipped. `polarity` is "non-inverting" (outp follows
+inp on one stage) or "inverting"; any other value is an error (polarity_sign()).
 
 Spec limits the benches use (figure names as the measured values are named in results.json):
     eye               >= bench.eye_min_fraction     (per data rate)
@@ -18,8 +19,13 @@ Spec limits the benches use (figure names as the measured values are named in re
     indep_cap_rel     <= limits.indep_cap_rel
 
 Datasheet figures and the bench result they are compared with (figure_value()):
-    swing_v -> swing_v, tail_ua -> tail_ua, delay_ps -> max(rise, fall) (the worse edge),
-    max_rate_gbps -> max_rate_gbps, area_um2 -> area_um2.
+    swing_v -> swing_v, tail_ua -> tail_ua, delay_ps -> max(rise, fall) of delay_ps (the worse
+    edge, fan-out one), fo4_delay_ps -> max(rise, fall) of delay_fo4_ps (fan-out four),
+    power_uw -> power_uw (corner VDD x the larger DUT supply current), max_rate_gbps ->
+    max_rate_gbps, area_um2 -> area_um2 (from the LEF, set by datasheet.py), delay_vs_unit ->
+    delay_ps / delay_ps of spec bias.unit_cell at the same corner (set by datasheet.py with
+    delay_vs_unit(); a drive above one states delay_vs_unit_max = 1: no slower than the unit).
+NOT_FROM_ONE_RUN lists the figures that one bench run cannot give (run_bench leaves them out).
 """
 import math
 import pathlib
@@ -37,6 +43,28 @@ SPEC_LIMITS = {
     "indep_slew_rel": ("limits", "indep_slew_rel", "max"),
     "indep_cap_rel": ("limits", "indep_cap_rel", "max"),
 }
+
+
+# figures a single run_bench run does not hold (the LEF's area, a comparison with another cell)
+NOT_FROM_ONE_RUN = ("area_um2", "delay_vs_unit")
+
+POLARITIES = {"non-inverting": 1, "inverting": -1}
+
+
+def polarity_sign(polarity):
+    """+1 for "non-inverting", -1 for "inverting"; ValueError for anything else."""
+    if not isinstance(polarity, str) or polarity not in POLARITIES:
+        raise ValueError(f"polarity {polarity!r}: must be one of {sorted(POLARITIES)}")
+    return POLARITIES[polarity]
+
+
+def stated_polarity(cell):
+    """The `polarity` of cells/<cell>/datasheet.toml (checked with polarity_sign())."""
+    p = spec.cell_datasheet(cell).get("polarity")
+    if p is None:
+        raise ValueError(f"cells/{cell}/datasheet.toml states no polarity")
+    polarity_sign(p)
+    return p
 
 
 @dataclass(frozen=True)
@@ -115,12 +143,22 @@ def spec_limit(figure):
 
 def figure_value(results, figure):
     """The value of a datasheet figure in a results.json dict (None when not there)."""
-    if figure == "delay_ps":
-        d = results.get("delay_ps")
+    if figure in ("delay_ps", "fo4_delay_ps"):
+        d = results.get("delay_ps" if figure == "delay_ps" else "delay_fo4_ps")
         if not d or d.get("rise") is None or d.get("fall") is None:
             return None
         return max(d["rise"], d["fall"])
     return results.get(figure)
+
+
+def delay_vs_unit(results, unit_results):
+    """delay_ps of one run / delay_ps of the unit cell's run at the same corner (None when
+    either is missing)."""
+    a = figure_value(results, "delay_ps")
+    b = figure_value(unit_results or {}, "delay_ps")
+    if a is None or b is None or b <= 0:
+        return None
+    return a / b
 
 
 def check_results(results, limits):

@@ -5,8 +5,9 @@ between samples they are taken as linear.
 
 Two delay methods, meant to disagree when one of them is wrong:
   diff_delays()  primary: DUT input differential zero crossing -> next DUT output differential
-                 zero crossing in the same direction; an edge is "rise" when the output
-                 differential goes up.
+                 zero crossing in the direction the polarity gives (the same for +1, the
+                 opposite for -1, either for 0); an edge is "rise" when the output differential
+                 goes up.
   se_delays()    second: single-ended crossings of each wire's own static mid-level; the edge
                  time of a pair is the mean of its two wires' crossings; an edge is "rise" when
                  the single-ended outp goes up (found from outp alone, not from the difference).
@@ -45,13 +46,17 @@ def crossings(t, v, level=0.0, direction=0):
     return tc, dirs
 
 
-def _pair_edges(t_in, d_in, t_out, d_out):
-    """For each input crossing, the first output crossing after it in the same direction and
-    before the next input crossing. Returns (rise delays, fall delays) by output direction."""
+def _pair_edges(t_in, d_in, t_out, d_out, polarity=1):
+    """For each input crossing, the first output crossing after it and before the next input
+    crossing, in the input's direction times polarity (+1 the same, -1 the opposite, 0 either).
+    Returns (rise delays, fall delays) by output direction."""
+    if polarity not in (1, -1, 0):
+        raise ValueError(f"polarity {polarity!r}: +1, -1 or 0")
     rise, fall = [], []
     for i, (ti, di) in enumerate(zip(t_in, d_in)):
         t_next = t_in[i + 1] if i + 1 < len(t_in) else np.inf
-        cand = [(to, do) for to, do in zip(t_out, d_out) if ti < to < t_next and do == di]
+        cand = [(to, do) for to, do in zip(t_out, d_out)
+                if ti < to < t_next and (polarity == 0 or do == polarity * di)]
         if not cand:
             continue
         to, do = cand[0]
@@ -59,13 +64,13 @@ def _pair_edges(t_in, d_in, t_out, d_out):
     return rise, fall
 
 
-def diff_delays(t, in_p, in_n, out_p, out_n):
+def diff_delays(t, in_p, in_n, out_p, out_n, polarity=1):
     """Primary method. Returns dict rise, fall (lists of ps, one per edge)."""
     vin = np.asarray(in_p) - np.asarray(in_n)
     vout = np.asarray(out_p) - np.asarray(out_n)
     ti, di = crossings(t, vin, 0.0)
     to, do = crossings(t, vout, 0.0)
-    rise, fall = _pair_edges(ti, di, to, do)
+    rise, fall = _pair_edges(ti, di, to, do, polarity)
     return {"rise": rise, "fall": fall}
 
 
@@ -86,12 +91,12 @@ def _pair_times(t, a, b, level_a, level_b):
     return np.array(times), np.array(dirs, int)
 
 
-def se_delays(t, in_p, in_n, out_p, out_n, mid_in, mid_out):
+def se_delays(t, in_p, in_n, out_p, out_n, mid_in, mid_out, polarity=1):
     """Second method: mid_in = (mid-level of in_p, mid-level of in_n), mid_out the same for the
     outputs (each wire's own static (high + low) / 2). Returns dict rise, fall (ps)."""
     ti, di = _pair_times(t, in_p, in_n, mid_in[0], mid_in[1])
     to, do = _pair_times(t, out_p, out_n, mid_out[0], mid_out[1])
-    rise, fall = _pair_edges(ti, di, to, do)
+    rise, fall = _pair_edges(ti, di, to, do, polarity)
     return {"rise": rise, "fall": fall}
 
 

@@ -1,43 +1,70 @@
 """ngspice benches of one CML cell at one corner.
 
     $PYTHON_EXE bench/run_bench.py --netlist N --cell C --corner typ|slow --out DIR [--jobs 1|2]
+                                   [--polarity non-inverting|inverting] [--function-only]
 
 N is the hand CDL (cells/C/C.cdl, *.cdl: translated with spice.cdl_to_spice) or an extracted
 SPICE netlist (klayout-pex: translated with spice.extracted_to_spice); the cell is instantiated
-by port name. Every copy of the cell in a bench (driver, DUT, load) is the same netlist N.
+by port name. Every copy of the cell in a bench (driver, DUT, loads) is the same netlist N.
 
-Bias: vbias from a diode-connected copy of the tail device (w, l, ng, m of the CDL's MT line)
-fed by spec bias.iref_ua from VDD; supply, models and temperature from spec corners.<corner>.
-The DUT has its own supply source, so its supply current is the tail current.
+Bias: vbias from spice.bias_reference(): a diode-connected copy of the unit tail device (the MT
+line of spec bias.unit_cell's CDL) fed by spec bias.iref_ua from VDD; supply, models and
+temperature from spec corners.<corner>. The DUT has its own supply source, so its supply current
+is the tail current.
+
+Polarity: the cell's stated polarity (cells/C/datasheet.toml `polarity`, or --polarity):
+"non-inverting" (outp follows inp on one stage) or "inverting"; anything else is an error. The
+DUT's delays are measured at it (output edge in the input's direction, or the opposite one).
 
 Benches (each in its own folder under DIR):
   dc/      ideal rails (VDD / VSS) -> driver -> DUT -> load, both input states: static swing
            |v(outp) - v(outn)| of the DUT (the smaller of the two states), tail current (the
-           larger DUT supply current of the two states), every wire's static levels.
+           larger DUT supply current of the two states), every wire's static levels. Static
+           power: power_uw = corner VDD x that larger DUT supply current (and per state). The
+           bias reference's own current (spec bias.iref_ua) is not counted here.
   rppd/    one load rppd alone (w, l of the CDL's load on outp) carrying the tail current from
            VDD: R_D for the independent swing check swing ~ I_tail * R_D.
   delay/   ideal differential source (spec input transition, levels VDD / VDD - swing) ->
-           driver -> DUT -> load (fan-out one); one rising and one falling input edge, each
-           held one bit time of the slowest spec rate. DUT input differential zero crossing to
-           DUT output differential zero crossing; second method: single-ended mid-level
-           crossings (measure.se_delays).
-  prbs_<rate>/  the same chain driven by spec_bits() at each spec rate, in spec order. The DUT
-           output differential is sampled at bit centres after the latency (source -> DUT output,
-           from delay/), at phases from -UI/2 to +UI/2 in steps of spec bench.tstep_ps; the
-           eye is the best phase's min_k |v_diff| / swing with all bits right. Decoded bits go to
-           DIR/bits_<rate>.txt (one bit a line). A rate passes when the bits are right and the
-           eye >= spec bench.eye_min_fraction. max_rate_gbps is the highest rate up to which every
-           spec rate passes (highest_passing_gbps, reported too, ignores gaps).
+           driver -> DUT -> load (fan-out one; the load's outputs open); one rising and one
+           falling input edge, each held one bit time of the slowest spec rate. DUT input
+           differential zero crossing to DUT output differential zero crossing; second method:
+           single-ended mid-level crossings (measure.se_delays). Also the latencies source ->
+           DUT output (two stages) and source -> driver output (one stage, stage_latency_ps:
+           the first output crossing after each input crossing, in either direction, so that
+           the function check, not the delay bench, judges the direction).
+  delay_fo4/  the same with the DUT driving four copies of itself (each copy's outputs open):
+           delay_fo4_ps, both methods.
+  prbs_<rate>/  the same chain as delay/ driven by spec_bits() at each spec rate, in spec order.
+           Two stages, polarity squared: the DUT output differential is sampled at bit centres
+           after the latency (source -> DUT output), at phases from -UI/2 to +UI/2 in steps of
+           spec bench.tstep_ps; the eye is the best phase's min_k |v_diff| / swing with all bits
+           equal to the source's. One stage: the driver's output (x_ip/x_in) is decoded at bit
+           centres + stage_latency_ps, raw (1 when outp > outn), into DIR/bits_<rate>.txt (one
+           bit a line) and compared with the source bits at the stated polarity. A rate passes
+           when the one-stage bits are right, the DUT bits are right and the eye >= spec
+           bench.eye_min_fraction. The rates run in spec order, --jobs at a time, and none after
+           a group with a failing rate. max_rate_gbps is the highest rate up to which every spec
+           rate passes (highest_passing_gbps, reported too, is the highest run that passed).
+
+Function check (bench/function): at the lowest spec rate the one-stage bits must equal the
+source bits at the stated polarity; if not, `FAIL bench/function: ...` and exit 2. It is judged
+before anything else: a cell of the other polarity also fails the DUT delay measurement.
 
 Independent checks (must be able to fail; the run exits 2 if one does):
   indep_swing_rel  |swing - I_tail R_D| / (I_tail R_D) <= spec limits.indep_swing_rel
-  indep_delay_rel  rise and fall, primary vs single-ended method; mean vs the PRBS cross-
-                   correlation lag (lowest rate) <= spec limits.indep_delay_rel
+  indep_delay_rel  rise and fall, primary vs single-ended method (fan-out one and four); mean
+                   vs the PRBS cross-correlation lag (lowest rate) <= spec limits.indep_delay_rel
 
-DIR/results.json: swing_v, tail_ua, delay_ps {rise, fall, mean}, rates {<rate>: {eye, bits_ok,
-...}}, max_rate_gbps, eye_at_max, independent checks, run time per ngspice run (run_s).
-Exit: 0 when every independent check passes, 2 when one fails, 1 on an error; `nokit` without
-the kit. Datasheet figures are checked (datasheet.py, limits.py) but do not set the exit code.
+--function-only: dc/, delay/ and the lowest rate's PRBS with the function check (no rppd/,
+delay_fo4/, other rates, independent checks or datasheet figures); results.json says
+"mode": "function-only" and datasheet.py refuses it.
+
+DIR/results.json: swing_v, tail_ua, power_uw, delay_ps {rise, fall, mean}, delay_fo4_ps {rise,
+fall, mean}, rates {<rate>: {eye, bits_ok, stage_bits_ok, ...}}, max_rate_gbps, eye_at_max,
+function, independent checks, run time per ngspice run (run_s).
+Exit: 0 when the function check and every independent check pass, 2 when one fails, 1 on an
+error; `nokit` without the kit. Datasheet figures are checked (datasheet.py, limits.py) but do
+not set the exit code.
 """
 import argparse
 import concurrent.futures
@@ -72,20 +99,31 @@ def rate_tag(rate):
 def clean_run_dir(out):
     """Remove what an earlier run of this bench left in out (only the bench's own files)."""
     for p in out.iterdir():
-        if p.is_dir() and (p.name in ("dc", "rppd", "delay") or p.name.startswith("prbs_")):
+        if p.is_dir() and (p.name in ("dc", "rppd", "delay", "delay_fo4") or p.name.startswith("prbs_")):
             shutil.rmtree(p)
         elif p.is_file() and (p.name in ("results.json", CELL_FILE) or
                               (p.name.startswith("bits_") and p.suffix == ".txt")):
             p.unlink()
 
 
+def one_each(m):
+    """{rise, fall, mean} of a delay measurement holding one rise and one fall; else None."""
+    if len(m["rise"]) != 1 or len(m["fall"]) != 1:
+        return None
+    r, f = m["rise"][0], m["fall"][0]
+    return {"rise": r, "fall": f, "mean": 0.5 * (r + f)}
+
+
 class Bench:
-    def __init__(self, netlist, cell, corner, out, fmt=None):
+    def __init__(self, netlist, cell, corner, out, fmt=None, polarity=None):
         self.s = spec.load()
         self.cell = cell
         self.corner_name = corner
         self.corner = spec.corner(corner)
         self.vdd = float(self.corner["vdd"])
+        # the stated polarity: +1 non-inverting, -1 inverting (an unknown word is an error)
+        self.polarity = polarity if polarity is not None else limits.stated_polarity(cell)
+        self.pol = limits.polarity_sign(self.polarity)
         self.out = pathlib.Path(out).resolve()
         build = (spec.ROOT / "build").resolve()
         if build not in self.out.parents:
@@ -97,34 +135,38 @@ class Bench:
         self.fmt = fmt or ("cdl" if str(netlist).lower().endswith(".cdl") else "spice")
         (self.out / CELL_FILE).write_text(self.sp_text)
         self.cdl = (spec.cell_dir(cell) / f"{cell}.cdl").read_text()
-        self.tail = spice.cdl_device(self.cdl, "MT", cell)
+        self.ref, self.ref_params = spice.bias_reference()
         self.run_s = {}
+        self.problems = []      # measurements that found no edge; an error unless the function fails
 
     # ---- deck pieces -------------------------------------------------------------------
     def header(self, title, run_dir):
         shutil.copy(self.out / CELL_FILE, pathlib.Path(run_dir) / CELL_FILE)
-        p = self.tail["params"]
-        ref_params = " ".join(f"{k}={p[k]}" for k in ("w", "l", "ng", "m") if k in p)
         return [
             f"* {title}: {self.cell} ({self.netlist.name}) at corner {self.corner_name}",
             *spice.corner_lines(self.corner_name),
             f".include {CELL_FILE}",
             f"Vdd vdd 0 {self.vdd}",
             f"Iref vdd vbias {self.s['bias']['iref_ua']}u",
-            f"Xref vbias vbias 0 0 {self.tail['model']} {ref_params}",
+            f"Xref vbias vbias 0 0 {self.ref['model']} {self.ref_params}",
         ]
 
     def copy(self, name, inp, inn, outp, outn, vdd="vdd"):
         return spice.instance(name, self.cell, self.ports, dict(
             inp=inp, inn=inn, outp=outp, outn=outn, vbias="vbias", VDD=vdd, VSS="0", sub="0"))
 
-    def chain(self, tag, src_p, src_n, vdd_dut):
-        """driver -> DUT -> load; DUT inputs <tag>_ip/_in, outputs <tag>_op/_on."""
-        return [
+    def chain(self, tag, src_p, src_n, vdd_dut, fanout=1):
+        """driver -> DUT -> fanout loads (outputs open); DUT inputs <tag>_ip/_in, outputs
+        <tag>_op/_on."""
+        lines = [
             self.copy(f"drv_{tag}", src_p, src_n, f"{tag}_ip", f"{tag}_in"),
             self.copy(f"dut_{tag}", f"{tag}_ip", f"{tag}_in", f"{tag}_op", f"{tag}_on", vdd_dut),
-            self.copy(f"load_{tag}", f"{tag}_op", f"{tag}_on", f"{tag}_lp", f"{tag}_ln"),
         ]
+        for k in range(fanout):
+            sfx = "" if fanout == 1 else str(k + 1)
+            lines.append(self.copy(f"load{sfx}_{tag}", f"{tag}_op", f"{tag}_on",
+                                   f"{tag}_lp{sfx}", f"{tag}_ln{sfx}"))
+        return lines
 
     def _run(self, key, deck, run_dir):
         t = time.monotonic()
@@ -154,9 +196,12 @@ class Bench:
         self.levels = lv
         self.swing = min(abs(sw1), abs(sw0))
         self.tail_ua = max(tails)
-        return {"swing_v": self.swing, "tail_ua": self.tail_ua,
+        # static power of the DUT alone (its own supply source); the bias reference is not counted
+        return {"swing_v": self.swing, "tail_ua": self.tail_ua, "power_uw": self.vdd * self.tail_ua,
                 "dc": {"diff_state1_v": sw1, "diff_state0_v": sw0, "tail_state1_ua": tails[0],
-                       "tail_state0_ua": tails[1], "vbias_v": g["v(vbias)"], "levels_v": lv}}
+                       "tail_state0_ua": tails[1], "power_state1_uw": self.vdd * tails[0],
+                       "power_state0_uw": self.vdd * tails[1], "vbias_v": g["v(vbias)"],
+                       "levels_v": lv}}
 
     # ---- one rppd alone -----------------------------------------------------------------
     def rppd(self):
@@ -184,12 +229,12 @@ class Bench:
         return {"r_d_ohm": self.r_d, "r_d_parallel": len(loads)}
 
     # ---- transients ---------------------------------------------------------------------
-    def tran_deck(self, title, run_dir, bits, rate, tstop_ps):
-        deck = self.header(title, run_dir)
+    def tran_deck(self, title, run_dir, bits, rate, tstop_ps, fanout=1):
+        deck = self.header(title, run_dir) + [spice.KLU]
         deck.append(prbs.diff_sources("src", "x_sp", "x_sn", bits, rate, self.vdd, self.swing,
                                       self.s["bench"]["input_transition_ps"]))
         deck.append(f"Vdutx vdd_x 0 {self.vdd}")
-        deck += self.chain("x", "x_sp", "x_sn", "vdd_x")
+        deck += self.chain("x", "x_sp", "x_sn", "vdd_x", fanout)
         ts = self.s["bench"]["tstep_ps"]
         # the solver's step is bounded by a fraction of the unit interval and otherwise set by its
         # truncation-error control; read_tran puts the waveforms on the tstep grid
@@ -212,84 +257,140 @@ class Bench:
         out["t"] = grid
         return out
 
-    def delay(self):
+    def edges(self, name, fanout):
+        """One rising and one falling source edge through driver -> DUT -> fanout loads, each
+        held one bit time of the slowest spec rate. Returns the waveforms and the DUT's delays
+        at the stated polarity by both methods (None, and a problem noted, when not one rise
+        and one fall)."""
         rate = min(self.s["bench"]["rates_gbps"])
-        ui = 1000.0 / rate
         bits = [0, 1, 0]
-        d = self.out / "delay"
+        d = self.out / name
         d.mkdir(exist_ok=True)
-        deck = self.tran_deck("fan-out-one delay", d, bits, rate, len(bits) * ui)
-        self._run("delay", deck, d)
+        deck = self.tran_deck(f"fan-out-{fanout} delay", d, bits, rate, len(bits) * 1000.0 / rate,
+                              fanout)
+        self._run(name, deck, d)
         w = self.read_tran(d)
-        t = w["t"]
-        prim = measure.diff_delays(t, w["v(x_ip)"], w["v(x_in)"], w["v(x_op)"], w["v(x_on)"])
         lv = self.levels
+        mid = {k: 0.5 * (lv["s1"][k] + lv["s0"][k]) for k in ("ip", "in", "op", "on")}  # own mid-levels
+        ip, in_, op, on = w["v(x_ip)"], w["v(x_in)"], w["v(x_op)"], w["v(x_on)"]
+        prim = self.found(f"{name}: primary", measure.diff_delays(w["t"], ip, in_, op, on, self.pol))
+        sec = self.found(f"{name}: single-ended", measure.se_delays(
+            w["t"], ip, in_, op, on, (mid["ip"], mid["in"]), (mid["op"], mid["on"]), self.pol))
+        return w, prim, sec
 
-        def mid(a, b):   # each wire's own static mid-level
-            return 0.5 * (lv["s1"][a] + lv["s0"][a]), 0.5 * (lv["s1"][b] + lv["s0"][b])
+    def found(self, what, m):
+        got = one_each(m)
+        if got is None:
+            self.problems.append(f"{what} found {m} (one rise and one fall at the stated "
+                                 f"polarity {self.polarity} expected)")
+        return got
 
-        sec = measure.se_delays(t, w["v(x_ip)"], w["v(x_in)"], w["v(x_op)"], w["v(x_on)"],
-                                mid("ip", "in"), mid("op", "on"))
-        lat = measure.diff_delays(t, w["v(x_sp)"], w["v(x_sn)"], w["v(x_op)"], w["v(x_on)"])
-        for name, m in (("primary", prim), ("single-ended", sec), ("latency", lat)):
-            if len(m["rise"]) != 1 or len(m["fall"]) != 1:
-                raise RuntimeError(f"delay bench: {name} found {m} (one rise and one fall expected)")
-        rise, fall = prim["rise"][0], prim["fall"][0]
-        self.delay_ps = {"rise": rise, "fall": fall, "mean": 0.5 * (rise + fall)}
-        self.delay_se = {"rise": sec["rise"][0], "fall": sec["fall"][0]}
-        self.latency = 0.5 * (lat["rise"][0] + lat["fall"][0])
+    def delay(self):
+        w, self.delay_ps, self.delay_se = self.edges("delay", 1)
+        t = w["t"]
+        # two stages: polarity squared, the output follows the source
+        lat = self.found("delay: latency source -> DUT output", measure.diff_delays(
+            t, w["v(x_sp)"], w["v(x_sn)"], w["v(x_op)"], w["v(x_on)"], 1))
+        # one stage: the first output crossing in either direction (the function check judges it)
+        st = self.found("delay: latency source -> driver output", measure.diff_delays(
+            t, w["v(x_sp)"], w["v(x_sn)"], w["v(x_ip)"], w["v(x_in)"], 0))
+        self.latency = lat["mean"] if lat else None
+        self.stage_latency = st["mean"] if st else None
         return {"delay_ps": self.delay_ps, "delay_se_ps": self.delay_se,
-                "latency_ps": self.latency}
+                "latency_ps": self.latency, "stage_latency_ps": self.stage_latency}
+
+    def delay_fo4(self):
+        _, self.fo4_ps, self.fo4_se = self.edges("delay_fo4", 4)
+        return {"delay_fo4_ps": self.fo4_ps, "delay_fo4_se_ps": self.fo4_se}
 
     def prbs_one(self, rate):
         ui = 1000.0 / rate
         bits = prbs.spec_bits()
         d = self.out / f"prbs_{rate_tag(rate)}"
         d.mkdir(exist_ok=True)
-        tstop = len(bits) * ui + self.latency + ui
+        lat, st_lat = self.latency or 0.0, self.stage_latency or 0.0
+        tstop = len(bits) * ui + max(lat, st_lat) + ui
         deck = self.tran_deck(f"PRBS7 at {rate:g} Gb/s", d, bits, rate, tstop)
         self._run(f"prbs_{rate_tag(rate)}", deck, d)
         w = self.read_tran(d)
-        vd = w["v(x_op)"] - w["v(x_on)"]
-        e = measure.eye(w["t"], vd, bits, ui, 0.0, self.latency, self.swing,
-                        self.s["bench"]["tstep_ps"])
+        step = self.s["bench"]["tstep_ps"]
+        # two stages (driver, DUT): polarity squared, the DUT output follows the source
+        e = measure.eye(w["t"], w["v(x_op)"] - w["v(x_on)"], bits, ui, 0.0, lat, self.swing, step)
         best = e["best"]
-        (self.out / f"bits_{rate_tag(rate)}.txt").write_text("".join(f"{b}\n" for b in best["bits"]))
+        # one stage (the driver, fed by the ideal source): raw bits at bit centres + its latency,
+        # compared with the source at the stated polarity
+        want = bits if self.pol > 0 else [1 - b for b in bits]
+        one = measure.eye(w["t"], w["v(x_ip)"] - w["v(x_in)"], want, ui, 0.0, st_lat, self.swing,
+                          step)["centre"]
+        (self.out / f"bits_{rate_tag(rate)}.txt").write_text("".join(f"{b}\n" for b in one["bits"]))
+        wrong = [k for k, (a, b) in enumerate(zip(one["bits"], want)) if a != b]
         eye_lim = limits.spec_limit("eye")
         res = {"eye": best["eye"], "bits_ok": best["bits_ok"], "phase_ps": best["phase_ps"],
                "eye_centre": e["centre"]["eye"], "bits_ok_centre": e["centre"]["bits_ok"],
-               "pass": best["bits_ok"] and eye_lim.ok(best["eye"]),
+               "stage_bits_ok": one["bits_ok"], "stage_bits_wrong": len(wrong),
+               "stage_first_wrong": wrong[0] if wrong else None, "stage_eye_centre": one["eye"],
+               "pass": one["bits_ok"] and best["bits_ok"] and eye_lim.ok(best["eye"]),
                "run_s": self.run_s[f"prbs_{rate_tag(rate)}"]}
         return rate, res, w
 
-    def prbs_all(self, jobs):
-        rates = self.s["bench"]["rates_gbps"]
+    def prbs_all(self, jobs, rates=None):
+        rates = rates or self.s["bench"]["rates_gbps"]
+        # spec order, `jobs` rates at a time; no further rates once one has failed: the maximum
+        # rate is the highest up to which every rate passes, so the rates above cannot change it
+        done = []
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-            done = list(ex.map(self.prbs_one, rates))
+            for k in range(0, len(rates), jobs):
+                chunk = list(ex.map(self.prbs_one, rates[k:k + jobs]))
+                done += chunk
+                if not all(res["pass"] for _, res, _ in chunk):
+                    break
         per = {rate_tag(r): res for r, res, _ in done}
         max_rate, eye_at_max = 0.0, None
         for r in rates:                       # spec order; stop at the first failing rate
-            if not per[rate_tag(r)]["pass"]:
+            if rate_tag(r) not in per or not per[rate_tag(r)]["pass"]:
                 break
             max_rate, eye_at_max = r, per[rate_tag(r)]["eye"]
-        passing = [r for r in rates if per[rate_tag(r)]["pass"]]
-        # cross-correlation delay on the slowest rate's waveforms (the third delay method)
+        passing = [r for r in rates if rate_tag(r) in per and per[rate_tag(r)]["pass"]]
+        # cross-correlation delay on the slowest rate's waveforms (the third delay method); the
+        # DUT output is taken at the stated polarity
         r0, _, w0 = min(done, key=lambda x: x[0])
         xc = measure.xcorr_delay(w0["t"], w0["v(x_ip)"] - w0["v(x_in)"],
-                                 w0["v(x_op)"] - w0["v(x_on)"], self.s["bench"]["tstep_ps"],
-                                 1000.0 / r0)
+                                 self.pol * (w0["v(x_op)"] - w0["v(x_on)"]),
+                                 self.s["bench"]["tstep_ps"], 1000.0 / r0)
         self.delay_xcorr = xc
         return {"rates": per, "max_rate_gbps": max_rate, "eye_at_max": eye_at_max,
                 "highest_passing_gbps": max(passing) if passing else 0.0,
                 "delay_xcorr_ps": xc, "delay_xcorr_rate_gbps": r0}
 
-    # ---- independent checks ---------------------------------------------------------------
+    # ---- checks -------------------------------------------------------------------------
+    def function(self, per):
+        """The function check on the lowest spec rate's one-stage bits: {ok, rate_gbps, message}."""
+        r0 = min(self.s["bench"]["rates_gbps"])
+        return function_check(self.cell, self.polarity, r0, per[rate_tag(r0)], len(prbs.spec_bits()))
+
     def independent(self):
         return independent_checks(self.swing, self.tail_ua, self.r_d, self.delay_ps,
-                                  self.delay_se, self.delay_xcorr)
+                                  self.delay_se, self.delay_xcorr, self.fo4_ps, self.fo4_se)
 
 
-def independent_checks(swing, tail_ua, r_d, delay_ps, delay_se, delay_xcorr):
+def function_check(cell, polarity, rate, res, nbits):
+    """{check, ok, rate_gbps, message} from one rate's results (stage_bits_*)."""
+    n = res["stage_bits_wrong"]
+    if n == 0:
+        msg = (f"{cell}: one stage's {nbits} bits at {rate:g} Gb/s equal the source's at the stated "
+               f"polarity {polarity}")
+    else:
+        msg = (f"{cell}: one stage's bits at {rate:g} Gb/s (source -> driver output, 1 when outp > "
+               f"outn) differ from the source's at the stated polarity {polarity} in {n} of "
+               f"{nbits} bits, first at bit {res['stage_first_wrong']}")
+        if n == nbits:
+            msg += ": every bit is the complement, the cell is " + (
+                "inverting" if polarity == "non-inverting" else "non-inverting")
+    return {"check": "bench/function", "ok": n == 0, "rate_gbps": rate, "message": msg}
+
+
+def independent_checks(swing, tail_ua, r_d, delay_ps, delay_se, delay_xcorr, fo4_ps=None,
+                       fo4_se=None):
     """The independent comparisons as [{check, value, limit, ok}] (value: relative error)."""
     out = []
     pred = tail_ua * 1e-6 * r_d
@@ -299,11 +400,14 @@ def independent_checks(swing, tail_ua, r_d, delay_ps, delay_se, delay_xcorr):
                 "measured": swing, "reference": pred, "value": e, "limit": lim.hi,
                 "ok": lim.ok(e)})
     lim = limits.spec_limit("indep_delay_rel")
-    for edge in ("rise", "fall"):
-        e = measure.rel_err(delay_ps[edge], delay_se[edge])
-        out.append({"check": "indep_delay_rel", "what": f"delay {edge}: differential vs single-ended",
-                    "measured": delay_ps[edge], "reference": delay_se[edge], "value": e,
-                    "limit": lim.hi, "ok": lim.ok(e)})
+    pairs = [("delay", delay_ps, delay_se)] + ([("delay fo4", fo4_ps, fo4_se)] if fo4_ps else [])
+    for name, prim, sec in pairs:
+        for edge in ("rise", "fall"):
+            e = measure.rel_err(prim[edge], sec[edge])
+            out.append({"check": "indep_delay_rel",
+                        "what": f"{name} {edge}: differential vs single-ended",
+                        "measured": prim[edge], "reference": sec[edge], "value": e,
+                        "limit": lim.hi, "ok": lim.ok(e)})
     if delay_xcorr is not None:
         e = measure.rel_err(delay_ps["mean"], delay_xcorr)
         out.append({"check": "indep_delay_rel", "what": "delay mean: edges vs PRBS cross-correlation",
@@ -322,40 +426,71 @@ def main(argv=None):
                     help="netlist format (default: cdl for *.cdl, spice otherwise)")
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="PRBS transients run at once (each ngspice on one thread)")
+    ap.add_argument("--polarity", default=None,
+                    help="the cell's polarity (default: cells/<cell>/datasheet.toml polarity)")
+    ap.add_argument("--function-only", action="store_true",
+                    help="dc, delay and the lowest rate's PRBS with the function check only")
     a = ap.parse_args(argv)
     spec.require_kit()
     t_all = time.monotonic()
-    b = Bench(a.netlist, a.cell, a.corner, a.out, a.format)
+    b = Bench(a.netlist, a.cell, a.corner, a.out, a.format, a.polarity)
     res = {"cell": a.cell, "corner": a.corner, "netlist": str(b.netlist), "netlist_format": b.fmt,
+           "mode": "function-only" if a.function_only else "full", "polarity": b.polarity,
            "vdd": b.vdd, "temp": b.corner["temp"], "iref_ua": b.s["bias"]["iref_ua"]}
     res.update(b.dc())
-    res.update(b.rppd())
+    if not a.function_only:
+        res.update(b.rppd())
     res.update(b.delay())
-    res.update(b.prbs_all(a.jobs))
-    res["independent"] = b.independent()
-    res["datasheet"] = [
-        {"figure": lim.figure, "lo": lim.lo, "hi": lim.hi, "value": v, "ok": ok}
-        for lim, v, ok in limits.check_results(res, limits.datasheet_limits(a.cell, a.corner))
-        if lim.figure != "area_um2"]
-    res["run_s"] = dict(b.run_s)
-    res["run_s"]["total"] = round(time.monotonic() - t_all, 2)
-    (b.out / "results.json").write_text(json.dumps(res, indent=1) + "\n")
-    print(summary(res))
-    return 0 if all(c["ok"] for c in res["independent"]) else 2
+    if not a.function_only:
+        res.update(b.delay_fo4())
+    rates = [min(b.s["bench"]["rates_gbps"])] if a.function_only else None
+    res.update(b.prbs_all(a.jobs, rates))
+    res["function"] = b.function(res["rates"])
+
+    def finish():
+        res["run_s"] = dict(b.run_s)
+        res["run_s"]["total"] = round(time.monotonic() - t_all, 2)
+        (b.out / "results.json").write_text(json.dumps(res, indent=1) + "\n")
+        print(summary(res))
+
+    if not res["function"]["ok"]:
+        finish()
+        print(f"FAIL bench/function: {res['function']['message']}")
+        return 2
+    if b.problems:
+        raise RuntimeError("; ".join(b.problems))
+    if not a.function_only:
+        res["independent"] = b.independent()
+        res["datasheet"] = [
+            {"figure": lim.figure, "lo": lim.lo, "hi": lim.hi, "value": v, "ok": ok}
+            for lim, v, ok in limits.check_results(res, limits.datasheet_limits(a.cell, a.corner))
+            if lim.figure not in limits.NOT_FROM_ONE_RUN]
+    finish()
+    print(f"PASS bench/function: {res['function']['message']}")
+    return 0 if all(c["ok"] for c in res.get("independent", [])) else 2
 
 
 def summary(res):
-    lines = [f"{res['cell']} {res['corner']} ({res['netlist_format']}): swing {res['swing_v']:.4f} V, "
-             f"tail {res['tail_ua']:.1f} uA, delay rise {res['delay_ps']['rise']:.2f} fall "
-             f"{res['delay_ps']['fall']:.2f} mean {res['delay_ps']['mean']:.2f} ps, "
-             f"max rate {res['max_rate_gbps']:g} Gb/s (eye {res['eye_at_max']})"]
+    def ps(d):
+        if d is None:
+            return "none found"
+        return f"rise {d['rise']:.2f} fall {d['fall']:.2f} mean {d['mean']:.2f} ps"
+
+    lines = [f"{res['cell']} {res['corner']} ({res['netlist_format']}, {res['mode']}, "
+             f"{res['polarity']}): swing {res['swing_v']:.4f} V, tail {res['tail_ua']:.1f} uA, "
+             f"power {res['power_uw']:.1f} uW, max rate {res['max_rate_gbps']:g} Gb/s "
+             f"(eye {res['eye_at_max']})",
+             f"  delay fan-out one: {ps(res['delay_ps'])}"]
+    if "delay_fo4_ps" in res:
+        lines.append(f"  delay fan-out four: {ps(res['delay_fo4_ps'])}")
     for r, v in res["rates"].items():
         lines.append(f"  {r:>4} Gb/s: eye {v['eye']:.3f} (centre {v['eye_centre']:.3f}) bits_ok "
-                     f"{v['bits_ok']} pass {v['pass']}  {v['run_s']} s")
-    for c in res["independent"]:
+                     f"{v['bits_ok']}, one stage bits_ok {v['stage_bits_ok']}, pass {v['pass']}  "
+                     f"{v['run_s']} s")
+    for c in res.get("independent", []):
         lines.append(f"  {'ok  ' if c['ok'] else 'FAIL'} {c['what']}: {c['measured']:.4g} vs "
                      f"{c['reference']:.4g} (rel {c['value']:.3f} <= {c['limit']})")
-    for c in res["datasheet"]:
+    for c in res.get("datasheet", []):
         lines.append(f"  datasheet {c['figure']}: {c['value']} in [{c['lo']}, {c['hi']}] -> "
                      f"{'met' if c['ok'] else 'UNMET'}")
     lines.append(f"  run times (s): {res['run_s']}")

@@ -64,6 +64,14 @@ def corner_lines(corner_name):
     ]
 
 
+# KLU as the sparse solver, for the long PRBS transients only (run_bench, kit_compare): on the
+# extracted chains the default solver's factorization took 73 % of a run; KLU gave the same
+# waveforms (within 10 nV) 2.4x (cml_buf_x2) and 3.5x (cml_buf_x4) faster. Not everywhere: on
+# some short characterization decks KLU reports a singular matrix at the operating point
+# (sub-ohm extracted resistors), steps gmin and ran 9x slower than the default.
+KLU = ".option klu"
+
+
 def run(deck_text, run_dir, name="deck", timeout=1800):
     """Run one deck in its own folder; return (returncode, stdout+stderr)."""
     kit = spec.kit_root()
@@ -167,6 +175,18 @@ def cdl_device(cdl_text, name, cell=None):
         if d["name"].lower() == name.lower():
             return d
     raise KeyError(f"no device {name} in the CDL")
+
+
+def bias_reference():
+    """The benches' vbias reference: a diode-connected copy of the unit tail device, the MT line
+    of the hand CDL of spec bias.unit_cell, fed with spec bias.iref_ua. Every cell's tail mirrors
+    it, so a drive-d buffer (tail d times the unit's) draws d times iref_ua from one shared vbias,
+    as in a block where the cells share the abutted bias rail. Returns (device dict, param string)."""
+    s = spec.load()
+    unit = s["bias"]["unit_cell"]
+    dev = cdl_device((spec.cell_dir(unit) / f"{unit}.cdl").read_text(), "MT", unit)
+    p = dev["params"]
+    return dev, " ".join(f"{k}={p[k]}" for k in ("w", "l", "ng", "m") if k in p)
 
 
 def _sanitize(node):

@@ -1,7 +1,7 @@
 """Build one Pitail cell (a recipe cell or a primitive) into GDS and LEF with the PCell library.
 
     klayout -zz -r pcell/build_cell.py -rd cell=cml_buf_x1 -rd out=build/cells/cml_buf_x1
-        [-rd params=OVERRIDES.toml] [-rd fault=cut-tail|bias-off-track|old-rails]
+        [-rd params=OVERRIDES.toml] [-rd fault=cut-tail|bias-off-track|old-rails|cross-outputs]
 
 cell: a recipe's name (cells/<cell>/recipe.toml) or a primitive (diff_pair, load_pair, tail,
 tap_strip). params: a TOML of string overrides, handed to the engine as it is (missing keys take
@@ -43,7 +43,7 @@ def main():
         ly, _top = pitail_lib.build_layout(res)
         name = res["name"]
         gds = work / f"{name}.gds"
-        pitail_lib.save_gds(ly, gds)
+        pitail_lib.save_gds(ly, gds, prefix=name)
         files = [(gds, f"{name}.gds"), (res["lef"], f"{name}.lef"), (res["cell_json"], f"{name}.cell.json"),
                  (res["abstracts"], "kit_abstracts.json")]
         for src, _ in files:

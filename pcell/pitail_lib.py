@@ -179,13 +179,24 @@ def build_layout(result):
     return ly, top
 
 
-def save_gds(layout, path):
-    """Plain GDS (the kit devices as static cells), no timestamps: same cell -> same bytes."""
+def save_gds(layout, path, prefix=None):
+    """Plain GDS (the kit devices as static cells), no timestamps: same cell -> same bytes.
+
+    prefix: the sub-cells are renamed <prefix>_<name> ('$' -> '_'), e.g. cml_buf_x1_nmos_1. The
+    kit's PCell variants are otherwise written as `nmos`, `nmos$1`, `rppd` in every cell, and a
+    block's GDS merge makes one cell of each name: the drives would take each other's devices."""
     opt = pya.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.write_context_info = False
     opt.gds2_write_timestamps = False
     layout.write(str(path), opt)
+    if prefix:
+        plain = pya.Layout()
+        plain.read(str(path))
+        for c in list(plain.each_cell()):
+            if c.name != prefix and not c.name.startswith(prefix + "_"):
+                plain.rename_cell(c.cell_index(), f"{prefix}_{c.name.replace('$', '_')}")
+        plain.write(str(path), opt)
 
 
 # ---------------------------------------------------------------- the PCells

@@ -2,7 +2,7 @@
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout TMPDIR=<own> klayout -zz -r pcell/speed.py -rd out=reports/speed.tsv
 
-engine        each cell (cml_buf_x1 and the four primitives) at its defaults: `pitail build` with
+engine        each cell (the recipe cells and the four primitives) at its defaults: `pitail build` with
               a kit file measured before, the binary run 10 times; the median wall time, process
               start included.
 redraw        one running KLayout, one instance of the PCell: its parameters changed 10 times,
@@ -10,7 +10,7 @@ redraw        one running KLayout, one instance of the PCell: its parameters cha
               so going back to an earlier set draws nothing), whose kit devices were measured
               once before (kitdev.measure_cached); the median time of change_pcell_parameters:
               the engine's devices and build, the kit devices instantiated, the shapes copied.
-redraw_first  the same for cml_buf_x1 with sets whose kit device (the pair's nmos) was not
+redraw_first  the same for cml_buf_x1 with sets whose kit device (the loads' rppd) was not
               measured before: the first time a user asks for a new size.
 Columns: what, cell, median_ms, runs, aim_ms (engine 100, redraw 500), met.
 """
@@ -43,7 +43,9 @@ def candidates(cell, first=False):
     d = pitail_lib.defaults(cell)
     if cell == "tap_strip":
         return [dict(d, sites=str(k)) for k in range(2, 30)]
-    key = {"cml_buf_x1": "pair_w", "diff_pair": "w", "tail": "w", "load_pair": "l"}[cell]
+    # a recipe cell steps its loads' length: within range at every drive (a pair width step
+    # would fall below the finger width at the wider drives' finger counts)
+    key = {"diff_pair": "w", "tail": "w", "load_pair": "l"}.get(cell, "load_l")
     if first:  # 10 nm steps between the plain sets' 50 nm steps: never measured before
         return [dict(d, **{key: um(3.0 + 0.01 * k)}) for k in range(1, 80) if k % 5]
     return [dict(d, **{key: um(3.0 + 0.05 * k)}) for k in range(0, 40)]

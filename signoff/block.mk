@@ -1,28 +1,30 @@
 # signoff/block.mk -- the block gate; included from the top Makefile (which defines PY, nokit-check
-# and the cell build rule build/cells/<cell>/<cell>.gds).
+# and the cell rules build/signoff/<cell>/gates.ok).
 #
 #   make block        OpenROAD-flow-scripts (FLOW_HOME, platform ihp-sg13g2) builds tests/cases/block
-#                     (four cml_buf_x1 in a chain, R0 and MY, beside a 4-bit counter of kit flops)
-#                     into build/block/main, then signs it off: flow, route (0 violations, no
-#                     DRT-0419), power (the flow's final PSM check), nobuf (no resizer buffer on
-#                     the CML nets / vbias), crossing (no foreign net over a CML cell on
-#                     Metal1..Metal3), drc (kit DRC on the merged GDS), lvs (kit LVS against
-#                     openroad's write_cdl). signoff/block/run_block.py; about 3 minutes.
-#   make test-block   `block`, then tests/test_block.py: the gate passed; a LEF without the VDD pin
-#                     fails at power or lvs; a LEF without OBS fails at crossing (real flow runs
-#                     from the synthesized netlist; about 3 more minutes).
+#                     (a tapered chain cml_buf_x1 -> x2 -> x4 -> x4, R0 and MY, beside a 4-bit
+#                     counter of kit flops) into build/block/main, then signs it off: flow, route
+#                     (0 violations, no DRT-0419), power (the flow's final PSM check), sta_power
+#                     (OpenSTA report_power of the CML cells = their Liberty static power), nobuf
+#                     (no resizer buffer on the CML nets / vbias), crossing (no foreign net over a
+#                     CML cell on Metal1..Metal3), drc (kit DRC on the merged GDS), lvs (kit LVS
+#                     against openroad's write_cdl). signoff/block/run_block.py; about 3 minutes.
+#   make test-block   `block`, then tests/test_block.py: the gate passed; LEFs without the VDD pin
+#                     fail at power or lvs; LEFs without OBS fail at crossing (real flow runs from
+#                     the synthesized netlist); a Liberty without static power fails at sta_power;
+#                     GDS files sharing a cell name fail at flow (about 3 more minutes).
+# The masters: CML_MASTERS of tests/cases/block/masters.mk (the one list; run_block.py's default
+# views are build/cells/<c>/<c>.lef/.gds, views/<c>_typ.lib, cells/<c>/<c>.cdl for each).
+include tests/cases/block/masters.mk
 BLOCK_WORK := build/block/main
-BLOCK_CELL := cml_buf_x1
 BLOCK_SRC := $(wildcard tests/cases/block/*) $(wildcard signoff/block/*.py signoff/block/*.tcl) \
-             signoff/drc.py signoff/lvs.py views/$(BLOCK_CELL)_typ.lib cells/$(BLOCK_CELL)/$(BLOCK_CELL).cdl
+             signoff/drc.py signoff/lvs.py $(foreach c,$(CML_MASTERS),views/$(c)_typ.lib cells/$(c)/$(c).cdl)
 
 .PHONY: block test-block
 block: $(BLOCK_WORK)/block.ok
 
-$(BLOCK_WORK)/block.ok: build/signoff/$(BLOCK_CELL)/gates.ok $(BLOCK_SRC) | nokit-check
-	$(PY) signoff/block/run_block.py --work $(BLOCK_WORK) \
-	    --lef build/cells/$(BLOCK_CELL)/$(BLOCK_CELL).lef --gds build/cells/$(BLOCK_CELL)/$(BLOCK_CELL).gds \
-	    --lib views/$(BLOCK_CELL)_typ.lib --cdl cells/$(BLOCK_CELL)/$(BLOCK_CELL).cdl
+$(BLOCK_WORK)/block.ok: $(foreach c,$(CML_MASTERS),build/signoff/$(c)/gates.ok) $(BLOCK_SRC) | nokit-check
+	$(PY) signoff/block/run_block.py --work $(BLOCK_WORK)
 	@touch $@
 
 test-block: block

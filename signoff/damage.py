@@ -9,6 +9,7 @@
     $PYTHON_EXE signoff/damage.py --kind lefdrop  --lef L --out L2 --pin P [--top T]
     $PYTHON_EXE signoff/damage.py --kind lefobs   --lef L --out L2 [--top T]
     $PYTHON_EXE signoff/damage.py --kind libdelay --lib L --out L2
+    $PYTHON_EXE signoff/damage.py --kind libpower --lib L --out L2
 
 spacing  Metal1: the facing edge of one shape moves towards its neighbour until they are
          M1_b - grid apart (M1_b from the kit tech JSON, grid from the spec): the shape keeps
@@ -27,6 +28,8 @@ lefdrop  removes one PIN block (`PIN P ... END P`) from a LEF copy: the GDS stil
                                                                            lefcheck.
 lefobs   removes the OBS block of the macro from a LEF copy.                       lefcheck.
 libdelay halves the first cell_rise value of a Liberty copy.      the views' Liberty gate.
+libpower halves cell_leakage_power and every leakage_power value of a Liberty copy.
+                                           views_regen, views_indep, tests/test_views_power.py.
 The GDS copies keep the top cell's name, so the damaged copy goes through the same gate command.
 Cells are flattened in the copy where a damage needs it (spacing never does).
 """
@@ -490,6 +493,37 @@ def damage_libdelay(lib, out):
     return [f"first cell_rise value {old:g} -> {new:g}"]
 
 
+# ---------------------------------------------------------------- Liberty power
+
+_NUM = r"([-+0-9.eE]+)"
+
+
+def halve_power(text):
+    """Liberty text with cell_leakage_power and each leakage_power group's value halved:
+    (text, [(old, new)])."""
+    changed = []
+
+    def half(m):
+        old = float(m.group(2))
+        new = old / 2
+        changed.append((old, new))
+        return f"{m.group(1)}{new:.10g}"
+    text = re.sub(rf"(\bcell_leakage_power\s*:\s*){_NUM}", half, text)
+    n_cell = len(changed)
+    text = re.sub(rf"(\bleakage_power\s*\(\s*\)\s*\{{[^}}]*?\bvalue\s*:\s*){_NUM}", half, text)
+    if n_cell != 1 or len(changed) < 2:
+        raise g.GateFail(f"libpower: {n_cell} cell_leakage_power, {len(changed) - n_cell} leakage_power values "
+                         "(one cell_leakage_power and leakage_power groups expected)")
+    return text, changed
+
+
+def damage_libpower(lib, out):
+    text, changed = halve_power(pathlib.Path(lib).read_text())
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(out).write_text(text)
+    return [f"leakage {old:g} -> {new:g}" for old, new in changed]
+
+
 # ---------------------------------------------------------------- CLI
 
 def damage(a):
@@ -522,13 +556,17 @@ def damage(a):
         if not a.lib:
             raise g.GateFail("libdelay: --lib is needed")
         return damage_libdelay(a.lib, a.out)
+    if k == "libpower":
+        if not a.lib:
+            raise g.GateFail("libpower: --lib is needed")
+        return damage_libpower(a.lib, a.out)
     raise g.GateFail(f"unknown kind {k}")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--kind", required=True, choices=["spacing", "contact", "cut", "swap", "lefpin", "lefdrop",
-                                                           "lefobs", "libdelay"])
+                                                           "lefobs", "libdelay", "libpower"])
     ap.add_argument("--gds")
     ap.add_argument("--top")
     ap.add_argument("--out", required=True, help="the damaged copy to write")
@@ -540,7 +578,7 @@ def main(argv=None):
     ap.add_argument("--nets", help="swap: A,B")
     ap.add_argument("--lef", help="lefpin: LEF to copy")
     ap.add_argument("--pin", help="lefpin: pin to move (default: the first signal pin); lefdrop: pin to drop")
-    ap.add_argument("--lib", help="libdelay: Liberty file to copy")
+    ap.add_argument("--lib", help="libdelay, libpower: Liberty file to copy")
     a = ap.parse_args(argv)
 
     def run():

@@ -10,8 +10,9 @@ Checks, from spec/pitail.toml [template] (v2: two kit rows, VSS on both edges, V
               line (Activ Cnt_a/2 + Cnt_c, pSD Activ + pSD_c1), a contact at each site centre
   bias        the Metal3 bias rail on its track, edge to edge, of its width, labelled vbias, its
               centre on a Metal3 track of the kit's tech LEF
-  pins        each differential pin a Metal2 stripe on its track (offset from the mirror axis),
-              of the pin width, spanning the pin tracks, labelled, its centre on a Metal2 track of
+  pins        each differential pin a Metal2 stripe on its track (offset from the mirror axis;
+              all four moved outward by one common whole-track count where the devices are
+              wider than the spec's tracks, so partners stay mirror images), of the pin width, spanning the pin tracks, labelled, its centre on a Metal2 track of
               the kit's tech LEF (PITCH and OFFSET read from the tech LEF, not from the spec)
   nwell       none drawn
   side        every shape but rails, ties and the bias rail a rule's distance inside the left and
@@ -282,12 +283,21 @@ def check(gds, top, lef):
     for p in m2pins:
         if d2 != "VERTICAL" or (p.center().x - o2) % p2:
             fail("pins", f"Metal2 pin {p} is not centred on a tech LEF Metal2 track (pitch {p2}, offset {o2})")
-    for net in ("inp", "inn", "outp", "outn"):
-        x = axis + pins[net] * xp
-        cands = [p for p in m2pins if p.center().x == x and p.width() == pw and p.bottom <= ylo and p.top >= yhi]
-        lab = [p for p in cands if any(s == net and p.contains(db.Point(tx, ty)) for s, tx, ty in m2t)]
+    # the stripes keep the spec's offsets, all moved outward by one whole-track count (0 in a
+    # cell whose devices leave the spec's tracks free): the count is read off the inp stripe
+    nets = ("inp", "inn", "outp", "outn")
+    labelled = {net: [p for p in m2pins if any(s == net and p.contains(db.Point(tx, ty)) for s, tx, ty in m2t)]
+                for net in nets}
+    shift = 0
+    if labelled["inp"] and (axis - labelled["inp"][0].center().x) % xp == 0:
+        shift = max(0, (axis - labelled["inp"][0].center().x) // xp - abs(pins["inp"]))
+    for net in nets:
+        off = pins[net]
+        x = axis + (abs(off) + shift) * (1 if off > 0 else -1) * xp
+        lab = [p for p in labelled[net] if p.center().x == x and p.width() == pw and p.bottom <= ylo and p.top >= yhi]
         if not lab:
-            fail("pins", f"{net}: no labelled Metal2 pin stripe of width {pw} on x={x} spanning y {ylo}..{yhi}")
+            fail("pins", f"{net}: no labelled Metal2 pin stripe of width {pw} on x={x} (spec offset {off} "
+                 f"moved outward by {shift} tracks) spanning y {ylo}..{yhi}")
         else:
             gds_pins[net] = [("Metal2", lab[0])]
 

@@ -1,21 +1,26 @@
-"""Verilog view vs the analog bench: the same PRBS7 bits out of Icarus as out of ngspice.
+"""Verilog view vs the analog bench and the source: one stage, the PRBS7 bits, the stated polarity.
 
     $PYTHON_EXE signoff/views_bits.py --cell C --rate R --bits-dir BENCHDIR --out DIR
                                       [--view views/C.v]
 
-Simulates the Verilog view in Icarus (iverilog, vvp) the way bench/run_bench.py simulates the
-netlist: the PRBS7 of bench/prbs.spec_bits() at R Gb/s (bit k holds from k*UI to (k+1)*UI),
-source -> driver -> DUT -> load, three copies of the cell. The DUT output is decoded at bit
-centres plus the model's latency (driver + DUT, each the mean of its rise and fall delays of the
-inp arcs): outp = 1, outn = 0 is a 1, outp = 0, outn = 1 a 0, anything else (x, equal outputs)
-a miss. Writes DIR/vbits_<R>.txt (one bit a line, as the bench's) and compares it bit by bit
-with BENCHDIR/bits_<R>.txt (written by bench/run_bench.py: one 0/1 a line, one line per bit of
-spec_bits(), decoded from the DUT's differential output). Exit 0 when they are equal.
+Simulates ONE instance of the Verilog view in Icarus (iverilog, vvp), driven the way
+bench/run_bench.py drives its first copy `drv`: the ideal source with the PRBS7 of
+bench/prbs.spec_bits() at R Gb/s (bit k holds from k*UI to (k+1)*UI). No load: a Verilog
+instance does not load its driver (the delays are the Liberty's at the spec [sta] load). The
+outputs are decoded at bit centres plus that one stage's latency (the mean of the view's
+D_INP_OUTP_RISE and D_INP_OUTP_FALL): outp = 1, outn = 0 is a 1, outp = 0, outn = 1 a 0,
+anything else (x, equal outputs) a miss. Writes DIR/vbits_<R>.txt (one bit a line) and compares
+it bit by bit with
+  (a) the analog bits BENCHDIR/bits_<R>.txt (bench/run_bench.py: one cell driven by the ideal
+      source, 1 when outp > outn at the sampling instant, one line per bit of spec_bits()), and
+  (b) the source bits at the cell's stated polarity (cells/C/datasheet.toml `polarity`:
+      non-inverting: the bits; inverting: their complement).
+Exit 0 when both are equal; a miss names (a) or (b). One stage, not two: a driver and a DUT
+that both invert give back the source bits, so an inverting model would pass a two-stage check.
 """
 import argparse
 import json
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -32,18 +37,24 @@ def rate_tag(rate):
     return f"{rate:g}"      # as bench/run_bench.py names its files
 
 
-def testbench(cell, bits, ui_ps, latency_ps):
+def testbench(cell, bits, ui_ps, latency_ps, stages=1):
+    """The source drives `stages` instances in a chain (the gate: one, `drv`); the last one's
+    outputs are decoded."""
     n = len(bits)
     init = "\n".join(f"    bits[{k}] = 1'b{b};" for k, b in enumerate(bits))
+    names = ["drv"] + [f"s{i}" for i in range(1, stages)]
+    nets = [("src_p", "src_n")] + [(f"{m}_p", f"{m}_n") for m in names]
+    insts = "\n".join(f"  {cell} {m} (.inp({ip}), .inn({in_}), .outp({op}), .outn({on}), "
+                      f".vbias(1'b0), .VDD(), .VSS());"
+                      for m, (ip, in_), (op, on) in zip(names, nets, nets[1:]))
+    op, on = nets[-1]
     return f"""`timescale 1ps/1fs
 module tb;
   reg src_p, src_n;
-  wire ip, in_, op, on, lp, ln;
+  wire {", ".join(w for pn in nets[1:] for w in pn)};
   reg bits [0:{n - 1}];
   integer k, m, f;
-  {cell} drv (.inp(src_p), .inn(src_n), .outp(ip), .outn(in_), .vbias(1'b0), .VDD(), .VSS());
-  {cell} dut (.inp(ip), .inn(in_), .outp(op), .outn(on), .vbias(1'b0), .VDD(), .VSS());
-  {cell} ld  (.inp(op), .inn(on), .outp(lp), .outn(ln), .vbias(1'b0), .VDD(), .VSS());
+{insts}
   initial begin
 {init}
   end
@@ -55,13 +66,13 @@ module tb;
       #({ui_ps:.6f});
     end
   end
-  // DUT output at bit centres plus the latency
+  // the last stage's outputs at bit centres plus the latency
   initial begin
     f = $fopen("vbits.txt", "w");
     #({0.5 * ui_ps + latency_ps:.6f});
     for (m = 0; m < {n}; m = m + 1) begin
-      if (op === 1'b1 && on === 1'b0) $fdisplay(f, "1");
-      else if (op === 1'b0 && on === 1'b1) $fdisplay(f, "0");
+      if ({op} === 1'b1 && {on} === 1'b0) $fdisplay(f, "1");
+      else if ({op} === 1'b0 && {on} === 1'b1) $fdisplay(f, "0");
       else $fdisplay(f, "x");
       #({ui_ps:.6f});
     end
@@ -72,15 +83,15 @@ endmodule
 """
 
 
-def simulate(view, cell, rate, out):
+def simulate(view, cell, rate, out, stages=1):
+    """(Verilog bits, source bits, latency ps) of `stages` instances (the gate: 1)."""
     out = pathlib.Path(out)
     d = views_verilog.view_delays(pathlib.Path(view).read_text())
-    stage = 0.5 * (d["D_INP_OUTP_RISE"] + d["D_INP_OUTP_FALL"])
-    latency = 2 * stage
+    latency = stages * 0.5 * (d["D_INP_OUTP_RISE"] + d["D_INP_OUTP_FALL"])
     ui = 1000.0 / rate
     bits = prbs.spec_bits()
     tb = out / f"tb_{rate_tag(rate)}.v"
-    tb.write_text(testbench(cell, bits, ui, latency))
+    tb.write_text(testbench(cell, bits, ui, latency, stages))
     vvp = out / f"tb_{rate_tag(rate)}.vvp"
     log = out / f"icarus_{rate_tag(rate)}.log"
     rc, _ = gatelib.run(["iverilog", "-g2012", "-o", vvp, tb, pathlib.Path(view).resolve()], log)
@@ -96,18 +107,23 @@ def simulate(view, cell, rate, out):
     return got, bits, latency
 
 
+def source_bits(bits, pol):
+    """The source bits as one stage of stated polarity pol gives them (strings)."""
+    return [str(views_verilog.out_bit(b, pol)) for b in bits]
+
+
 def read_bits(path):
     return pathlib.Path(path).read_text().split()
 
 
-def compare(vbits, abits):
+def compare(vbits, ref, what="analog"):
     """[] when equal, else the misses (length, first differing bits)."""
-    if len(vbits) != len(abits):
-        return [f"{len(vbits)} Verilog bits, {len(abits)} analog bits"]
-    diff = [k for k, (a, b) in enumerate(zip(vbits, abits)) if a != b]
+    if len(vbits) != len(ref):
+        return [f"{len(vbits)} Verilog bits, {len(ref)} {what} bits"]
+    diff = [k for k, (a, b) in enumerate(zip(vbits, ref)) if a != b]
     if diff:
         return [f"{len(diff)} bits differ, first at bit {diff[0]} (Verilog {vbits[diff[0]]}, "
-                f"analog {abits[diff[0]]}); bits {diff[:10]}"]
+                f"{what} {ref[diff[0]]}); bits {diff[:10]}"]
     return []
 
 
@@ -127,26 +143,29 @@ def main(argv=None):
             if not res.is_file():
                 raise gatelib.GateFail(f"no {res} (run bench/run_bench.py first)")
             a.rate = json.loads(res.read_text())["max_rate_gbps"]
-            if a.rate is None:
+            if not a.rate:
                 raise gatelib.GateFail(f"{res}: no passing data rate")
         a.rate = float(a.rate)
         out = gatelib.run_dir(a.out)
         abits_file = pathlib.Path(a.bits_dir) / f"bits_{rate_tag(a.rate)}.txt"
         if not abits_file.is_file():
             raise gatelib.GateFail(f"no analog bits {abits_file} (run bench/run_bench.py first)")
+        try:
+            pol = views_verilog.polarity(a.cell)
+        except (ValueError, OSError) as e:
+            raise gatelib.GateFail(str(e))
         vbits, bits, lat = simulate(view, a.cell, a.rate, out)
-        abits = read_bits(abits_file)
-        misses = compare(vbits, abits)
+        misses = [f"(a) vs the analog bits {abits_file}: {m}" for m in compare(vbits, read_bits(abits_file))]
+        misses += [f"(b) vs the source at the stated polarity ({pol}, cells/{a.cell}/datasheet.toml): {m}"
+                   for m in compare(vbits, source_bits(bits, pol), "source")]
         if misses:
-            ref = [str(b) for b in bits]
-            note = ("; the Verilog bits are the PRBS" if vbits == ref else
-                    "; the Verilog bits are not the PRBS either")
-            raise gatelib.GateFail(f"{view} at {a.rate:g} Gb/s vs {abits_file}: " + "; ".join(misses) + note)
+            raise gatelib.GateFail(f"{view}, one stage at {a.rate:g} Gb/s: " + "; ".join(misses))
     except gatelib.GateFail as e:
         gatelib.say_fail(GATE, f"{e} [{time.monotonic() - t0:.1f} s]")
         return 1
-    gatelib.say_pass(GATE, f"{view} at {a.rate:g} Gb/s: {len(vbits)} bits equal {abits_file} "
-                     f"(model latency {lat:.2f} ps) [{time.monotonic() - t0:.1f} s]")
+    gatelib.say_pass(GATE, f"{view}, one stage at {a.rate:g} Gb/s: {len(vbits)} bits equal (a) {abits_file} "
+                     f"and (b) the source at the stated polarity ({pol}) (stage latency {lat:.2f} ps) "
+                     f"[{time.monotonic() - t0:.1f} s]")
     return 0
 
 

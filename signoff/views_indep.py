@@ -21,6 +21,13 @@ levels, drives its own stimulus and measures in Python:
               limits.indep_cap_rel.
   sense       only the related pin moves (full swing), the other input sits at mid-swing: the
               output pin's direction gives the sense.
+  power       one operating point of two chains of POWER_CHAIN copies, one driven from the rails each
+              way (VDD / VSS and VSS / VDD); each chain's last copy has its own VDD source: its
+              static power VDD x I in the input state its inputs show (v(inp) > v(inn): the state
+              `inp&!inn`). Each leakage_power value vs its state's, cell_leakage_power vs the
+              states' mean, within limits.indep_power_rel.
+  area        equal to the committed LEF's SIZE W x H (views/<cell>.lef, bench/liberty.lef_size),
+              to the file's 6 decimals.
 The tolerances catch a factor of 2, a rise/fall swap (the transition thresholds make rise and
 fall differ at every table point), a swapped sense and a swapped index order (smallest and
 largest load) -- tests/test_views_gates.py shows each on a damaged copy of the view.
@@ -42,12 +49,15 @@ import gatelib  # noqa: E402
 
 GATE = "views_indep"
 CHAIN = 16
+POWER_CHAIN = 4         # the levels settle in a few copies: 4 give the power of 16 within 1.1e-4 (x1, typ)
 CAP_POINTS = 21
 AC_FREQ_HZ = 1e7
 VB_STEP_V = 0.01
 SETTLE_PS = 1000.0      # one edge and its settling
 LEVEL_TOL_V = 1e-4      # last two copies of the chain agree this well
 T0_PS = 50.0
+AREA_TOL_UM2 = 0.5e-6   # the file's 6 decimals
+WHEN = {True: "inp&!inn", False: "!inp&inn"}    # by v(inp) > v(inn)
 
 
 def lib_facts(lib_text, cell):
@@ -96,20 +106,17 @@ class Indep:
         self.out.mkdir(parents=True, exist_ok=True)
         self.netlist = pathlib.Path(netlist).resolve()
         self.sp, self.ports = spice.cell_netlist(self.netlist, cell)
-        cdl = (vl.spec.cell_dir(cell) / f"{cell}.cdl").read_text()
-        self.tail = spice.cdl_device(cdl, "MT", cell)
+        self.ref, self.ref_params = spice.bias_reference()
         self.run_s = {}
 
     def head(self, title):
-        p = self.tail["params"]
-        ref = " ".join(f"{k}={p[k]}" for k in ("w", "l", "ng", "m") if k in p)
         return [f"* independent view check: {title}", *spice.corner_lines(self.corner), self.sp,
                 f"VSUP vdd 0 {self.vdd}", f"IBIAS vdd nbias {self.s['bias']['iref_ua']}u",
-                f"XBIAS nbias nbias 0 0 {self.tail['model']} {ref}"]
+                f"XBIAS nbias nbias 0 0 {self.ref['model']} {self.ref_params}"]
 
-    def x(self, name, a, b, op, on, vbias="nbias"):
+    def x(self, name, a, b, op, on, vbias="nbias", vdd="vdd"):
         return spice.instance(name, self.cell, self.ports, dict(
-            inp=a, inn=b, outp=op, outn=on, vbias=vbias, VDD="vdd", VSS="0", sub="0"))
+            inp=a, inn=b, outp=op, outn=on, vbias=vbias, VDD=vdd, VSS="0", sub="0"))
 
     def _run(self, key, lines):
         t = time.monotonic()
@@ -140,6 +147,29 @@ class Indep:
             raise gatelib.GateFail(f"levels: chain not converged ({vhp},{vlp}) vs ({vh},{vl_})")
         self.vh, self.vl = hi, lo
         return {"vh": hi, "vl": lo}
+
+    # --------------------------------------------------------------- static power
+    def power(self):
+        """{when: uW} of the last copy of two rail-driven chains, each on its own VDD source."""
+        lines = self.head("static power of a chain's last copy, both ways")
+        vecs = {}
+        for ch, rails in (("a", ("vdd", "0")), ("b", ("0", "vdd"))):
+            nodes = [rails] + [(f"{ch}{k}p", f"{ch}{k}n") for k in range(1, POWER_CHAIN + 1)]
+            for k in range(POWER_CHAIN):
+                last = k == POWER_CHAIN - 1
+                lines.append(self.x(f"{ch}{k}", *nodes[k], *nodes[k + 1], vdd=f"vdd_{ch}" if last else "vdd"))
+            lines.append(f"VSUP_{ch} vdd_{ch} 0 {self.vdd}")
+            vecs[ch] = (f"v({nodes[-2][0]})", f"v({nodes[-2][1]})", f"i(vsup_{ch})")
+        names = " ".join(v for vs in vecs.values() for v in vs)
+        lines += [".control", "op", "set wr_singlescale", "set wr_vecnames", f"wrdata w.txt {names}", ".endc"]
+        self._run("power", lines)
+        w = self._wr("power", names)
+        out = {}
+        for ch, (vp, vn, i) in vecs.items():
+            out[WHEN[float(w[vp][0]) > float(w[vn][0])]] = -float(w[i][0]) * self.vdd * 1e6
+        if len(out) != 2:
+            raise gatelib.GateFail(f"power: both chains' last copies in one state: {out}")
+        return out
 
     # --------------------------------------------------------------- single edges
     def edge(self, f, slew_ps, load_ff, rising, tag, drive="both"):
@@ -269,7 +299,10 @@ def simulate(lib_text, netlist, cell, corner, out, jobs=1):
     senses = {f"{rel}|{pin}": b.sense(f, rel, pin) for (rel, pin) in f["arcs"]}
     caps = b.cap_inputs()
     caps["vbias"] = b.cap_vbias()
-    r = {"levels": lev, "tables": tables, "senses": senses, "caps_ff": caps,
+    power = b.power()
+    size = vl.liberty.lef_size(cell)
+    r = {"levels": lev, "tables": tables, "senses": senses, "caps_ff": caps, "power_uw": power,
+         "lef_size_um": list(size),
          "run_s": b.run_s, "total_s": round(time.monotonic() - t0, 2)}
     (b.out / "indep.json").write_text(json.dumps(r, indent=1) + "\n")
     return r
@@ -303,6 +336,22 @@ def check(lib_text, cell, sim):
             if not vl.within(v, ref, lim["indep_cap_rel"]):
                 misses.append(f"{pin} {k}: {v:.3f} fF in the view, {ref:.3f} fF independent "
                               f"(limit {lim['indep_cap_rel']:g})")
+    pw = vl.power_uw(lib_text, cell)
+    sp = sim["power_uw"]
+    ref = {**sp, "cell": sum(sp.values()) / len(sp)}
+    if set(pw) != set(ref):
+        misses.append(f"leakage: the view has {sorted(pw)}, the cell's states are {sorted(ref)}")
+    for k in sorted(set(pw) & set(ref)):
+        n += 1
+        if not vl.within(pw[k], ref[k], lim["indep_power_rel"]):
+            what = "cell_leakage_power" if k == "cell" else f"leakage_power when {k}"
+            misses.append(f"{what}: {pw[k]:.3f} uW in the view, {ref[k]:.3f} uW independent "
+                          f"(limit {lim['indep_power_rel']:g})")
+    w, h = sim["lef_size_um"]
+    a = vl.area_um2(lib_text, cell)
+    n += 1
+    if abs(a - w * h) > AREA_TOL_UM2:
+        misses.append(f"area: {a} um2 in the view, LEF SIZE {w:g} x {h:g} = {w * h:.6f} um2")
     return misses, n
 
 
@@ -327,7 +376,8 @@ def main(argv=None):
         if misses:
             raise gatelib.GateFail(f"{a.lib}: {len(misses)} of {n} entries off: " + "; ".join(misses[:8])
                                    + (" ..." if len(misses) > 8 else ""))
-        return f"{a.lib}: {n} entries (senses, delays, transitions, capacitances) agree with independent simulation"
+        return (f"{a.lib}: {n} entries (senses, delays, transitions, capacitances, power, area) agree with "
+                f"independent simulation and the LEF")
 
     gatelib.gate_main(GATE, body)
 

@@ -2,12 +2,16 @@
 
 Tolerances (spec [limits]); `ref` is the committed / claimed figure, `val` the one checked:
     views:  |val - ref| <= max(views_rel * |ref|, views_abs_ps)   timing tables (ps)
-            |val - ref| <= views_rel * |ref|                        capacitances, thresholds
+            |val - ref| <= views_rel * |ref|                        capacitances, thresholds,
+                                                                    leakage power (cell and
+                                                                    each state)
             equal                                                   everything else (units,
+                                                                    area,
                                                                     indices, operating
                                                                     conditions, senses, names)
     resim:  |val - ref| <= max(resim_rel * |ref|, resim_abs_ps)
-    indep:  |val - ref| <= indep_<kind>_rel * |ref|                 (delay, slew, cap)
+    indep:  |val - ref| <= indep_<kind>_rel * |ref|                 (delay, slew, cap, power)
+            area equal to the LEF's SIZE W x H (to the file's 6 decimals)
 """
 import pathlib
 import re
@@ -27,6 +31,7 @@ REL_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance",
              "output_threshold_pct_rise", "output_threshold_pct_fall",
              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+POWER_ATTRS = {"cell": ("cell_leakage_power",), "leakage_power": ("value",)}   # group type: attrs
 
 
 def lib_path(cell, corner):
@@ -95,7 +100,7 @@ def _cmp_group(a, b, where, rel, abs_ps, misses, in_table):
                 if not within(yp, xp, rel, abs_ps):
                     misses.append(f"{w}[{k}]: {yp:.4f} ps vs committed {xp:.4f} ps "
                                   f"(tolerance {tol(xp, rel, abs_ps):.4f} ps)")
-        elif n in REL_ATTRS:
+        elif n in REL_ATTRS or n in POWER_ATTRS.get(a.type, ()):
             x, y = float(va), float(vb)
             if not within(y, x, rel):
                 misses.append(f"{w}: {y} vs committed {x} (tolerance {rel:g} relative)")
@@ -110,6 +115,8 @@ def _cmp_group(a, b, where, rel, abs_ps, misses, in_table):
         label = ga.type + (f"({ga.args[0]})" if ga.args else "")
         if ga.type == "timing":
             label = f"timing({ga.attr('related_pin')})"
+        elif ga.type == "leakage_power":
+            label = f"leakage_power({ga.attr('when')})"
         _cmp_group(ga, gb, f"{where}.{label}", rel, abs_ps, misses, table)
 
 
@@ -127,6 +134,15 @@ def arc_tables_ps(lib_text, cell):
     return out
 
 
+def power_uw(lib_text, cell):
+    """{'cell': cell_leakage_power, <when>: value} (uW) of a Liberty text."""
+    return liberty.leakage_uw(liberty.cell(liberty.parse(lib_text), cell))
+
+
+def area_um2(lib_text, cell):
+    return liberty.area(liberty.cell(liberty.parse(lib_text), cell))
+
+
 def input_caps_ff(lib_text, cell):
     lib = liberty.parse(lib_text)
     return {p: {k: v * liberty.FF_PER_UNIT for k, v in c.items()}
@@ -136,7 +152,7 @@ def input_caps_ff(lib_text, cell):
 # ------------------------------------------------------------------ damaged copies (gate tests)
 
 def _q(s):
-    return f'"{s}"' if re.search(r'[\s,()]', s) or s == "" else s
+    return f'"{s}"' if re.search(r'[^\w.+-]', s) or s == "" else s
 
 
 def dump(g, indent=0):
@@ -182,8 +198,27 @@ def damage(text, cell, kind, arc=("inp", "outp"), table="cell_rise", factor=2.0,
     swap_sense  arc's timing_sense positive <-> negative
     swap_loads  arc's table: smallest- and largest-load columns exchanged
     scale_cap   pin's capacitance, rise_ and fall_capacitance times factor
+    scale_power cell_leakage_power and every leakage_power value times factor
+    swap_power  the two leakage_power values exchanged (their whens stay)
+    scale_area  area times factor
     """
     lib = liberty.parse(text)
+    if kind in ("scale_power", "swap_power", "scale_area"):
+        c = liberty.cell(lib, cell)
+        leaks = c.find("leakage_power")
+        if kind == "scale_area":
+            _set_attr(c, "area", f"{float(c.attr('area')) * factor:.6f}")
+        elif kind == "scale_power":
+            _set_attr(c, "cell_leakage_power", f"{float(c.attr('cell_leakage_power')) * factor:.0f}")
+            for g in leaks:
+                _set_attr(g, "value", f"{float(g.attr('value')) * factor:.0f}")
+        else:
+            if len(leaks) != 2:
+                raise ValueError(f"damage: {len(leaks)} leakage_power groups, 2 expected")
+            v0, v1 = leaks[0].attr("value"), leaks[1].attr("value")
+            _set_attr(leaks[0], "value", v1)
+            _set_attr(leaks[1], "value", v0)
+        return dump(lib)
     if kind == "scale_cap":
         p = liberty.cell(lib, cell).one("pin", pin)
         for n in ("capacitance", "rise_capacitance", "fall_capacitance"):

@@ -11,8 +11,20 @@ to DIR) and the SDC. Fails when
   - a delay or slew OpenSTA computes at the SDC point differs from the bilinear look-up of the
     file's table by more than the printed resolution (1 fs),
   - with --view: a Verilog view delay differs from OpenSTA's by more than its rounding.
+Power (a second sta run, DIR/power.tcl on DIR/power.v: two instances of the cell, u1 and u0):
+  - the file's leakage_power groups are not one per input state (bench/characterize.WHEN), or a
+    value or cell_leakage_power is not > 0;
+  - `report_power -instances` at OpenSTA's default input activity (duty 0.5 on every input) is
+    not the states' mean: OpenSTA weights each value by P(when) and cell_leakage_power by
+    1 - sum of P(when), with P(inp&!inn) = P(!inp&inn) = 0.25: 0.25 P1 + 0.25 P0 + 0.5 C, the
+    mean when C (cell_leakage_power) is the mean, as written;
+  - with the inputs' duty set to the states (u1: inp 1, inn 0; u0: inp 0, inn 1, density 0)
+    an instance's leakage is not its state's value, or the total not their sum.
+  Compared within POWER_REL (OpenSTA's float figures and its 9 printed digits); DIR/power.json
+  holds the figures.
 """
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -29,6 +41,21 @@ GATE = "views_sta"
 TCL = vl.ROOT / "signoff" / "sta.tcl"
 TOP = "sta_top"
 RES_PS = 1.5e-3      # OpenSTA prints 6 digits of ns: 1 fs, plus rounding of the file's figures
+POWER_REL = 1e-6     # OpenSTA keeps power as float (2^-24 relative), prints 9 digits
+W_PER_UW = 1e-6
+POWER_TCL = """# written by signoff/views_sta.py: report_power on two instances, default and set activities
+read_liberty {lib}
+read_verilog power.v
+link_design {top}
+read_sdc {sdc}
+puts "POWER default"
+report_power -instances [get_cells *] -digits 9
+{activities}
+puts "POWER states"
+report_power -instances [get_cells *] -digits 9
+report_power -digits 9
+puts "STA-DONE"
+"""
 EDGES = {"positive_unate": {("rise", "rise"), ("fall", "fall")},
          "negative_unate": {("rise", "fall"), ("fall", "rise")}}
 
@@ -40,6 +67,85 @@ def netlist(cell, pins_in, pins_out):
             f"  input {', '.join(p + '_x' for p in pins_in)};\n"
             f"  output {', '.join(p + '_x' for p in pins_out)};\n"
             f"  {cell} u0 ({conn});\nendmodule\n")
+
+
+def power_netlist(cell, pins_in, pins_out, insts):
+    ports = [f"{p}_{u}" for u in insts for p in pins_in + pins_out]
+    lines = [f"module {TOP} ({', '.join(ports)});",
+             f"  input {', '.join(f'{p}_{u}' for u in insts for p in pins_in)};",
+             f"  output {', '.join(f'{p}_{u}' for u in insts for p in pins_out)};"]
+    for u in insts:
+        lines.append(f"  {cell} {u} ({', '.join(f'.{p}({p}_{u})' for p in pins_in + pins_out)});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def _leakage_rows(log, section):
+    """{instance: leakage (W)} of one `report_power -instances` after `POWER <section>`."""
+    m = re.search(rf"^POWER {section}\n(.*?)(?=^POWER |^Group |^STA-DONE)", log, re.M | re.S)
+    rows = {}
+    for r in re.finditer(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", m.group(1) if m else "", re.M):
+        try:
+            rows[r.group(5)] = float(r.group(3))
+        except ValueError:
+            pass
+    return rows
+
+
+def power_check(lib, cell, out, sdc):
+    """Misses of OpenSTA's report_power against the file's leakage figures, and the figures."""
+    out = pathlib.Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    text = pathlib.Path(lib).read_text()
+    c = vl.liberty.cell(vl.liberty.parse(text), cell)
+    misses = []
+    try:
+        lk = vl.liberty.leakage_uw(c)
+    except (TypeError, ValueError) as e:
+        return [f"leakage: {e}"], {}
+    want_when = set(characterize.WHEN.values())
+    if set(lk) - {"cell"} != want_when:
+        misses.append(f"leakage_power whens {sorted(set(lk) - {'cell'})}, the cell's states are {sorted(want_when)}")
+    if any(not v > 0 for v in lk.values()):
+        misses.append(f"leakage figures not all > 0: {lk}")
+    if misses:
+        return misses, {"file_uw": lk}
+    pins_in = [p.args[0] for p in c.find("pin") if p.attr("direction") == "input"]
+    pins_out = [p.args[0] for p in c.find("pin") if p.attr("direction") == "output"]
+    insts = {"u1": "state1", "u0": "state0"}
+    (out / "power.v").write_text(power_netlist(cell, pins_in, pins_out, list(insts)))
+    # duty 1 on the input at VH in the state, 0 on the one at VL (characterize.STATES)
+    act = [f"set_power_activity -input_ports {{{p}_{u}}} -density 0 -duty {int(lev == 'vh')}"
+           for u, st in insts.items() for p, lev in zip(characterize.INPUTS, characterize.STATES[st])]
+    (out / "power.tcl").write_text(POWER_TCL.format(lib=pathlib.Path(lib).resolve(), top=TOP,
+                                                    sdc=pathlib.Path(sdc).resolve(), activities="\n".join(act)))
+    p = subprocess.run(["sta", "-no_init", "-exit", "power.tcl"], capture_output=True, text=True,
+                       cwd=out, stdin=subprocess.DEVNULL, timeout=600)
+    log = p.stdout + p.stderr
+    (out / "power.log").write_text(log)
+    for ln in log.splitlines():
+        if re.match(r"^\s*(Warning|Error)\b", ln):
+            misses.append("power: " + ln.strip())
+    if p.returncode != 0 or "STA-DONE" not in log:
+        return misses + [f"power: sta exit {p.returncode}, did not finish power.tcl"], {"file_uw": lk}
+    wh = characterize.WHEN
+    mean_uw = 0.5 * (lk[wh["state1"]] + lk[wh["state0"]])
+    want = {"default": {u: mean_uw for u in insts},
+            "states": {u: lk[wh[st]] for u, st in insts.items()}}
+    got = {sec: {u: w / W_PER_UW for u, w in _leakage_rows(log, sec).items()} for sec in want}
+    m = re.search(r"^Total\s+\S+\s+\S+\s+(\S+)\s", log, re.M)
+    got["total"] = float(m.group(1)) / W_PER_UW if m else None
+    want["total"] = sum(want["states"].values())
+    for sec in ("default", "states"):
+        for u, w in want[sec].items():
+            h = got[sec].get(u)
+            if h is None or abs(h - w) > POWER_REL * w:
+                what = "the mean of the file's states" if sec == "default" else f"the file's {wh[insts[u]]}"
+                misses.append(f"report_power ({sec} activity) {u}: leakage {h} uW, {what} {w:.6f} uW")
+    if got["total"] is None or abs(got["total"] - want["total"]) > POWER_REL * want["total"]:
+        misses.append(f"report_power total leakage {got['total']} uW, the file's states sum to {want['total']:.6f} uW")
+    figs = {"file_uw": lk, "want_uw": want, "sta_uw": got}
+    (out / "power.json").write_text(json.dumps(figs, indent=1) + "\n")
+    return misses, figs
 
 
 def run(lib, cell, out, sdc):
@@ -115,6 +221,7 @@ def check(lib, cell, out, sdc, view=None):
                 have = got.get((rel, pin, "cell_" + edge))
                 if n not in vd or have is None or abs(vd[n] - have) > views_verilog.ROUND_PS + RES_PS:
                     misses.append(f"view {n} = {vd.get(n)} ps, OpenSTA {have} ps")
+    misses += power_check(lib, cell, pathlib.Path(out) / "power", sdc)[0]
     return misses, got
 
 
@@ -131,8 +238,11 @@ def main(argv=None):
         print(f"FAIL {GATE}: {a.lib}: " + "; ".join(misses[:12]) + (" ..." if len(misses) > 12 else ""))
         return 1
     d = got.get(("inp", "outp", "cell_rise"))
+    pw = json.loads((pathlib.Path(a.out) / "power" / "power.json").read_text())["sta_uw"]
     print(f"PASS {GATE}: {a.lib}: OpenSTA read {len(got) // 4} arcs (rise and fall each) as the "
-          f"file has them; inp->outp cell_rise {d:.3f} ps at the SDC point")
+          f"file has them; inp->outp cell_rise {d:.3f} ps at the SDC point; report_power leakage "
+          f"u1 (inp&!inn) {pw['states']['u1']:.3f} uW + u0 (!inp&inn) {pw['states']['u0']:.3f} uW "
+          f"= {pw['total']:.3f} uW, as the file gives")
     return 0
 
 

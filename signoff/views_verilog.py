@@ -1,26 +1,49 @@
 """The Verilog view: the hand-written model with the delays of the typ Liberty.
 
     $PYTHON_EXE signoff/views_verilog.py --cell C [--lib views/C_typ.lib] [--out views/C.v]
+                                         [--model cells/C/C.v]
     $PYTHON_EXE signoff/views_verilog.py --cell C --check [--view views/C.v]
 
-Writes views/C.v: cells/C/C.v with every `parameter real D_<REL>_<PIN>_<RISE|FALL>` set to the
-Liberty's cell_rise / cell_fall of arc REL -> PIN, looked up (bilinear, as OpenSTA does) at the
-spec [sta] input_transition_ps and load_ff, in ps rounded to 1 fs (the model's `timescale
-precision). --check: the view's delays equal that look-up (to the rounding), every arc of the
-Liberty has its two parameters and no other D_ parameter exists; exit 1 otherwise.
+Writes views/C.v: the model (cells/C/C.v) with every `parameter real D_<REL>_<PIN>_<RISE|FALL>`
+set to the Liberty's cell_rise / cell_fall of arc REL -> PIN, looked up (bilinear, as OpenSTA
+does) at the spec [sta] input_transition_ps and load_ff, in ps rounded to 1 fs (the model's
+`timescale precision).
+
+--check, two parts; exit 1 if either misses:
+  delays    the view's delays equal that look-up (to the rounding), every arc of the Liberty has
+            its two parameters and no other D_ parameter exists;
+  function  one instance in Icarus, hooked up twice (by port name, and by position in the order
+            of the cell's CDL .SUBCKT line), driven through STEPS: inp=1,inn=0 and inp=0,inn=1
+            both ways from inp (both inputs in one time step) and from inn (inp moves first,
+            the inputs meet and hold, inn completes the state), from x, and x / z on either
+            input. Each valid state must give outp = inp (non-inverting) or outp = inn
+            (inverting), at the polarity cells/C/datasheet.toml states, outn its complement;
+            each output edge comes at the arc's delay (D_<REL>_<PIN>_<edge> of the input that
+            completed the state) to the fs: the pin is read ($strobe, the end of a time step)
+            1 fs before it (old value) and at it (new value); x or z on an input gives x on both
+            outputs. Outputs exchanged in the module's assigns or in its port list fail.
 """
 import argparse
 import pathlib
 import re
+import subprocess
 import sys
+import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
+import spice  # noqa: E402  (bench/spice.py)
 
 GATE = "views_verilog"
 PARAM = re.compile(r"^(\s*parameter\s+real\s+)(D_[A-Z0-9]+_[A-Z0-9]+_(?:RISE|FALL))(\s*=\s*)([-+0-9.eE]+)(\s*;.*)$", re.M)
 DIGITS = 3          # ps -> 1 fs
 ROUND_PS = 0.5e-3
+POLARITIES = ("non-inverting", "inverting")
+# the function check's input steps (time ps, inp, inn); the last only ends the run
+STEPS = ((0, "x", "x"), (1000, "1", "0"), (2000, "0", "1"), (3000, "1", "1"), (3010, "1", "0"),
+         (4000, "0", "0"), (4010, "0", "1"), (5000, "x", "1"), (6000, "1", "0"), (7000, "1", "z"),
+         (8000, "0", "1"), (9000, "0", "1"))
+FS = 0.001          # ps: the model's time precision
 
 
 def pname(rel, pin, edge):
@@ -67,7 +90,111 @@ def generate(cell, lib, src=None):
     return head + body
 
 
+def polarity(cell):
+    """The cell's stated polarity: top-level `polarity` of cells/C/datasheet.toml."""
+    pol = vl.spec.cell_datasheet(cell).get("polarity")
+    if pol not in POLARITIES:
+        raise ValueError(f"cells/{cell}/datasheet.toml: polarity {pol!r}, not one of {POLARITIES}")
+    return pol
+
+
+def out_bit(state, pol):
+    """outp (0/1) for the input state (1: inp=1, inn=0; 0: inp=0, inn=1) at polarity pol."""
+    return state if pol == "non-inverting" else 1 - state
+
+
+def function_samples(delays, pol):
+    """[(t ps, pin, value, why)]: what the view must show on outp / outn at time t, from STEPS."""
+    out, prev, cur = [], STEPS[0][1:], ("x", "x")
+    for (t, ip, inn), (t_next, _, _) in zip(STEPS, STEPS[1:]):
+        where = f"inp={ip} inn={inn} at {t} ps"
+        if (ip, inn) in (("1", "0"), ("0", "1")):
+            op = str(out_bit(int(ip), pol))
+            new = (op, "0" if op == "1" else "1")
+            rel = "INP" if ip != prev[0] else "INN"
+            for k, pin in enumerate(("outp", "outn")):
+                if new[k] != cur[k]:
+                    name = pname(rel, pin, "rise" if new[k] == "1" else "fall")
+                    te, arc = t + delays[name], f"{name} = {delays[name]:g} ps"
+                    out.append((te - FS, pin, cur[k], f"{where}: still {cur[k]} 1 fs before {arc}"))
+                    out.append((te, pin, new[k], f"{where} ({pol}): {new[k]} after {arc}"))
+        elif ip == inn and ip in "01":
+            new = cur
+            where += ": inputs equal, outputs hold"
+        else:
+            new = ("x", "x")
+            where += ": x on an input"
+        for k, pin in enumerate(("outp", "outn")):
+            out.append((t_next - 1.0, pin, new[k], f"{where}: {new[k]} 1 ps before the next step"))
+        prev, cur = (ip, inn), new
+    return sorted(out, key=lambda s: s[0])
+
+
+def function_tb(cell, ports, samples):
+    """Test bench: u_name hooked up by port name, u_pos by position in `ports` (CDL order)."""
+    net = {"inp": "a", "inn": "b", "outp": "p1", "outn": "n1", "vbias": "1'b0", "vdd": "vdd", "vss": "vss"}
+    pos = ", ".join(net.get(p.lower(), "") for p in ports)
+    def waits(times):      # delays between absolute times, in whole fs: no drift
+        fs = [0] + [round(x * 1000) for x in times]
+        return [(b - a) / 1000 for a, b in zip(fs, fs[1:])]
+
+    stim = "\n".join(f"    #({w:.3f}) a = 1'b{ip}; b = 1'b{inn};"
+                     for w, (_, ip, inn) in zip(waits([s[0] for s in STEPS]), STEPS))
+    look = "\n".join(f'    #({w:.3f}) $strobe("{k} %b %b %b %b", p0, n0, p1, n1);'
+                     for k, w in enumerate(waits([s[0] for s in samples])))
+    return f"""`timescale 1ps/1fs
+module tb;
+  reg a, b;
+  wire p0, n0, p1, n1, vdd, vss;
+  {cell} u_name (.inp(a), .inn(b), .outp(p0), .outn(n0), .vbias(1'b0), .VDD(vdd), .VSS(vss));
+  {cell} u_pos ({pos});
+  initial begin
+{stim}
+  end
+  initial begin
+{look}
+    $finish;
+  end
+endmodule
+"""
+
+
+def function_misses(cell, view):
+    """[] when the view does what STEPS expect at the cell's stated polarity, else the misses."""
+    try:
+        pol = polarity(cell)
+        ports = spice.subckt_ports((vl.spec.cell_dir(cell) / f"{cell}.cdl").read_text(), cell)
+    except (ValueError, OSError) as e:
+        return [f"function: {e}"]
+    samples = function_samples(view_delays(pathlib.Path(view).read_text()), pol)
+    with tempfile.TemporaryDirectory() as t:
+        t = pathlib.Path(t)
+        (t / "tb.v").write_text(function_tb(cell, ports, samples))
+        try:
+            r = subprocess.run(["iverilog", "-g2012", "-o", str(t / "a.vvp"), str(t / "tb.v"),
+                                str(pathlib.Path(view).resolve())], capture_output=True, text=True)
+            if r.returncode == 0:
+                r = subprocess.run(["vvp", "-n", str(t / "a.vvp")], capture_output=True, text=True)
+        except OSError as e:
+            return [f"function: {e}"]
+    if r.returncode != 0:
+        return [f"function: Icarus failed: {(r.stdout + r.stderr).strip()[-400:]}"]
+    rows = (ln.split() for ln in r.stdout.splitlines())
+    got = {int(f[0]): f[1:] for f in rows if len(f) == 5 and f[0].isdigit()}
+    misses = {"by name": [], f"by position ({' '.join(ports)})": []}
+    for k, (t, pin, want, why) in enumerate(samples):
+        if k not in got:
+            return [f"function: no sample {k} from Icarus"]
+        j = 0 if pin == "outp" else 1
+        for (hook, m), val in zip(misses.items(), (got[k][j], got[k][2 + j])):
+            if val != want:
+                m.append(f"{pin} = {val} at {t:.3f} ps, expected {why}")
+    return [f"function, hooked up {hook}: {len(m)} of {len(samples)} samples wrong: " + "; ".join(m[:3])
+            for hook, m in misses.items() if m]
+
+
 def check(cell, lib, view):
+    """(misses, Liberty delays): the delays part, then (with the parameters right) the function."""
     d = lib_delays(pathlib.Path(lib).read_text(), cell)
     have = view_delays(pathlib.Path(view).read_text())
     misses = []
@@ -76,6 +203,8 @@ def check(cell, lib, view):
     for k in sorted(set(have) & set(d)):
         if abs(have[k] - d[k]) > ROUND_PS + 1e-9:
             misses.append(f"{k} = {have[k]} ps in the view, {d[k]:.4f} ps from the Liberty")
+    if set(have) == set(d):
+        misses += function_misses(cell, view)
     return misses, d
 
 
@@ -85,6 +214,7 @@ def main(argv=None):
     ap.add_argument("--lib")
     ap.add_argument("--out")
     ap.add_argument("--view")
+    ap.add_argument("--model", help="the hand model to write the view from (default cells/C/C.v)")
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args(argv)
     lib = a.lib or vl.lib_path(a.cell, "typ")
@@ -94,10 +224,11 @@ def main(argv=None):
         if misses:
             print(f"FAIL {GATE}: {view} vs {lib}: " + "; ".join(misses))
             return 1
-        print(f"PASS {GATE}: {view}: {len(d)} delays equal {lib} at the [sta] point")
+        print(f"PASS {GATE}: {view}: {len(d)} delays equal {lib} at the [sta] point; function "
+              f"at the stated polarity ({polarity(a.cell)}) in Icarus, by name and by position")
         return 0
     out = pathlib.Path(a.out or vl.VIEWS / f"{a.cell}.v")
-    out.write_text(generate(a.cell, lib))
+    out.write_text(generate(a.cell, lib, a.model))
     print(f"views_verilog: {out}")
     return 0
 

@@ -28,6 +28,15 @@ def cell_datasheet(name):
         return tomllib.load(f)
 
 
+def load_index_ff(cell, s=None):
+    """A cell's Liberty load index (fF): spec bench.load_index_ff, for drive 1, times the drive
+    its datasheet states, so a drive-d cell's table reaches its own input capacitance (fan-out
+    one of its own kind) as x1's does."""
+    s = s or load()
+    drive = int(cell_datasheet(cell)["drive"])
+    return [float(x) * drive for x in s["bench"]["load_index_ff"]]
+
+
 class NoKit(RuntimeError):
     pass
 

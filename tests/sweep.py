@@ -47,6 +47,13 @@ def _grid_pick(rng, lo, hi, step):
     return None if a > b else rng.randint(a, b) * step
 
 
+def _half(lo, hi, k):
+    """Set k draws from the lower half of [lo, hi] when k is even, the upper half when odd: every
+    parameter reaches both halves of its range in any count >= 2 (a cell's stream alone might not)."""
+    mid = (lo + hi) // 2
+    return (lo, mid) if k % 2 == 0 else (mid, hi)
+
+
 def draw(cell, rng, count=COUNT):
     """`count` override dicts (every sized parameter of the cell given as a string)."""
     names = prims.sized(cell)
@@ -54,7 +61,7 @@ def draw(cell, rng, count=COUNT):
     groups = prims.finger_groups(cell)
     grouped = {f"{pre}{k}" for pre, _ in groups for k in ("w", "ng")}
     out = []
-    for _ in range(count):
+    for k in range(count):
         vals = {}
         for pre, fprim in groups:
             wd, nd = names[f"{pre}w"], names[f"{pre}ng"]
@@ -73,9 +80,9 @@ def draw(cell, rng, count=COUNT):
             if n in grouped:
                 continue
             if d["kind"] == "length":
-                vals[n] = prims.fmt_um(_grid_pick(rng, prims.nm(d["min"]), prims.nm(d["max"]), gr))
+                vals[n] = prims.fmt_um(_grid_pick(rng, *_half(prims.nm(d["min"]), prims.nm(d["max"]), k), gr))
             else:
-                vals[n] = str(_grid_pick(rng, int(d["min"]), int(d["max"]), 2 if d.get("even") else 1))
+                vals[n] = str(_grid_pick(rng, *_half(int(d["min"]), int(d["max"]), k), 2 if d.get("even") else 1))
         out.append({n: vals[n] for n in names})  # in declaration order
     return out
 

@@ -1,4 +1,5 @@
-"""The independent comparisons of run_bench can fail: a factor 2 and a rise/fall swap are caught.
+"""The independent comparisons of run_bench can fail: a factor 2 and a rise/fall swap are caught
+(fan-out one and four); the delay methods at a stated polarity; the function check's verdict.
 
 Synthetic waveforms with known, unequal rise and fall delays; no kit needed.
 """
@@ -59,6 +60,24 @@ class DelayMethods(unittest.TestCase):
             self.assertAlmostEqual(m["rise"][0], RISE, places=6)
             self.assertAlmostEqual(m["fall"][0], FALL, places=6)
 
+    def test_polarity(self):
+        """An inverting stage (outputs crossed): found at polarity -1 (rise = the output's rising
+        edge, after the input's fall), by either method; not found at +1; found at 0."""
+        t, ip, in_, op, on = synthetic()
+        mid = (VDD - SWING / 2, VDD - SWING / 2)
+        for m in (measure.diff_delays(t, ip, in_, on, op, -1),
+                  measure.se_delays(t, ip, in_, on, op, mid, mid, -1)):
+            self.assertAlmostEqual(m["rise"][0], FALL, places=6)
+            self.assertAlmostEqual(m["fall"][0], RISE, places=6)
+        for m in (measure.diff_delays(t, ip, in_, on, op, 1),
+                  measure.se_delays(t, ip, in_, on, op, mid, mid, 1)):
+            self.assertEqual((m["rise"], m["fall"]), ([], []))
+        for a, b in ((op, on), (on, op)):
+            m = measure.diff_delays(t, ip, in_, a, b, 0)
+            self.assertEqual(rounded(sorted(m["rise"] + m["fall"])), rounded([RISE, FALL]))
+        with self.assertRaises(ValueError):
+            measure.diff_delays(t, ip, in_, op, on, 2)
+
     def test_xcorr_finds_a_shift(self):
         bits = prbs.spec_bits()
         ui = 100.0
@@ -67,6 +86,11 @@ class DelayMethods(unittest.TestCase):
         a = np.interp(t, pts[:, 0], pts[:, 1])
         b = np.interp(t - 17.3, pts[:, 0], pts[:, 1])
         self.assertAlmostEqual(measure.xcorr_delay(t, a, b, 0.5, ui), 17.3, delta=0.3)
+
+
+def rounded(values):
+    """The values rounded to 1e-6 (what the synthetic delays are exact to)."""
+    return [round(v, 6) for v in values]
 
 
 class IndependentChecksFail(unittest.TestCase):
@@ -79,11 +103,13 @@ class IndependentChecksFail(unittest.TestCase):
                       "mean": 0.5 * (d["rise"][0] + d["fall"][0])}
         self.se = {"rise": s["rise"][0], "fall": s["fall"][0]}
         self.xc = self.delay["mean"]
+        self.fo4 = {k: 2.5 * v for k, v in self.delay.items()}
+        self.fo4_se = {k: 2.5 * v for k, v in self.se.items()}
         self.swing, self.tail_ua, self.r_d = 0.38, 270.0, 0.38 / 270e-6 * 1.02
 
     def checks(self, **kw):
         a = dict(swing=self.swing, tail_ua=self.tail_ua, r_d=self.r_d, delay_ps=self.delay,
-                 delay_se=self.se, delay_xcorr=self.xc)
+                 delay_se=self.se, delay_xcorr=self.xc, fo4_ps=self.fo4, fo4_se=self.fo4_se)
         a.update(kw)
         return run_bench.independent_checks(**a)
 
@@ -107,6 +133,20 @@ class IndependentChecksFail(unittest.TestCase):
         self.assertIn("delay mean: edges vs PRBS cross-correlation", f)
         self.assertTrue(self.failed(self.checks(delay_xcorr=2 * self.xc)))
 
+    def test_fo4_factor_two_and_swap_caught(self):
+        f = self.failed(self.checks(fo4_ps={k: 2 * v for k, v in self.fo4.items()}))
+        self.assertEqual(f, ["delay fo4 rise: differential vs single-ended",
+                             "delay fo4 fall: differential vs single-ended"])
+        f = self.failed(self.checks(fo4_ps={"rise": self.fo4["fall"], "fall": self.fo4["rise"],
+                                            "mean": self.fo4["mean"]}))
+        self.assertIn("delay fo4 rise: differential vs single-ended", f)
+        # just past and just inside the limit on the fan-out-four rise
+        lim = run_bench.limits.spec_limit("indep_delay_rel").hi
+        for where, k in (("past", 1 + lim * (1 + 1e-6)), ("inside", 1 + lim * (1 - 1e-6))):
+            fo4 = dict(self.fo4, rise=self.fo4_se["rise"] * k)
+            f = self.failed(self.checks(fo4_ps=fo4))
+            self.assertEqual(f, ["delay fo4 rise: differential vs single-ended"] if where == "past" else [])
+
     def test_rise_fall_swap_caught(self):
         swapped = {"rise": self.delay["fall"], "fall": self.delay["rise"], "mean": self.delay["mean"]}
         f = self.failed(self.checks(delay_ps=swapped))
@@ -121,6 +161,23 @@ class IndependentChecksFail(unittest.TestCase):
         se = {"rise": s["rise"][0] if s["rise"] else float("nan"),
               "fall": s["fall"][0] if s["fall"] else float("nan")}
         self.assertTrue(self.failed(self.checks(delay_se=se)))
+
+
+class FunctionVerdict(unittest.TestCase):
+    """run_bench.function_check: ok only with no wrong one-stage bit; the message says why."""
+
+    def test_verdicts(self):
+        ok = run_bench.function_check("c", "non-inverting", 5.0,
+                                      {"stage_bits_wrong": 0, "stage_first_wrong": None}, 254)
+        self.assertTrue(ok["ok"])
+        one = run_bench.function_check("c", "non-inverting", 5.0,
+                                       {"stage_bits_wrong": 1, "stage_first_wrong": 17}, 254)
+        self.assertFalse(one["ok"])
+        self.assertIn("first at bit 17", one["message"])
+        inv = run_bench.function_check("c", "non-inverting", 5.0,
+                                       {"stage_bits_wrong": 254, "stage_first_wrong": 0}, 254)
+        self.assertFalse(inv["ok"])
+        self.assertIn("the cell is inverting", inv["message"])
 
 
 if __name__ == "__main__":

@@ -60,6 +60,28 @@ class LimitsCoverEveryKey(unittest.TestCase):
         with self.assertRaises(ValueError):
             limits.parse_datasheet_table({"swing_v": [0.5, 0.4]}, "t")
 
+    def test_polarity_stated_and_read(self):
+        """Every datasheet states a polarity the benches know; any other word is an error."""
+        for ds in sorted((ROOT / "cells").glob("*/datasheet.toml")):
+            p = limits.stated_polarity(ds.parent.name)
+            self.assertIn(limits.polarity_sign(p), (1, -1))
+        self.assertEqual(limits.polarity_sign("non-inverting"), 1)
+        self.assertEqual(limits.polarity_sign("inverting"), -1)
+        for bad in ("buffer", "Non-inverting", "", None, 1):
+            with self.assertRaises(ValueError):
+                limits.polarity_sign(bad)
+
+    def test_new_figures_read_from_results(self):
+        r = {"delay_ps": {"rise": 10.0, "fall": 12.0, "mean": 11.0},
+             "delay_fo4_ps": {"rise": 30.0, "fall": 28.0, "mean": 29.0}, "power_uw": 321.0}
+        self.assertEqual(limits.figure_value(r, "fo4_delay_ps"), 30.0)     # the worse edge
+        self.assertEqual(limits.figure_value(r, "power_uw"), 321.0)
+        self.assertIsNone(limits.figure_value({}, "fo4_delay_ps"))
+        unit = {"delay_ps": {"rise": 11.0, "fall": 11.5, "mean": 11.25}}
+        self.assertAlmostEqual(limits.delay_vs_unit(r, unit), 12.0 / 11.5)
+        self.assertIsNone(limits.delay_vs_unit(r, None))
+        self.assertIsNone(limits.delay_vs_unit({}, unit))
+
     def test_missing_or_bad_values_fail(self):
         lim = limits.Limit("x", 0.0, 1.0, "t")
         for v in (None, float("nan"), float("inf"), "abc", True):

@@ -1,39 +1,50 @@
-"""The block gate (signoff/block/run_block.py, `make block`): it passes on the cell as built, and
-real flow runs with a damaged cell LEF fail at the gate that names the damage.
+"""The block gate (signoff/block/run_block.py, `make block`): it passes on the cells as built, and
+runs with a damaged view fail at the gate that names the damage.
 
 - test_1_gate_passes: the gate's run in build/block/main (made by `make block`, or here when
-  missing or older than its inputs) passed every gate: flow, route, power, nobuf, crossing, drc, lvs.
-- test_2_no_obs_fails_at_crossing: the LEF without its OBS; the flow (from the synthesized
+  missing or older than its inputs) passed every gate: flow, route, power, sta_power, nobuf,
+  crossing, drc, lvs.
+- test_2_no_obs_fails_at_crossing: the LEFs without their OBS; the flow (from the synthesized
   netlist of the main run) routes foreign nets over the cells and the crossing check fails.
-- test_3_no_vdd_fails_at_power_or_lvs: the LEF without PIN VDD; the gates flow, route, power, lvs
+- test_3_no_vdd_fails_at_power_or_lvs: the LEFs without PIN VDD; the gates flow, route, power, lvs
   run (nobuf, crossing and drc skipped to keep it cheap) and the first failure is power or lvs.
+- test_4_no_power_fails_at_sta_power: sta_power.py alone on the main run's final netlist, with
+  the static power taken out of one master's Liberty: report_power gives that cell 0 W.
+- test_5_gds_clash_fails_at_flow: two masters' GDS defining a subcell of the same name (the
+  flow's merge would make one cell of them): the driver stops at flow before running ORFS.
 - test_0_nokit: without the kit the driver prints `nokit` and fails.
-- small: lef_variant removes exactly one block and refuses a LEF without it.
+- small: lef_variant removes exactly one block and refuses a LEF without it; sta_power's
+  Liberty reading and comparison one step past REL_TOL either way.
 Run: $PYTHON_EXE -m unittest discover -s tests -p test_block.py -v   (from the repo root)
 """
 import hashlib
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
+import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff" / "block"))
 import lef_variant  # noqa: E402
+import run_block  # noqa: E402
+import sta_power  # noqa: E402
 
 DRIVER = ROOT / "signoff" / "block" / "run_block.py"
 # The runs' folders: build/block/{main,no_obs,no_vdd,test_nokit} (PITAIL_BLOCK_WORK moves them).
 WORK = pathlib.Path(os.environ.get("PITAIL_BLOCK_WORK", ROOT / "build" / "block"))
 MAIN = WORK / "main"
-CELL = "cml_buf_x1"
-# The cell's views: the build's (as `make block` uses them); PITAIL_BLOCK_LEF / _GDS / _CDL point
-# the tests at other files (a candidate LEF, say).
-LEF = pathlib.Path(os.environ.get("PITAIL_BLOCK_LEF", ROOT / "build" / "cells" / CELL / f"{CELL}.lef"))
-GDS = pathlib.Path(os.environ.get("PITAIL_BLOCK_GDS", ROOT / "build" / "cells" / CELL / f"{CELL}.gds"))
-CDL = pathlib.Path(os.environ.get("PITAIL_BLOCK_CDL", ROOT / "cells" / CELL / f"{CELL}.cdl"))
-INPUTS = [LEF, GDS, ROOT / "views" / f"{CELL}_typ.lib", CDL,
+MASTERS = run_block.CML_MASTERS
+# The cells' views, one per master: the build's and the committed Liberty (as `make block` uses
+# them); PITAIL_BLOCK_LEF / _GDS / _LIB / _CDL (space-separated, one file per master) point the
+# tests at other files (candidate LEFs, say).
+VIEWS = {v: [pathlib.Path(p) for p in os.environ[f"PITAIL_BLOCK_{v.upper()}"].split()]
+         if os.environ.get(f"PITAIL_BLOCK_{v.upper()}") else paths
+         for v, paths in run_block.default_views(ROOT).items()}
+INPUTS = [*(p for paths in VIEWS.values() for p in paths),
           *sorted((ROOT / "tests" / "cases" / "block").glob("*")),
           *sorted((ROOT / "signoff" / "block").glob("*.py")), *sorted((ROOT / "signoff" / "block").glob("*.tcl"))]
 
@@ -59,13 +70,25 @@ def driver(*args, env=None):
 
 
 def cell_args():
-    return ["--lef", LEF, "--gds", GDS, "--lib", ROOT / "views" / f"{CELL}_typ.lib",
-            "--cdl", CDL]
+    return [a for v, paths in VIEWS.items() for a in (f"--{v}", *paths)]
+
+
+def results():
+    return MAIN / "results" / "ihp-sg13g2" / "block" / "base"
 
 
 def synth_netlist():
-    v = MAIN / "results" / "ihp-sg13g2" / "block" / "base" / "1_2_yosys.v"
+    v = results() / "1_2_yosys.v"
     return ["--synth-netlist", v] if v.is_file() else []
+
+
+def no_power(text):
+    """A Liberty text without its static power (cell_leakage_power, leakage_power groups)."""
+    out, n = re.subn(r"^\s*cell_leakage_power\s*:[^;]*;\n|^\s*leakage_power\s*\(\s*\)\s*\{[^}]*\}\n", "",
+                     text, flags=re.M)
+    if n == 0:
+        raise AssertionError("no static power in the Liberty to take out")
+    return out
 
 
 def kit_present():
@@ -100,6 +123,68 @@ class Small(unittest.TestCase):
             lef_variant.damage(self.LEF, "no-vdd", "other")
 
 
+class SmallPower(unittest.TestCase):
+    """sta_power.static_power and compare, without OpenSTA."""
+    LIB = ('library (l) {\n  leakage_power_unit : "1nW";\n  cell (c) {\n%s  }\n}\n')
+
+    def static(self, body, unit_line=None):
+        text = self.LIB % body
+        if unit_line is not None:
+            text = text.replace('  leakage_power_unit : "1nW";\n', unit_line)
+        with tempfile.TemporaryDirectory() as d:
+            p = pathlib.Path(d) / "c.lib"
+            p.write_text(text)
+            return sta_power.static_power(p, "c")
+
+    def test_units_and_both_forms(self):
+        w, why = self.static("    cell_leakage_power : 360000;\n")
+        self.assertIsNone(why)
+        self.assertAlmostEqual(w, 360e-6, delta=1e-12)
+        w, why = self.static("    leakage_power () {\n      value : 360000000;\n    }\n",
+                             '  leakage_power_unit : "1pW";\n')
+        self.assertIsNone(why)
+        self.assertAlmostEqual(w, 360e-6, delta=1e-12)
+
+    def test_no_power_no_unit(self):
+        self.assertIsNone(self.static("")[0])
+        self.assertIsNone(self.static("    cell_leakage_power : 0;\n")[0])
+        self.assertIsNone(self.static("    cell_leakage_power : 1;\n", "")[0])
+
+    def test_groups_against_cell_value_one_step_past(self):
+        body = "    cell_leakage_power : 1000000;\n    leakage_power () {\n      value : %s;\n    }\n"
+        self.assertIsNone(self.static(body % "1000000.9")[1])     # 0.9e-6 relative
+        self.assertIsNotNone(self.static(body % "1000001.1")[1])  # 1.1e-6 relative
+
+    def test_conditional_groups_average_to_cell_value(self):
+        body = ('    cell_leakage_power : 360000000;\n'
+                '    leakage_power () {\n      value : 361800000;\n      when : "inp&!inn";\n    }\n'
+                '    leakage_power () {\n      value : %s;\n      when : "!inp&inn";\n    }\n')
+        unit = '  leakage_power_unit : "1pW";\n'
+        w, why = self.static(body % "358200000", unit)  # bench/liberty.py's form: the mean
+        self.assertIsNone(why)
+        self.assertAlmostEqual(w, 360e-6, delta=1e-12)
+        self.assertIsNone(self.static(body % "358200648", unit)[1])     # mean 0.9e-6 above
+        self.assertIsNotNone(self.static(body % "358200792", unit)[1])  # mean 1.1e-6 above
+        mixed = body.replace('      when : "!inp&inn";\n', "")
+        self.assertIsNotNone(self.static(mixed % "358200000", unit)[1])
+        no_cell = body.replace("    cell_leakage_power : 360000000;\n", "")
+        self.assertIsNotNone(self.static(no_cell % "358200000", unit)[1])
+
+    def test_compare_one_step_past(self):
+        want = {"c": 1e-3}
+        for rel, ok in ((0.9e-6, True), (1.1e-6, False), (-0.9e-6, True), (-1.1e-6, False)):
+            got = {"c": [{"name": "u0", "internal": 0.0, "switching": 0.0, "leakage": 1e-3 * (1 + rel),
+                          "total": 1e-3 * (1 + rel)}]}
+            problems, _, _, _ = sta_power.compare(["c"], want, got, 1)
+            self.assertEqual(problems == [], ok, (rel, problems))
+        got = {"c": [{"name": "u0", "internal": 0.0, "switching": 0.0, "leakage": 0.0, "total": 0.0}]}
+        self.assertTrue(sta_power.compare(["c"], {"c": None}, got, 1)[0])
+        self.assertTrue(sta_power.compare(["c"], want, {"c": []}, 1)[0])
+        ok = {"c": [{"name": "u0", "internal": 0.0, "switching": 0.0, "leakage": 1e-3, "total": 1e-3}]}
+        self.assertFalse(sta_power.compare(["c"], want, ok, 1)[0])
+        self.assertTrue(sta_power.compare(["c"], want, ok, 2)[0])  # fewer instances than --min-insts
+
+
 class BlockGate(unittest.TestCase):
     def test_0_nokit(self):
         env = dict(os.environ, PDK_ROOT="/nonexistent-pdk")
@@ -117,17 +202,16 @@ class BlockGate(unittest.TestCase):
             ok.stat().st_mtime >= p.stat().st_mtime for p in INPUTS if p.exists())
         if fresh:  # and made from these very views
             used = json.loads(summary.read_text()).get("inputs", {})
-            now = {"lef": LEF, "gds": GDS, "cdl": CDL}
-            fresh = all(used.get(k, {}).get("sha256") == hashlib.sha256(p.read_bytes()).hexdigest()
-                        for k, p in now.items() if p.is_file())
+            fresh = all([u.get("sha256") for u in used.get(v, [])] ==
+                        [hashlib.sha256(p.read_bytes()).hexdigest() if p.is_file() else None for p in paths]
+                        for v, paths in VIEWS.items())
         if not fresh:
             rc, text, gates, failed = driver("--work", MAIN, *cell_args())
             self.assertEqual(rc, 0, text)
             ok.touch()
         s = json.loads(summary.read_text())
         self.assertIsNone(s["failed"], s)
-        self.assertEqual(sorted(g for g, v in s["gates"].items() if v["pass"]),
-                         sorted(["flow", "route", "power", "nobuf", "crossing", "drc", "lvs"]), s)
+        self.assertEqual(sorted(g for g, v in s["gates"].items() if v["pass"]), sorted(run_block.GATES), s)
 
     def test_2_no_obs_fails_at_crossing(self):
         if not kit_present():
@@ -148,6 +232,50 @@ class BlockGate(unittest.TestCase):
         self.assertEqual(rc, 1, text)
         self.assertIn(failed, ("power", "lvs"), text)
         self.assertTrue(gates.get("flow") and gates.get("route"), text)
+
+    def test_4_no_power_fails_at_sta_power(self):
+        if not kit_present():
+            self.fail("nokit: PDK_ROOT has no ihp-sg13g2")
+        netlist = results() / "6_final.v"
+        self.assertTrue(netlist.is_file(), f"no {netlist}: test_1 makes it")
+        libs = list(VIEWS["lib"])
+        work = WORK / "no_power"
+        work.mkdir(parents=True, exist_ok=True)
+        i = MASTERS.index("cml_buf_x2")  # the middle of the chain; the others keep their power
+        libs[i] = work / f"{MASTERS[i]}_typ_no_power.lib"
+        libs[i].write_text(no_power(VIEWS["lib"][i].read_text()))
+        kit_lib = run_block.kit_lib(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2")
+        p = subprocess.run([python(), str(ROOT / "signoff" / "block" / "sta_power.py"), "--netlist", str(netlist),
+                            "--top", run_block.TOP, "--kit-lib", str(kit_lib), "--lib", *map(str, libs),
+                            "--masters", *MASTERS, "--min-insts", str(run_block.N_CML), "--out", str(work / "run")],
+                           cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                           stdin=subprocess.DEVNULL)
+        self.assertEqual(p.returncode, 1, p.stdout)
+        self.assertTrue(p.stdout.strip().splitlines()[-1].startswith("FAIL sta_power: "), p.stdout)
+        self.assertRegex(p.stdout, r"u_buf1 \(cml_buf_x2\): report_power 0\.000000e\+00 W", p.stdout)
+
+    def test_5_gds_clash_fails_at_flow(self):
+        if not kit_present():
+            self.fail("nokit: PDK_ROOT has no ihp-sg13g2")
+        import klayout.db as db
+        work = WORK / "gds_clash"
+        work.mkdir(parents=True, exist_ok=True)
+        gds = []
+        for i, m in enumerate(MASTERS):  # each its own top cell; the first two share a subcell name
+            ly = db.Layout()
+            top = ly.create_cell(m)
+            sub = ly.create_cell("nmos" if i < 2 else f"{m}_nmos")
+            sub.shapes(ly.layer(1, 0)).insert(db.Box(0, 0, 100 * (i + 1), 100))
+            top.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
+            gds.append(work / f"{m}.gds")
+            ly.write(str(gds[-1]))
+        args = [a for a in cell_args()]
+        args[args.index("--gds") + 1:args.index("--gds") + 1 + len(MASTERS)] = gds
+        rc, text, gates, failed = driver("--work", work / "run", *args, "--gates", "flow")
+        self.assertEqual(rc, 1, text)
+        self.assertEqual(failed, "flow", text)
+        self.assertIn("nmos in cml_buf_x1.gds and cml_buf_x2.gds", text)
+        self.assertFalse((work / "run" / "flow.log").exists(), text)  # stopped before ORFS
 
 
 if __name__ == "__main__":

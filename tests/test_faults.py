@@ -3,6 +3,8 @@
   swap      a two-stage chain with stage 2's inp/inn driven crossed (the output inverts)  -> lvs
   cut-tail  the tail net left unrouted (the pair's sources float from the tail drain)    -> lvs
   bias      the bias rail one Metal3 track off the spec's                                -> template
+  cross     the outputs crossed (outp/outn labels and LEF pins exchanged: an inverting cell) -> lvs,
+            and on its extracted netlist the bench's single-stage function check          -> bench/function
 and, as the control, the straight chain passes LVS and DRC (abutted stages, engine-routed).
 CI's damaged copies of the cell's GDS and LEF go through their gates in test_signoff_damage.py;
 the damaged Liberty (one delay halved by signoff/damage.py) goes through the views gate here.
@@ -100,6 +102,27 @@ class PlantedFaults(unittest.TestCase):
         self.assertIn("FAIL template/bias", p.stdout)
         print(f"\nplanted fault bias rail off track: caught by template: {p.stdout.splitlines()[0]}")
 
+    def test_crossed_outputs_caught_by_lvs_and_bench_function(self):
+        """The outputs crossed in the layout (engine fault cross-outputs: the outp and outn labels
+        and LEF pins exchanged, so the cell inverts). LVS against the hand CDL fails; extracted
+        and benched, the single-stage function check fails too (two such cells in series would
+        look like a buffer: the check decodes the one cell driven by the ideal source)."""
+        out = OUT / "cross_outputs"
+        klayout("build_cell.py", cell=CELL, out=out, fault="cross-outputs")
+        gds = out / f"{CELL}.gds"
+        cdl = ROOT / "cells" / CELL / f"{CELL}.cdl"
+        ok, line = gate("lvs", "--gds", gds, "--cdl", cdl, "--top", CELL, "--out", OUT / "lvs_cross")
+        self.assertFalse(ok, "a cell with its outputs crossed passed LVS")
+        print(f"\nplanted fault cross-outputs: caught by lvs: {line}")
+        ok, line = gate("pex", "--gds", gds, "--top", CELL, "--out", OUT / "pex_cross", "--mode", "RC", "--cdl", cdl)
+        self.assertTrue(ok, line)
+        net = next((OUT / "pex_cross").rglob(f"{CELL}_k25d_pex_netlist.spice"))
+        p = run([PY, ROOT / "bench" / "run_bench.py", "--netlist", net, "--format", "spice", "--cell", CELL,
+                 "--corner", "typ", "--out", OUT / "bench_cross", "--function-only"])
+        self.assertEqual(p.returncode, 2, p.stdout[-2000:] + p.stderr[-2000:])
+        verdict = [ln for ln in p.stdout.splitlines() if ln.startswith("FAIL bench/function")]
+        self.assertTrue(verdict, "the bench did not name its function check:\n" + p.stdout[-2000:])
+        print(f"planted fault cross-outputs: caught by bench/function: {verdict[0]}")
 
     def test_liberty_delay_halved_caught_by_views_regen(self):
         lib = ROOT / "views" / f"{CELL}_typ.lib"

@@ -8,10 +8,14 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
 sys.path.insert(0, str(ROOT / "signoff"))
+sys.path.insert(0, str(ROOT / "bench"))
+import datasheet  # noqa: E402
 import pitail_spec as spec  # noqa: E402
 import reports_check as rc  # noqa: E402
 
-HEAD = "cell\tcorner\tswing_v\ttail_ua\tdelay_ps\tmax_rate_gbps\teye_at_max\tarea_um2\n"
+HEAD = "\t".join(datasheet.COLUMNS) + "\n"
+# one row in the order of datasheet.COLUMNS, the fan-out-one delay left to fill in
+ROW = ["c", "typ", "0.3773", "264.8", "317.8", "{delay}", "55.12", "1.000", "15", "0.628", "54.432"]
 
 
 class ReportsGate(unittest.TestCase):
@@ -25,7 +29,7 @@ class ReportsGate(unittest.TestCase):
         return str(p)
 
     def sheet(self, delay):
-        return HEAD + f"c\ttyp\t0.3773\t264.8\t{delay:.4f}\t15\t0.628\t54.432\n"
+        return HEAD + "\t".join(ROW).format(delay=f"{delay:.4f}") + "\n"
 
     def test_datasheet_tolerance(self):
         old = self.write("old.tsv", self.sheet(22.40))
@@ -35,6 +39,12 @@ class ReportsGate(unittest.TestCase):
         self.assertEqual(rc.compare_datasheet(old, inside, self.rel), [])
         self.assertTrue(rc.compare_datasheet(old, past, self.rel))
         self.assertTrue(rc.compare_datasheet(old, below, self.rel))
+
+    def test_columns_differ(self):
+        old = self.write("old.tsv", self.sheet(22.40))
+        fewer = self.write("fewer.tsv", "\n".join("\t".join(ln.split("\t")[:-1])
+                                                   for ln in self.sheet(22.40).splitlines()) + "\n")
+        self.assertTrue(rc.compare_datasheet(old, fewer, self.rel))
 
     def test_unmet_rows(self):
         head = "# cell\tcorner\tfigure\tstated\tmeasured\n"

@@ -105,6 +105,27 @@ class Abut(unittest.TestCase):
         self.assertTrue(line.startswith("FAIL abut:"), line)
         self.assertIn("M2.b", line)
 
+    def test_two_cells_side_by_side_fail_where_each_abuts_itself(self):
+        """abut with several cells: Metal2 0.05 um inside the right edge of one drive and inside
+        the left edge of another: each abuts itself (the Metal2 meets the other, empty, edge),
+        side by side they are 0.10 um apart: the mixed array fails M2.b."""
+        import klayout.db as db
+        subjects = []
+        for name, side in (("cml_buf_x1", "right"), ("cml_buf_x2", "left")):
+            s = ts.cell_subject(name)
+            ly, cell = g.read_layout(s["gds"], s["top"])
+            box = g.outline(ly, cell)
+            x0 = box.right - 0.25 if side == "right" else box.left + 0.05
+            cell.shapes(ly.layer(*g.layer("Metal2"))).insert(db.DBox(x0, 1.0, x0 + 0.2, 2.0))
+            gds = DIR / f"mix_{name}.gds"
+            ly.write(str(gds))
+            subjects.append((gds, s["top"]))
+        rc, text, line = ts.gate("abut.py", "--gds", *[s[0] for s in subjects], "--top", *[s[1] for s in subjects],
+                                 "--out", DIR / "mix_abut.gds", "--top2", "mix_abut", "--drc-out", DIR / "mix_abut_drc")
+        self.assertEqual(rc, 1, text)
+        self.assertTrue(line.startswith("FAIL abut:"), line)
+        self.assertIn("M2.b", line)
+
 
 class Xor(unittest.TestCase):
     def test_kit_cell_is_caught(self):

@@ -191,12 +191,12 @@ class SdcMatchesSpec(unittest.TestCase):
 # ---------------------------------------------------------------------------------- Liberty
 
 HEADER_CORNER = re.compile(r"^ \* Pitail (\S+), corner (\S+): (\S+), (\S+), (\S+) C, VDD (\S+) V\.$", re.M)
-HEADER_IREF = re.compile(r"^ \* fed with (\S+) uA \(spec bias\.iref_ua\)\.$", re.M)
+HEADER_IREF = re.compile(r"^ \*.* fed with (\S+) uA \(spec bias\.iref_ua\)\.$", re.M)
 HEADER_DELAY = re.compile(r"^ \*\s+delay:\s+input and output at (\S+) of the swing", re.M)
 HEADER_SLEW = re.compile(r"^ \*\s+transition:\s+(\S+) -> (\S+) of the swing", re.M)
 
 
-def _index_misses(where, group, ps, ff, s, misses):
+def _index_misses(where, group, ps, ff, s, misses, cell):
     b = s["bench"]
     for attr, unit, key in (("index_1", ps, "slew_index_ps"), ("index_2", ff, "load_index_ff")):
         raw = group.attr(attr)
@@ -204,7 +204,7 @@ def _index_misses(where, group, ps, ff, s, misses):
             misses.append(f"{where}: no {attr}")
             continue
         got = [x * unit for x in liberty.floats(raw)]
-        want = [float(x) for x in b[key]]
+        want = [float(x) for x in b[key]] if key == "slew_index_ps" else spec.load_index_ff(cell, s)
         if len(got) != len(want) or not all(close(g, w) for g, w in zip(got, want)):
             misses.append(f"{where}: {attr} {got} vs spec bench.{key} {want}")
 
@@ -282,19 +282,19 @@ def liberty_misses(text, cell, corner, s):
     if not templates:
         misses.append("no lu_table_template")
     for t in templates:
-        _index_misses(f"lu_table_template({t.args[0]})", t, ps, ff, s, misses)
+        _index_misses(f"lu_table_template({t.args[0]})", t, ps, ff, s, misses, cell)
     n_tables = 0
     for cg in lib.find("cell"):
         for p in cg.find("pin"):
             if p.attr("direction") == "output":
                 mc = p.attr("max_capacitance")
                 eq(f"pin {p.args[0]} max_capacitance", None if mc is None else float(mc) * ff,
-                   max(float(x) for x in s["bench"]["load_index_ff"]))
+                   max(spec.load_index_ff(cell, s)))
             for tg in p.find("timing"):
                 for tab in liberty.TABLES:
                     for g in tg.find(tab):
                         n_tables += 1
-                        _index_misses(f"{p.args[0]}<-{tg.attr('related_pin')} {tab}", g, ps, ff, s, misses)
+                        _index_misses(f"{p.args[0]}<-{tg.attr('related_pin')} {tab}", g, ps, ff, s, misses, cell)
     if n_tables == 0:
         misses.append("no timing table")
     return misses
@@ -572,7 +572,7 @@ def record_misses(rec, corner, s, kind):
     if kind == "char":
         want.update(mos=c["mos"], res=c["res"], rc=c["rc"], vss=float(s["supply"]["vss"]),
                     slew_index_ps=[float(x) for x in s["bench"]["slew_index_ps"]],
-                    load_index_ff=[float(x) for x in s["bench"]["load_index_ff"]])
+                    load_index_ff=spec.load_index_ff(rec["cell"], s))
     for k, v in want.items():
         got = rec.get(k)
         if isinstance(v, str):
@@ -937,9 +937,9 @@ class LimitsReadFromSpec(unittest.TestCase):
             self.assertEqual(tolerance_literals(src, values), [], src)
         # a limit file with a changed value: a literal equal to the new value is then found
         s = copy.deepcopy(SPEC)
-        s["limits"]["views_rel"] = 0.02
-        self.assertTrue(tolerance_literals("tol = 0.02 * abs(ref)\n", limit_values(s)))
-        self.assertFalse(tolerance_literals("tol = 0.02 * abs(ref)\n", values))
+        s["limits"]["views_rel"] = 0.07
+        self.assertTrue(tolerance_literals("tol = 0.07 * abs(ref)\n", limit_values(s)))
+        self.assertFalse(tolerance_literals("tol = 0.07 * abs(ref)\n", values))
         # a limit no code reads
         s = copy.deepcopy(SPEC)
         s["limits"]["views_rel_ps"] = 0.3

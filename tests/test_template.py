@@ -230,3 +230,44 @@ class TemplateLimits(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TemplateWiderDrive(unittest.TestCase):
+    """cml_buf_x2: its pair reaches past the spec's pin tracks, so the engine moves all four
+    stripes outward by one common count of tracks. That passes; one stripe moved a track back
+    inward (the others left where they are) fails `pins`."""
+    WIDE = "cml_buf_x2"
+
+    @classmethod
+    def setUpClass(cls):
+        spec.require_kit()
+        cls.gds = ROOT / "build" / "cells" / cls.WIDE / f"{cls.WIDE}.gds"
+        cls.lef = ROOT / "build" / "cells" / cls.WIDE / f"{cls.WIDE}.lef"
+        if not cls.gds.exists():
+            raise AssertionError(f"{cls.gds} missing: run `make` first")
+        OUT.mkdir(parents=True, exist_ok=True)
+        cls.tp = spec.load()["template"]
+
+    def stripe_x(self, ly, top, net):
+        texts = [s for s in top.shapes(ly.find_layer(10, 25)).each() if s.is_text() and s.text.string == net]
+        return texts[0].text.x
+
+    def test_shifted_pins_pass_and_one_moved_back_fails(self):
+        self.assertEqual(template.check(str(self.gds), self.WIDE, str(self.lef)), {})
+        ly = db.Layout()
+        ly.read(str(self.gds))
+        top = ly.cell(self.WIDE)
+        bnd = [s.bbox() for s in top.shapes(ly.find_layer(189, 4)).each()][0]
+        x = self.stripe_x(ly, top, "outp")
+        shift = (x - bnd.width() // 2) // nm(self.tp["x_pitch"]) - self.tp["pins"]["outp"]
+        self.assertGreater(shift, 0, "cml_buf_x2's stripes are where the spec's tracks are: no shifted case")
+        sel = lambda s: (s.is_text() and s.text.string == "outp") or (  # noqa: E731
+            not s.is_text() and s.bbox().center().x == x and s.bbox().height() > 2000)
+        for lay in ((10, 0), (10, 2), (10, 25)):
+            li = ly.find_layer(*lay)
+            for s in list(top.shapes(li).each()):
+                if sel(s):
+                    s.transform(db.Trans(-nm(self.tp["x_pitch"]), 0))
+        out = OUT / "wide_pin_back.gds"
+        ly.write(str(out))
+        self.assertIn("pins", template.check(str(out), self.WIDE, str(self.lef)))

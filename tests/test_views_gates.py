@@ -3,7 +3,10 @@
 - views_indep passes on the committed typ and slow views and fails on damaged copies: a delay,
   a transition or a capacitance times 2 or 1/2, a swapped edge (cell_rise <-> cell_fall,
   rise_transition <-> fall_transition) on every arc, a swapped sense on every arc, the smallest-
-  and largest-load entries swapped ("min for max"), a delay halved;
+  and largest-load entries swapped ("min for max"), a delay halved, the static power times 2 or
+  1/2 (signoff/damage.py --kind libpower too), the area doubled, the two input states' powers
+  swapped (caught when the states differ by more than limits.indep_power_rel; when they do not,
+  a swap is not measurable and the test says so);
 - views_resim passes on the committed views (middle table point, arc inp->outp);
 - views_regen: the typ view regenerated is the committed one.
 Every simulation runs on the netlist the committed view names in its header (`Netlist:`).
@@ -11,7 +14,9 @@ The independent simulations run once per corner (setUpClass); each damaged copy 
 against them. Run folders: build/tests_views/.
 """
 import pathlib
+import subprocess
 import sys
+import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -108,6 +113,49 @@ class IndependentGate(unittest.TestCase):
             for arc in ARCS:
                 with self.subTest(corner=corner, arc=arc):
                     self.assert_caught(corner, "scale", "cell_rise", arc=arc, table="cell_rise", factor=0.5)
+
+    def test_power_factor_two(self):
+        for corner in CORNERS:
+            for f in (2.0, 0.5):
+                with self.subTest(corner=corner, factor=f):
+                    bad = vl.damage(self.text[corner], CELL, "scale_power", factor=f)
+                    m = [x for x in self.misses(corner, bad) if "leakage" in x]
+                    self.assertEqual(len(m), 3, m)      # cell_leakage_power and both states
+
+    def test_power_halved_by_damage_tool(self):
+        with tempfile.TemporaryDirectory() as t:
+            for corner in CORNERS:
+                with self.subTest(corner=corner):
+                    bad = pathlib.Path(t) / f"halved_{corner}.lib"
+                    r = subprocess.run([sys.executable, str(ROOT / "signoff" / "damage.py"), "--kind", "libpower",
+                                        "--lib", str(vl.lib_path(CELL, corner)), "--out", str(bad)],
+                                       capture_output=True, text=True)
+                    self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+                    m = self.misses(corner, bad.read_text())
+                    self.assertEqual(len(m), 3, m)
+                    self.assertTrue(all("leakage" in x for x in m), m)
+
+    def test_area_doubled(self):
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                m = self.misses(corner, vl.damage(self.text[corner], CELL, "scale_area", factor=2.0))
+                self.assertEqual(len(m), 1, m)
+                self.assertTrue(m[0].startswith("area"), m)
+
+    def test_swapped_states(self):
+        rel = vl.limits()["indep_power_rel"]
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                p = self.sim[corner]["power_uw"]
+                a, b = p["inp&!inn"], p["!inp&inn"]
+                d = abs(a - b) / max(a, b)
+                m = self.misses(corner, vl.damage(self.text[corner], CELL, "swap_power"))
+                if d > 2 * rel:
+                    self.assertTrue(any("leakage_power when" in x for x in m), m)
+                elif d < rel / 2:
+                    print(f"\n{CELL} {corner}: the input states' powers differ by {d:.2e} relative, inside "
+                          f"indep_power_rel {rel:g}: a swap is not measurable", file=sys.stderr)
+                    self.assertEqual(m, [])
 
 
 class ResimGate(unittest.TestCase):

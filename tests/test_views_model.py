@@ -6,6 +6,12 @@
   its delays equal the Liberty look-up at spec [sta]; a changed delay is caught;
 - Icarus runs the view: an edge comes out with the arc's delay; the PRBS7 comes back bit for
   bit, and a bits file with one bit flipped fails signoff/views_bits.py;
+- one stage at the stated polarity (issue 7): the cell model with outp / outn exchanged
+  (tests/cases/views/) fails views_bits (an inverting model; two stages of it give the PRBS back,
+  which is why the old two-copy decoding passed it) and views_verilog --check (assigns or port
+  list); edges 1 fs early or late, the inn arc unused, x held instead of x out fail
+  views_verilog's function check; a true inverting model passes it only when inverting is stated;
+  the x2 / x4 models are x1's with the name;
 - signoff/sta.sdc: regenerated it is the committed file, its values are spec [sta] (converted to
   ns / pF); a changed period is caught;
 - OpenSTA reads both Liberty views (arc count, senses, delays = tables at the SDC point); a
@@ -19,6 +25,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))
@@ -32,6 +39,14 @@ import prbs  # noqa: E402
 CELL = "cml_buf_x1"
 CORNERS = ("typ", "slow")
 VIEW = vl.VIEWS / f"{CELL}.v"
+MODEL = vl.spec.cell_dir(CELL) / f"{CELL}.v"
+CASES = ROOT / "tests" / "cases" / "views"
+# must-fail case file: (the model's text, the case's); the case is the model with this one change
+SWAPPED = {
+    "cml_buf_x1_assigns_swapped.v": ("  assign outp = outp_r;\n  assign outn = outn_r;\n",
+                                     "  assign outp = outn_r;\n  assign outn = outp_r;\n"),
+    "cml_buf_x1_ports_swapped.v": ("module cml_buf_x1 (inp, inn, outp, outn,", "module cml_buf_x1 (inp, inn, outn, outp,"),
+}
 
 
 def tool(name):
@@ -60,7 +75,7 @@ class LibertyViews(unittest.TestCase):
                     for tab in vl.TIME_TABLES:
                         i1, i2, vals = d[tab]
                         self.assertEqual([round(x, 9) for x in i1], s["bench"]["slew_index_ps"])
-                        self.assertEqual([round(x, 9) for x in i2], s["bench"]["load_index_ff"])
+                        self.assertEqual([round(x, 9) for x in i2], vl.spec.load_index_ff(CELL, s))
                         self.assertTrue(all(v > 0 for row in vals for v in row))
                 caps = vl.input_caps_ff(text, CELL)
                 self.assertEqual(set(caps), {"inp", "inn", "vbias"})
@@ -151,6 +166,129 @@ endmodule
             r = subprocess.run(cmd + ["--out", str(t / "run2")], capture_output=True, text=True)
             self.assertNotEqual(r.returncode, 0, r.stdout)
             self.assertIn("first at bit 100", r.stdout)
+
+
+def make_view(tmp, name, model_text):
+    """A view of CELL made by views_verilog from the typ Liberty out of model_text."""
+    m = pathlib.Path(tmp) / f"{name}_model.v"
+    m.write_text(model_text)
+    v = pathlib.Path(tmp) / f"{name}.v"
+    v.write_text(views_verilog.generate(CELL, vl.lib_path(CELL, "typ"), m))
+    return v
+
+
+def case_model(name):
+    return (CASES / name).read_text().split("\n", 2)[2]    # the two comment lines off
+
+
+class OneStagePolarity(unittest.TestCase):
+    """Issue 7: a view with outp and outn exchanged passed views_bits and views_verilog."""
+
+    def setUp(self):
+        tool("iverilog")
+        tool("vvp")
+        self.rate = vl.spec.load()["bench"]["rates_gbps"][0]
+        self.bits = [str(b) for b in prbs.spec_bits()]
+
+    def test_cases_are_the_model_with_one_change(self):
+        model = MODEL.read_text()
+        for name, (old, new) in SWAPPED.items():
+            self.assertEqual(model.count(old), 1, name)
+            self.assertEqual(case_model(name), model.replace(old, new), name)
+
+    def test_swapped_views_fail_views_verilog(self):
+        with tempfile.TemporaryDirectory() as t:
+            for name in SWAPPED:
+                with self.subTest(case=name):
+                    v = make_view(t, name[:-2], case_model(name))
+                    r = subprocess.run([sys.executable, str(ROOT / "signoff" / "views_verilog.py"), "--cell", CELL,
+                                        "--check", "--view", str(v)], capture_output=True, text=True)
+                    self.assertEqual(r.returncode, 1, r.stdout + r.stderr)
+                    self.assertIn("FAIL views_verilog", r.stdout)
+                    self.assertIn("function, hooked up by position", r.stdout)
+                    self.assertEqual("hooked up by name" in r.stdout, "assigns" in name, r.stdout)
+                    self.assertNotIn(" ps in the view", r.stdout)      # the delays are right
+
+    def test_good_view_passes_views_verilog(self):
+        r = subprocess.run([sys.executable, str(ROOT / "signoff" / "views_verilog.py"), "--cell", CELL,
+                            "--check", "--view", str(VIEW)], capture_output=True, text=True)
+        self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+        self.assertIn("PASS views_verilog", r.stdout)
+        self.assertIn("(non-inverting)", r.stdout)
+
+    def test_function_check_just_past(self):
+        """views_verilog --check (function): one fs off an arc, the wrong arc, x held all fail."""
+        model = MODEL.read_text()
+        rise = "outp_r <= #(from_inp ? D_INP_OUTP_RISE : D_INN_OUTP_RISE) 1'b1;"
+        cuts = {
+            "late_1fs": (rise, rise.replace("#(from_inp ? D_INP_OUTP_RISE : D_INN_OUTP_RISE)",
+                                            "#((from_inp ? D_INP_OUTP_RISE : D_INN_OUTP_RISE) + 0.001)")),
+            "early_1fs": (rise, rise.replace("#(from_inp ? D_INP_OUTP_RISE : D_INN_OUTP_RISE)",
+                                             "#((from_inp ? D_INP_OUTP_RISE : D_INN_OUTP_RISE) - 0.001)")),
+            "inp_arc_always": ("from_inp = (inp !== last_inp);", "from_inp = 1'b1;"),
+            "x_held": ("      outp_r <= 1'bx;\n      outn_r <= 1'bx;\n", ""),
+            "unchanged": ("", ""),
+        }
+        with tempfile.TemporaryDirectory() as t:
+            for name, (old, new) in cuts.items():
+                with self.subTest(cut=name):
+                    self.assertIn(old, model)
+                    misses, _ = views_verilog.check(CELL, vl.lib_path(CELL, "typ"),
+                                                    make_view(t, name, model.replace(old, new)))
+                    if name == "unchanged":
+                        self.assertEqual(misses, [])
+                    else:
+                        self.assertTrue(misses and all(m.startswith("function") for m in misses), misses)
+
+    def test_stated_polarity_both_ways(self):
+        """A true inverting model (the two valid-state branches exchanged) passes the function
+        check only where inverting is stated; the good view only where non-inverting is."""
+        model = MODEL.read_text()
+        s1, s0 = "(inp === 1'b1 && inn === 1'b0)", "(inp === 1'b0 && inn === 1'b1)"
+        inv = model.replace(s1, "@S1@").replace(s0, s1).replace("@S1@", s0)
+        self.assertNotEqual(inv, model)
+        with tempfile.TemporaryDirectory() as t:
+            v = make_view(t, "inverting", inv)
+            self.assertNotEqual(views_verilog.function_misses(CELL, v), [])
+            with mock.patch.object(views_verilog, "polarity", return_value="inverting"):
+                self.assertEqual(views_verilog.function_misses(CELL, v), [])
+                self.assertNotEqual(views_verilog.function_misses(CELL, VIEW), [])
+        self.assertEqual(views_bits.source_bits([0, 1, 1], "inverting"), ["1", "0", "0"])
+        for c in ("cml_buf_x1", "cml_buf_x2", "cml_buf_x4"):
+            self.assertEqual(views_verilog.polarity(c), "non-inverting")
+
+    def test_inverting_model_fails_views_bits(self):
+        tag = views_bits.rate_tag(self.rate)
+        with tempfile.TemporaryDirectory() as t:
+            t = pathlib.Path(t)
+            v = make_view(t, "inverting", case_model("cml_buf_x1_assigns_swapped.v"))
+            # the old decoding (source -> driver -> DUT, two copies) gave the PRBS back: it passed
+            got, _, _ = views_bits.simulate(v, CELL, self.rate, views_bits.gatelib.run_dir(t / "two"), stages=2)
+            self.assertEqual(got, self.bits)
+            bench = t / "bench"
+            bench.mkdir()
+            cmd = [sys.executable, str(ROOT / "signoff" / "views_bits.py"), "--cell", CELL,
+                   "--rate", str(self.rate), "--bits-dir", str(bench), "--view", str(v)]
+            # analog bits of the (non-inverting) cell: both (a) and (b) miss
+            (bench / f"bits_{tag}.txt").write_text("".join(b + "\n" for b in self.bits))
+            r = subprocess.run(cmd + ["--out", str(t / "run1")], capture_output=True, text=True)
+            self.assertEqual(r.returncode, 1, r.stdout + r.stderr)
+            self.assertIn("FAIL views_bits", r.stdout)
+            self.assertIn("(a) vs the analog bits", r.stdout)
+            self.assertIn("(b) vs the source at the stated polarity (non-inverting", r.stdout)
+            # analog bits inverted as well (a cell that inverts): (a) agrees, (b) still misses
+            (bench / f"bits_{tag}.txt").write_text("".join(("1" if b == "0" else "0") + "\n" for b in self.bits))
+            r = subprocess.run(cmd + ["--out", str(t / "run2")], capture_output=True, text=True)
+            self.assertEqual(r.returncode, 1, r.stdout + r.stderr)
+            self.assertNotIn("(a) vs", r.stdout)
+            self.assertIn("(b) vs the source at the stated polarity", r.stdout)
+
+    def test_x2_x4_models_are_x1s(self):
+        model = MODEL.read_text()
+        for n in (2, 4):
+            c = f"cml_buf_x{n}"
+            self.assertEqual((vl.spec.cell_dir(c) / f"{c}.v").read_text(),
+                             model.replace("cml_buf_x1", c).replace("drive 1.", f"drive {n}."), c)
 
 
 class Sdc(unittest.TestCase):

@@ -8,6 +8,12 @@ The committed typ view is damaged in one figure at a time:
                each moved just past / just inside the limit, up and down.
   views_resim  (limits.resim_rel, limits.resim_abs_ps):  the same on the re-simulation check.
   'delay halved' copy: the views_regen gate (command line) exits non-zero.
+  power:       views_regen (limits.views_rel) and views_indep (limits.indep_power_rel, against
+               the view's own figures standing for the simulation): every leakage figure moved
+               just past / just inside the limit, up and down; 'power halved' (damage.py
+               --kind libpower) fails the views_regen command line.
+  area:        one step of the file's last decimal (1e-6 um2) fails views_regen (area must be
+               equal) and views_indep (area = LEF SIZE W x H).
 """
 import pathlib
 import subprocess
@@ -19,6 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))
 import views_lib as vl  # noqa: E402
 import views_resim  # noqa: E402
+import views_indep  # noqa: E402
 
 CELL = "cml_buf_x1"
 PAST, INSIDE = 1.01, 0.99      # multiples of a limit: just past it, just inside it
@@ -124,6 +131,73 @@ class ViewsTolerance(unittest.TestCase):
             r = subprocess.run(gate + ["--lib", str(vl.lib_path(CELL, "typ")), "--regenerated",
                                        str(vl.lib_path(CELL, "typ"))], capture_output=True, text=True)
             self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+
+    # ------------------------------------------------------------------ power and area
+    def test_regen_power(self):
+        rel = self.lim["views_rel"]
+        for sign in (+1, -1):
+            for k, fails in ((PAST, True), (INSIDE, False)):
+                f = 1 + sign * k * rel
+                bad = vl.damage(self.text, CELL, "scale_power", factor=f)
+                m = vl.compare_libs(self.text, bad)
+                with self.subTest(factor=f):
+                    self.assertEqual(len(m), 3 if fails else 0, m)
+
+    def test_power_halved_fails_the_gate(self):
+        gate = [sys.executable, str(ROOT / "signoff" / "views_regen.py")]
+        with tempfile.TemporaryDirectory() as d:
+            p = pathlib.Path(d) / "halved.lib"
+            r = subprocess.run([sys.executable, str(ROOT / "signoff" / "damage.py"), "--kind", "libpower",
+                                "--lib", str(vl.lib_path(CELL, "typ")), "--out", str(p)],
+                               capture_output=True, text=True)
+            self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+            r = subprocess.run(gate + ["--lib", str(vl.lib_path(CELL, "typ")), "--regenerated", str(p)],
+                               capture_output=True, text=True)
+            self.assertNotEqual(r.returncode, 0, r.stdout)
+            self.assertIn("FAIL views_regen", r.stdout)
+            self.assertIn("leakage", r.stdout)
+
+    def test_regen_area(self):
+        a = vl.area_um2(self.text, CELL)
+        for step in (+1e-6, -1e-6):
+            bad = self.text.replace(f"area : {a:.6f};", f"area : {a + step:.6f};")
+            self.assertNotEqual(bad, self.text)
+            self.assertEqual(len(vl.compare_libs(self.text, bad)), 1)
+
+    def view_as_sim(self):
+        """The view's own figures in the form views_indep.simulate returns (no simulation)."""
+        f = views_indep.lib_facts(self.text, CELL)
+        tables = {}
+        for (rel, pin), d in f["arcs"].items():
+            for tab in vl.TIME_TABLES:
+                key = "|".join((rel, pin, tab)) if tab.startswith("cell") else "|".join((pin, tab))
+                tables[key] = {f"{i},{j}": v for i, row in enumerate(d[tab][2]) for j, v in enumerate(row)}
+        p = vl.power_uw(self.text, CELL)
+        return {"tables": tables, "senses": {f"{r}|{q}": d["sense"] for (r, q), d in f["arcs"].items()},
+                "caps_ff": {pin: c["capacitance"] for pin, c in f["caps"].items()},
+                "power_uw": {k: v for k, v in p.items() if k != "cell"},
+                "lef_size_um": list(vl.liberty.lef_size(CELL))}
+
+    def test_indep_power(self):
+        rel = self.lim["indep_power_rel"]
+        sim = self.view_as_sim()
+        self.assertEqual(views_indep.check(self.text, CELL, sim)[0], [])
+        for sign in (+1, -1):
+            for k, fails in ((PAST, True), (INSIDE, False)):
+                f = 1 + sign * k * rel
+                bad = vl.damage(self.text, CELL, "scale_power", factor=f)
+                m = views_indep.check(bad, CELL, sim)[0]
+                with self.subTest(factor=f):
+                    self.assertEqual(len(m), 3 if fails else 0, m)
+
+    def test_indep_area(self):
+        sim = self.view_as_sim()
+        a = vl.area_um2(self.text, CELL)
+        for step in (+1e-6, -1e-6):
+            bad = self.text.replace(f"area : {a:.6f};", f"area : {a + step:.6f};")
+            m = views_indep.check(bad, CELL, sim)[0]
+            self.assertEqual(len(m), 1, m)
+            self.assertTrue(m[0].startswith("area"), m)
 
     # ------------------------------------------------------------------ views_resim tolerance
     def resim_case(self, arc, point, tab, damaged_text):

@@ -21,8 +21,11 @@
  *   capacitance: inp, inn: charge over a whole edge / swing (other input complementary),
  *                mean over the table; rise/fall: pin rising/falling. vbias: small signal
  *                (AC 1e+08 Hz at vbias = 0.7116 V); a bias pin, it does not switch.
+ *   power:       all static: VDD x the cell's own supply current (its VDD source apart from the
+ *                bias reference's), inputs at VH / VL; one leakage_power per input state (when),
+ *                cell_leakage_power = their mean. area: SIZE W x H of the committed LEF.
  * Bias in characterization: vbias from a diode-connected sg13_lv_nmos w=4u l=260n ng=2
- * fed with 300 uA (spec bias.iref_ua).
+ * (the tail of cml_buf_x1, spec bias.unit_cell) fed with 300 uA (spec bias.iref_ua).
  * Outputs carry no `function`: a differential output is not a Boolean function of one input
  * (inp = inn is not a valid state); the arcs and timing_sense give the behaviour.
  */
@@ -32,7 +35,7 @@ library (pitail_cml_buf_x1_typ) {
   voltage_unit : "1V";
   current_unit : "1uA";
   pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1nW";
+  leakage_power_unit : "1pW";
   capacitive_load_unit (1, pf);
   nom_process : 1;
   nom_voltage : 1.2;
@@ -61,6 +64,8 @@ library (pitail_cml_buf_x1_typ) {
     index_2 ("0.0020000, 0.0100000, 0.0300000");
   }
   cell (cml_buf_x1) {
+    area : 58.060800;
+    cell_leakage_power : 320391688;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -68,6 +73,14 @@ library (pitail_cml_buf_x1_typ) {
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
+    }
+    leakage_power () {
+      value : 320391688;
+      when : "inp&!inn";
+    }
+    leakage_power () {
+      value : 320391688;
+      when : "!inp&inn";
     }
     pin (inp) {
       direction : input;

@@ -10,8 +10,10 @@
 #   views-regen      LIB vs a regeneration from NETLIST at CORNER           (gate)
 #   views-resim      one arc of LIB re-simulated at one table point          (gate)
 #   views-indep      every entry type of LIB vs independent simulation       (gate)
-#   views-bits       Icarus on VIEW vs ngspice bits BENCH_DIR/bits_RATE.txt  (gate)
-#   views-check      views-sdc-check, views-verilog-check, views-sta, views-regen, views-resim,
+#   views-bits       Icarus, one instance of VIEW vs BENCH_DIR/bits_RATE.txt and the source at
+#                    the stated polarity (gate)
+#   views-check      views-sdc-check, views-verilog-check (delays and, in Icarus, the function),
+#                    views-sta, views-regen, views-resim,
 #                    views-indep for CORNER (LIB defaults to the committed view of CORNER)
 #   views-check-all  views-check for every corner in CORNERS
 #   views-test       the unit tests tests/test_views*.py

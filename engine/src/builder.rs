@@ -39,6 +39,9 @@ pub enum Fault {
     BiasOffTrack,
     /// the template v1 rails: VDD on the top edge (joined to the middle VDD rail), no tie there
     OldRails,
+    /// the outputs crossed: the last true/complement pair of output pins exchanges its labels
+    /// and LEF pins (outp named on the stripe the recipe's outn drives): the cell inverts
+    CrossOutputs,
 }
 
 /// A kit MOS seen through its measured shapes: `ng` fingers, `ng + 1` S/D columns (S at even
@@ -846,6 +849,16 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
             cands.sort_by_key(|r| (r.x0, r.y0));
             let r = *cands.first().ok_or_else(|| format!("net {net} has no Metal1 terminal to label"))?;
             pins.push(Pin { name: net.clone(), direction: "INOUT".into(), use_: "SIGNAL".into(), layer: M1.into(), rect: r });
+        }
+    }
+
+    if fault == Fault::CrossOutputs {
+        let (a, b) = plan.partners.iter().rev()
+            .find(|(a, b)| pins.iter().any(|p| &p.name == a && p.direction == "OUTPUT") && pins.iter().any(|p| &p.name == b))
+            .cloned()
+            .ok_or("fault cross-outputs: the recipe has no output partner pins")?;
+        for pin in pins.iter_mut() {
+            pin.name = if pin.name == a { b.clone() } else if pin.name == b { a.clone() } else { pin.name.clone() };
         }
     }
 

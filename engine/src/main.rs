@@ -5,7 +5,7 @@
 //!   pitail params  --spec S (--recipe R | --prim P)                  the PCell parameters (JSON)
 //!   pitail devices --spec S (--recipe R | --prim P) [--params F]     kit devices to measure (JSON)
 //!   pitail build   --spec S (--recipe R | --prim P) [--params F] --kit K --out DIR [--name N]
-//!                  [--fault cut-tail|bias-off-track|old-rails]
+//!                  [--fault cut-tail|bias-off-track|old-rails|cross-outputs]
 //!       writes DIR/<name>.gds (engine shapes), <name>.place.json (kit devices to instantiate),
 //!       <name>.lef, <name>.cell.json (everything, for the checks)
 //!   pitail chain   --spec S --recipe R [--params F] --kit K --stages N --out DIR [--swap-stage K]
@@ -102,6 +102,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
                 Some("cut-tail") => Fault::CutTail,
                 Some("bias-off-track") => Fault::BiasOffTrack,
                 Some("old-rails") => Fault::OldRails,
+                Some("cross-outputs") => Fault::CrossOutputs,
                 Some(f) => return Err(format!("unknown fault {f}")),
             };
             let cell = builder::build(&spec, &kit, &plan, fault)?;

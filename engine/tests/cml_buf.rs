@@ -272,3 +272,17 @@ fn chain_swap_crosses_one_stage() {
     assert!(inst_pin(&crossed, "n1p").iter().any(|r| r.cx() == x_inn2));
     assert!(pitail::chain::build(&s, &k, &cell, 2, Some(1), "c").is_err());
 }
+
+#[test]
+fn cross_outputs_fault_exchanges_the_output_pins_only() {
+    let good = build(Fault::None);
+    let bad = build(Fault::CrossOutputs);
+    let pin = |c: &Cell, n: &str| c.pins.iter().find(|p| p.name == n).map(|p| p.rect).unwrap();
+    assert_eq!(pin(&bad, "outp"), pin(&good, "outn"));
+    assert_eq!(pin(&bad, "outn"), pin(&good, "outp"));
+    for n in ["inp", "inn", "vbias", "VDD", "VSS"] {
+        assert_eq!(pin(&bad, n), pin(&good, n), "{n} moved");
+    }
+    assert_eq!(bad.shapes.iter().filter(|s| !s.layer.ends_with(".pin")).count(),
+               good.shapes.iter().filter(|s| !s.layer.ends_with(".pin")).count());
+}

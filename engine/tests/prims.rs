@@ -198,3 +198,31 @@ fn one_step_past_each_limit_is_refused() {
         }
     }
 }
+
+/// Every recipe in cells/ builds from the committed measurements, its true/complement nets are
+/// mirror images, and its LEF is the committed view (views/<cell>.lef): the drives x1, x2, x4.
+#[test]
+fn every_recipe_builds_mirrored_and_equals_its_view() {
+    let s = spec();
+    let mut seen = Vec::new();
+    for e in std::fs::read_dir(root().join("cells")).unwrap() {
+        let dir = e.unwrap().path();
+        let recipe = dir.join("recipe.toml");
+        if !recipe.exists() {
+            continue;
+        }
+        let r = Recipe::load(&recipe).unwrap();
+        let c = builder::build(&s, &kit(), &r.plan(&s, &parse_overrides("").unwrap()).unwrap(), Fault::None)
+            .unwrap_or_else(|e| panic!("{}: {e}", recipe.display()));
+        check_symmetry(&c);
+        assert!(c.partners.iter().all(|(a, _)| !plain(&c, a).is_empty()), "{}: a partner net has no shapes", c.name);
+        let view = std::fs::read_to_string(root().join("views").join(format!("{}.lef", c.name)))
+            .unwrap_or_else(|_| panic!("views/{}.lef missing", c.name));
+        assert_eq!(pitail::lef::to_string(&c).unwrap(), view, "{}: LEF differs from views/{}.lef", c.name, c.name);
+        seen.push(c.name.clone());
+    }
+    seen.sort();
+    for want in ["cml_buf_x1", "cml_buf_x2", "cml_buf_x4"] {
+        assert!(seen.iter().any(|n| n == want), "no recipe {want} (found {seen:?})");
+    }
+}

@@ -1,25 +1,32 @@
 """Block gate: OpenROAD-flow-scripts builds a block that holds our CML cells, then signs it off.
 
-    $PYTHON_EXE signoff/block/run_block.py [--work build/block/main] [--lef L --gds G --lib LIB --cdl C]
-        [--damage no-vdd|no-obs] [--gates flow,route,power,nobuf,crossing,drc,lvs]
+    $PYTHON_EXE signoff/block/run_block.py [--work build/block/main] [--lef L.. --gds G.. --lib LIB.. --cdl C..]
+        [--damage no-vdd|no-obs] [--gates flow,route,power,sta_power,nobuf,crossing,drc,lvs]
         [--synth-netlist build/block/main/.../1_2_yosys.v]
 
-The design is tests/cases/block (config.mk and its Tcl, Verilog, SDC); the flow's run folder is
---work (WORK_HOME: results/, logs/, reports/, objects/ all under it; made fresh). The gates, in
-order, each ending in `PASS <gate>: ...` or `FAIL <gate>: ...`; the first FAIL stops the run:
+The design is tests/cases/block (config.mk and its Tcl, Verilog, SDC); its CML masters are the one
+list CML_MASTERS in tests/cases/block/masters.mk, and --lef/--gds/--lib/--cdl take one file per
+master in that order (default: build/cells/<c>/<c>.lef/.gds, views/<c>_typ.lib, cells/<c>/<c>.cdl).
+The flow's run folder is --work (WORK_HOME: results/, logs/, reports/, objects/ all under it; made
+fresh). The gates, in order, each ending in `PASS <gate>: ...` or `FAIL <gate>: ...`; the first
+FAIL stops the run:
 
-  flow      the ORFS flow (synthesis .. final report, merged GDS) ran to its end
+  flow      no cell name defined in two of the GDS files (kit stdcells and ours: the flow's
+            merge would make one of them); the ORFS flow (synthesis .. final report, merged GDS)
+            ran to its end
   route     detailed route ended with 0 violations; no DRT-0419 (pin off the tracks) in any log
   power     the flow's final power check: PSM-0040 "All shapes on net VDD/VSS are connected",
             no PSM-0039 (unconnected instance) / PSM-0069
+  sta_power OpenSTA report_power on the final netlist (kit Liberty + our Liberty files): each CML
+            instance's power equals its master's Liberty static power (sta_power.py)
   nobuf     the CML nets and vbias join only CML pins and ports, all dont-touch (nobuf.py)
   crossing  no foreign net over a CML cell on Metal1..Metal3 (crossing.py)
   drc       kit DRC on the merged GDS (signoff/drc.py: run_drc.py --no_density, 0 errors)
   lvs       kit LVS on the merged GDS against openroad's write_cdl -include_fillers
-            -masters {kit stdcell CDL, our hand CDL}, with both CDLs (signoff/lvs.py)
+            -masters {kit stdcell CDL, our hand CDLs}, with all of them (signoff/lvs.py)
 
---damage writes a damaged copy of the cell LEF (lef_variant.py) into the run folder and builds
-the block with it: the must-fail cases. --synth-netlist reuses a synthesized netlist (ORFS
+--damage writes a damaged copy of every master's LEF (lef_variant.py) into the run folder and
+builds the block with them: the must-fail cases. --synth-netlist reuses a synthesized netlist (ORFS
 SYNTH_NETLIST_FILES) so such a run starts at the floorplan.
 The last line is `PASS block: ...` or `FAIL block: <gate> ...`; a summary is written to
 WORK/summary.json. Without the kit (or ORFS, or openroad) it prints `nokit` and fails.
@@ -41,11 +48,46 @@ import gatelib as g  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 CASE = ROOT / "tests" / "cases" / "block"
-GATES = ["flow", "route", "power", "nobuf", "crossing", "drc", "lvs"]
+GATES = ["flow", "route", "power", "sta_power", "nobuf", "crossing", "drc", "lvs"]
 PLATFORM, NICK, VARIANT = "ihp-sg13g2", "block", "base"
 TOP = "pitail_block"
-CML_MASTERS = ["cml_buf_x1"]
 N_CML = 4
+VIEWS = ("lef", "gds", "lib", "cdl")
+
+
+def cml_masters():
+    """CML_MASTERS of tests/cases/block/masters.mk: the block's masters, the one list."""
+    m = re.search(r"^CML_MASTERS\s*:=\s*(.+)$", (CASE / "masters.mk").read_text(), flags=re.M)
+    return m.group(1).split()
+
+
+CML_MASTERS = cml_masters()
+
+
+def default_views(root=ROOT):
+    """{view: [path per master]}: the cell builds, the committed Liberty, the hand CDL."""
+    return {"lef": [root / "build" / "cells" / c / f"{c}.lef" for c in CML_MASTERS],
+            "gds": [root / "build" / "cells" / c / f"{c}.gds" for c in CML_MASTERS],
+            "lib": [root / "views" / f"{c}_typ.lib" for c in CML_MASTERS],
+            "cdl": [root / "cells" / c / f"{c}.cdl" for c in CML_MASTERS]}
+
+
+def gds_clashes(paths):
+    """{cell name: [file names]} of the cells defined in more than one of the GDS files. The flow's
+    merge (KLayout, 6_1_merge) reads them all into one layout, one cell per name, silently:
+    two masters' subcells of one name ("nmos", "rppd" of different PCell variants) become one."""
+    import klayout.db as db
+    seen = {}
+    for p in paths:
+        ly = db.Layout()
+        ly.read(str(p))
+        for c in ly.each_cell():
+            seen.setdefault(c.name, []).append(pathlib.Path(p).name)
+    return {n: f for n, f in seen.items() if len(f) > 1}
+
+
+def kit_lib(kit):
+    return kit / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 class GateFail(Exception):
@@ -113,7 +155,7 @@ class Block:
         self.logs = self.work / "logs" / PLATFORM / NICK / VARIANT
         self.reports = self.work / "reports" / PLATFORM / NICK / VARIANT
         self.env = tool_env(self.work)
-        self.lef = pathlib.Path(a.lef).resolve()
+        self.views = {v: [pathlib.Path(p).resolve() for p in getattr(a, v)] for v in VIEWS}
         self.seconds = {}
 
     def log_text(self, stem):
@@ -122,19 +164,25 @@ class Block:
 
     # ---- flow, route, power --------------------------------------------------------------
     def flow_gate(self):
-        if self.a.damage:
-            from lef_variant import damage
-            bad = self.work / "cell" / f"{self.lef.stem}_{self.a.damage}.lef"
-            bad.parent.mkdir(parents=True, exist_ok=True)
-            bad.write_text(damage(self.lef.read_text(), self.a.damage, CML_MASTERS[0]))
-            print(f"  damaged LEF ({self.a.damage}): {bad}")
-            self.lef = bad
-        for p in (self.lef, pathlib.Path(self.a.gds), pathlib.Path(self.a.lib)):
+        for p in [p for v in VIEWS for p in self.views[v]]:
             if not p.is_file():
                 raise GateFail("flow", f"missing input {p}")
+        clash = gds_clashes([self.flow / "platforms" / PLATFORM / "gds" / "sg13g2_stdcell.gds", *self.views["gds"]])
+        if clash:
+            names = "; ".join(f"{n} in {' and '.join(f)}" for n, f in sorted(clash.items()))
+            raise GateFail("flow", f"{len(clash)} cell names defined in more than one GDS (the merge makes one "
+                                   f"of each): {names}")
+        if self.a.damage:
+            from lef_variant import damage
+            bad = [self.work / "cell" / f"{lef.stem}_{self.a.damage}.lef" for lef in self.views["lef"]]
+            bad[0].parent.mkdir(parents=True, exist_ok=True)
+            for m, lef, out in zip(CML_MASTERS, self.views["lef"], bad):
+                out.write_text(damage(lef.read_text(), self.a.damage, m))
+                print(f"  damaged LEF ({self.a.damage}): {out}")
+            self.views["lef"] = bad
         cmd = ["make", "-C", self.flow, f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={self.work}",
-               f"NUM_CORES={self.a.cores}", f"CML_LEF={self.lef}", f"CML_GDS={pathlib.Path(self.a.gds).resolve()}",
-               f"CML_LIB={pathlib.Path(self.a.lib).resolve()}"]
+               f"NUM_CORES={self.a.cores}"] + [f"CML_{v.upper()}={' '.join(map(str, self.views[v]))}"
+                                               for v in ("lef", "gds", "lib")]
         if self.a.synth_netlist:
             cmd.append(f"SYNTH_NETLIST_FILES={pathlib.Path(self.a.synth_netlist).resolve()}")
         cmd.append("finish")
@@ -158,12 +206,13 @@ class Block:
         if not gds.is_file() or not odb.is_file():
             raise GateFail("flow", f"no {gds.name} / {odb.name} in {self.results}")
         fp = self.log_text("2_1_floorplan")
-        placed = re.findall(r"^place\.tcl: (\S+) ", fp, flags=re.M)
+        placed = re.findall(r"^place\.tcl: (\S+) (\S+) ", fp, flags=re.M)
         if len(placed) < N_CML:
             raise GateFail("flow", f"place.tcl placed {len(placed)} CML cells (< {N_CML}); see 2_1_floorplan.log")
         if "pdn_post.tcl: removed" not in self.log_text("2_4_floorplan_pdn"):
             raise GateFail("flow", "the PDN keep-outs were not removed (pdn_post.tcl did not run)")
-        return f"ORFS {PLATFORM} synth..final in {secs:.0f} s, {len(placed)} CML cells placed ({', '.join(placed)})"
+        return (f"ORFS {PLATFORM} synth..final in {secs:.0f} s, {len(placed)} CML cells placed "
+                f"({', '.join(f'{i} {m}' for i, m in placed)})")
 
     def route_gate(self):
         bad = []
@@ -192,6 +241,13 @@ class Block:
             raise GateFail("power", f"no PSM-0040 'All shapes ... connected' for {sorted({'VDD', 'VSS'} - set(ok))} "
                                     f"in 6_report.log")
         return "final report (analyze_power_grid): all shapes on VDD and VSS connected, no unconnected instance"
+
+    def sta_power_gate(self):
+        return self.sub_gate("sta_power", [sys.executable, HERE / "sta_power.py", "--netlist",
+                                           self.results / "6_final.v", "--sdc", self.results / "6_final.sdc",
+                                           "--top", TOP, "--kit-lib", kit_lib(self.kit), "--lib", *self.views["lib"],
+                                           "--masters", *CML_MASTERS, "--min-insts", N_CML,
+                                           "--out", self.work / "sta_power"])
 
     # ---- openroad checks on the final database --------------------------------------------
     def or_python(self, gate, script, *args):
@@ -245,18 +301,18 @@ class Block:
 
     def lvs_gate(self):
         kit_cdl = self.kit / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
-        hand = pathlib.Path(self.a.cdl).resolve()
+        hand = self.views["cdl"]
         block_cdl = self.work / "lvs_in" / f"{TOP}.cdl"
         block_cdl.parent.mkdir(parents=True, exist_ok=True)
         env = dict(self.env, PITAIL_ODB=str(self.results / "6_final.odb"), PITAIL_CDL_OUT=str(block_cdl),
-                   PITAIL_CDL_MASTERS=f"{kit_cdl} {hand}")
+                   PITAIL_CDL_MASTERS=" ".join(map(str, [kit_cdl, *hand])))
         rc, secs = run(["openroad", "-exit", "-no_init", "-no_splash", HERE / "write_cdl.tcl"],
                        self.work / "write_cdl.log", env=env)
         if rc != 0 or not block_cdl.is_file():
             raise GateFail("lvs", f"write_cdl exit {rc} (see {self.work / 'write_cdl.log'})")
         full = self.work / "lvs_in" / f"{TOP}_lvs.cdl"
-        full.write_text("* block netlist for LVS: kit stdcell CDL + our hand CDL + openroad write_cdl\n" +
-                        kit_cdl.read_text() + "\n" + hand.read_text() + "\n" + block_cdl.read_text())
+        full.write_text("* block netlist for LVS: kit stdcell CDL + our hand CDLs + openroad write_cdl\n" +
+                        "\n".join(p.read_text() for p in [kit_cdl, *hand, block_cdl]))
         return self.sub_gate("lvs", [sys.executable, ROOT / "signoff" / "lvs.py", "--gds", self.results / "6_final.gds",
                                      "--cdl", full, "--top", TOP, "--out", self.work / "lvs"])
 
@@ -264,10 +320,8 @@ class Block:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--work", default=str(ROOT / "build" / "block" / "main"))
-    ap.add_argument("--lef", default=str(ROOT / "build" / "cells" / "cml_buf_x1" / "cml_buf_x1.lef"))
-    ap.add_argument("--gds", default=str(ROOT / "build" / "cells" / "cml_buf_x1" / "cml_buf_x1.gds"))
-    ap.add_argument("--lib", default=str(ROOT / "views" / "cml_buf_x1_typ.lib"))
-    ap.add_argument("--cdl", default=str(ROOT / "cells" / "cml_buf_x1" / "cml_buf_x1.cdl"))
+    for v, paths in default_views().items():
+        ap.add_argument(f"--{v}", nargs="+", default=paths, help=f"one per master ({' '.join(CML_MASTERS)})")
     ap.add_argument("--damage", choices=["no-vdd", "no-obs"])
     ap.add_argument("--gates", default=",".join(GATES))
     ap.add_argument("--synth-netlist")
@@ -279,13 +333,15 @@ def main(argv=None):
     unknown = [g for g in gates if g not in GATES]
     if unknown or "flow" not in gates:
         ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
+    for v in VIEWS:
+        if len(getattr(a, v)) != len(CML_MASTERS):
+            ap.error(f"--{v}: one file per master ({' '.join(CML_MASTERS)}), got {len(getattr(a, v))}")
     kit, flow = kit_paths()
     sys.path.insert(0, str(HERE))
     b = Block(a, kit, flow)
     t0 = time.monotonic()
-    summary = {"work": str(b.work), "lef": str(a.lef), "damage": a.damage, "gates": {}, "failed": None,
-               "inputs": {k: {"path": str(pathlib.Path(getattr(a, k)).resolve()), "sha256": sha256(getattr(a, k))}
-                          for k in ("lef", "gds", "lib", "cdl")}}
+    summary = {"work": str(b.work), "masters": CML_MASTERS, "damage": a.damage, "gates": {}, "failed": None,
+               "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
     failed = None
     for g in GATES:
         if g not in gates:
@@ -302,7 +358,7 @@ def main(argv=None):
     total = time.monotonic() - t0
     summary.update(failed=failed, seconds=b.seconds, total_seconds=round(total, 1))
     (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
-    times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items())
+    times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items()) or "no tool run"
     if failed:
         say("block", False, f"{failed} (damage: {a.damage or 'none'}; {times}; total {total:.0f} s)")
         return 1

@@ -2,15 +2,18 @@
 #
 #   make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<build/block/...> NUM_CORES=4 finish
 #
-# Four cml_buf_x1 (CLASS CORE, SITE CoreSite, two rows tall) in a chain beside a 4-bit counter
-# of kit flops, vbias from a top pin. What a user's flow needs for our cells, all in this folder:
+# A tapered chain of CML buffers, cml_buf_x1 -> x2 -> x4 -> x4 (CLASS CORE, SITE CoreSite, two
+# rows tall), beside a 4-bit counter of kit flops, vbias from a top pin. What a user's flow needs
+# for our cells, all in this folder:
 #   place.tcl       POST_FLOORPLAN_TCL: the CML cells FIXED on the site grid, even rows, R0/MY
 #   keep_nets.tcl   PRE_FLOORPLAN_TCL: set_dont_touch on the CML nets and vbias (no resizer buffers)
 #   pdn.tcl         PDN_TCL: the platform grid, with the Metal1->TopMetal1 via stacks kept off
 #                   the CML cells
 #   make_tracks.tcl MAKE_TRACKS: the tech LEF's tracks (the platform's differ; DRT-0419)
 #   io.tcl          IO_CONSTRAINTS: the CML ports and vbias on the left edge
-# The cell's views: CML_LEF, CML_GDS, CML_LIB (default: the cell build and the committed Liberty).
+#   masters.mk      CML_MASTERS, the masters' names (exported: keep_nets.tcl and pdn.tcl read it)
+# The cells' views, one per master in CML_MASTERS order: CML_LEF, CML_GDS, CML_LIB (default: the
+# cell builds and the committed Liberty).
 BLOCK_CASE_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PITAIL_ROOT    := $(abspath $(BLOCK_CASE_DIR)/../../..)
 
@@ -21,9 +24,11 @@ export DESIGN_NICKNAME = block
 export VERILOG_FILES = $(BLOCK_CASE_DIR)/block.v
 export SDC_FILE      = $(BLOCK_CASE_DIR)/block.sdc
 
-CML_LEF ?= $(PITAIL_ROOT)/build/cells/cml_buf_x1/cml_buf_x1.lef
-CML_GDS ?= $(PITAIL_ROOT)/build/cells/cml_buf_x1/cml_buf_x1.gds
-CML_LIB ?= $(PITAIL_ROOT)/views/cml_buf_x1_typ.lib
+include $(BLOCK_CASE_DIR)/masters.mk
+export CML_MASTERS
+CML_LEF ?= $(foreach c,$(CML_MASTERS),$(PITAIL_ROOT)/build/cells/$(c)/$(c).lef)
+CML_GDS ?= $(foreach c,$(CML_MASTERS),$(PITAIL_ROOT)/build/cells/$(c)/$(c).gds)
+CML_LIB ?= $(foreach c,$(CML_MASTERS),$(PITAIL_ROOT)/views/$(c)_typ.lib)
 export ADDITIONAL_LEFS     = $(CML_LEF)
 export ADDITIONAL_GDS      = $(CML_GDS)
 export ADDITIONAL_TYP_LIBS = $(CML_LIB)

@@ -11,7 +11,8 @@
 # on en/rst/count[*] and none on the 11 CML nets (signoff/block/nobuf.py checks it); without it,
 # global placement's timing-driven repair found "4 slew violations" on the CML nets and stopped
 # with [ERROR RSZ-1008] FixedDelay conversion out of range: -INF (the CML Liberty's thresholds).
-set pitail_cml_masters {cml_buf_x1}
+# The CML masters: CML_MASTERS from masters.mk (config.mk exports it).
+set pitail_cml_masters $::env(CML_MASTERS)
 set pitail_kept {}
 foreach inst [[ord::get_db_block] getInsts] {
   if { [lsearch -exact $pitail_cml_masters [[$inst getMaster] getName]] < 0 } {

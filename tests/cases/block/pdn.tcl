@@ -1,7 +1,7 @@
 # PDN_TCL: the platform's grid (Metal1 followpins, TopMetal1/TopMetal2 straps and ring), with
 # the Metal1->TopMetal1 via stacks kept off the CML cells.
 #
-# A cml_buf_x1 is CLASS CORE: the followpins lie on its rails (VSS at y = 0 and 7.56, VDD at
+# Our cells are CLASS CORE: the followpins lie on their rails (VSS at y = 0 and 7.56, VDD at
 # 3.78, the same nets), but pdngen ignores the OBS of core cells, so wherever a TopMetal1 strap
 # crosses a followpin over a CML cell it drops a Via1..TopVia1 stack with 2.2 um Metal2..Metal5
 # pads onto our signal metal. A routing blockage on Metal2..Metal5 over each CML cell makes
@@ -10,7 +10,7 @@
 # router still reaches the cells' pins.
 source $::env(PLATFORM_DIR)/pdn.tcl
 
-set ::pitail_cml_masters {cml_buf_x1}
+set ::pitail_cml_masters $::env(CML_MASTERS)  ;# masters.mk, exported by config.mk
 set ::pitail_pdn_keepout_layers {Metal2 Metal3 Metal4 Metal5}
 set ::pitail_pdn_keepouts {}
 set ::pitail_block [ord::get_db_block]

@@ -1,20 +1,21 @@
 # Places the CML cells on the site grid, FIXED, before anything else is placed.
 #
-# A cml_buf_x1 is two kit rows tall (7.56 um) with VSS on both edges and VDD in the middle,
+# A CML cell is two kit rows tall (7.56 um) with VSS on both edges and VDD in the middle,
 # so its origin must sit on an even row (counted from the core's bottom row, whose bottom rail
 # is VSS in the platform's R0/MX row alternation) and on a site boundary; it may be plain (R0)
 # or mirrored about its vertical axis (MY). Rows, sites and the core origin come from the
 # floorplan, so the grid is the flow's own.
 #
 # Each entry: instance, row (even), site column from the core's left edge, orientation.
-# Two abutting pairs (R0 | MY); u_buf0 and u_buf2 sit under the platform's VSS TopMetal1 strap
-# (x 29.78..31.98), so pdn.tcl's keep-outs are exercised; kit cells and fillers fill the rest
-# of the rows and abut the CML cells. PITAIL_PLACE (same format) overrides the list.
+# Two abutting pairs (R0 | MY), masters of different widths side by side: x1 (16 sites) | x2
+# (26) on row 2, x4 (42) | x4 on row 6. u_buf0 and u_buf2 sit under the platform's VSS TopMetal1
+# strap (x 29.78..31.98), so pdn.tcl's keep-outs are exercised; kit cells and fillers fill the
+# rest of the rows and abut the CML cells. PITAIL_PLACE (same format) overrides the list.
 set pitail_place {
   {u_buf0  2 24 R0}
   {u_buf1  2 40 MY}
   {u_buf2  6 24 R0}
-  {u_buf3  6 40 MY}
+  {u_buf3  6 66 MY}
 }
 if { [info exists ::env(PITAIL_PLACE)] && $::env(PITAIL_PLACE) != "" } {
   set pitail_place $::env(PITAIL_PLACE)

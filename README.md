@@ -28,15 +28,28 @@ print `reports/unmet.tsv`, the stated figures not yet met (no release while it h
 | cell | what | files |
 |---|---|---|
 | `cml_buf_x1` | CML buffer, drive 1: NMOS pair w=4u ng=2, tail w=4u l=0.26u, rppd 1 x 5.32 um loads; 7.68 x 7.56 um (16 sites, 2 rows) | `cells/cml_buf_x1/` (recipe, CDL, Verilog model, stated datasheet), `views/` (LEF, Liberty typ/slow, Verilog view) |
+| `cml_buf_x2` | CML buffer, drive 2: twice x1's tail current at the same swing (pair w=8u ng=4, tail w=8u ng=4, rppd 2 x 5.32 um: half the load resistance); 12.48 x 7.56 um (26 sites) | `cells/cml_buf_x2/`, `views/` |
+| `cml_buf_x4` | CML buffer, drive 4: four times x1's tail current at the same swing (pair w=16u ng=8, tail w=16u ng=8, rppd 4 x 5.32 um); 20.16 x 7.56 um (42 sites) | `cells/cml_buf_x4/`, `views/` |
 
-Measured after extraction (`reports/datasheet.tsv`; fan-out one; PRBS7 from the spec's seed;
-vbias from a diode-connected copy of the tail device fed 300 uA):
+The drives share one bias: each tail is drive x the unit tail (x1's: same l and finger width,
+drive x the fingers), so one `vbias` on the abutted rail sets drive x 300 uA in each. The Liberty
+views carry each cell's `area` and its static power (`cell_leakage_power`, and `leakage_power`
+per input state: VDD x the cell's supply current), which OpenSTA's `report_power` reports.
+
+Measured after extraction (`reports/datasheet.tsv`; delay: fan-out one, fo4: into four copies of
+itself, the worse edge; delay_vs_unit: the delay over x1's at the same corner; PRBS7 from the
+spec's seed; power: VDD x supply current, static; vbias from a diode-connected copy of x1's tail
+device fed 300 uA, not counted in the power):
 
 <!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->
-| cell | corner | swing_v | tail_ua | delay_ps | max_rate_gbps | eye_at_max | area_um2 |
-|---|---|---|---|---|---|---|---|
-| cml_buf_x1 | typ | 0.3808 | 267.5 | 22.75 | 15 | 0.619 | 58.061 |
-| cml_buf_x1 | slow | 0.3574 | 232.5 | 25.84 | 15 | 0.517 | 58.061 |
+| cell | corner | swing_v | tail_ua | power_uw | delay_ps | fo4_delay_ps | delay_vs_unit | max_rate_gbps | eye_at_max | area_um2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cml_buf_x1 | typ | 0.3808 | 267.5 | 321.0 | 22.75 | 54.35 | 1.000 | 15 | 0.619 | 58.061 |
+| cml_buf_x1 | slow | 0.3574 | 232.5 | 251.1 | 25.84 | 59.99 | 1.000 | 15 | 0.517 | 58.061 |
+| cml_buf_x2 | typ | 0.3841 | 533.4 | 640.0 | 21.46 | 50.92 | 0.943 | 15 | 0.649 | 94.349 |
+| cml_buf_x2 | slow | 0.3596 | 463.2 | 500.2 | 24.29 | 55.93 | 0.940 | 15 | 0.555 | 94.349 |
+| cml_buf_x4 | typ | 0.3919 | 1061.2 | 1273.4 | 21.89 | 50.89 | 0.962 | 15 | 0.639 | 152.410 |
+| cml_buf_x4 | slow | 0.3655 | 918.1 | 991.5 | 24.58 | 55.74 | 0.951 | 15 | 0.550 | 152.410 |
 <!-- end datasheet -->
 
 Comparison with the kit's own buffers: `reports/kit_compare.tsv`.
@@ -94,11 +107,13 @@ finds no device in a `tap_strip`, so that one is checked by DRC alone and in abu
   roles' nets), `levels` bottom to top (a `tail` or `diff_pair` level takes one kit row, the tail
   the bottom one; a `load_pair` level stands outside everything before it), `symmetric` (nets that
   are their own mirror image, routed first), `partners` (true/complement pairs: the left net routed,
-  the right one its mirror image) and `pins` (Metal2 stripes on the spec's tracks);
+  the right one its mirror image) and `pins` (Metal2 stripes on the spec's tracks, all moved
+  outward by one common count of tracks where a wider pair reaches past them, as in x2 and x4);
   `cells/cml_buf_x1/recipe.toml` is 28 lines;
 - `<name>.cdl`, the hand-written netlist LVS compares with; `<name>.v` and `datasheet.toml`;
-- then `make CELLS="cml_buf_x1 <name>"`: the cell's PCell takes `<instance>_<size>` parameters,
-  with the recipe's values as defaults.
+- then `make CELLS="cml_buf_x1 cml_buf_x2 cml_buf_x4 <name>"`: the cell's PCell takes
+  `<instance>_<size>` parameters, with the recipe's values as defaults. `cml_buf_x2` and
+  `cml_buf_x4` are such folders: x1's recipe with the sizes scaled.
 
 Inside a cell (template v2, two kit rows): the tie strips and VSS rails on both edges, the VDD
 rail on the middle row line. Bottom row: the tail device centred on the axis, its gate contact on
@@ -115,14 +130,16 @@ block's rows beside the kit's cells (see "In your own OpenROAD block").
 The cells are LEF `CLASS CORE` with `SITE CoreSite`, two rows tall, VSS on both edges: they sit
 in the rows of an OpenROAD-flow-scripts block on the `ihp-sg13g2` platform, beside the kit's
 cells, and the platform's Metal1 followpins lie on their rails. `tests/cases/block/` is a working
-example (`make block` builds and signs it off: four `cml_buf_x1` in a chain, plain and mirrored,
-beside a 4-bit counter of kit flops, `vbias` from a top pin). What your `config.mk` needs:
+example (`make block` builds and signs it off: a tapered chain `cml_buf_x1` -> `cml_buf_x2` ->
+`cml_buf_x4` -> `cml_buf_x4`, plain and mirrored, beside a 4-bit counter of kit flops, `vbias` from
+a top pin; OpenSTA's `report_power` on it gives each CML cell its Liberty static power). What your
+`config.mk` needs:
 
 | variable | value |
 |---|---|
-| `ADDITIONAL_LEFS` | `views/cml_buf_x1.lef` (or the build's `build/cells/<cell>/<cell>.lef`) |
-| `ADDITIONAL_GDS` | `build/cells/<cell>/<cell>.gds` (`make` writes it; GDS is never committed) |
-| `ADDITIONAL_TYP_LIBS` | `views/cml_buf_x1_typ.lib` (plain `ADDITIONAL_LIBS` is ignored on this platform) |
+| `ADDITIONAL_LEFS` | `views/<cell>.lef` for each drive you use (or the build's `build/cells/<cell>/<cell>.lef`) |
+| `ADDITIONAL_GDS` | `build/cells/<cell>/<cell>.gds` (`make` writes it; GDS is never committed; each cell's sub-cells carry its name, so the drives merge without clashes) |
+| `ADDITIONAL_TYP_LIBS` | `views/<cell>_typ.lib` (plain `ADDITIONAL_LIBS` is ignored on this platform) |
 | `POST_FLOORPLAN_TCL` | a placement script like `tests/cases/block/place.tcl`: each CML cell `FIXED` on an even row (counted from the core's bottom row, whose bottom rail is VSS), on a site boundary, `R0` or `MY` |
 | `PRE_FLOORPLAN_TCL` | `tests/cases/block/keep_nets.tcl`: `set_dont_touch` on every net on a CML signal pin and on `vbias`, before the first resizer step, so the resizer puts no buffer on them (`DONT_BUFFER_PORTS=1` alone stops only the port buffers) |
 | `PDN_TCL`, `POST_PDN_TCL` | `tests/cases/block/pdn.tcl`, `pdn_post.tcl`: the platform's grid, with routing blockages on Metal2-Metal5 over the CML cells while pdngen runs (pdngen ignores a CORE cell's OBS and would drop Metal1-TopMetal1 via stacks onto its rails), removed after; the followpins on the cells' rails stay and feed them |

@@ -11,13 +11,13 @@ Make targets: `signoff/signoff.mk` (`make -f signoff/signoff.mk drc GDS=… TOP=
 | drc | `drc.py --gds G --top T --out DIR` | kit `run_drc.py --no_density --mp=1 --density_thr=1` (all tables + `sg13g2_maximal`) | items in the lyrdb > `limits.drc_errors`; a deck that did not run |
 | lvs | `lvs.py --gds G --cdl C --top T --out DIR` | kit `run_lvs.py --run_mode=deep` | no `Congratulations! Netlists match.` in the log; a CDL port that is not a same-named layout pin cross-referenced to the same-named schematic net |
 | pex | `pex.py --gds G --top T --out DIR [--mode RC\|CC]` | `kpex extract --2.5D` from `build/venv-kpex` (`.ci/install_kpex.sh`) | no extracted netlist / no `.SUBCKT T` / no parasitics |
-| abut | `abut.py --gds G --top T --out G2 --top2 T2 [--width W] [--flip]` | 3 rows × N (≥ 3) copies, rows above/below mirrored about the shared rails, pitch from prBoundary (189/4, as the kit cells) | the drc gate on (G2, T2) |
+| abut | `abut.py --gds G --top T --out G2 --top2 T2 [--width W] [--flip]` | 3 rows × N (≥ 3) copies, rows above/below mirrored about the shared rails, pitch from prBoundary (189/4, as the kit cells); with several `--gds`/`--top` (the drives, `make` does x1 x2 x4 with `--flip`): every ordered pair side by side in each row, the rows above/below rotated | the drc gate on (G2, T2) |
 | xor | `xor_kit.py --gds G --top T` | XOR of Activ, GatPoly, Metal1 against each kit standard cell: at the origin, and lower-left aligned (all layers / each layer; R0, MX, MY, R180) | any kit cell equal on all three; a kit cell name inside our layout |
 | abutkit | `abut_kit.py --gds G --top T --cdl C --out DIR [--shift DX]` | T (R0) and T mirrored (MY) spanning kit rows 0 (R0) and 1 (MX) between kit cells from the kit's own GDS (fill_1, decaps, inv_1, nand2_1; slgcp_1, the furthest-reaching, abutting each edge in both rows), kit rows below (MX) and above (R0) across the width, all on the 0.48 site grid; Metal2 straps join the supply rails; every signal pin labelled at the top; the gate writes the top CDL (kit CDL subckts + C) | kit DRC items > `limits.drc_errors`; LVS mismatch or a port not matched by name; a cell's VDD/VSS pin on another supply's net (short) or on an unnamed one (open); outline not 2 rows / not whole sites |
 | lefcheck | `lef_check.py --lef L --gds G --top T [--out DIR]` | OpenROAD reads the kit tech LEF and the kit's SITE definitions, then L; pins checked against the GDS both ways; OBS | any LEFPARS/ODB error or warning, a macro missing after read, a PIN shape not within one GDS shape of its layer carrying the pin's label, a labelled GDS pin (top-level text on 8/25, 10/25, 30/25, 50/25, 67/25, 126/25, 134/25 lying on its metal) that is no LEF pin or has no PORT shape on its labelled shape, no OBS on a metal layer the GDS draws, SIZE ≠ prBoundary |
-| block | `block/run_block.py [--work DIR] [--damage no-vdd\|no-obs]` (`make block`) | OpenROAD-flow-scripts block of `tests/cases/block` (see `block/README.md`) | the flow not ending; route violations, DRT-0419/0073; the flow's power check; a resizer cell on a CML net; a foreign net over a cell on Metal1-3; merged-GDS kit DRC or LVS |
+| block | `block/run_block.py [--work DIR] [--damage no-vdd\|no-obs]` (`make block`) | OpenROAD-flow-scripts block of `tests/cases/block` (see `block/README.md`): the three drives in a tapered chain x1 → x2 → x4 → x4 | two masters' GDS sharing a sub-cell name; the flow not ending; route violations, DRT-0419/0073; the flow's power check; a resizer cell on a CML net; a foreign net over a cell on Metal1-3; merged-GDS kit DRC or LVS; OpenSTA `report_power` not giving each CML instance its Liberty static power (`sta_power`) |
 
-`damage.py --kind spacing|contact|cut|swap|lefpin|lefdrop|lefobs|libdelay` writes damaged copies
+`damage.py --kind spacing|contact|cut|swap|lefpin|lefdrop|lefobs|libdelay|libpower` writes damaged copies
 (see its docstring); `tests/test_signoff_damage.py` runs each through its gate.
 
 `kit_reach.py` prints (JSON) how far the kit's standard cells draw past their own outline, per
