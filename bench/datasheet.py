@@ -27,14 +27,15 @@ the checker are bench/limits.py's, the same as every bench gate's.
 import argparse
 import json
 import pathlib
-import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "spec"))
+sys.path.insert(0, str(HERE.parent / "signoff"))
 import pitail_spec as spec  # noqa: E402
 import limits  # noqa: E402
+import lef_check  # noqa: E402  (signoff/lef_check.py: the LEF reader)
 
 COLUMNS = ["cell", "corner", "swing_v", "tail_ua", "power_uw", "delay_ps", "fo4_delay_ps",
            "delay_vs_unit", "max_rate_gbps", "eye_at_max", "area_um2"]
@@ -44,23 +45,15 @@ FORMATS = {"swing_v": "{:.4f}", "tail_ua": "{:.1f}", "power_uw": "{:.1f}", "dela
 
 
 def lef_area(lef_path, cell):
-    """Width * height of MACRO cell's SIZE line in a LEF file; None when not there."""
+    """Width * height of MACRO cell's SIZE in a LEF file (signoff/lef_check.py's reader); None
+    when the file or the macro's SIZE is not there."""
     p = pathlib.Path(lef_path)
     if not p.is_file():
         return None
-    inside = False
-    for line in p.read_text().splitlines():
-        toks = line.replace(";", " ; ").split()
-        if len(toks) >= 2 and toks[0] == "MACRO":
-            inside = toks[1] == cell
-        elif inside and toks and toks[0] == "SIZE":
-            m = re.match(r"\s*SIZE\s+([-+0-9.eE]+)\s+BY\s+([-+0-9.eE]+)", line)
-            if not m:
-                raise ValueError(f"{lef_path}: SIZE line not understood: {line}")
-            return float(m.group(1)) * float(m.group(2))
-        elif inside and toks[:2] == ["END", cell]:
-            inside = False
-    return None
+    m = lef_check.parse_lef(p).get(cell)
+    if m is None or m["size"] is None:
+        return None
+    return m["size"][0] * m["size"][1]
 
 
 def fmt(figure, value):
