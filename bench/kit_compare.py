@@ -155,24 +155,10 @@ def kit_path(*parts):
 
 
 # Liberty unit strings and their SI factors (the units Liberty files use)
-UNITS = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15, "v": 1.0, "mv": 1e-3,
-         "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12}
-
-
-def unit_value(s):
-    """'1ns' / '1pW' / '1V' / ['1', 'pf'] -> SI factor."""
-    if isinstance(s, (list, tuple)):
-        s = "".join(s)
-    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", str(s))
-    if not m or m.group(2).lower() not in UNITS:
-        raise ValueError(f"Liberty unit not understood: {s!r}")
-    return float(m.group(1)) * UNITS[m.group(2).lower()]
-
-
 def lib_units(lib):
-    return {"time": unit_value(lib.attr("time_unit")), "cap": unit_value(lib.attr("capacitive_load_unit")),
-            "volt": unit_value(lib.attr("voltage_unit")),
-            "leak": unit_value(lib.attr("leakage_power_unit"))}
+    uv = liberty.unit_value
+    return {"time": uv(lib.attr("time_unit")), "cap": uv(lib.attr("capacitive_load_unit")),
+            "volt": uv(lib.attr("voltage_unit")), "leak": uv(lib.attr("leakage_power_unit"))}
 
 
 def kit_liberty(corner_name):

@@ -359,8 +359,23 @@ def area(c):
     return float(c.attr("area"))
 
 
+UNITS = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15, "v": 1.0, "mv": 1e-3,
+         "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12}
+
+
+def unit_value(s):
+    """'1ns' / '1pW' / '1V' / ['1', 'pf'] -> SI factor."""
+    if isinstance(s, (list, tuple)):
+        s = "".join(s)
+    m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*", str(s))
+    if not m or m.group(2).lower() not in UNITS:
+        raise ValueError(f"Liberty unit not understood: {s!r}")
+    return float(m.group(1)) * UNITS[m.group(2).lower()]
+
+
 def leakage_uw(c):
-    """{'cell': cell_leakage_power, <when>: value} of a cell, in uW (file unit 1pW)."""
+    """{'cell': cell_leakage_power, <when>: value} of a cell, in uW (file unit 1pW, as written
+    here; views_sta fails a file in another unit through OpenSTA's report_power)."""
     if c.attr("cell_leakage_power") is None:
         raise ValueError(f"liberty: cell {c.args[0]} has no cell_leakage_power")
     out = {"cell": float(c.attr("cell_leakage_power")) / PW_PER_UW}

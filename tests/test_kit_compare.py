@@ -83,7 +83,7 @@ def our_lib(cell, corner):
     lib = liberty.read(VIEWS / f"{cell}_{corner}.lib")
     if lib.attr("capacitive_load_unit") != ["1", "pf"]:
         raise AssertionError(f"{cell} {corner}: Liberty capacitance unit not pf")
-    return liberty.cell(lib, cell), kit_compare.unit_value(lib.attr("leakage_power_unit")) * 1e6
+    return liberty.cell(lib, cell), liberty.unit_value(lib.attr("leakage_power_unit")) * 1e6
 
 
 def capacitances():

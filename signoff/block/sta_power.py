@@ -22,7 +22,6 @@ report_power is in the log (--out/sta.log).
 import argparse
 import json
 import pathlib
-import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -34,7 +33,6 @@ import liberty  # noqa: E402
 GATE = "sta_power"
 # OpenSTA keeps Liberty values as 32-bit floats (24-bit mantissa, 6e-8 relative).
 REL_TOL = 1e-6
-UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 
 
 def static_power(lib_path, master):
@@ -47,13 +45,17 @@ def static_power(lib_path, master):
     if len(cells) != 1:
         return None, f"{lib_path}: {len(cells)} cells {master}"
     c = cells[0]
-    m = re.fullmatch(r"\s*([0-9.]+)\s*(pW|nW|uW|mW|W)\s*", lib.attr("leakage_power_unit") or "")
+    u = lib.attr("leakage_power_unit") or ""
+    try:
+        unit = liberty.unit_value(u) if u.strip().lower().endswith("w") else None   # a power unit
+    except ValueError:
+        unit = None
     cell_leak = c.attr("cell_leakage_power")
     values = [float(gr.attr("value")) for gr in c.find("leakage_power")]
     conds = [gr.attr("when") for gr in c.find("leakage_power")]
     if cell_leak is None and not values:
         return None, f"{master}: no cell_leakage_power or leakage_power in {lib_path}"
-    if m is None:
+    if unit is None:
         return None, f"{master}: leakage_power_unit {lib.attr('leakage_power_unit')!r} in {lib_path}"
     if any(conds) and not all(conds):
         return None, f"{master}: leakage_power groups with and without `when` in {lib_path}"
@@ -67,7 +69,7 @@ def static_power(lib_path, master):
                           f"cell_leakage_power {total:g} in {lib_path}")
     if total <= 0:
         return None, f"{master}: static power {total} <= 0 in {lib_path}"
-    return total * float(m.group(1)) * UNITS[m.group(2)], None
+    return total * unit, None
 
 
 def sta_script(a, out):
