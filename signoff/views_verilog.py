@@ -33,12 +33,12 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
 import spice  # noqa: E402  (bench/spice.py)
+import limits  # noqa: E402  (bench/limits.py)
 
 GATE = "views_verilog"
 PARAM = re.compile(r"^(\s*parameter\s+real\s+)(D_[A-Z0-9]+_[A-Z0-9]+_(?:RISE|FALL))(\s*=\s*)([-+0-9.eE]+)(\s*;.*)$", re.M)
 DIGITS = 3          # ps -> 1 fs
 ROUND_PS = 0.5e-3
-POLARITIES = ("non-inverting", "inverting")
 # the function check's input steps (time ps, inp, inn); the last only ends the run
 STEPS = ((0, "x", "x"), (1000, "1", "0"), (2000, "0", "1"), (3000, "1", "1"), (3010, "1", "0"),
          (4000, "0", "0"), (4010, "0", "1"), (5000, "x", "1"), (6000, "1", "0"), (7000, "1", "z"),
@@ -91,11 +91,9 @@ def generate(cell, lib, src=None):
 
 
 def polarity(cell):
-    """The cell's stated polarity: top-level `polarity` of cells/C/datasheet.toml."""
-    pol = vl.spec.cell_datasheet(cell).get("polarity")
-    if pol not in POLARITIES:
-        raise ValueError(f"cells/{cell}/datasheet.toml: polarity {pol!r}, not one of {POLARITIES}")
-    return pol
+    """The cell's stated polarity: top-level `polarity` of cells/C/datasheet.toml, read and
+    checked by bench/limits.py (the bench reads it the same way)."""
+    return limits.stated_polarity(cell)
 
 
 def out_bit(state, pol):
