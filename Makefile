@@ -3,16 +3,17 @@
 #   make        the primitive PCells alone (make prims); every cell built and signed off into
 #               build/ (template, DRC, LVS, abutment with itself, with the other cells and with
 #               kit cells, XOR, LEF in OpenROAD, klayout-pex, benches at every corner, view
-#               gates, datasheet); then the
+#               gates, datasheet, the unmet list); then the
 #               block gate: an OpenROAD block holding the cells, routed, power-checked, its
 #               merged GDS through kit DRC and LVS (make block)
 #   make test   everything `make` does, then the engine's and every gate's own tests, the planted
 #               faults and the damaged copies, and the fixed-seed sweep of every PCell (make sweep)
 #
 # Other targets: engine, cells, prims, sweep, views (rewrite views/ from the extracted netlists),
-# reports (rewrite reports/ from the benches), speed (reports/speed.tsv), unmet, clean.
+# reports (rewrite reports/ from the benches), speed (reports/speed.tsv), unmet (print the unmet
+# list: stated figures not met and deliverables of the spec not built), clean.
 # Variables: CELLS, PYTHON_EXE, PDK_ROOT, JOBS (ngspice runs at once per bench: 2 from 4 cores up,
-# else 1), MAKE_JOBS (targets at once: 3 from 6 cores up, else 1).
+# else 1), MAKE_JOBS (targets at once: 3 from 6 cores up, 2 from 2, else 1).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -25,9 +26,9 @@ export PYTHON_EXE PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 JOBS ?= $(shell [ "$$(nproc)" -ge 4 ] && echo 2 || echo 1)
-# targets at once (the cells' pipelines side by side): 3 from 6 cores up, else 1; each target's
-# output is printed together when it ends
-MAKE_JOBS ?= $(shell [ "$$(nproc)" -ge 6 ] && echo 3 || echo 1)
+# targets at once (the cells' pipelines side by side; each target's tools run one thread): 3 from
+# 6 cores up, 2 from 2 cores, else 1; each target's output is printed together when it ends
+MAKE_JOBS ?= $(shell n=$$(nproc); [ "$$n" -ge 6 ] && echo 3 || { [ "$$n" -ge 2 ] && echo 2 || echo 1; })
 MAKEFLAGS += -j$(MAKE_JOBS) --output-sync=target
 CELLS ?= cml_buf_x1 cml_buf_x2 cml_buf_x4
 CORNERS := typ slow
@@ -42,7 +43,7 @@ PY := $(PYTHON_EXE)
 .PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
 
 all: nokit-check prims $(foreach c,$(CELLS),signoff-$(c)) $(if $(word 2,$(CELLS)),build/signoff/abut_mix.ok) \
-     build/reports/datasheet.tsv block
+     build/reports/datasheet.tsv build/reports/unmet.tsv block
 	@echo "make: every cell built and signed off: $(CELLS); block gate passed"
 	@$(MAKE) unmet
 
@@ -59,9 +60,19 @@ $(KPEX):
 
 cells: $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
 
+# the spec's sections a layout is drawn from ([kit], [template], [primitives]: what the engine and
+# the PCells read), rewritten only when they change, so that an edit elsewhere in the spec (its
+# limits, benches or deliverables) does not draw the cells again
+LAYOUT_SPEC := build/spec/layout.json
+$(LAYOUT_SPEC): spec/pitail.toml
+	@mkdir -p $(@D)
+	@$(PY) -c 'import json, sys, tomllib; s = tomllib.load(open("spec/pitail.toml", "rb")); \
+	    json.dump({k: s[k] for k in ("kit", "template", "primitives")}, sys.stdout, indent=1, sort_keys=True)' > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; echo "spec: the layout sections changed"; fi
+
 # ---- one cell: build, sign off, extract, bench, check its views ---------------------------
 define CELL_RULES
-build/cells/$(1)/$(1).gds: $(ENGINE) $(PCELL_SRC) spec/pitail.toml cells/$(1)/recipe.toml | nokit-check
+build/cells/$(1)/$(1).gds: $(ENGINE) $(PCELL_SRC) $(LAYOUT_SPEC) cells/$(1)/recipe.toml | nokit-check
 	@# its own TMPDIR: the kit's library loader writes fixed-name files into the temp folder
 	@rm -rf build/tmp/cell_$(1) && mkdir -p build/tmp/cell_$(1)
 	TMPDIR=$(CURDIR)/build/tmp/cell_$(1) klayout -zz -r pcell/build_cell.py -rd cell=$(1) -rd out=build/cells/$(1)
@@ -110,20 +121,34 @@ include signoff/block.mk
 
 # ---- datasheet and the unmet list ---------------------------------------------------------
 BENCH_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/bench/pex/$(c)/$(k)/results.json))
+SIGNOFF_STAMPS := $(foreach c,$(CELLS),build/signoff/$(c)/gates.ok build/views/$(c)/checks.ok)
 build/reports/datasheet.tsv: $(BENCH_JSON) $(foreach c,$(CELLS),views/$(c).lef cells/$(c)/datasheet.toml)
 	@mkdir -p build/reports
-	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out $@ --unmet build/reports/unmet.tsv
-	$(PY) signoff/reports_check.py --datasheet reports/datasheet.tsv --fresh $@ \
-	    --unmet reports/unmet.tsv --fresh-unmet build/reports/unmet.tsv
+	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out $@ --unmet build/reports/unmet_figures.tsv
+	$(PY) signoff/reports_check.py --datasheet reports/datasheet.tsv --fresh $@
 
-reports: $(BENCH_JSON)
+# the unmet list: the datasheet's figures not met, then every deliverable of spec [deliverables]
+# not built (signoff/deliverables.py), after every cell's gates (their stamps count); made every
+# time (it reads the tree: the spec, cells/, views/, reports/, tests/), then compared with the
+# committed one
+build/reports/unmet.tsv: build/reports/datasheet.tsv $(SIGNOFF_STAMPS) FORCE
+	$(PY) signoff/deliverables.py --figures build/reports/unmet_figures.tsv \
+	    --datasheet build/reports/datasheet.tsv --build build --out $@
+	$(PY) signoff/reports_check.py --unmet reports/unmet.tsv --fresh-unmet $@
+
+.PHONY: FORCE
+FORCE:
+
+reports: $(BENCH_JSON) $(foreach c,$(CELLS),signoff-$(c))
 	@mkdir -p build/reports
-	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out reports/datasheet.tsv --unmet reports/unmet.tsv
+	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out reports/datasheet.tsv --unmet build/reports/reports_unmet_figures.tsv
+	$(PY) signoff/deliverables.py --figures build/reports/reports_unmet_figures.tsv \
+	    --datasheet reports/datasheet.tsv --build build --out reports/unmet.tsv
 	$(PY) bench/kit_compare.py --jobs $(JOBS)
 	$(PY) signoff/readme_template.py --write
 
 unmet:
-	@echo "---- reports/unmet.tsv: stated figures not yet met ----"
+	@echo "---- reports/unmet.tsv: stated figures not met and deliverables not built ----"
 	@cat reports/unmet.tsv
 	@echo "---- $$(grep -cvE '^[[:space:]]*(#|$$)' reports/unmet.tsv || true) row(s) ----"
 
@@ -141,8 +166,16 @@ test: all test-engine test-py sweep
 test-engine:
 	cd engine && cargo test --release --locked
 
-test-py: all $(KPEX)
-	$(PY) -m unittest discover -s tests -p "test_*.py"
+# the unit tests in two halves of about equal run time, side by side when MAKE_JOBS allows
+PY_TESTS := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
+PY_TESTS_A := test_block test_signoff_gates test_faults test_kit_compare
+PY_TESTS_B := $(filter-out $(PY_TESTS_A),$(PY_TESTS))
+.PHONY: test-py-a test-py-b
+test-py: test-py-a test-py-b
+test-py-a: all $(KPEX)
+	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_A)
+test-py-b: all $(KPEX)
+	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_B)
 
 clean:
 	rm -rf build

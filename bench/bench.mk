@@ -4,7 +4,9 @@
 #   make bench-sch CELL=cml_buf_x1              # the hand CDL at every spec corner -> build/bench/sch/<cell>/<corner>
 #   make bench-pex CELL=cml_buf_x1 PEX=build/pex/.../cml_buf_x1_k25d_pex_netlist.spice
 #                                               # an extracted netlist at every corner -> build/bench/pex/<cell>/<corner>
-#   make datasheet UNMET=reports/unmet.tsv [BENCH_RESULTS="..."] [AREA="cml_buf_x1=34.5"]
+#   make datasheet UNMET=build/reports/unmet_figures.tsv [BENCH_RESULTS="..."] [AREA="cml_buf_x1=34.5"]
+#                                               # UNMET gets the figures not met only: the unmet list
+#                                               # (with the deliverables not built) is `make reports`'
 #   make test-bench                             # tests/test_bench*.py (the limits test needs no kit)
 #
 # BENCH_JOBS (1 or 2) PRBS transients at once, each ngspice on one thread.

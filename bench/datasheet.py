@@ -9,9 +9,13 @@ figure `missing`, and missing figures are unmet (never a silent pass). Two resul
 the same (cell, corner) are an error (schematic and extracted results go to separate runs).
 
 Datasheet columns: cell, corner, swing_v, tail_ua, power_uw, delay_ps, fo4_delay_ps,
-delay_vs_unit, max_rate_gbps, eye_at_max, area_um2. delay_ps and fo4_delay_ps are the worse of
-the rising and falling delays at fan-out one and four (what the stated delay_ps_max and
-fo4_delay_ps_max are compared with); power_uw is the DUT's static power (corner VDD x the larger
+delay_vs_unit, max_rate_gbps, eye_at_max, eye_stage, area_um2. Every figure is measured in a
+row of copies of the cell (bench/run_bench.py): swing_v, tail_ua and power_uw at the copy where
+the static swing has settled; delay_ps and fo4_delay_ps are the worse of the rising and falling
+delays of the row's delay_stage copy at fan-out one and four (what the stated delay_ps_max and
+fo4_delay_ps_max are compared with); max_rate_gbps the bisected highest rate whose eye settles
+along the row at spec bench.eye_min_fraction or more, eye_at_max that eye and eye_stage the copy
+where it settled. power_uw is a copy's static power (corner VDD x the larger
 supply current of the two input states; the bias reference not counted). delay_vs_unit is
 delay_ps over that of the unit cell (spec bias.unit_cell) at the same corner: a drive above one
 states delay_vs_unit_max = 1 (no slower than the unit), so a slower one is an unmet row; without
@@ -38,10 +42,10 @@ import limits  # noqa: E402
 import lef_check  # noqa: E402  (signoff/lef_check.py: the LEF reader)
 
 COLUMNS = ["cell", "corner", "swing_v", "tail_ua", "power_uw", "delay_ps", "fo4_delay_ps",
-           "delay_vs_unit", "max_rate_gbps", "eye_at_max", "area_um2"]
+           "delay_vs_unit", "max_rate_gbps", "eye_at_max", "eye_stage", "area_um2"]
 FORMATS = {"swing_v": "{:.4f}", "tail_ua": "{:.1f}", "power_uw": "{:.1f}", "delay_ps": "{:.2f}",
            "fo4_delay_ps": "{:.2f}", "delay_vs_unit": "{:.3f}", "max_rate_gbps": "{:g}",
-           "eye_at_max": "{:.3f}", "area_um2": "{:.3f}"}
+           "eye_at_max": "{:.3f}", "eye_stage": "{:d}", "area_um2": "{:.3f}"}
 
 
 def lef_area(lef_path, cell):
@@ -111,10 +115,18 @@ def collect(result_files, views_dir, areas):
     return rows, unmet
 
 
-def write_tsv(path, header, rows, comment_header=False):
+def conditions():
+    """`#` lines: how the figures are measured (spec [bench], in the README's words)."""
+    import readme_template  # noqa: E402  (signoff/readme_template.py: the same text as the README)
+    return ["# Measured after extraction in a row of copies of the cell, fed by an ideal differential "
+            "source (bench/run_bench.py, spec [bench]):"] + [
+        "# " + ln for ln in readme_template.bench().splitlines()]
+
+
+def write_tsv(path, header, rows, comment_header=False, comments=()):
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [("# " if comment_header else "") + "\t".join(header)]
+    lines = list(comments) + [("# " if comment_header else "") + "\t".join(header)]
     lines += ["\t".join(r[h] if isinstance(r[h], str) else fmt(h, r[h]) for h in header) for r in rows]
     path.write_text("\n".join(lines) + "\n")
 
@@ -133,7 +145,7 @@ def main(argv=None):
         cell, _, val = item.partition("=")
         areas[cell] = float(val)
     rows, unmet = collect(a.results, a.views, areas)
-    write_tsv(a.out, COLUMNS, rows)
+    write_tsv(a.out, COLUMNS, rows, comments=conditions())
     # the unmet list's header is a comment: every other line is one figure not met
     write_tsv(a.unmet, ["cell", "corner", "figure", "stated", "measured"], unmet, comment_header=True)
     for u in unmet:

@@ -56,19 +56,19 @@ Sources (column `source`):
                 (libs.ref/sg13g2_stdcell/spice, subcircuit copied into the run folder): an ideal
                 source with the spec input transition (ours: VDD / VDD - swing, complementary;
                 kit: rail to rail), C_L on every output, the DUT on its own supply. Delay from a
-                0 1 0 run at the slowest spec rate; PRBS7 (spec bits) at every spec rate: eye as
-                bench/run_bench.py (bits right, opening >= spec bench.eye_min_fraction of the
-                static swing; the kit's signal is v - VDD/2 against VDD/2), max rate the highest
-                spec rate up to which every rate passes; supply energy over one PRBS period in
-                the middle of the run (periodic steady state). The toolchain notes found the kit
+                0 1 0 run at spec bench.rate_lo_gbps; PRBS7 (spec bits) at the rates of the
+                benches' bisection (bench/chain.py: rate_lo, then rate_steps halvings of
+                [rate_lo, rate_hi]): eye of the one output (bits right, opening >= spec
+                bench.eye_min_fraction of the static swing; the kit's signal is v - VDD/2
+                against VDD/2), max rate the highest that passed; supply energy over the PRBS
+                period after the lead bits (periodic steady state). The toolchain notes found the kit
                 schematic at 0.87x its Liberty delay (buf_4, 96.6 ps slew, 10 fF; extracted:
                 1.00-1.03x); the `note` gives this run's ratios to the kit Liberty: delay, and
-                energy per bit at the slowest spec rate (where the output still swings rail to
-                rail). Ours: delay against its own Liberty (same extracted netlist).
+                energy per bit at rate_lo (where the output still swings rail to rail). Ours: delay against its own Liberty (same extracted netlist).
 
 Run time: per device of the typ groups (each CML drive and its kit buffers) one delay run and the
-PRBS runs of the spec rates in order up to the first failing one, plus the group's rate when it
-was not among them; at most 2 runs at a time, one thread each (default jobs: 2, or 1 on a one-core
+PRBS runs of the bisection (1 + rate_steps, or 1 when rate_lo fails), plus the group's rate when
+it was not among them; at most 2 runs at a time, one thread each (default jobs: 2, or 1 on a one-core
 machine); most of it is cml_buf_x4's extracted netlist (some 50 s per PRBS run on a busy machine);
 the times per run go to <run>/run_s.txt, the per-rate eyes and energies to <run>/results.json.
 """
@@ -90,6 +90,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "spec"))
 import pitail_spec as spec  # noqa: E402
+import chain  # noqa: E402
 import datasheet  # noqa: E402
 import liberty  # noqa: E402
 import limits  # noqa: E402
@@ -378,15 +379,16 @@ def prbs_of(dut, raw, bits, rate, latency):
 
 
 def simulate(duts, jobs, want=None):
-    """Delay runs, then PRBS runs for every DUT (device_prbs: the spec rates up to the first
-    failing one, and want[group], the group's rate); returns {name: result}."""
+    """Delay runs, then PRBS runs for every DUT (device_prbs: the bisection's rates, and
+    want[group], the group's rate); returns {name: result}."""
     want = want or {}
     s = spec.load()["bench"]
-    rates = [float(r) for r in s["rates_gbps"]]
+    lo, hi, steps = float(s["rate_lo_gbps"]), float(s["rate_hi_gbps"]), int(s["rate_steps"])
     bits = prbs.spec_bits()
-    if int(s["prbs_periods"]) < 2:
-        raise ValueError("spec bench.prbs_periods < 2: no whole PRBS period in steady state")
-    slow = min(rates)
+    if len(bits) <= int(s["prbs_bits"]):
+        raise ValueError("spec bench: no lead bits before the PRBS period: no whole period in "
+                         "steady state")
+    slow = lo
     run_s = {}
     res = {d.key: {"rates": {}} for d in duts}
 
@@ -406,31 +408,27 @@ def simulate(duts, jobs, want=None):
         return prbs_of(d, raw, bits, rate, lat), secs
 
     def device_prbs(d):
-        """Spec rates in order up to the first failing one (the rates above cannot change the
-        maximum rate), then the group's rate if it was not among them (its power is a column)."""
+        """The bisection of the benches (chain.bisect_rate: rate_lo, then rate_steps halvings),
+        then the group's rate if it was not among them (its power is a column)."""
         out = {}
-        for rate in rates:
-            out[rate] = one_prbs(d, rate)
-            if not out[rate][0]["pass"]:
-                break
+
+        def run(rates):
+            for rate in rates:
+                out[rate] = one_prbs(d, rate)
+            return {r: out[r][0]["pass"] for r in rates}
+
+        mx, _ = chain.bisect_rate(run, lo, hi, steps)
         g_rate = want.get(d.group)
-        if g_rate is not None and g_rate not in out:
+        if g_rate is not None and g_rate > 0 and g_rate not in out:
             out[g_rate] = one_prbs(d, g_rate)
-        return d, out
+        return d, out, mx
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-        for d, out in ex.map(device_prbs, duts):
+        for d, out, mx in ex.map(device_prbs, duts):
             for rate, (r, secs) in out.items():
                 res[d.key]["rates"][rate] = r
                 run_s[f"{d.key}/prbs_{rate:g}"] = round(secs, 2)
-    for d in duts:
-        r = res[d.key]
-        mx = 0.0
-        for rate in rates:                 # spec order; stop at the first failing rate
-            if rate not in r["rates"] or not r["rates"][rate]["pass"]:
-                break
-            mx = rate
-        r["max_rate_gbps"] = mx
+            res[d.key]["max_rate_gbps"] = mx
     return res, run_s
 
 
@@ -525,7 +523,7 @@ def build_rows(jobs, run_root=RUN, views=VIEWS, datasheet_tsv=DATASHEET, pex=PEX
             mx = r["max_rate_gbps"]
             at = r["rates"].get(g["rate"])
             if at is None:
-                raise RuntimeError(f"{d.group}: max rate {g['rate']} is not a spec rate")
+                raise RuntimeError(f"{d.group}: its rate {g['rate']} was not run")
             dly = max(r["rise"], r["fall"])
             lr = [x for x in g["rows"] if x["cell"] == d.name and x["source"] == "liberty"][0]
             if d.kind == "cml":

@@ -4,7 +4,9 @@ Stable API -- other parts import these; keep names, arguments and results as the
 
     prbs7(nbits, seed)            -> list[int]   PRBS7 bits, x^7 + x^6 + 1, from a 7-bit seed
     spec_bits()                   -> list[int]   the bench sequence: spec bench.prbs_bits *
-                                                 bench.prbs_periods bits from spec bench.seed
+                                                 bench.prbs_periods bits from spec bench.seed,
+                                                 after their own last bench.prbs_lead_bits bits
+                                                 (one period's every pattern with its history)
     full_ramp_ps(transition_ps)   -> float       0-100 % length of a linear edge whose 20-80 %
                                                  time is transition_ps
     pwl_points(bits, ui_ps, v_hi, v_lo, transition_ps, t0_ps=0.0)
@@ -47,7 +49,12 @@ def prbs7(nbits, seed):
 
 def spec_bits():
     b = spec.load()["bench"]
-    return prbs7(b["prbs_bits"] * b["prbs_periods"], b["seed"])
+    seq = prbs7(b["prbs_bits"] * b["prbs_periods"], b["seed"])
+    lead = int(b.get("prbs_lead_bits", 0))
+    if not 0 <= lead <= len(seq):
+        raise ValueError(f"spec bench.prbs_lead_bits {lead}: 0 .. {len(seq)}")
+    # the sequence is periodic: its last `lead` bits run straight into its first
+    return seq[len(seq) - lead:] + seq
 
 
 def full_ramp_ps(transition_ps):

@@ -1,67 +1,83 @@
-"""ngspice benches of one CML cell at one corner.
+"""ngspice benches of one CML cell at one corner, in a chain of copies of the cell.
 
     $PYTHON_EXE bench/run_bench.py --netlist N --cell C --corner typ|slow --out DIR [--jobs 1|2]
                                    [--polarity non-inverting|inverting] [--function-only]
 
 N is the hand CDL (cells/C/C.cdl, *.cdl: translated with spice.cdl_to_spice) or an extracted
 SPICE netlist (klayout-pex: translated with spice.extracted_to_spice); the cell is instantiated
-by port name. Every copy of the cell in a bench (driver, DUT, loads) is the same netlist N.
+by port name. Every copy of the cell in a bench is the same netlist N.
+
+A figure holds where a user uses the cell: in a row of copies of itself, each driven by one
+copy (fan-in one) and loading it with its own inputs (fan-out one). Every bench is such a row
+fed by an ideal differential source (spec bench: rail to rail in DC; in the transients the
+settled static swing below VDD with input_transition_ps 20-80 % linear edges), and each figure
+is read where it has settled along the row (bench/chain.py: settle()).
 
 Bias: vbias from spice.bias_reference(): a diode-connected copy of the unit tail device (the MT
 line of spec bias.unit_cell's CDL) fed by spec bias.iref_ua from VDD; supply, models and
-temperature from spec corners.<corner>. The DUT has its own supply source, so its supply current
-is the tail current.
+temperature from spec corners.<corner>. Each copy has its own supply source, so its supply
+current is its tail current.
 
 Polarity: the cell's stated polarity (cells/C/datasheet.toml `polarity`, or --polarity):
-"non-inverting" (outp follows inp on one stage) or "inverting"; anything else is an error. The
-DUT's delays are measured at it (output edge in the input's direction, or the opposite one).
+"non-inverting" (outp follows inp on one stage) or "inverting"; anything else is an error.
+Stage k of a row carries the source's bits at polarity^k (chain.stage_bits()).
 
 Benches (each in its own folder under DIR):
-  dc/      ideal rails (VDD / VSS) -> driver -> DUT -> load, both input states: static swing
-           |v(outp) - v(outn)| of the DUT (the smaller of the two states), tail current (the
-           larger DUT supply current of the two states), every wire's static levels. Static
-           power: power_uw = corner VDD x that larger DUT supply current (and per state). The
-           bias reference's own current (spec bias.iref_ua) is not counted here.
+  dc/      the source at the rails (both input states) -> spec bench.dc_stages copies. Static
+           swing |v(outp) - v(outn)| of each stage (the smaller of the two states); swing_v is
+           read at the first stage from which it has settled to spec bench.dc_settle_rel
+           (swing_stage), tail_ua and power_uw (corner VDD x the larger supply current of the
+           two states) of that stage's copy. The bias reference's own current is not counted.
   rppd/    one load rppd alone (w, l of the CDL's load on outp) carrying the tail current from
            VDD: R_D for the independent swing check swing ~ I_tail * R_D.
-  delay/   ideal differential source (spec input transition, levels VDD / VDD - swing) ->
-           driver -> DUT -> load (fan-out one; the load's outputs open); one rising and one
-           falling input edge, each held one bit time of the slowest spec rate. DUT input
-           differential zero crossing to DUT output differential zero crossing; second method:
-           single-ended mid-level crossings (measure.se_delays). Also the latencies source ->
-           DUT output (two stages) and source -> driver output (one stage, stage_latency_ps:
-           the first output crossing after each input crossing, in either direction, so that
-           the function check, not the delay bench, judges the direction).
-  delay_fo4/  the same with the DUT driving four copies of itself (each copy's outputs open):
-           delay_fo4_ps, both methods.
-  prbs_<rate>/  the same chain as delay/ driven by spec_bits() at each spec rate, in spec order.
-           Two stages, polarity squared: the DUT output differential is sampled at bit centres
-           after the latency (source -> DUT output), at phases from -UI/2 to +UI/2 in steps of
-           spec bench.tstep_ps; the eye is the best phase's min_k |v_diff| / swing with all bits
-           equal to the source's. One stage: the driver's output (x_ip/x_in) is decoded at bit
-           centres + stage_latency_ps, raw (1 when outp > outn), into DIR/bits_<rate>.txt (one
-           bit a line) and compared with the source bits at the stated polarity. A rate passes
-           when the one-stage bits are right, the DUT bits are right and the eye >= spec
-           bench.eye_min_fraction. The rates run in spec order, --jobs at a time, and none after
-           a group with a failing rate. max_rate_gbps is the highest rate up to which every spec
-           rate passes (highest_passing_gbps, reported too, is the highest run that passed).
+  delay/   the source, one rising and one falling edge (each bit one UI of spec
+           bench.rate_lo_gbps) -> spec bench.chain_stages copies -> one more copy (outputs open).
+           The DUT is copy spec bench.delay_stage: its delay_ps (rise, fall) from its input's
+           differential zero crossing to its output's, at the stated polarity; second method:
+           single-ended mid-level crossings (measure.se_delays). Also each stage's delay
+           (stage_delays_ps), the latency source -> each stage's output (stage_latencies_ps;
+           latency_ps: the DUT's) and stage_latency_ps: source -> first copy's output, the first
+           output crossing after each input crossing in either direction (the function check,
+           not the delay bench, judges the direction).
+  delay_fo4/  the source -> delay_stage - 1 copies -> the DUT driving four copies of itself (each
+           copy's outputs open): delay_fo4_ps, both methods.
+  delay_edge/ delay/ again with the source's edge doubled: delay_source_edge, how much the DUT's
+           delay moves with the source two copies up the row.
+  prbs_<rate>/  the row of delay/ driven by spec_bits() at one rate. Each stage's differential
+           output is sampled at bit centres after its latency, at phases from -UI/2 to +UI/2 in
+           steps of spec bench.tstep_ps; its eye is the best phase's min_k |v_diff| / swing_v
+           with every bit equal to what the stage must carry (stage_eyes). The eye has settled
+           at the first stage from which each stage is within spec bench.eye_settle_rel of the
+           one before it (eye_stage); the rate's eye is the smallest from there on. One stage:
+           the first copy's output (x_p1/x_n1) is decoded at bit centres + stage_latency_ps, raw
+           (1 when outp > outn), into DIR/bits_<rate>.txt (one bit a line) and compared with the
+           source bits at the stated polarity. A rate passes when the one-stage bits are right,
+           every stage's bits are right, the eye has settled within the row and it is >= spec
+           bench.eye_min_fraction.
+           The rates: spec bench.rate_lo_gbps first (the function check), then rate_steps
+           halvings of [rate_lo_gbps, rate_hi_gbps] (chain.bisect_rate; with --jobs 2 the first
+           midpoint runs beside rate_lo). max_rate_gbps is the highest rate that passed (0 when
+           rate_lo failed), eye_at_max and eye_stage_at_max its settled eye and where it settled.
 
-Function check (bench/function): at the lowest spec rate the one-stage bits must equal the
-source bits at the stated polarity; if not, `FAIL bench/function: ...` and exit 2. It is judged
-before anything else: a cell of the other polarity also fails the DUT delay measurement.
+Function check (bench/function): at rate_lo the one-stage bits must equal the source bits at
+the stated polarity; if not, `FAIL bench/function: ...` and exit 2. It is judged before anything
+else: a cell of the other polarity also fails the DUT delay measurement.
 
 Independent checks (must be able to fail; the run exits 2 if one does):
   indep_swing_rel  |swing - I_tail R_D| / (I_tail R_D) <= spec limits.indep_swing_rel
   indep_delay_rel  rise and fall, primary vs single-ended method (fan-out one and four); mean
-                   vs the PRBS cross-correlation lag (lowest rate) <= spec limits.indep_delay_rel
+                   vs the PRBS cross-correlation lag of the DUT (rate_lo) <= spec
+                   limits.indep_delay_rel
 
---function-only: dc/, delay/ and the lowest rate's PRBS with the function check (no rppd/,
-delay_fo4/, other rates, independent checks or datasheet figures); results.json says
-"mode": "function-only" and datasheet.py refuses it.
+--function-only: dc/, delay/ and the rate_lo PRBS with the function check (no rppd/, delay_fo4/,
+delay_edge/, bisection, independent checks or datasheet figures); results.json says "mode":
+"function-only" and datasheet.py refuses it.
 
-DIR/results.json: swing_v, tail_ua, power_uw, delay_ps {rise, fall, mean}, delay_fo4_ps {rise,
-fall, mean}, rates {<rate>: {eye, bits_ok, stage_bits_ok, ...}}, max_rate_gbps, eye_at_max,
-function, independent checks, run time per ngspice run (run_s).
+DIR/results.json: swing_v, swing_stage, tail_ua, power_uw, delay_ps {rise, fall, mean},
+delay_fo4_ps, stage_delays_ps, stage_latencies_ps, conditions (the source and the row),
+rates {<rate>: {eye, eye_stage, stage_eyes, bits_ok, stage_bits_ok, pass, ...}}, trials (the
+bisection's rates in order), max_rate_gbps, eye_at_max, eye_stage_at_max, function,
+independent checks, run time per ngspice run (run_s).
 Exit: 0 when the function check and every independent check pass, 2 when one fails, 1 on an
 error; `nokit` without the kit. Datasheet figures are checked (datasheet.py, limits.py) but do
 not set the exit code.
@@ -82,6 +98,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "spec"))
 import pitail_spec as spec  # noqa: E402
+import chain  # noqa: E402
 import limits  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
@@ -99,7 +116,8 @@ def rate_tag(rate):
 def clean_run_dir(out):
     """Remove what an earlier run of this bench left in out (only the bench's own files)."""
     for p in out.iterdir():
-        if p.is_dir() and (p.name in ("dc", "rppd", "delay", "delay_fo4") or p.name.startswith("prbs_")):
+        if p.is_dir() and (p.name in ("dc", "rppd", "delay", "delay_fo4", "delay_edge")
+                           or p.name.startswith("prbs_")):
             shutil.rmtree(p)
         elif p.is_file() and (p.name in ("results.json", CELL_FILE) or
                               (p.name.startswith("bits_") and p.suffix == ".txt")):
@@ -114,9 +132,15 @@ def one_each(m):
     return {"rise": r, "fall": f, "mean": 0.5 * (r + f)}
 
 
+def node(tag, k, side):
+    """Stage k's output wire of row `tag` (k = 0: the source), side "p" or "n"."""
+    return f"{tag}_{side}{k}"
+
+
 class Bench:
     def __init__(self, netlist, cell, corner, out, fmt=None, polarity=None):
         self.s = spec.load()
+        self.b = self.s["bench"]
         self.cell = cell
         self.corner_name = corner
         self.corner = spec.corner(corner)
@@ -124,6 +148,10 @@ class Bench:
         # the stated polarity: +1 non-inverting, -1 inverting (an unknown word is an error)
         self.polarity = polarity if polarity is not None else limits.stated_polarity(cell)
         self.pol = limits.polarity_sign(self.polarity)
+        self.stages = int(self.b["chain_stages"])
+        self.dut = int(self.b["delay_stage"])
+        if not 2 <= self.dut <= self.stages:
+            raise ValueError(f"spec bench.delay_stage {self.dut}: 2 .. chain_stages ({self.stages})")
         self.out = pathlib.Path(out).resolve()
         build = (spec.ROOT / "build").resolve()
         if build not in self.out.parents:
@@ -155,17 +183,20 @@ class Bench:
         return spice.instance(name, self.cell, self.ports, dict(
             inp=inp, inn=inn, outp=outp, outn=outn, vbias="vbias", VDD=vdd, VSS="0", sub="0"))
 
-    def chain(self, tag, src_p, src_n, vdd_dut, fanout=1):
-        """driver -> DUT -> fanout loads (outputs open); DUT inputs <tag>_ip/_in, outputs
-        <tag>_op/_on."""
-        lines = [
-            self.copy(f"drv_{tag}", src_p, src_n, f"{tag}_ip", f"{tag}_in"),
-            self.copy(f"dut_{tag}", f"{tag}_ip", f"{tag}_in", f"{tag}_op", f"{tag}_on", vdd_dut),
-        ]
-        for k in range(fanout):
-            sfx = "" if fanout == 1 else str(k + 1)
-            lines.append(self.copy(f"load{sfx}_{tag}", f"{tag}_op", f"{tag}_on",
-                                   f"{tag}_lp{sfx}", f"{tag}_ln{sfx}"))
+    def row(self, tag, stages, fanout=1, supplies=False):
+        """The source nodes <tag>_p0/_n0 -> `stages` copies in a row (stage k's outputs
+        <tag>_p<k>/_n<k>) -> `fanout` copies on the last stage's outputs (their outputs open).
+        supplies: each stage on its own VDD source vdd_<tag>_<k> (its supply current)."""
+        lines = []
+        for k in range(1, stages + 1):
+            vdd = f"vdd_{tag}_{k}" if supplies else "vdd"
+            if supplies:
+                lines.append(f"Vdd_{tag}_{k} {vdd} 0 {self.vdd}")
+            lines.append(self.copy(f"s{k}_{tag}", node(tag, k - 1, "p"), node(tag, k - 1, "n"),
+                                   node(tag, k, "p"), node(tag, k, "n"), vdd))
+        for j in range(fanout):
+            lines.append(self.copy(f"load{j + 1}_{tag}", node(tag, stages, "p"),
+                                   node(tag, stages, "n"), f"{tag}_lp{j + 1}", f"{tag}_ln{j + 1}"))
         return lines
 
     def _run(self, key, deck, run_dir):
@@ -175,33 +206,58 @@ class Bench:
 
     # ---- DC ----------------------------------------------------------------------------
     def dc(self):
+        n = int(self.b["dc_stages"])
         d = self.out / "dc"
         d.mkdir(exist_ok=True)
-        deck = self.header("DC: static levels, swing and tail current", d)
-        for st, (hp, hn) in (("s1", (self.vdd, 0.0)), ("s0", (0.0, self.vdd))):
-            deck += [f"Vsrc{st}p {st}_sp 0 {hp}", f"Vsrc{st}n {st}_sn 0 {hn}",
-                     f"Vdut{st} vdd_{st} 0 {self.vdd}"]
-            deck += self.chain(st, f"{st}_sp", f"{st}_sn", f"vdd_{st}")
-        vecs = [f"v({st}_{w})" for st in ("s1", "s0") for w in ("ip", "in", "op", "on")]
-        vecs += ["i(vduts1)", "i(vduts0)", "v(vbias)"]
+        deck = self.header("DC: static levels, swing and tail current along a row", d)
+        states = (("s1", (self.vdd, 0.0)), ("s0", (0.0, self.vdd)))
+        for st, (hp, hn) in states:
+            deck += [f"Vsrc{st}p {node(st, 0, 'p')} 0 {hp}", f"Vsrc{st}n {node(st, 0, 'n')} 0 {hn}"]
+            deck += self.row(st, n, fanout=1, supplies=True)
+        vecs = [f"v({node(st, k, s)})" for st, _ in states for k in range(1, n + 1) for s in "pn"]
+        vecs += [f"i(vdd_{st}_{k})" for st, _ in states for k in range(1, n + 1)] + ["v(vbias)"]
         deck += [".control", "op", "set wr_singlescale", "set wr_vecnames",
                  "wrdata dc.txt " + " ".join(vecs), ".endc"]
         self._run("dc", deck, d)
         r = spice.read_wrdata(d / "dc.txt")
-        g = {k: r[k][0] for k in r}
-        lv = {st: {w: g[f"v({st}_{w})"] for w in ("ip", "in", "op", "on")} for st in ("s1", "s0")}
-        sw1 = lv["s1"]["op"] - lv["s1"]["on"]
-        sw0 = lv["s0"]["op"] - lv["s0"]["on"]
-        tails = [-g["i(vduts1)"] * 1e6, -g["i(vduts0)"] * 1e6]
-        self.levels = lv
-        self.swing = min(abs(sw1), abs(sw0))
-        self.tail_ua = max(tails)
-        # static power of the DUT alone (its own supply source); the bias reference is not counted
-        return {"swing_v": self.swing, "tail_ua": self.tail_ua, "power_uw": self.vdd * self.tail_ua,
-                "dc": {"diff_state1_v": sw1, "diff_state0_v": sw0, "tail_state1_ua": tails[0],
-                       "tail_state0_ua": tails[1], "power_state1_uw": self.vdd * tails[0],
-                       "power_state0_uw": self.vdd * tails[1], "vbias_v": g["v(vbias)"],
-                       "levels_v": lv}}
+        g = {k.lower(): v[0] for k, v in r.items()}
+
+        def v(st, k, s):
+            return g[f"v({node(st, k, s)})"]
+
+        # stage k's levels: ip/in its inputs (stage k-1's outputs; the source at k = 1), op/on its outputs
+        src = {st: {"p": hp, "n": hn} for st, (hp, hn) in states}
+
+        def lv(st, k):
+            i = (lambda s: src[st][s]) if k == 1 else (lambda s: v(st, k - 1, s))
+            return {"ip": i("p"), "in": i("n"), "op": v(st, k, "p"), "on": v(st, k, "n")}
+
+        diff = {st: [v(st, k, "p") - v(st, k, "n") for k in range(1, n + 1)] for st, _ in states}
+        swings = [min(abs(a), abs(b)) for a, b in zip(diff["s1"], diff["s0"])]
+        tails = {st: [-g[f"i(vdd_{st}_{k})"] * 1e6 for k in range(1, n + 1)] for st, _ in states}
+        k, _ = chain.settle(swings, float(self.b["dc_settle_rel"]))
+        if k is None:
+            raise RuntimeError(f"the static swing has not settled to spec bench.dc_settle_rel within "
+                               f"{n} copies: {swings}")
+        self.swing_stage = k
+        self.swing = swings[k - 1]
+        # the settled stage's high and low levels: what the transients' ideal source swings between
+        s1, s0 = lv("s1", k), lv("s0", k)
+        self.v_hi = 0.5 * (s1["op"] + s0["on"])
+        self.v_lo = 0.5 * (s1["on"] + s0["op"])
+        self.tail_ua = max(tails["s1"][k - 1], tails["s0"][k - 1])
+        # stage j's levels, for the single-ended delay method (stages beyond the DC row: the last)
+        self.levels_at = lambda j: {st: lv(st, min(j, n)) for st, _ in states}
+        t1, t0 = tails["s1"][k - 1], tails["s0"][k - 1]
+        # static power of the settled stage's copy alone (its own supply); the reference not counted
+        return {"swing_v": self.swing, "swing_stage": k, "levels_hi_lo_v": [self.v_hi, self.v_lo],
+                "tail_ua": self.tail_ua,
+                "power_uw": self.vdd * self.tail_ua,
+                "dc": {"stage_swings_v": swings, "diff_state1_v": diff["s1"][k - 1],
+                       "diff_state0_v": diff["s0"][k - 1], "tail_state1_ua": t1,
+                       "tail_state0_ua": t0, "power_state1_uw": self.vdd * t1,
+                       "power_state0_uw": self.vdd * t0, "stage_tails_ua": tails,
+                       "vbias_v": g["v(vbias)"], "levels_v": {st: lv(st, k) for st, _ in states}}}
 
     # ---- one rppd alone -----------------------------------------------------------------
     def rppd(self):
@@ -229,54 +285,41 @@ class Bench:
         return {"r_d_ohm": self.r_d, "r_d_parallel": len(loads)}
 
     # ---- transients ---------------------------------------------------------------------
-    def tran_deck(self, title, run_dir, bits, rate, tstop_ps, fanout=1):
+    def conditions(self):
+        """The source and the row every transient figure is measured in (for the datasheet)."""
+        return {"source": "ideal differential", "source_levels_v": [self.v_hi, self.v_lo],
+                "source_edge_ps": float(self.b["input_transition_ps"]), "source_edge": "20-80 % linear",
+                "fan_in": "one copy of the cell", "fan_out": "one copy (delay_fo4: four copies)",
+                "delay_stage": self.dut, "chain_stages": self.stages,
+                "delay_rate_gbps": float(self.b["rate_lo_gbps"]), "swing_stage": self.swing_stage}
+
+    def tran_deck(self, title, run_dir, bits, rate, tstop_ps, stages, fanout=1, edge_ps=None):
         deck = self.header(title, run_dir) + [spice.KLU]
-        deck.append(prbs.diff_sources("src", "x_sp", "x_sn", bits, rate, self.vdd, self.swing,
-                                      self.s["bench"]["input_transition_ps"]))
-        deck.append(f"Vdutx vdd_x 0 {self.vdd}")
-        deck += self.chain("x", "x_sp", "x_sn", "vdd_x", fanout)
-        ts = self.s["bench"]["tstep_ps"]
+        deck.append(prbs.diff_sources("src", node("x", 0, "p"), node("x", 0, "n"), bits, rate,
+                                      self.v_hi, self.v_hi - self.v_lo,
+                                      edge_ps if edge_ps is not None else self.b["input_transition_ps"]))
+        deck += self.row("x", stages, fanout)
+        ts = self.b["tstep_ps"]
         # the solver's step is bounded by a fraction of the unit interval and otherwise set by its
         # truncation-error control; read_tran puts the waveforms on the tstep grid
-        tmax = max(ts, self.s["bench"]["max_step_ui"] * 1000.0 / rate)
-        vecs = "v(x_sp) v(x_sn) v(x_ip) v(x_in) v(x_op) v(x_on)"
+        tmax = max(ts, self.b["max_step_ui"] * 1000.0 / rate)
+        vecs = " ".join(f"v({node('x', k, s)})" for k in range(stages + 1) for s in "pn")
         deck += [f".tran {ts}p {tstop_ps:.6f}p 0 {tmax:g}p", f".save {vecs}", ".control", "run",
                  "set wr_singlescale", "set wr_vecnames", f"wrdata tran.txt {vecs}", ".endc"]
         return deck
 
     def read_tran(self, run_dir):
         """Waveforms on a uniform grid of spec bench.tstep_ps (linear interpolation of the
-        solver's points), time in ps."""
+        solver's points), time in ps; keys p<k>, n<k> (stage k's outputs, 0 the source), t."""
         r = spice.read_wrdata(pathlib.Path(run_dir) / "tran.txt")
-        w = {k: np.array(v) for k, v in r.items()}
+        w = {k.lower(): np.array(v) for k, v in r.items()}
         t = w.pop("time") * 1e12
         keep = np.concatenate(([True], np.diff(t) > 0))  # drop repeated time points
-        ts = self.s["bench"]["tstep_ps"]
+        ts = self.b["tstep_ps"]
         grid = np.arange(0.0, t[keep][-1] + ts / 2, ts)
-        out = {k: np.interp(grid, t[keep], v[keep]) for k, v in w.items()}
+        out = {k[len("v(x_"):-1]: np.interp(grid, t[keep], v[keep]) for k, v in w.items()}
         out["t"] = grid
         return out
-
-    def edges(self, name, fanout):
-        """One rising and one falling source edge through driver -> DUT -> fanout loads, each
-        held one bit time of the slowest spec rate. Returns the waveforms and the DUT's delays
-        at the stated polarity by both methods (None, and a problem noted, when not one rise
-        and one fall)."""
-        rate = min(self.s["bench"]["rates_gbps"])
-        bits = [0, 1, 0]
-        d = self.out / name
-        d.mkdir(exist_ok=True)
-        deck = self.tran_deck(f"fan-out-{fanout} delay", d, bits, rate, len(bits) * 1000.0 / rate,
-                              fanout)
-        self._run(name, deck, d)
-        w = self.read_tran(d)
-        lv = self.levels
-        mid = {k: 0.5 * (lv["s1"][k] + lv["s0"][k]) for k in ("ip", "in", "op", "on")}  # own mid-levels
-        ip, in_, op, on = w["v(x_ip)"], w["v(x_in)"], w["v(x_op)"], w["v(x_on)"]
-        prim = self.found(f"{name}: primary", measure.diff_delays(w["t"], ip, in_, op, on, self.pol))
-        sec = self.found(f"{name}: single-ended", measure.se_delays(
-            w["t"], ip, in_, op, on, (mid["ip"], mid["in"]), (mid["op"], mid["on"]), self.pol))
-        return w, prim, sec
 
     def found(self, what, m):
         got = one_each(m)
@@ -285,92 +328,147 @@ class Bench:
                                  f"polarity {self.polarity} expected)")
         return got
 
-    def delay(self):
-        w, self.delay_ps, self.delay_se = self.edges("delay", 1)
+    def edges(self, name, stages, fanout, edge_ps=None):
+        """One rising and one falling source edge (each bit one UI at rate_lo) through `stages`
+        copies and `fanout` loads on the last. Returns the waveforms and the delays of the last
+        stage (the DUT) by both methods (None, and a problem noted, when not one rise and one
+        fall at the stated polarity)."""
+        rate = float(self.b["rate_lo_gbps"])
+        bits = [0, 1, 0]
+        d = self.out / name
+        d.mkdir(exist_ok=True)
+        deck = self.tran_deck(f"delay, {stages} copies, fan-out {fanout}", d, bits, rate,
+                              len(bits) * 1000.0 / rate, stages, fanout, edge_ps)
+        self._run(name, deck, d)
+        w = self.read_tran(d)
+        return w, self.stage_delays(name, w, self.dut)
+
+    def stage_delays(self, name, w, k):
+        """Stage k's delay in waveforms w, both methods."""
         t = w["t"]
-        # two stages: polarity squared, the output follows the source
-        lat = self.found("delay: latency source -> DUT output", measure.diff_delays(
-            t, w["v(x_sp)"], w["v(x_sn)"], w["v(x_op)"], w["v(x_on)"], 1))
+        ip, in_, op, on = w[f"p{k - 1}"], w[f"n{k - 1}"], w[f"p{k}"], w[f"n{k}"]
+        prim = self.found(f"{name}: stage {k}", measure.diff_delays(t, ip, in_, op, on, self.pol))
+        lv = self.levels_at(k)
+        mid = {x: 0.5 * (lv["s1"][x] + lv["s0"][x]) for x in ("ip", "in", "op", "on")}
+        if k == 1:              # the transient source swings between the settled levels
+            mid["ip"] = mid["in"] = 0.5 * (self.v_hi + self.v_lo)
+        sec = self.found(f"{name}: stage {k} single-ended", measure.se_delays(
+            t, ip, in_, op, on, (mid["ip"], mid["in"]), (mid["op"], mid["on"]), self.pol))
+        return prim, sec
+
+    def delay(self):
+        w, (self.delay_ps, self.delay_se) = self.edges("delay", self.stages, 1)
+        t = w["t"]
+        per, lat = [], []
+        for k in range(1, self.stages + 1):
+            per.append(self.found(f"delay: stage {k}", measure.diff_delays(
+                t, w[f"p{k - 1}"], w[f"n{k - 1}"], w[f"p{k}"], w[f"n{k}"], self.pol)))
+            # source -> stage k: polarity^k
+            got = self.found(f"delay: latency source -> stage {k}", measure.diff_delays(
+                t, w["p0"], w["n0"], w[f"p{k}"], w[f"n{k}"], self.pol ** k))
+            lat.append(got["mean"] if got else None)
         # one stage: the first output crossing in either direction (the function check judges it)
-        st = self.found("delay: latency source -> driver output", measure.diff_delays(
-            t, w["v(x_sp)"], w["v(x_sn)"], w["v(x_ip)"], w["v(x_in)"], 0))
-        self.latency = lat["mean"] if lat else None
+        st = self.found("delay: latency source -> first copy", measure.diff_delays(
+            t, w["p0"], w["n0"], w["p1"], w["n1"], 0))
+        self.latencies = lat
+        self.latency = lat[self.dut - 1]
         self.stage_latency = st["mean"] if st else None
-        return {"delay_ps": self.delay_ps, "delay_se_ps": self.delay_se,
-                "latency_ps": self.latency, "stage_latency_ps": self.stage_latency}
+        return {"delay_ps": self.delay_ps, "delay_se_ps": self.delay_se, "stage_delays_ps": per,
+                "latency_ps": self.latency, "stage_latencies_ps": lat,
+                "stage_latency_ps": self.stage_latency, "conditions": self.conditions()}
 
     def delay_fo4(self):
-        _, self.fo4_ps, self.fo4_se = self.edges("delay_fo4", 4)
+        _, (self.fo4_ps, self.fo4_se) = self.edges("delay_fo4", self.dut, 4)
         return {"delay_fo4_ps": self.fo4_ps, "delay_fo4_se_ps": self.fo4_se}
+
+    def delay_edge(self):
+        """delay/ with the source edge doubled: how much the DUT's delay depends on the source."""
+        e0 = float(self.b["input_transition_ps"])
+        _, (d2, _) = self.edges("delay_edge", self.stages, 1, 2.0 * e0)
+        return {"delay_source_edge": {"edge_ps": [e0, 2.0 * e0], "delay_ps": [self.delay_ps, d2]}}
 
     def prbs_one(self, rate):
         ui = 1000.0 / rate
         bits = prbs.spec_bits()
         d = self.out / f"prbs_{rate_tag(rate)}"
         d.mkdir(exist_ok=True)
-        lat, st_lat = self.latency or 0.0, self.stage_latency or 0.0
-        tstop = len(bits) * ui + max(lat, st_lat) + ui
-        deck = self.tran_deck(f"PRBS7 at {rate:g} Gb/s", d, bits, rate, tstop)
+        lats = [x or 0.0 for x in self.latencies]
+        tstop = len(bits) * ui + max(lats + [self.stage_latency or 0.0]) + ui
+        deck = self.tran_deck(f"PRBS7 at {rate:g} Gb/s", d, bits, rate, tstop, self.stages)
         self._run(f"prbs_{rate_tag(rate)}", deck, d)
         w = self.read_tran(d)
-        step = self.s["bench"]["tstep_ps"]
-        # two stages (driver, DUT): polarity squared, the DUT output follows the source
-        e = measure.eye(w["t"], w["v(x_op)"] - w["v(x_on)"], bits, ui, 0.0, lat, self.swing, step)
-        best = e["best"]
-        # one stage (the driver, fed by the ideal source): raw bits at bit centres + its latency,
-        # compared with the source at the stated polarity
-        want = bits if self.pol > 0 else [1 - b for b in bits]
-        one = measure.eye(w["t"], w["v(x_ip)"] - w["v(x_in)"], want, ui, 0.0, st_lat, self.swing,
-                          step)["centre"]
+        step = self.b["tstep_ps"]
+        stage_eyes = []
+        for k in range(1, self.stages + 1):
+            want = chain.stage_bits(bits, self.pol, k)
+            e = measure.eye(w["t"], w[f"p{k}"] - w[f"n{k}"], want, ui, 0.0, lats[k - 1],
+                            self.swing, step)
+            stage_eyes.append({"stage": k, "eye": e["best"]["eye"], "bits_ok": e["best"]["bits_ok"],
+                               "phase_ps": e["best"]["phase_ps"], "eye_centre": e["centre"]["eye"]})
+        # one stage (the first copy, fed by the ideal source): raw bits at bit centres + its
+        # latency, compared with the source at the stated polarity
+        want1 = chain.stage_bits(bits, self.pol, 1)
+        one = measure.eye(w["t"], w["p1"] - w["n1"], want1, ui, 0.0, self.stage_latency or 0.0,
+                          self.swing, step)["centre"]
         (self.out / f"bits_{rate_tag(rate)}.txt").write_text("".join(f"{b}\n" for b in one["bits"]))
-        wrong = [k for k, (a, b) in enumerate(zip(one["bits"], want)) if a != b]
-        eye_lim = limits.spec_limit("eye")
-        res = {"eye": best["eye"], "bits_ok": best["bits_ok"], "phase_ps": best["phase_ps"],
-               "eye_centre": e["centre"]["eye"], "bits_ok_centre": e["centre"]["bits_ok"],
-               "stage_bits_ok": one["bits_ok"], "stage_bits_wrong": len(wrong),
-               "stage_first_wrong": wrong[0] if wrong else None, "stage_eye_centre": one["eye"],
-               "pass": one["bits_ok"] and best["bits_ok"] and eye_lim.ok(best["eye"]),
-               "run_s": self.run_s[f"prbs_{rate_tag(rate)}"]}
+        wrong = [k for k, (a, b) in enumerate(zip(one["bits"], want1)) if a != b]
+        res = rate_verdict(stage_eyes, one["bits_ok"])
+        res.update({"stage_bits_wrong": len(wrong), "stage_first_wrong": wrong[0] if wrong else None,
+                    "stage_eye_centre": one["eye"], "run_s": self.run_s[f"prbs_{rate_tag(rate)}"]})
         return rate, res, w
 
-    def prbs_all(self, jobs, rates=None):
-        rates = rates or self.s["bench"]["rates_gbps"]
-        # spec order, `jobs` rates at a time; no further rates once one has failed: the maximum
-        # rate is the highest up to which every rate passes, so the rates above cannot change it
-        done = []
-        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-            for k in range(0, len(rates), jobs):
-                chunk = list(ex.map(self.prbs_one, rates[k:k + jobs]))
-                done += chunk
-                if not all(res["pass"] for _, res, _ in chunk):
-                    break
-        per = {rate_tag(r): res for r, res, _ in done}
-        max_rate, eye_at_max = 0.0, None
-        for r in rates:                       # spec order; stop at the first failing rate
-            if rate_tag(r) not in per or not per[rate_tag(r)]["pass"]:
-                break
-            max_rate, eye_at_max = r, per[rate_tag(r)]["eye"]
-        passing = [r for r in rates if rate_tag(r) in per and per[rate_tag(r)]["pass"]]
-        # cross-correlation delay on the slowest rate's waveforms (the third delay method); the
-        # DUT output is taken at the stated polarity
-        r0, _, w0 = min(done, key=lambda x: x[0])
-        xc = measure.xcorr_delay(w0["t"], w0["v(x_ip)"] - w0["v(x_in)"],
-                                 self.pol * (w0["v(x_op)"] - w0["v(x_on)"]),
-                                 self.s["bench"]["tstep_ps"], 1000.0 / r0)
-        self.delay_xcorr = xc
-        return {"rates": per, "max_rate_gbps": max_rate, "eye_at_max": eye_at_max,
-                "highest_passing_gbps": max(passing) if passing else 0.0,
-                "delay_xcorr_ps": xc, "delay_xcorr_rate_gbps": r0}
+    def rates(self, jobs, function_only=False):
+        """rate_lo, then the bisection (chain.bisect_rate); only rate_lo when function_only."""
+        lo, hi = float(self.b["rate_lo_gbps"]), float(self.b["rate_hi_gbps"])
+        steps = 0 if function_only else int(self.b["rate_steps"])
+        done = {}
+
+        def run(rates):
+            with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
+                for r, res, w in ex.map(self.prbs_one, rates):
+                    done[r] = (res, w)
+            return {r: done[r][0]["pass"] for r in rates}
+
+        max_rate, trials = chain.bisect_rate(run, lo, hi, steps, first_two=jobs > 1)
+        per = {rate_tag(r): done[r][0] for r in sorted(done)}
+        at = done.get(max_rate, ({}, None))[0]
+        # cross-correlation delay of the DUT on rate_lo's waveforms (the third delay method),
+        # the DUT output at the stated polarity
+        w0 = done[lo][1]
+        k = self.dut
+        self.delay_xcorr = measure.xcorr_delay(w0["t"], w0[f"p{k - 1}"] - w0[f"n{k - 1}"],
+                                               self.pol * (w0[f"p{k}"] - w0[f"n{k}"]),
+                                               self.b["tstep_ps"], 1000.0 / lo)
+        return {"rates": per, "trials": [{"rate_gbps": r, "pass": p} for r, p in trials],
+                "rate_resolution_gbps": chain.rate_grid(lo, hi, steps) if steps else None,
+                "max_rate_gbps": max_rate, "eye_at_max": at.get("eye"),
+                "eye_stage_at_max": at.get("eye_stage"),
+                "delay_xcorr_ps": self.delay_xcorr, "delay_xcorr_rate_gbps": lo}
 
     # ---- checks -------------------------------------------------------------------------
     def function(self, per):
-        """The function check on the lowest spec rate's one-stage bits: {ok, rate_gbps, message}."""
-        r0 = min(self.s["bench"]["rates_gbps"])
+        """The function check on rate_lo's one-stage bits: {ok, rate_gbps, message}."""
+        r0 = float(self.b["rate_lo_gbps"])
         return function_check(self.cell, self.polarity, r0, per[rate_tag(r0)], len(prbs.spec_bits()))
 
     def independent(self):
         return independent_checks(self.swing, self.tail_ua, self.r_d, self.delay_ps,
                                   self.delay_se, self.delay_xcorr, self.fo4_ps, self.fo4_se)
+
+
+def rate_verdict(stage_eyes, one_stage_ok):
+    """One rate's verdict from its stages' eyes [{stage, eye, bits_ok}, ...] (stage 1 first) and
+    the one-stage bits check: {eye, eye_stage, settled, bits_ok, stage_eyes, stage_bits_ok, pass}.
+    The eye has settled at the first stage from which each stage is within spec
+    bench.eye_settle_rel of the one before (chain.settle()); the rate's eye is the smallest from
+    there on. It passes when the one-stage bits are right, every stage's bits are right, the eye
+    has settled within the row and it is >= spec bench.eye_min_fraction."""
+    rel = float(spec.load()["bench"]["eye_settle_rel"])
+    k_set, eye = chain.settle([s["eye"] for s in stage_eyes], rel)
+    bits_ok = all(s["bits_ok"] for s in stage_eyes)
+    ok = bool(one_stage_ok and bits_ok and k_set is not None and limits.spec_limit("eye").ok(eye))
+    return {"eye": eye, "eye_stage": k_set, "settled": k_set is not None, "bits_ok": bits_ok,
+            "stage_eyes": stage_eyes, "stage_bits_ok": bool(one_stage_ok), "pass": ok}
 
 
 def function_check(cell, polarity, rate, res, nbits):
@@ -429,7 +527,7 @@ def main(argv=None):
     ap.add_argument("--polarity", default=None,
                     help="the cell's polarity (default: cells/<cell>/datasheet.toml polarity)")
     ap.add_argument("--function-only", action="store_true",
-                    help="dc, delay and the lowest rate's PRBS with the function check only")
+                    help="dc, delay and the PRBS at rate_lo with the function check only")
     a = ap.parse_args(argv)
     spec.require_kit()
     t_all = time.monotonic()
@@ -443,8 +541,8 @@ def main(argv=None):
     res.update(b.delay())
     if not a.function_only:
         res.update(b.delay_fo4())
-    rates = [min(b.s["bench"]["rates_gbps"])] if a.function_only else None
-    res.update(b.prbs_all(a.jobs, rates))
+        res.update(b.delay_edge())
+    res.update(b.rates(a.jobs, a.function_only))
     res["function"] = b.function(res["rates"])
 
     def finish():
@@ -478,15 +576,24 @@ def summary(res):
 
     lines = [f"{res['cell']} {res['corner']} ({res['netlist_format']}, {res['mode']}, "
              f"{res['polarity']}): swing {res['swing_v']:.4f} V, tail {res['tail_ua']:.1f} uA, "
-             f"power {res['power_uw']:.1f} uW, max rate {res['max_rate_gbps']:g} Gb/s "
-             f"(eye {res['eye_at_max']})",
-             f"  delay fan-out one: {ps(res['delay_ps'])}"]
+             f"power {res['power_uw']:.1f} uW (stage {res['swing_stage']} of the DC row), max rate "
+             f"{res['max_rate_gbps']:g} Gb/s (eye {res['eye_at_max']}, settled at stage "
+             f"{res['eye_stage_at_max']})",
+             f"  delay fan-out one (stage {res['conditions']['delay_stage']}): {ps(res['delay_ps'])}"]
     if "delay_fo4_ps" in res:
         lines.append(f"  delay fan-out four: {ps(res['delay_fo4_ps'])}")
-    for r, v in res["rates"].items():
-        lines.append(f"  {r:>4} Gb/s: eye {v['eye']:.3f} (centre {v['eye_centre']:.3f}) bits_ok "
-                     f"{v['bits_ok']}, one stage bits_ok {v['stage_bits_ok']}, pass {v['pass']}  "
-                     f"{v['run_s']} s")
+    if "delay_source_edge" in res:
+        e = res["delay_source_edge"]
+        lines.append(f"  source edge {e['edge_ps'][1]:g} ps instead of {e['edge_ps'][0]:g}: "
+                     f"{ps(e['delay_ps'][1])}")
+    for tr in res["trials"]:
+        r = rate_tag(tr["rate_gbps"])
+        v = res["rates"][r]
+        eyes = " ".join(f"{s['eye']:.3f}" for s in v["stage_eyes"])
+        eye = "none" if v["eye"] is None else f"{v['eye']:.3f}"
+        lines.append(f"  {r:>5} Gb/s: stage eyes {eyes}; settled at {v['eye_stage']} -> {eye}, "
+                     f"bits_ok {v['bits_ok']}, one stage bits_ok {v['stage_bits_ok']}, pass "
+                     f"{v['pass']}  {v['run_s']} s")
     for c in res.get("independent", []):
         lines.append(f"  {'ok  ' if c['ok'] else 'FAIL'} {c['what']}: {c['measured']:.4g} vs "
                      f"{c['reference']:.4g} (rel {c['value']:.3f} <= {c['limit']})")

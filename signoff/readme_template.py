@@ -1,4 +1,5 @@
-"""The README's template table, written from spec/pitail.toml (never typed by hand).
+"""The README's template table and bench conditions, written from spec/pitail.toml, and its
+datasheet table, from reports/datasheet.tsv (never typed by hand).
 
     python signoff/readme_template.py            # print the table
     python signoff/readme_template.py --write    # replace it in README.md between the markers
@@ -13,6 +14,8 @@ import pitail_spec as spec  # noqa: E402
 
 BEGIN = "<!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->"
 END = "<!-- end template -->"
+BENCH_BEGIN = "<!-- bench: generated from spec/pitail.toml by signoff/readme_template.py -->"
+BENCH_END = "<!-- end bench -->"
 DS_BEGIN = "<!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->"
 DS_END = "<!-- end datasheet -->"
 
@@ -24,6 +27,35 @@ def datasheet():
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(r) + " |" for r in body]
     return "\n".join(out)
+
+
+def bench():
+    """How the datasheet's figures are measured, in the spec's numbers ([bench], [bias])."""
+    b = spec.load()["bench"]
+    s = spec.load()
+    lo, hi, n = b["rate_lo_gbps"], b["rate_hi_gbps"], b["rate_steps"]
+    grid = (hi - lo) / 2 ** n
+    ordinal = {2: "second", 3: "third", 4: "fourth", 5: "fifth"}.get(b["delay_stage"], f"#{b['delay_stage']}")
+    return "\n".join([
+        f"- swing, tail current and power: DC, at the copy of a row of {b['dc_stages']} (fed rail to "
+        f"rail) from which the static swing changes by less than {100 * b['dc_settle_rel']:g} % a copy; "
+        "power: VDD x that copy's supply current, static;",
+        f"- delay (the worse edge) and fo4 (the same copy into four copies of itself): the {ordinal} "
+        "copy of the row, from its input's differential crossing to its output's; the source swings "
+        f"between the settled levels with {b['input_transition_ps']:g} ps 20-80 % linear edges, one bit "
+        f"each at {lo:g} Gb/s (`delay_source_edge` in each `results.json`: the same with the source's "
+        "edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;",
+        f"- max rate: PRBS7 from the spec's seed ({b['prbs_periods'] * b['prbs_bits']} bits after "
+        f"their own last {b['prbs_lead_bits']}) through {b['chain_stages']} copies and one more as "
+        "load, every bit of every copy decoded; a copy's eye is its smallest opening over the bits at "
+        "its best sampling phase, as a fraction of the static swing. The eye has settled at the first "
+        f"copy from which each copy's eye is within {100 * b['eye_settle_rel']:g} % of the one before "
+        "(eye_stage; eye_at_max: the smallest from there on); a rate passes when the eye has settled "
+        f"within the row at {b['eye_min_fraction']:g} or more. The rate is bisected: {lo:g} Gb/s "
+        f"first, then {n} halvings of [{lo:g}, {hi:g}] Gb/s, {grid:g} Gb/s apart;",
+        f"- vbias from a diode-connected copy of {s['bias']['unit_cell']}'s tail device fed "
+        f"{s['bias']['iref_ua']:g} uA, not counted in the power.",
+    ])
 
 
 def table():
@@ -59,6 +91,7 @@ def table():
 def main():
     readme = ROOT / "README.md"
     blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
+              (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
               (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}")]
     if "--write" in sys.argv or "--check" in sys.argv:
         text = readme.read_text()
@@ -70,10 +103,11 @@ def main():
             text = text[:i] + block + text[j:]
         if "--check" in sys.argv:
             if bad:
-                print("FAIL readme: README.md's generated tables are not the spec's and the datasheet's "
+                print("FAIL readme: README.md's generated blocks are not the spec's and the datasheet's "
                       "(run signoff/readme_template.py --write)")
                 return 1
-            print("PASS readme: template table equals the spec, datasheet table equals reports/datasheet.tsv")
+            print("PASS readme: template table and bench conditions equal the spec, datasheet table "
+                  "equals reports/datasheet.tsv")
             return 0
         readme.write_text(text)
         return 0

@@ -1,11 +1,12 @@
-"""Reports gate: the committed datasheet and unmet list are what the benches give now.
+"""Reports gate: the committed datasheet and unmet list are what the benches and the tree give now.
 
-    python signoff/reports_check.py --datasheet reports/datasheet.tsv --fresh build/reports/datasheet.tsv \\
-        --unmet reports/unmet.tsv --fresh-unmet build/reports/unmet.tsv
+    python signoff/reports_check.py --datasheet reports/datasheet.tsv --fresh build/reports/datasheet.tsv
+    python signoff/reports_check.py --unmet reports/unmet.tsv --fresh-unmet build/reports/unmet.tsv
 
-Each committed figure must lie within spec limits.views_rel of the regenerated one (numbers;
-text cells equal); the two unmet lists must hold the same (cell, corner, figure) rows. `make
-reports` rewrites the committed files. Exit 1 naming each difference (`FAIL reports: ...`).
+(either pair, or both at once). Each committed figure must lie within spec limits.views_rel of the
+regenerated one (numbers; text cells equal); the two unmet lists (the figures not met and the
+deliverables not built, signoff/deliverables.py) must hold the same (item, corner, figure) rows.
+`make reports` rewrites the committed files. Exit 1 naming each difference (`FAIL reports: ...`).
 """
 import argparse
 import csv
@@ -50,27 +51,34 @@ def compare_datasheet(old, new, rel):
 
 
 def compare_unmet(old, new):
-    # the unmet list's column names are on a `#` line: every row is a figure
+    # the unmet list's column names are on a `#` line: every row is a figure not met or a
+    # deliverable not built (item, corner, figure: a deliverable's corner is `-`)
     ko = {tuple(r[:3]) for r in rows(old)}
     kn = {tuple(r[:3]) for r in rows(new)}
     return [f"unmet list differs: committed only {sorted(ko - kn)}, now only {sorted(kn - ko)}"] if ko != kn else []
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--datasheet", required=True)
-    ap.add_argument("--fresh", required=True)
-    ap.add_argument("--unmet", required=True)
-    ap.add_argument("--fresh-unmet", required=True)
-    a = ap.parse_args()
+    ap.add_argument("--datasheet")
+    ap.add_argument("--fresh")
+    ap.add_argument("--unmet")
+    ap.add_argument("--fresh-unmet")
+    a = ap.parse_args(argv)
+    pairs = [(a.datasheet, a.fresh), (a.unmet, a.fresh_unmet)]
+    if any((x is None) != (y is None) for x, y in pairs) or all(x is None for x, _ in pairs):
+        ap.error("give --datasheet with --fresh, --unmet with --fresh-unmet, or both pairs")
     rel = spec.load()["limits"]["views_rel"]
-    bad = compare_datasheet(a.datasheet, a.fresh, rel) + compare_unmet(a.unmet, a.fresh_unmet)
+    bad = compare_datasheet(a.datasheet, a.fresh, rel) if a.datasheet else []
+    bad += compare_unmet(a.unmet, a.fresh_unmet) if a.unmet else []
     for b in bad:
         print(f"FAIL reports: {b}")
     if bad:
         print("(run `make reports` to rewrite reports/ after a deliberate change)")
         return 1
-    print(f"PASS reports: {a.datasheet} within {rel:.0%} of the benches, {a.unmet} the same rows")
+    said = ([f"{a.datasheet} within {rel:.0%} of the benches"] if a.datasheet else []) + \
+           ([f"{a.unmet} the same rows"] if a.unmet else [])
+    print(f"PASS reports: {', '.join(said)}")
     return 0
 
 

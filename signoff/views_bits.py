@@ -4,7 +4,7 @@
                                       [--view views/C.v]
 
 Simulates ONE instance of the Verilog view in Icarus (iverilog, vvp), driven the way
-bench/run_bench.py drives its first copy `drv`: the ideal source with the PRBS7 of
+bench/run_bench.py drives the first copy of its row: the ideal source with the PRBS7 of
 bench/prbs.spec_bits() at R Gb/s (bit k holds from k*UI to (k+1)*UI). No load: a Verilog
 instance does not load its driver (the delays are the Liberty's at the spec [sta] load). The
 outputs are decoded at bit centres plus that one stage's latency (the mean of the view's

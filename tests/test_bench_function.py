@@ -3,11 +3,11 @@ must equal the source's at the stated polarity.
 
 Must-fail cases, each caught by bench/function (exit 2, `FAIL bench/function: ...`):
   - tests/cases/bench/cml_buf_x1_inverting.cdl: cml_buf_x1 with MN1/MN2 drains exchanged (an
-    inverting buffer), stated non-inverting. Two copies of it in the DUT chain invert twice, so
-    the DUT's eye alone passes: only the one-stage bits catch it.
+    inverting buffer), stated non-inverting. Two copies of it in the row invert twice, so the
+    second copy's eye alone passes: the one-stage bits catch it.
   - the good cml_buf_x1 with `--polarity inverting`: the check reads the statement.
 The good cell passes, and its bits file holds the source bits (raw, one a line).
-Runs `bench/run_bench.py --function-only` on the hand CDL at typ (about 3 s each). Without the
+Runs `bench/run_bench.py --function-only` on the hand CDL at typ (a few seconds each). Without the
 kit: `nokit` and a failure (never a skip).
 """
 import json
@@ -57,8 +57,8 @@ class FunctionCheck(unittest.TestCase):
         self.assertEqual(len(verdict), 1, out)
         self.assertTrue(verdict[0].startswith("PASS bench/function"), out)
         self.assertEqual(res["mode"], "function-only")
-        r0 = min(spec.load()["bench"]["rates_gbps"])
-        self.assertEqual(list(res["rates"]), [f"{r0:g}"])           # the lowest rate only
+        r0 = spec.load()["bench"]["rate_lo_gbps"]
+        self.assertEqual(list(res["rates"]), [f"{r0:g}"])           # rate_lo only
         bits = (RUN / "good" / f"bits_{r0:g}.txt").read_text().split()
         self.assertEqual(bits, [str(b) for b in prbs.spec_bits()])
 
@@ -69,7 +69,9 @@ class FunctionCheck(unittest.TestCase):
         self.assertTrue(verdict[0].startswith("FAIL bench/function"), out)
         self.assertIn("the cell is inverting", verdict[0])
         r = next(iter(res["rates"].values()))
-        self.assertTrue(r["bits_ok"], "two crossed stages invert twice: the DUT bits alone pass")
+        self.assertTrue(r["stage_eyes"][1]["bits_ok"],
+                        "two crossed stages invert twice: the second copy's bits alone pass")
+        self.assertFalse(r["stage_eyes"][0]["bits_ok"])
         self.assertFalse(r["stage_bits_ok"])
         self.assertFalse(r["pass"])
         print(f"\nmust-fail crossed outputs: caught by bench/function: {verdict[0][:100]}")

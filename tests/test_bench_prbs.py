@@ -16,6 +16,15 @@ import pitail_spec as spec  # noqa: E402
 import prbs  # noqa: E402
 
 
+def prbs_state_before(seed, n):
+    """The LFSR state n steps before `seed` (the sequence is periodic: step it PERIOD - n times)."""
+    s = seed
+    for _ in range((prbs.PERIOD - n) % prbs.PERIOD):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+    return s
+
+
 class Prbs7(unittest.TestCase):
     def test_period_and_balance(self):
         b = prbs.prbs7(3 * prbs.PERIOD, 1)
@@ -33,8 +42,12 @@ class Prbs7(unittest.TestCase):
     def test_spec_bits(self):
         s = spec.load()["bench"]
         b = prbs.spec_bits()
-        self.assertEqual(len(b), s["prbs_bits"] * s["prbs_periods"])
-        self.assertEqual(b, prbs.prbs7(len(b), s["seed"]))
+        n, lead = s["prbs_bits"] * s["prbs_periods"], s["prbs_lead_bits"]
+        self.assertEqual(len(b), n + lead)
+        self.assertEqual(b[lead:], prbs.prbs7(n, s["seed"]))
+        # the lead bits are the sequence's own last bits: it runs on without a seam
+        self.assertEqual(b[:lead], prbs.prbs7(n, s["seed"])[n - lead:])
+        self.assertEqual(b, prbs.prbs7(lead + n, prbs_state_before(s["seed"], lead)))
 
     def test_zero_seed_refused(self):
         with self.assertRaises(ValueError):
@@ -48,7 +61,8 @@ class Pwl(unittest.TestCase):
 
     def test_crossings_on_bit_boundaries_and_levels(self):
         bits = prbs.spec_bits()[:40]
-        for rate in spec.load()["bench"]["rates_gbps"]:
+        b = spec.load()["bench"]
+        for rate in (b["rate_lo_gbps"], 0.5 * (b["rate_lo_gbps"] + b["rate_hi_gbps"]), b["rate_hi_gbps"]):
             ui = 1000.0 / rate
             t, v = self.wave(bits, ui, spec.load()["bench"]["input_transition_ps"])
             tc, _ = measure.crossings(t, v, 1.0)

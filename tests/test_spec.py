@@ -32,8 +32,8 @@ same class, and must report it):
   Limits    the gates read limits.* from the spec: in bench/*.py and signoff/*.py no float
             literal equal to a spec limit on a code line that names a tolerance (rel, tol, abs,
             lim, within, err, eye, ...) and no literal equal to one bound to a tolerance name
-            (rel=0.01, VIEWS_REL = 0.01); each numeric limit key (and bench.eye_min_fraction)
-            is read by name in that code; limits.mirror_tol, read by nothing, must be 0, the
+            (rel=0.01, VIEWS_REL = 0.01); each numeric limit key (and the bench's: the eye
+            fraction, the rows' settling fractions) is read by name in that code; limits.mirror_tol, read by nothing, must be 0, the
             tolerance of the engine's mirror-image test (assert_eq!, engine/tests/cml_buf.rs).
 
 Equal means equal to 1e-9 relative: the files carry 9 significant digits (the SDC) or fewer
@@ -413,7 +413,8 @@ def source_levels(line):
 def deck_misses(deck_text, corner, s, data_sources=False):
     """[] when a deck uses spec corner `corner`: its model/temperature lines, every supply source
     (V... vdd* 0) at the corner's vdd, every current source from vdd at spec bias.iref_ua, and
-    (data_sources) the run_bench data sources V src* high at vdd."""
+    the run_bench data sources V src* high at vdd (data_sources True: the DC rows' rails) or at
+    the level given (data_sources a number: the transients' settled high level)."""
     c = s["corners"][corner]
     vdd = float(c["vdd"])
     lines = spice.logical_lines(deck_text)
@@ -440,8 +441,10 @@ def deck_misses(deck_text, corner, s, data_sources=False):
     if data_sources:
         if not src_hi:
             misses.append("no data source (Vsrc...)")
-        elif not close(max(src_hi), vdd):
+        elif data_sources is True and not close(max(src_hi), vdd):
             misses.append(f"data sources' high level {max(src_hi)}, spec corner {corner} vdd {vdd}")
+        elif data_sources is not True and not close(max(src_hi), f"{data_sources:.9g}"):   # as written
+            misses.append(f"data sources' high level {max(src_hi)}, the settled level {data_sources}")
     return misses
 
 
@@ -455,9 +458,10 @@ def built_decks(cell, corner):
     d = out / "bench" / "deck"
     d.mkdir(parents=True, exist_ok=True)
     decks["run_bench header"] = ("\n".join(b.header("spec test", d)), False)
-    b.swing = 0.4                              # tran_deck needs a swing; its value is not checked
-    rate = min(SPEC["bench"]["rates_gbps"])
-    decks["run_bench transient"] = ("\n".join(b.tran_deck("spec test", d, [0, 1, 0], rate, 300.0)), True)
+    b.v_hi, b.v_lo = b.vdd, b.vdd - 0.4        # tran_deck needs the source's levels; not checked
+    rate = SPEC["bench"]["rate_lo_gbps"]
+    decks["run_bench transient"] = ("\n".join(b.tran_deck("spec test", d, [0, 1, 0], rate, 300.0,
+                                                          SPEC["bench"]["chain_stages"])), True)
     ch = characterize.Cell(net, cell, corner)
     lev = {"vh": ch.vdd - 0.005, "vl": ch.vdd - 0.4}
     th = characterize.thresholds(ch.vdd, lev["vh"], lev["vl"])
@@ -474,8 +478,13 @@ def recorded_decks(cell, corner):
     (build/bench/pex/<cell>/<corner>/) and the views' characterizations and gates
     (build/views/<cell>/{char,regen,indep,resim}_<cell>_<corner>/)."""
     out = {}
-    for p in sorted((BUILD / "bench" / "pex" / cell / corner).glob("*/*.sp")):
-        out[p] = (p.read_text(), p.parent.name == "delay" or p.parent.name.startswith(("prbs_", "dc")))
+    bench = BUILD / "bench" / "pex" / cell / corner
+    res = bench / "results.json"
+    high = json.loads(res.read_text())["levels_hi_lo_v"][0] if res.is_file() else None
+    for p in sorted(bench.glob("*/*.sp")):
+        name = p.parent.name
+        out[p] = (p.read_text(), True if name == "dc" else
+                  high if name.startswith(("delay", "prbs_")) else False)
     vroot = BUILD / "views" / cell
     if vroot.is_dir():
         for d in sorted(vroot.iterdir()):
@@ -543,10 +552,13 @@ class CornersMatchSpec(unittest.TestCase):
             vdd = float(SPEC["corners"][corner]["vdd"])
             # this corner's deck checked as the other corner's
             self.assertTrue(deck_misses(text, other, SPEC, data))
-            # the DUT supply alone at another voltage
-            bad = re.sub(r"^(Vdutx vdd_x 0 )\S+", r"\g<1>1.3", text, count=1, flags=re.M)
+            # the supply at another voltage
+            bad = re.sub(r"^(Vdd vdd 0 )\S+", r"\g<1>1.3", text, count=1, flags=re.M)
             self.assertNotEqual(bad, text)
-            self.assertTrue(any("supply Vdutx" in m for m in deck_misses(bad, corner, SPEC, data)))
+            self.assertTrue(any("supply Vdd" in m for m in deck_misses(bad, corner, SPEC, data)))
+            # the data source high level off the settled level it was given
+            self.assertTrue(any("settled level" in m for m in deck_misses(text, corner, SPEC, vdd - 0.01)))
+            self.assertEqual(deck_misses(text, corner, SPEC, vdd), [])
             # the data source high level off the supply
             bad = text.replace(f" {vdd:g} ", " 1.3 ")
             self.assertTrue(any("data sources" in m for m in deck_misses(bad, corner, SPEC, data)))
@@ -769,7 +781,7 @@ class CornerRcPairs(unittest.TestCase):
         base = cmds["signoff/pex.py"]
         i = base.index("--pdk")
         for bad in (base + ["--halo", "5"], base + ["--diel", "none"], base + ["--scale", "2"],
-                    base[:i + 1] + ["sky130A"] + base[i + 2:],
+                    base[:i + 1] + ["nokit"] + base[i + 2:],
                     [t for t in base if t != "--2.5D"],
                     ["<expr>", "--version"]):
             self.assertNotEqual(extraction_rc(bad), NOMINAL, bad)
@@ -782,15 +794,17 @@ class CornerRcPairs(unittest.TestCase):
 
 # ----------------------------------------------------------------------------------- limits
 
+BENCH_LIMITS = ("eye_min_fraction", "eye_settle_rel", "dc_settle_rel")
 TOL_WORDS = frozenset({"rel", "tol", "tolerance", "abs", "lim", "limit", "limits", "within",
                        "err", "error", "margin", "eye", "thr", "threshold"})
 
 
 def limit_values(s):
-    """{value: [spec keys]} of the spec's numeric non-zero limits (and the eye fraction)."""
+    """{value: [spec keys]} of the spec's numeric non-zero limits (and the bench's: the eye
+    fraction, the settling fractions of the rows)."""
     out = {}
     items = [(f"limits.{k}", v) for k, v in s["limits"].items()]
-    items.append(("bench.eye_min_fraction", s["bench"]["eye_min_fraction"]))
+    items += [(f"bench.{k}", s["bench"][k]) for k in BENCH_LIMITS]
     for key, v in items:
         if isinstance(v, (int, float)) and not isinstance(v, bool) and v != 0:
             out.setdefault(float(v), []).append(key)
@@ -876,12 +890,11 @@ def code_keys():
 
 
 def unread_limits(s, keys):
-    """Numeric spec limits (and bench.eye_min_fraction) whose key no bench/ or signoff/ code
+    """Numeric spec limits (and the bench's, BENCH_LIMITS) whose key no bench/ or signoff/ code
     names as a string constant; limits.mirror_tol is the engine test's (mirror_tol_misses)."""
     out = [f"limits.{k}" for k, v in s["limits"].items()
            if isinstance(v, (int, float)) and not isinstance(v, bool) and k != "mirror_tol" and k not in keys]
-    if "eye_min_fraction" not in keys:
-        out.append("bench.eye_min_fraction")
+    out += [f"bench.{k}" for k in BENCH_LIMITS if k not in keys]
     return out
 
 
@@ -945,6 +958,7 @@ class LimitsReadFromSpec(unittest.TestCase):
         s["limits"]["views_rel_ps"] = 0.3
         self.assertEqual(unread_limits(s, code_keys()), ["limits.views_rel_ps"])
         self.assertEqual(unread_limits(SPEC, code_keys() - {"resim_rel"}), ["limits.resim_rel"])
+        self.assertEqual(unread_limits(SPEC, code_keys() - {"eye_settle_rel"}), ["bench.eye_settle_rel"])
 
 
 if __name__ == "__main__":

@@ -10,9 +10,13 @@
 - views_resim passes on the committed views (middle table point, arc inp->outp);
 - views_regen: the typ view regenerated is the committed one.
 Every simulation runs on the netlist the committed view names in its header (`Netlist:`).
-The independent simulations run once per corner (setUpClass); each damaged copy is checked
-against them. Run folders: build/tests_views/.
+The independent simulations and the regenerated typ view are `make`'s own (its views_indep and
+views_regen gates on the committed views: build/views/<cell>/indep_<cell>_<corner>/indep.json,
+build/views/<cell>/regen_<cell>_typ/<cell>_typ.lib), read here, not simulated again; each damaged
+copy is checked against them. views_resim runs here (one table point). Run folders:
+build/tests_views/.
 """
+import json
 import pathlib
 import subprocess
 import sys
@@ -41,6 +45,19 @@ def netlist(corner):
     return n
 
 
+def made(*parts):
+    """A file `make`'s view gates left under build/views/<CELL>/ (they ran on the committed views:
+    build/views/<CELL>/checks.ok is newer than them); a failure naming it when it is not there."""
+    p = ROOT / "build" / "views" / CELL / pathlib.Path(*parts)
+    stamp = ROOT / "build" / "views" / CELL / "checks.ok"
+    if not p.is_file() or not stamp.is_file():
+        raise AssertionError(f"{p} (or {stamp}) is missing: run `make` first")
+    for corner in CORNERS:
+        if vl.lib_path(CELL, corner).stat().st_mtime > stamp.stat().st_mtime:
+            raise AssertionError(f"{vl.lib_path(CELL, corner)} is newer than make's view gates: run `make`")
+    return p
+
+
 def need_kit():
     try:
         vl.spec.kit_root()
@@ -56,8 +73,7 @@ class IndependentGate(unittest.TestCase):
         cls.text, cls.sim = {}, {}
         for corner in CORNERS:
             cls.text[corner] = vl.lib_path(CELL, corner).read_text()
-            out = RUN / f"indep_{corner}"
-            cls.sim[corner] = views_indep.simulate(cls.text[corner], netlist(corner), CELL, corner, out, jobs=2)
+            cls.sim[corner] = json.loads(made(f"indep_{CELL}_{corner}", "indep.json").read_text())
 
     def misses(self, corner, text):
         return views_indep.check(text, CELL, self.sim[corner])[0]
@@ -176,10 +192,16 @@ class ResimGate(unittest.TestCase):
 
 class RegenGate(unittest.TestCase):
     def test_typ_regenerates(self):
-        need_kit()
-        lib, ch = views_regen.regenerate(netlist("typ"), CELL, "typ", RUN / "regen_typ", jobs=2)
+        lib = made(f"regen_{CELL}_typ", f"{CELL}_typ.lib")
         self.assertEqual(views_regen.compare(vl.lib_path(CELL, "typ"), lib), [])
+        ch = json.loads(made(f"regen_{CELL}_typ", "char", "char.json").read_text())
         self.assertEqual(len(ch["run_s"]["points"]), 9)
+        self.assertEqual((ROOT / ch["netlist"]).resolve(), pathlib.Path(netlist("typ")).resolve())
+        bad = vl.damage(vl.lib_path(CELL, "typ").read_text(), CELL, "scale", table="cell_rise", factor=0.5)
+        other = RUN / "regen_typ_damaged.lib"
+        other.parent.mkdir(parents=True, exist_ok=True)
+        other.write_text(bad)
+        self.assertTrue(views_regen.compare(other, lib), "a delay halved passed views_regen")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
   its delays equal the Liberty look-up at spec [sta]; a changed delay is caught;
 - Icarus runs the view: an edge comes out with the arc's delay; the PRBS7 comes back bit for
   bit, and a bits file with one bit flipped fails signoff/views_bits.py;
-- one stage at the stated polarity (issue 7): the cell model with outp / outn exchanged
+- one stage at the stated polarity: the cell model with outp / outn exchanged
   (tests/cases/views/) fails views_bits (an inverting model; two stages of it give the PRBS back,
   which is why the old two-copy decoding passed it) and views_verilog --check (assigns or port
   list); edges 1 fs early or late, the inn arc unused, x held instead of x out fail
@@ -147,7 +147,7 @@ endmodule
 
     def test_prbs_bits_and_a_flipped_bit(self):
         tool("iverilog")
-        rate = vl.spec.load()["bench"]["rates_gbps"][0]
+        rate = vl.spec.load()["bench"]["rate_lo_gbps"]
         bits = [str(b) for b in prbs.spec_bits()]
         with tempfile.TemporaryDirectory() as t:
             t = pathlib.Path(t)
@@ -182,12 +182,13 @@ def case_model(name):
 
 
 class OneStagePolarity(unittest.TestCase):
-    """Issue 7: a view with outp and outn exchanged passed views_bits and views_verilog."""
+    """A view with outp and outn exchanged (an inverting cell stated non-inverting) fails
+    views_bits and views_verilog: one stage is checked at the stated polarity."""
 
     def setUp(self):
         tool("iverilog")
         tool("vvp")
-        self.rate = vl.spec.load()["bench"]["rates_gbps"][0]
+        self.rate = vl.spec.load()["bench"]["rate_lo_gbps"]
         self.bits = [str(b) for b in prbs.spec_bits()]
 
     def test_cases_are_the_model_with_one_change(self):

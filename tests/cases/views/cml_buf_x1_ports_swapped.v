@@ -1,5 +1,5 @@
 // MUST FAIL views_verilog --check: cells/cml_buf_x1/cml_buf_x1.v with outp and outn exchanged in
-// the port list (a positional hookup swaps them). Issue 7. Nothing else differs.
+// the port list (a positional hookup swaps them). Nothing else differs.
 // cml_buf_x1 -- behavioural model of the Pitail CML buffer, drive 1. Written by hand.
 //
 // A differential buffer: outp follows inp and outn follows inn while the inputs are a valid

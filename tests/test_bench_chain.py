@@ -1,0 +1,218 @@
+"""The chain benches' decisions (bench/chain.py, run_bench.rate_verdict): where a figure has settled
+along a row of copies, the bits each stage must carry, the fixed-step bisection of the data rate,
+and one rate's verdict. No kit, no simulation: the stage eyes are given.
+
+Each limit one step past on each side: a stage's eye change just inside and just past spec
+bench.eye_settle_rel; the settled eye just at and just under spec bench.eye_min_fraction; one
+stage's bits wrong while the others are right; the one-stage (function) bits wrong alone.
+Must fail (the bench, its max_rate_gbps unmet): a cell whose settled eye falls under the spec's
+fraction one bisection step below its stated rate.
+"""
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "spec"))
+import chain  # noqa: E402
+import limits  # noqa: E402
+import pitail_spec as spec  # noqa: E402
+import run_bench  # noqa: E402
+
+B = spec.load()["bench"]
+REL = float(B["eye_settle_rel"])
+EYE_MIN = float(B["eye_min_fraction"])
+LO, HI, STEPS = float(B["rate_lo_gbps"]), float(B["rate_hi_gbps"]), int(B["rate_steps"])
+GRID = chain.rate_grid(LO, HI, STEPS)
+EPS = 1e-6
+
+
+def eyes(values, wrong_stage=None):
+    return [{"stage": k + 1, "eye": v, "bits_ok": k + 1 != wrong_stage} for k, v in enumerate(values)]
+
+
+def row_falling(last, loss):
+    """Five stages whose eye falls by `loss` (relative) per stage and ends at `last`."""
+    v = [last]
+    for _ in range(4):
+        v.insert(0, v[0] / (1.0 - loss))
+    return v
+
+
+class Settle(unittest.TestCase):
+    def test_settled_row(self):
+        self.assertEqual(chain.settle([0.9, 0.8, 0.79, 0.79, 0.789], 0.05), (3, 0.789))
+
+    def test_read_from_the_settle_stage_on(self):
+        k, v = chain.settle([0.95, 0.7, 0.69, 0.7, 0.68], 0.05)
+        self.assertEqual(k, 3)
+        self.assertEqual(v, 0.68)
+
+    def test_a_late_jump_moves_the_settle_stage(self):
+        self.assertEqual(chain.settle([0.8, 0.8, 0.8, 0.6, 0.6], 0.05), (5, 0.6))
+
+    def test_not_settled(self):
+        self.assertEqual(chain.settle([0.8, 0.65, 0.49, 0.34, 0.19], 0.05), (None, None))
+
+    def test_limit_one_step_each_side(self):
+        base = 0.7
+        inside = base * (1 - REL * (1 - EPS))
+        past = base * (1 - REL * (1 + EPS))
+        self.assertEqual(chain.settle([base, inside], REL)[0], 2)
+        self.assertEqual(chain.settle([base, past], REL)[0], None)
+        # a rise counts as a change too
+        self.assertEqual(chain.settle([base, base * (1 + REL * (1 + EPS))], REL)[0], None)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            chain.settle([0.5], 0.05)
+        with self.assertRaises(ValueError):
+            chain.settle([0.5, 0.5], -0.1)
+
+
+class StageBits(unittest.TestCase):
+    def test_polarity_per_stage(self):
+        b = [0, 1, 1, 0]
+        c = [1, 0, 0, 1]
+        self.assertEqual(chain.stage_bits(b, 1, 1), b)
+        self.assertEqual(chain.stage_bits(b, 1, 2), b)
+        self.assertEqual(chain.stage_bits(b, -1, 1), c)
+        self.assertEqual(chain.stage_bits(b, -1, 2), b)
+        self.assertEqual(chain.stage_bits(b, -1, 3), c)
+        with self.assertRaises(ValueError):
+            chain.stage_bits(b, 0, 1)
+        with self.assertRaises(ValueError):
+            chain.stage_bits(b, 1, 0)
+
+
+class Bisection(unittest.TestCase):
+    def search(self, threshold, first_two=False, lo=LO, hi=HI, steps=STEPS):
+        runs = []
+
+        def run(rates):
+            runs.append(list(rates))
+            return {r: r <= threshold for r in rates}
+
+        mx, trials = chain.bisect_rate(run, lo, hi, steps, first_two)
+        return mx, trials, runs
+
+    def test_spec_bracket_resolves_half_a_gigabit(self):
+        self.assertLessEqual(GRID, 0.5)
+        self.assertLess(LO, HI)
+
+    def test_finds_the_highest_grid_rate_that_passes(self):
+        for thr in (LO, LO + 0.3, 7.0, 9.74, 9.75, 12.0, HI - GRID, HI - GRID / 2):
+            for two in (False, True):
+                mx, trials, runs = self.search(thr, two)
+                want = LO + GRID * int((thr - LO) / GRID + 1e-9)
+                self.assertAlmostEqual(mx, want, msg=f"threshold {thr}")
+                self.assertEqual(len(trials), 1 + STEPS, trials)        # a fixed count of runs
+                self.assertEqual(trials[0][0], LO)                      # rate_lo first
+                self.assertNotIn(HI, [r for r, _ in trials])            # the top is never run
+                if two:
+                    self.assertEqual(len(runs[0]), 2)                   # two at once
+
+    def test_lo_failing_is_zero_and_stops(self):
+        for two in (False, True):
+            mx, trials, _ = self.search(LO - 0.1, two)
+            self.assertEqual(mx, 0.0)
+            self.assertLessEqual(len(trials), 2)
+
+    def test_everything_passing_is_a_lower_bound(self):
+        mx, _, _ = self.search(1e9)
+        self.assertAlmostEqual(mx, HI - GRID)
+
+    def test_bad_bracket(self):
+        with self.assertRaises(ValueError):
+            chain.rate_grid(10.0, 5.0, 3)
+
+
+class RateVerdict(unittest.TestCase):
+    def test_settled_and_open_passes(self):
+        v = run_bench.rate_verdict(eyes(row_falling(0.7, REL * 0.5)), True)
+        self.assertTrue(v["pass"], v)
+        self.assertEqual(v["eye_stage"], 2)
+        self.assertAlmostEqual(v["eye"], 0.7)
+
+    def test_settle_limit_each_side(self):
+        inside = run_bench.rate_verdict(eyes(row_falling(0.7, REL * (1 - EPS))), True)
+        past = run_bench.rate_verdict(eyes(row_falling(0.7, REL * (1 + EPS))), True)
+        self.assertTrue(inside["pass"], inside)
+        self.assertFalse(past["pass"], past)
+        self.assertFalse(past["settled"])
+
+    def test_eye_limit_each_side(self):
+        at = run_bench.rate_verdict(eyes([0.8, EYE_MIN, EYE_MIN, EYE_MIN, EYE_MIN]), True)
+        under = run_bench.rate_verdict(eyes([0.8] + [EYE_MIN - EPS] * 4), True)
+        self.assertTrue(at["pass"], at)
+        self.assertFalse(under["pass"], under)
+        self.assertTrue(under["settled"])
+
+    def test_one_stage_bits_wrong_alone(self):
+        for k in range(1, 6):
+            v = run_bench.rate_verdict(eyes([0.7] * 5, wrong_stage=k), True)
+            self.assertFalse(v["pass"], f"stage {k}'s bits wrong")
+            self.assertFalse(v["bits_ok"])
+
+    def test_function_bits_wrong_alone(self):
+        v = run_bench.rate_verdict(eyes([0.7] * 5), False)
+        self.assertFalse(v["pass"])
+        self.assertTrue(v["bits_ok"])
+
+
+class StatedRate(unittest.TestCase):
+    """A cell's eye, settled along the row, as a falling line in the data rate; the bisection
+    and the verdict as the bench runs them; the datasheet's stated minimum rate checked."""
+
+    CELL = spec.load()["bias"]["unit_cell"]
+
+    def stated(self, corner):
+        lim = [x for x in limits.datasheet_limits(self.CELL, corner) if x.figure == "max_rate_gbps"]
+        self.assertEqual(len(lim), 1)
+        return lim[0]
+
+    def measure(self, crossing):
+        """max_rate_gbps of a cell whose settled eye is EYE_MIN at `crossing` Gb/s."""
+        def run(rates):
+            out = {}
+            for r in rates:
+                e = EYE_MIN - 0.01 * (r - crossing)
+                out[r] = run_bench.rate_verdict(eyes([e * 1.01] + [e] * 4), True)["pass"]
+            return out
+        return chain.bisect_rate(run, LO, HI, STEPS)[0]
+
+    def test_stated_rates_lie_on_the_bisection_grid(self):
+        for cell in spec.recipes():
+            for corner in limits.datasheet_corners(cell):
+                for lim in limits.datasheet_limits(cell, corner):
+                    if lim.figure == "max_rate_gbps":
+                        k = (lim.lo - LO) / GRID
+                        self.assertAlmostEqual(k, round(k), msg=f"{cell} {corner}: {lim.lo}")
+
+    def test_eye_under_the_fraction_one_step_below_the_stated_rate_is_unmet(self):
+        for corner in limits.datasheet_corners(self.CELL):
+            lim = self.stated(corner)
+            # the eye reaches EYE_MIN just below (stated - one step): stated - step fails too
+            mx = self.measure(lim.lo - GRID - EPS)
+            self.assertAlmostEqual(mx, lim.lo - 2 * GRID)
+            got = limits.check_results({"max_rate_gbps": mx}, [lim])
+            self.assertFalse(got[0][2], f"{corner}: {mx} Gb/s against {lim}")
+            # the eye under the fraction just past the stated rate: stated - step passes, stated fails
+            mx = self.measure(lim.lo - EPS)
+            self.assertAlmostEqual(mx, lim.lo - GRID)
+            self.assertFalse(limits.check_results({"max_rate_gbps": mx}, [lim])[0][2])
+            print(f"\nmust-fail {self.CELL} {corner}: settled eye under {EYE_MIN} from just below "
+                  f"{lim.lo:g} Gb/s -> max rate {mx:g} (one step of {GRID:g} below), stated >= "
+                  f"{lim.lo:g}: unmet (bench)")
+
+    def test_eye_at_the_fraction_at_the_stated_rate_is_met(self):
+        for corner in limits.datasheet_corners(self.CELL):
+            lim = self.stated(corner)
+            mx = self.measure(lim.lo + EPS)
+            self.assertAlmostEqual(mx, lim.lo)
+            self.assertTrue(limits.check_results({"max_rate_gbps": mx}, [lim])[0][2])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,6 +1,10 @@
 # Pitail
 
-Current-mode-logic (CML) cells for the IHP SG13G2 open process. A Rust engine places symbolic
+Current-mode-logic (CML) cells for the IHP SG13G2 open process, after the impedance-unmatched
+CML driver of Kuboki, Tsuchiya and Onodera, "A 10Gbps/channel On-Chip Signaling Circuit with an
+Impedance-Unmatched CML Driver in 90nm CMOS Technology" (Sec. II: the tail current from the swing
+over R_D, the pair's width from the square law, the output pole; Table I: the figures to compare
+with). A Rust engine places symbolic
 device primitives on the template's grid, routes them with its own grid router (every
 true/complement pair a mirror image about the cell's axis) and writes GDS (`gds21`) and LEF
 (`lef21`). A cell is data: a recipe (`cells/<name>/recipe.toml`) of four primitives (a
@@ -21,7 +25,29 @@ OpenROAD-flow-scripts under `$FLOW_HOME`; `.ci/run` installs the rest):
     make test     # everything `make` does, then every gate's and the engine's own tests
 
 `make` stops at the first gate that fails and says which (`FAIL <gate>: ...`). Its last lines
-print `reports/unmet.tsv`, the stated figures not yet met (no release while it holds a row).
+print `reports/unmet.tsv`, everything not done yet (no release while it holds a row).
+
+## The unmet list
+
+`reports/unmet.tsv` holds every stated datasheet figure not met and every deliverable of the
+specification not built yet: it is empty only when all is built and met. The deliverables are
+listed in `spec/pitail.toml` `[deliverables]`, each with what shows it built:
+
+- cells (the three buffers, the latch, the bias reference, the terminator, XOR, multiplexer,
+  divide-by-2, the two converters): the folder with its four files, the LEF and a Liberty view at
+  every corner, its datasheet rows at every corner, its place in the Makefile's `CELLS`, and
+  make's stamps of its gates and view checks;
+- tables (`reports/<name>.tsv`): the report with a data row, and its check;
+- planted faults and damaged copies: a test method in a TestCase that names the gate catching it;
+- the library: 10 to 20 built cells.
+
+One line per row, the column names on a `#` line (`item corner figure stated measured`): a figure
+row is `cell corner figure stated measured`; a deliverable row `name - built stated missing`
+(`cml_latch - built cell: ... no cells/cml_latch/; ...`); the count row
+`library - cells [10, 20] 3` while the count lies outside. `make` writes the list to
+`build/reports/unmet.tsv` after every cell's gates and the datasheet (`bench/datasheet.py` the
+figures, `signoff/deliverables.py` the deliverables), and the reports gate fails when its rows are
+not the committed list's; `make reports` rewrites the committed list, `make unmet` prints it.
 
 ## Cells
 
@@ -36,32 +62,41 @@ drive x the fingers), so one `vbias` on the abutted rail sets drive x 300 uA in 
 views carry each cell's `area` and its static power (`cell_leakage_power`, and `leakage_power`
 per input state: VDD x the cell's supply current), which OpenSTA's `report_power` reports.
 
-Measured after extraction (`reports/datasheet.tsv`; delay: fan-out one, fo4: into four copies of
-itself, the worse edge; delay_vs_unit: the delay over x1's at the same corner; PRBS7 from the
-spec's seed; power: VDD x supply current, static; vbias from a diode-connected copy of x1's tail
-device fed 300 uA, not counted in the power):
+Measured after extraction (`reports/datasheet.tsv`), where a user uses the cell: in a row of
+copies of itself, each driven by one copy (fan-in one) and loading it with its own inputs
+(fan-out one), fed by an ideal differential source (`bench/run_bench.py`; the numbers are
+`spec/pitail.toml` `[bench]`'s). Along a row the eye closes copy by copy at higher rates (each
+copy's pattern-dependent jitter adds to what it receives), so the rate that holds in a row is
+well below what one copy after an ideal source reaches.
+
+<!-- bench: generated from spec/pitail.toml by signoff/readme_template.py -->
+- swing, tail current and power: DC, at the copy of a row of 10 (fed rail to rail) from which the static swing changes by less than 0.2 % a copy; power: VDD x that copy's supply current, static;
+- delay (the worse edge) and fo4 (the same copy into four copies of itself): the third copy of the row, from its input's differential crossing to its output's; the source swings between the settled levels with 20 ps 20-80 % linear edges, one bit each at 5 Gb/s (`delay_source_edge` in each `results.json`: the same with the source's edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;
+- max rate: PRBS7 from the spec's seed (127 bits after their own last 16) through 5 copies and one more as load, every bit of every copy decoded; a copy's eye is its smallest opening over the bits at its best sampling phase, as a fraction of the static swing. The eye has settled at the first copy from which each copy's eye is within 5 % of the one before (eye_stage; eye_at_max: the smallest from there on); a rate passes when the eye has settled within the row at 0.5 or more. The rate is bisected: 5 Gb/s first, then 5 halvings of [5, 21] Gb/s, 0.5 Gb/s apart;
+- vbias from a diode-connected copy of cml_buf_x1's tail device fed 300 uA, not counted in the power.
+<!-- end bench -->
 
 <!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->
-| cell | corner | swing_v | tail_ua | power_uw | delay_ps | fo4_delay_ps | delay_vs_unit | max_rate_gbps | eye_at_max | area_um2 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| cml_buf_x1 | typ | 0.3808 | 267.5 | 321.0 | 22.75 | 54.35 | 1.000 | 15 | 0.619 | 58.061 |
-| cml_buf_x1 | slow | 0.3574 | 232.5 | 251.1 | 25.84 | 59.99 | 1.000 | 15 | 0.517 | 58.061 |
-| cml_buf_x2 | typ | 0.3841 | 533.4 | 640.0 | 21.46 | 50.92 | 0.943 | 15 | 0.649 | 94.349 |
-| cml_buf_x2 | slow | 0.3596 | 463.2 | 500.2 | 24.29 | 55.93 | 0.940 | 15 | 0.555 | 94.349 |
-| cml_buf_x4 | typ | 0.3919 | 1061.2 | 1273.4 | 21.89 | 50.89 | 0.962 | 15 | 0.639 | 152.410 |
-| cml_buf_x4 | slow | 0.3655 | 918.1 | 991.5 | 24.58 | 55.74 | 0.951 | 15 | 0.550 | 152.410 |
+| cell | corner | swing_v | tail_ua | power_uw | delay_ps | fo4_delay_ps | delay_vs_unit | max_rate_gbps | eye_at_max | eye_stage | area_um2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cml_buf_x1 | typ | 0.3783 | 267.0 | 320.4 | 23.15 | 56.11 | 1.000 | 9.5 | 0.755 | 5 | 58.061 |
+| cml_buf_x1 | slow | 0.3432 | 230.1 | 248.5 | 26.50 | 62.92 | 1.000 | 7 | 0.818 | 5 | 58.061 |
+| cml_buf_x2 | typ | 0.3811 | 532.4 | 638.8 | 21.99 | 52.90 | 0.950 | 9.5 | 0.783 | 2 | 94.349 |
+| cml_buf_x2 | slow | 0.3437 | 458.1 | 494.7 | 24.94 | 58.78 | 0.941 | 7.5 | 0.801 | 5 | 94.349 |
+| cml_buf_x4 | typ | 0.3898 | 1059.5 | 1271.4 | 22.50 | 52.64 | 0.972 | 9.5 | 0.780 | 2 | 152.410 |
+| cml_buf_x4 | slow | 0.3525 | 909.0 | 981.7 | 25.36 | 58.49 | 0.957 | 7.5 | 0.804 | 5 | 152.410 |
 <!-- end datasheet -->
 
 Comparison with the kit's own buffers: `reports/kit_compare.tsv`.
 
 ## The template
 
-One file, `spec/pitail.toml`, holds the template in numbers, the supply, the corners and every
-gate's limits; everything else reads it (Rust through `engine/src/spec.rs`, Python through
-`spec/pitail_spec.py`). Design-rule values are never typed: the engine and the gates read them by
-the kit's rule names (`M1_b`, `Cnt_f`, ...) from the kit's tech JSON, and the kit devices'
-geometry by measuring the kit PCells (`pcell/measure.py`; a committed copy for tests without the
-kit is `tests/fixtures/kit_abstracts.json`).
+One file, `spec/pitail.toml`, holds the template in numbers, the supply, the corners, every
+gate's limits and the deliverables; everything else reads it (Rust through `engine/src/spec.rs`,
+Python through `spec/pitail_spec.py`). Design-rule values are never typed: the engine and the
+gates read them by the kit's rule names (`M1_b`, `Cnt_f`, ...) from the kit's tech JSON, and the
+kit devices' geometry by measuring the kit PCells (`pcell/measure.py`; a committed copy for tests
+without the kit is `tests/fixtures/kit_abstracts.json`).
 
 <!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->
 | item | value |
