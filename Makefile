@@ -83,7 +83,8 @@ build/signoff/$(1)/gates.ok: build/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl
 	$(PY) signoff/lvs.py --gds build/cells/$(1)/$(1).gds --cdl cells/$(1)/$(1).cdl --top $(1) --out build/signoff/$(1)/lvs
 	$(PY) signoff/abut.py --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/abut/$(1)_abut.gds \
 	    --top2 $(1)_abut --drc-out build/signoff/$(1)/abut/drc
-	$(PY) signoff/abut_kit.py --gds build/cells/$(1)/$(1).gds --top $(1) --cdl cells/$(1)/$(1).cdl --out build/signoff/$(1)/abutkit
+	$(PY) signoff/abut_kit.py --gds build/cells/$(1)/$(1).gds --top $(1) --cdl cells/$(1)/$(1).cdl --out build/signoff/$(1)/abutkit \
+	    | tee build/signoff/$(1)/abutkit.txt
 	$(PY) signoff/xor_kit.py --gds build/cells/$(1)/$(1).gds --top $(1)
 	$(PY) signoff/lef_check.py --lef build/cells/$(1)/$(1).lef --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/lefcheck
 	@# the committed LEF is the one the build writes, and it loads in OpenROAD too

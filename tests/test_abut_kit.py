@@ -4,20 +4,22 @@
   like a template-v2 cell) passes: the assembly itself is DRC clean and its CDL and labels match
   the kit LVS net by net, independent of our cell;
 - the built Pitail cell (build/cells/cml_buf_x1, template v2) passes: DRC 0 errors, LVS match,
-  the kit cell that reaches furthest past its sides abutting each edge in both rows;
+  the kit cell that reaches furthest past its sides abutting each edge in both rows (`make`'s own
+  run of the gate, read from build/signoff/cml_buf_x1/abutkit.txt, not run again);
 - the same cell one 5 nm grid step off the site grid (into its right kit neighbour) fails;
 - the engine's planted fault old-rails (VDD on the top edge, as in template v1; built here with
   pcell/build_cell.py -rd fault=old-rails) fails: VDD shorted to VSS by the kit rails beside it;
 - a one-row cell (the kit's sg13g2_buf_4) is refused before any DRC;
 - spec template.kit_reach equals what signoff/kit_reach.py measures on the kit's GDS;
 - without the kit: abut_kit.py and kit_reach.py print `nokit` and fail.
-The four gate runs (about 40 s each: kit DRC of a 59 x 15 um assembly, then LVS) go two at a
-time (two cores).
+The other four gate runs (about 40 s each: kit DRC of a 59 x 15 um assembly, then LVS) go two
+at a time (two cores).
 Run: $PYTHON_EXE -m unittest tests/test_abut_kit.py   (from the repo root)
 """
 import concurrent.futures
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -111,15 +113,31 @@ def abutkit(gds, top, cdl, tag, *extra):
     return ts.gate("abut_kit.py", "--gds", gds, "--top", top, "--cdl", cdl, "--out", RUNS / tag, *extra)
 
 
+def made_run(cell):
+    """(rc, text, closing line) of `make`'s own abutkit run of the built cell (its output,
+    build/signoff/<cell>/abutkit.txt, written beside build/signoff/<cell>/gates.ok): the same
+    gate on the same cell is not run again."""
+    txt = ts.ROOT / "build" / "signoff" / cell / "abutkit.txt"
+    stamp = ts.ROOT / "build" / "signoff" / cell / "gates.ok"
+    gds = ts.ROOT / "build" / "cells" / cell / f"{cell}.gds"
+    if not (txt.is_file() and stamp.is_file()) or stamp.stat().st_mtime < gds.stat().st_mtime:
+        raise AssertionError(f"{txt} missing or older than {gds}: run `make` first")
+    text = txt.read_text()
+    lines = [ln for ln in text.splitlines() if re.match(r"(PASS|FAIL) abutkit\b", ln)]
+    if not lines:
+        raise AssertionError(f"{txt} holds no closing line of the gate")
+    return (0 if lines[-1].startswith("PASS") else 1), text, lines[-1]
+
+
 def setUpModule():
     ts.require_kit()
     ts.fresh(RUNS)
     cell = ts.cell_subject(CELL)
     standin = make_standin(RUNS / "standin_cell")
     old = build_old_rails(RUNS / "old_rails_cell")
+    RESULTS["cell"] = made_run(CELL)
     jobs = {
         "standin": (standin["gds"], STANDIN, standin["cdl"], "standin_run"),
-        "cell": (cell["gds"], CELL, cell["cdl"], "cell"),
         "shift": (cell["gds"], CELL, cell["cdl"], "cell_shift5nm", "--shift", "0.005"),
         "shift_left": (cell["gds"], CELL, cell["cdl"], "cell_shift-5nm", "--shift", "-0.005"),
         "old_rails": (old, CELL, cell["cdl"], "old_rails"),

@@ -1,8 +1,8 @@
 """The primitive gate (signoff/prims.py) and the checks it is made of, on good and bad inputs.
 
-- the gate at the defaults (`--sets defaults`): each primitive built alone, kit DRC 0, kit LVS
-  against tests/cases/prims/<prim>.cdl (tap_strip: DRC and abutment only); `make prims` runs the
-  full gate with the limits;
+- the gate at the defaults: each primitive built alone, kit DRC 0, kit LVS against
+  tests/cases/prims/<prim>.cdl (tap_strip: DRC and abutment only), as `make prims` (part of
+  `make`) ran it with the limits: its table build/prims/prims.tsv is read;
 - the limit sets: every sized parameter `pitail params` states at its min and at its max;
 - must fail: a primitive CDL with a wrong size (LVS), a built diff_pair with a Metal1 spacing cut
   (signoff/damage.py: DRC, alone and in the merged DRC run, where the item lands on that set only);
@@ -33,14 +33,23 @@ def setUpModule():
 
 class Gate(unittest.TestCase):
     def test_defaults_pass(self):
-        rc, text, line = ts.gate("prims.py", "--out", DIR / "gate_defaults", "--sets", "defaults")
-        self.assertEqual(rc, 0, text)
-        self.assertTrue(line.startswith("PASS prims:"), line)
+        """`make prims` (part of `make`) ran the gate on every set, the defaults among them: its
+        table build/prims/prims.tsv is read, not made again."""
+        tsv = ts.ROOT / "build" / "prims" / "prims.tsv"
+        if not tsv.is_file():
+            raise AssertionError(f"{tsv} is missing: run `make` first")
+        lines = tsv.read_text().splitlines()
+        self.assertEqual(lines[0].split("\t"), ["set", "cell", "params", "outcome", "message"])
+        rows = {r[0]: r for r in (ln.split("\t") for ln in lines[1:])}
         for p in g.spec.PRIMITIVES:
-            self.assertRegex(text, rf"(?m)^  clean +{p}\.default: ")
-        self.assertIn("tap_strip no device", line)
-        tsv = (DIR / "gate_defaults" / "prims.tsv").read_text().splitlines()
-        self.assertEqual(tsv[0].split("\t"), ["set", "cell", "params", "outcome", "message"])
+            r = rows[f"{p}.default"]
+            self.assertEqual(r[3], "clean", r)
+            self.assertTrue(r[4].startswith("DRC 0; "), r)
+            if p == "tap_strip":
+                self.assertIn("no device", r[4])
+            else:
+                self.assertIn("PASS lvs: netlists match", r[4])
+        self.assertFalse([r for r in rows.values() if r[3] not in ("clean", "refused")])
 
     def test_limit_sets_cover_every_sized_parameter(self):
         for p in g.spec.PRIMITIVES:

@@ -31,4 +31,5 @@ Cont 0.08, Metal1 0.22, NWell 0.39.
 Run times seen here (one core): drc 10 s, lvs 3–4 s, pex 4–7 s, abut (9 copies) 10–14 s,
 xor 1.3 s, lefcheck 0.3 s, abutkit 37–44 s (kit DRC of the 58.6 × 15.1 um assembly ~31 s, LVS
 ~5.5 s); `test_signoff_damage` 75 s, `test_signoff_gates` 65 s, `test_abut_kit` 95 s (four
-abutkit runs, two at a time).
+abutkit runs, two at a time; the built cell's own run is `make`'s, kept in
+build/signoff/<cell>/abutkit.txt, and read, not run again).
