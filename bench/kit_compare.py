@@ -61,10 +61,11 @@ Sources (column `source`):
                 [rate_lo, rate_hi]): eye of the one output (bits right, opening >= spec
                 bench.eye_min_fraction of the static swing; the kit's signal is v - VDD/2
                 against VDD/2), max rate the highest that passed; supply energy over the PRBS
-                period after the lead bits (periodic steady state). The toolchain notes found the kit
-                schematic at 0.87x its Liberty delay (buf_4, 96.6 ps slew, 10 fF; extracted:
+                period after the lead bits (periodic steady state). The toolchain notes found
+                the kit schematic at 0.87x its Liberty delay (buf_4, 96.6 ps slew, 10 fF; extracted:
                 1.00-1.03x); the `note` gives this run's ratios to the kit Liberty: delay, and
-                energy per bit at rate_lo (where the output still swings rail to rail). Ours: delay against its own Liberty (same extracted netlist).
+                energy per bit at rate_lo (where the output still swings rail to rail). Ours:
+                delay against its own Liberty (same extracted netlist).
 
 Run time: per device of the typ groups (each CML drive and its kit buffers) one delay run and the
 PRBS runs of the bisection (1 + rate_steps, or 1 when rate_lo fails), plus the group's rate when

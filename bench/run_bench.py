@@ -330,9 +330,9 @@ class Bench:
 
     def edges(self, name, stages, fanout, edge_ps=None):
         """One rising and one falling source edge (each bit one UI at rate_lo) through `stages`
-        copies and `fanout` loads on the last. Returns the waveforms and the delays of the last
-        stage (the DUT) by both methods (None, and a problem noted, when not one rise and one
-        fall at the stated polarity)."""
+        copies and `fanout` loads on the last. Returns the waveforms and the delays of copy
+        spec bench.delay_stage (the DUT) by both methods (None, and a problem noted, when not
+        one rise and one fall at the stated polarity)."""
         rate = float(self.b["rate_lo_gbps"])
         bits = [0, 1, 0]
         d = self.out / name
@@ -361,8 +361,9 @@ class Bench:
         t = w["t"]
         per, lat = [], []
         for k in range(1, self.stages + 1):
-            per.append(self.found(f"delay: stage {k}", measure.diff_delays(
-                t, w[f"p{k - 1}"], w[f"n{k - 1}"], w[f"p{k}"], w[f"n{k}"], self.pol)))
+            per.append(self.delay_ps if k == self.dut else self.found(
+                f"delay: stage {k}", measure.diff_delays(
+                    t, w[f"p{k - 1}"], w[f"n{k - 1}"], w[f"p{k}"], w[f"n{k}"], self.pol)))
             # source -> stage k: polarity^k
             got = self.found(f"delay: latency source -> stage {k}", measure.diff_delays(
                 t, w["p0"], w["n0"], w[f"p{k}"], w[f"n{k}"], self.pol ** k))

@@ -64,6 +64,17 @@ class Settle(unittest.TestCase):
         # a rise counts as a change too
         self.assertEqual(chain.settle([base, base * (1 + REL * (1 + EPS))], REL)[0], None)
 
+    def test_dc_limit_one_step_each_side(self):
+        """The DC row's swing: spec bench.dc_settle_rel, one step past on each side, one stage
+        alone off while the others are still."""
+        rel = float(B["dc_settle_rel"])
+        s = 0.35
+        inside, past = s * (1 - rel * (1 - EPS)), s * (1 - rel * (1 + EPS))
+        self.assertEqual(chain.settle([0.37, s, inside, inside, inside], rel), (3, inside))
+        self.assertEqual(chain.settle([0.37, s, past, past, past], rel), (4, past))
+        self.assertEqual(chain.settle([0.37, s, s, s, s * (1 + rel * (1 - EPS))], rel)[0], 3)
+        self.assertEqual(chain.settle([0.37, s, s, s, s * (1 + rel * (1 + EPS))], rel)[0], None)
+
     def test_bad_input(self):
         with self.assertRaises(ValueError):
             chain.settle([0.5], 0.05)
