@@ -8,12 +8,18 @@
 #               merged GDS through kit DRC and LVS (make block)
 #   make test   everything `make` does, then the engine's and every gate's own tests, the planted
 #               faults and the damaged copies, and the fixed-seed sweep of every PCell (make sweep)
+#   make new CELL=<name>
+#               a new cell from its folder cells/<name>/: its views written from the build (only
+#               the missing ones), signed off, its datasheet rows and the unmet list written, the
+#               README's tables; then everything `make` does (the block with the new cell in it)
 #
-# Other targets: engine, cells, prims, sweep, views (rewrite views/ from the extracted netlists),
-# reports (rewrite reports/ from the benches), speed (reports/speed.tsv), unmet (print the unmet
-# list: stated figures not met and deliverables of the spec not built), clean.
-# Variables: CELLS, PYTHON_EXE, PDK_ROOT, JOBS (ngspice runs at once per bench: 2 from 4 cores up,
-# else 1), MAKE_JOBS (targets at once: 3 from 6 cores up, 2 from 2, else 1).
+# Other targets: engine, cells, prims, sweep, views (rewrite views/ from the build and the
+# extracted netlists), reports (rewrite reports/ from the benches), speed (reports/speed.tsv),
+# unmet (print the unmet list: stated figures not met and deliverables of the spec not built),
+# clean.
+# Variables: CELLS (default: every folder under cells/ with a recipe), PYTHON_EXE, PDK_ROOT, JOBS
+# (ngspice runs at once per bench: 2 from 4 cores up, else 1), MAKE_JOBS (targets at once: 3 from
+# 6 cores up, 2 from 2, else 1).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -30,7 +36,9 @@ JOBS ?= $(shell [ "$$(nproc)" -ge 4 ] && echo 2 || echo 1)
 # 6 cores up, 2 from 2 cores, else 1; each target's output is printed together when it ends
 MAKE_JOBS ?= $(shell n=$$(nproc); [ "$$n" -ge 6 ] && echo 3 || { [ "$$n" -ge 2 ] && echo 2 || echo 1; })
 MAKEFLAGS += -j$(MAKE_JOBS) --output-sync=target
-CELLS ?= cml_buf_x1 cml_buf_x2 cml_buf_x4
+# every cell of the library: each folder under cells/ with a recipe
+ALL_CELLS := $(patsubst cells/%/recipe.toml,%,$(sort $(wildcard cells/*/recipe.toml)))
+CELLS ?= $(ALL_CELLS)
 CORNERS := typ slow
 
 ENGINE := engine/target/release/pitail
@@ -40,7 +48,7 @@ KPEX := build/venv-kpex/bin/kpex
 PY := $(PYTHON_EXE)
 
 .DEFAULT_GOAL := all
-.PHONY: all engine cells signoff views reports unmet test test-engine test-py clean nokit-check
+.PHONY: all engine cells signoff views reports reports-datasheet new unmet test test-engine test-py clean nokit-check
 
 all: nokit-check prims $(foreach c,$(CELLS),signoff-$(c)) $(if $(word 2,$(CELLS)),build/signoff/abut_mix.ok) \
      build/reports/datasheet.tsv build/reports/unmet.tsv block
@@ -77,7 +85,7 @@ build/cells/$(1)/$(1).gds: $(ENGINE) $(PCELL_SRC) $(LAYOUT_SPEC) cells/$(1)/reci
 	@rm -rf build/tmp/cell_$(1) && mkdir -p build/tmp/cell_$(1)
 	TMPDIR=$(CURDIR)/build/tmp/cell_$(1) klayout -zz -r pcell/build_cell.py -rd cell=$(1) -rd out=build/cells/$(1)
 
-build/signoff/$(1)/gates.ok: build/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl
+build/signoff/$(1)/gates.ok: build/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl views/$(1).lef
 	$(PY) signoff/template.py --gds build/cells/$(1)/$(1).gds --top $(1) --lef build/cells/$(1)/$(1).lef
 	$(PY) signoff/drc.py --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/drc
 	$(PY) signoff/lvs.py --gds build/cells/$(1)/$(1).gds --cdl cells/$(1)/$(1).cdl --top $(1) --out build/signoff/$(1)/lvs
@@ -88,8 +96,14 @@ build/signoff/$(1)/gates.ok: build/cells/$(1)/$(1).gds cells/$(1)/$(1).cdl
 	$(PY) signoff/xor_kit.py --gds build/cells/$(1)/$(1).gds --top $(1)
 	$(PY) signoff/lef_check.py --lef build/cells/$(1)/$(1).lef --gds build/cells/$(1)/$(1).gds --top $(1) --out build/signoff/$(1)/lefcheck
 	@# the committed LEF is the one the build writes, and it loads in OpenROAD too
-	diff -u views/$(1).lef build/cells/$(1)/$(1).lef || { echo "FAIL views/lef: views/$(1).lef differs from the build's"; exit 1; }
+	diff -u views/$(1).lef build/cells/$(1)/$(1).lef || { echo "FAIL views/lef: views/$(1).lef differs from the build's \
+	    (\`make CELLS=$(1) views\` rewrites the views from the build)"; exit 1; }
 	@touch $$@
+
+# a view not written yet: said so, with the command that writes it
+views/$(1).lef views/$(1).v $(foreach k,$(CORNERS),views/$(1)_$(k).lib):
+	@echo "FAIL views: $$@ is missing: \`make new CELL=$(1)\` writes the views of a new cell from its build \
+	    (\`make CELLS=$(1) views\` rewrites them all)"; exit 1
 
 build/pex/$(1)/$(1).spice: build/signoff/$(1)/gates.ok | $(KPEX)
 	$(PY) signoff/pex.py --gds build/cells/$(1)/$(1).gds --top $(1) --out build/pex/$(1)/run --mode RC --cdl cells/$(1)/$(1).cdl
@@ -132,7 +146,7 @@ build/reports/datasheet.tsv: $(BENCH_JSON) $(foreach c,$(CELLS),views/$(c).lef c
 # not built (signoff/deliverables.py), after every cell's gates (their stamps count); made every
 # time (it reads the tree: the spec, cells/, views/, reports/, tests/), then compared with the
 # committed one
-build/reports/unmet.tsv: build/reports/datasheet.tsv $(SIGNOFF_STAMPS) FORCE
+build/reports/unmet.tsv: build/reports/datasheet.tsv $(SIGNOFF_STAMPS) $(BLOCK_WORK)/block.ok FORCE
 	$(PY) signoff/deliverables.py --figures build/reports/unmet_figures.tsv \
 	    --datasheet build/reports/datasheet.tsv --build build --out $@
 	$(PY) signoff/reports_check.py --unmet reports/unmet.tsv --fresh-unmet $@
@@ -140,24 +154,66 @@ build/reports/unmet.tsv: build/reports/datasheet.tsv $(SIGNOFF_STAMPS) FORCE
 .PHONY: FORCE
 FORCE:
 
-reports: $(BENCH_JSON) $(foreach c,$(CELLS),signoff-$(c))
+# rewrite the committed reports from the benches: the datasheet, the unmet list (after every
+# gate, the block's too) and the README's generated tables (reports-datasheet), and the
+# comparison with the kit's buffers
+reports: reports-datasheet
+	$(PY) bench/kit_compare.py --jobs $(JOBS)
+
+reports-datasheet: reports-all-cells $(BENCH_JSON) $(foreach c,$(CELLS),signoff-$(c)) block
 	@mkdir -p build/reports
 	$(PY) bench/datasheet.py --results $(BENCH_JSON) --out reports/datasheet.tsv --unmet build/reports/reports_unmet_figures.tsv
 	$(PY) signoff/deliverables.py --figures build/reports/reports_unmet_figures.tsv \
 	    --datasheet reports/datasheet.tsv --build build --out reports/unmet.tsv
-	$(PY) bench/kit_compare.py --jobs $(JOBS)
 	$(PY) signoff/readme_template.py --write
+
+# the reports hold every cell: written from fewer, they would lose the others' rows
+.PHONY: reports-all-cells
+reports-all-cells:
+	@test "$(sort $(CELLS))" = "$(ALL_CELLS)" || { echo "FAIL reports: the reports hold every cell ($(ALL_CELLS)); \
+	    CELLS=\"$(CELLS)\" would drop the others' rows: run it without CELLS"; exit 1; }
 
 unmet:
 	@echo "---- reports/unmet.tsv: stated figures not met and deliverables not built ----"
 	@cat reports/unmet.tsv
 	@echo "---- $$(grep -cvE '^[[:space:]]*(#|$$)' reports/unmet.tsv || true) row(s) ----"
 
-# rewrite the committed views from the extracted netlists (then review and commit)
-views: $(foreach c,$(CELLS),build/pex/$(c)/$(c).spice)
-	@set -e; for c in $(CELLS); do \
-	  cp build/cells/$$c/$$c.lef views/$$c.lef; \
-	  $(MAKE) -f views/views.mk views CELL=$$c NETLIST=build/pex/$$c/$$c.spice JOBS=$(JOBS) OUT=build/views/$$c; done
+# write the committed views of CELLS from the build (then review and commit): the LEF the build
+# wrote; then, after the cell's gates and its extraction, the Liberty at every corner (the same
+# characterization the views_regen gate compares with: views/views.mk) and the Verilog view; the
+# SDC. A file equal to what is there is left alone. VIEWS_NEW=1: only the files that are missing
+# (make new).
+views: $(foreach c,$(CELLS),views-$(c))
+	$(MAKE) -f views/views.mk views-sdc
+
+define VIEW_RULES
+.PHONY: views-$(1)
+views-$(1): build/cells/$(1)/$(1).gds
+	@if [ -z "$(VIEWS_NEW)" ] || [ ! -f views/$(1).lef ]; then cmp -s build/cells/$(1)/$(1).lef views/$(1).lef \
+	    || { cp build/cells/$(1)/$(1).lef views/$(1).lef; echo "views: wrote views/$(1).lef (the build's)"; }; fi
+	$(MAKE) build/pex/$(1)/$(1).spice
+	@set -e; for k in $(CORNERS); do if [ -z "$(VIEWS_NEW)" ] || [ ! -f views/$(1)_$$$$k.lib ]; then \
+	    $(MAKE) -f views/views.mk views-lib CELL=$(1) CORNER=$$$$k NETLIST=build/pex/$(1)/$(1).spice JOBS=$(JOBS) \
+	      OUT=build/views/$(1); fi; done
+	@if [ -z "$(VIEWS_NEW)" ] || [ ! -f views/$(1).v ]; then $(MAKE) -f views/views.mk views-verilog CELL=$(1); fi
+endef
+$(foreach c,$(CELLS),$(eval $(call VIEW_RULES,$(c))))
+
+# a new cell from its folder: the folder's four files, then its views (the missing ones) from the
+# build, its gates, benches and view checks, the datasheet rows, the unmet list and the README's
+# tables, the comparison with the kit's buffers when it is one of those, then everything `make`
+# does (the abutment of every pair of cells, the block with the new cell as a stage of its own)
+new: | nokit-check
+	@test -n "$(CELL)" || { echo "make new CELL=<name>: name the new folder cells/<name>/"; exit 2; }
+	@miss=""; for f in recipe.toml $(CELL).cdl $(CELL).v datasheet.toml; do \
+	    test -f cells/$(CELL)/$$f || miss="$$miss cells/$(CELL)/$$f"; done; \
+	  test -z "$$miss" || { echo "FAIL new: no$$miss (README: Adding a cell)"; exit 1; }
+	$(MAKE) VIEWS_NEW=1 CELLS=$(CELL) views-$(CELL)
+	$(MAKE) reports-datasheet
+	$(PY) bench/kit_compare.py --jobs $(JOBS) --if-compared $(CELL)
+	$(MAKE) all
+	@echo "new: $(CELL) signed off; its views, datasheet rows and the README's tables written: review them," \
+	  "state its limits (README: Adding a cell), commit cells/$(CELL)/ views/$(CELL)* reports/ README.md"
 
 # ---- tests --------------------------------------------------------------------------------
 test: all test-engine test-py sweep
@@ -167,16 +223,20 @@ test: all test-engine test-py sweep
 test-engine:
 	cd engine && cargo test --release --locked
 
-# the unit tests in two halves of about equal run time, side by side when MAKE_JOBS allows
+# the unit tests in two halves of about equal run time and the new-cell path (a make of its own
+# in a copy of the tree), side by side when MAKE_JOBS allows
 PY_TESTS := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
 PY_TESTS_A := test_block test_signoff_gates test_faults test_kit_compare
-PY_TESTS_B := $(filter-out $(PY_TESTS_A),$(PY_TESTS))
-.PHONY: test-py-a test-py-b
-test-py: test-py-a test-py-b
+PY_TESTS_C := test_new_cell
+PY_TESTS_B := $(filter-out $(PY_TESTS_A) $(PY_TESTS_C),$(PY_TESTS))
+.PHONY: test-py-a test-py-b test-py-c
+test-py: test-py-a test-py-b test-py-c
 test-py-a: all $(KPEX)
 	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_A)
 test-py-b: all $(KPEX)
 	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_B)
+test-py-c: all $(KPEX) $(ENGINE)
+	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_C)
 
 clean:
 	rm -rf build
@@ -195,8 +255,11 @@ speed: $(ENGINE) | nokit-check
 #          and LVS against a CDL written from the parameters, or refused naming the limit;
 #          table build/sweep/sweep.tsv
 .PHONY: prims sweep
-prims: $(ENGINE) | nokit-check
+prims: build/prims/prims.ok
+build/prims/prims.ok: $(ENGINE) $(PCELL_SRC) $(LAYOUT_SPEC) $(wildcard tests/cases/prims/*) signoff/prims.py \
+                      signoff/gatelib.py signoff/drc.py signoff/lvs.py tests/sweep.py | nokit-check
 	$(PY) signoff/prims.py --out build/prims
+	@touch $@
 
 sweep: $(ENGINE) | nokit-check
 	$(PY) tests/sweep.py --out build/sweep

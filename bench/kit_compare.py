@@ -2,7 +2,7 @@
 
     $PYTHON_EXE bench/kit_compare.py [--out reports/kit_compare.tsv] [--run build/kit_compare]
                                      [--jobs 1|2] [--views views] [--datasheet reports/datasheet.tsv]
-                                     [--pex build/pex]
+                                     [--pex build/pex] [--if-compared CELL]
 
 Writes one TSV (a few `#` lines saying what is compared, then one row per group, cell, corner
 and source) and prints it with the run time. Needs the kit (else `nokit`, exit 1) and `make`'s
@@ -572,7 +572,13 @@ def main(argv=None):
     ap.add_argument("--views", default=str(VIEWS), help="our Liberty and LEF files")
     ap.add_argument("--datasheet", default=str(DATASHEET), help="our datasheet rows")
     ap.add_argument("--pex", default=str(PEX), help="our extracted netlists <pex>/<cell>/<cell>.spice")
+    ap.add_argument("--if-compared", metavar="CELL",
+                    help="write the table only when CELL is one of the cells it compares (make new)")
     a = ap.parse_args(argv)
+    if a.if_compared and a.if_compared not in our_cells():
+        print(f"kit_compare: {a.if_compared} is not one of the buffers it compares ({PREFIX}*): "
+              f"{a.out} stands as it is")
+        return 0
     spec.require_kit()
     run_root = pathlib.Path(a.run).resolve()
     if (spec.ROOT / "build").resolve() not in run_root.parents:

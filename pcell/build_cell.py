@@ -9,7 +9,10 @@ the defaults). The work happens in a temporary folder; on success OUT gets <name
 <name>: the engine's shapes plus the kit devices as sub-cells; no timestamps, so the same
 parameters give the same bytes), <name>.lef, <name>.cell.json and kit_abstracts.json. On any
 refusal or failure nothing at all is written and the exit code is 1, with the engine's or the
-kit's message. Run it with KLAYOUT_PATH at the kit's klayout folder and a TMPDIR of its own.
+kit's message. Run it with KLAYOUT_PATH at the kit's klayout folder. With no TMPDIR (or the
+system's /tmp) it takes a temp folder of its own under /tmp, removed at exit (kitdev.private_tempdir):
+the kit's library loader writes fixed-name files into the temp folder, and builds started together
+must not share them.
 """
 import pathlib
 import shutil
@@ -28,13 +31,14 @@ def _arg(name):
 
 
 def main():
+    pitail_lib.kitdev.private_tempdir()  # first: everything below writes temporary files
     cell, out = _arg("cell"), _arg("out")
     if cell is None or out is None:
         raise pitail_lib.PitailError("usage: klayout -zz -r pcell/build_cell.py -rd cell=NAME -rd out=DIR "
                                      "[-rd params=F.toml] [-rd fault=F]")
     params, fault = _arg("params"), _arg("fault")
     if params is not None and not pathlib.Path(params).is_file():
-        raise pitail_lib.PitailError(f"no params file {params}")
+        raise pitail_lib.PitailError(f"no params file {params!r}")
     out = pathlib.Path(out).resolve()
     pitail_lib.kitdev.kit_library()  # no kit, or a kit that failed to load: say so before anything
     work = pathlib.Path(tempfile.mkdtemp(prefix="pitail_build_"))

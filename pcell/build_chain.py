@@ -30,6 +30,7 @@ def _arg(name):
 
 
 def main():
+    pitail_lib.kitdev.private_tempdir()  # no TMPDIR: a temp folder of its own (see build_cell.py)
     cell, cellgds, out, stages = _arg("cell"), _arg("cellgds"), _arg("out"), _arg("stages")
     if None in (cell, cellgds, out, stages):
         raise pitail_lib.PitailError("usage: klayout -zz -r pcell/build_chain.py -rd cell=NAME -rd cellgds=G "

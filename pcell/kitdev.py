@@ -8,13 +8,17 @@ the file-descriptor level around the call and checks the result's layers, and ra
 
 `kit_library()` says what is wrong when SG13_dev is missing: no kit on KLAYOUT_PATH ("nokit: ..."),
 or a kit whose loader failed at KLayout's start (its message replayed and captured).
-`measure_cached()` measures each distinct device request once per process (PCell redraws).
+
+`private_tempdir()` gives a process that would use the system's shared temp folder one of its own
+before the kit's library loads: the kit's loader writes fixed-name files there (see its doc).
 """
+import atexit
 import importlib
 import json
 import os
 import pathlib
 import re
+import shutil
 import sys
 import tempfile
 import xml.etree.ElementTree as ET
@@ -28,6 +32,79 @@ import pitail_spec as spec  # noqa: E402
 
 class KitDeviceError(RuntimeError):
     pass
+
+
+# ---------------------------------------------------------------- the temp folder
+
+# The system's shared temp folders (what Python's tempfile falls back to with no TMPDIR, TEMP, TMP).
+SHARED_TMP = ("/tmp", "/var/tmp", "/usr/tmp")
+# dir: this process's own temp folder; late: made after KLayout's start had loaded the kit (in the
+# shared folder); reloaded: the kit's loader has run again in it
+_PRIVATE = {"dir": None, "late": False, "reloaded": False}
+
+
+def shared_tempdir():
+    """The temp folder this process would write into (tempfile.gettempdir(): TMPDIR, TEMP or TMP,
+    else the system's), when it is one of the system's shared folders; None when it is its own."""
+    cur = tempfile.gettempdir()
+    shared = {os.path.realpath(p) for p in SHARED_TMP}
+    return cur if os.path.realpath(cur) in shared else None
+
+
+def private_tempdir(at_start=False):
+    """Give this process a temp folder of its own when it would use a shared one (no TMPDIR, or
+    TMPDIR the system's /tmp); returns it (None: the process has its own already). at_start: called
+    before the kit's library loads (pymacros/pitail_tmp.lym, an early autorun); else from a script
+    KLayout runs after its start, when the kit's loader has already run in the shared folder, and
+    `kit_library()` then runs it again here if it failed there.
+
+    The kit's library loader (libs.tech/klayout/python/sg13g2_pycell_lib/__init__.py, class
+    PyCellLib) preprocesses each device module holding `#ifdef` lines into
+    `tempfile.gettempdir()/<module>_pre.py` (bondpad_code_pre.py, ptap1_code_pre.py, ... twelve of
+    them), imports it from there, which leaves Python's byte code beside it in
+    `__pycache__/<module>_pre.cpython-*.pyc`, and deletes the .py. Processes sharing the folder
+    overwrite and delete each other's files, and a loader that finds its file gone registers no
+    SG13_dev. The folder made here lies under the shared one (pitail_tmp_*); it becomes
+    `tempfile.tempdir` and `TMPDIR` (so the kit's loader, this process's own temporary files and
+    the engine it starts all use it) and is removed at exit."""
+    if _PRIVATE["dir"] is not None:
+        return _PRIVATE["dir"]
+    base = shared_tempdir()
+    if base is None:
+        return None
+    d = tempfile.mkdtemp(prefix="pitail_tmp_", dir=base)
+    tempfile.tempdir = d
+    os.environ["TMPDIR"] = d
+    atexit.register(shutil.rmtree, d, True)
+    _PRIVATE["dir"] = d
+    _PRIVATE["late"] = not at_start
+    return d
+
+
+def _reload_kit(kitdir):
+    """Run the kit's library loader again in this process (its temp folder now its own); returns
+    what it printed or raised, if anything. For a loader that ran at KLayout's start in a shared
+    temp folder, before this process had its own, and lost its files to a process beside it."""
+    for m in [m for m in sys.modules if m == "sg13g2_pycell_lib" or m.startswith("sg13g2_pycell_lib.")]:
+        del sys.modules[m]
+    said, outcome = _run_loader(kitdir)
+    return "; ".join(x for x in (" / ".join(said[-4:]), outcome) if x)
+
+
+def _run_loader(kitdir):
+    """Import the kit's library loader under capture: (the lines it printed, what it raised or
+    None)."""
+    for p in (kitdir / "python", kitdir / "python" / "pycell4klayout-api" / "source" / "python"):
+        if str(p) not in sys.path:
+            sys.path.append(str(p))
+    with _StderrCapture() as cap:
+        try:
+            importlib.import_module("sg13g2_pycell_lib")
+            outcome = None
+        except BaseException as e:  # the loader ends in sys.exit(1) on some failures
+            outcome = f"{type(e).__name__}: {e}"
+    plain = re.sub(r"\x1b\[[0-9;]*m|[\x00-\x08]", "", cap.text)
+    return [ln.strip() for ln in plain.splitlines() if ln.strip()], outcome
 
 
 # What every kit device must hold, by kit layer name, to count as whole.
@@ -108,17 +185,7 @@ def _replay_loader(kitdir):
     """Run the kit's library loader again under capture, only to learn what it says."""
     if "sg13g2_pycell_lib" in sys.modules:
         return "its module is imported but registered no library"
-    for p in (kitdir / "python", kitdir / "python" / "pycell4klayout-api" / "source" / "python"):
-        if str(p) not in sys.path:
-            sys.path.append(str(p))
-    with _StderrCapture() as cap:
-        try:
-            importlib.import_module("sg13g2_pycell_lib")
-            outcome = None
-        except BaseException as e:  # the loader ends in sys.exit(1) on some failures
-            outcome = f"{type(e).__name__}: {e}"
-    plain = re.sub(r"\x1b\[[0-9;]*m|[\x00-\x08]", "", cap.text)
-    said = [ln.strip() for ln in plain.splitlines() if ln.strip()]
+    said, outcome = _run_loader(kitdir)
     parts = []
     if said:
         parts.append("the loader printed: " + " / ".join(said[-4:]))
@@ -142,6 +209,18 @@ def kit_library():
         raise KitDeviceError(
             f"nokit: no kit on KLAYOUT_PATH={kp!r}: none of its folders holds the kit's tech/sg13g2.lyt "
             f"and python/sg13g2_pycell_lib (set it to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
+    if _PRIVATE["late"] and not _PRIVATE["reloaded"]:
+        # the loader ran at KLayout's start in the shared temp folder: load it again in our own
+        _PRIVATE["reloaded"] = True
+        said = _reload_kit(kitdir)
+        lib = pya.Library.library_by_name(name)
+        if lib is not None:
+            sys.stderr.write(f"Pitail: the kit's device library {name} did not load at KLayout's start, in the shared "
+                             f"temp folder; loaded again in this process's own\n")
+            return lib
+        raise KitDeviceError(
+            f"the kit's device library {name} failed to load (kit {kitdir}), at KLayout's start in the shared "
+            f"temp folder and again in this process's own {_PRIVATE['dir']}: {said or 'it said nothing'}")
     tmp = os.environ.get("TMPDIR") or tempfile.gettempdir()
     raise KitDeviceError(
         f"the kit's device library {name} failed to load (kit {kitdir}, TMPDIR={tmp}: the loader writes "

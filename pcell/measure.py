@@ -13,6 +13,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kitdev  # noqa: E402
 
+kitdev.private_tempdir()  # no TMPDIR: a temp folder of its own (see build_cell.py)
 try:
     reqs = json.loads(pathlib.Path(requests).read_text())  # noqa: F821  (set by -rd)
     result = kitdev.measure(reqs)

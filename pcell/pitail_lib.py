@@ -18,9 +18,11 @@ or, in a script, `import pitail_lib; pitail_lib.register()` and
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import pya
 
@@ -59,7 +61,7 @@ def source_args(cell):
         return ["--prim", cell]
     rec = spec.recipes().get(cell)
     if rec is None:
-        raise PitailError(f"unknown cell {cell!r}: not a primitive ({', '.join(PRIMITIVES)}) "
+        raise PitailError(f"unknown cell {spec.echo(cell)}: not a primitive ({', '.join(PRIMITIVES)}) "
                           f"and no cells/*/recipe.toml names it")
     return ["--recipe", str(rec)]
 
@@ -87,22 +89,82 @@ def defaults(cell):
     return {d["name"]: d["default"] for d in declarations(cell)}
 
 
-def _toml_value(v):
-    return '"' + str(v).replace("\\", "\\\\").replace('"', '\\"') + '"'
-
-
 def write_params(path, values):
-    """A params TOML of string values (what the PCell hands the engine)."""
-    pathlib.Path(path).write_text("".join(f"{k} = {_toml_value(v)}\n" for k, v in values.items()))
+    """A params TOML of string values (what the PCell hands the engine), each key and value
+    escaped in full (spec.toml_key, spec.toml_string): a value holding a quote, a backslash or a line
+    break reaches the engine as written, and the engine says what is wrong with it."""
+    pathlib.Path(path).write_text("".join(f"{spec.toml_key(k)} = {spec.toml_string(v)}\n" for k, v in values.items()))
 
 
-def run_engine(cell, workdir, params_file=None, values=None, fault=None, name=None, cached=True):
+FIT_TRIES = 8  # the nearest size sets a refusal's hint is chosen from, built in turn
+_TAKE = re.compile(r': take ((?:[A-Za-z0-9_]+ = "(?:[^"\\]|\\.)*"(?:, )?)+)$')
+_PAIR = re.compile(r'([A-Za-z0-9_]+) = "((?:[^"\\]|\\.)*)"')
+
+
+def _given(params_file, values):
+    """The set as given (a dict of strings), or None when it is not one (the engine refused it as such)."""
+    if values is not None:
+        return dict(values)
+    if params_file is None:
+        return {}
+    try:
+        with open(params_file, "rb") as f:
+            t = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError):
+        return None
+    return t if all(isinstance(v, str) for v in t.values()) else None
+
+
+def verified_fit(cell, message, given):
+    """A refusal's message whose `take ...` builds: the engine's own hint, then the nearest sets
+    that pass every check made before building (`pitail fit`), each built in turn (kit devices
+    measured, `pitail build`: the builder's fit into the template and the router) until one builds;
+    if none of them does, the message says so. A message without a hint is returned as it is."""
+    m = _TAKE.search(message)
+    if m is None or given is None:
+        return message
+    own = [(k, json.loads(f'"{v}"')) for k, v in _PAIR.findall(m.group(1))]
+    with tempfile.TemporaryDirectory(prefix="pitail_fit_") as d:
+        pf = pathlib.Path(d) / "given.toml"
+        write_params(pf, given)
+        try:
+            out = json.loads(call_engine("fit", "--spec", SPEC, *source_args(cell), "--params", pf,
+                                         "--count", FIT_TRIES))
+        except PitailError:
+            out = {}
+        cands = [own] + [[tuple(x) for x in c] for c in out.get("candidates", []) if [tuple(x) for x in c] != own]
+        first_error = None
+        for k, ch in enumerate(cands):
+            if not ch:
+                continue
+            try:
+                run_engine(cell, pathlib.Path(d) / f"try{k}", values=dict(given, **dict(ch)), verify=False)
+            except (PitailError, kitdev.KitDeviceError) as e:
+                first_error = first_error or str(e)
+                continue
+            take = "take " + ", ".join(f"{n} = {spec.toml_string(v)}" for n, v in ch)
+            return message[:m.start()] + ": " + take
+    return (message[:m.start()] + f": nothing near builds: the {len(cands)} nearest sets that pass every check "
+            f"fail to build (the nearest: {first_error})")
+
+
+def run_engine(cell, workdir, params_file=None, values=None, fault=None, name=None, cached=True, verify=True):
     """`pitail devices`, measure the kit devices, `pitail build` into workdir.
 
     params_file goes to the engine as it is (the engine refuses non-strings, unknown keys, ...);
     values (a dict of strings) is written to a params TOML first. Returns a dict: name, place
-    (the engine's place.json), gds, lef, cell_json, abstracts (paths in workdir).
+    (the engine's place.json), gds, lef, cell_json, abstracts (paths in workdir). A refusal's
+    hint is one that builds (verified_fit; verify=False: the engine's as it is).
     """
+    try:
+        return _run_engine(cell, workdir, params_file, values, fault, name, cached)
+    except PitailError as e:
+        if not verify:
+            raise
+        raise PitailError(verified_fit(cell, str(e), _given(params_file, values))) from None
+
+
+def _run_engine(cell, workdir, params_file, values, fault, name, cached):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     src = source_args(cell)
@@ -202,10 +264,16 @@ def save_gds(layout, path, prefix=None):
 # ---------------------------------------------------------------- the PCells
 
 def _describe(d):
+    """A parameter's description in the PCell dialog: what it is and its range as `pitail params`
+    states it, with the finger-width range beside a MOS's w and ng
+    (`pair_w: ... (1.2u..32u; pair_w/pair_ng in 0.6u..2.2u)`)."""
     if d.get("kind") == "net":
         rng = "net"
     else:
         rng = f"{d.get('min')}..{d.get('max')}" + (", even" if d.get("even") else "")
+        f = d.get("finger_w")
+        if f:
+            rng += f"; {f['of']} in {f['min']}..{f['max']}"
     doc = (d.get("doc") or "").strip()
     return f"{d['name']}: {doc} ({rng})" if doc else f"{d['name']} ({rng})"
 
@@ -227,8 +295,9 @@ class PitailPCell(pya.PCellDeclaration):
         for d in self.decls:
             p = pya.PCellParameterDeclaration(d["name"], pya.PCellParameterDeclaration.TypeString,
                                               _describe(d), d["default"])
-            if d.get("doc"):
-                p.tooltip = d["doc"]
+            tip = " ".join(x for x in (d.get("doc"), d.get("even_why") and f"(even: {d['even_why']})") if x)
+            if tip:
+                p.tooltip = tip
             out.append(p)
         return out
 
@@ -243,7 +312,7 @@ class PitailPCell(pya.PCellDeclaration):
         out = {}
         for k, v in zip(self.names, parameters):
             if not isinstance(v, str):  # create_cell(..., {"pair_w": 4}) keeps the number
-                raise PitailError(f"{k} = {v!r}: not a string (parameters are strings with their unit, e.g. \"4u\")")
+                raise PitailError(f"{k} = {spec.echo(v)}: not a string (parameters are strings with their unit, e.g. \"4u\")")
             out[k] = v
         return out
 

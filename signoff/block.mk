@@ -19,19 +19,29 @@
 #                     from the synthesized netlist); a Liberty without static power fails at
 #                     sta_power; GDS files sharing a cell name fail at flow; the old views, a scaled
 #                     Liberty table and a doubled SPEF net fail at timing (about 5 more minutes).
-# The masters: CML_MASTERS of tests/cases/block/masters.mk (the one list; run_block.py's default
-# views are build/cells/<c>/<c>.lef/.gds, views/<c>_typ.lib, cells/<c>/<c>.cdl for each).
+# The masters: CML_MASTERS of tests/cases/block/masters.mk (the example's), then every other cell
+# of CELLS, each a stage of its own at the start of the example's chain (run_block.py --cells), so
+# that the block uses every cell; run_block.py's default views are build/cells/<c>/<c>.lef/.gds,
+# views/<c>_typ.lib, cells/<c>/<c>.cdl, build/pex/<c>/<c>.spice for each.
 include tests/cases/block/masters.mk
 BLOCK_WORK := build/block/main
+BLOCK_CELLS := $(CML_MASTERS) $(filter-out $(CML_MASTERS),$(CELLS))
 BLOCK_SRC := $(wildcard tests/cases/block/*) $(wildcard signoff/block/*.py signoff/block/*.tcl) \
-             signoff/drc.py signoff/lvs.py $(foreach c,$(CML_MASTERS),views/$(c)_typ.lib cells/$(c)/$(c).cdl)
+             signoff/drc.py signoff/lvs.py $(foreach c,$(BLOCK_CELLS),views/$(c)_typ.lib cells/$(c)/$(c).cdl)
 
 .PHONY: block test-block
 block: $(BLOCK_WORK)/block.ok
 
-$(BLOCK_WORK)/block.ok: $(foreach c,$(CML_MASTERS),build/signoff/$(c)/gates.ok build/pex/$(c)/$(c).spice) $(BLOCK_SRC) | nokit-check
-	$(PY) signoff/block/run_block.py --work $(BLOCK_WORK)
+# remade when the list of cells changes too (build/block/cells.txt is rewritten only then)
+$(BLOCK_WORK)/block.ok: $(foreach c,$(BLOCK_CELLS),build/signoff/$(c)/gates.ok build/pex/$(c)/$(c).spice) $(BLOCK_SRC) \
+                        build/block/cells.txt | nokit-check
+	$(PY) signoff/block/run_block.py --work $(BLOCK_WORK) --cells $(CELLS)
 	@touch $@
+
+build/block/cells.txt: FORCE
+	@mkdir -p $(@D)
+	@echo "$(BLOCK_CELLS)" > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 test-block: block
 	$(PY) -m unittest discover -s tests -p test_block.py -v

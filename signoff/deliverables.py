@@ -19,6 +19,7 @@ it with the committed reports/unmet.tsv.
 """
 import argparse
 import ast
+import json
 import pathlib
 import re
 import sys
@@ -77,15 +78,18 @@ def _words(items):
 
 # ------------------------------------------------------------------------ what the tree holds
 
-def makefile_cells(root):
-    """The Makefile's default CELLS (`CELLS ?= ...` or `CELLS := ...`, continuation lines joined);
-    None when there is no Makefile or no such line."""
-    mk = pathlib.Path(root) / "Makefile"
-    if not mk.is_file():
+BLOCK_SUMMARY = "block/main/summary.json"   # under the build folder: the block gate's last run
+
+
+def block_cells(build):
+    """The masters of the block gate's last run (build/block/main/summary.json) when every gate
+    of it passed; None when there is no such run or it failed."""
+    p = pathlib.Path(build) / BLOCK_SUMMARY
+    try:
+        s = json.loads(p.read_text())
+    except (OSError, ValueError):
         return None
-    text = mk.read_text().replace("\\\n", " ")
-    m = re.search(r"^CELLS\s*(?:\?=|:=|::=|=)\s*(.*)$", text, re.M)
-    return m.group(1).split("#")[0].split() if m else None
+    return set(s.get("masters", [])) if s.get("failed", "?") is None and s.get("gates") else None
 
 
 def datasheet_rows(path):
@@ -186,12 +190,12 @@ def names_gate(func, gate):
 
 # ------------------------------------------------------------------------ one deliverable
 
-_READ = object()   # cell_problems: read the Makefile / the datasheet here
+_READ = object()   # cell_problems: read the block's run / the datasheet here
 
 
-def cell_problems(cell, root, build, datasheet, s=None, make_cells=_READ, sheet=_READ):
-    """What is missing for one cell ([] when built). make_cells and sheet, when given, are
-    makefile_cells(root) and datasheet_rows(datasheet) read once for many cells."""
+def cell_problems(cell, root, build, datasheet, s=None, blocked=_READ, sheet=_READ):
+    """What is missing for one cell ([] when built). blocked and sheet, when given, are
+    block_cells(build) and datasheet_rows(datasheet) read once for many cells."""
     root, build = pathlib.Path(root), pathlib.Path(build)
     ks = corners(s)
     name = cell["name"]
@@ -219,11 +223,11 @@ def cell_problems(cell, root, build, datasheet, s=None, make_cells=_READ, sheet=
         miss = [k for k in ks if (name, k) not in sheet]
         if miss:
             out.append(f"no {_words(miss)} row{'s' if len(miss) > 1 else ''} in the datasheet")
-    make_cells = makefile_cells(root) if make_cells is _READ else make_cells
-    if make_cells is None:
-        out.append("not in the Makefile's CELLS (no CELLS line)")
-    elif name not in make_cells:
-        out.append("not in the Makefile's CELLS")
+    blocked = block_cells(build) if blocked is _READ else blocked
+    if blocked is None:
+        out.append(f"no passed block gate ({_shown(pathlib.Path(build) / BLOCK_SUMMARY, root)})")
+    elif name not in blocked:
+        out.append("not in the block gate's design")
     stamps = [build / "signoff" / name / "gates.ok", build / "views" / name / "checks.ok"]
     miss = [_shown(p, root) for p in stamps if not p.is_file()]
     if miss:
@@ -299,12 +303,12 @@ def cell_survey(root, build, datasheet, s=None):
     cells/<name>/ holding a recipe count towards the library."""
     root = pathlib.Path(root)
     d = deliverables(s)
-    make_cells, sheet = makefile_cells(root), datasheet_rows(datasheet)
+    blocked, sheet = block_cells(build), datasheet_rows(datasheet)
     spec_names = [c["name"] for c in d["cells"]]
     others = sorted({p.parent.name for p in (root / "cells").glob("*/recipe.toml")} - set(spec_names))
     missing, built = {}, 0
     for name in spec_names + others:
-        miss = cell_problems({"name": name}, root, build, datasheet, s, make_cells, sheet)
+        miss = cell_problems({"name": name}, root, build, datasheet, s, blocked, sheet)
         built += not miss
         if name in spec_names:
             missing[name] = miss

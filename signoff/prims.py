@@ -177,7 +177,8 @@ class Set:
 
 
 def write_params(path, values):
-    path.write_text("".join(f'{k} = "{v}"\n' for k, v in values.items()))
+    """A params TOML of string values, each escaped in full (spec.toml_key, spec.toml_string)."""
+    path.write_text("".join(f"{spec.toml_key(k)} = {spec.toml_string(v)}\n" for k, v in values.items()))
 
 
 ENGINE_PREFIX = "pitail:"

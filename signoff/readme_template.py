@@ -1,12 +1,15 @@
-"""The README's template table and bench conditions, written from spec/pitail.toml, and its
-datasheet table, from reports/datasheet.tsv (never typed by hand).
+"""The README's template table and bench conditions, written from spec/pitail.toml, its table of
+cells, from the folders under cells/ and their LEF views, and its datasheet table, from
+reports/datasheet.tsv (never typed by hand).
 
     python signoff/readme_template.py            # print the table
     python signoff/readme_template.py --write    # replace it in README.md between the markers
     python signoff/readme_template.py --check    # exit 1 if README.md's table is not the spec's
 """
 import pathlib
+import re
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
@@ -18,6 +21,34 @@ BENCH_BEGIN = "<!-- bench: generated from spec/pitail.toml by signoff/readme_tem
 BENCH_END = "<!-- end bench -->"
 DS_BEGIN = "<!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->"
 DS_END = "<!-- end datasheet -->"
+CELLS_BEGIN = "<!-- cells: generated from cells/*/recipe.toml and views/*.lef by signoff/readme_template.py -->"
+CELLS_END = "<!-- end cells -->"
+
+
+def lef_size(path):
+    """(width, height) in um of a LEF's first MACRO, or None when there is no such file."""
+    p = pathlib.Path(path)
+    if not p.is_file():
+        return None
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", p.read_text(), flags=re.M)
+    return (float(m.group(1)), float(m.group(2))) if m else None
+
+
+def cells():
+    """One row per recipe cell (every cells/<name>/recipe.toml): its description, its instances'
+    sizes, its size from the committed LEF (or that the LEF is not written yet), its files."""
+    site = spec.load()["template"]["site"]
+    out = ["| cell | what | instances (primitive: sizes) | size | files |", "|---|---|---|---|---|"]
+    for name, path in spec.recipes().items():
+        with open(path, "rb") as f:
+            r = tomllib.load(f)
+        insts = "; ".join(f"`{i}` {v['prim']}: " + " ".join(f"{k}={x}" for k, x in v.get("params", {}).items())
+                          for i, v in r.get("inst", {}).items())
+        wh = lef_size(ROOT / "views" / f"{name}.lef")
+        size = (f"{wh[0]:g} x {wh[1]:g} um ({round(wh[0] / site)} sites)" if wh else
+                f"no `views/{name}.lef` yet (`make new CELL={name}`)")
+        out.append(f"| `{name}` | {r.get('description', '')} | {insts} | {size} | `cells/{name}/`, `views/{name}*` |")
+    return "\n".join(out)
 
 
 def datasheet():
@@ -94,6 +125,7 @@ def main():
     readme = ROOT / "README.md"
     blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
               (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
+              (CELLS_BEGIN, CELLS_END, f"{CELLS_BEGIN}\n{cells()}\n{CELLS_END}"),
               (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}")]
     if "--write" in sys.argv or "--check" in sys.argv:
         text = readme.read_text()
@@ -105,11 +137,11 @@ def main():
             text = text[:i] + block + text[j:]
         if "--check" in sys.argv:
             if bad:
-                print("FAIL readme: README.md's generated blocks are not the spec's and the datasheet's "
+                print("FAIL readme: README.md's generated blocks are not the spec's, the cells' and the datasheet's "
                       "(run signoff/readme_template.py --write)")
                 return 1
-            print("PASS readme: template table and bench conditions equal the spec, datasheet table "
-                  "equals reports/datasheet.tsv")
+            print("PASS readme: template table and bench conditions equal the spec, the table of cells the "
+                  "folders under cells/, datasheet table equals reports/datasheet.tsv")
             return 0
         readme.write_text(text)
         return 0

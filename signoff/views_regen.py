@@ -10,9 +10,16 @@ max(limits.views_rel * |committed|, limits.views_abs_ps), capacitances and thres
 limits.views_rel * |committed|, every other attribute and the structure equal.
 With --regenerated, two existing files are compared (no simulation, no kit needed).
 --netlist defaults to the netlist the committed view names in its header (`Netlist:` line).
+
+One characterization per cell, corner and netlist: with --reuse, DIR/C_<corner>.lib is taken as
+it is when it names the same netlist in its header and is newer than that netlist and than every
+source the characterization reads (CHAR_SOURCES, the spec); else it is regenerated. With
+--write PATH (instead of --lib) the regenerated view is copied to PATH and nothing is compared:
+`make views` writes the committed views so, and the gate then compares them with the same run.
 """
 import argparse
 import pathlib
+import shutil
 import sys
 import time
 
@@ -22,6 +29,25 @@ import gatelib  # noqa: E402
 import characterize  # noqa: E402  (bench/characterize.py)
 
 GATE = "views_regen"
+
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+# what a characterization reads besides its netlist: a regenerated view older than any of them is
+# not reused
+CHAR_SOURCES = [ROOT / "bench" / f for f in ("characterize.py", "spice.py", "liberty.py")] + \
+               [ROOT / "signoff" / "lef_check.py", ROOT / "spec" / "pitail_spec.py", ROOT / "spec" / "pitail.toml"]
+
+
+def reusable(out, netlist, cell, corner):
+    """OUT's regenerated view when it was made from this netlist after every change of the netlist
+    and of CHAR_SOURCES; else None."""
+    lib = pathlib.Path(out) / f"{cell}_{corner}.lib"
+    named = vl.view_netlist(lib) if lib.is_file() else None
+    if named is None or pathlib.Path(named).resolve() != pathlib.Path(netlist).resolve():
+        return None
+    t = lib.stat().st_mtime
+    newer = [p for p in [pathlib.Path(netlist), *CHAR_SOURCES] if not p.is_file() or p.stat().st_mtime > t]
+    return None if newer else lib
 
 
 def regenerate(netlist, cell, corner, out, jobs=1):
@@ -38,31 +64,45 @@ def compare(committed, regenerated):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--lib", required=True, help="the committed view")
+    what = ap.add_mutually_exclusive_group(required=True)
+    what.add_argument("--lib", help="the committed view")
+    what.add_argument("--write", help="write the regenerated view here instead of comparing")
     ap.add_argument("--regenerated", help="compare with this file instead of regenerating")
     ap.add_argument("--netlist", help="default: the view header's Netlist: line")
     ap.add_argument("--cell")
     ap.add_argument("--corner")
     ap.add_argument("--out")
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2))
+    ap.add_argument("--reuse", action="store_true", help="take OUT's view when it is up to date")
     a = ap.parse_args(argv)
-    a.netlist = a.netlist or (None if a.regenerated else vl.view_netlist(a.lib))
+    if a.write and a.regenerated:
+        ap.error("--write regenerates; --regenerated compares two files")
+    a.netlist = a.netlist or (None if a.regenerated or a.write else vl.view_netlist(a.lib))
     t0 = time.monotonic()
-    if not pathlib.Path(a.lib).is_file():
+    if a.lib and not pathlib.Path(a.lib).is_file():
         gatelib.say_fail(GATE, f"no committed view {a.lib}")
         return 1
     if a.regenerated:
         other, what = a.regenerated, a.regenerated
     else:
-        vl.spec.require_kit()
         if not (a.netlist and a.cell and a.corner and a.out):
             ap.error("--netlist, --cell, --corner and --out are needed to regenerate")
-        try:
-            other, ch = regenerate(a.netlist, a.cell, a.corner, a.out, a.jobs)
-        except gatelib.GateFail as e:
-            gatelib.say_fail(GATE, str(e))
-            return 1
-        what = f"{other} (regenerated from {a.netlist}, {ch['run_s']['total']} s)"
+        other = reusable(a.out, a.netlist, a.cell, a.corner) if a.reuse else None
+        if other is not None:
+            what = f"{other} (regenerated from {a.netlist} earlier in this build, reused)"
+        else:
+            vl.spec.require_kit()
+            try:
+                other, ch = regenerate(a.netlist, a.cell, a.corner, a.out, a.jobs)
+            except gatelib.GateFail as e:
+                gatelib.say_fail(GATE, str(e))
+                return 1
+            what = f"{other} (regenerated from {a.netlist}, {ch['run_s']['total']} s)"
+    if a.write:
+        pathlib.Path(a.write).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(other, a.write)
+        print(f"views: wrote {a.write} = {what}")
+        return 0
     misses = compare(a.lib, other)
     dt = time.monotonic() - t0
     if misses:

@@ -14,6 +14,44 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC_FILE = ROOT / "spec" / "pitail.toml"
 
 
+# ---------------------------------------------------------------- values written out
+
+ECHO_CHARS = 24  # how much of a value a message echoes (the engine's params::ECHO_CHARS)
+
+_TOML_ESC = {"\b": "\\b", "\t": "\\t", "\n": "\\n", "\f": "\\f", "\r": "\\r", '"': '\\"', "\\": "\\\\"}
+
+
+def toml_string(v):
+    """A TOML basic string holding v exactly: quote and backslash escaped, every control
+    character (U+0000..U+001F, U+007F) escaped, so a value with a line break stays one value."""
+    out = []
+    for c in str(v):
+        if c in _TOML_ESC:
+            out.append(_TOML_ESC[c])
+        elif ord(c) < 0x20 or ord(c) == 0x7F:
+            out.append(f"\\u{ord(c):04X}")
+        else:
+            out.append(c)
+    return '"' + "".join(out) + '"'
+
+
+def toml_key(k):
+    """A TOML key: bare when it is letters, digits, _ and - only, else a quoted string."""
+    k = str(k)
+    return k if k and all(c.isascii() and (c.isalnum() or c in "_-") for c in k) else toml_string(k)
+
+
+def echo(v):
+    """A value as a message quotes it: a string escaped (control characters shown as \\n, \\x1b),
+    anything else as its repr; longer than ECHO_CHARS characters, cut there, then `...` and its
+    length."""
+    text = v if isinstance(v, str) else repr(v)
+    if len(text) <= ECHO_CHARS:
+        return json.dumps(text) if isinstance(v, str) else text
+    head = text[:ECHO_CHARS]
+    return (json.dumps(head) if isinstance(v, str) else head) + f"... ({len(text)} characters)"
+
+
 def load():
     with open(SPEC_FILE, "rb") as f:
         return tomllib.load(f)

@@ -8,8 +8,12 @@ OUT (no OUT at all when it did not exist; an OUT that held a file keeps just tha
   pair_w = "0.000004"         no unit
   pair_w = 4                  not a string (unquoted)
   pair_w = "4.005u" (ng 2)    a finger 2.0025 um wide: off the 5 nm grid
+  pair_w = "4um", "4U"        a unit a length does not take: the message names the ones it takes
+  pair_w = " 4u", "4u\n"      padded, a line break: refused saying so (a value is not trimmed)
+  pair_w = "7777...u"         10,000 characters: echoed cut, its first characters and its length
 The same values through the PCell Pitail.cml_buf_x1 in one KLayout process: an error naming
-the parameter, and an empty cell.
+the parameter, and an empty cell. The PCell writes its values into its own params TOML escaped in
+full: "4u\n" reaches the engine as written and is refused for its line break, not as broken TOML.
 Same parameters twice: byte-identical GDS and LEF.
 Kit loading: KLAYOUT_PATH at a made-up kit folder named `nokit` -> "nokit: ...", exit 1; a
 loader broken in the temp folder (a folder where the kit's loader writes its fixed-name file
@@ -41,7 +45,13 @@ BAD = {  # tag: (params TOML, words the message must hold)
     "no_unit": ('pair_w = "0.000004"\n', ["pair_w", "unit"]),
     "not_a_string": ("pair_w = 4\n", ["pair_w", "string"]),
     "finger_off_grid": ('pair_w = "4.005u"\npair_ng = "2"\n', ["pair_w", "pair_ng", "finger", "grid"]),
+    "unit_um": ('pair_w = "4um"\n', ["pair_w", 'the unit "um" is not one', "u (micrometres)", "n (nanometres)"]),
+    "unit_upper": ('pair_w = "4U"\n', ["pair_w", 'the unit "U" is not one', "u (micrometres)"]),
+    "padded": ('pair_w = " 4u"\n', ["pair_w", "spaces around"]),
+    "line_break": ('pair_w = "4u\\n"\n', ["pair_w", "line break"]),
+    "long": ('pair_w = "' + "7" * 10000 + 'u"\n', ["pair_w", "... (10001 characters)"]),
 }
+LONG_ECHO = 200  # a refusal of a 10,000-character value is no longer than this
 R = {}
 
 
@@ -76,7 +86,9 @@ pathlib.Path(OUTFILE).write_text(json.dumps(res))
 '''
 PCELL_CASES = {"above_max": ("load_w", "1000u"), "off_grid": ("pair_w", "4.0004u"),
                "no_unit": ("pair_w", "0.000004"), "not_a_string": ("pair_w", 4),
-               "finger_off_grid": ("pair_w", "4.005u")}
+               "finger_off_grid": ("pair_w", "4.005u"), "unit_um": ("pair_w", "4um"),
+               "unit_upper": ("pair_w", "4U"), "padded": ("pair_w", " 4u"), "line_break": ("pair_w", "4u\n"),
+               "long": ("pair_w", "7" * 10000 + "u")}
 
 
 def pcell_run():
@@ -149,6 +161,12 @@ class BuildCellRefuses(unittest.TestCase):
                 self.assertFalse(out.exists(), f"{tag}: OUT was made")
                 self.assertEqual(sorted(x.name for x in (OUT / tag).iterdir()), ["params.toml"], tag)
 
+    def test_a_long_value_is_echoed_cut(self):
+        p, _ = R["long"]
+        line = [ln for ln in p.stderr.splitlines() if ln.startswith("build_cell: ")][0]
+        self.assertLess(len(line), LONG_ECHO, line)
+        self.assertNotIn("7" * 100, p.stderr)
+
     def test_above_max_names_the_maximum(self):
         p = subprocess.run([str(spec.engine_binary()), "params", "--spec", str(spec.SPEC_FILE),
                             "--recipe", str(spec.recipe_path(CELL))], capture_output=True, text=True, check=True)
@@ -181,6 +199,8 @@ class PCellRefuses(unittest.TestCase):
                 for w in BAD[tag][1]:
                     if w != "pair_ng":  # the PCell run keeps the default pair_ng
                         self.assertIn(w, res[tag]["log"], tag)
+                self.assertNotIn("not TOML", res[tag]["log"], f"{tag}: the PCell's own params TOML broke")
+        self.assertNotIn("7" * 100, res["long"]["log"])
 
 
 class KitLoading(unittest.TestCase):

@@ -416,6 +416,11 @@ class SmallTiming(unittest.TestCase):
         self.assertAlmostEqual(p1.total_f, 4e-15)
         self.assertEqual(p1.conn, [("I", "u_a:outp", "O"), ("I", "u_b:inp", "I")])
         self.assertIn(("p1:1", "n1:1", 1e-15), [(a, b, round(f, 20)) for a, b, f in p1.caps])
+        # n1's *CAP lists the coupling with p1's node first (as OpenROAD writes it): read as n1's
+        self.assertIn(("n1:1", "p1:1", 1e-15), [(a, b, round(f, 20)) for a, b, f in nets["n1"].caps])
+        bad = self.SPEF.read_text().replace("3 *1:1 *2:1 0.0010", "3 *1:1 *3:1 0.0010")
+        with self.assertRaisesRegex(ValueError, "neither of them a node of n1"):
+            spef.read(bad, ["p1", "n1"])
         self.assertEqual([(a, b, r) for a, b, r in p1.ress], [("u_a:outp", "p1:1", 20.0), ("p1:1", "u_b:inp", 30.0)])
         with self.assertRaises(ValueError):
             spef.read(str(self.SPEF), ["p1", "nosuch"])
@@ -438,6 +443,8 @@ class SmallTiming(unittest.TestCase):
         self.assertEqual(len(caps), 8, lines)          # every entry of both nets, to ground
         self.assertTrue(all(ln.split()[2] == "0" for ln in caps), caps)
         self.assertEqual(len([ln for ln in caps if "coupling to" in ln]), 3, caps)
+        # each coupling capacitance grounded at its own net's node: n1's at n1:1, not at p1:1
+        self.assertIn("C8 n_n1_1 0 1e-15 $ coupling to p1:1, grounded", caps)
         self.assertEqual(len([ln for ln in lines if ln.startswith("R")]), 4)
         self.assertEqual(set(node_of), {"u_a/outp", "u_b/inp", "u_a/outn", "u_b/inn"})
 
@@ -600,6 +607,49 @@ class TimingCases(unittest.TestCase):
         self.assertFalse(ok, line)
         self.assertIn("driver", {i for i, _ in self.off_stages("doubled")}, line)   # the stage driving it
         print(f"\nnet {self.DOUBLED}'s capacitance x 2 in the SPEF: caught by timing: {line}")
+
+
+class ExtraStages(unittest.TestCase):
+    """The library's cells the example does not use: each a stage at the start of its chain, placed
+    alone on a free row line; a cell without a buffer's pins refused by name. No flow."""
+
+    def setUp(self):
+        self.root = pathlib.Path(tempfile.mkdtemp(prefix="extra_", dir=ROOT / "build"))
+
+    def tearDown(self):
+        import shutil
+        shutil.rmtree(self.root, ignore_errors=True)
+
+    def cell(self, name, width, pins="inp inn outp outn vbias VDD VSS"):
+        for rel, text in ((f"cells/{name}/{name}.cdl", f"* {name}\n.SUBCKT {name} {pins}\n.ENDS {name}\n"),
+                          (f"build/cells/{name}/{name}.lef", f"MACRO {name}\n  SIZE {width} BY 7.56 ;\nEND {name}\n")):
+            (self.root / rel).parent.mkdir(parents=True, exist_ok=True)
+            (self.root / rel).write_text(text)
+
+    def test_none_when_the_example_uses_every_cell(self):
+        self.assertEqual(run_block.extra_stages(run_block.CML_MASTERS, self.root), [])
+
+    def test_stages_placed_alone_and_chained(self):
+        self.cell("cml_a", 7.68)
+        self.cell("cml_b", 12.48)
+        st = run_block.extra_stages(run_block.CML_MASTERS + ["cml_a", "cml_b"], self.root)
+        self.assertEqual([(i, m, y, o) for i, m, _, y, o in st],
+                         [("u_cml_a", "cml_a", 56.70, "R0"), ("u_cml_b", "cml_b", 56.70, "R0")])
+        self.assertAlmostEqual(st[1][2] - st[0][2], 7.68 + 4 * 0.48)   # 4 sites apart
+        v = run_block.block_verilog((run_block.CASE / "block.v").read_text(), st)
+        self.assertIn("cml_a u_cml_a (.inp(inp), .inn(inn), .outp(pitail_x1p), .outn(pitail_x1n)", v)
+        self.assertIn("cml_b u_cml_b (.inp(pitail_x1p), .inn(pitail_x1n), .outp(pitail_x2p), .outn(pitail_x2n)", v)
+        self.assertIn(".inp(pitail_x2p), .inn(pitail_x2n)", v)       # the last drives the example's first
+        self.assertEqual(len(re.findall(r"\.inp\(inp\)", v)), 1)
+        # a wide cell goes to the next free row line
+        self.cell("cml_w", 70.08)
+        st = run_block.extra_stages(run_block.CML_MASTERS + ["cml_a", "cml_w"], self.root)
+        self.assertEqual([y for *_, y, _ in st], [56.70, 71.82])
+
+    def test_cell_without_a_buffers_pins_refused_by_name(self):
+        self.cell("cml_l", 9.6, pins="dp dn clkp clkn qp qn vbias VDD VSS")
+        with self.assertRaisesRegex(ValueError, r"cml_l: its pins .* are not a buffer's .* by hand"):
+            run_block.extra_stages(run_block.CML_MASTERS + ["cml_l"], self.root)
 
 
 class BlockGate(unittest.TestCase):

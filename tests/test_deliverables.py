@@ -16,6 +16,7 @@ The test trees are folders of their own under build/deliverables_dev/. No kit ne
 import contextlib
 import copy
 import io
+import json
 import pathlib
 import shutil
 import subprocess
@@ -46,7 +47,7 @@ def by_item(rows):
 
 
 class Tree:
-    """A repository tree of its own: cells, views, a Makefile's CELLS, a datasheet, make's stamps."""
+    """A repository tree of its own: cells, views, a datasheet, make's stamps, the block gate's run."""
 
     def __init__(self):
         DEV.mkdir(parents=True, exist_ok=True)
@@ -86,8 +87,13 @@ class Tree:
         self.commit()
 
     def commit(self):
-        self.write("Makefile", "SHELL := /bin/bash\nCELLS ?= " + " ".join(self.cells) + "\nCORNERS := typ slow\n")
+        self.block(self.cells)
         self.write("reports/datasheet.tsv", SHEET_HEAD + "".join(self.sheet_rows))
+
+    def block(self, masters, failed=None):
+        """The block gate's summary: its masters, and the gate that failed (None: passed)."""
+        self.write("build/" + dl.BLOCK_SUMMARY, json.dumps(
+            {"masters": list(masters), "failed": failed, "gates": {"flow": {"pass": failed != "flow"}}}))
 
     def rows(self, s=None):
         return dl.unmet_rows(self.root, self.build, self.sheet, s)
@@ -158,7 +164,7 @@ class NothingBuilt(unittest.TestCase):
 
 
 class RealTree(unittest.TestCase):
-    """Runs after `make` (make test): the stamps of the buffers must be there."""
+    """Runs after `make` (make test): the stamps of the buffers and the block gate's run must be there."""
 
     def setUp(self):
         build = ROOT / "build"
@@ -166,8 +172,9 @@ class RealTree(unittest.TestCase):
                    for p in (build / "signoff" / c / "gates.ok", build / "views" / c / "checks.ok")
                    if not p.is_file()]
         self.sheet = build / "reports" / "datasheet.tsv"
-        if not self.sheet.is_file():
-            missing.append(str(self.sheet.relative_to(ROOT)))
+        for p in (self.sheet, build / dl.BLOCK_SUMMARY):
+            if not p.is_file():
+                missing.append(str(p.relative_to(ROOT)))
         if missing:
             self.fail(f"make must run first: no {', '.join(missing)}")
         self.rows = dl.unmet_rows(ROOT, build, self.sheet)
@@ -239,9 +246,17 @@ class MustFail(unittest.TestCase):
                     self.assertEqual(row["measured"], want)
                 finally:
                     p.write_text(text)
-        self.t.cells.remove("cml_latch")
-        self.t.commit()
-        self.assertEqual(by_item(self.t.rows())["cml_latch"]["measured"], "not in the Makefile's CELLS")
+        # the block gate: passed without the cell, failed with it, never run
+        self.t.block([c for c in self.t.cells if c != "cml_latch"])
+        self.assertEqual(by_item(self.t.rows())["cml_latch"]["measured"], "not in the block gate's design")
+        self.t.block(self.t.cells, failed="lvs")
+        self.assertEqual(by_item(self.t.rows())["cml_latch"]["measured"],
+                         "no passed block gate (build/block/main/summary.json)")
+        (self.t.build / dl.BLOCK_SUMMARY).unlink()
+        self.assertEqual(by_item(self.t.rows())["cml_latch"]["measured"],
+                         "no passed block gate (build/block/main/summary.json)")
+        self.t.block(self.t.cells)
+        self.assertNotIn("cml_latch", by_item(self.t.rows()))
 
     def test_b_unmet_list_with_a_row_deleted_fails_the_reports_gate(self):
         figs = self.t.write("figs.tsv", "# cell\tcorner\tfigure\tstated\tmeasured\n")

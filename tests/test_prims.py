@@ -103,7 +103,8 @@ class Refusal(unittest.TestCase):
         self.tmp.mkdir()
 
     def test_proper_refusal(self):
-        msg = 'pitail: w / ng = 0.125 um per finger is outside the finger width range 0.6..2.2 um: take ng in [2, 4]'
+        msg = ('pitail: w / ng = 0.125 um per finger (w = "4u", ng = "32") is outside the finger width range '
+               '0.6..2.2 um: take ng = "4"')
         self.assertEqual(prims.judge_refusal("diff_pair", msg, self.out, self.tmp), [])
 
     def test_bad_refusals(self):

@@ -48,6 +48,7 @@ import re
 import shlex
 import sys
 import tokenize
+import tomllib
 import unittest
 from unittest import mock
 
@@ -962,6 +963,26 @@ class LimitsReadFromSpec(unittest.TestCase):
         self.assertEqual(unread_limits(s, code_keys()), ["limits.views_rel_ps"])
         self.assertEqual(unread_limits(SPEC, code_keys() - {"resim_rel"}), ["limits.resim_rel"])
         self.assertEqual(unread_limits(SPEC, code_keys() - {"eye_settle_rel"}), ["bench.eye_settle_rel"])
+
+
+class ValuesWrittenOut(unittest.TestCase):
+    """What the PCell library writes for the engine (pitail_spec.toml_string, toml_key) reads back
+    as the very value, whatever it holds; a message echoes a value cut (pitail_spec.echo)."""
+
+    def test_toml_strings_round_trip(self):
+        values = ["4u", "4u\n", ' 4u', 'a"b', "a\\b", "\t\r\f\b", "".join(chr(c) for c in range(0x20)) + "\x7f", "é µ"]
+        odd_key = spec.toml_key("a b\n")
+        for v in values:
+            text = f"{spec.toml_key('k')} = {spec.toml_string(v)}\n{odd_key} = {spec.toml_string(v)}\n"
+            t = tomllib.loads(text)
+            self.assertEqual(t, {"k": v, "a b\n": v}, repr(v))
+            self.assertEqual(text.count("\n"), 2, f"{v!r}: a raw line break in the TOML")
+
+    def test_echo_cuts_long_values(self):
+        self.assertEqual(spec.echo("4u\n"), '"4u\\n"')
+        e = spec.echo("x" * 10000)
+        self.assertTrue(e.startswith('"' + "x" * spec.ECHO_CHARS + '"...') and e.endswith("(10000 characters)"), e)
+        self.assertLess(len(spec.echo(list(range(10000)))), 80)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 # Views of a Pitail cell: Liberty (typ, slow), Verilog model, SDC, and their gates.
 # Run from the repository root:  make -f views/views.mk <target> [VAR=value ...]
 #
-#   views-lib        characterize NETLIST at CORNER and write views/$(CELL)_$(CORNER).lib
+#   views-lib        characterize NETLIST at CORNER and write views/$(CELL)_$(CORNER).lib (the
+#                    characterization is the one views-regen compares with: made once)
 #   views-libs       views-lib for every corner in CORNERS
 #   views-verilog    views/$(CELL).v from cells/$(CELL)/$(CELL).v and the typ Liberty
 #   views-sdc        signoff/sta.sdc from spec [sta]
@@ -49,9 +50,12 @@ CHAR_ARGS  = --netlist $(CHAR_NETLIST) --cell $(CELL) --corner $(CORNER)
 
 views: views-libs views-verilog views-sdc
 
+# one characterization per cell, corner and netlist, in $(OUT)/regen_<cell>_<corner>: views-lib
+# copies it into views/, views-regen compares the committed view with it (--reuse: taken when it
+# names the same netlist and is newer than it and the characterization's sources)
 views-lib:
-	$(PYTHON) bench/characterize.py $(CHAR_ARGS) --out $(OUT)/char_$(CELL)_$(CORNER) --jobs $(JOBS)
-	$(PYTHON) bench/liberty.py --char $(OUT)/char_$(CELL)_$(CORNER)/char.json --out views/$(CELL)_$(CORNER).lib
+	$(PYTHON) signoff/views_regen.py --write views/$(CELL)_$(CORNER).lib $(CHAR_ARGS) \
+	  --out $(OUT)/regen_$(CELL)_$(CORNER) --jobs $(JOBS) --reuse
 
 views-libs:
 	@set -e; for c in $(CORNERS); do $(MAKE) -f views/views.mk views-lib CORNER=$$c CELL=$(CELL) NETLIST=$(NETLIST) JOBS=$(JOBS) OUT=$(OUT); done
@@ -73,7 +77,7 @@ views-sta:
 	  $(if $(filter typ,$(CORNER)),--view $(VIEW))
 
 views-regen:
-	$(PYTHON) signoff/views_regen.py --lib $(LIB) $(GATE_ARGS) --out $(OUT)/regen_$(CELL)_$(CORNER) --jobs $(JOBS)
+	$(PYTHON) signoff/views_regen.py --lib $(LIB) $(GATE_ARGS) --out $(OUT)/regen_$(CELL)_$(CORNER) --jobs $(JOBS) --reuse
 
 views-resim:
 	$(PYTHON) signoff/views_resim.py --lib $(LIB) $(GATE_ARGS) --out $(OUT)/resim_$(CELL)_$(CORNER)

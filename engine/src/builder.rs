@@ -22,7 +22,7 @@ use crate::cell::{Cell, Instance, Pin};
 use crate::geom::{snap_down, snap_up, um, Nm, Rect};
 use crate::kit::{DeviceAbstract, KitAbstracts};
 use crate::params::fmt_len;
-use crate::prim::{Inst, PrimKind};
+use crate::prim::{with_fit, Inst, PrimKind};
 use crate::recipe::Plan;
 use crate::route::{route_shapes, Router, Sym};
 use crate::shape::{Label, Shape};
@@ -258,16 +258,56 @@ impl Frame {
     }
 }
 
-/// What would fit: the even finger counts that give fingers of at most `fmax` from `w`.
-fn ng_hint(inst: &Inst, spec: &Spec, fmax: Nm) -> String {
-    let w = inst.len("w");
-    let p = &inst.prefix;
-    let fits: Vec<String> = inst.fitting_ng(spec, 0, fmax).unwrap_or_default().iter().take(4).map(|k| k.to_string()).collect();
-    if fits.is_empty() {
-        format!("no even {p}ng in range gives fingers of at most {} um from {p}w = {:?}", fmax as f64 / 1000.0, fmt_len(w))
-    } else {
-        format!("with {p}w = {:?} take {p}ng = {}", fmt_len(w), fits.join(" or "))
+/// What would fit a MOS whose finger is too wide for its row: the nearest sizes that pass every
+/// check, fingers no wider than `fmax` (`Inst::fit`).
+fn row_fit(inst: &Inst, spec: &Spec, fmax: Nm) -> String {
+    with_fit(String::new(), inst.fit(spec, Some(fmax))).trim_start_matches(": ").to_string()
+}
+
+/// The widest finger (Activ height) the tail's row holds, and the device's origin y, for a device
+/// whose Activ starts `activ_y0` above its origin: against the bias track's gate contact below
+/// and the VDD rail above.
+fn tail_room(f: &Frame, t: &Tech, spec: &Spec, activ_y0: Nm) -> (Nm, Nm) {
+    let (_, bot_hi) = f.band(t, 0);
+    let y_tg = f.track_y(spec.template.bias.track);
+    let y0 = snap_up(
+        (y_tg + f.pad_h / 2 + t.m1_b).max(y_tg + f.cnt / 2 + t.cnt_e).max(y_tg + f.poly_half + t.gat_d) - activ_y0,
+        f.g5,
+    );
+    (bot_hi - (y0 + activ_y0), y0)
+}
+
+/// A pair's row: (the widest finger it holds, the device's origin y, the gate contacts' height
+/// above the Activ, the highest gate track), for a device whose Activ starts `activ_y0` above its
+/// origin: against what is drawn at the row's lower line (its rail, on a VSS line the tie strip)
+/// and the gate track under its upper line.
+fn pair_room(f: &Frame, t: &Tech, row: i64, activ_y0: Nm) -> (Nm, Nm, Nm, i64) {
+    let (lo, hi) = f.band(t, row);
+    let (lower, upper) = (row * f.vdd_y, (row + 1) * f.vdd_y);
+    // against the lower line: its rail (Metal1), and on a VSS line the tie strip (Act.b, pSD.d)
+    let mut y_min = lo - activ_y0;
+    if f.is_vss(lower) {
+        y_min = y_min.max(lower + f.tie_act_half + t.act_b - activ_y0).max(lower + f.tie_psd_half + t.psd_d - activ_y0);
     }
+    let y0 = snap_up(y_min, f.g5);
+    let gate_above = (t.m1_b + f.pad_h / 2).max(t.cnt_e + f.cnt / 2);
+    // the highest gate track the upper line allows: its rail (Metal1) and on a VSS line the tie
+    // strip (poly Gat.d from its Activ, and outside its pSD)
+    let mut y_pg_max = hi - f.pad_h / 2;
+    if f.is_vss(upper) {
+        y_pg_max = y_pg_max.min(upper - f.tie_act_half - t.gat_d - f.poly_half).min(upper - f.tie_psd_half - f.poly_half);
+    }
+    let j_max = f.track_at_or_below(y_pg_max);
+    (f.track_y(j_max) - gate_above - y0 - activ_y0, y0, gate_above, j_max)
+}
+
+/// The widest finger each MOS level holds where the template puts it, for the kit's MOS (its Activ
+/// from its origin's y, as measured): (the tail in the bottom row, a pair in the top row). The
+/// spec's finger-width range lies within both, so a finger in range always fits its row.
+pub fn finger_room(spec: &Spec, kit: &KitAbstracts) -> Result<(Nm, Nm), String> {
+    let t = Tech::new(spec, kit)?;
+    let f = frame(spec, &t)?;
+    Ok((tail_room(&f, &t, spec, 0).0, pair_room(&f, &t, 1, 0).0))
 }
 
 /// The tail: one device centred on the axis in the bottom row; its gate fingers joined by a poly
@@ -278,23 +318,19 @@ fn place_tail(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts
     let abs = kit.device(&inst.request().unwrap())?;
     let ng = inst.len("ng");
     let m = Mos::new(abs, ng)?;
-    let (bot_lo, bot_hi) = f.band(t, 0);
+    let (bot_lo, _) = f.band(t, 0);
     let y_tg = f.track_y(tp.bias.track);
     if y_tg - f.pad_h / 2 < bot_lo {
         return Err("spec: the bias track is too close to the VSS rail for the tail gate contact".into());
     }
-    let y0 = snap_up(
-        (y_tg + f.pad_h / 2 + t.m1_b).max(y_tg + f.cnt / 2 + t.cnt_e).max(y_tg + f.poly_half + t.gat_d) - m.activ.y0,
-        f.g5,
-    );
+    let (fmax, y0) = tail_room(f, t, spec, m.activ.y0);
     let x0 = -m.anchor().cx();
-    if y0 + m.activ.y1 > bot_hi {
-        let fmax = bot_hi - (y0 + m.activ.y0);
+    if m.activ.h() > fmax {
         let p = &inst.prefix;
         return Err(format!(
             "{p}w = {:?} with {p}ng = \"{ng}\": a finger {} um wide does not fit under the VDD rail of the bottom row \
              (at most {} um there): {}",
-            fmt_len(inst.len("w")), m.activ.h() as f64 / 1000.0, fmax as f64 / 1000.0, ng_hint(inst, spec, fmax)
+            fmt_len(inst.len("w")), m.activ.h() as f64 / 1000.0, fmax as f64 / 1000.0, row_fit(inst, spec, fmax)
         ));
     }
     let cols: Vec<Rect> = m.cols.iter().map(|c| c.translate(x0, y0)).collect();
@@ -355,31 +391,15 @@ fn place_pair(d: &mut Draw, f: &Frame, t: &Tech, spec: &Spec, kit: &KitAbstracts
     let abs = kit.device(&inst.request().unwrap())?;
     let ng = inst.len("ng");
     let m = Mos::new(abs, ng)?;
-    let (lo, hi) = f.band(t, row);
-    let (lower, upper) = (row * f.vdd_y, (row + 1) * f.vdd_y);
-    // against the lower line: its rail (Metal1), and on a VSS line the tie strip (Act.b, pSD.d)
-    let mut y_min = lo - m.activ.y0;
-    if f.is_vss(lower) {
-        y_min = y_min.max(lower + f.tie_act_half + t.act_b - m.activ.y0).max(lower + f.tie_psd_half + t.psd_d - m.activ.y0);
-    }
-    let y0 = snap_up(y_min, f.g5);
+    let (fmax, y0, gate_above, j_max) = pair_room(f, t, row, m.activ.y0);
     let top = y0 + m.activ.y1;
-    let gate_above = (t.m1_b + f.pad_h / 2).max(t.cnt_e + f.cnt / 2);
     let j_pg = f.track_at_or_above(top + gate_above);
-    // the highest gate track the upper line allows: its rail (Metal1) and on a VSS line the tie
-    // strip (poly Gat.d from its Activ, and outside its pSD)
-    let mut y_pg_max = hi - f.pad_h / 2;
-    if f.is_vss(upper) {
-        y_pg_max = y_pg_max.min(upper - f.tie_act_half - t.gat_d - f.poly_half).min(upper - f.tie_psd_half - f.poly_half);
-    }
-    let j_max = f.track_at_or_below(y_pg_max);
     if j_pg > j_max {
-        let fmax = f.track_y(j_max) - gate_above - y0 - m.activ.y0;
         let p = &inst.prefix;
         return Err(format!(
             "{p}w = {:?} with {p}ng = \"{ng}\": a finger {} um wide does not fit in its row under the gate contacts \
              (at most {} um there): {}",
-            fmt_len(inst.len("w")), m.activ.h() as f64 / 1000.0, fmax as f64 / 1000.0, ng_hint(inst, spec, fmax)
+            fmt_len(inst.len("w")), m.activ.h() as f64 / 1000.0, fmax as f64 / 1000.0, row_fit(inst, spec, fmax)
         ));
     }
     let y_pg = f.track_y(j_pg);
@@ -497,10 +517,11 @@ fn place_loads(d: &mut Draw, f: &Frame, t: &Tech, kit: &KitAbstracts, inst: &Ins
     let res_y0 = match cands.iter().find(|c| l >= c.1 && l <= c.2) {
         Some(c) => c.0,
         None => {
+            let near = l.clamp(l_lo, l_hi);
             return Err(format!(
                 "{p}l = {:?}: the load crosses the VDD rail with its ends in the two rows; the template holds rppd lengths \
-                 from {:?} to {:?}",
-                fmt_len(l), fmt_len(l_lo), fmt_len(l_hi)
+                 from {:?} to {:?}: take {p}l = {:?}",
+                fmt_len(l), fmt_len(l_lo), fmt_len(l_hi), fmt_len(near)
             ))
         }
     };
@@ -549,8 +570,8 @@ fn pin_offset(spec: &Spec, net: &str) -> Result<i64, String> {
     })
 }
 
-pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Result<Cell, String> {
-    let t = Tech::new(spec, kit)?;
+/// The template's frame: its numbers from the spec, the sizes every placement derives from the rules.
+fn frame(spec: &Spec, t: &Tech) -> Result<Frame, String> {
     let tp = &spec.template;
     let g5 = t.grid;
     let height = um(tp.height);
@@ -567,7 +588,7 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
     }
     let cnt = t.cnt_a;
     let pad_w = t.m1.ext * 2;
-    let f = Frame {
+    Ok(Frame {
         g5,
         height,
         vdd_y: height / 2,
@@ -588,7 +609,15 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
         tie_psd_half: cnt / 2 + t.cnt_c + t.psd_c1,
         vss_lines,
         lib: spec.kit.device_library.clone(),
-    };
+    })
+}
+
+pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Result<Cell, String> {
+    let t = Tech::new(spec, kit)?;
+    let tp = &spec.template;
+    let g5 = t.grid;
+    let f = frame(spec, &t)?;
+    let (height, rail_w, cnt) = (f.height, um(tp.rails.width), f.cnt);
     let (x_pitch, x_off) = (f.x_pitch, f.x_off);
     let (vdd_y, w1) = (f.vdd_y, f.w1);
 

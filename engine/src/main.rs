@@ -10,6 +10,12 @@
 //!       <name>.lef, <name>.cell.json (everything, for the checks)
 //!   pitail chain   --spec S --recipe R [--params F] --kit K --stages N --out DIR [--swap-stage K]
 //!                  [--name N (the chain's)]
+//!   pitail fit     --spec S (--recipe R | --prim P) [--params F] [--count N]
+//!       the N (default 8) nearest size sets that pass every check made before building, nearest
+//!       first, as the changes to make (JSON {"candidates": [[[name, value], ...], ...]}, or
+//!       {"nothing": why}, or {"unreadable": true} when a size is not written as a number); a
+//!       refusal's `take ...` is the first. A caller that can build (the PCell library) builds them
+//!       in turn and offers the first that builds.
 //!
 //! A refused parameter set exits 2 with the reason on stderr and writes nothing.
 
@@ -17,7 +23,7 @@ use pitail::builder::{self, Fault};
 use pitail::kit::{DeviceRequest, KitAbstracts};
 use pitail::params::{load_overrides, Decl};
 use pitail::prim::PrimKind;
-use pitail::recipe::{prim_decls, prim_plan, Plan, Recipe};
+use pitail::recipe::{fit_candidates, prim_decls, prim_plan, Plan, Recipe};
 use pitail::spec::Spec;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
@@ -67,8 +73,8 @@ fn requests(plan: &Plan) -> Vec<DeviceRequest> {
 
 fn run(args: Vec<String>) -> Result<(), String> {
     let cmd = args.get(1).cloned().unwrap_or_default();
-    let usage = "usage: pitail params|devices|build|chain --spec S (--recipe R | --prim P) [--params F] [--kit K --out DIR]";
-    if !["params", "devices", "build", "chain"].contains(&cmd.as_str()) {
+    let usage = "usage: pitail params|devices|build|chain|fit --spec S (--recipe R | --prim P) [--params F] [--kit K --out DIR]";
+    if !["params", "devices", "build", "chain", "fit"].contains(&cmd.as_str()) {
         return Err(usage.into());
     }
     let spec = Spec::load(&PathBuf::from(need(&args, "--spec")?))?;
@@ -82,10 +88,24 @@ fn run(args: Vec<String>) -> Result<(), String> {
         Some(p) => load_overrides(&PathBuf::from(p))?,
         None => BTreeMap::new(),
     };
+    if cmd == "fit" {
+        let n: usize = arg(&args, "--count").map_or(Ok(8), |c| c.parse().map_err(|_| "--count: a number"))?;
+        let src_ref = match &src {
+            Source::Recipe(r) => Ok(r),
+            Source::Prim(k) => Err(*k),
+        };
+        let v = match fit_candidates(&spec, src_ref, &given, n)? {
+            None => serde_json::json!({"unreadable": true}),
+            Some(Err(why)) => serde_json::json!({"nothing": why}),
+            Some(Ok(c)) => serde_json::json!({"candidates": c}),
+        };
+        println!("{}", serde_json::to_string_pretty(&v).unwrap());
+        return Ok(());
+    }
     let mut plan = src.plan(&spec, &given)?;
     if let Some(n) = arg(&args, "--name").filter(|_| cmd != "chain") {
         if n.is_empty() || !n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(format!("--name {n:?}: letters, digits and _ only"));
+            return Err(format!("--name {}: letters, digits and _ only", pitail::params::echo(&n)));
         }
         plan.name = n;
     }

@@ -4,8 +4,8 @@
 //! are the instances' sizes, `<instance>_<size>` (the recipe's values are the defaults).
 //! A primitive drawn alone is a one-instance plan of the same kind.
 
-use crate::params::{resolve, Decl};
-use crate::prim::{net_decls, size_decls, Inst, PrimKind};
+use crate::params::{echo, resolve_at, Decl};
+use crate::prim::{fit_sizes_ranked, net_decls, size_decls, with_fit, Fit, Inst, PrimKind};
 use crate::spec::Spec;
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -105,9 +105,18 @@ impl Recipe {
         Ok(seen)
     }
 
+    /// The instances' (prefix, primitive), in level order.
+    fn sized_insts(&self) -> Result<Vec<(String, PrimKind)>, String> {
+        self.order()?
+            .into_iter()
+            .map(|n| Ok((format!("{n}_"), PrimKind::from_name(&self.file.inst[&n].prim)?)))
+            .collect()
+    }
+
     pub fn plan(&self, spec: &Spec, given: &BTreeMap<String, String>) -> Result<Plan, String> {
         let decls = self.decls(spec)?;
-        let (_, nums) = resolve(&decls, given)?;
+        let sized = self.sized_insts()?;
+        let (_, nums) = resolve_at(&decls, given).map_err(|(at, e)| refused_with_fit(spec, &sized, &decls, given, at, e))?;
         let order = self.order()?;
         let mut insts = Vec::new();
         for name in &order {
@@ -120,7 +129,7 @@ impl Recipe {
             }
             let size = kind.sizes().iter().map(|(p, _, _)| (p.to_string(), nums[&format!("{name}_{p}")])).collect();
             let inst = Inst { name: name.clone(), kind, prefix: format!("{name}_"), size, nets: i.nets.clone() };
-            inst.check(spec)?;
+            inst.check(spec).map_err(|e| refused_with_fit(spec, &sized, &decls, given, Some(String::new()), e))?;
             insts.push(inst);
         }
         let idx = |n: &String| order.iter().position(|o| o == n).unwrap();
@@ -138,6 +147,82 @@ impl Recipe {
     }
 }
 
+/// The nearest sizes of the whole set that pass every check made before building: each
+/// instance's `fit_sizes` from its sizes as given (or their defaults), all changes together.
+pub fn set_fit(spec: &Spec, sized: &[(String, PrimKind)], decls: &[Decl], given: &BTreeMap<String, String>) -> Fit {
+    set_fit_ranked(spec, sized, decls, given, 1).map(|r| r.map(|mut v| v.swap_remove(0)))
+}
+
+/// `set_fit`, up to `n` change sets, nearest first: every instance at its nearest, then each
+/// instance that must change in turn at its next nearest (the others at their nearest).
+pub fn set_fit_ranked(
+    spec: &Spec,
+    sized: &[(String, PrimKind)],
+    decls: &[Decl],
+    given: &BTreeMap<String, String>,
+    n: usize,
+) -> Option<Result<Vec<Vec<(String, String)>>, String>> {
+    let mut per: Vec<Vec<Vec<(String, String)>>> = Vec::new();
+    for (prefix, kind) in sized {
+        let raw: BTreeMap<String, String> = kind
+            .sizes()
+            .iter()
+            .filter_map(|(p, _, _)| {
+                let name = format!("{prefix}{p}");
+                let d = decls.iter().find(|d| d.name == name)?;
+                Some((p.to_string(), given.get(&name).cloned().unwrap_or_else(|| d.default.clone())))
+            })
+            .collect();
+        match fit_sizes_ranked(spec, *kind, prefix, &raw, None, n)? {
+            Ok(alts) => per.push(alts),
+            Err(e) => return Some(Err(e)),
+        }
+    }
+    let join = |pick: &[usize]| -> Vec<(String, String)> { per.iter().zip(pick).flat_map(|(alts, &k)| alts[k].clone()).collect() };
+    let mut out = vec![join(&vec![0; per.len()])];
+    // alternatives only for the instances that must change: one that passes keeps its sizes
+    for (i, alts) in per.iter().enumerate().filter(|(_, a)| !a[0].is_empty()) {
+        for k in 1..alts.len() {
+            if out.len() >= n {
+                break;
+            }
+            let mut pick = vec![0; per.len()];
+            pick[i] = k;
+            out.push(join(&pick));
+        }
+    }
+    out.truncate(n.max(1));
+    Some(Ok(out))
+}
+
+/// The nearest change sets for a cell's given sizes (`set_fit_ranked`): a recipe's instances, or a
+/// primitive alone.
+pub fn fit_candidates(spec: &Spec, src: Result<&Recipe, PrimKind>, given: &BTreeMap<String, String>, n: usize) -> Result<Option<Result<Vec<Vec<(String, String)>>, String>>, String> {
+    let (sized, decls) = match src {
+        Ok(r) => (r.sized_insts()?, r.decls(spec)?),
+        Err(k) => (vec![(String::new(), k)], prim_decls(spec, k)?),
+    };
+    Ok(set_fit_ranked(spec, &sized, &decls, given, n))
+}
+
+/// A refusal of a size (`at`: the parameter refused; Some("") a check of several) with the set's
+/// fit; other refusals (nets, unknown keys) as they are.
+fn refused_with_fit(
+    spec: &Spec,
+    sized: &[(String, PrimKind)],
+    decls: &[Decl],
+    given: &BTreeMap<String, String>,
+    at: Option<String>,
+    e: String,
+) -> String {
+    let is_size = match &at {
+        None => false,
+        Some(n) if n.is_empty() => true,
+        Some(n) => sized.iter().any(|(pre, k)| k.sizes().iter().any(|(p, _, _)| format!("{pre}{p}") == *n)),
+    };
+    if is_size { with_fit(e, set_fit(spec, sized, decls, given)) } else { e }
+}
+
 /// The parameters of a primitive drawn alone: its sizes, then its nets.
 pub fn prim_decls(spec: &Spec, kind: PrimKind) -> Result<Vec<Decl>, String> {
     let mut v = size_decls(spec, kind, "", &BTreeMap::new())?;
@@ -148,24 +233,25 @@ pub fn prim_decls(spec: &Spec, kind: PrimKind) -> Result<Vec<Decl>, String> {
 /// A primitive alone on the template, its nets named by the caller.
 pub fn prim_plan(spec: &Spec, kind: PrimKind, given: &BTreeMap<String, String>) -> Result<Plan, String> {
     let decls = prim_decls(spec, kind)?;
-    let (strs, nums) = resolve(&decls, given)?;
+    let sized = vec![(String::new(), kind)];
+    let (strs, nums) = resolve_at(&decls, given).map_err(|(at, e)| refused_with_fit(spec, &sized, &decls, given, at, e))?;
     let size = kind.sizes().iter().map(|(p, _, _)| (p.to_string(), nums[*p])).collect();
     let nets: BTreeMap<String, String> = kind.roles().iter().map(|(r, _, _)| (r.to_string(), strs[*r].clone())).collect();
     // nets of different roles must differ (but a load pair's b may be any supply)
     let mut seen: Vec<&String> = Vec::new();
     for (r, n) in &nets {
         if seen.contains(&n) {
-            return Err(format!("net {r} = {n:?}: each net of a {} is its own", kind.name()));
+            return Err(format!("net {r} = {}: each net of a {} is its own", echo(n), kind.name()));
         }
         for fixed in [&spec.template.bias.net, "VSS"] {
             if n == fixed && !(kind == PrimKind::LoadPair && r == "b") {
-                return Err(format!("net {r} = {n:?}: {n} is the template's own net"));
+                return Err(format!("net {r} = {}: {n} is the template's own net", echo(n)));
             }
         }
         seen.push(n);
     }
     let inst = Inst { name: kind.name().to_string(), kind, prefix: String::new(), size, nets: nets.clone() };
-    inst.check(spec)?;
+    inst.check(spec).map_err(|e| refused_with_fit(spec, &sized, &decls, given, Some(String::new()), e))?;
     let (pairs, syms) = kind.symmetry();
     let level: Vec<Vec<usize>> = match kind {
         // a pair alone stands where a buffer has it: the top row

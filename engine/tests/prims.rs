@@ -140,13 +140,46 @@ fn more_fingers_build_and_stay_symmetric() {
 #[test]
 fn what_does_not_fit_is_refused_with_what_would() {
     let e = buf("pair_w = \"10u\"\npair_ng = \"4\"\n").unwrap_err();
-    assert!(e.contains("pair_w") && e.contains("0.6..2.2 um") && e.contains("take pair_ng in [8, 10, 16]"), "{e}");
+    assert!(e.contains("pair_w") && e.contains("0.6..2.2 um") && e.ends_with(": take pair_ng = \"8\""), "{e}");
+    // the nearest width on the finger grid may need more fingers too: both are named
+    let e = buf("pair_w = \"17.305u\"\npair_ng = \"4\"\n").unwrap_err();
+    assert!(e.ends_with(": take pair_w = \"17.3u\", pair_ng = \"10\""), "{e}");
     let e = buf("load_l = \"12u\"\n").unwrap_err();
     assert!(e.contains("load_l") && e.contains("greatest value \"5.34u\""), "{e}");
     let e = prim(PrimKind::TapStrip, "sites = \"1\"\n").unwrap_err();
-    assert!(e.contains("sites") && e.contains("2..64"), "{e}");
+    assert!(e.contains("sites") && e.contains("2..64") && e.ends_with("take sites = \"2\""), "{e}");
+    // an odd count of sites: the template is an even count wide
+    let e = prim(PrimKind::TapStrip, "sites = \"7\"\n").unwrap_err();
+    assert!(e.contains("even") && e.contains("site_count_even") && e.contains("6 and 8") && e.ends_with("take sites = \"6\""), "{e}");
     let e = prim(PrimKind::Tail, "w = \"4u\"\nng = \"8\"\n").unwrap_err();
     assert!(e.contains("finger") && e.contains("0.5"), "{e}");
+}
+
+/// The spec's finger-width range lies within what each MOS level's row holds (the tail in the
+/// bottom row, a pair in the top row), so a set that passes the ranges never fails the row's fit
+/// and a suggested set builds.
+#[test]
+fn the_finger_range_fits_each_row() {
+    let s = spec();
+    let (tail, pair) = builder::finger_room(&s, &kit()).unwrap();
+    for kind in ["diff_pair", "tail"] {
+        let hi = pitail::params::parse_len_strict(&s.primitives[kind]["finger_w"][1]).unwrap();
+        let room = if kind == "tail" { tail } else { pair };
+        assert!(hi <= room, "{kind}: finger_w up to {hi} nm, the row holds {room} nm");
+    }
+}
+
+/// Where no set in range fits, the refusal says so and names the limit: a row that held fingers
+/// narrower than the finger-width range's least.
+#[test]
+fn where_nothing_fits_the_refusal_names_the_limit() {
+    let s = spec();
+    let plan = prim_plan(&s, PrimKind::DiffPair, &parse_overrides("").unwrap()).unwrap();
+    let e = pitail::prim::with_fit("w = \"4u\" does not fit".into(), plan.insts[0].fit(&s, Some(500)));
+    assert!(e.contains(": nothing in range fits: the row holds fingers of at most 0.5 um, below the finger width range's least 0.6 um"), "{e}");
+    // within the room, the nearest set: 1.2 um fingers need 4 of them (the w as it is)
+    let e = pitail::prim::with_fit("x".into(), plan.insts[0].fit(&s, Some(1200)));
+    assert!(e.ends_with(": take ng = \"4\""), "{e}");
 }
 
 /// Every stated limit, on each side: the value at the limit passes, one step past it is refused
@@ -165,7 +198,7 @@ fn one_step_past_each_limit_is_refused() {
         let (at, past): (Vec<String>, Vec<String>) = match &d.kind {
             Kind::Length { min, max } => (vec![fmt_len(*min), fmt_len(*max)], vec![fmt_len(min - 5), fmt_len(max + 5)]),
             Kind::Int { min, max, even } => {
-                let step = if *even { 2 } else { 1 };
+                let step = if even.is_some() { 2 } else { 1 };
                 (vec![min.to_string(), max.to_string()], vec![(min - step).to_string(), (max + step).to_string()])
             }
             Kind::Net => continue,
@@ -192,7 +225,7 @@ fn one_step_past_each_limit_is_refused() {
             match (ok, r) {
                 (true, Err(e)) => panic!("{}: finger {f} nm at its limit refused: {e}", kind.name()),
                 (false, Ok(_)) => panic!("{}: finger {f} nm past its limit accepted", kind.name()),
-                (false, Err(e)) => assert!(e.contains("finger") && e.contains("take ng in"), "{e}"),
+                (false, Err(e)) => assert!(e.contains("finger") && e.contains(": take ng = "), "{e}"),
                 _ => {}
             }
         }

@@ -6,9 +6,13 @@
         [--synth-netlist build/block/main/.../1_2_yosys.v]
 
 The design is tests/cases/block (config.mk and its Tcl, Verilog, SDC); its CML masters are the one
-list CML_MASTERS in tests/cases/block/masters.mk, and --lef/--gds/--lib/--cdl take one file per
-master in that order (default: build/cells/<c>/<c>.lef/.gds, views/<c>_typ.lib, cells/<c>/<c>.cdl,
-and --spice the extracted netlist build/pex/<c>/<c>.spice, which the timing gate simulates).
+list CML_MASTERS in tests/cases/block/masters.mk. Every cell of --cells (default: every folder
+under cells/ with a recipe) that the example does not use gets a stage of its own at the start of
+the example's chain (extra_stages: the block's Verilog written into WORK/design, the stages placed
+on free row lines above the example's, each alone), so the gate uses every cell. --lef/--gds/--lib/
+--cdl/--spice take one file per master, the example's then those (default: build/cells/<c>/<c>.lef
+/.gds, views/<c>_typ.lib, cells/<c>/<c>.cdl, and the extracted netlist build/pex/<c>/<c>.spice,
+which the timing gate simulates).
 The flow's run folder is --work (WORK_HOME: results/, logs/, reports/, objects/ all under it; made
 fresh). The gates, in order, each ending in `PASS <gate>: ...` or `FAIL <gate>: ...`; the first
 FAIL stops the run:
@@ -68,7 +72,6 @@ CASE = ROOT / "tests" / "cases" / "block"
 GATES = ["flow", "place", "route", "power", "sta_power", "timing", "nobuf", "crossing", "drc", "lvs"]
 PLATFORM, NICK, VARIANT = "ihp-sg13g2", "block", "base"
 TOP = "pitail_block"
-N_CML = 4
 VIEWS = ("lef", "gds", "lib", "cdl", "spice")
 
 
@@ -114,17 +117,87 @@ PDN_POST_ERROR = r"pdn_post\.tcl: .*(no \w+ pin|no followpin|not placed|on no ne
 
 
 CML_MASTERS = cml_masters()
+N_CML = len(placement())   # the example's CML blocks
+# the pins of a cell that can be a stage of the chain (a buffer's), and where the extra stages go:
+# VSS row lines of R0 rows above the example's blocks (core y 18.9 + 2k x 3.78), from this x on,
+# EXTRA_GAP_SITES apart (kit cells and fillers may stand between them)
+STAGE_PINS = {"inp", "inn", "outp", "outn", "vbias"}
+EXTRA_Y = (56.70, 71.82, 86.94)
+EXTRA_X0, EXTRA_X1, EXTRA_GAP_SITES, SITE = 28.80, 108.0, 4, 0.48
 JOG_MASTER = "cml_buf_x2"  # bias-jog: u_buf1 (cml_buf_x2, MY) between u_buf2 and u_buf0
 
 
-def default_views(root=ROOT):
+def default_views(root=ROOT, masters=None):
     """{view: [path per master]}: the cell builds, the committed Liberty, the hand CDL, the
-    extracted netlist."""
-    return {"lef": [root / "build" / "cells" / c / f"{c}.lef" for c in CML_MASTERS],
-            "gds": [root / "build" / "cells" / c / f"{c}.gds" for c in CML_MASTERS],
-            "lib": [root / "views" / f"{c}_typ.lib" for c in CML_MASTERS],
-            "cdl": [root / "cells" / c / f"{c}.cdl" for c in CML_MASTERS],
-            "spice": [root / "build" / "pex" / c / f"{c}.spice" for c in CML_MASTERS]}
+    extracted netlist (masters: default CML_MASTERS)."""
+    masters = CML_MASTERS if masters is None else masters
+    return {"lef": [root / "build" / "cells" / c / f"{c}.lef" for c in masters],
+            "gds": [root / "build" / "cells" / c / f"{c}.gds" for c in masters],
+            "lib": [root / "views" / f"{c}_typ.lib" for c in masters],
+            "cdl": [root / "cells" / c / f"{c}.cdl" for c in masters],
+            "spice": [root / "build" / "pex" / c / f"{c}.spice" for c in masters]}
+
+
+def recipe_cells(root=ROOT):
+    """Every cell with a recipe (cells/<name>/recipe.toml), sorted."""
+    return sorted(p.parent.name for p in (pathlib.Path(root) / "cells").glob("*/recipe.toml"))
+
+
+def cdl_pins(cdl, cell):
+    """The ports of .SUBCKT cell in a hand CDL (continuation lines joined), or None."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(cdl).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, flags=re.M | re.I)
+    return None if m is None else [p for p in m.group(1).split() if "=" not in p]
+
+
+def lef_width(lef):
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY", pathlib.Path(lef).read_text(), flags=re.M)
+    return float(m.group(1))
+
+
+def extra_stages(cells, root=ROOT):
+    """The cells the example does not use, each a stage at the start of its chain: [(instance,
+    master, x, y, 'R0')], placed left to right on EXTRA_Y. ValueError naming a cell that cannot be
+    a stage (its pins are not a buffer's) or that does not fit."""
+    out, x, k = [], EXTRA_X0, 0
+    for c in [c for c in cells if c not in CML_MASTERS]:
+        pins = cdl_pins(pathlib.Path(root) / "cells" / c / f"{c}.cdl", c)
+        if pins is None or not STAGE_PINS <= {p.lower() for p in pins} <= STAGE_PINS | {"vdd", "vss"}:
+            raise ValueError(f"{c}: its pins ({' '.join(pins or ['none'])}) are not a buffer's "
+                             f"({' '.join(sorted(STAGE_PINS))}, VDD, VSS): add it to tests/cases/block "
+                             f"(block.v, macro_place.tcl, masters.mk) by hand")
+        w = lef_width(pathlib.Path(root) / "build" / "cells" / c / f"{c}.lef")
+        if x + w > EXTRA_X1:
+            x, k = EXTRA_X0, k + 1
+        if k >= len(EXTRA_Y) or x + w > EXTRA_X1:
+            raise ValueError(f"{c}: no room left for it on the row lines {EXTRA_Y} of the block's core")
+        out.append((f"u_{c}", c, round(x, 2), EXTRA_Y[k], "R0"))
+        x = round((x + w + EXTRA_GAP_SITES * SITE) / SITE) * SITE
+    return out
+
+
+def block_verilog(text, stages):
+    """The example's Verilog with the stages added at the start of its chain: the ports inp / inn
+    drive the first stage, the last one drives the instance the ports drove. So each stage sees a
+    CML driver on its inputs (the SDC's driving cell, or the stage before) and a CML input as its
+    load, as in a link, inside its tables."""
+    if not stages:
+        return text
+    n = len(stages)
+    head_in = re.compile(r"\.inp\(\s*inp\s*\)(\s*,\s*)\.inn\(\s*inn\s*\)")
+    if len(head_in.findall(text)) != 1:
+        raise ValueError("block.v: not one instance with .inp(inp), .inn(inn): the chain's start")
+    text = head_in.sub(rf".inp(pitail_x{n}p)\1.inn(pitail_x{n}n)", text)
+    head = re.search(r"^\s*module\b[^;]*;\n", text, flags=re.M)   # the module's header, ports and all
+    wires = "  wire " + ", ".join(f"pitail_x{k}p, pitail_x{k}n" for k in range(1, n + 1)) + ";\n"
+    text = text[:head.end()] + wires + text[head.end():]
+    lines = ["  // the library's other cells, one stage each at the start of the chain (run_block.py)"]
+    for k, (inst, master, *_) in enumerate(stages):
+        ip, i_n = ("inp", "inn") if k == 0 else (f"pitail_x{k}p", f"pitail_x{k}n")
+        lines.append(f"  {master} {inst} (.inp({ip}), .inn({i_n}), .outp(pitail_x{k + 1}p), "
+                     f".outn(pitail_x{k + 1}n), .vbias(vbias));")
+    i = text.rindex("endmodule")
+    return text[:i] + "\n".join(lines) + "\n" + text[i:]
 
 
 def gds_clashes(paths):
@@ -203,8 +276,11 @@ def tool_env(work):
 
 
 class Block:
-    def __init__(self, a, kit, flow):
+    def __init__(self, a, kit, flow, extras=()):
         self.a, self.kit, self.flow = a, kit, flow
+        self.extras = list(extras)
+        self.masters = CML_MASTERS + [m for _, m, *_ in self.extras]
+        self.n_cml = len(placement()) + len(self.extras)
         self.work = fresh_dir(a.work)
         self.results = self.work / "results" / PLATFORM / NICK / VARIANT
         self.logs = self.work / "logs" / PLATFORM / NICK / VARIANT
@@ -229,7 +305,7 @@ class Block:
                                    f"of each): {names}")
         if self.a.damage == "bias-jog":
             from lef_variant import bias_jog
-            i = CML_MASTERS.index(JOG_MASTER)
+            i = self.masters.index(JOG_MASTER)
             out = self.work / "cell" / f"{JOG_MASTER}_bias_jog.gds"
             print(f"  damaged GDS: {bias_jog(self.views['gds'][i], out, JOG_MASTER)}: {out}")
             self.views["gds"][i] = out
@@ -237,13 +313,23 @@ class Block:
             from lef_variant import damage
             bad = [self.work / "cell" / f"{lef.stem}_{self.a.damage}.lef" for lef in self.views["lef"]]
             bad[0].parent.mkdir(parents=True, exist_ok=True)
-            for m, lef, out in zip(CML_MASTERS, self.views["lef"], bad):
+            for m, lef, out in zip(self.masters, self.views["lef"], bad):
                 out.write_text(damage(lef.read_text(), self.a.damage, m))
                 print(f"  damaged LEF ({self.a.damage}): {out}")
             self.views["lef"] = bad
         cmd = ["make", "-C", self.flow, f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={self.work}",
                f"NUM_CORES={self.a.cores}"] + [f"CML_{v.upper()}={' '.join(map(str, self.views[v]))}"
                                                for v in ("lef", "gds", "lib")]
+        place = self.a.place
+        if self.extras:
+            design = self.work / "design"
+            design.mkdir(exist_ok=True)
+            (design / "block.v").write_text(block_verilog((CASE / "block.v").read_text(), self.extras))
+            cmd += [f"VERILOG_FILES={design / 'block.v'}", f"CML_MASTERS={' '.join(self.masters)}"]
+            place = place or " ".join("{" + " ".join(map(str, e)) + "}" for e in
+                                      [*placement(), *[(i, x, y, o) for i, _, x, y, o in self.extras]])
+            print(f"  the library's other cells at the start of the chain: "
+                  f"{', '.join(f'{i} {m} ({x}, {y})' for i, m, x, y, _ in self.extras)} ({design / 'block.v'})")
         if self.a.synth_netlist:
             cmd.append(f"SYNTH_NETLIST_FILES={pathlib.Path(self.a.synth_netlist).resolve()}")
         if self.a.no_rails:
@@ -253,9 +339,9 @@ class Block:
             cmd += ["PRE_GLOBAL_ROUTE_TCL=", "POST_DETAIL_ROUTE_TCL="]
             print("  no PRE_GLOBAL_ROUTE_TCL / POST_DETAIL_ROUTE_TCL: vbias routed to every block")
         env = dict(self.env)
-        if self.a.place:
-            env["PITAIL_PLACE"] = self.a.place
-            print(f"  placement list (PITAIL_PLACE): {self.a.place}")
+        if place:
+            env["PITAIL_PLACE"] = place
+            print(f"  placement list (PITAIL_PLACE): {place}")
         cmd.append("finish")
         rc, secs = run(cmd, self.work / "flow.log", env=env)
         self.seconds["flow"] = round(secs, 1)
@@ -288,11 +374,11 @@ class Block:
     def place_gate(self):
         mp = self.log_text("2_2_floorplan_macro")
         placed = re.findall(r"^macro_place\.tcl: (\S+) (\S+) \(", mp, flags=re.M)
-        if len(placed) < N_CML:
-            raise GateFail("place", f"macro_place.tcl placed {len(placed)} CML blocks (< {N_CML}); "
+        if len(placed) < self.n_cml:
+            raise GateFail("place", f"macro_place.tcl placed {len(placed)} CML blocks (< {self.n_cml}); "
                                     f"see 2_2_floorplan_macro.log")
         alone, sites = keepout()
-        msg = self.or_python("place", "placed.py", "--min-insts", str(N_CML), "--masters", *CML_MASTERS,
+        msg = self.or_python("place", "placed.py", "--min-insts", str(self.n_cml), "--masters", *self.masters,
                              "--alone", *alone, "--keep-sites", str(sites))
         return f"macro_place.tcl placed {', '.join(f'{i} {m}' for i, m in placed)}; {msg}"
 
@@ -354,14 +440,14 @@ class Block:
                            + " | ".join(bad[:3]))
         return self.sub_gate("timing", [sys.executable, HERE / "timing.py", "--results", self.results,
                                         "--kit-lib", kit_lib(self.kit), "--lib", *self.views["lib"],
-                                        "--masters", *CML_MASTERS, "--netlist", *self.views["spice"],
+                                        "--masters", *self.masters, "--netlist", *self.views["spice"],
                                         "--out", self.work / "timing"])
 
     def sta_power_gate(self):
         return self.sub_gate("sta_power", [sys.executable, HERE / "sta_power.py", "--netlist",
                                            self.results / "6_final.v", "--sdc", self.results / "6_final.sdc",
                                            "--top", TOP, "--kit-lib", kit_lib(self.kit), "--lib", *self.views["lib"],
-                                           "--masters", *CML_MASTERS, "--min-insts", N_CML,
+                                           "--masters", *self.masters, "--min-insts", self.n_cml,
                                            "--out", self.work / "sta_power"])
 
     # ---- openroad checks on the final database --------------------------------------------
@@ -382,10 +468,10 @@ class Block:
         return m.group(2)
 
     def nobuf_gate(self):
-        return self.or_python("nobuf", "nobuf.py", "--min-insts", str(N_CML), "--masters", *CML_MASTERS)
+        return self.or_python("nobuf", "nobuf.py", "--min-insts", str(self.n_cml), "--masters", *self.masters)
 
     def crossing_gate(self):
-        return self.or_python("crossing", "crossing.py", "--min-insts", str(N_CML), "--masters", *CML_MASTERS,
+        return self.or_python("crossing", "crossing.py", "--min-insts", str(self.n_cml), "--masters", *self.masters,
                               "--out", self.work / "crossing.txt")
 
     # ---- kit DRC and LVS through the project's gates ---------------------------------------
@@ -435,8 +521,10 @@ class Block:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--work", default=str(ROOT / "build" / "block" / "main"))
-    for v, paths in default_views().items():
-        ap.add_argument(f"--{v}", nargs="+", default=paths, help=f"one per master ({' '.join(CML_MASTERS)})")
+    ap.add_argument("--cells", nargs="+", help="the library's cells, each in the block at least once "
+                                              "(default: every folder under cells/ with a recipe)")
+    for v in VIEWS:
+        ap.add_argument(f"--{v}", nargs="+", help="one per master (default: the build's, views/, cells/)")
     ap.add_argument("--damage", choices=["no-vdd", "no-obs", "bias-jog"])
     ap.add_argument("--place", help="the placement list for macro_place.tcl (PITAIL_PLACE)")
     ap.add_argument("--no-rails", action="store_true", help="no POST_PDN_TCL (the followpins not joined)")
@@ -452,14 +540,22 @@ def main(argv=None):
     unknown = [g for g in gates if g not in GATES]
     if unknown or "flow" not in gates:
         ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
-    for v in VIEWS:
-        if len(getattr(a, v)) != len(CML_MASTERS):
-            ap.error(f"--{v}: one file per master ({' '.join(CML_MASTERS)}), got {len(getattr(a, v))}")
+    try:
+        extras = extra_stages(a.cells or recipe_cells())
+    except (ValueError, OSError, AttributeError) as e:
+        say("block", False, f"the block design: {e}")
+        return 1
+    masters = CML_MASTERS + [m for _, m, *_ in extras]
+    for v, paths in default_views(ROOT, masters).items():
+        if getattr(a, v) is None:
+            setattr(a, v, paths)
+        if len(getattr(a, v)) != len(masters):
+            ap.error(f"--{v}: one file per master ({' '.join(masters)}), got {len(getattr(a, v))}")
     kit, flow = kit_paths()
     sys.path.insert(0, str(HERE))
-    b = Block(a, kit, flow)
+    b = Block(a, kit, flow, extras)
     t0 = time.monotonic()
-    summary = {"work": str(b.work), "masters": CML_MASTERS, "damage": a.damage, "place": a.place,
+    summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "damage": a.damage, "place": a.place,
                "no_rails": a.no_rails, "no_abut": a.no_abut, "gates": {}, "failed": None,
                "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
     failed = None

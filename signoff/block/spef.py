@@ -7,7 +7,9 @@ names resolved through *NAME_MAP and values in farads and ohms.
                                   and coupling entries and its *D_NET total) times k
 
 Node names are as the SPEF writes them after the map: `inst:pin` for an instance pin, the port
-name for a port, `net:k` for an inner node.
+name for a port, `net:k` for an inner node. A coupling capacitance is listed in both nets' *CAP
+sections, in either order of its two nodes (OpenROAD writes the other net's node first where that
+net came first): in each Net's caps it is (this net's node, the other net's node, F).
 """
 import pathlib
 import re
@@ -50,6 +52,12 @@ def name_map(text):
     return out
 
 
+def _own(n, node):
+    """True when node is one of net n's: an inner node `net:k`, the net's port, a pin in its
+    *CONN section (read before *CAP)."""
+    return node == n.name or node.rsplit(":", 1)[0] == n.name or any(node == c[1] for c in n.conn)
+
+
 def read(path_or_text, names=None):
     text = path_or_text if "\n" in str(path_or_text) else pathlib.Path(path_or_text).read_text()
     c_unit, r_unit = _header_unit(text, "C_UNIT"), _header_unit(text, "R_UNIT")
@@ -75,7 +83,13 @@ def read(path_or_text, names=None):
             elif sec == "*CAP" and len(t) == 3:
                 n.caps.append((_unmap(t[1], nm), None, float(t[2]) * c_unit))
             elif sec == "*CAP" and len(t) == 4:
-                n.caps.append((_unmap(t[1], nm), _unmap(t[2], nm), float(t[3]) * c_unit))
+                a, b = _unmap(t[1], nm), _unmap(t[2], nm)
+                if not _own(n, a) and _own(n, b):
+                    a, b = b, a
+                if not _own(n, a):
+                    raise ValueError(f"SPEF: *D_NET {net}: coupling capacitance {t[0]} joins {a} and {b}, "
+                                     f"neither of them a node of {net}")
+                n.caps.append((a, b, float(t[3]) * c_unit))
             elif sec == "*RES" and len(t) == 4:
                 n.ress.append((_unmap(t[1], nm), _unmap(t[2], nm), float(t[3]) * r_unit))
         out[net] = n

@@ -35,8 +35,8 @@ listed in `spec/pitail.toml` `[deliverables]`, each with what shows it built:
 
 - cells (the three buffers, the latch, the bias reference, the terminator, XOR, multiplexer,
   divide-by-2, the two converters): the folder with its four files, the LEF and a Liberty view at
-  every corner, its datasheet rows at every corner, its place in the Makefile's `CELLS`, and
-  make's stamps of its gates and view checks;
+  every corner, its datasheet rows at every corner, make's stamps of its gates and view checks,
+  and the block gate's last run passed with the cell in it;
 - tables (`reports/<name>.tsv`): the report with a data row, and its check;
 - planted faults and damaged copies: a test method in a TestCase that names the gate catching it;
 - the library: 10 to 20 built cells.
@@ -51,11 +51,13 @@ not the committed list's; `make reports` rewrites the committed list, `make unme
 
 ## Cells
 
-| cell | what | files |
-|---|---|---|
-| `cml_buf_x1` | CML buffer, drive 1: NMOS pair w=4u ng=2, tail w=4u l=0.26u, rppd 1 x 5.32 um loads; 7.68 x 7.56 um (16 sites, 2 rows) | `cells/cml_buf_x1/` (recipe, CDL, Verilog model, stated datasheet), `views/` (LEF, Liberty typ/slow, Verilog view) |
-| `cml_buf_x2` | CML buffer, drive 2: twice x1's tail current at the same swing (pair w=8u ng=4, tail w=8u ng=4, rppd 2 x 5.32 um: half the load resistance); 12.48 x 7.56 um (26 sites) | `cells/cml_buf_x2/`, `views/` |
-| `cml_buf_x4` | CML buffer, drive 4: four times x1's tail current at the same swing (pair w=16u ng=8, tail w=16u ng=8, rppd 4 x 5.32 um); 20.16 x 7.56 um (42 sites) | `cells/cml_buf_x4/`, `views/` |
+<!-- cells: generated from cells/*/recipe.toml and views/*.lef by signoff/readme_template.py -->
+| cell | what | instances (primitive: sizes) | size | files |
+|---|---|---|---|---|
+| `cml_buf_x1` | CML buffer, drive 1: NMOS pair on a tail source, rppd loads to VDD | `tail` tail: w=4u l=0.26u ng=2; `pair` diff_pair: w=4u l=0.13u ng=2; `load` load_pair: w=1u l=5.32u | 7.68 x 7.56 um (16 sites) | `cells/cml_buf_x1/`, `views/cml_buf_x1*` |
+| `cml_buf_x2` | CML buffer, drive 2: NMOS pair on a tail source, rppd loads to VDD | `tail` tail: w=8u l=0.26u ng=4; `pair` diff_pair: w=8u l=0.13u ng=4; `load` load_pair: w=2u l=5.32u | 12.48 x 7.56 um (26 sites) | `cells/cml_buf_x2/`, `views/cml_buf_x2*` |
+| `cml_buf_x4` | CML buffer, drive 4: NMOS pair on a tail source, rppd loads to VDD | `tail` tail: w=16u l=0.26u ng=8; `pair` diff_pair: w=16u l=0.13u ng=8; `load` load_pair: w=4u l=5.32u | 20.16 x 7.56 um (42 sites) | `cells/cml_buf_x4/`, `views/cml_buf_x4*` |
+<!-- end cells -->
 
 The drives share one bias: each tail is drive x the unit tail (x1's: same l and finger width,
 drive x the fingers), so one `vbias` on the abutted rail sets drive x 300 uA in each. The Liberty
@@ -129,26 +131,19 @@ library, drawn alone on the template (rails, tie strips, bias rail), its nets na
 | `diff_pair` | two `sg13_lv_nmos`, mirror images about the axis; fingers joined by a poly bar above, one gate contact each | `w` (each device, all fingers), `l`, `ng` (even), `w/ng` on the 5 nm grid | `g1 g2 d1 d2 s` |
 | `load_pair` | two `rppd`, mirror images, across the VDD rail: lower ends strapped to it | `w`, `l` | `a1 a2` (and `b` = VDD) |
 | `tail` | one `sg13_lv_nmos` centred on the axis, gate contacted on the bias track, sources strapped to VSS | `w`, `l`, `ng` (even), `w/ng` on the grid | `d` (gate vbias, source VSS) |
-| `tap_strip` | the tie strip on each VSS line (Activ, pSD, a contact per site, as the kit's cells draw theirs; the bulk is VSS) | `sites` | (VSS) |
+| `tap_strip` | the tie strip on each VSS line (Activ, pSD, a contact per site, as the kit's cells draw theirs; the bulk is VSS) | `sites` (even: a cell is an even count of sites wide, spec `[template]` `site_count_even`) | (VSS) |
 
 A set outside a range, off the grid, without a unit or not a string is refused before anything is
-measured or drawn; inside the ranges a set the two-row template cannot hold is refused with what
-would fit (`... take pair_ng in [8, 10, 16]`). A primitive alone is DRC clean at its defaults and
-limits and matches its hand CDL (`tests/cases/prims/`) in the kit LVS (`make prims`); the kit LVS
-finds no device in a `tap_strip`, so that one is checked by DRC alone and in abutment.
-
-**Adding a cell is adding a folder** `cells/<name>/` with
-- `recipe.toml`: the instances (`[inst.<name>]` with `prim`, `params` = its sizes, `nets` = its
-  roles' nets), `levels` bottom to top (a `tail` or `diff_pair` level takes one kit row, the tail
-  the bottom one; a `load_pair` level stands outside everything before it), `symmetric` (nets that
-  are their own mirror image, routed first), `partners` (true/complement pairs: the left net routed,
-  the right one its mirror image) and `pins` (Metal2 stripes on the spec's tracks, all moved
-  outward by one common count of tracks where a wider pair reaches past them, as in x2 and x4);
-  `cells/cml_buf_x1/recipe.toml` is 28 lines;
-- `<name>.cdl`, the hand-written netlist LVS compares with; `<name>.v` and `datasheet.toml`;
-- then `make CELLS="cml_buf_x1 cml_buf_x2 cml_buf_x4 <name>"`: the cell's PCell takes
-  `<instance>_<size>` parameters, with the recipe's values as defaults. `cml_buf_x2` and
-  `cml_buf_x4` are such folders: x1's recipe with the sizes scaled.
+measured or drawn; inside the ranges a set the two-row template cannot hold is refused too. A
+refusal that a nearer set fixes ends with that set, every parameter it changes
+(`pair_w = "17.305u"` with `pair_ng = "4"`: `... take pair_w = "17.3u", pair_ng = "10"`: the
+nearest width on the 20 nm finger grid of 4 fingers would have 4.325 um fingers); the PCells offer
+the nearest set that also builds (`pitail fit` ranks them, the library builds them in turn), and
+where nothing in range fits the refusal says so and names the limit. The ranges of `w` and `ng`
+(`w/ng` in 0.6u..2.2u, spec `[primitives]` `finger_w`) lie within what each row holds. A primitive
+alone is DRC clean at its defaults and limits and matches its hand CDL (`tests/cases/prims/`) in
+the kit LVS (`make prims`); the kit LVS finds no device in a `tap_strip`, so that one is checked by
+DRC alone and in abutment.
 
 Inside a cell (template v2, two kit rows): the tie strips and VSS rails on both edges, the VDD
 rail on the middle row line. Bottom row: the tail device centred on the axis, its gate contact on
@@ -159,6 +154,57 @@ crosses the VDD rail on Metal2 on the axis to reach the pair's sources. The rppd
 outer columns, across the VDD rail (poly under the Metal1 rail): the bottom pad strapped up to
 VDD, the top pad the output. The LEF is `CLASS BLOCK`: a block flow places the cell as a macro on
 the kit's row grid, beside the kit's cells (see "In your own OpenROAD block").
+
+### Adding a cell
+
+A cell is a folder `cells/<name>/` (the folder's name is the cell's) with four files; copying a
+neighbour's folder and renaming is the quickest start (`cml_buf_x2` and `cml_buf_x4` are x1's
+folder with the sizes scaled):
+- `recipe.toml`: `name`, `description` (the README's table of cells shows it), the instances
+  (`[inst.<name>]` with `prim`, `params` = its sizes, `nets` = its roles' nets), `levels` bottom
+  to top (a `tail` or `diff_pair` level takes one kit row, the tail the bottom one; a `load_pair`
+  level stands outside everything before it), `symmetric` (nets that are their own mirror image,
+  routed first), `partners` (true/complement pairs: the left net routed, the right one its mirror
+  image) and `pins` (Metal2 stripes on the spec's tracks, all moved outward by one common count of
+  tracks where a wider pair reaches past them, as in x2 and x4); `cells/cml_buf_x1/recipe.toml` is
+  28 lines. The cell's PCell takes `<instance>_<size>` parameters, the recipe's values their
+  defaults;
+- `<name>.cdl`, the hand-written netlist LVS compares with (`.SUBCKT <name>` with the pins);
+- `<name>.v`, the Verilog model (`module <name>`);
+- `datasheet.toml`, the stated figures at every corner (below: first limits).
+
+Then one command takes it to a signed-off cell:
+
+    make new CELL=<name>
+
+It checks that the four files are there, builds the cell, writes its views that are missing
+(`views/<name>.lef` as the build wrote it; after its gates and its extraction, the Liberty at
+every corner from one characterization, which the views_regen gate then compares with; the
+Verilog view), signs it off as every cell (DRC, LVS, abutment, XOR, LEF, extraction, benches at
+every corner, view checks), runs the block gate with the cell in it (a cell the block example
+does not use goes, as a stage of its own, at the start of its chain: `signoff/block/run_block.py`),
+writes its datasheet rows into `reports/datasheet.tsv`, the unmet list and the README's tables
+(this table of cells is generated from the folders), and the comparison with the kit's buffers
+when the cell is one of the `cml_buf_` ones; then everything `make` does. An x1-sized buffer took
+6 minutes here on 8 cores after a `make` (`tests/test_new_cell.py` runs this path on a stand-in
+folder: x1 with its pair in four fingers).
+Then review and commit the folder, `views/<name>*`, `reports/` and `README.md`.
+
+`CELLS` is every folder under `cells/` with a recipe (`make CELLS="a b"` for fewer). A view that is
+missing stops `make` with the command that writes it (`FAIL views: views/<name>.lef is missing:
+make new CELL=<name> writes the views of a new cell from its build`); `make CELLS=<name> views`
+rewrites a cell's views from its build after a change of its layout or benches.
+
+**First limits.** Before its first measurement a cell's limits are a guess: state what the cell
+is for (a neighbour's limits scaled by drive, say), run `make new`, and read the cell's rows in
+`reports/datasheet.tsv` and any row of it in `reports/unmet.tsv`. Then state the limits from that
+first measurement, with the margins written in `datasheet.toml`'s comment, as x2 and x4 did: the
+swing range the library's (x1's), the tail current range drive x x1's, delays at least 25 % over
+the measured value rounded up to 5 ps, the area the measured one rounded up (a longer device that
+widens the cell by two sites shows here), the power the corner's VDD x the stated tail maximum, and
+what was measured when they were set (`cells/cml_buf_x2/datasheet.toml`). Then `make reports`
+rewrites the datasheet rows and the unmet list; a figure that misses its limit stays a row of the
+unmet list until it is met.
 
 ## In your own OpenROAD block
 
@@ -272,35 +318,55 @@ Install: put this repository's `pcell/` folder on `KLAYOUT_PATH` after the kit's
 and build the engine once (`make engine`, or `cargo build --release --locked` in `engine/`):
 
     export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:/path/to/pitail/pcell
-    klayout
+    klayout -e
 
 KLayout then runs `pcell/pymacros/pitail.lym` at start-up, which registers the library `Pitail`
 for the technology `sg13g2`: in a layout of that technology its library browser lists the PCells
 `cml_buf_x1` (one per `cells/*/recipe.toml`) and the primitives `diff_pair`, `load_pair`,
-`tail`, `tap_strip`. Each parameter's range shows beside it (`pair_w: ... (1u..32u)`).
+`tail`, `tap_strip`. Each parameter's range shows beside it (`pair_w: ... (1.2u..32u;
+pair_w/pair_ng in 0.6u..2.2u)`: a MOS's width over its fingers has its own range, shown beside
+both).
+
+`-e` opens KLayout in editor mode. Plain `klayout` opens in viewer mode, where a placed PCell's
+parameters cannot be changed ("Function permitted on editable layouts only"); to make editor mode
+the default, tick "Edit mode" on the "Application" tab of File > Setup.
+
+A placed Pitail cell shows as an empty box at first: KLayout draws the cell you look at and only
+a box for each cell placed in it, and a Pitail cell's wiring and devices lie one and two levels
+down. Display > Full
+Hierarchy (the `*` key) shows every level; to have that for every cell you open, tick "Select all
+hierarchy levels" on the "Navigation" > "New Cell" page of File > Setup.
 
 Build a cell's GDS and LEF from the command line (`cell` any recipe cell or primitive; add
 `-rd params=my.toml`, a TOML of string overrides, for other than the defaults):
 
-    TMPDIR=$(mktemp -d) KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
         klayout -zz -r pcell/build_cell.py -rd cell=cml_buf_x1 -rd out=build/cells/cml_buf_x1
 
 It writes `<cell>.gds` (no timestamps: the same parameters give the same bytes), `<cell>.lef`,
 `<cell>.cell.json` and `kit_abstracts.json` into `out`, or, on a refused parameter, nothing at all
-and exit 1 with the reason. Give every KLayout process its own `TMPDIR`: the kit's library loader
-writes fixed-name files into the temp folder, and two processes sharing one can break each
-other's kit (reported as "the kit's device library SG13_dev failed to load"; no kit on
-`KLAYOUT_PATH` is reported as `nokit`).
+and exit 1 with the reason. The kit's library loader writes fixed-name files into the temp folder
+(`<module>_pre.py`, and Python's byte code beside them) and deletes them, so KLayout processes
+sharing one can break each other's kit (reported as "the kit's device library SG13_dev failed to
+load"; no kit on `KLAYOUT_PATH` is reported as `nokit`). With no `TMPDIR` of your own (or the
+system's `/tmp`), each KLayout takes a folder of its own under `/tmp`, removed at exit: with
+`pcell/` on `KLAYOUT_PATH` before the kit's loader runs (`pcell/pymacros/pitail_tmp.lym`), and
+`build_cell.py` in any case, which loads the kit again there when its load at start met another
+process's files. Builds started together then do not collide.
 
 Or, in KLayout Python (with `pcell/` on `KLAYOUT_PATH`, or after `import pitail_lib;
 pitail_lib.register()` with `pcell/` on `sys.path`), in a layout whose `technology_name` is `sg13g2`:
 
     cell = layout.create_cell("cml_buf_x1", "Pitail", {"pair_w": "4u", "load_l": "5.32u"})
 
-Parameters are strings with their unit (`"4u"`, `"130n"`, `"2"`); `cml_buf_x1` takes `pair_w
-pair_l pair_ng tail_w tail_l tail_ng load_w load_l`, a primitive its sizes and its nets (`pitail
-params --spec spec/pitail.toml --prim diff_pair` lists them). A bad parameter (out of range, off
-the 5 nm grid, a finger off the grid, no unit, not a string) gives an error that names it and an
-empty cell; a kit device that fails or is clamped inside the kit code is caught the same way.
+Parameters are strings with their unit (`"4u"`, `"130n"`, `"2"`: `u` for micrometres, `n` for
+nanometres); `cml_buf_x1` takes `pair_w pair_l pair_ng tail_w tail_l tail_ng load_w load_l`, a
+primitive its sizes and its nets (`pitail params --spec spec/pitail.toml --prim diff_pair` lists
+them, with each range, `even` and the finger-width range). A value is taken as written: one padded
+with spaces or holding a line break is refused saying so, not trimmed, and another unit (`"4um"`,
+`"4U"`) is refused naming the two a length takes. A bad parameter (out of range, off the 5 nm grid,
+a finger off the grid, no unit, not a string) gives an error that names it and an empty cell (a
+value echoed in an error is cut to its first 24 characters and its length); a kit device that
+fails or is clamped inside the kit code is caught the same way.
 Each kit device is measured once per KLayout session, so changing a parameter redraws at once
 (`make speed` writes the figures to `reports/speed.tsv`).

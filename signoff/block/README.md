@@ -8,9 +8,18 @@ signed off. `make block` / `make test-block` (`signoff/block.mk`). The masters a
 `CML_MASTERS` in `tests/cases/block/masters.mk`; config.mk, the Tcl hooks, block.mk, run_block.py
 and the tests derive theirs from it (views: one file per master, in that order).
 
+The gate uses every cell of the library: each cell of make's `CELLS` that the example does not use
+(a cell just added, say) becomes a stage of its own at the start of the example's chain
+(`run_block.py --cells`): the ports `inp`/`inn` drive the first, the last drives the instance the
+ports drove (so each sees a CML driver and a CML input as its load, inside its tables); the block's Verilog with those stages is written into `WORK/design/block.v` and given to
+the flow (`VERILOG_FILES`, `CML_MASTERS` with them), each placed alone on a free VSS row line above
+the example's blocks (y 56.70, 71.82, 86.94), 4 sites apart. Only a cell with a buffer's pins
+(`inp inn outp outn vbias`) can be such a stage; another one stops the gate with a word to add it
+to the example by hand.
+
 | file | what |
 |---|---|
-| `run_block.py` | the driver: ORFS `make finish` into `--work`, then the gates below in order; `--lef/--gds/--lib/--cdl` one file per master; `--damage no-vdd\|no-obs` builds with every master's LEF damaged, `--damage bias-jog` with cml_buf_x2's GDS damaged; `--place` replaces the placement list; `--no-rails` runs without `POST_PDN_TCL`, `--no-abut` without the abut hooks; `--synth-netlist` reuses a netlist (ORFS `SYNTH_NETLIST_FILES`) |
+| `run_block.py` | the driver: ORFS `make finish` into `--work`, then the gates below in order; `--cells` the library's cells (the extra stages above); `--lef/--gds/--lib/--cdl/--spice` one file per master; `--damage no-vdd\|no-obs` builds with every master's LEF damaged, `--damage bias-jog` with cml_buf_x2's GDS damaged; `--place` replaces the placement list; `--no-rails` runs without `POST_PDN_TCL`, `--no-abut` without the abut hooks; `--synth-netlist` reuses a netlist (ORFS `SYNTH_NETLIST_FILES`) |
 | `placed.py` | (openroad -python) every CML instance a BLOCK, LOCKED, on the site grid and a VSS row line, R0/MY; no other cell within the keep-out beside the blocks kept alone |
 | `sta_power.py` | OpenSTA (`sta`) on the final netlist with the kit's typ Liberty and ours: `report_power -instances <CML cells> -format json` against each master's Liberty static power |
 | `crossing.py` | (openroad -python) no foreign net's wire/via on Metal1/Via1/Metal2/Via2/Metal3 over a CML cell's box; no supply via or Metal2/3 supply shape there either |
