@@ -7,13 +7,14 @@ reports/datasheet.tsv (never typed by hand).
     python signoff/readme_template.py --check    # exit 1 if README.md's table is not the spec's
 """
 import pathlib
-import re
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
+sys.path.insert(0, str(ROOT / "bench"))
 import pitail_spec as spec  # noqa: E402
+import liberty  # noqa: E402  (bench/liberty.py: lef_size)
 
 BEGIN = "<!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->"
 END = "<!-- end template -->"
@@ -23,15 +24,6 @@ DS_BEGIN = "<!-- datasheet: generated from reports/datasheet.tsv by signoff/read
 DS_END = "<!-- end datasheet -->"
 CELLS_BEGIN = "<!-- cells: generated from cells/*/recipe.toml and views/*.lef by signoff/readme_template.py -->"
 CELLS_END = "<!-- end cells -->"
-
-
-def lef_size(path):
-    """(width, height) in um of a LEF's first MACRO, or None when there is no such file."""
-    p = pathlib.Path(path)
-    if not p.is_file():
-        return None
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", p.read_text(), flags=re.M)
-    return (float(m.group(1)), float(m.group(2))) if m else None
 
 
 def cells():
@@ -44,7 +36,8 @@ def cells():
             r = tomllib.load(f)
         insts = "; ".join(f"`{i}` {v['prim']}: " + " ".join(f"{k}={x}" for k, x in v.get("params", {}).items())
                           for i, v in r.get("inst", {}).items())
-        wh = lef_size(ROOT / "views" / f"{name}.lef")
+        lef = ROOT / "views" / f"{name}.lef"
+        wh = liberty.lef_size(name, lef) if lef.is_file() else None
         size = (f"{wh[0]:g} x {wh[1]:g} um ({round(wh[0] / site)} sites)" if wh else
                 f"no `views/{name}.lef` yet (`make new CELL={name}`)")
         out.append(f"| `{name}` | {r.get('description', '')} | {insts} | {size} | `cells/{name}/`, `views/{name}*` |")

@@ -20,6 +20,8 @@ layout, extraction and benches are its own.
   timing compared at its pins); the unmet list counts it among the built cells; the comparison
   with the kit's buffers stands (the stand-in is no cml_buf_ cell). The minutes it took are
   printed and written to build/test_new_cell/minutes.txt.
+- ReportsHoldEveryCell: `make reports` with CELLS one cell short stops (reports-all-cells); every
+  cell, in any order, passes.
 Run after `make` (make test): $PYTHON_EXE -m unittest tests/test_new_cell.py
 """
 import json
@@ -167,6 +169,27 @@ class NewCell(unittest.TestCase):
         self.assertEqual((TREE / "reports" / "kit_compare.tsv").read_text(),
                          (ROOT / "reports" / "kit_compare.tsv").read_text())
         self.assertIn(f"kit_compare: {NEW} is not one of the buffers it compares", out)
+
+
+class ReportsHoldEveryCell(unittest.TestCase):
+    """`make reports` writes the reports from every cell: with CELLS one cell short it stops
+    before anything (reports-all-cells); every cell, in any order, passes. No kit needed."""
+
+    def run_check(self, *args):
+        env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")}
+        return subprocess.run(["make", "-s", "reports-all-cells", *args], cwd=ROOT, env=env,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+    def test_one_cell_short_fails(self):
+        cells = sorted(spec.recipes())
+        p = self.run_check("CELLS=" + " ".join(cells[1:]))
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn("FAIL reports: the reports hold every cell", p.stdout + p.stderr)
+
+    def test_every_cell_passes(self):
+        self.assertEqual(self.run_check().returncode, 0)
+        p = self.run_check("CELLS=" + " ".join(reversed(sorted(spec.recipes()))))
+        self.assertEqual(p.returncode, 0, p.stdout + p.stderr)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ copy is checked against them. views_resim runs here (one table point). Run folde
 build/tests_views/.
 """
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -207,3 +208,47 @@ class RegenGate(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RegenReuse(unittest.TestCase):
+    """views_regen --reuse takes a regenerated view only when it names the same netlist and is
+    newer than that netlist and every characterization source; one step past each term (1 s
+    older, another netlist) it is made again. No simulation."""
+
+    def setUp(self):
+        RUN.mkdir(parents=True, exist_ok=True)
+        self.dir = pathlib.Path(tempfile.mkdtemp(prefix="reuse_", dir=RUN))
+        self.netlist = self.dir / "c.spice"
+        self.netlist.write_text("* netlist\n")
+        self.lib = self.dir / "c_typ.lib"
+        self.lib.write_text(f"/*\n * Netlist: {self.netlist}\n*/\nlibrary (c_typ) {{ }}\n")
+        self.t = max(p.stat().st_mtime for p in views_regen.CHAR_SOURCES) + 10
+        os.utime(self.netlist, (self.t - 1, self.t - 1))
+        os.utime(self.lib, (self.t, self.t))
+
+    def tearDown(self):
+        import shutil
+        shutil.rmtree(self.dir, ignore_errors=True)
+
+    def test_reused_when_up_to_date(self):
+        self.assertEqual(views_regen.reusable(self.dir, self.netlist, "c", "typ"), self.lib)
+
+    def test_netlist_newer_is_made_again(self):
+        os.utime(self.netlist, (self.t + 1, self.t + 1))
+        self.assertIsNone(views_regen.reusable(self.dir, self.netlist, "c", "typ"))
+
+    def test_source_newer_is_made_again(self):
+        src = min(views_regen.CHAR_SOURCES, key=lambda p: p.stat().st_mtime)
+        os.utime(self.lib, (src.stat().st_mtime - 1, src.stat().st_mtime - 1))
+        os.utime(self.netlist, (src.stat().st_mtime - 2, src.stat().st_mtime - 2))
+        self.assertIsNone(views_regen.reusable(self.dir, self.netlist, "c", "typ"))
+
+    def test_other_netlist_is_made_again(self):
+        other = self.dir / "other.spice"
+        other.write_text("* other\n")
+        os.utime(other, (self.t - 1, self.t - 1))
+        self.assertIsNone(views_regen.reusable(self.dir, other, "c", "typ"))
+
+    def test_no_view_is_made_again(self):
+        self.lib.unlink()
+        self.assertIsNone(views_regen.reusable(self.dir, self.netlist, "c", "typ"))

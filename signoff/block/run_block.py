@@ -64,7 +64,11 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "bench"))
 import gatelib as g  # noqa: E402
+import liberty  # noqa: E402  (bench/liberty.py: lef_size)
+import spice  # noqa: E402  (bench/spice.py: subckt_ports)
+spec = g.spec
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -138,35 +142,21 @@ def default_views(root=ROOT, masters=None):
             "spice": [root / "build" / "pex" / c / f"{c}.spice" for c in masters]}
 
 
-def recipe_cells(root=ROOT):
-    """Every cell with a recipe (cells/<name>/recipe.toml), sorted."""
-    return sorted(p.parent.name for p in (pathlib.Path(root) / "cells").glob("*/recipe.toml"))
-
-
-def cdl_pins(cdl, cell):
-    """The ports of .SUBCKT cell in a hand CDL (continuation lines joined), or None."""
-    text = re.sub(r"\n\+", " ", pathlib.Path(cdl).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, flags=re.M | re.I)
-    return None if m is None else [p for p in m.group(1).split() if "=" not in p]
-
-
-def lef_width(lef):
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY", pathlib.Path(lef).read_text(), flags=re.M)
-    return float(m.group(1))
-
-
 def extra_stages(cells, root=ROOT):
     """The cells the example does not use, each a stage at the start of its chain: [(instance,
     master, x, y, 'R0')], placed left to right on EXTRA_Y. ValueError naming a cell that cannot be
     a stage (its pins are not a buffer's) or that does not fit."""
     out, x, k = [], EXTRA_X0, 0
     for c in [c for c in cells if c not in CML_MASTERS]:
-        pins = cdl_pins(pathlib.Path(root) / "cells" / c / f"{c}.cdl", c)
+        try:
+            pins = spice.subckt_ports((pathlib.Path(root) / "cells" / c / f"{c}.cdl").read_text(), c)
+        except ValueError:
+            pins = None
         if pins is None or not STAGE_PINS <= {p.lower() for p in pins} <= STAGE_PINS | {"vdd", "vss"}:
             raise ValueError(f"{c}: its pins ({' '.join(pins or ['none'])}) are not a buffer's "
                              f"({' '.join(sorted(STAGE_PINS))}, VDD, VSS): add it to tests/cases/block "
                              f"(block.v, macro_place.tcl, masters.mk) by hand")
-        w = lef_width(pathlib.Path(root) / "build" / "cells" / c / f"{c}.lef")
+        w = liberty.lef_size(c, pathlib.Path(root) / "build" / "cells" / c / f"{c}.lef")[0]
         if x + w > EXTRA_X1:
             x, k = EXTRA_X0, k + 1
         if k >= len(EXTRA_Y) or x + w > EXTRA_X1:
@@ -541,7 +531,7 @@ def main(argv=None):
     if unknown or "flow" not in gates:
         ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
     try:
-        extras = extra_stages(a.cells or recipe_cells())
+        extras = extra_stages(a.cells or sorted(spec.recipes()))
     except (ValueError, OSError, AttributeError) as e:
         say("block", False, f"the block design: {e}")
         return 1
