@@ -179,9 +179,11 @@ def cdl_device(cdl_text, name, cell=None):
 
 def bias_reference():
     """The benches' vbias reference: a diode-connected copy of the unit tail device, the MT line
-    of the hand CDL of spec bias.unit_cell, fed with spec bias.iref_ua. Every cell's tail mirrors
-    it, so a drive-d buffer (tail d times the unit's) draws d times iref_ua from one shared vbias,
-    as in a block where the cells share the abutted bias rail. Returns (device dict, param string)."""
+    of the hand CDL of spec bias.unit_cell, fed with spec bias.iref_ua. Every cell's tail takes its
+    gate voltage, so a drive-d buffer (tail d times the unit's) draws d times the unit's tail
+    current from one shared vbias, as in a block where the cells share the abutted bias rail. The
+    unit's tail current is below iref_ua: the tail's drain sits lower than the diode's (the
+    datasheet's tail_ua). Returns (device dict, param string)."""
     s = spec.load()
     unit = s["bias"]["unit_cell"]
     dev = cdl_device((spec.cell_dir(unit) / f"{unit}.cdl").read_text(), "MT", unit)

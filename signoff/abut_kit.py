@@ -507,7 +507,7 @@ def gate(gds, top, cdl, out, top2=None, shift=0.0, threads=1):
     if n > limit:
         fails.append(f"DRC {dline} > limit {limit}")
     try:
-        lmsg = lvs.gate(asm, acdl, top2, out / "lvs")
+        lmsg = lvs.gate(asm, acdl, top2, out / "lvs", ports=info["nets"])  # the assembly's own interface
         lmsg = lmsg.split(" (", 1)[0] + (", kit LVS" + lmsg.rsplit(", kit LVS", 1)[1] if ", kit LVS" in lmsg else "")
     except g.GateFail as e:
         lmsg = str(e)

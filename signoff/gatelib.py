@@ -206,6 +206,29 @@ def outline(ly, cell):
     return None
 
 
+def verilog_ports(path, top):
+    """Ports of `module top (...)` in a Verilog file, in their order (comments dropped; ANSI
+    declarations such as `input wire inp` give their last name). GateFail when the file, the
+    module or its port list is missing, or an item is not a name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise GateFail(f"no Verilog file {path} (the interface of {top})")
+    text = re.sub(r"/\*.*?\*/", " ", path.read_text(errors="replace"), flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    m = re.search(rf"\bmodule\s+{re.escape(top)}\s*(#\s*\((?:[^()]|\([^()]*\))*\)\s*)?\(([^)]*)\)\s*;", text)
+    if m is None:
+        raise GateFail(f"no `module {top} (...);` in {path}")
+    ports = []
+    for item in m.group(2).split(","):
+        toks = re.findall(r"[A-Za-z_][A-Za-z0-9_$]*|\S", re.sub(r"\[[^\]]*\]", " ", item))
+        if not toks or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", toks[-1]):
+            raise GateFail(f"module {top} in {path}: port list item {item.strip()!r} is not a name")
+        ports.append(toks[-1])
+    if not ports:
+        raise GateFail(f"module {top} in {path} has no ports")
+    return ports
+
+
 def parse_cdl_ports(cdl, top):
     """Ports of `.SUBCKT top ...` in a CDL/SPICE file (continuations joined, params dropped)."""
     lines, cur = [], None

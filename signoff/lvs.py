@@ -8,6 +8,13 @@
 - Port names: every port of `.SUBCKT T` in the CDL must be a pin of the extracted top circuit,
   and the layout net on that pin must be cross-referenced (lvsdb xref) to the schematic net of
   the same name. Inputs swapped on a symmetric cell match as a netlist; only this sees it.
+- Port order: the `.SUBCKT T` line is the cell's interface wherever it is instantiated by
+  position (a SPICE testbench, a schematic symbol, a block's netlist), and the kit's deck pairs
+  pins by name only, so the line is compared with the interface the cell declares: the ports of
+  `module T` in its Verilog model cells/T/T.v, or --interface V (a Verilog file holding
+  `module T`), or --ports "a b ..." (for a top that is no cell of the library: a primitive, an
+  assembly). Same names in the same order, or FAIL naming the first place they differ; a top
+  with no declared interface fails.
 On a mismatch the unmatched nets, devices and pins from the lvsdb are printed.
 """
 import argparse
@@ -108,13 +115,47 @@ def port_check(lvsdb, cdl, top):
     return problems, ports
 
 
-def gate(gds, cdl, top, out):
+def declared_interface(top, ports=None, interface=None):
+    """(ports in order, where they were read): --ports, else module top of --interface, else of
+    the cell's Verilog model cells/<top>/<top>.v. GateFail when none is there."""
+    if ports is not None and interface is not None:
+        raise g.GateFail("give the interface once: --ports or --interface, not both")
+    if ports is not None:
+        names = ports.split() if isinstance(ports, str) else [str(x) for x in ports]
+        if not names:
+            raise g.GateFail("--ports is empty")
+        return names, "--ports"
+    path = pathlib.Path(interface) if interface is not None else g.ROOT / "cells" / top / f"{top}.v"
+    if interface is None and not path.is_file():
+        raise g.GateFail(f"{top} declares no interface: no cells/{top}/{top}.v (give --interface V or --ports)")
+    return g.verilog_ports(path, top), str(path)
+
+
+def order_problems(cdl_ports, declared, source):
+    """Where the CDL's `.SUBCKT` port list differs from the declared interface (names compared
+    case-insensitively, as the kit's deck does): [] when the same names stand in the same order."""
+    a, b = [p.lower() for p in cdl_ports], [p.lower() for p in declared]
+    if a == b:
+        return []
+    if sorted(a) != sorted(b):
+        missing = [p for p in declared if p.lower() not in a]
+        extra = [p for p in cdl_ports if p.lower() not in b]
+        return [f".SUBCKT ports ({' '.join(cdl_ports)}) are not the interface ({' '.join(declared)}, {source}): "
+                f"missing {missing or 'none'}, extra {extra or 'none'}"]
+    k = next(i for i, (x, y) in enumerate(zip(a, b)) if x != y)
+    return [f".SUBCKT port {k + 1} is {cdl_ports[k]}, the interface's is {declared[k]} "
+            f"(.SUBCKT: {' '.join(cdl_ports)}; interface: {' '.join(declared)}, {source})"]
+
+
+def gate(gds, cdl, top, out, ports=None, interface=None):
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()
     g.read_layout(gds, top)
     if not cdl.is_file():
         raise g.GateFail(f"no CDL {cdl}")
+    declared, source = declared_interface(top, ports, interface)
     ports = g.parse_cdl_ports(cdl, top)
+    order = order_problems(ports, declared, source)
     out = g.run_dir(out)
     runner = g.kit_klayout_tech() / "lvs" / "run_lvs.py"
     cmd = [g.python_exe(), runner, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
@@ -139,17 +180,21 @@ def gate(gds, cdl, top, out):
     problems, _ = port_check(lvsdb, cdl, top)
     (out / "lvs_summary.json").write_text(json.dumps(
         {"gds": str(gds), "cdl": str(cdl), "top": top, "match": matched, "ports": ports,
+         "interface": declared, "interface_source": source, "order_problems": order,
          "port_problems": problems, "xref_mismatches": lines, "seconds": round(secs, 2)}, indent=1))
     for s in lines[:40]:
         print("  " + s)
-    for s in problems:
+    for s in problems + order:
         print("  " + s)
     if not matched:
         raise g.GateFail(f"netlists don't match for {top} ({len(lines)} problems listed above; {lvsdb})")
     if problems:
         raise g.GateFail(f"netlists match but {len(problems)} port name(s) wrong: " +
                          "; ".join(problems))
-    return f"netlists match, {len(ports)} ports by name ({', '.join(ports)}), kit LVS {secs:.1f} s"
+    if order:
+        raise g.GateFail(f"netlists match by name but the port order is not the interface: {order[0]}")
+    return (f"netlists match, {len(ports)} ports by name and in the interface's order ({', '.join(ports)}; "
+            f"{pathlib.Path(source).name if source != '--ports' else source}), kit LVS {secs:.1f} s")
 
 
 def main(argv=None):
@@ -158,8 +203,11 @@ def main(argv=None):
     ap.add_argument("--cdl", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True, help="run folder (made fresh)")
+    ap.add_argument("--interface", help="Verilog file whose `module TOP` port list is the interface "
+                    "(default: cells/TOP/TOP.v)")
+    ap.add_argument("--ports", help="the interface as names in order, for a top that is no cell")
     a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.cdl, a.top, a.out))
+    g.gate_main(GATE, lambda: gate(a.gds, a.cdl, a.top, a.out, ports=a.ports, interface=a.interface))
 
 
 if __name__ == "__main__":

@@ -328,14 +328,30 @@ def drc_merged(parts, run, top="all_sets"):
 
 # ---------------------------------------------------------------- LVS
 
-def lvs(gds, cdl, top, out):
-    """The lvs gate as a command (its own TMPDIR): (ok, closing line)."""
+# The nets a primitive fixes itself (README: Primitives and recipes): VSS on every one (bulks,
+# substrate, the tail's sources), and the tail's gate on vbias.
+FIXED_NETS = {"diff_pair": ["VSS"], "load_pair": ["VSS"], "tail": ["vbias", "VSS"], "tap_strip": ["VSS"]}
+
+
+def interface(cell, overrides=None):
+    """A primitive's interface, the order of its CDL's `.SUBCKT` line: its nets in the order
+    `pitail params` declares them (the set's values, else the defaults), then FIXED_NETS. None for
+    a recipe cell: the lvs gate reads its interface from the cell's Verilog model."""
+    if cell not in spec.PRIMITIVES:
+        return None
+    vals = dict(overrides or {})
+    nets = [vals.get(d["name"], d["default"]) for d in declarations(cell) if d["kind"] == "net"]
+    return nets + [n for n in FIXED_NETS[cell] if n not in nets]
+
+
+def lvs(gds, cdl, top, out, ports=None):
+    """The lvs gate as a command (its own TMPDIR), with --ports when given: (ok, closing line)."""
     tmp = spec.fresh_tmpdir("lvs_")
     env = dict(os.environ, TMPDIR=str(tmp))
     try:
         p = subprocess.run([spec.python_exe(), str(ROOT / "signoff" / "lvs.py"), "--gds", str(gds), "--cdl", str(cdl),
-                            "--top", top, "--out", str(out)], capture_output=True, text=True, env=env,
-                           cwd=ROOT, stdin=subprocess.DEVNULL)
+                            "--top", top, "--out", str(out)] + (["--ports", " ".join(ports)] if ports else []),
+                           capture_output=True, text=True, env=env, cwd=ROOT, stdin=subprocess.DEVNULL)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     pathlib.Path(out).mkdir(parents=True, exist_ok=True)
@@ -383,7 +399,8 @@ def run_sets(sets, run, extra_drc=(), jobs=None, log=print):
     t1 = time.monotonic()
     with cf.ThreadPoolExecutor(n) as ex:
         fdrc = ex.submit(drc_merged, parts, run) if parts else None
-        flvs = {s.name: ex.submit(lvs, s.build["gds"], s.cdl, s.build["top"], run / "sets" / s.name / "lvs")
+        flvs = {s.name: ex.submit(lvs, s.build["gds"], s.cdl, s.build["top"], run / "sets" / s.name / "lvs",
+                                  interface(s.cell, s.overrides))
                 for s in built if s.cdl is not None}
         counts, unplaced, dsecs = fdrc.result() if fdrc else ({}, [], 0.0)
         lres = {k: f.result() for k, f in flvs.items()}

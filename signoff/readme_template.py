@@ -1,6 +1,6 @@
 """The README's template table and bench conditions, written from spec/pitail.toml, its table of
-cells, from the folders under cells/ and their LEF views, and its datasheet table, from
-reports/datasheet.tsv (never typed by hand).
+cells, from the folders under cells/ and their LEF views, and its datasheet table and what the
+shared vbias sets in each drive, from reports/datasheet.tsv (never typed by hand).
 
     python signoff/readme_template.py            # print the table
     python signoff/readme_template.py --write    # replace it in README.md between the markers
@@ -24,6 +24,8 @@ DS_BEGIN = "<!-- datasheet: generated from reports/datasheet.tsv by signoff/read
 DS_END = "<!-- end datasheet -->"
 CELLS_BEGIN = "<!-- cells: generated from cells/*/recipe.toml and views/*.lef by signoff/readme_template.py -->"
 CELLS_END = "<!-- end cells -->"
+BIAS_BEGIN = "<!-- bias: generated from reports/datasheet.tsv and spec/pitail.toml by signoff/readme_template.py -->"
+BIAS_END = "<!-- end bias -->"
 
 
 def cells():
@@ -44,10 +46,40 @@ def cells():
     return "\n".join(out)
 
 
-def datasheet():
+def datasheet_rows():
+    """(column names, rows as lists of strings) of reports/datasheet.tsv."""
     lines = [ln.split("\t") for ln in (ROOT / "reports" / "datasheet.tsv").read_text().splitlines()
              if ln.strip() and not ln.startswith("#")]
-    head, body = lines[0], lines[1:]
+    return lines[0], lines[1:]
+
+
+def bias():
+    """What the one shared vbias sets in each drive, in the datasheet's tail currents: the unit
+    cell's tail at each corner against the reference current, and each other drive's tail over
+    the unit's."""
+    s = spec.load()
+    unit, iref = s["bias"]["unit_cell"], float(s["bias"]["iref_ua"])
+    head, body = datasheet_rows()
+    col = {n: i for i, n in enumerate(head)}
+    tail = {(r[col["cell"]], r[col["corner"]]): float(r[col["tail_ua"]]) for r in body}
+    corners = list(s["corners"])
+    drives = {}
+    for name, path in spec.recipes().items():
+        ds = spec.cell_dir(name) / "datasheet.toml"
+        if name != unit and ds.is_file():
+            with open(ds, "rb") as f:
+                drives[name] = tomllib.load(f).get("drive")
+    unit_txt = ", ".join(f"{tail[(unit, k)]:.1f} uA at {k} ({tail[(unit, k)] / iref:.2f} of it)" for k in corners)
+    others = "; ".join(
+        f"{name} (drive {d}) " + ", ".join(f"{tail[(name, k)] / tail[(unit, k)]:.2f} x at {k}" for k in corners)
+        for name, d in sorted(drives.items()) if all((name, k) in tail for k in corners))
+    return (f"One `vbias` on the abutted rail sets each tail to drive x {unit}'s tail current, not to "
+            f"drive x the {iref:g} uA that makes vbias: {unit} carries {unit_txt}; " + (
+                f"the other drives carry, over {unit}'s: {others}." if others else "there is no other drive yet."))
+
+
+def datasheet():
+    head, body = datasheet_rows()
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(r) + " |" for r in body]
     return "\n".join(out)
@@ -119,7 +151,8 @@ def main():
     blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
               (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
               (CELLS_BEGIN, CELLS_END, f"{CELLS_BEGIN}\n{cells()}\n{CELLS_END}"),
-              (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}")]
+              (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}"),
+              (BIAS_BEGIN, BIAS_END, f"{BIAS_BEGIN}\n{bias()}\n{BIAS_END}")]
     if "--write" in sys.argv or "--check" in sys.argv:
         text = readme.read_text()
         bad = []

@@ -75,7 +75,9 @@ def kit_subject(where):
     mac = re.search(rf"^MACRO {KIT_CELL}\n.*?^END {KIT_CELL}\n", lef_text, re.M | re.S)
     lef = where / f"{KIT_CELL}.lef"
     lef.write_text(head + mac.group(0) + "\nEND LIBRARY\n")
-    return {"gds": gds, "cdl": cdl, "lef": lef, "top": KIT_CELL, "inner_net": "net1", "swap": "A,X"}
+    # its interface is the kit's own netlist's (the kit's Verilog model names no supply pins)
+    return {"gds": gds, "cdl": cdl, "lef": lef, "top": KIT_CELL, "inner_net": "net1", "swap": "A,X",
+            "lvs_args": ["--ports", " ".join(g.parse_cdl_ports(cdl, KIT_CELL))]}
 
 
 def cell_subject(name="cml_buf_x1"):
@@ -83,7 +85,7 @@ def cell_subject(name="cml_buf_x1"):
     built = ROOT / "build" / "cells" / name
     subj = {"gds": built / f"{name}.gds", "lef": built / f"{name}.lef",
             "cdl": ROOT / "cells" / name / f"{name}.cdl", "top": name,
-            "inner_net": "tail", "swap": "inp,inn"}
+            "inner_net": "tail", "swap": "inp,inn", "lvs_args": []}
     missing = [str(p) for k, p in subj.items() if k in ("gds", "lef", "cdl") and not p.exists()]
     if missing:
         raise AssertionError(f"{name} is not built (missing {', '.join(missing)}): build the cell first")

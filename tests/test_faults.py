@@ -25,6 +25,8 @@ import pitail_spec as spec  # noqa: E402
 
 CELL = "cml_buf_x1"
 OUT = ROOT / "build" / "tests" / "faults"
+# the two-stage chain's interface: its cell's (inputs of stage 1, outputs of stage 2)
+CHAIN_PORTS = "inp inn outp outn vbias VDD VSS"
 PY = spec.python_exe()
 
 
@@ -76,14 +78,16 @@ class PlantedFaults(unittest.TestCase):
 
     def test_control_straight_chain_passes(self):
         gds = self.chain("chain_straight")
-        ok, line = gate("lvs", "--gds", gds, "--cdl", self.chain_cdl, "--top", f"{CELL}_chain2", "--out", OUT / "lvs_straight")
+        ok, line = gate("lvs", "--gds", gds, "--cdl", self.chain_cdl, "--top", f"{CELL}_chain2", "--out", OUT / "lvs_straight",
+                        "--ports", CHAIN_PORTS)
         self.assertTrue(ok, line)
         ok, line = gate("drc", "--gds", gds, "--top", f"{CELL}_chain2", "--out", OUT / "drc_straight")
         self.assertTrue(ok, line)
 
     def test_swapped_inputs_in_chain_caught_by_lvs(self):
         gds = self.chain("chain_swap", swap=2)
-        ok, line = gate("lvs", "--gds", gds, "--cdl", self.chain_cdl, "--top", f"{CELL}_chain2", "--out", OUT / "lvs_swap")
+        ok, line = gate("lvs", "--gds", gds, "--cdl", self.chain_cdl, "--top", f"{CELL}_chain2", "--out", OUT / "lvs_swap",
+                        "--ports", CHAIN_PORTS)
         self.assertFalse(ok, "a crossed stage passed LVS")
         print(f"\nplanted fault swap (stage 2 inp/inn crossed): caught by lvs: {line}")
 

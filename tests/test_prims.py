@@ -73,10 +73,13 @@ class MustFail(unittest.TestCase):
         self.assertEqual(text.count("MN1 outn inp tail VSS sg13_lv_nmos w=4u "), 1)
         bad.write_text(text.replace("MN1 outn inp tail VSS sg13_lv_nmos w=4u ",
                                     "MN1 outn inp tail VSS sg13_lv_nmos w=4.01u "))
-        rc, out, line = ts.gate("lvs.py", "--gds", DP, "--cdl", bad, "--top", "diff_pair", "--out", DIR / "lvs_bad")
+        ports = " ".join(prims.interface("diff_pair"))
+        rc, out, line = ts.gate("lvs.py", "--gds", DP, "--cdl", bad, "--top", "diff_pair", "--out", DIR / "lvs_bad",
+                                "--ports", ports)
         self.assertEqual(rc, 1, out)
         self.assertTrue(line.startswith("FAIL lvs: netlists don't match"), line)
-        rc, out, line = ts.gate("lvs.py", "--gds", DP, "--cdl", good, "--top", "diff_pair", "--out", DIR / "lvs_good")
+        rc, out, line = ts.gate("lvs.py", "--gds", DP, "--cdl", good, "--top", "diff_pair", "--out", DIR / "lvs_good",
+                                "--ports", ports)
         self.assertEqual(rc, 0, out)
 
     def test_spacing_cut_fails_drc_alone_and_merged(self):

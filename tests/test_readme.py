@@ -26,6 +26,24 @@ class Readme(unittest.TestCase):
         for c in s["corners"].values():
             self.assertIn(f"{c['mos']} / {c['res']}", t)
 
+    def test_bias_states_the_measured_tail_currents(self):
+        """What the shared vbias sets is the datasheet's tail current, per corner and drive."""
+        text = (ROOT / "README.md").read_text()
+        b = readme_template.bias()
+        self.assertIn(b, text)
+        s = spec.load()
+        unit, iref = s["bias"]["unit_cell"], float(s["bias"]["iref_ua"])
+        head, body = readme_template.datasheet_rows()
+        col = {n: i for i, n in enumerate(head)}
+        tail = {(r[col["cell"]], r[col["corner"]]): float(r[col["tail_ua"]]) for r in body}
+        for k in s["corners"]:
+            self.assertIn(f"{tail[(unit, k)]:.1f} uA at {k} ({tail[(unit, k)] / iref:.2f} of it)", b)
+            for (c, corner), t in tail.items():
+                if corner == k and c != unit:
+                    self.assertIn(f"{t / tail[(unit, k)]:.2f} x at {k}", b)
+        self.assertNotIn(f"x {iref:g} uA in each", text)
+        self.assertNotIn("x iref_ua in each", (ROOT / "spec" / "pitail.toml").read_text())
+
     def test_two_commands(self):
         text = (ROOT / "README.md").read_text()
         self.assertIn("    make          #", text)

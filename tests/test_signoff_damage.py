@@ -46,7 +46,7 @@ class _Damage:
         s = cls.s
         cls.clean_drc = ts.gate("drc.py", "--gds", s["gds"], "--top", s["top"], "--out", cls.dir / "drc_clean")
         cls.clean_lvs = ts.gate("lvs.py", "--gds", s["gds"], "--cdl", s["cdl"], "--top", s["top"],
-                                "--out", cls.dir / "lvs_clean")
+                                "--out", cls.dir / "lvs_clean", *s["lvs_args"])
         stem = pathlib.Path(s["gds"]).name.split(".")[0]
         cls.clean_lvsdb = cls.dir / "lvs_clean" / f"{stem}.lvsdb"
 
@@ -59,7 +59,8 @@ class _Damage:
 
     def lvs(self, gds, name):
         s = self.s
-        return ts.gate("lvs.py", "--gds", gds, "--cdl", s["cdl"], "--top", s["top"], "--out", self.dir / name)
+        return ts.gate("lvs.py", "--gds", gds, "--cdl", s["cdl"], "--top", s["top"], "--out", self.dir / name,
+                       *s["lvs_args"])
 
     # ------------------------------------------------ good copy
 

@@ -504,8 +504,11 @@ class Block:
         full = self.work / "lvs_in" / f"{TOP}_lvs.cdl"
         full.write_text("* block netlist for LVS: kit stdcell CDL + our hand CDLs + openroad write_cdl\n" +
                         "\n".join(p.read_text() for p in [kit_cdl, *hand, block_cdl]))
+        # the block's netlist is written by openroad from the block's own database, so its interface
+        # is that netlist's line; the cells' hand CDLs in it were checked against theirs in each cell's lvs
+        ports = " ".join(g.parse_cdl_ports(block_cdl, TOP))
         return self.sub_gate("lvs", [sys.executable, ROOT / "signoff" / "lvs.py", "--gds", self.results / "6_final.gds",
-                                     "--cdl", full, "--top", TOP, "--out", self.work / "lvs"])
+                                     "--cdl", full, "--top", TOP, "--out", self.work / "lvs", "--ports", ports])
 
 
 def main(argv=None):

@@ -12,7 +12,9 @@ differential pair, an rppd load pair, a tail source, a tie strip), which one gen
 places on the template and routes. A thin KLayout PCell library (`Pitail`: one PCell per recipe
 and one per primitive) runs the engine and draws the kit's own `SG13_dev` devices
 (`sg13_lv_nmos`, `rppd`) where the engine placed them.
-Every cell is signed off with the kit's DRC and LVS against a hand-written CDL, extracted with
+Every cell is signed off with the kit's DRC and LVS against a hand-written CDL (whose `.SUBCKT`
+line must also list the ports in the order of the cell's Verilog model, its interface wherever it
+is instantiated by position), extracted with
 klayout-pex, and simulated in ngspice at a typical and a slow corner.
 
 ## Two commands
@@ -60,7 +62,16 @@ not the committed list's; `make reports` rewrites the committed list, `make unme
 <!-- end cells -->
 
 The drives share one bias: each tail is drive x the unit tail (x1's: same l and finger width,
-drive x the fingers), so one `vbias` on the abutted rail sets drive x 300 uA in each. The Liberty
+drive x the fingers).
+<!-- bias: generated from reports/datasheet.tsv and spec/pitail.toml by signoff/readme_template.py -->
+One `vbias` on the abutted rail sets each tail to drive x cml_buf_x1's tail current, not to drive x the 300 uA that makes vbias: cml_buf_x1 carries 267.0 uA at typ (0.89 of it), 230.1 uA at slow (0.77 of it); the other drives carry, over cml_buf_x1's: cml_buf_x2 (drive 2) 1.99 x at typ, 1.99 x at slow; cml_buf_x4 (drive 4) 3.97 x at typ, 3.95 x at slow.
+<!-- end bias -->
+The reference that makes vbias (the benches': a diode-connected copy of x1's tail device fed
+300 uA, spec `[bias]`) has its drain at vbias; a tail's drain is its pair's common source, about
+one gate-source voltage below the inputs' common mode and so well below vbias, and the slow
+corner's lower supply (1.08 V) pulls it lower still. At the same gate voltage the tail therefore
+carries less than the reference, and less at slow than at typ. Scale the reference current if a
+cell needs another tail current. The Liberty
 views carry each cell's `area` and its static power (`cell_leakage_power`, and `leakage_power`
 per input state: VDD x the cell's supply current), which OpenSTA's `report_power` reports.
 

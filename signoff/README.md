@@ -9,7 +9,7 @@ Make targets: `signoff/signoff.mk` (`make -f signoff/signoff.mk drc GDS=… TOP=
 |---|---|---|---|
 | template | `template.py --gds G --top T [--lef L]` | spec `template` (v2) against the GDS and LEF: outline (2 rows, even sites), rails on the kit's row lines (VSS, VDD, VSS), tie strips and contacts on the VSS lines, bias rail and pin stripes on the tech LEF's tracks (pitch and offset read from the tech LEF), no NWell, left/right keep-outs from the kit's reach plus rules, front-end keep-outs from the VSS edge lines, LEF SIZE/CLASS/SITE/pins/OBS and Metal3 pin windows | any of those, one grid step past |
 | drc | `drc.py --gds G --top T --out DIR` | kit `run_drc.py --no_density --mp=1 --density_thr=1` (all tables + `sg13g2_maximal`) | items in the lyrdb > `limits.drc_errors`; a deck that did not run |
-| lvs | `lvs.py --gds G --cdl C --top T --out DIR` | kit `run_lvs.py --run_mode=deep` | no `Congratulations! Netlists match.` in the log; a CDL port that is not a same-named layout pin cross-referenced to the same-named schematic net |
+| lvs | `lvs.py --gds G --cdl C --top T --out DIR [--interface V \| --ports "..."]` | kit `run_lvs.py --run_mode=deep` | no `Congratulations! Netlists match.` in the log; a CDL port that is not a same-named layout pin cross-referenced to the same-named schematic net; the `.SUBCKT T` line's ports not the interface's, in its order (the kit's deck pairs pins by name only): `module T` of the cell's Verilog model `cells/T/T.v`, or of V, or the names given (a primitive's, an assembly's); a top with no interface declared |
 | pex | `pex.py --gds G --top T --out DIR [--mode RC\|CC]` | `kpex extract --2.5D` from `build/venv-kpex` (`.ci/install_kpex.sh`) | no extracted netlist / no `.SUBCKT T` / no parasitics |
 | abut | `abut.py --gds G --top T --out G2 --top2 T2 [--width W] [--flip]` | 3 rows × N (≥ 3) copies, rows above/below mirrored about the shared rails, pitch from prBoundary (189/4, as the kit cells); with several `--gds`/`--top` (the drives, `make` does x1 x2 x4 with `--flip`): every ordered pair side by side in each row, the rows above/below rotated | the drc gate on (G2, T2) |
 | xor | `xor_kit.py --gds G --top T` | XOR of Activ, GatPoly, Metal1 against each kit standard cell: at the origin, and lower-left aligned (all layers / each layer; R0, MX, MY, R180) | any kit cell equal on all three; a kit cell name inside our layout |
