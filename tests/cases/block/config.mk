@@ -9,14 +9,17 @@
 #   macro_place.tcl MACRO_PLACEMENT_TCL: each block on the site grid, on a VSS row line, R0 or MY,
 #                   LOCKED (MACRO_PLACE_HALO 0 0: the macro placer's halo would not fit them)
 #   tapcell.tcl     TAPCELL_TCL: rows cut at the blocks' edges, no halo
-#   pdn_post.tcl    POST_PDN_TCL: the platform's followpins carried across the blocks' rails, then
-#                   check_power_grid on VDD and VSS
+#   pdn_pre.tcl     PRE_PDN_TCL: the gaps between blocks on a row line kept from pdngen (its
+#                   followpin piece there would be fed by nothing: PDN-0179); pdn_rails.tcl
+#   pdn_post.tcl    POST_PDN_TCL: the platform's followpins carried across the blocks' rails and
+#                   those gaps, then check_power_grid on VDD and VSS
 #   abut_split.tcl, abut_join.tcl  PRE_GLOBAL_ROUTE_TCL, POST_DETAIL_ROUTE_TCL (abut_nets.tcl):
 #                   vbias routed to one block of each run of abutting blocks, the others joined
 #                   by abutment (the router stumbles on runs of three otherwise)
 #   make_tracks.tcl MAKE_TRACKS: the tech LEF's tracks (the platform's differ; DRT-0419)
 #   io.tcl          IO_CONSTRAINTS: the CML ports and vbias on the left edge
-#   masters.mk      CML_MASTERS, the masters' names (exported: keep_nets.tcl and pdn_post.tcl read it)
+#   masters.mk      CML_MASTERS, the masters' names (exported: keep_nets.tcl, pdn_pre.tcl and pdn_post.tcl
+#                   read it)
 # The cells' views, one per master in CML_MASTERS order: CML_LEF, CML_GDS, CML_LIB (default: the
 # cell builds and the committed Liberty).
 BLOCK_CASE_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -49,6 +52,7 @@ export PRE_FLOORPLAN_TCL   = $(BLOCK_CASE_DIR)/keep_nets.tcl
 export MACRO_PLACEMENT_TCL = $(BLOCK_CASE_DIR)/macro_place.tcl
 export MACRO_PLACE_HALO    = 0 0
 export TAPCELL_TCL         = $(BLOCK_CASE_DIR)/tapcell.tcl
+export PRE_PDN_TCL         = $(BLOCK_CASE_DIR)/pdn_pre.tcl
 export POST_PDN_TCL        = $(BLOCK_CASE_DIR)/pdn_post.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(BLOCK_CASE_DIR)/abut_split.tcl
 export POST_DETAIL_ROUTE_TCL = $(BLOCK_CASE_DIR)/abut_join.tcl

@@ -9,68 +9,37 @@
 # the block's own OBS either (PDN-0006 "blocked by obstructions on Metal2, Metal3").
 # So, after pdngen: on every row line that a CML block's rail lies on, a Metal1 special wire of the
 # rail's width runs from the followpin end on its left, along the rails of the blocks that abut
-# there (or stand less than pitail_rail_reach apart), to the followpin end on its right, on the
-# supply net of the rails. The rails then are
-# followpins like the kit cells' own, fed from every strap the row line crosses and from the ring,
-# before any kit cell or filler is placed.
+# there or stand in a gap that pdn_pre.tcl (PRE_PDN_TCL) kept from pdngen, to the followpin end on
+# its right, on the supply net of the rails. pdn_pre.tcl's Metal1 obstructions in those gaps go
+# first: they were for pdngen's run only. The rails then are followpins like the kit cells' own,
+# fed from every strap the row line crosses outside the gaps and from the ring, before any kit
+# cell or filler is placed.
 # Then the flow's own power check, check_power_grid, on VDD and VSS: it fails the floorplan (PSM-0069,
 # PSM-0039 naming the instance) if any placed block's VDD or VSS is not connected to the grid.
 # The CML masters: CML_MASTERS (masters.mk, exported by config.mk).
+source [file join [file dirname [file normalize [info script]]] pdn_rails.tcl]
 set pitail_rail_layer Metal1
-set pitail_rail_reach 2.0  ;# um: the farthest a followpin end may lie from a run of blocks
+set pitail_rail_reach 2.0  ;# um: the farthest a followpin end may lie from a run of blocks (pdngen: 0.44)
 
 proc pitail_join_rails { masters layer_name reach_um } {
   set block [ord::get_db_block]
   set dbu [$block getDbUnitsPerMicron]
   set layer [[ord::get_db_tech] findLayer $layer_name]
   set reach [expr { round($reach_um * $dbu) }]
-  # every CML block's supply rails on the layer, in the design's coordinates, by net and line
-  set lines [dict create]
-  set nblocks 0
-  foreach inst [$block getInsts] {
-    set master [$inst getMaster]
-    if { [lsearch -exact $masters [$master getName]] < 0 } {
-      continue
-    }
-    if { ![$inst isPlaced] } {
-      error "pdn_post.tcl: [$inst getName] is not placed (macro_place.tcl runs first)"
-    }
-    incr nblocks
-    set bb [$inst getBBox]
-    set orient [$inst getOrient]
-    set kinds {}
-    foreach mt [$master getMTerms] {
-      set kind [$mt getSigType]
-      if { [lsearch -exact {POWER GROUND} $kind] < 0 } {
-        continue
-      }
-      set net [[$inst findITerm [$mt getName]] getNet]
-      if { $net == "NULL" } {
-        error "pdn_post.tcl: [$inst getName]/[$mt getName] is on no net (global_connect)"
-      }
-      foreach pin [$mt getMPins] {
-        foreach b [$pin getGeometry] {
-          if { [$b getTechLayer] == "NULL" || [[$b getTechLayer] getName] != $layer_name } {
-            continue
-          }
-          switch $orient {
-            R0 { set a [expr { [$bb xMin] + [$b xMin] }]; set z [expr { [$bb xMin] + [$b xMax] }] }
-            MY { set a [expr { [$bb xMax] - [$b xMax] }]; set z [expr { [$bb xMax] - [$b xMin] }] }
-            default { error "pdn_post.tcl: [$inst getName] is $orient: R0 or MY only" }
-          }
-          dict lappend lines [list [$net getName] [expr { [$bb yMin] + [$b yMin] }] \
-            [expr { [$bb yMin] + [$b yMax] }]] [list $a $z]
-          lappend kinds $kind
-        }
-      }
-    }
-    foreach kind {POWER GROUND} {
-      if { [lsearch -exact $kinds $kind] < 0 } {
-        error "pdn_post.tcl: [$inst getName] ([$master getName]) has no $kind pin on $layer_name:\
-          nothing for the grid to join"
-      }
-    }
+  if { ![info exists ::pitail_hidden_gaps] } {
+    error "pdn_post.tcl: pdn_pre.tcl did not run before pdngen (PRE_PDN_TCL): the gaps between\
+      blocks are not known"
   }
+  # pdn_pre.tcl's obstructions go (they were for pdngen's run only); the gaps they kept from
+  # pdngen, by row line
+  set hidden [dict create]
+  foreach g $::pitail_hidden_gaps {
+    lassign $g ylo yhi a z obs
+    odb::dbObstruction_destroy $obs
+    dict lappend hidden [list $ylo $yhi] [list $a $z]
+  }
+  # every CML block's supply rails on the layer, in the design's coordinates, by net and line
+  lassign [pitail_rails $masters $layer_name 1 pdn_post.tcl] lines nblocks
   if { $nblocks == 0 } {
     error "pdn_post.tcl: no instance of $masters"
   }
@@ -88,14 +57,32 @@ proc pitail_join_rails { masters layer_name reach_um } {
         lappend ends [list [$s xMin] [$s xMax]]
       }
     }
-    # runs of blocks along the line: abutting, or so close that pdngen left no followpin between
-    # them (it stops each 0.44 um short of a block): a gap up to the reach is bridged too
+    # runs of blocks along the line: abutting, or across a gap that pdn_pre.tcl kept from pdngen
+    set gaps {}
+    if { [dict exists $hidden [list $ylo $yhi]] } {
+      set gaps [dict get $hidden [list $ylo $yhi]]
+    }
     set runs {}
     foreach sp [lsort -integer -index 0 $spans] {
-      if { [llength $runs] && [lindex $runs end 1] + $reach >= [lindex $sp 0] } {
-        lset runs end 1 [expr { max([lindex $runs end 1], [lindex $sp 1]) }]
+      lassign $sp a z
+      if { [llength $runs] && ([lindex $runs end 1] >= $a ||
+                               [lsearch -exact $gaps [list [lindex $runs end 1] $a]] >= 0) } {
+        lset runs end 1 [expr { max([lindex $runs end 1], $z) }]
       } else {
-        lappend runs $sp
+        lappend runs [list $a $z]
+      }
+    }
+    foreach g $gaps {
+      lassign $g a z
+      set inside 0
+      foreach r $runs {
+        if { [lindex $r 0] <= $a && [lindex $r 1] >= $z } {
+          set inside 1
+        }
+      }
+      if { !$inside } {
+        error "pdn_post.tcl: the gap x [expr { $a / double($dbu) }]..[expr { $z / double($dbu) }] um on\
+          $net_name that pdn_pre.tcl kept from pdngen lies in no run of blocks"
       }
     }
     set swire [odb::dbSWire_create $net ROUTED]
