@@ -226,9 +226,10 @@ your design (`VERILOG_FILES`, `SDC_FILE` with its `current_design`, `DESIGN_NAME
 | `ADDITIONAL_LEFS` | `views/<cell>.lef` for each master (or the build's `build/cells/<cell>/<cell>.lef`) |
 | `ADDITIONAL_GDS` | `build/cells/<cell>/<cell>.gds` (`make` writes it; GDS is never committed; each cell's sub-cells carry its name, so the drives merge without clashes) |
 | `ADDITIONAL_TYP_LIBS` | `views/<cell>_typ.lib` (plain `ADDITIONAL_LIBS` is ignored on this platform) |
-| `MACRO_PLACEMENT_TCL` | `macro_place.tcl`: your list `{instance x y orientation}` (lower-left corner in um). It refuses, naming the block, a corner off the site grid (x = core x + k x 0.48) or on a VDD row line (a row line whose rail is VSS is the bottom of an `R0` row: the core's bottom line and every 7.56 um above it), an orientation other than `R0` or `MY`, a master that is not a block of whole sites by two rows; then `place_macro -exact` locks each block there. Blocks side by side at the same y abut: their rails and their `vbias` rails meet |
+| `MACRO_PLACEMENT_TCL` | `macro_place.tcl`: your list `{instance x y orientation}` (lower-left corner in um). It refuses, naming the block, a corner off the site grid (x = core x + k x 0.48) or on a VDD row line (a row line whose rail is VSS is the bottom of an `R0` row: the core's bottom line and every 7.56 um above it), an orientation other than `R0` or `MY`, a master that is not a block of whole sites by two rows; then `place_macro -exact` locks each block there. Blocks side by side at the same y abut: their rails and their `vbias` rails meet. Blocks may also stand any whole number of sites apart on a row line (below: *Blocks a few sites apart*) |
 | `MACRO_PLACE_HALO` | `0 0`: the halo around a block. The default (40 um) does not fit the blocks into a small core (`MPL-0006`) |
 | `TAPCELL_TCL` | `tapcell.tcl`: `cut_rows -halo_width_x 0 -halo_width_y 0`. The platform's own step cuts with a 2 um halo whatever `MACRO_PLACE_HALO` says. With no halo, kit cells stand right beside a block; the cells' DRC alone, in an array and between kit cells (`abutkit`), and the block's DRC show that this is clean |
+| `PRE_PDN_TCL` | `pdn_pre.tcl` (procs in `pdn_rails.tcl`): keeps the gaps between blocks on a row line from pdngen (below: *Blocks a few sites apart*) |
 | `POST_PDN_TCL` | `pdn_post.tcl`: the power (below), then `check_power_grid` on VDD and VSS |
 | `PRE_GLOBAL_ROUTE_TCL`, `POST_DETAIL_ROUTE_TCL` | `abut_split.tcl`, `abut_join.tcl` (procs in `abut_nets.tcl`): in every run of abutting blocks the routers connect `vbias` to the first block only; the others take it from its rail by abutment, and go back on the net right after detailed route. Without them a run of three (`cml_buf_x4` \| `cml_buf_x2` \| `cml_buf_x1`) stopped detailed route with `DRT-0206 checkConnectivity error` (`vbias 2 pin not visited`): the router wired two blocks of the run together and did not count the abutment to the third. LVS then checks that the rails really meet |
 | `PRE_FLOORPLAN_TCL` | `keep_nets.tcl`: `set_dont_touch` on every net on a CML signal pin and on `vbias`, before the first resizer step, so the resizer puts no buffer on them (`DONT_BUFFER_PORTS=1` alone stops only the port buffers; without it global placement's repair stops with `RSZ-1008`) |
@@ -251,13 +252,46 @@ short of it. A macro grid cannot help: pdngen refuses Metal1 pins under the bloc
 straps over every block, and the platform's TopMetal1 straps are 75.6 um apart. So `pdn_post.tcl`
 runs right after pdngen. On every row line that a block's rail lies on, it draws a Metal1 special
 wire of the rail's width from the followpin end on the left, along the rails of the blocks that
-abut there (or stand less than 2 um apart: pdngen leaves no followpin in such a gap), to the
-followpin end on the right. The rails then are followpins like the kit cells'
-own: fed from every strap and the ring that the row line reaches, before any kit cell or filler is
-placed. `check_power_grid` then passes on VDD and VSS at the floorplan, and the final check does
-too. Without the hook, the example's block with kit cells and fillers beside it is fed through
-them only after the final report's `global_connect`, and the run with nothing beside it never:
-`PSM-0039 Unconnected instance u_buf2/VDD` (and u_buf1, u_buf0).
+abut there or stand in a gap that `pdn_pre.tcl` kept from pdngen (below), to the followpin end on
+the right. The rails then are followpins like the kit cells' own: fed from every strap and the ring
+that the row line reaches, before any kit cell or filler is placed. `check_power_grid` then passes
+on VDD and VSS at the floorplan, and the final check does too. Without the hook, the example's
+block with kit cells and fillers beside it is fed through them only after the final report's
+`global_connect`, and the run with nothing beside it never: `PSM-0039 Unconnected instance
+u_buf2/VDD` (and u_buf1, u_buf0).
+
+**Blocks a few sites apart.** Two blocks on one row line may stand any whole number of sites apart
+(a row line: two blocks at the same y share three, a block and one a row above it share one). Since
+pdngen stops each followpin 0.44 um short of a block, it draws nothing in a gap of one site (0.48
+um) and, from two sites (0.96 um) on, a piece of followpin between the two blocks that reaches
+neither the ring nor another followpin: only a TopMetal1 strap of its net crossing it can feed it
+(the platform connects Metal1 to TopMetal1 alone). Where none does, pdngen's channel repair has to
+fit a TopMetal1 strap of each missing net into the piece (those seen here: 1.64 to 2.2 um wide,
+running from the piece to the next followpins of its net above and below), and where they do not
+fit it stops the floorplan before any `POST_PDN_TCL`: `[WARNING PDN-0178] Remaining channel
+(61.8400, 22.4600) - (62.0000, 38.0200) on Metal1 for nets: VDD, VSS`, `[ERROR PDN-0179] Unable to
+repair all channels.` Whether they fit depends on where the platform's straps fall, not on the gap
+alone. With pdngen alone, in the example's core: with no strap within 13 um of the gap, 2 to 16
+sites apart (every second one tried) failed and 18 passed; with a VDD strap 6.1 um from the gap's
+left end (across the piece from 14 sites on, VSS then left to repair), 2 to 31 sites failed and 32
+passed; in a core 400 sites wide, over 81 positions of the pair two sites apart (together more than
+one strap pitch), 24 sites failed at 13, 32 sites at one, 40, 48 and 64 sites at none. A piece at
+least one strap pitch plus one strap width long (75.6 um plus 2.2 um) always has a strap of each
+net across it whole, which pdngen feeds by its own vias: a gap of at least 75.6 um plus 2.2 um plus
+2 x 0.44 um, 78.68 um. So `pdn_pre.tcl` (`PRE_PDN_TCL`) puts a Metal1 obstruction of the rail's
+height into every gap under 78.68 um (up to 163 sites) between two blocks' rails on a row line, for
+pdngen's run only: pdngen draws no followpin there and finds no channel; `pdn_post.tcl` removes the
+obstructions first and draws the rail through the gap. A gap of 164 sites or more is left to
+pdngen. Every gap is then powered (`check_power_grid` passes on VDD and VSS at the floorplan). Kit
+cells and fillers may stand in a gap: their rails lie on the drawn rail, which has no via of its
+own inside the gap (the nearest are beyond the blocks, where the row line meets a strap or the
+ring). A block near the core's edge needs nothing: the followpin piece between it and the edge runs
+on to the ring. `tests/test_block_gap.py` runs this through the flow to the floorplan (placements
+one and two sites apart on either side of a run, R0 and MY, between x1, x2 and x4, on a shared row
+line, at the core's edges, 163 and 164 sites apart in a core 400 sites wide); with two such gaps, 2
+sites and 20 sites, fillers standing in the wider one, the block gate's flow, place, route, power
+(the final check too), sta_power, nobuf, crossing, DRC and LVS passed. The hooks know only the CML
+masters: a gap between a CML block and another macro is the user's to keep clear of pdngen.
 
 **A block with no kit cell beside it** (a quiet receiver, say) needs nothing more: it is fed
 through its rails by `pdn_post.tcl`. The example keeps kit cells and fillers off the sides of its

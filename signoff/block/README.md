@@ -59,6 +59,13 @@ run's ngspice result, OpenSTA only: the views with thresholds as percentages of 
 liberty_vdd_form) → `timing` (the delay calculator diverges); one Liberty table of cml_buf_x2
 scaled by 1.2 → `timing` (that stage alone off); the longest chain net's capacitance doubled in
 the SPEF → `timing` (the stage driving it off).
+Blocks a few sites apart in one row (`tests/test_block_gap.py`, case c-block-gap; the flow up to
+floorplan, one synthesis, then about 10 s a placement): every row of the case's placement list
+and one site and two sites apart on either side of a run, R0 and MY, x2 | x1, x4 | x2, x4 | x4, on
+the one row line two blocks a row apart share, one site from either core edge, and 163 and 164
+sites apart in a core 400 sites wide, each ends its floorplan with `check_power_grid` passed; a
+planted copy of `pdn_pre.tcl` that keeps nothing from pdngen passes one site and stops two sites
+in pdngen (`PDN-0179`).
 Without a flow: the place gate's two checks one step past each limit, one block at a time (5 nm
 off the site grid or a row line either way, a VDD row line, MX, not LOCKED, a kit cell at the
 keep-out's edge and 5 nm inside it), on the main run's databases; the power and route gates'
@@ -79,8 +86,12 @@ The README's "In your own OpenROAD block" is the recipe; the folder holds, and c
   grid and VSS row lines, R0 or MY, `place_macro -exact`; `pitail_keepout`: placement blockages
   beside the blocks that must have no kit cell beside them.
 - `tapcell.tcl` (`TAPCELL_TCL`): rows cut at the blocks' edges, no halo.
-- `pdn_post.tcl` (`POST_PDN_TCL`): the platform's followpins joined across the blocks' Metal1
-  rails (pdngen stops them 0.44 um short of a block), then `check_power_grid` on VDD and VSS.
+- `pdn_pre.tcl` (`PRE_PDN_TCL`, procs in `pdn_rails.tcl`): every gap under 78.68 um between two
+  blocks' rails on a row line kept from pdngen by a Metal1 obstruction for its run (pdngen would
+  draw an unfed piece of followpin there and stop with `PDN-0179`).
+- `pdn_post.tcl` (`POST_PDN_TCL`): those obstructions removed, the platform's followpins joined
+  across the blocks' Metal1 rails and those gaps (pdngen stops them 0.44 um short of a block),
+  then `check_power_grid` on VDD and VSS.
 - `abut_split.tcl` / `abut_join.tcl` (`PRE_GLOBAL_ROUTE_TCL` / `POST_DETAIL_ROUTE_TCL`, procs in
   `abut_nets.tcl`): vbias routed to the first block of each run of abutting blocks only, the
   others back on the net after detailed route.
