@@ -6,8 +6,8 @@
 # followpin whenever the gap is wider than 2 x 0.44 um (from two sites, 0.96 um, on), and that
 # piece touches neither the core ring nor any other followpin: only a TopMetal1 strap of its net
 # that crosses it can feed it (add_pdn_connect Metal1 TopMetal1). Where none does, pdngen's channel
-# repair must fit straps of the missing nets into the piece, clear of the other TopMetal1 shapes;
-# where they do not fit it stops the floorplan (PDN-0178 "Remaining channel ... on Metal1 for
+# repair must fit a TopMetal1 strap of each missing net into the piece (1.64 to 2.2 um wide, down
+# to the next followpins of its net); where they do not fit it stops the floorplan (PDN-0178 "Remaining channel ... on Metal1 for
 # nets: ...", PDN-0179 "Unable to repair all channels"). Whether they fit depends on where the
 # platform's straps fall, not on the gap alone. A piece at least one strap pitch plus one strap
 # width long (75.6 + 2.2 um, the platform's TopMetal1 straps of each net) always has a strap of
