@@ -1,10 +1,14 @@
 """The chain benches' decisions (numpy only, no kit): where a figure has settled along a chain of
-copies, what each stage's output must carry, and the fixed-step bisection of the data rate.
+copies, what a figure loses a copy at the end of a row, what each stage's output must carry, and
+the fixed-step bisection of the data rate.
 
     settle(values, rel)              -> (stage, value)  first stage s >= 2 from which each stage is
                                         within rel of the one before it (|v_j - v_j-1| <= rel |v_j-1|
                                         for every j >= s); value = min(v_s .. v_N), the figure read
                                         from there on. (None, None) when the last stage is not.
+    tail_loss(values, tail)          -> float   what a row's figure loses a copy over its last `tail`
+                                        copies: (v_(N-tail) - v_N) / tail, N the last copy (a
+                                        gain is a negative loss).
     stage_bits(bits, polarity, k)    -> list[int]   what stage k (1 = driven by the source) must
                                         carry: the source bits, complemented when polarity is -1
                                         and k is odd.
@@ -36,6 +40,13 @@ def settle(values, rel):
     if s is None:
         return None, None
     return s + 1, min(v[s:])
+
+
+def tail_loss(values, tail):
+    v = [float(x) for x in values]
+    if tail < 1 or len(v) < tail + 1:
+        raise ValueError(f"tail_loss: {len(v)} copies, a tail of {tail}: at least tail + 1 copies")
+    return (v[-1 - tail] - v[-1]) / tail
 
 
 def stage_bits(bits, polarity, k):

@@ -9,13 +9,16 @@ figure `missing`, and missing figures are unmet (never a silent pass). Two resul
 the same (cell, corner) are an error (schematic and extracted results go to separate runs).
 
 Datasheet columns: cell, corner, swing_v, tail_ua, power_uw, delay_ps, fo4_delay_ps,
-delay_vs_unit, max_rate_gbps, eye_at_max, eye_stage, area_um2. Every figure is measured in a
+delay_vs_unit, max_rate_gbps, eye_at_max, eye_loss, area_um2. Every figure is measured in a
 row of copies of the cell (bench/run_bench.py): swing_v, tail_ua and power_uw at the copy where
 the static swing has settled; delay_ps and fo4_delay_ps are the worse of the rising and falling
 delays of the row's delay_stage copy at fan-out one and four (what the stated delay_ps_max and
-fo4_delay_ps_max are compared with); max_rate_gbps the bisected highest rate whose eye settles
-along the row at spec bench.eye_min_fraction or more, eye_at_max that eye and eye_stage the copy
-where it settled. power_uw is a copy's static power (corner VDD x the larger
+fo4_delay_ps_max are compared with); max_rate_gbps the bisected highest rate at which a row of
+spec bench.rate_stages copies carries every bit with every copy's eye at spec
+bench.eye_min_fraction or more and the eye's loss a copy over the row's last spec
+bench.eye_tail_stages copies at spec bench.eye_loss_max or less; eye_at_max the smallest eye of
+that row and eye_loss that loss (a fraction of the static swing a copy). power_uw is a copy's
+static power (corner VDD x the larger
 supply current of the two input states; the bias reference not counted). delay_vs_unit is
 delay_ps over that of the unit cell (spec bias.unit_cell) at the same corner: a drive above one
 states delay_vs_unit_max = 1 (no slower than the unit), so a slower one is an unmet row; without
@@ -42,10 +45,10 @@ import limits  # noqa: E402
 import lef_check  # noqa: E402  (signoff/lef_check.py: the LEF reader)
 
 COLUMNS = ["cell", "corner", "swing_v", "tail_ua", "power_uw", "delay_ps", "fo4_delay_ps",
-           "delay_vs_unit", "max_rate_gbps", "eye_at_max", "eye_stage", "area_um2"]
+           "delay_vs_unit", "max_rate_gbps", "eye_at_max", "eye_loss", "area_um2"]
 FORMATS = {"swing_v": "{:.4f}", "tail_ua": "{:.1f}", "power_uw": "{:.1f}", "delay_ps": "{:.2f}",
            "fo4_delay_ps": "{:.2f}", "delay_vs_unit": "{:.3f}", "max_rate_gbps": "{:g}",
-           "eye_at_max": "{:.3f}", "eye_stage": "{:d}", "area_um2": "{:.3f}"}
+           "eye_at_max": "{:.3f}", "eye_loss": "{:.4f}", "area_um2": "{:.3f}"}
 
 
 def lef_area(lef_path, cell):

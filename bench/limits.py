@@ -25,7 +25,7 @@ Datasheet figures and the bench result they are compared with (figure_value()):
     max_rate_gbps, area_um2 -> area_um2 (from the LEF, set by datasheet.py), delay_vs_unit ->
     delay_ps / delay_ps of spec bias.unit_cell at the same corner (set by datasheet.py with
     delay_vs_unit(); a drive above one states delay_vs_unit_max = 1: no slower than the unit),
-    eye_stage -> eye_stage_at_max (the copy of the row where the eye settled at the max rate).
+    eye_loss -> eye_loss_at_max (what the eye loses a copy at the end of the row at the max rate).
 NOT_FROM_ONE_RUN lists the figures that one bench run cannot give (run_bench leaves them out).
 """
 import math
@@ -144,8 +144,8 @@ def spec_limit(figure):
 
 def figure_value(results, figure):
     """The value of a datasheet figure in a results.json dict (None when not there)."""
-    if figure == "eye_stage":
-        return results.get("eye_stage_at_max")
+    if figure == "eye_loss":
+        return results.get("eye_loss_at_max")
     if figure in ("delay_ps", "fo4_delay_ps"):
         d = results.get("delay_ps" if figure == "delay_ps" else "delay_fo4_ps")
         if not d or d.get("rise") is None or d.get("fall") is None:

@@ -43,21 +43,26 @@ Benches (each in its own folder under DIR):
            copy's outputs open): delay_fo4_ps, both methods.
   delay_edge/ delay/ again with the source's edge doubled: delay_source_edge, how much the DUT's
            delay moves with the source two copies up the row.
-  prbs_<rate>/  the row of delay/ driven by spec_bits() at one rate. Each stage's differential
-           output is sampled at bit centres after its latency, at phases from -UI/2 to +UI/2 in
-           steps of spec bench.tstep_ps; its eye is the best phase's min_k |v_diff| / swing_v
-           with every bit equal to what the stage must carry (stage_eyes). The eye has settled
-           at the first stage from which each stage is within spec bench.eye_settle_rel of the
-           one before it (eye_stage); the rate's eye is the smallest from there on. One stage:
-           the first copy's output (x_p1/x_n1) is decoded at bit centres + stage_latency_ps, raw
-           (1 when outp > outn), into DIR/bits_<rate>.txt (one bit a line) and compared with the
-           source bits at the stated polarity. A rate passes when the one-stage bits are right,
-           every stage's bits are right, the eye has settled within the row and it is >= spec
-           bench.eye_min_fraction.
-           The rates: spec bench.rate_lo_gbps first (the function check), then rate_steps
-           halvings of [rate_lo_gbps, rate_hi_gbps] (chain.bisect_rate; with --jobs 2 the first
-           midpoint runs beside rate_lo). max_rate_gbps is the highest rate that passed (0 when
-           rate_lo failed), eye_at_max and eye_stage_at_max its settled eye and where it settled.
+  prbs_<rate>/  spec_bits() at one rate from the source through a row of spec bench.rate_stages
+           copies and two more (the first loads the row's last copy as a copy inside the row is
+           loaded; the second loads it). Each copy's differential output is sampled at bit
+           centres after its latency (copies of the delay/ row: theirs; further copies: the one
+           before's plus the lag that maximises the cross-correlation of the two copies' outputs),
+           at phases from -UI/2 to +UI/2 in steps of spec bench.tstep_ps; its eye is the best
+           phase's min_k |v_diff| / swing_v with every bit equal to what the copy must carry
+           (stage_eyes). The rate's eye is the smallest over the row (eye); eye_loss is what the
+           eye loses a copy over the row's last spec bench.eye_tail_stages copies (their first
+           one's eye minus the last's, over eye_tail_stages). One stage: the first copy's output
+           (x_p1/x_n1) is decoded at bit centres + stage_latency_ps, raw (1 when outp > outn),
+           into DIR/bits_<rate>.txt (one bit a line) and compared with the source bits at the
+           stated polarity. A rate passes when the one-stage bits are right, every copy's bits
+           are right, the eye is >= spec bench.eye_min_fraction and eye_loss <= spec
+           bench.eye_loss_max (the loss has all but stopped).
+           The rates: spec bench.rate_lo_gbps first (the function check), then the bisection
+           of [row_rate_min_gbps, row_rate_hi_gbps] in rate_steps halvings (chain.bisect_rate; a rate
+           already run is not run again; with --jobs 2 two runs at a time). max_rate_gbps is the
+           highest rate that passed (0 when row_rate_min failed), eye_at_max and eye_loss_at_max its
+           eye and loss.
 
 Function check (bench/function): at rate_lo the one-stage bits must equal the source bits at
 the stated polarity; if not, `FAIL bench/function: ...` and exit 2. It is judged before anything
@@ -74,9 +79,9 @@ delay_edge/, bisection, independent checks or datasheet figures); results.json s
 "function-only" and datasheet.py refuses it.
 
 DIR/results.json: swing_v, swing_stage, tail_ua, power_uw, delay_ps {rise, fall, mean},
-delay_fo4_ps, stage_delays_ps, stage_latencies_ps, conditions (the source and the row),
-rates {<rate>: {eye, eye_stage, stage_eyes, bits_ok, stage_bits_ok, pass, ...}}, trials (the
-bisection's rates in order), max_rate_gbps, eye_at_max, eye_stage_at_max, function,
+delay_fo4_ps, stage_delays_ps, stage_latencies_ps, conditions (the source and the rows),
+rates {<rate>: {eye, eye_loss, stage_eyes, bits_ok, stage_bits_ok, pass, ...}}, trials (the
+bisection's rates in order), max_rate_gbps, eye_at_max, eye_loss_at_max, function,
 independent checks, run time per ngspice run (run_s).
 Exit: 0 when the function check and every independent check pass, 2 when one fails, 1 on an
 error; `nokit` without the kit. Datasheet figures are checked (datasheet.py, limits.py) but do
@@ -138,9 +143,15 @@ def node(tag, k, side):
 
 
 class Bench:
-    def __init__(self, netlist, cell, corner, out, fmt=None, polarity=None):
+    def __init__(self, netlist, cell, corner, out, fmt=None, polarity=None, rate_stages=None):
+        """rate_stages: the PRBS row's length (default spec bench.rate_stages; a test of a
+        longer row gives its own)."""
         self.s = spec.load()
         self.b = self.s["bench"]
+        self.rate_stages = int(rate_stages if rate_stages is not None else self.b["rate_stages"])
+        tail = int(self.b["eye_tail_stages"])
+        if not 1 <= tail < self.rate_stages:
+            raise ValueError(f"spec bench.eye_tail_stages {tail}: 1 .. rate_stages - 1 ({self.rate_stages - 1})")
         self.cell = cell
         self.corner_name = corner
         self.corner = spec.corner(corner)
@@ -291,7 +302,9 @@ class Bench:
                 "source_edge_ps": float(self.b["input_transition_ps"]), "source_edge": "20-80 % linear",
                 "fan_in": "one copy of the cell", "fan_out": "one copy (delay_fo4: four copies)",
                 "delay_stage": self.dut, "chain_stages": self.stages,
-                "delay_rate_gbps": float(self.b["rate_lo_gbps"]), "swing_stage": self.swing_stage}
+                "delay_rate_gbps": float(self.b["rate_lo_gbps"]), "swing_stage": self.swing_stage,
+                "rate_stages": self.rate_stages, "rate_load": "two copies in a row after the last",
+                "eye_tail_stages": int(self.b["eye_tail_stages"])}
 
     def tran_deck(self, title, run_dir, bits, rate, tstop_ps, stages, fanout=1, edge_ps=None):
         deck = self.header(title, run_dir) + [spice.KLU]
@@ -388,24 +401,51 @@ class Bench:
         _, (d2, _) = self.edges("delay_edge", self.stages, 1, 2.0 * e0)
         return {"delay_source_edge": {"edge_ps": [e0, 2.0 * e0], "delay_ps": [self.delay_ps, d2]}}
 
+    def take_levels(self, res):
+        """The levels, swing and latencies of an earlier full run of this cell and corner (its
+        results.json dict): what prbs_one() needs, without simulating the DC and delay rows
+        again (a row of another length at one rate, for a test)."""
+        for k in ("cell", "corner"):
+            want = self.cell if k == "cell" else self.corner_name
+            if res.get(k) != want:
+                raise ValueError(f"results of {res.get('cell')} {res.get('corner')}, not {self.cell} {self.corner_name}")
+        self.swing = float(res["swing_v"])
+        self.v_hi, self.v_lo = (float(x) for x in res["levels_hi_lo_v"])
+        self.latencies = [float(x) for x in res["stage_latencies_ps"]]
+        self.stage_latency = float(res["stage_latency_ps"])
+
     def prbs_one(self, rate):
         ui = 1000.0 / rate
         bits = prbs.spec_bits()
         d = self.out / f"prbs_{rate_tag(rate)}"
         d.mkdir(exist_ok=True)
+        n = self.rate_stages
         lats = [x or 0.0 for x in self.latencies]
-        tstop = len(bits) * ui + max(lats + [self.stage_latency or 0.0]) + ui
-        deck = self.tran_deck(f"PRBS7 at {rate:g} Gb/s", d, bits, rate, tstop, self.stages)
+        # past the delay row each copy takes about the delay row's last copy's delay: time enough
+        # for the row's last copy to carry every bit (the latencies are measured below)
+        d_last = max(lats[-1] - (lats[-2] if len(lats) > 1 else 0.0), 1.0)
+        reach = lats[-1] + 2.0 * d_last * max(0, n - len(lats))
+        tstop = len(bits) * ui + max(lats + [reach, self.stage_latency or 0.0]) + ui
+        # n copies, then one more copy in the row (loading the n-th as inside the row) and its load
+        deck = self.tran_deck(f"PRBS7 at {rate:g} Gb/s", d, bits, rate, tstop, n + 1)
         self._run(f"prbs_{rate_tag(rate)}", deck, d)
         w = self.read_tran(d)
         step = self.b["tstep_ps"]
         stage_eyes = []
-        for k in range(1, self.stages + 1):
+        lat = []
+        for k in range(1, n + 1):
+            if k <= len(lats):
+                lat.append(lats[k - 1])
+            else:   # the copy before's latency plus the lag of this copy's output behind its input
+                lat.append(lat[-1] + measure.xcorr_delay(w["t"], w[f"p{k - 1}"] - w[f"n{k - 1}"],
+                                                         self.pol * (w[f"p{k}"] - w[f"n{k}"]),
+                                                         step, 3.0 * d_last))
             want = chain.stage_bits(bits, self.pol, k)
-            e = measure.eye(w["t"], w[f"p{k}"] - w[f"n{k}"], want, ui, 0.0, lats[k - 1],
+            e = measure.eye(w["t"], w[f"p{k}"] - w[f"n{k}"], want, ui, 0.0, lat[k - 1],
                             self.swing, step)
             stage_eyes.append({"stage": k, "eye": e["best"]["eye"], "bits_ok": e["best"]["bits_ok"],
-                               "phase_ps": e["best"]["phase_ps"], "eye_centre": e["centre"]["eye"]})
+                               "phase_ps": e["best"]["phase_ps"], "eye_centre": e["centre"]["eye"],
+                               "latency_ps": lat[k - 1]})
         # one stage (the first copy, fed by the ideal source): raw bits at bit centres + its
         # latency, compared with the source at the stated polarity
         want1 = chain.stage_bits(bits, self.pol, 1)
@@ -419,18 +459,28 @@ class Bench:
         return rate, res, w
 
     def rates(self, jobs, function_only=False):
-        """rate_lo, then the bisection (chain.bisect_rate); only rate_lo when function_only."""
-        lo, hi = float(self.b["rate_lo_gbps"]), float(self.b["rate_hi_gbps"])
-        steps = 0 if function_only else int(self.b["rate_steps"])
+        """rate_lo (the function check), then the bisection of [row_rate_min, row_rate_hi]
+        (chain.bisect_rate), each rate run once; only rate_lo when function_only."""
+        lo = float(self.b["rate_lo_gbps"])
+        rmin, hi = float(self.b["row_rate_min_gbps"]), float(self.b["row_rate_hi_gbps"])
+        steps = int(self.b["rate_steps"])
         done = {}
 
         def run(rates):
+            new = [r for r in rates if r not in done]
             with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-                for r, res, w in ex.map(self.prbs_one, rates):
+                for r, res, w in ex.map(self.prbs_one, new):
                     done[r] = (res, w)
             return {r: done[r][0]["pass"] for r in rates}
 
-        max_rate, trials = chain.bisect_rate(run, lo, hi, steps, first_two=jobs > 1)
+        if function_only:
+            run([lo])
+            max_rate, trials = None, [(lo, done[lo][0]["pass"])]
+        else:
+            # rate_lo beside the bracket's bottom when two run at once
+            run([lo, rmin] if jobs > 1 and lo != rmin else [lo])
+            max_rate, trials = chain.bisect_rate(run, rmin, hi, steps)
+            trials = [(lo, done[lo][0]["pass"])] + [t for t in trials if t[0] != lo]
         per = {rate_tag(r): done[r][0] for r in sorted(done)}
         at = done.get(max_rate, ({}, None))[0]
         # cross-correlation delay of the DUT on rate_lo's waveforms (the third delay method),
@@ -441,9 +491,9 @@ class Bench:
                                                self.pol * (w0[f"p{k}"] - w0[f"n{k}"]),
                                                self.b["tstep_ps"], 1000.0 / lo)
         return {"rates": per, "trials": [{"rate_gbps": r, "pass": p} for r, p in trials],
-                "rate_resolution_gbps": chain.rate_grid(lo, hi, steps) if steps else None,
+                "rate_resolution_gbps": None if function_only else chain.rate_grid(rmin, hi, steps),
                 "max_rate_gbps": max_rate, "eye_at_max": at.get("eye"),
-                "eye_stage_at_max": at.get("eye_stage"),
+                "eye_loss_at_max": at.get("eye_loss"),
                 "delay_xcorr_ps": self.delay_xcorr, "delay_xcorr_rate_gbps": lo}
 
     # ---- checks -------------------------------------------------------------------------
@@ -458,17 +508,20 @@ class Bench:
 
 
 def rate_verdict(stage_eyes, one_stage_ok):
-    """One rate's verdict from its stages' eyes [{stage, eye, bits_ok}, ...] (stage 1 first) and
-    the one-stage bits check: {eye, eye_stage, settled, bits_ok, stage_eyes, stage_bits_ok, pass}.
-    The eye has settled at the first stage from which each stage is within spec
-    bench.eye_settle_rel of the one before (chain.settle()); the rate's eye is the smallest from
-    there on. It passes when the one-stage bits are right, every stage's bits are right, the eye
-    has settled within the row and it is >= spec bench.eye_min_fraction."""
-    rel = float(spec.load()["bench"]["eye_settle_rel"])
-    k_set, eye = chain.settle([s["eye"] for s in stage_eyes], rel)
+    """One rate's verdict from its copies' eyes [{stage, eye, bits_ok}, ...] (copy 1 first, as
+    many as the row has) and the one-stage bits check: {eye, eye_loss, stopped, bits_ok,
+    stage_eyes, stage_bits_ok, pass}. eye: the smallest over the row; eye_loss: the row's loss a
+    copy over its last spec bench.eye_tail_stages copies (chain.tail_loss); stopped: eye_loss <=
+    spec bench.eye_loss_max. It passes when the one-stage bits are right, every copy's bits are
+    right, the eye is >= spec bench.eye_min_fraction and the loss has stopped."""
+    b = spec.load()["bench"]
+    eyes = [s["eye"] for s in stage_eyes]
+    loss = chain.tail_loss(eyes, int(b["eye_tail_stages"]))
+    eye = min(eyes)
+    stopped = loss <= float(b["eye_loss_max"])
     bits_ok = all(s["bits_ok"] for s in stage_eyes)
-    ok = bool(one_stage_ok and bits_ok and k_set is not None and limits.spec_limit("eye").ok(eye))
-    return {"eye": eye, "eye_stage": k_set, "settled": k_set is not None, "bits_ok": bits_ok,
+    ok = bool(one_stage_ok and bits_ok and stopped and limits.spec_limit("eye").ok(eye))
+    return {"eye": eye, "eye_loss": loss, "stopped": stopped, "bits_ok": bits_ok,
             "stage_eyes": stage_eyes, "stage_bits_ok": bool(one_stage_ok), "pass": ok}
 
 
@@ -578,8 +631,8 @@ def summary(res):
     lines = [f"{res['cell']} {res['corner']} ({res['netlist_format']}, {res['mode']}, "
              f"{res['polarity']}): swing {res['swing_v']:.4f} V, tail {res['tail_ua']:.1f} uA, "
              f"power {res['power_uw']:.1f} uW (stage {res['swing_stage']} of the DC row), max rate "
-             f"{res['max_rate_gbps']:g} Gb/s (eye {res['eye_at_max']}, settled at stage "
-             f"{res['eye_stage_at_max']})",
+             f"{res['max_rate_gbps']} Gb/s (eye {res['eye_at_max']}, loss a copy at the row's end "
+             f"{res['eye_loss_at_max']})",
              f"  delay fan-out one (stage {res['conditions']['delay_stage']}): {ps(res['delay_ps'])}"]
     if "delay_fo4_ps" in res:
         lines.append(f"  delay fan-out four: {ps(res['delay_fo4_ps'])}")
@@ -591,10 +644,9 @@ def summary(res):
         r = rate_tag(tr["rate_gbps"])
         v = res["rates"][r]
         eyes = " ".join(f"{s['eye']:.3f}" for s in v["stage_eyes"])
-        eye = "none" if v["eye"] is None else f"{v['eye']:.3f}"
-        lines.append(f"  {r:>5} Gb/s: stage eyes {eyes}; settled at {v['eye_stage']} -> {eye}, "
-                     f"bits_ok {v['bits_ok']}, one stage bits_ok {v['stage_bits_ok']}, pass "
-                     f"{v['pass']}  {v['run_s']} s")
+        lines.append(f"  {r:>5} Gb/s: copy eyes {eyes}; smallest {v['eye']:.3f}, loss a copy at the end "
+                     f"{v['eye_loss']:.4f}, bits_ok {v['bits_ok']}, one stage bits_ok {v['stage_bits_ok']}, "
+                     f"pass {v['pass']}  {v['run_s']} s")
     for c in res.get("independent", []):
         lines.append(f"  {'ok  ' if c['ok'] else 'FAIL'} {c['what']}: {c['measured']:.4g} vs "
                      f"{c['reference']:.4g} (rel {c['value']:.3f} <= {c['limit']})")

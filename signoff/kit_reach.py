@@ -138,12 +138,15 @@ def spec_figures(result):
     return out
 
 
+HALF_DBU_UM = 0.001 / 2   # half the kit's database unit, um
+
+
 def compare(stated, result, tol=None):
     """Problems (list of str) between the spec's figures {'side': {layer: um}, 'line': {layer: um}}
     and a measure() result: every layer the kit's cells draw past a side (the VSS line) must be
     stated with the measured figure (within half a database unit), and no stated layer may be
     missing from the measurement."""
-    tol = 0.0005 if tol is None else tol
+    tol = HALF_DBU_UM if tol is None else tol
     got = spec_figures(result)
     recs = {_key(n): r for n, r in result["layers"].items() if n.endswith(".drawing")}
     problems = []

@@ -57,26 +57,33 @@ def bench():
     """How the datasheet's figures are measured, in the spec's numbers ([bench], [bias])."""
     b = spec.load()["bench"]
     s = spec.load()
-    lo, hi, n = b["rate_lo_gbps"], b["rate_hi_gbps"], b["rate_steps"]
-    grid = (hi - lo) / 2 ** n
+    lo, n = b["rate_lo_gbps"], b["rate_steps"]
+    rmin, hi = b["row_rate_min_gbps"], b["row_rate_hi_gbps"]
+    grid = (hi - rmin) / 2 ** n
     ordinal = {2: "second", 3: "third", 4: "fourth", 5: "fifth"}.get(b["delay_stage"], f"#{b['delay_stage']}")
     return "\n".join([
         f"- swing, tail current and power: DC, at the copy of a row of {b['dc_stages']} (fed rail to "
         f"rail) from which the static swing changes by less than {100 * b['dc_settle_rel']:g} % a copy; "
         "power: VDD x that copy's supply current, static;",
         f"- delay (the worse edge) and fo4 (the same copy into four copies of itself): the {ordinal} "
-        "copy of the row, from its input's differential crossing to its output's; the source swings "
-        f"between the settled levels with {b['input_transition_ps']:g} ps 20-80 % linear edges, one bit "
+        f"copy of a row of {b['chain_stages']}, from its input's differential crossing to its output's; "
+        "the source swings between the settled levels with "
+        f"{b['input_transition_ps']:g} ps 20-80 % linear edges, one bit "
         f"each at {lo:g} Gb/s (`delay_source_edge` in each `results.json`: the same with the source's "
         "edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;",
         f"- max rate: PRBS7 from the spec's seed ({b['prbs_periods'] * b['prbs_bits']} bits after "
-        f"their own last {b['prbs_lead_bits']}) through {b['chain_stages']} copies and one more as "
-        "load, every bit of every copy decoded; a copy's eye is its smallest opening over the bits at "
-        "its best sampling phase, as a fraction of the static swing. The eye has settled at the first "
-        f"copy from which each copy's eye is within {100 * b['eye_settle_rel']:g} % of the one before "
-        "(eye_stage; eye_at_max: the smallest from there on); a rate passes when the eye has settled "
-        f"within the row at {b['eye_min_fraction']:g} or more. The rate is bisected: {lo:g} Gb/s "
-        f"first, then {n} halvings of [{lo:g}, {hi:g}] Gb/s, {grid:g} Gb/s apart;",
+        f"their own last {b['prbs_lead_bits']}) through a row of {b['rate_stages']} copies (two more "
+        "load the last), every bit of every copy decoded; a copy's eye is its smallest opening over "
+        "the bits at its best sampling phase, as a fraction of the static swing. Along a row the eye "
+        "closes copy by copy (each copy adds its pattern-dependent jitter to what it receives): at "
+        "low rates the loss dies out within the first copies, at higher ones it goes on, faster and "
+        "faster further down the row. A rate "
+        f"passes when every copy's eye is {b['eye_min_fraction']:g} or more (eye_at_max: the "
+        f"smallest) and over the row's last {b['eye_tail_stages']} copies the eye loses "
+        f"{b['eye_loss_max']:g} of the swing a copy or less (eye_loss): the loss has all but stopped, "
+        f"so a row n copies longer keeps about eye_at_max - n x eye_loss. The rate is bisected: "
+        f"{rmin:g} Gb/s first, then {n} halvings of [{rmin:g}, {hi:g}] Gb/s, {grid:g} Gb/s apart "
+        f"(and {lo:g} Gb/s, the function check);",
         f"- vbias from a diode-connected copy of {s['bias']['unit_cell']}'s tail device fed "
         f"{s['bias']['iref_ua']:g} uA, not counted in the power.",
     ])

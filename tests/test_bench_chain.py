@@ -1,12 +1,16 @@
 """The chain benches' decisions (bench/chain.py, run_bench.rate_verdict): where a figure has settled
-along a row of copies, the bits each stage must carry, the fixed-step bisection of the data rate,
-and one rate's verdict. No kit, no simulation: the stage eyes are given.
+along a row of copies, what the eye loses a copy at the end of a row, the bits each stage must
+carry, the fixed-step bisection of the data rate, and one rate's verdict. No kit, no simulation:
+the copies' eyes are given.
 
-Each limit one step past on each side: a stage's eye change just inside and just past spec
-bench.eye_settle_rel; the settled eye just at and just under spec bench.eye_min_fraction; one
-stage's bits wrong while the others are right; the one-stage (function) bits wrong alone.
-Must fail (the bench, its max_rate_gbps unmet): a cell whose settled eye falls under the spec's
-fraction one bisection step below its stated rate.
+Each limit one step past on each side: a DC copy's swing change just inside and just past spec
+bench.dc_settle_rel; the eye's loss a copy over the row's last spec bench.eye_tail_stages copies
+just at and just past spec bench.eye_loss_max; one copy's eye alone just at and just under spec
+bench.eye_min_fraction, for a copy at the row's start, middle and end; one copy's bits wrong
+while the others are right; the one-stage (function) bits wrong alone. The smallest eye and the
+tail's loss on unequal copies in both orders.
+Must fail (the bench, its max_rate_gbps unmet): a cell whose eye falls under the spec's fraction
+one bisection step below its stated rate.
 """
 import pathlib
 import sys
@@ -21,9 +25,10 @@ import pitail_spec as spec  # noqa: E402
 import run_bench  # noqa: E402
 
 B = spec.load()["bench"]
-REL = float(B["eye_settle_rel"])
 EYE_MIN = float(B["eye_min_fraction"])
-LO, HI, STEPS = float(B["rate_lo_gbps"]), float(B["rate_hi_gbps"]), int(B["rate_steps"])
+LOSS_MAX = float(B["eye_loss_max"])
+N, TAIL = int(B["rate_stages"]), int(B["eye_tail_stages"])
+LO, HI, STEPS = float(B["row_rate_min_gbps"]), float(B["row_rate_hi_gbps"]), int(B["rate_steps"])
 GRID = chain.rate_grid(LO, HI, STEPS)
 EPS = 1e-6
 
@@ -32,11 +37,12 @@ def eyes(values, wrong_stage=None):
     return [{"stage": k + 1, "eye": v, "bits_ok": k + 1 != wrong_stage} for k, v in enumerate(values)]
 
 
-def row_falling(last, loss):
-    """Five stages whose eye falls by `loss` (relative) per stage and ends at `last`."""
-    v = [last]
-    for _ in range(4):
-        v.insert(0, v[0] / (1.0 - loss))
+def row_losing(last, loss, early=0.0):
+    """A row of N copies whose eye loses `loss` a copy (absolute) over its last TAIL copies,
+    ending at `last`, and `early` a copy before them."""
+    v = [last + loss * (TAIL - j) for j in range(TAIL + 1)]          # copies N - TAIL .. N
+    while len(v) < N:
+        v.insert(0, v[0] + early)
     return v
 
 
@@ -56,6 +62,7 @@ class Settle(unittest.TestCase):
         self.assertEqual(chain.settle([0.8, 0.65, 0.49, 0.34, 0.19], 0.05), (None, None))
 
     def test_limit_one_step_each_side(self):
+        REL = 0.05
         base = 0.7
         inside = base * (1 - REL * (1 - EPS))
         past = base * (1 - REL * (1 + EPS))
@@ -139,41 +146,79 @@ class Bisection(unittest.TestCase):
             chain.rate_grid(10.0, 5.0, 3)
 
 
-class RateVerdict(unittest.TestCase):
-    def test_settled_and_open_passes(self):
-        v = run_bench.rate_verdict(eyes(row_falling(0.7, REL * 0.5)), True)
-        self.assertTrue(v["pass"], v)
-        self.assertEqual(v["eye_stage"], 2)
-        self.assertAlmostEqual(v["eye"], 0.7)
+class TailLoss(unittest.TestCase):
+    def test_loss_over_the_tail(self):
+        self.assertAlmostEqual(chain.tail_loss([0.9, 0.8, 0.7, 0.68, 0.66], 2), 0.02)
+        self.assertAlmostEqual(chain.tail_loss([0.9, 0.8, 0.7, 0.68, 0.66], 4), 0.06)
 
-    def test_settle_limit_each_side(self):
-        inside = run_bench.rate_verdict(eyes(row_falling(0.7, REL * (1 - EPS))), True)
-        past = run_bench.rate_verdict(eyes(row_falling(0.7, REL * (1 + EPS))), True)
+    def test_both_orders(self):
+        """Falling, the loss is positive; the same copies rising, it is the same size, negative:
+        first and last of the tail never change places."""
+        self.assertAlmostEqual(chain.tail_loss([0.8, 0.7, 0.6], 2), 0.1)
+        self.assertAlmostEqual(chain.tail_loss([0.6, 0.7, 0.8], 2), -0.1)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            chain.tail_loss([0.5, 0.5], 2)
+        with self.assertRaises(ValueError):
+            chain.tail_loss([0.5, 0.5], 0)
+
+
+class RateVerdict(unittest.TestCase):
+    def test_open_and_stopped_passes(self):
+        v = run_bench.rate_verdict(eyes([0.7] * N), True)
+        self.assertTrue(v["pass"], v)
+        self.assertTrue(v["stopped"])
+        self.assertAlmostEqual(v["eye"], 0.7)
+        self.assertAlmostEqual(v["eye_loss"], 0.0)
+
+    def test_loss_limit_each_side(self):
+        inside = run_bench.rate_verdict(eyes(row_losing(0.7, LOSS_MAX * (1 - EPS))), True)
+        past = run_bench.rate_verdict(eyes(row_losing(0.7, LOSS_MAX * (1 + EPS))), True)
         self.assertTrue(inside["pass"], inside)
         self.assertFalse(past["pass"], past)
-        self.assertFalse(past["settled"])
+        self.assertFalse(past["stopped"])
+        self.assertTrue(past["bits_ok"])
+        self.assertGreaterEqual(past["eye"], EYE_MIN)
 
-    def test_eye_limit_each_side(self):
-        at = run_bench.rate_verdict(eyes([0.8, EYE_MIN, EYE_MIN, EYE_MIN, EYE_MIN]), True)
-        under = run_bench.rate_verdict(eyes([0.8] + [EYE_MIN - EPS] * 4), True)
-        self.assertTrue(at["pass"], at)
-        self.assertFalse(under["pass"], under)
-        self.assertTrue(under["settled"])
+    def test_loss_before_the_tail_is_not_judged(self):
+        v = run_bench.rate_verdict(eyes(row_losing(0.7, 0.0, early=0.01)), True)
+        self.assertTrue(v["pass"], v)
+        self.assertAlmostEqual(v["eye"], 0.7)
+
+    def test_eye_limit_each_side_one_copy_alone(self):
+        """Every copy at the fraction passes; one copy alone just under it (at the row's start,
+        middle or end: the tail's loss stays far inside its limit) fails on the eye alone."""
+        va = run_bench.rate_verdict(eyes([EYE_MIN] * N), True)
+        self.assertTrue(va["pass"], va)
+        for k in (1, N // 2, N):
+            under = [EYE_MIN] * N
+            under[k - 1] = EYE_MIN - EPS
+            vu = run_bench.rate_verdict(eyes(under), True)
+            self.assertFalse(vu["pass"], (k, vu))
+            self.assertTrue(vu["stopped"] and vu["bits_ok"], (k, vu))
+            self.assertAlmostEqual(vu["eye"], EYE_MIN - EPS)
+
+    def test_smallest_eye_both_orders(self):
+        up = [0.6 + 0.01 * k for k in range(N)]
+        for row in (up, list(reversed(up))):
+            v = run_bench.rate_verdict(eyes(row), True)
+            self.assertAlmostEqual(v["eye"], 0.6)
 
     def test_one_stage_bits_wrong_alone(self):
-        for k in range(1, 6):
-            v = run_bench.rate_verdict(eyes([0.7] * 5, wrong_stage=k), True)
-            self.assertFalse(v["pass"], f"stage {k}'s bits wrong")
+        for k in range(1, N + 1):
+            v = run_bench.rate_verdict(eyes([0.7] * N, wrong_stage=k), True)
+            self.assertFalse(v["pass"], f"copy {k}'s bits wrong")
             self.assertFalse(v["bits_ok"])
 
     def test_function_bits_wrong_alone(self):
-        v = run_bench.rate_verdict(eyes([0.7] * 5), False)
+        v = run_bench.rate_verdict(eyes([0.7] * N), False)
         self.assertFalse(v["pass"])
         self.assertTrue(v["bits_ok"])
 
 
 class StatedRate(unittest.TestCase):
-    """A cell's eye, settled along the row, as a falling line in the data rate; the bisection
+    """A cell's eye, flat along the row, as a falling line in the data rate; the bisection
     and the verdict as the bench runs them; the datasheet's stated minimum rate checked."""
 
     CELL = spec.load()["bias"]["unit_cell"]
@@ -184,12 +229,12 @@ class StatedRate(unittest.TestCase):
         return lim[0]
 
     def measure(self, crossing):
-        """max_rate_gbps of a cell whose settled eye is EYE_MIN at `crossing` Gb/s."""
+        """max_rate_gbps of a cell whose eye is EYE_MIN at `crossing` Gb/s."""
         def run(rates):
             out = {}
             for r in rates:
                 e = EYE_MIN - 0.01 * (r - crossing)
-                out[r] = run_bench.rate_verdict(eyes([e * 1.01] + [e] * 4), True)["pass"]
+                out[r] = run_bench.rate_verdict(eyes([e * 1.01] + [e] * (N - 1)), True)["pass"]
             return out
         return chain.bisect_rate(run, LO, HI, STEPS)[0]
 
@@ -213,7 +258,7 @@ class StatedRate(unittest.TestCase):
             mx = self.measure(lim.lo - EPS)
             self.assertAlmostEqual(mx, lim.lo - GRID)
             self.assertFalse(limits.check_results({"max_rate_gbps": mx}, [lim])[0][2])
-            print(f"\nmust-fail {self.CELL} {corner}: settled eye under {EYE_MIN} from just below "
+            print(f"\nmust-fail {self.CELL} {corner}: eye under {EYE_MIN} from just below "
                   f"{lim.lo:g} Gb/s -> max rate {mx:g} (one step of {GRID:g} below), stated >= "
                   f"{lim.lo:g}: unmet (bench)")
 

@@ -3,10 +3,11 @@ read again: no simulation.
 
 - every cell and corner: the swing was read where the DC row settled (each copy from there on
   within spec bench.dc_settle_rel of the one before); the delay is the spec's delay_stage copy's;
-  every bisection run decoded every copy's bits and its verdict is run_bench.rate_verdict() of its
-  own stage eyes; the runs are the bisection's (rate_lo first, then the halvings, 1 + rate_steps
-  in all, or 1 when rate_lo failed) and max_rate_gbps is what chain.bisect_rate() gives on those
-  verdicts; the max rate's eye and stage are that run's;
+  every PRBS run's row holds spec bench.rate_stages copies and its verdict is
+  run_bench.rate_verdict() of its own copies' eyes; the runs are rate_lo (the function check) and
+  the bisection's (row_rate_min, then the halvings, 1 + rate_steps in all, or 1 when row_rate_min failed),
+  each once, and max_rate_gbps is what chain.bisect_rate() gives on those verdicts; the max
+  rate's eye and loss are that run's;
 - the swing the datasheet states is the one the Liberty is measured with: reports/datasheet.tsv's
   swing_v within spec limits.views_rel of VH - VL in views/<cell>_<corner>.lib (both are a copy's
   levels in a row of copies; the Liberty's are the fixed point of one copy's DC transfer);
@@ -90,14 +91,14 @@ class RowResults(unittest.TestCase):
                 self.assertEqual(r["conditions"]["source_edge_ps"], B["input_transition_ps"])
 
     def test_bisection_replayed(self):
-        lo, hi, steps = B["rate_lo_gbps"], B["rate_hi_gbps"], B["rate_steps"]
+        lo, hi, steps = B["row_rate_min_gbps"], B["row_rate_hi_gbps"], B["rate_steps"]
         for cell in cells():
             for corner in CORNERS:
                 r = results(cell, corner)
                 verdict = {}
                 for tr in r["trials"]:
                     got = r["rates"][run_bench.rate_tag(tr["rate_gbps"])]
-                    self.assertEqual(len(got["stage_eyes"]), B["chain_stages"])
+                    self.assertEqual(len(got["stage_eyes"]), B["rate_stages"])
                     again = run_bench.rate_verdict(got["stage_eyes"], got["stage_bits_ok"])
                     self.assertEqual(again["pass"], got["pass"], f"{cell} {corner} {tr}")
                     self.assertEqual(tr["pass"], got["pass"])
@@ -109,15 +110,20 @@ class RowResults(unittest.TestCase):
                     return {x: verdict[x] for x in rates}
 
                 mx, _ = chain.bisect_rate(run, lo, hi, steps)
-                self.assertEqual(sorted(order), sorted(verdict), f"{cell} {corner}: other rates run")
+                fn = B["rate_lo_gbps"]
+                self.assertEqual(r["trials"][0]["rate_gbps"], fn, f"{cell} {corner}: the function check first")
+                self.assertEqual(sorted(set(order) | {fn}), sorted(verdict), f"{cell} {corner}: other rates run")
+                self.assertEqual(len({tr["rate_gbps"] for tr in r["trials"]}), len(r["trials"]),
+                                 f"{cell} {corner}: a rate run twice")
                 self.assertEqual(r["max_rate_gbps"], mx, f"{cell} {corner}")
-                self.assertEqual(len(r["trials"]), 1 + steps if verdict[lo] else len(r["trials"]))
+                self.assertEqual(len(set(order)), 1 + steps if verdict[lo] else 1)
                 if mx > 0:
                     at = r["rates"][run_bench.rate_tag(mx)]
-                    self.assertTrue(at["bits_ok"] and at["stage_bits_ok"] and at["settled"])
+                    self.assertTrue(at["bits_ok"] and at["stage_bits_ok"] and at["stopped"])
                     self.assertEqual(r["eye_at_max"], at["eye"])
-                    self.assertEqual(r["eye_stage_at_max"], at["eye_stage"])
+                    self.assertEqual(r["eye_loss_at_max"], at["eye_loss"])
                     self.assertGreaterEqual(at["eye"], B["eye_min_fraction"])
+                    self.assertLessEqual(at["eye_loss"], B["eye_loss_max"])
 
     def test_datasheet_swing_is_the_liberty_swing(self):
         ds = datasheet_swing()

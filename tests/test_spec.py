@@ -797,7 +797,7 @@ class CornerRcPairs(unittest.TestCase):
 
 # ----------------------------------------------------------------------------------- limits
 
-BENCH_LIMITS = ("eye_min_fraction", "eye_settle_rel", "dc_settle_rel")
+BENCH_LIMITS = ("eye_min_fraction", "eye_loss_max", "dc_settle_rel")
 TOL_WORDS = frozenset({"rel", "tol", "tolerance", "abs", "lim", "limit", "limits", "within",
                        "err", "error", "margin", "eye", "thr", "threshold"})
 
@@ -962,7 +962,7 @@ class LimitsReadFromSpec(unittest.TestCase):
         s["limits"]["views_rel_ps"] = 0.3
         self.assertEqual(unread_limits(s, code_keys()), ["limits.views_rel_ps"])
         self.assertEqual(unread_limits(SPEC, code_keys() - {"resim_rel"}), ["limits.resim_rel"])
-        self.assertEqual(unread_limits(SPEC, code_keys() - {"eye_settle_rel"}), ["bench.eye_settle_rel"])
+        self.assertEqual(unread_limits(SPEC, code_keys() - {"eye_loss_max"}), ["bench.eye_loss_max"])
 
 
 class ValuesWrittenOut(unittest.TestCase):

@@ -67,9 +67,13 @@ per input state: VDD x the cell's supply current), which OpenSTA's `report_power
 Measured after extraction (`reports/datasheet.tsv`), where a user uses the cell: in a row of
 copies of itself, each driven by one copy (fan-in one) and loading it with its own inputs
 (fan-out one), fed by an ideal differential source (`bench/run_bench.py`; the numbers are
-`spec/pitail.toml` `[bench]`'s). Along a row the eye closes copy by copy at higher rates (each
-copy's pattern-dependent jitter adds to what it receives), so the rate that holds in a row is
-well below what one copy after an ideal source reaches.
+`spec/pitail.toml` `[bench]`'s). Along a row the eye closes copy by copy (each copy adds its
+pattern-dependent jitter to what it receives). At low rates the loss dies out within the first
+copies; at higher ones it goes on down the row, faster once the eye has lost some of its opening,
+until bits are lost (every PRBS run's copy eyes are in its `results.json`). So the stated max
+rate is the one at which a row of copies has all but stopped losing eye (below): well below what
+one copy after an ideal source, or a short row, reaches. `tests/test_row_length.py` runs the unit
+cell at typ at its stated rate through a row twice the bench's.
 
 <!-- bench: generated from spec/pitail.toml by signoff/readme_template.py -->
 - swing, tail current and power: DC, at the copy of a row of 10 (fed rail to rail) from which the static swing changes by less than 0.2 % a copy; power: VDD x that copy's supply current, static;
