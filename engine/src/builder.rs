@@ -29,21 +29,6 @@ use crate::shape::{Label, Shape};
 use crate::spec::Spec;
 use crate::tech::{Tech, M1, M2, M3};
 
-/// Planted faults, for the gates' own tests.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Fault {
-    None,
-    /// the tail net is left unrouted: pair sources float from the tail drain
-    CutTail,
-    /// the bias rail one track above where the spec puts it
-    BiasOffTrack,
-    /// the template v1 rails: VDD on the top edge (joined to the middle VDD rail), no tie there
-    OldRails,
-    /// the outputs crossed: the last true/complement pair of output pins exchanges its labels
-    /// and LEF pins (outp named on the stripe the recipe's outn drives): the cell inverts
-    CrossOutputs,
-}
-
 /// A kit MOS seen through its measured shapes: `ng` fingers, `ng + 1` S/D columns (S at even
 /// index, D at odd), the centre column `ng / 2` its anchor.
 struct Mos<'a> {
@@ -612,14 +597,14 @@ fn frame(spec: &Spec, t: &Tech) -> Result<Frame, String> {
     })
 }
 
-pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Result<Cell, String> {
+pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, String> {
     let t = Tech::new(spec, kit)?;
     let tp = &spec.template;
     let g5 = t.grid;
     let f = frame(spec, &t)?;
     let (height, rail_w, cnt) = (f.height, um(tp.rails.width), f.cnt);
     let (x_pitch, x_off) = (f.x_pitch, f.x_off);
-    let (vdd_y, w1) = (f.vdd_y, f.w1);
+    let vdd_y = f.vdd_y;
 
     // ---- the levels, bottom to top
     let mut d = Draw::default();
@@ -708,10 +693,7 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
     let mut pins = Vec::new();
     let mut labels = Vec::new();
     let rail = |y: Nm| Rect::new(0, y - f.rail_h, width, y - f.rail_h + rail_w);
-    let mut rail_nets: Vec<(&str, Nm)> = vec![("VSS", 0), ("VDD", vdd_y), ("VSS", height)];
-    if fault == Fault::OldRails {
-        rail_nets[2].0 = "VDD";
-    }
+    let rail_nets: Vec<(&str, Nm)> = vec![("VSS", 0), ("VDD", vdd_y), ("VSS", height)];
     for &(net, y) in &rail_nets {
         let use_ = if net == "VSS" { "GROUND" } else { "POWER" };
         shapes.push(Shape::new(M1, rail(y), Some(net)));
@@ -730,16 +712,8 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
             shapes.push(Shape::new("Cont.drawing", Rect::centered(site / 2 + i * site, y, cnt, cnt), Some("VSS")));
         }
     }
-    if fault == Fault::OldRails {
-        for s in [-1i64, 1] {
-            let x = axis + s * (axis - side_margin(spec, &t, M1) - w1 / 2);
-            shapes.push(Shape::new(M1, Rect::centered(x, (vdd_y + height) / 2, w1, height - vdd_y), Some("VDD")));
-        }
-    }
-    let j_bias = tp.bias.track;
-    let bias_track = if fault == Fault::BiasOffTrack { j_bias + 1 } else { j_bias };
     let bw = um(tp.bias.width);
-    let by = f.track_y(bias_track);
+    let by = f.track_y(tp.bias.track);
     let bias_rect = Rect::new(0, by - bw / 2, width, by - bw / 2 + bw);
     shapes.push(Shape::new(M3, bias_rect, Some(&tp.bias.net)));
     pins.push(Pin { name: tp.bias.net.clone(), direction: "INPUT".into(), use_: "ANALOG".into(), layer: M3.into(), rect: bias_rect });
@@ -815,14 +789,11 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
             }
         }
         fixed.extend(keepout);
-        // the tail's drain net, cut by the planted fault
-        let tail_net: Option<String> = plan.insts.iter().find(|i| i.kind == PrimKind::Tail).map(|i| i.net("d").to_string());
         // the recipe's order first; a net that finds no route moves to the front and the whole
         // cell is routed again, at most once per net (a count, not a time)
         let mut order: Vec<(String, Option<String>)> = plan
             .symmetric
             .iter()
-            .filter(|n| !(fault == Fault::CutTail && Some(*n) == tail_net.as_ref()))
             .map(|n| (n.clone(), None))
             .chain(plan.partners.iter().map(|(a, b)| (a.clone(), Some(b.clone()))))
             .collect();
@@ -878,16 +849,6 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
             cands.sort_by_key(|r| (r.x0, r.y0));
             let r = *cands.first().ok_or_else(|| format!("net {net} has no Metal1 terminal to label"))?;
             pins.push(Pin { name: net.clone(), direction: "INOUT".into(), use_: "SIGNAL".into(), layer: M1.into(), rect: r });
-        }
-    }
-
-    if fault == Fault::CrossOutputs {
-        let (a, b) = plan.partners.iter().rev()
-            .find(|(a, b)| pins.iter().any(|p| &p.name == a && p.direction == "OUTPUT") && pins.iter().any(|p| &p.name == b))
-            .cloned()
-            .ok_or("fault cross-outputs: the recipe has no output partner pins")?;
-        for pin in pins.iter_mut() {
-            pin.name = if pin.name == a { b.clone() } else if pin.name == b { a.clone() } else { pin.name.clone() };
         }
     }
 

@@ -1,7 +1,5 @@
 //! A chain of abutted cells: stage k's outp/outn drive stage k+1's inp/inn, routed by the same
-//! grid router over the stages' own shapes. The planted fault `swap` crosses the pair into one
-//! stage (its inp/inn swapped): the chain's output then inverts, and LVS against the
-//! hand-written chain netlist must say so.
+//! grid router over the stages' own shapes.
 
 use crate::cell::{Cell, Instance, Pin};
 use crate::geom::{um, Nm, Rect};
@@ -11,14 +9,9 @@ use crate::shape::{Label, Shape};
 use crate::spec::Spec;
 use crate::tech::Tech;
 
-pub fn build(spec: &Spec, kit: &KitAbstracts, cell: &Cell, stages: usize, swap: Option<usize>, name: &str) -> Result<Cell, String> {
+pub fn build(spec: &Spec, kit: &KitAbstracts, cell: &Cell, stages: usize, name: &str) -> Result<Cell, String> {
     if stages < 2 {
         return Err("a chain has two stages or more".into());
-    }
-    if let Some(s) = swap {
-        if s < 2 || s > stages {
-            return Err(format!("--swap-stage {s}: stages 2..={stages} have a driven input pair"));
-        }
     }
     let t = Tech::new(spec, kit)?;
     let tp = &spec.template;
@@ -29,11 +22,8 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, cell: &Cell, stages: usize, swap: 
         let last = k == stages;
         match pin {
             "inp" | "inn" if k == 1 => pin.to_string(),
-            "inp" | "inn" => {
-                let swapped = swap == Some(k);
-                let pol = if (pin == "inp") != swapped { "p" } else { "n" };
-                format!("n{}{}", k - 1, pol)
-            }
+            "inp" => format!("n{}p", k - 1),
+            "inn" => format!("n{}n", k - 1),
             "outp" | "outn" if last => pin.to_string(),
             "outp" => format!("n{k}p"),
             "outn" => format!("n{k}n"),

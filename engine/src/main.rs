@@ -5,10 +5,9 @@
 //!   pitail params  --spec S (--recipe R | --prim P)                  the PCell parameters (JSON)
 //!   pitail devices --spec S (--recipe R | --prim P) [--params F]     kit devices to measure (JSON)
 //!   pitail build   --spec S (--recipe R | --prim P) [--params F] --kit K --out DIR [--name N]
-//!                  [--fault cut-tail|bias-off-track|old-rails|cross-outputs]
 //!       writes DIR/<name>.gds (engine shapes), <name>.place.json (kit devices to instantiate),
 //!       <name>.lef, <name>.cell.json (everything, for the checks)
-//!   pitail chain   --spec S --recipe R [--params F] --kit K --stages N --out DIR [--swap-stage K]
+//!   pitail chain   --spec S --recipe R [--params F] --kit K --stages N --out DIR
 //!                  [--name N (the chain's)]
 //!   pitail fit     --spec S (--recipe R | --prim P) [--params F] [--count N]
 //!       the N (default 8) nearest size sets that pass every check made before building, nearest
@@ -17,9 +16,11 @@
 //!       refusal's `take ...` is the first. A caller that can build (the PCell library) builds them
 //!       in turn and offers the first that builds.
 //!
-//! A refused parameter set exits 2 with the reason on stderr and writes nothing.
+//! A refused parameter set exits 2 with the reason on stderr and writes nothing. So does a command
+//! line with an option its command does not take (named, with the ones it takes), an option given
+//! twice or one without its value.
 
-use pitail::builder::{self, Fault};
+use pitail::builder;
 use pitail::kit::{DeviceRequest, KitAbstracts};
 use pitail::params::{load_overrides, Decl};
 use pitail::prim::PrimKind;
@@ -35,6 +36,43 @@ fn arg(args: &[String], name: &str) -> Option<String> {
 
 fn need(args: &[String], name: &str) -> Result<String, String> {
     arg(args, name).ok_or_else(|| format!("missing {name}"))
+}
+
+/// The options each command takes (every one with a value).
+fn options(cmd: &str) -> &'static [&'static str] {
+    match cmd {
+        "params" => &["--spec", "--recipe", "--prim"],
+        "devices" => &["--spec", "--recipe", "--prim", "--params"],
+        "build" => &["--spec", "--recipe", "--prim", "--params", "--kit", "--out", "--name"],
+        "chain" => &["--spec", "--recipe", "--params", "--kit", "--stages", "--out", "--name"],
+        "fit" => &["--spec", "--recipe", "--prim", "--params", "--count"],
+        _ => &[],
+    }
+}
+
+/// Every argument after the command is one of its options followed by a value, each option once:
+/// anything else is refused by name before anything is read or written.
+fn check_options(cmd: &str, args: &[String]) -> Result<(), String> {
+    let known = options(cmd);
+    let mut seen: Vec<&str> = Vec::new();
+    let mut i = 2;
+    while i < args.len() {
+        let a = args[i].as_str();
+        if !known.contains(&a) {
+            let plain = a.len() <= 40 && a.chars().all(|c| c.is_ascii_alphanumeric() || c == '-' || c == '_');
+            let shown = if plain { a.to_string() } else { pitail::params::echo(a) };
+            return Err(format!("unknown option {shown} for `pitail {cmd}` (it takes {})", known.join(" ")));
+        }
+        if seen.contains(&a) {
+            return Err(format!("option {a} given twice"));
+        }
+        if i + 1 >= args.len() {
+            return Err(format!("option {a} needs a value"));
+        }
+        seen.push(a);
+        i += 2;
+    }
+    Ok(())
 }
 
 enum Source {
@@ -77,6 +115,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
     if !["params", "devices", "build", "chain", "fit"].contains(&cmd.as_str()) {
         return Err(usage.into());
     }
+    check_options(&cmd, &args)?;
     let spec = Spec::load(&PathBuf::from(need(&args, "--spec")?))?;
     let src = Source::from_args(&args)?;
     if cmd == "params" {
@@ -117,15 +156,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
         "build" => {
             let kit = KitAbstracts::load(&PathBuf::from(need(&args, "--kit")?))?;
             let out = PathBuf::from(need(&args, "--out")?);
-            let fault = match arg(&args, "--fault").as_deref() {
-                None | Some("none") => Fault::None,
-                Some("cut-tail") => Fault::CutTail,
-                Some("bias-off-track") => Fault::BiasOffTrack,
-                Some("old-rails") => Fault::OldRails,
-                Some("cross-outputs") => Fault::CrossOutputs,
-                Some(f) => return Err(format!("unknown fault {f}")),
-            };
-            let cell = builder::build(&spec, &kit, &plan, fault)?;
+            let cell = builder::build(&spec, &kit, &plan)?;
             write_cell(&cell, &kit, &out)
         }
         "chain" => {
@@ -133,11 +164,10 @@ fn run(args: Vec<String>) -> Result<(), String> {
             let kit = KitAbstracts::load(&PathBuf::from(need(&args, "--kit")?))?;
             let out = PathBuf::from(need(&args, "--out")?);
             let stages: usize = need(&args, "--stages")?.parse().map_err(|_| "--stages: a number")?;
-            let swap: Option<usize> = arg(&args, "--swap-stage").map(|s| s.parse().unwrap_or(0));
             let cellname = plan.name.clone();
             let name = arg(&args, "--name").unwrap_or_else(|| format!("{cellname}_chain{stages}"));
-            let cell = builder::build(&spec, &kit, &plan, Fault::None)?;
-            let chain = pitail::chain::build(&spec, &kit, &cell, stages, swap, &name)?;
+            let cell = builder::build(&spec, &kit, &plan)?;
+            let chain = pitail::chain::build(&spec, &kit, &cell, stages, &name)?;
             write_cell(&chain, &kit, &out)
         }
         _ => Err(usage.into()),
@@ -169,5 +199,26 @@ fn main() -> ExitCode {
             eprintln!("pitail: {e}");
             ExitCode::from(2)
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::check_options;
+
+    fn args(v: &[&str]) -> Vec<String> {
+        std::iter::once("pitail").chain(v.iter().copied()).map(String::from).collect()
+    }
+
+    #[test]
+    fn each_command_takes_its_own_options_only() {
+        assert!(check_options("build", &args(&["build", "--spec", "s", "--recipe", "r", "--kit", "k", "--out", "o"])).is_ok());
+        for (cmd, bad) in [("build", "--fault"), ("chain", "--swap-stage"), ("params", "--params"), ("chain", "--prim"), ("build", "-x")] {
+            let e = check_options(cmd, &args(&[cmd, "--spec", "s", bad, "v"])).unwrap_err();
+            assert!(e.starts_with(&format!("unknown option {bad} for `pitail {cmd}`")), "{e}");
+        }
+        assert!(check_options("build", &args(&["build", "--spec", "s", "--spec", "t"])).unwrap_err().contains("twice"));
+        assert!(check_options("build", &args(&["build", "--spec"])).unwrap_err().contains("needs a value"));
+        assert!(check_options("build", &args(&["build", "stray"])).unwrap_err().contains("unknown option stray"));
     }
 }

@@ -1,6 +1,6 @@
 //! The CML buffer from its recipe, the spec and the committed kit measurement (no kit needed).
 
-use pitail::builder::{self, Fault};
+use pitail::builder;
 use pitail::cell::Cell;
 use pitail::geom::Rect;
 use pitail::kit::KitAbstracts;
@@ -28,13 +28,13 @@ fn plan_with(over: &str) -> Result<Plan, String> {
     r.plan(&s, &parse_overrides(over)?)
 }
 
-fn build_with(over: &str, fault: Fault) -> Result<Cell, String> {
+fn build_with(over: &str) -> Result<Cell, String> {
     let (s, k, _) = inputs();
-    builder::build(&s, &k, &plan_with(over)?, fault)
+    builder::build(&s, &k, &plan_with(over)?)
 }
 
-fn build(fault: Fault) -> Cell {
-    build_with("", fault).unwrap()
+fn build() -> Cell {
+    build_with("").unwrap()
 }
 
 fn mirrored(cell: &Cell, net: &str) -> Vec<(String, Rect)> {
@@ -53,7 +53,7 @@ fn plain(cell: &Cell, net: &str) -> Vec<(String, Rect)> {
 
 #[test]
 fn true_and_complement_are_mirror_images() {
-    let c = build(Fault::None);
+    let c = build();
     assert_eq!(c.partners, vec![("inp".to_string(), "inn".to_string()), ("outn".to_string(), "outp".to_string())]);
     for (a, b) in &c.partners {
         let ma = mirrored(&c, a);
@@ -72,8 +72,8 @@ fn true_and_complement_are_mirror_images() {
 #[test]
 fn same_input_same_bytes() {
     let (_, k, _) = inputs();
-    let a = build(Fault::None);
-    let b = build(Fault::None);
+    let a = build();
+    let b = build();
     let dir = std::env::temp_dir().join(format!("pitail_det_{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     pitail::gds::write(&[&a], &k, "a", &dir.join("a.gds")).unwrap();
@@ -88,7 +88,7 @@ fn same_input_same_bytes() {
 
 #[test]
 fn lef_matches_golden() {
-    let c = build(Fault::None);
+    let c = build();
     let lef = pitail::lef::to_string(&c).unwrap();
     let golden = root().join("engine/tests/golden/cml_buf_x1.lef");
     if std::env::var("PITAIL_BLESS").is_ok() {
@@ -102,7 +102,7 @@ fn lef_matches_golden() {
 
 #[test]
 fn every_shape_on_the_manufacturing_grid_and_inside() {
-    let c = build(Fault::None);
+    let c = build();
     for s in c.shapes.iter().chain(c.device_shapes.iter()) {
         let r = s.rect;
         for v in [r.x0, r.y0, r.x1, r.y1] {
@@ -130,7 +130,7 @@ fn every_shape_on_the_manufacturing_grid_and_inside() {
 
 #[test]
 fn rails_follow_the_kit_rows() {
-    let c = build(Fault::None);
+    let c = build();
     assert_eq!(c.height, 7560);
     let rail = |net: &str| -> Vec<i64> {
         let mut v: Vec<i64> = c.pins.iter().filter(|p| p.name == net).map(|p| p.rect.cy()).collect();
@@ -147,15 +147,11 @@ fn rails_follow_the_kit_rows() {
         let n = c.shapes.iter().filter(|s| s.layer == "Cont.drawing" && s.rect.cy() == y).count() as i64;
         assert_eq!(n, if y == 3780 { 0 } else { c.width / 480 }, "contacts on y={y}");
     }
-    // the planted fault: VDD on the top edge, as template v1 had it
-    let old = build(Fault::OldRails);
-    assert!(old.pins.iter().any(|p| p.name == "VDD" && p.rect.cy() == 7560));
-    assert!(!old.shapes.iter().any(|s| s.layer == "Cont.drawing" && s.rect.cy() == 7560));
 }
 
 #[test]
 fn obs_covers_the_cell_but_the_pins() {
-    let c = build(Fault::None);
+    let c = build();
     for l in ["Metal1.drawing", "Metal2.drawing", "Metal3.drawing"] {
         let obs: Vec<Rect> = c.obs.iter().filter(|s| s.layer == l).map(|s| s.rect).collect();
         assert!(!obs.is_empty(), "no OBS on {l}");
@@ -182,16 +178,13 @@ fn obs_covers_the_cell_but_the_pins() {
 
 #[test]
 fn every_net_is_connected() {
-    let c = build(Fault::None);
+    let c = build();
     for net in ["inp", "inn", "outp", "outn", "tail", "vbias", "VDD"] {
         assert_eq!(components(&c, net), 1, "net {net} is not one piece");
     }
     // VSS: one piece per VSS line, joined by the tie strips through the substrate (and in a block
     // by the rows' rails)
     assert_eq!(components(&c, "VSS"), 2);
-    // the planted cut leaves the tail in pieces
-    let cut = build(Fault::CutTail);
-    assert!(components(&cut, "tail") > 1);
 }
 
 /// Conducting pieces of a net: shapes joined where they touch on one layer or meet through a via.
@@ -220,7 +213,7 @@ fn components(c: &Cell, net: &str) -> usize {
 #[test]
 fn bad_parameters_are_refused_with_a_reason() {
     let refused = |over: &str, words: &[&str]| {
-        let e = build_with(over, Fault::None).unwrap_err();
+        let e = build_with(over).unwrap_err();
         for w in words {
             assert!(e.contains(w), "{over:?}: {e:?} does not say {w:?}");
         }
@@ -249,40 +242,18 @@ fn recipe_sizes_reach_the_kit_in_canonical_strings() {
 }
 
 #[test]
-fn bias_rail_fault_moves_the_rail_only() {
-    let good = build(Fault::None);
-    let bad = build(Fault::BiasOffTrack);
-    let rail = |c: &Cell| c.pins.iter().find(|p| p.name == "vbias").unwrap().rect;
-    assert_eq!(rail(&bad).y0 - rail(&good).y0, 420);
-}
-
-#[test]
-fn chain_swap_crosses_one_stage() {
+fn chain_drives_each_stage_straight() {
     let (s, k, _) = inputs();
-    let cell = build(Fault::None);
-    let straight = pitail::chain::build(&s, &k, &cell, 2, None, "c").unwrap();
-    let crossed = pitail::chain::build(&s, &k, &cell, 2, Some(2), "c").unwrap();
+    let cell = build();
+    let chain = pitail::chain::build(&s, &k, &cell, 2, "c").unwrap();
     let inst_pin = |c: &Cell, net: &str| -> Vec<Rect> {
         c.device_shapes.iter().filter(|s| s.net.as_deref() == Some(net) && s.layer == "Metal2.pin").map(|s| s.rect).collect()
     };
-    // n1p reaches stage 2's inp stripe straight, its inn stripe when crossed
+    // stage 1's outp (n1p) reaches stage 2's inp stripe, its outn (n1n) stage 2's inn
     let x_inp2 = cell.width + cell.pins.iter().find(|p| p.name == "inp").unwrap().rect.cx();
     let x_inn2 = cell.width + cell.pins.iter().find(|p| p.name == "inn").unwrap().rect.cx();
-    assert!(inst_pin(&straight, "n1p").iter().any(|r| r.cx() == x_inp2));
-    assert!(inst_pin(&crossed, "n1p").iter().any(|r| r.cx() == x_inn2));
-    assert!(pitail::chain::build(&s, &k, &cell, 2, Some(1), "c").is_err());
-}
-
-#[test]
-fn cross_outputs_fault_exchanges_the_output_pins_only() {
-    let good = build(Fault::None);
-    let bad = build(Fault::CrossOutputs);
-    let pin = |c: &Cell, n: &str| c.pins.iter().find(|p| p.name == n).map(|p| p.rect).unwrap();
-    assert_eq!(pin(&bad, "outp"), pin(&good, "outn"));
-    assert_eq!(pin(&bad, "outn"), pin(&good, "outp"));
-    for n in ["inp", "inn", "vbias", "VDD", "VSS"] {
-        assert_eq!(pin(&bad, n), pin(&good, n), "{n} moved");
-    }
-    assert_eq!(bad.shapes.iter().filter(|s| !s.layer.ends_with(".pin")).count(),
-               good.shapes.iter().filter(|s| !s.layer.ends_with(".pin")).count());
+    assert!(inst_pin(&chain, "n1p").iter().any(|r| r.cx() == x_inp2));
+    assert!(inst_pin(&chain, "n1n").iter().any(|r| r.cx() == x_inn2));
+    assert!(!inst_pin(&chain, "n1p").iter().any(|r| r.cx() == x_inn2));
+    assert!(pitail::chain::build(&s, &k, &cell, 1, "c").is_err());
 }

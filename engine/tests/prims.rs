@@ -1,7 +1,7 @@
 //! The primitives alone and the buffer recipe beyond its defaults, from the committed kit
 //! measurements (tests/fixtures/kit_abstracts.json and kit_abstracts_more.json; no kit needed).
 
-use pitail::builder::{self, Fault};
+use pitail::builder;
 use pitail::cell::Cell;
 use pitail::kit::KitAbstracts;
 use pitail::params::parse_overrides;
@@ -28,14 +28,14 @@ fn kit() -> KitAbstracts {
 fn prim(kind: PrimKind, over: &str) -> Result<Cell, String> {
     let s = spec();
     let plan = prim_plan(&s, kind, &parse_overrides(over)?)?;
-    builder::build(&s, &kit(), &plan, Fault::None)
+    builder::build(&s, &kit(), &plan)
 }
 
 fn buf(over: &str) -> Result<Cell, String> {
     let s = spec();
     let r = Recipe::load(&root().join("cells/cml_buf_x1/recipe.toml")).unwrap();
     let plan = r.plan(&s, &parse_overrides(over)?)?;
-    builder::build(&s, &kit(), &plan, Fault::None)
+    builder::build(&s, &kit(), &plan)
 }
 
 /// A net's conducting shapes (pin markers of a primitive alone sit on one terminal only).
@@ -245,7 +245,7 @@ fn every_recipe_builds_mirrored_and_equals_its_view() {
             continue;
         }
         let r = Recipe::load(&recipe).unwrap();
-        let c = builder::build(&s, &kit(), &r.plan(&s, &parse_overrides("").unwrap()).unwrap(), Fault::None)
+        let c = builder::build(&s, &kit(), &r.plan(&s, &parse_overrides("").unwrap()).unwrap())
             .unwrap_or_else(|e| panic!("{}: {e}", recipe.display()));
         check_symmetry(&c);
         assert!(c.partners.iter().all(|(a, _)| !plain(&c, a).is_empty()), "{}: a partner net has no shapes", c.name);
