@@ -1,7 +1,7 @@
 """Build one Pitail cell (a recipe cell or a primitive) into GDS and LEF with the PCell library.
 
     klayout -zz -r pcell/build_cell.py -rd cell=cml_buf_x1 -rd out=build/cells/cml_buf_x1
-        [-rd params=OVERRIDES.toml] [-rd fault=cut-tail|bias-off-track|old-rails|cross-outputs]
+        [-rd params=OVERRIDES.toml]
 
 cell: a recipe's name (cells/<cell>/recipe.toml) or a primitive (diff_pair, load_pair, tail,
 tap_strip). params: a TOML of string overrides, handed to the engine as it is (missing keys take
@@ -9,11 +9,13 @@ the defaults). The work happens in a temporary folder; on success OUT gets <name
 <name>: the engine's shapes plus the kit devices as sub-cells; no timestamps, so the same
 parameters give the same bytes), <name>.lef, <name>.cell.json and kit_abstracts.json. On any
 refusal or failure nothing at all is written and the exit code is 1, with the engine's or the
-kit's message. Run it with KLAYOUT_PATH at the kit's klayout folder. With no TMPDIR (or the
+kit's message; so is it for any other -rd name (`unknown key ...`, with the ones taken), before
+anything is read. Run it with KLAYOUT_PATH at the kit's klayout folder. With no TMPDIR (or the
 system's /tmp) it takes a temp folder of its own under /tmp, removed at exit (kitdev.private_tempdir):
 the kit's library loader writes fixed-name files into the temp folder, and builds started together
 must not share them.
 """
+_AT_START = list(globals())  # the -rd names (and KLayout's own), for pitail_lib.check_rd
 import pathlib
 import shutil
 import sys
@@ -30,20 +32,24 @@ def _arg(name):
     return v if v not in (None, "") else None
 
 
+KEYS = ("cell", "out", "params")
+
+
 def main():
+    pitail_lib.check_rd("build_cell.py", KEYS, _AT_START)
     pitail_lib.kitdev.private_tempdir()  # first: everything below writes temporary files
     cell, out = _arg("cell"), _arg("out")
     if cell is None or out is None:
         raise pitail_lib.PitailError("usage: klayout -zz -r pcell/build_cell.py -rd cell=NAME -rd out=DIR "
-                                     "[-rd params=F.toml] [-rd fault=F]")
-    params, fault = _arg("params"), _arg("fault")
+                                     "[-rd params=F.toml]")
+    params = _arg("params")
     if params is not None and not pathlib.Path(params).is_file():
         raise pitail_lib.PitailError(f"no params file {params!r}")
     out = pathlib.Path(out).resolve()
     pitail_lib.kitdev.kit_library()  # no kit, or a kit that failed to load: say so before anything
     work = pathlib.Path(tempfile.mkdtemp(prefix="pitail_build_"))
     try:
-        res = pitail_lib.run_engine(cell, work, params_file=params, fault=fault, cached=False)
+        res = pitail_lib.run_engine(cell, work, params_file=params, cached=False)
         ly, _top = pitail_lib.build_layout(res)
         name = res["name"]
         gds = work / f"{name}.gds"

@@ -1,14 +1,15 @@
 """Build a chain of abutted cells (the engine routes stage to stage) into a GDS.
 
     klayout -zz -r pcell/build_chain.py -rd cell=cml_buf_x1 -rd cellgds=build/cells/cml_buf_x1/cml_buf_x1.gds
-        -rd stages=2 -rd out=DIR [-rd name=NAME] [-rd swap=K] [-rd params=OVERRIDES.toml]
+        -rd stages=2 -rd out=DIR [-rd name=NAME] [-rd params=OVERRIDES.toml]
 
 The cell is the recipe cells/<cell>/recipe.toml, built before (build_cell.py): its GDS and the
-kit_abstracts.json beside it. `swap=K` plants a fault: stage K's inp/inn are driven crossed, so
-the chain output inverts. The work happens in a temporary folder; on success OUT gets
-<name>.gds (default name <cell>_chain<stages>) with the built cell as a sub-cell; on failure
-nothing is written and the exit code is 1.
+kit_abstracts.json beside it. Stage k's outp/outn drive stage k+1's inp/inn. The work happens in
+a temporary folder; on success OUT gets <name>.gds (default name <cell>_chain<stages>) with the
+built cell as a sub-cell; on failure, or any other -rd name (`unknown key ...`), nothing is
+written and the exit code is 1.
 """
+_AT_START = list(globals())  # the -rd names (and KLayout's own), for pitail_lib.check_rd
 import json
 import pathlib
 import shutil
@@ -29,19 +30,23 @@ def _arg(name):
     return v if v not in (None, "") else None
 
 
+KEYS = ("cell", "cellgds", "stages", "out", "name", "params")
+
+
 def main():
+    pitail_lib.check_rd("build_chain.py", KEYS, _AT_START)
     pitail_lib.kitdev.private_tempdir()  # no TMPDIR: a temp folder of its own (see build_cell.py)
     cell, cellgds, out, stages = _arg("cell"), _arg("cellgds"), _arg("out"), _arg("stages")
     if None in (cell, cellgds, out, stages):
         raise pitail_lib.PitailError("usage: klayout -zz -r pcell/build_chain.py -rd cell=NAME -rd cellgds=G "
-                                     "-rd stages=N -rd out=DIR [-rd name=NAME] [-rd swap=K] [-rd params=F]")
+                                     "-rd stages=N -rd out=DIR [-rd name=NAME] [-rd params=F]")
     recipe = pitail_lib.spec.recipe_path(cell)
     if not recipe.is_file():
         raise pitail_lib.PitailError(f"no recipe {recipe}")
     cellgds, out = pathlib.Path(cellgds).resolve(), pathlib.Path(out).resolve()
     stages = str(int(stages))
     name = _arg("name") or f"{cell}_chain{stages}"
-    swap, params = _arg("swap"), _arg("params")
+    params = _arg("params")
     kitj = cellgds.parent / "kit_abstracts.json"
     if not kitj.is_file():
         raise pitail_lib.PitailError(f"no {kitj}: build the cell with pcell/build_cell.py first")
@@ -51,8 +56,6 @@ def main():
                 "--stages", stages, "--out", work, "--name", name]
         if params:
             args += ["--params", pathlib.Path(params).resolve()]
-        if swap:
-            args += ["--swap-stage", str(int(swap))]
         pitail_lib.call_engine(*args)
         place = json.loads((work / f"{name}.place.json").read_text())
         ly = pitail_lib.kitdev.new_layout()

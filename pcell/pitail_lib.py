@@ -42,6 +42,37 @@ class PitailError(RuntimeError):
     pass
 
 
+# names KLayout itself puts into a script's globals (besides Python's own __dunder__ names)
+_KLAYOUT_GLOBALS = {"pya"}
+
+
+def rd_keys(at_start=None):
+    """The names given with `-rd name=value` on KLayout's command line, in order.
+
+    Read from the process's command line (/proc/self/cmdline: KLayout keeps no argv for a
+    script); where that cannot be read, from at_start, the script's global names taken as its
+    first statement, less KLayout's own (`pya`, names starting with `_`)."""
+    try:
+        raw = pathlib.Path("/proc/self/cmdline").read_bytes()
+    except OSError:
+        raw = None
+    if raw is not None:
+        argv = [a.decode(errors="replace") for a in raw.split(b"\0")]
+        return [argv[i + 1].split("=", 1)[0] for i in range(len(argv) - 1) if argv[i] == "-rd"]
+    if at_start is None:
+        raise PitailError("the -rd names given cannot be read (no /proc/self/cmdline, no globals at start)")
+    return [k for k in at_start if not k.startswith("_") and k not in _KLAYOUT_GLOBALS]
+
+
+def check_rd(script, known, at_start=None):
+    """Refuse a `-rd` name that script does not take (named, with the ones it takes) before
+    anything is read or written: a misspelt or retired key never passes unseen."""
+    unknown = [k for k in rd_keys(at_start) if k not in known]
+    if unknown:
+        shown = [k if k.isidentifier() and len(k) <= spec.ECHO_CHARS else spec.echo(k) for k in unknown]
+        raise PitailError(f"unknown key {', '.join(shown)} (-rd): {script} takes -rd {', '.join(known)}")
+
+
 def engine_binary():
     exe = spec.engine_binary()
     if not exe.is_file():
@@ -148,7 +179,7 @@ def verified_fit(cell, message, given):
             f"fail to build (the nearest: {first_error})")
 
 
-def run_engine(cell, workdir, params_file=None, values=None, fault=None, name=None, cached=True, verify=True):
+def run_engine(cell, workdir, params_file=None, values=None, name=None, cached=True, verify=True):
     """`pitail devices`, measure the kit devices, `pitail build` into workdir.
 
     params_file goes to the engine as it is (the engine refuses non-strings, unknown keys, ...);
@@ -157,14 +188,14 @@ def run_engine(cell, workdir, params_file=None, values=None, fault=None, name=No
     hint is one that builds (verified_fit; verify=False: the engine's as it is).
     """
     try:
-        return _run_engine(cell, workdir, params_file, values, fault, name, cached)
+        return _run_engine(cell, workdir, params_file, values, name, cached)
     except PitailError as e:
         if not verify:
             raise
         raise PitailError(verified_fit(cell, str(e), _given(params_file, values))) from None
 
 
-def _run_engine(cell, workdir, params_file, values, fault, name, cached):
+def _run_engine(cell, workdir, params_file, values, name, cached):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     src = source_args(cell)
@@ -184,8 +215,6 @@ def _run_engine(cell, workdir, params_file, values, fault, name, cached):
     kfile.write_text(json.dumps(abstracts, indent=1, sort_keys=True) + "\n")
     out = workdir / "engine"
     args = ["build", "--spec", SPEC, *src, *pargs, "--kit", kfile, "--out", out]
-    if fault:
-        args += ["--fault", fault]
     if name:
         args += ["--name", name]
     call_engine(*args)

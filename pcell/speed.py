@@ -14,6 +14,7 @@ redraw_first  the same for cml_buf_x1 with sets whose kit device (the loads' rpp
               measured before: the first time a user asks for a new size.
 Columns: what, cell, median_ms, runs, aim_ms (engine 100, redraw 500), met.
 """
+_AT_START = list(globals())  # the -rd names (and KLayout's own), for pitail_lib.check_rd
 import json
 import pathlib
 import statistics
@@ -117,6 +118,7 @@ def bench_redraw(cell, work, first=False):
 
 
 def main():
+    pitail_lib.check_rd("speed.py", ("out",), _AT_START)
     pitail_lib.register()
     cells = ["cml_buf_x1"] + [c for c in pitail_lib.cell_names() if c != "cml_buf_x1"]
     work = pathlib.Path(tempfile.mkdtemp(prefix="pitail_speed_"))
