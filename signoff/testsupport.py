@@ -6,7 +6,8 @@ Subjects:
   header): a known-clean cell to prove each gate passes a good cell and fails a damaged one.
 - `cell_subject(name)`: a Pitail cell as the build writes it (build/cells/<name>/<name>.gds/.lef)
   with its hand-written CDL (cells/<name>/<name>.cdl).
-Gates are run as commands, exactly as signoff/signoff.mk runs them.
+Gates are run as commands, exactly as signoff/signoff.mk runs them; `damage(...)` runs the test tool
+tests/damage.py that writes damaged copies.
 """
 import os
 import pathlib
@@ -47,6 +48,15 @@ def fresh(path):
 def gate(script, *args, env=None):
     """Run signoff/<script> with args; return (returncode, output, closing PASS/FAIL line)."""
     p = subprocess.run([python(), str(SIGNOFF / script)] + [str(a) for a in args], cwd=ROOT,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env,
+                       stdin=subprocess.DEVNULL)
+    lines = [ln for ln in p.stdout.splitlines() if ln.startswith(("PASS ", "FAIL "))]
+    return p.returncode, p.stdout, (lines[-1] if lines else "")
+
+
+def damage(*args, env=None):
+    """Run the test tool tests/damage.py (damaged copies) with args; returned as gate() does."""
+    p = subprocess.run([python(), str(ROOT / "tests" / "damage.py")] + [str(a) for a in args], cwd=ROOT,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env,
                        stdin=subprocess.DEVNULL)
     lines = [ln for ln in p.stdout.splitlines() if ln.startswith(("PASS ", "FAIL "))]

@@ -152,7 +152,7 @@ def input_caps_ff(lib_text, cell):
             for p, c in liberty.pin_caps(liberty.cell(lib, cell)).items()}
 
 
-# ------------------------------------------------------------------ damaged copies (gate tests)
+# ------------------------------------------------------------------ Liberty text of a parsed tree
 
 def _q(s):
     return f'"{s}"' if re.search(r'[^\w.+-]', s) or s == "" else s
@@ -171,86 +171,3 @@ def dump(g, indent=0):
         out.append(dump(sub, indent + 1))
     out.append(f"{pad}}}")
     return "\n".join(out) + ("\n" if indent == 0 else "")
-
-
-def _timing(lib, cell, arc):
-    c = liberty.cell(lib, cell)
-    return liberty.arcs(c)[tuple(arc)]
-
-
-def _set_attr(g, name, value):
-    g.attrs = [(n, value if n == name else v) for n, v in g.attrs]
-
-
-def _table_values(tab_group):
-    i1, i2 = liberty.floats(tab_group.attr("index_1")), liberty.floats(tab_group.attr("index_2"))
-    v = liberty.floats(tab_group.attr("values"))
-    return [v[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
-
-
-def _put_values(tab_group, rows):
-    _set_attr(tab_group, "values", [", ".join(f"{x:.9f}" for x in row) for row in rows])
-
-
-def damage(text, cell, kind, arc=("inp", "outp"), table="cell_rise", factor=2.0, entry=None,
-           other="cell_fall", pin="inp"):
-    """A damaged copy of a Liberty text (for the gate tests):
-    scale       arc's table times factor (one entry (i, j) or all)
-    add_ps      arc's table plus factor ps (one entry or all)
-    swap_edges  arc's `table` and `other` exchanged (rise <-> fall)
-    swap_sense  arc's timing_sense positive <-> negative
-    swap_loads  arc's table: smallest- and largest-load columns exchanged
-    scale_cap   pin's capacitance, rise_ and fall_capacitance times factor
-    scale_power cell_leakage_power and every leakage_power value times factor
-    swap_power  the two leakage_power values exchanged (their whens stay)
-    scale_area  area times factor
-    """
-    lib = liberty.parse(text)
-    if kind in ("scale_power", "swap_power", "scale_area"):
-        c = liberty.cell(lib, cell)
-        leaks = c.find("leakage_power")
-        if kind == "scale_area":
-            _set_attr(c, "area", f"{float(c.attr('area')) * factor:.6f}")
-        elif kind == "scale_power":
-            _set_attr(c, "cell_leakage_power", f"{float(c.attr('cell_leakage_power')) * factor:.0f}")
-            for g in leaks:
-                _set_attr(g, "value", f"{float(g.attr('value')) * factor:.0f}")
-        else:
-            if len(leaks) != 2:
-                raise ValueError(f"damage: {len(leaks)} leakage_power groups, 2 expected")
-            v0, v1 = leaks[0].attr("value"), leaks[1].attr("value")
-            _set_attr(leaks[0], "value", v1)
-            _set_attr(leaks[1], "value", v0)
-        return dump(lib)
-    if kind == "scale_cap":
-        p = liberty.cell(lib, cell).one("pin", pin)
-        for n in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            if p.attr(n) is not None:
-                _set_attr(p, n, f"{float(p.attr(n)) * factor:.9f}")
-        return dump(lib)
-    t = _timing(lib, cell, arc)
-    if kind == "swap_sense":
-        s = t.attr("timing_sense")
-        _set_attr(t, "timing_sense", {"positive_unate": "negative_unate",
-                                      "negative_unate": "positive_unate"}[s])
-        return dump(lib)
-    g = t.one(table)
-    rows = _table_values(g)
-    if kind in ("scale", "add_ps"):
-        for i, row in enumerate(rows):
-            for j, x in enumerate(row):
-                if entry is None or tuple(entry) == (i, j):
-                    row[j] = x * factor if kind == "scale" else x + factor / liberty.PS_PER_UNIT
-        _put_values(g, rows)
-    elif kind == "swap_edges":
-        h = t.one(other)
-        rows_o = _table_values(h)
-        _put_values(g, rows_o)
-        _put_values(h, rows)
-    elif kind == "swap_loads":
-        for row in rows:
-            row[0], row[-1] = row[-1], row[0]
-        _put_values(g, rows)
-    else:
-        raise ValueError(f"damage: unknown kind {kind}")
-    return dump(lib)

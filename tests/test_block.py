@@ -587,8 +587,8 @@ class TimingCases(unittest.TestCase):
         libs = list(VIEWS["lib"])
         i = MASTERS.index(master)
         libs[i] = self.work / f"{master}_typ_scaled.lib"
-        sys.path.insert(0, str(ROOT / "signoff"))
-        import damage
+        sys.path.insert(0, str(ROOT / "tests"))
+        import damage  # tests/damage.py
         text, n = damage.scale_table(VIEWS["lib"][i].read_text(), pin, related, table, 1.2)
         libs[i].write_text(text)
         ok, out, line = self.timing("scaled", libs=libs)

@@ -5,7 +5,7 @@
   `make`) ran it with the limits: its table build/prims/prims.tsv is read;
 - the limit sets: every sized parameter `pitail params` states at its min and at its max;
 - must fail: a primitive CDL with a wrong size (LVS), a built diff_pair with a Metal1 spacing cut
-  (signoff/damage.py: DRC, alone and in the merged DRC run, where the item lands on that set only);
+  (tests/damage.py: DRC, alone and in the merged DRC run, where the item lands on that set only);
 - the refusal judge: a message naming no parameter, a file written, a leftover work folder fail it.
 Run: $PYTHON_EXE -m unittest tests.test_prims   (from the repo root)
 """
@@ -81,7 +81,7 @@ class MustFail(unittest.TestCase):
 
     def test_spacing_cut_fails_drc_alone_and_merged(self):
         dmg = DIR / "damaged" / "diff_pair.gds"
-        rc, out, line = ts.gate("damage.py", "--kind", "spacing", "--gds", DP, "--top", "diff_pair", "--out", dmg)
+        rc, out, line = ts.damage("--kind", "spacing", "--gds", DP, "--top", "diff_pair", "--out", dmg)
         self.assertEqual(rc, 0, out)
         rc, out, line = ts.gate("drc.py", "--gds", dmg, "--top", "diff_pair", "--out", DIR / "drc_damaged")
         self.assertEqual(rc, 1, out)

@@ -1,4 +1,5 @@
-"""Damaged copies go through the same gate command as the good cell, and fail at the right gate.
+"""Damaged copies (written by the test tool tests/damage.py) go through the same gate command as the
+good cell, and fail at the right gate.
 
 For two subjects: the kit's sg13g2_buf_4 (copied under build/ at run time, a known-clean cell) and
 the built Pitail cell cml_buf_x1 (a failure, not a skip, if it has not been built).
@@ -52,7 +53,7 @@ class _Damage:
 
     def damage(self, kind, out, *extra):
         s = self.s
-        rc, text, line = ts.gate("damage.py", "--kind", kind, "--gds", s["gds"], "--top", s["top"],
+        rc, text, line = ts.damage("--kind", kind, "--gds", s["gds"], "--top", s["top"],
                                  "--out", out, *extra)
         self.assertEqual(rc, 0, f"damage {kind} did not apply:\n{text}")
         return out
@@ -115,7 +116,7 @@ class _Damage:
     def test_pin_moved_off_its_shape_fails_lefcheck(self):
         s = self.s
         bad = self.dir / "lefpin.lef"
-        rc, text, _ = ts.gate("damage.py", "--kind", "lefpin", "--lef", s["lef"], "--gds", s["gds"],
+        rc, text, _ = ts.damage("--kind", "lefpin", "--lef", s["lef"], "--gds", s["gds"],
                               "--top", s["top"], "--out", bad)
         self.assertEqual(rc, 0, text)
         rc, text, line = ts.gate("lef_check.py", "--lef", bad, "--gds", s["gds"], "--top", s["top"],
@@ -127,7 +128,7 @@ class _Damage:
     def test_labelled_pin_dropped_from_lef_fails_lefcheck(self):
         s = self.s
         bad = self.dir / "lefdrop.lef"
-        rc, text, _ = ts.gate("damage.py", "--kind", "lefdrop", "--pin", self.DROP_PIN, "--lef", s["lef"],
+        rc, text, _ = ts.damage("--kind", "lefdrop", "--pin", self.DROP_PIN, "--lef", s["lef"],
                               "--top", s["top"], "--out", bad)
         self.assertEqual(rc, 0, text)
         self.assertNotRegex(bad.read_text(), rf"\bPIN\s+{self.DROP_PIN}\b")
@@ -141,7 +142,7 @@ class _Damage:
     def test_obs_removed_fails_lefcheck(self):
         s = self.s
         bad = self.dir / "lefobs.lef"
-        rc, text, _ = ts.gate("damage.py", "--kind", "lefobs", "--lef", s["lef"], "--top", s["top"], "--out", bad)
+        rc, text, _ = ts.damage("--kind", "lefobs", "--lef", s["lef"], "--top", s["top"], "--out", bad)
         self.assertEqual(rc, 0, text)
         rc, text, line = ts.gate("lef_check.py", "--lef", bad, "--gds", s["gds"], "--top", s["top"],
                                  "--out", self.dir / "lef_obs")
@@ -162,7 +163,7 @@ class KitCellDamage(_Damage, unittest.TestCase):
     def test_libdelay_halves_one_cell_rise(self):
         lib = g.spec.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
         out = self.dir / "halved.lib"
-        rc, text, _ = ts.gate("damage.py", "--kind", "libdelay", "--lib", lib, "--out", out)
+        rc, text, _ = ts.damage("--kind", "libdelay", "--lib", lib, "--out", out)
         self.assertEqual(rc, 0, text)
         a = lib.read_text().splitlines()
         b = out.read_text().splitlines()

@@ -1,6 +1,7 @@
 """The sign-off gates on good and bad inputs (drc/lvs damage cases: test_signoff_damage.py).
 
-- every gate without the kit: prints `nokit`, names itself in a FAIL line, exits 1;
+- every gate, and the test tool tests/damage.py, without the kit: prints `nokit`, names itself in a
+  FAIL line, exits 1;
 - pex: RC and CC netlists for the kit cell and the Pitail cell; a missing cell fails;
 - abut: the kit cell and the Pitail cell pass; a cell that is clean alone but has Metal2 too near
   both side edges passes drc and fails abut;
@@ -40,7 +41,8 @@ class NoKit(unittest.TestCase):
                              ("lef_check.py", ["--lef", "a.lef", "--gds", "a.gds", "--top", "T", "--out", x]),
                              ("damage.py", ["--kind", "spacing", "--gds", "a.gds", "--top", "T", "--out", x / "b.gds"])):
             with self.subTest(script=script):
-                rc, text, line = ts.gate(script, *args, env=env)
+                run = ts.damage if script == "damage.py" else lambda *a, env: ts.gate(script, *a, env=env)
+                rc, text, line = run(*args, env=env)
                 self.assertEqual(rc, 1, text)
                 self.assertIn("nokit", text.splitlines())
                 self.assertTrue(line.startswith("FAIL ") and line.endswith("nokit"), line)

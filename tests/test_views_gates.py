@@ -4,7 +4,7 @@
   a transition or a capacitance times 2 or 1/2, a swapped edge (cell_rise <-> cell_fall,
   rise_transition <-> fall_transition) on every arc, a swapped sense on every arc, the smallest-
   and largest-load entries swapped ("min for max"), a delay halved, the static power times 2 or
-  1/2 (signoff/damage.py --kind libpower too), the area doubled, the two input states' powers
+  1/2 (tests/damage.py --kind libpower too), the area doubled, the two input states' powers
   swapped (caught when the states differ by more than limits.indep_power_rel; when they do not,
   a swap is not measurable and the test says so);
 - views_resim passes on the committed views (middle table point, arc inp->outp);
@@ -27,6 +27,8 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))
 import views_lib as vl  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+import damage as dmg  # noqa: E402  (tests/damage.py: damaged copies)
 import views_indep  # noqa: E402
 import views_resim  # noqa: E402
 import views_regen  # noqa: E402
@@ -80,7 +82,7 @@ class IndependentGate(unittest.TestCase):
         return views_indep.check(text, CELL, self.sim[corner])[0]
 
     def assert_caught(self, corner, kind, want, **kw):
-        bad = vl.damage(self.text[corner], CELL, kind, **kw)
+        bad = dmg.liberty_text(self.text[corner], CELL, kind, **kw)
         m = self.misses(corner, bad)
         self.assertTrue(m, f"{corner} {kind} {kw} not caught")
         self.assertTrue(any(want in x for x in m), m)
@@ -135,7 +137,7 @@ class IndependentGate(unittest.TestCase):
         for corner in CORNERS:
             for f in (2.0, 0.5):
                 with self.subTest(corner=corner, factor=f):
-                    bad = vl.damage(self.text[corner], CELL, "scale_power", factor=f)
+                    bad = dmg.liberty_text(self.text[corner], CELL, "scale_power", factor=f)
                     m = [x for x in self.misses(corner, bad) if "leakage" in x]
                     self.assertEqual(len(m), 3, m)      # cell_leakage_power and both states
 
@@ -144,7 +146,7 @@ class IndependentGate(unittest.TestCase):
             for corner in CORNERS:
                 with self.subTest(corner=corner):
                     bad = pathlib.Path(t) / f"halved_{corner}.lib"
-                    r = subprocess.run([sys.executable, str(ROOT / "signoff" / "damage.py"), "--kind", "libpower",
+                    r = subprocess.run([sys.executable, str(ROOT / "tests" / "damage.py"), "--kind", "libpower",
                                         "--lib", str(vl.lib_path(CELL, corner)), "--out", str(bad)],
                                        capture_output=True, text=True)
                     self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
@@ -155,7 +157,7 @@ class IndependentGate(unittest.TestCase):
     def test_area_doubled(self):
         for corner in CORNERS:
             with self.subTest(corner=corner):
-                m = self.misses(corner, vl.damage(self.text[corner], CELL, "scale_area", factor=2.0))
+                m = self.misses(corner, dmg.liberty_text(self.text[corner], CELL, "scale_area", factor=2.0))
                 self.assertEqual(len(m), 1, m)
                 self.assertTrue(m[0].startswith("area"), m)
 
@@ -166,7 +168,7 @@ class IndependentGate(unittest.TestCase):
                 p = self.sim[corner]["power_uw"]
                 a, b = p["inp&!inn"], p["!inp&inn"]
                 d = abs(a - b) / max(a, b)
-                m = self.misses(corner, vl.damage(self.text[corner], CELL, "swap_power"))
+                m = self.misses(corner, dmg.liberty_text(self.text[corner], CELL, "swap_power"))
                 if d > 2 * rel:
                     self.assertTrue(any("leakage_power when" in x for x in m), m)
                 elif d < rel / 2:
@@ -187,7 +189,7 @@ class ResimGate(unittest.TestCase):
                                               ("inp", "outp"), point)
                 misses, rows = views_resim.check(text, CELL, ("inp", "outp"), point, sim)
                 self.assertEqual(misses, [])
-                bad = vl.damage(text, CELL, "scale", table="cell_rise", factor=0.5)
+                bad = dmg.liberty_text(text, CELL, "scale", table="cell_rise", factor=0.5)
                 self.assertTrue(views_resim.check(bad, CELL, ("inp", "outp"), point, sim)[0])
 
 
@@ -199,7 +201,7 @@ class RegenGate(unittest.TestCase):
         s = vl.spec.load()["bench"]
         self.assertEqual(len(ch["run_s"]["points"]), len(s["slew_index_ps"]) * len(s["load_index_ff"]))
         self.assertEqual((ROOT / ch["netlist"]).resolve(), pathlib.Path(netlist("typ")).resolve())
-        bad = vl.damage(vl.lib_path(CELL, "typ").read_text(), CELL, "scale", table="cell_rise", factor=0.5)
+        bad = dmg.liberty_text(vl.lib_path(CELL, "typ").read_text(), CELL, "scale", table="cell_rise", factor=0.5)
         other = RUN / "regen_typ_damaged.lib"
         other.parent.mkdir(parents=True, exist_ok=True)
         other.write_text(bad)

@@ -9,7 +9,7 @@ For each cell and corner, views/<cell>_<corner>.lib against
     dc.tail_state0_ua, cell_leakage_power vs VDD x their mean, the larger state vs VDD x
     tail_ua; each within limits.indep_power_rel (VDD: spec corners.<corner>.vdd);
   - the committed LEF views/<cell>.lef: area = SIZE W x H (to the file's 6 decimals).
-Must fail: power halved (signoff/damage.py --kind libpower), area doubled, the two states'
+Must fail: power halved (tests/damage.py --kind libpower), area doubled, the two states'
 values swapped when they differ by more than the limit (when they do not, a swap is not
 measurable: the test says so and checks that the comparison then passes, as it must).
 A missing view or bench result fails (it names the command that makes it).
@@ -29,6 +29,8 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))
 import views_lib as vl  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+import damage as dmg  # noqa: E402  (tests/damage.py: damaged copies)
 import views_sdc  # noqa: E402
 import views_sta  # noqa: E402
 import characterize  # noqa: E402  (bench/characterize.py: the input states)
@@ -37,7 +39,7 @@ CELLS = ("cml_buf_x1", "cml_buf_x2", "cml_buf_x4")
 CORNERS = ("typ", "slow")
 BENCH = ROOT / "build" / "bench" / "pex"
 AREA_TOL_UM2 = 0.5e-6
-DAMAGE = ROOT / "signoff" / "damage.py"
+DAMAGE = ROOT / "tests" / "damage.py"
 
 
 def bench_results(cell, corner):
@@ -110,7 +112,7 @@ class PowerAndArea(unittest.TestCase):
     def test_area_doubled_fails(self):
         for cell, corner, text, res in self.cases():
             with self.subTest(cell=cell, corner=corner):
-                m = misses(vl.damage(text, cell, "scale_area", factor=2.0), cell, corner, res)
+                m = misses(dmg.liberty_text(text, cell, "scale_area", factor=2.0), cell, corner, res)
                 self.assertEqual(len(m), 1, m)
                 self.assertIn("area", m[0])
 
@@ -120,7 +122,7 @@ class PowerAndArea(unittest.TestCase):
             with self.subTest(cell=cell, corner=corner):
                 ref = bench_power_uw(res, corner)
                 a, b = (ref[characterize.WHEN[s]] for s in ("state1", "state0"))
-                m = misses(vl.damage(text, cell, "swap_power"), cell, corner, res)
+                m = misses(dmg.liberty_text(text, cell, "swap_power"), cell, corner, res)
                 d = abs(a - b) / max(a, b)
                 if d > 2 * rel:
                     self.assertTrue(m, "the states differ, a swap is not caught")

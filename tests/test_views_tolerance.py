@@ -24,6 +24,8 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))
 import views_lib as vl  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+import damage as dmg  # noqa: E402  (tests/damage.py: damaged copies)
 import views_resim  # noqa: E402
 import views_indep  # noqa: E402
 
@@ -79,7 +81,7 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 f = 1 + sign * k * rel
-                bad = vl.damage(self.text, CELL, "scale", arc=arc, table=tab, factor=f, entry=(i, j))
+                bad = dmg.liberty_text(self.text, CELL, "scale", arc=arc, table=tab, factor=f, entry=(i, j))
                 m = vl.compare_libs(self.text, bad)
                 with self.subTest(factor=f, value=v):
                     self.assertEqual(bool(m), fails, m)
@@ -92,11 +94,11 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 d = sign * k * abs_ps
-                bad = vl.damage(self.text, CELL, "add_ps", arc=arc, table=tab, factor=d, entry=(i, j))
+                bad = dmg.liberty_text(self.text, CELL, "add_ps", arc=arc, table=tab, factor=d, entry=(i, j))
                 with self.subTest(delta_ps=d, value=v):
                     self.assertEqual(bool(vl.compare_libs(self.text, bad)), fails)
         # there the relative side alone would be far tighter: a relative change just past it passes
-        bad = vl.damage(self.text, CELL, "scale", arc=arc, table=tab, factor=1 + PAST * rel, entry=(i, j))
+        bad = dmg.liberty_text(self.text, CELL, "scale", arc=arc, table=tab, factor=1 + PAST * rel, entry=(i, j))
         self.assertEqual(vl.compare_libs(self.text, bad), [])
 
     def test_regen_capacitance(self):
@@ -104,7 +106,7 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 f = 1 + sign * k * rel
-                bad = vl.damage(self.text, CELL, "scale_cap", pin="inn", factor=f)
+                bad = dmg.liberty_text(self.text, CELL, "scale_cap", pin="inn", factor=f)
                 with self.subTest(factor=f):
                     self.assertEqual(bool(vl.compare_libs(self.text, bad)), fails)
 
@@ -118,7 +120,7 @@ class ViewsTolerance(unittest.TestCase):
         self.assertTrue(vl.compare_libs(self.text, vl.dump(dropped)))
 
     def test_delay_halved_fails_the_gate(self):
-        bad = vl.damage(self.text, CELL, "scale", arc=("inp", "outp"), table="cell_rise", factor=0.5)
+        bad = dmg.liberty_text(self.text, CELL, "scale", arc=("inp", "outp"), table="cell_rise", factor=0.5)
         self.assertGreaterEqual(len(vl.compare_libs(self.text, bad)), 9)
         with tempfile.TemporaryDirectory() as d:
             p = pathlib.Path(d) / "halved.lib"
@@ -138,7 +140,7 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 f = 1 + sign * k * rel
-                bad = vl.damage(self.text, CELL, "scale_power", factor=f)
+                bad = dmg.liberty_text(self.text, CELL, "scale_power", factor=f)
                 m = vl.compare_libs(self.text, bad)
                 with self.subTest(factor=f):
                     self.assertEqual(len(m), 3 if fails else 0, m)
@@ -147,7 +149,7 @@ class ViewsTolerance(unittest.TestCase):
         gate = [sys.executable, str(ROOT / "signoff" / "views_regen.py")]
         with tempfile.TemporaryDirectory() as d:
             p = pathlib.Path(d) / "halved.lib"
-            r = subprocess.run([sys.executable, str(ROOT / "signoff" / "damage.py"), "--kind", "libpower",
+            r = subprocess.run([sys.executable, str(ROOT / "tests" / "damage.py"), "--kind", "libpower",
                                 "--lib", str(vl.lib_path(CELL, "typ")), "--out", str(p)],
                                capture_output=True, text=True)
             self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
@@ -185,7 +187,7 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 f = 1 + sign * k * rel
-                bad = vl.damage(self.text, CELL, "scale_power", factor=f)
+                bad = dmg.liberty_text(self.text, CELL, "scale_power", factor=f)
                 m = views_indep.check(bad, CELL, sim)[0]
                 with self.subTest(factor=f):
                     self.assertEqual(len(m), 3 if fails else 0, m)
@@ -211,7 +213,7 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 f = 1 + sign * k * rel
-                bad = vl.damage(self.text, CELL, "scale", arc=arc, table=tab, factor=f, entry=(i, j))
+                bad = dmg.liberty_text(self.text, CELL, "scale", arc=arc, table=tab, factor=f, entry=(i, j))
                 with self.subTest(factor=f, value=v):
                     self.assertEqual(bool(self.resim_case(arc, (i, j), tab, bad)), fails)
 
@@ -221,7 +223,7 @@ class ViewsTolerance(unittest.TestCase):
         for sign in (+1, -1):
             for k, fails in ((PAST, True), (INSIDE, False)):
                 d = sign * k * abs_ps
-                bad = vl.damage(self.text, CELL, "add_ps", arc=arc, table=tab, factor=d, entry=(i, j))
+                bad = dmg.liberty_text(self.text, CELL, "add_ps", arc=arc, table=tab, factor=d, entry=(i, j))
                 with self.subTest(delta_ps=d, value=v):
                     self.assertEqual(bool(self.resim_case(arc, (i, j), tab, bad)), fails)
 

@@ -1,7 +1,7 @@
 """Block gate: OpenROAD-flow-scripts builds a block that holds our CML cells, then signs it off.
 
     $PYTHON_EXE signoff/block/run_block.py [--work build/block/main] [--lef L.. --gds G.. --lib LIB.. --cdl C..]
-        [--damage no-vdd|no-obs|bias-jog] [--place "{inst x y orient} .."] [--no-rails] [--no-abut]
+        [--place "{inst x y orient} .."]
         [--gates flow,place,route,power,sta_power,nobuf,crossing,drc,lvs]
         [--synth-netlist build/block/main/.../1_2_yosys.v]
 
@@ -42,13 +42,11 @@ FAIL stops the run:
   lvs       kit LVS on the merged GDS against openroad's write_cdl -include_fillers
             -masters {kit stdcell CDL, our hand CDLs}, with all of them (signoff/lvs.py)
 
-The must-fail cases: --damage writes damaged views (lef_variant.py) into the run folder and builds
-the block with them (no-vdd, no-obs: every master's LEF; bias-jog: the GDS of cml_buf_x2, whose
-u_buf1 stands in the middle of the run of three); --place replaces the placement script's list
-(PITAIL_PLACE); --no-rails runs the flow without POST_PDN_TCL, so the blocks get only what abuts
-them; --no-abut without the abut_split / abut_join hooks, so the router routes vbias to every
-block of a run. --synth-netlist reuses a synthesized netlist (ORFS SYNTH_NETLIST_FILES) so such a
-run starts at the floorplan.
+--place replaces the placement script's list (PITAIL_PLACE). --synth-netlist reuses a synthesized
+netlist (ORFS SYNTH_NETLIST_FILES) so that a run starts at the floorplan. Any other option is
+refused (`unrecognized arguments`, exit 2) before anything is written. The gate's must-fail cases
+(tests/test_block.py) are deliberate bugs applied as patches to a copy of this repository and run
+there (tests/faults/), or views handed in through --lef/--gds/--lib.
 The last line is `PASS block: ...` or `FAIL block: <gate> ...`; a summary is written to
 WORK/summary.json. Without the kit (or ORFS, or openroad) it prints `nokit` and fails.
 """
@@ -128,7 +126,6 @@ N_CML = len(placement())   # the example's CML blocks
 STAGE_PINS = {"inp", "inn", "outp", "outn", "vbias"}
 EXTRA_Y = (56.70, 71.82, 86.94)
 EXTRA_X0, EXTRA_X1, EXTRA_GAP_SITES, SITE = 28.80, 108.0, 4, 0.48
-JOG_MASTER = "cml_buf_x2"  # bias-jog: u_buf1 (cml_buf_x2, MY) between u_buf2 and u_buf0
 
 
 def default_views(root=ROOT, masters=None):
@@ -293,20 +290,6 @@ class Block:
             names = "; ".join(f"{n} in {' and '.join(f)}" for n, f in sorted(clash.items()))
             raise GateFail("flow", f"{len(clash)} cell names defined in more than one GDS (the merge makes one "
                                    f"of each): {names}")
-        if self.a.damage == "bias-jog":
-            from lef_variant import bias_jog
-            i = self.masters.index(JOG_MASTER)
-            out = self.work / "cell" / f"{JOG_MASTER}_bias_jog.gds"
-            print(f"  damaged GDS: {bias_jog(self.views['gds'][i], out, JOG_MASTER)}: {out}")
-            self.views["gds"][i] = out
-        elif self.a.damage:
-            from lef_variant import damage
-            bad = [self.work / "cell" / f"{lef.stem}_{self.a.damage}.lef" for lef in self.views["lef"]]
-            bad[0].parent.mkdir(parents=True, exist_ok=True)
-            for m, lef, out in zip(self.masters, self.views["lef"], bad):
-                out.write_text(damage(lef.read_text(), self.a.damage, m))
-                print(f"  damaged LEF ({self.a.damage}): {out}")
-            self.views["lef"] = bad
         cmd = ["make", "-C", self.flow, f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={self.work}",
                f"NUM_CORES={self.a.cores}"] + [f"CML_{v.upper()}={' '.join(map(str, self.views[v]))}"
                                                for v in ("lef", "gds", "lib")]
@@ -322,12 +305,6 @@ class Block:
                   f"{', '.join(f'{i} {m} ({x}, {y})' for i, m, x, y, _ in self.extras)} ({design / 'block.v'})")
         if self.a.synth_netlist:
             cmd.append(f"SYNTH_NETLIST_FILES={pathlib.Path(self.a.synth_netlist).resolve()}")
-        if self.a.no_rails:
-            cmd.append("POST_PDN_TCL=")
-            print("  no POST_PDN_TCL: the followpins are not joined to the blocks' rails")
-        if self.a.no_abut:
-            cmd += ["PRE_GLOBAL_ROUTE_TCL=", "POST_DETAIL_ROUTE_TCL="]
-            print("  no PRE_GLOBAL_ROUTE_TCL / POST_DETAIL_ROUTE_TCL: vbias routed to every block")
         env = dict(self.env)
         if place:
             env["PITAIL_PLACE"] = place
@@ -509,17 +486,14 @@ class Block:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter,
+                                 allow_abbrev=False)
     ap.add_argument("--work", default=str(ROOT / "build" / "block" / "main"))
     ap.add_argument("--cells", nargs="+", help="the library's cells, each in the block at least once "
                                               "(default: every folder under cells/ with a recipe)")
     for v in VIEWS:
         ap.add_argument(f"--{v}", nargs="+", help="one per master (default: the build's, views/, cells/)")
-    ap.add_argument("--damage", choices=["no-vdd", "no-obs", "bias-jog"])
     ap.add_argument("--place", help="the placement list for macro_place.tcl (PITAIL_PLACE)")
-    ap.add_argument("--no-rails", action="store_true", help="no POST_PDN_TCL (the followpins not joined)")
-    ap.add_argument("--no-abut", action="store_true",
-                    help="no PRE_GLOBAL_ROUTE_TCL / POST_DETAIL_ROUTE_TCL (vbias routed to every block of a run)")
     ap.add_argument("--gates", default=",".join(GATES))
     ap.add_argument("--synth-netlist")
     ncpu = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
@@ -545,8 +519,8 @@ def main(argv=None):
     sys.path.insert(0, str(HERE))
     b = Block(a, kit, flow, extras)
     t0 = time.monotonic()
-    summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "damage": a.damage, "place": a.place,
-               "no_rails": a.no_rails, "no_abut": a.no_abut, "gates": {}, "failed": None,
+    summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "place": a.place,
+               "gates": {}, "failed": None,
                "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
     failed = None
     for g in GATES:
@@ -566,7 +540,7 @@ def main(argv=None):
     (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
     times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items()) or "no tool run"
     if failed:
-        say("block", False, f"{failed} (damage: {a.damage or 'none'}; {times}; total {total:.0f} s)")
+        say("block", False, f"{failed} ({times}; total {total:.0f} s)")
         return 1
     say("block", True, f"{', '.join(gates)} passed ({times}; total {total:.0f} s)")
     return 0

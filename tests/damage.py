@@ -1,19 +1,20 @@
-"""Damaged copies of a cell's views, for proving that each gate catches what it is for.
+"""Damaged copies of a cell's views, for proving that each gate catches what it is for: a test
+tool (it lives under tests/ and is never part of the product's flow).
 
-    $PYTHON_EXE signoff/damage.py --kind spacing  --gds G --top T --out G2 [--count N]
-    $PYTHON_EXE signoff/damage.py --kind contact  --gds G --top T --out G2 [--at X,Y]
-    $PYTHON_EXE signoff/damage.py --kind cut      --gds G --top T --out G2 (--net NAME | --at X,Y [--layer L])
-                                                  [--lvsdb F]
-    $PYTHON_EXE signoff/damage.py --kind swap     --gds G --top T --out G2 --nets A,B
-    $PYTHON_EXE signoff/damage.py --kind lefpin   --lef L --out L2 [--pin P] [--gds G --top T]
-    $PYTHON_EXE signoff/damage.py --kind lefdrop  --lef L --out L2 --pin P [--top T]
-    $PYTHON_EXE signoff/damage.py --kind lefobs   --lef L --out L2 [--top T]
-    $PYTHON_EXE signoff/damage.py --kind lefclass --lef L --out L2 [--top T]
-    $PYTHON_EXE signoff/damage.py --kind libdelay --lib L --out L2
-    $PYTHON_EXE signoff/damage.py --kind libpower --lib L --out L2
-    $PYTHON_EXE signoff/damage.py --kind libtable --lib L --out L2 [--pin outp --related inp
-                                  --table cell_rise --factor 1.2]
-    $PYTHON_EXE signoff/damage.py --kind libthresh --lib L --out L2 [--shift 5]
+    $PYTHON_EXE tests/damage.py --kind spacing  --gds G --top T --out G2 [--count N]
+    $PYTHON_EXE tests/damage.py --kind contact  --gds G --top T --out G2 [--at X,Y]
+    $PYTHON_EXE tests/damage.py --kind cut      --gds G --top T --out G2 (--net NAME | --at X,Y [--layer L])
+                                                [--lvsdb F]
+    $PYTHON_EXE tests/damage.py --kind swap     --gds G --top T --out G2 --nets A,B
+    $PYTHON_EXE tests/damage.py --kind lefpin   --lef L --out L2 [--pin P] [--gds G --top T]
+    $PYTHON_EXE tests/damage.py --kind lefdrop  --lef L --out L2 --pin P [--top T]
+    $PYTHON_EXE tests/damage.py --kind lefobs   --lef L --out L2 [--top T]
+    $PYTHON_EXE tests/damage.py --kind lefclass --lef L --out L2 [--top T]
+    $PYTHON_EXE tests/damage.py --kind libdelay --lib L --out L2
+    $PYTHON_EXE tests/damage.py --kind libpower --lib L --out L2
+    $PYTHON_EXE tests/damage.py --kind libtable --lib L --out L2 [--pin outp --related inp
+                                --table cell_rise --factor 1.2]
+    $PYTHON_EXE tests/damage.py --kind libthresh --lib L --out L2 [--shift 5]
 
 spacing  Metal1: the facing edge of one shape moves towards its neighbour until they are
          M1_b - grid apart (M1_b from the kit tech JSON, grid from the spec): the shape keeps
@@ -48,8 +49,10 @@ import pathlib
 import re
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "signoff"))
 import gatelib as g  # noqa: E402
+import views_lib  # noqa: E402  (signoff/views_lib.py: the Liberty reader and writer)
+import liberty  # noqa: E402  (bench/liberty.py, on the path views_lib puts it)
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -605,6 +608,91 @@ def damage_libpower(lib, out):
     pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(out).write_text(text)
     return [f"leakage {old:g} -> {new:g}" for old, new in changed]
+
+
+# ---------------------------------------------------------------- Liberty, parsed and written again
+
+def _timing(lib, cell, arc):
+    c = liberty.cell(lib, cell)
+    return liberty.arcs(c)[tuple(arc)]
+
+
+def _set_attr(g, name, value):
+    g.attrs = [(n, value if n == name else v) for n, v in g.attrs]
+
+
+def _table_values(tab_group):
+    i1, i2 = liberty.floats(tab_group.attr("index_1")), liberty.floats(tab_group.attr("index_2"))
+    v = liberty.floats(tab_group.attr("values"))
+    return [v[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
+
+
+def _put_values(tab_group, rows):
+    _set_attr(tab_group, "values", [", ".join(f"{x:.9f}" for x in row) for row in rows])
+
+
+def liberty_text(text, cell, kind, arc=("inp", "outp"), table="cell_rise", factor=2.0, entry=None,
+                 other="cell_fall", pin="inp"):
+    """A damaged copy of a Liberty text (read with bench/liberty.py, changed, written with views_lib.dump):
+    scale       arc's table times factor (one entry (i, j) or all)
+    add_ps      arc's table plus factor ps (one entry or all)
+    swap_edges  arc's `table` and `other` exchanged (rise <-> fall)
+    swap_sense  arc's timing_sense positive <-> negative
+    swap_loads  arc's table: smallest- and largest-load columns exchanged
+    scale_cap   pin's capacitance, rise_ and fall_capacitance times factor
+    scale_power cell_leakage_power and every leakage_power value times factor
+    swap_power  the two leakage_power values exchanged (their whens stay)
+    scale_area  area times factor
+    """
+    lib = liberty.parse(text)
+    if kind in ("scale_power", "swap_power", "scale_area"):
+        c = liberty.cell(lib, cell)
+        leaks = c.find("leakage_power")
+        if kind == "scale_area":
+            _set_attr(c, "area", f"{float(c.attr('area')) * factor:.6f}")
+        elif kind == "scale_power":
+            _set_attr(c, "cell_leakage_power", f"{float(c.attr('cell_leakage_power')) * factor:.0f}")
+            for g in leaks:
+                _set_attr(g, "value", f"{float(g.attr('value')) * factor:.0f}")
+        else:
+            if len(leaks) != 2:
+                raise ValueError(f"liberty_text: {len(leaks)} leakage_power groups, 2 expected")
+            v0, v1 = leaks[0].attr("value"), leaks[1].attr("value")
+            _set_attr(leaks[0], "value", v1)
+            _set_attr(leaks[1], "value", v0)
+        return views_lib.dump(lib)
+    if kind == "scale_cap":
+        p = liberty.cell(lib, cell).one("pin", pin)
+        for n in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if p.attr(n) is not None:
+                _set_attr(p, n, f"{float(p.attr(n)) * factor:.9f}")
+        return views_lib.dump(lib)
+    t = _timing(lib, cell, arc)
+    if kind == "swap_sense":
+        s = t.attr("timing_sense")
+        _set_attr(t, "timing_sense", {"positive_unate": "negative_unate",
+                                      "negative_unate": "positive_unate"}[s])
+        return views_lib.dump(lib)
+    g = t.one(table)
+    rows = _table_values(g)
+    if kind in ("scale", "add_ps"):
+        for i, row in enumerate(rows):
+            for j, x in enumerate(row):
+                if entry is None or tuple(entry) == (i, j):
+                    row[j] = x * factor if kind == "scale" else x + factor / liberty.PS_PER_UNIT
+        _put_values(g, rows)
+    elif kind == "swap_edges":
+        h = t.one(other)
+        rows_o = _table_values(h)
+        _put_values(g, rows_o)
+        _put_values(h, rows)
+    elif kind == "swap_loads":
+        for row in rows:
+            row[0], row[-1] = row[-1], row[0]
+        _put_values(g, rows)
+    else:
+        raise ValueError(f"liberty_text: unknown kind {kind}")
+    return views_lib.dump(lib)
 
 
 # ---------------------------------------------------------------- CLI
