@@ -1,7 +1,7 @@
 """ngspice benches of one CML cell at one corner, in a chain of copies of the cell.
 
     $PYTHON_EXE bench/run_bench.py --netlist N --cell C --corner typ|slow --out DIR [--jobs 1|2]
-                                   [--polarity non-inverting|inverting] [--function-only]
+                                   [--function-only]
 
 N is the hand CDL (cells/C/C.cdl, *.cdl: translated with spice.cdl_to_spice) or an extracted
 SPICE netlist (klayout-pex: translated with spice.extracted_to_spice); the cell is instantiated
@@ -18,8 +18,9 @@ line of spec bias.unit_cell's CDL) fed by spec bias.iref_ua from VDD; supply, mo
 temperature from spec corners.<corner>. Each copy has its own supply source, so its supply
 current is its tail current.
 
-Polarity: the cell's stated polarity (cells/C/datasheet.toml `polarity`, or --polarity):
-"non-inverting" (outp follows inp on one stage) or "inverting"; anything else is an error.
+Polarity: the cell's stated polarity (cells/C/datasheet.toml `polarity`, the only place it is
+read from): "non-inverting" (outp follows inp on one stage) or "inverting"; anything else, or
+none stated, is an error.
 Stage k of a row carries the source's bits at polarity^k (chain.stage_bits()).
 
 Benches (each in its own folder under DIR):
@@ -138,7 +139,7 @@ def node(tag, k, side):
 
 
 class Bench:
-    def __init__(self, netlist, cell, corner, out, fmt=None, polarity=None):
+    def __init__(self, netlist, cell, corner, out, fmt=None):
         self.s = spec.load()
         self.b = self.s["bench"]
         self.cell = cell
@@ -146,7 +147,7 @@ class Bench:
         self.corner = spec.corner(corner)
         self.vdd = float(self.corner["vdd"])
         # the stated polarity: +1 non-inverting, -1 inverting (an unknown word is an error)
-        self.polarity = polarity if polarity is not None else limits.stated_polarity(cell)
+        self.polarity = limits.stated_polarity(cell)
         self.pol = limits.polarity_sign(self.polarity)
         self.stages = int(self.b["chain_stages"])
         self.dut = int(self.b["delay_stage"])
@@ -516,7 +517,7 @@ def independent_checks(swing, tail_ua, r_d, delay_ps, delay_se, delay_xcorr, fo4
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0], allow_abbrev=False)
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--corner", required=True, choices=sorted(spec.load()["corners"]))
@@ -525,14 +526,12 @@ def main(argv=None):
                     help="netlist format (default: cdl for *.cdl, spice otherwise)")
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                     help="PRBS transients run at once (each ngspice on one thread)")
-    ap.add_argument("--polarity", default=None,
-                    help="the cell's polarity (default: cells/<cell>/datasheet.toml polarity)")
     ap.add_argument("--function-only", action="store_true",
                     help="dc, delay and the PRBS at rate_lo with the function check only")
     a = ap.parse_args(argv)
     spec.require_kit()
     t_all = time.monotonic()
-    b = Bench(a.netlist, a.cell, a.corner, a.out, a.format, a.polarity)
+    b = Bench(a.netlist, a.cell, a.corner, a.out, a.format)
     res = {"cell": a.cell, "corner": a.corner, "netlist": str(b.netlist), "netlist_format": b.fmt,
            "mode": "function-only" if a.function_only else "full", "polarity": b.polarity,
            "vdd": b.vdd, "temp": b.corner["temp"], "iref_ua": b.s["bias"]["iref_ua"]}
