@@ -7,8 +7,9 @@
   the kit cell that reaches furthest past its sides abutting each edge in both rows (`make`'s own
   run of the gate, read from build/signoff/cml_buf_x1/abutkit.txt, not run again);
 - the same cell one 5 nm grid step off the site grid (into its right kit neighbour) fails;
-- the engine's planted fault old-rails (VDD on the top edge, as in template v1; built here with
-  pcell/build_cell.py -rd fault=old-rails) fails: VDD shorted to VSS by the kit rails beside it;
+- the planted fault old-rails (VDD on the top edge, as in template v1: tests/faults/old-rails.patch
+  applied to a copy of the source by tests/patched.py, the engine compiled and the cell built
+  there) fails: VDD shorted to VSS by the kit rails beside it;
 - a one-row cell (the kit's sg13g2_buf_4) is refused before any DRC;
 - spec template.kit_reach equals what signoff/kit_reach.py measures on the kit's GDS;
 - without the kit: abut_kit.py and kit_reach.py print `nokit` and fail.
@@ -17,17 +18,17 @@ at a time (two cores).
 Run: $PYTHON_EXE -m unittest tests/test_abut_kit.py   (from the repo root)
 """
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "signoff"))
 import gatelib as g  # noqa: E402
 import testsupport as ts  # noqa: E402
+sys.path.insert(0, str(ts.ROOT / "tests"))
+import patched  # noqa: E402
 
 RUNS = ts.ROOT / "build" / "test_abutkit"
 CELL = "cml_buf_x1"
@@ -94,19 +95,19 @@ def make_standin(where):
     return {"gds": gds, "cdl": cdl, "top": STANDIN}
 
 
-def build_old_rails(out):
-    """The Pitail cell with the engine's planted fault old-rails (VDD on the top edge)."""
-    kit = g.spec.kit_root()
-    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"),
-               TMPDIR=tempfile.mkdtemp(prefix="klayout_", dir=RUNS))
-    p = subprocess.run(["klayout", "-zz", "-r", str(ts.ROOT / "pcell" / "build_cell.py"),
-                        "-rd", f"cell={CELL}", "-rd", f"out={out}",
-                        "-rd", "fault=old-rails"], cwd=ts.ROOT, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    gds = pathlib.Path(out) / f"{CELL}.gds"
-    if p.returncode != 0 or not gds.exists():
-        raise AssertionError(f"build_cell.py fault=old-rails failed:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
-    return gds
+def build_old_rails():
+    """The Pitail cell built in a copy of the source with tests/faults/old-rails.patch applied
+    (VDD on the top edge), checked to be what the patch says: a VDD pin on the top edge, no tie
+    contact there."""
+    t = patched.tree("old-rails")
+    out = t.build_cell(CELL)
+    cell = patched.cell_json(out, CELL)
+    top = cell["height"]
+    if not any(p["name"] == "VDD" and p["rect"]["y0"] < top < p["rect"]["y1"] for p in cell["pins"]):
+        raise AssertionError("old-rails.patch: no VDD pin on the top edge")
+    if any(s["layer"] == "Cont.drawing" and s["rect"]["y0"] < top < s["rect"]["y1"] for s in cell["shapes"]):
+        raise AssertionError("old-rails.patch: tie contacts left on the top edge")
+    return out / f"{CELL}.gds"
 
 
 def abutkit(gds, top, cdl, tag, *extra):
@@ -134,7 +135,7 @@ def setUpModule():
     ts.fresh(RUNS)
     cell = ts.cell_subject(CELL)
     standin = make_standin(RUNS / "standin_cell")
-    old = build_old_rails(RUNS / "old_rails_cell")
+    old = build_old_rails()
     RESULTS["cell"] = made_run(CELL)
     jobs = {
         "standin": (standin["gds"], STANDIN, standin["cdl"], "standin_run"),

@@ -5,8 +5,12 @@ Must-fail cases, each caught by bench/function (exit 2, `FAIL bench/function: ..
   - tests/cases/bench/cml_buf_x1_inverting.cdl: cml_buf_x1 with MN1/MN2 drains exchanged (an
     inverting buffer), stated non-inverting. Two copies of it in the row invert twice, so the
     second copy's eye alone passes: the one-stage bits catch it.
-  - the good cml_buf_x1 with `--polarity inverting`: the check reads the statement.
-The good cell passes, and its bits file holds the source bits (raw, one a line).
+  - the good cml_buf_x1 stated inverting (tests/faults/other-polarity.patch, applied by
+    tests/patched.py to a copy of the source whose bench then runs): the check reads the
+    statement in cells/cml_buf_x1/datasheet.toml, the only place the bench takes it from.
+A polarity no bench knows (tests/faults/unknown-polarity.patch, in a copy the same way) is an
+error before any simulation: exit 1, no verdict. The good cell passes, and its bits file holds the
+source bits (raw, one a line). The bench takes no option for the polarity (`--polarity` is refused).
 Runs `bench/run_bench.py --function-only` on the hand CDL at typ (a few seconds each). Without the
 kit: `nokit` and a failure (never a skip).
 """
@@ -24,6 +28,8 @@ sys.path.insert(0, str(ROOT / "signoff"))
 import pitail_spec as spec  # noqa: E402
 import prbs  # noqa: E402
 import testsupport as ts  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+import patched  # noqa: E402
 
 CELL = "cml_buf_x1"
 GOOD = ROOT / "cells" / CELL / f"{CELL}.cdl"
@@ -31,12 +37,14 @@ CROSSED = ROOT / "tests" / "cases" / "bench" / f"{CELL}_inverting.cdl"
 RUN = ROOT / "build" / "test_bench_function"
 
 
-def bench(name, netlist, *extra):
-    out = RUN / name
-    p = subprocess.run([ts.python(), str(ROOT / "bench" / "run_bench.py"), "--netlist", str(netlist),
+def bench(name, netlist, *extra, root=ROOT):
+    """bench/run_bench.py --function-only of the repository at root (this one, or a patched
+    copy) on netlist: (returncode, output, verdict lines, results or None)."""
+    out = (RUN if root == ROOT else root / "build" / "test_bench_function") / name
+    p = subprocess.run([ts.python(), str(root / "bench" / "run_bench.py"), "--netlist", str(netlist),
                         "--cell", CELL, "--corner", "typ", "--out", str(out), "--function-only",
-                        *extra], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, stdin=subprocess.DEVNULL)
+                        *extra], cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, stdin=subprocess.DEVNULL, env=patched.env())
     verdict = [ln for ln in p.stdout.splitlines()
                if ln.startswith(("PASS bench/function", "FAIL bench/function"))]
     res = json.loads((out / "results.json").read_text()) if (out / "results.json").is_file() else None
@@ -77,7 +85,8 @@ class FunctionCheck(unittest.TestCase):
         print(f"\nmust-fail crossed outputs: caught by bench/function: {verdict[0][:100]}")
 
     def test_stated_polarity_is_read(self):
-        rc, out, verdict, _ = bench("stated_inverting", GOOD, "--polarity", "inverting")
+        t = patched.tree("other-polarity")
+        rc, out, verdict, _ = bench("stated_inverting", t.src / "cells" / CELL / f"{CELL}.cdl", root=t.src)
         self.assertEqual(rc, 2, out)
         self.assertTrue(verdict and verdict[0].startswith("FAIL bench/function"), out)
         self.assertIn("stated polarity inverting", verdict[0])
@@ -85,10 +94,17 @@ class FunctionCheck(unittest.TestCase):
         print(f"\nmust-fail stated inverting: caught by bench/function: {verdict[0][:100]}")
 
     def test_unknown_polarity_is_an_error(self):
-        rc, out, verdict, _ = bench("unknown", GOOD, "--polarity", "buffer")
+        t = patched.tree("unknown-polarity")
+        rc, out, verdict, _ = bench("unknown", t.src / "cells" / CELL / f"{CELL}.cdl", root=t.src)
         self.assertEqual(rc, 1, out)
         self.assertEqual(verdict, [])
         self.assertIn("polarity 'buffer'", out)
+
+    def test_no_polarity_option(self):
+        rc, out, verdict, res = bench("option", GOOD, "--polarity", "inverting")
+        self.assertEqual(rc, 2, out)
+        self.assertIn("unrecognized arguments: --polarity inverting", out)
+        self.assertEqual((verdict, res), ([], None))
 
 
 if __name__ == "__main__":

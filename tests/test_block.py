@@ -1,15 +1,20 @@
 """The block gate (signoff/block/run_block.py, `make block`): it passes on the cells as built, and
-runs with a damaged view, placement or power hook fail at the gate that names the damage. The
-failing runs start from the main run's synthesized netlist.
+runs with a planted fault, a damaged view or placement fail at the gate that names it. The
+failing runs start from the main run's synthesized netlist. A planted fault is a patch
+(tests/faults/<name>.patch) that tests/patched.py applies to a copy of the source in
+build/tests/faults/<name>/src: the copy's engine is compiled and the masters built there when the
+patch changes the engine, and the copy's driver runs the flow (its design folder, its config.mk)
+into build/tests/faults/<name>/block; each patched copy is first held to what its header says.
 
 - test_1_gate_passes: the gate's run in build/block/main (made by `make block`, or here when
   missing or older than its inputs) passed every gate: flow, place, route, power, sta_power,
   timing, nobuf, crossing, drc, lvs.
-- test_2_no_obs_fails_at_crossing: the LEFs without their OBS: the router runs foreign nets over
-  the cells and the crossing check fails.
-- test_3_no_vdd_fails_at_power_or_lvs: the LEFs without PIN VDD; the gates flow, place, route,
-  power, lvs run (nobuf, crossing and drc skipped to keep it cheap) and the first failure is power
-  or lvs.
+- test_2_no_obs_fails_at_crossing: tests/faults/no-obs.patch (the engine's LEF writer leaves out
+  OBS): every master's LEF without OBS, its GDS as built; the router runs foreign nets over the
+  cells and the crossing check fails.
+- test_3_no_vdd_fails_at_power_or_lvs: tests/faults/no-vdd.patch (the LEF writer leaves out PIN
+  VDD): the LEFs without PIN VDD; the gates flow, place, route, power, lvs run (nobuf, crossing
+  and drc skipped to keep it cheap) and the first failure is power or lvs.
 - test_4_no_power_fails_at_sta_power: sta_power.py alone on the main run's final netlist, with
   the static power taken out of one master's Liberty: report_power gives that cell 0 W.
 - test_5_gds_clash_fails_at_flow: two masters' GDS defining a subcell of the same name (the
@@ -17,16 +22,21 @@ failing runs start from the main run's synthesized netlist.
 - test_6 / test_7: one block of the placement list half a site (0.24 um) off the site grid, or
   with its lower edge on a VDD row line (one row, 3.78 um, up), the others where they belong: the
   placement script stops the floorplan, gate place, naming that block alone.
-- test_8_no_rails_fails_at_power: the flow without its POST_PDN_TCL (the followpins not carried
-  across the blocks): the blocks get only what abuts them. u_buf3, with kit cells and fillers
+- test_8_no_rails_fails_at_power: tests/faults/no-rails.patch, the flow's config.mk without its
+  POST_PDN_TCL (the followpins not carried across the blocks): the blocks get only what abuts them. u_buf3, with kit cells and fillers
   beside it, is fed through them by the end; the run of three kept alone (u_buf2 | u_buf1 |
   u_buf0) is not, and the final power check names those three, and only those (PSM-0039), gate
   power.
-- test_9_bias_jog_fails_at_lvs: cml_buf_x2's GDS with its bias rail's ends one Metal3 track down
-  (its LEF unchanged): u_buf1's rail misses its neighbours' at both shared edges, vbias reaches the
-  run by abutment only (abut_nets.tcl), and the block's LVS fails (vbias splits).
-- test_10_no_abut_fails_at_route: the flow without the abut hooks: the router routes vbias to
-  every block of the run of three and stops with DRT-0206 (checkConnectivity), gate route.
+- test_9_bias_jog_fails_at_lvs: tests/faults/bias-jog.patch, cml_buf_x2 drawn with its bias
+  rail's ends one Metal3 track down (its LEF unchanged; the other masters byte for byte the main
+  build's; the rail's middle and every other layer where they were): u_buf1's rail misses its
+  neighbours' at both shared edges, vbias reaches the run by abutment only (abut_nets.tcl), and
+  the block's LVS fails (vbias splits).
+- test_10_no_abut_fails_at_route: tests/faults/no-abut.patch, the flow's config.mk without the abut
+  hooks: the router routes vbias to every block of the run of three and stops with DRT-0206
+  (checkConnectivity), gate route.
+- test_11_fault_options_refused: the driver takes no option that plants a fault (--damage,
+  --no-rails, --no-abut): each refused, exit 2, its work folder not made.
 - test_0_nokit: without the kit the driver prints `nokit` and fails.
 - PlaceLimits: the place gate's checks one step past each limit, one block at a time, on the main
   run's databases without a flow: the placement script (5 nm off the site grid or a row line,
@@ -43,8 +53,7 @@ failing runs start from the main run's synthesized netlist.
   figure (relative and absolute regime), where its delays start, non-finite and non-positive
   figures, the chain's order; the SPEF reader and its one-net scaling (tests/cases/spef); the
   scan of the flow's logs for INF / NaN.
-- small: lef_variant removes exactly one block and refuses a LEF without it; the bias jog moves
-  only the rail's ends; sta_power's Liberty reading and comparison one step past REL_TOL either way.
+- small: sta_power's Liberty reading and comparison one step past REL_TOL either way.
 Run: $PYTHON_EXE -m unittest discover -s tests -p test_block.py -v   (from the repo root)
 """
 import hashlib
@@ -59,14 +68,16 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff" / "block"))
-import lef_variant  # noqa: E402
 import run_block  # noqa: E402
 import sta_power  # noqa: E402
 import spef  # noqa: E402
 import timing  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests"))
+import patched  # noqa: E402
 
 DRIVER = ROOT / "signoff" / "block" / "run_block.py"
-# The runs' folders: build/block/{main,no_obs,no_vdd,test_nokit} (PITAIL_BLOCK_WORK moves them).
+# The runs' folders: build/block/{main,off_grid,vdd_line,no_power,gds_clash,timing_cases,test_nokit}
+# (PITAIL_BLOCK_WORK moves them); a planted fault's: build/tests/faults/<name>/block (tests/patched.py).
 WORK = pathlib.Path(os.environ.get("PITAIL_BLOCK_WORK", ROOT / "build" / "block"))
 MAIN = WORK / "main"
 MASTERS = run_block.CML_MASTERS
@@ -87,9 +98,10 @@ def python():
     return os.environ.get("PYTHON_EXE", sys.executable)
 
 
-def driver(*args, env=None):
-    """Run the block driver; return (returncode, output, {gate: pass?}, failed gate or None)."""
-    p = subprocess.run([python(), str(DRIVER), *[str(a) for a in args]], cwd=ROOT, env=env,
+def driver(*args, env=None, root=ROOT):
+    """Run the block driver of the repository at root (this one, or a patched copy); return
+    (returncode, output, {gate: pass?}, failed gate or None)."""
+    p = subprocess.run([python(), str(root / DRIVER.relative_to(ROOT)), *[str(a) for a in args]], cwd=root, env=env,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     gates, failed = {}, None
     for ln in p.stdout.splitlines():
@@ -128,33 +140,6 @@ def no_power(text):
 def kit_present():
     pdk = os.environ.get("PDK_ROOT", "")
     return bool(pdk) and (pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout").is_dir()
-
-
-class Small(unittest.TestCase):
-    LEF = ("VERSION 5.8 ;\nMACRO c\n    CLASS BLOCK ;\n    PIN VDD\n        USE POWER ;\n        PORT\n"
-           "            LAYER Metal1 ;\n                RECT 0 1 2 3 ;\n        END\n    END VDD\n"
-           "    PIN VSS\n        USE GROUND ;\n    END VSS\n    OBS\n        LAYER Metal2 ;\n"
-           "            RECT 0 0 1 1 ;\n    END\nEND c\nEND LIBRARY\n")
-
-    def test_no_vdd(self):
-        out = lef_variant.damage(self.LEF, "no-vdd", "c")
-        self.assertNotIn("PIN VDD", out)
-        self.assertIn("PIN VSS", out)
-        self.assertIn("OBS", out)
-        self.assertIn("END c", out)
-
-    def test_no_obs(self):
-        out = lef_variant.damage(self.LEF, "no-obs", "c")
-        self.assertNotIn("OBS", out)
-        self.assertIn("PIN VDD", out)
-        self.assertIn("END VSS", out)
-        self.assertIn("END c", out)
-
-    def test_nothing_to_remove_is_an_error(self):
-        with self.assertRaises(SystemExit):
-            lef_variant.damage(lef_variant.damage(self.LEF, "no-obs", "c"), "no-obs", "c")
-        with self.assertRaises(SystemExit):
-            lef_variant.damage(self.LEF, "no-vdd", "other")
 
 
 class GateLogs(unittest.TestCase):
@@ -300,45 +285,6 @@ class PlaceLimits(unittest.TestCase):
             self.assertTrue(got[name], name)
             self.assertTrue(any(what in s for s in got[name]), (name, got[name]))
             self.assertEqual({s.split()[0].rstrip(":") for s in got[name]}, {who}, (name, got[name]))
-
-
-class SmallJog(unittest.TestCase):
-    """lef_variant.bias_jog on the built cml_buf_x2: the rail's ends one track down, its middle,
-    every other shape and the label stay."""
-
-    def test_bias_jog(self):
-        gds = VIEWS["gds"][MASTERS.index(run_block.JOG_MASTER)]
-        if not gds.is_file():
-            self.fail(f"no {gds}: `make` builds it")
-        import klayout.db as db
-        with tempfile.TemporaryDirectory() as d:
-            out = pathlib.Path(d) / "jog.gds"
-            lef_variant.bias_jog(gds, out, run_block.JOG_MASTER)
-            regions = []
-            for p in (gds, out):
-                ly = db.Layout()
-                ly.read(str(p))
-                top = ly.cell(run_block.JOG_MASTER)
-                regions.append({(li, dt): db.Region(top.begin_shapes_rec(ly.layer(li, dt))).merged()
-                                for li, dt in ((30, 0), (30, 2), (29, 0), (10, 0), (8, 0))})
-        before, after = regions
-        for key in ((29, 0), (10, 0), (8, 0)):  # Via2, Metal2, Metal1 untouched
-            self.assertTrue((before[key] ^ after[key]).is_empty(), key)
-        dbu = 0.001
-        edge = db.Region(db.Box(0, -1, 1, 10000))  # a sliver along the left edge
-        right = db.Region(db.Box(int(round(12.48 / dbu)) - 1, -1, int(round(12.48 / dbu)), 10000))
-        for r in (edge, right):
-            ys_before = sorted((p.bbox().bottom, p.bbox().top) for p in (before[(30, 0)] & r).each())
-            ys_after = sorted((p.bbox().bottom, p.bbox().top) for p in (after[(30, 0)] & r).each())
-            self.assertIn((740, 940), ys_before)
-            self.assertNotIn((740, 940), ys_after)
-            self.assertIn((320, 520), ys_after)
-        # the middle of the rail (where the tails' Via2 land) is where it was, one piece with the ends
-        mid = db.Region(db.Box(2000, 700, 10480, 1000))
-        self.assertTrue(((before[(30, 0)] & mid) ^ (after[(30, 0)] & mid)).is_empty())
-        rail = [p for p in after[(30, 0)].each() if p.bbox().bottom == 320]
-        self.assertEqual(len(rail), 1)
-        self.assertEqual((rail[0].bbox().left, rail[0].bbox().right), (0, 12480))
 
 
 class SmallPower(unittest.TestCase):
@@ -681,13 +627,23 @@ class BlockGate(unittest.TestCase):
         self.assertEqual(sorted(g for g, v in s["gates"].items() if v["pass"]), sorted(run_block.GATES), s)
 
     def test_2_no_obs_fails_at_crossing(self):
-        failed, text, gates = self.must_fail("no_obs", "--damage", "no-obs",
-                                             "--gates", "flow,place,route,power,nobuf,crossing")
+        t = self.patched_run("no-obs")
+        for m, lef in zip(MASTERS, t.views["lef"]):
+            text = lef.read_text()
+            self.assertNotRegex(text, r"(?m)^\s*OBS\s*$", m)
+            self.assertIn("PIN VDD", text, m)
+        failed, text, gates = self.must_fail(t, "--gates", "flow,place,route,power,nobuf,crossing")
         self.assertEqual(failed, "crossing", text)
         self.assertTrue(gates.get("flow") and gates.get("route") and gates.get("power"), text)
 
     def test_3_no_vdd_fails_at_power_or_lvs(self):
-        failed, text, gates = self.must_fail("no_vdd", "--damage", "no-vdd", "--gates", "flow,place,route,power,lvs")
+        t = self.patched_run("no-vdd")
+        for m, lef in zip(MASTERS, t.views["lef"]):
+            text = lef.read_text()
+            self.assertNotIn("PIN VDD", text, m)
+            self.assertIn("PIN VSS", text, m)
+            self.assertRegex(text, r"(?m)^\s*OBS\s*$", m)
+        failed, text, gates = self.must_fail(t, "--gates", "flow,place,route,power,lvs")
         self.assertIn(failed, ("power", "lvs"), text)
         if failed == "lvs":  # else pdn_post.tcl stopped the floorplan: no VDD pin to join
             self.assertTrue(gates.get("flow") and gates.get("route") and gates.get("power"), text)
@@ -736,14 +692,35 @@ class BlockGate(unittest.TestCase):
         self.assertIn("nmos in cml_buf_x1.gds and cml_buf_x2.gds", text)
         self.assertFalse((work / "run" / "flow.log").exists(), text)  # stopped before ORFS
 
-    def must_fail(self, name, *args):
-        """A driver run into WORK/name from the main run's synthesized netlist that must fail;
-        returns (failed gate, output, {gate: passed?})."""
+    def must_fail(self, where, *args):
+        """A driver run from the main run's synthesized netlist that must fail: where is a name
+        (this repository's driver, into WORK/name) or a patched copy from patched_run (its own
+        driver, design folder and views, into its run folder's block/); returns (failed gate,
+        output, {gate: passed?})."""
         if not kit_present():
             self.fail("nokit: PDK_ROOT has no ihp-sg13g2")
-        rc, text, gates, failed = driver("--work", WORK / name, *cell_args(), *args, *synth_netlist())
+        if isinstance(where, str):
+            rc, text, gates, failed = driver("--work", WORK / where, *cell_args(), *args, *synth_netlist())
+        else:
+            views = [a for v, paths in where.views.items() for a in (f"--{v}", *paths)]
+            rc, text, gates, failed = driver("--work", where.run / "block", *views, *args, *synth_netlist(),
+                                             root=where.src, env=patched.env())
         self.assertEqual(rc, 1, text)
         return failed, text, gates
+
+    def patched_run(self, fault):
+        """A copy of the source with tests/faults/<fault>.patch applied (tests/patched.py); when the
+        patch changes the engine, the masters are built there and their LEF and GDS are the run's
+        (the Liberty, CDL and netlists VIEWS'), else every view is VIEWS'. Sets t.views."""
+        if not kit_present():
+            self.fail("nokit: PDK_ROOT has no ihp-sg13g2")
+        t = patched.tree(fault)
+        t.views = {v: list(paths) for v, paths in VIEWS.items()}
+        if t.touches_engine():
+            outs = [t.build_cell(m) for m in MASTERS]
+            t.views["lef"] = [o / f"{m}.lef" for o, m in zip(outs, MASTERS)]
+            t.views["gds"] = [o / f"{m}.gds" for o, m in zip(outs, MASTERS)]
+        return t
 
     def place_case(self, name, who, x, y):
         """The placement list with one block moved to (x, y); the flow must stop at gate place,
@@ -771,7 +748,9 @@ class BlockGate(unittest.TestCase):
         self.assertIn("is a VDD row line", said)
 
     def test_8_no_rails_fails_at_power(self):
-        failed, text, gates = self.must_fail("no_rails", "--no-rails", "--gates", "flow,place,route,power")
+        t = self.patched_run("no-rails")
+        self.assertNotRegex((t.src / "tests" / "cases" / "block" / "config.mk").read_text(), r"(?m)^export POST_PDN_TCL")
+        failed, text, gates = self.must_fail(t, "--gates", "flow,place,route,power")
         self.assertEqual(failed, "power", text)
         said = [ln for ln in text.splitlines() if ln.startswith("FAIL power:")][0]
         self.assertIn("floorplan: no power check after pdngen", said)
@@ -780,15 +759,64 @@ class BlockGate(unittest.TestCase):
         self.assertEqual(hit, sorted(alone), said)  # the run kept alone, not u_buf3 beside kit cells
 
     def test_9_bias_jog_fails_at_lvs(self):
-        failed, text, gates = self.must_fail("bias_jog", "--damage", "bias-jog", "--gates", "flow,place,route,power,lvs")
+        t = self.patched_run("bias-jog")
+        self.bias_jog_drawn(t)
+        failed, text, gates = self.must_fail(t, "--gates", "flow,place,route,power,lvs")
         self.assertEqual(failed, "lvs", text)
         self.assertTrue(gates.get("flow") and gates.get("place") and gates.get("route") and gates.get("power"), text)
         self.assertIn("port vbias:", text)  # vbias of the layout is not the schematic's
 
     def test_10_no_abut_fails_at_route(self):
-        failed, text, gates = self.must_fail("no_abut", "--no-abut", "--gates", "flow,place,route")
+        t = self.patched_run("no-abut")
+        config = (t.src / "tests" / "cases" / "block" / "config.mk").read_text()
+        self.assertNotRegex(config, r"(?m)^export (PRE_GLOBAL_ROUTE_TCL|POST_DETAIL_ROUTE_TCL)")
+        failed, text, gates = self.must_fail(t, "--gates", "flow,place,route")
         self.assertEqual(failed, "route", text)
         self.assertIn("DRT-0206", text)  # checkConnectivity: the run of three, vbias to every block
+
+    def test_11_fault_options_refused(self):
+        for opt in (["--damage", "no-vdd"], ["--damage", "bias-jog"], ["--no-rails"], ["--no-abut"]):
+            work = WORK / "refused"
+            rc, text, _, _ = driver("--work", work, *opt)
+            self.assertEqual(rc, 2, text)
+            self.assertIn(f"unrecognized arguments: {' '.join(opt)}", text)
+            self.assertFalse(work.exists(), text)
+
+    JOG = "cml_buf_x2"   # u_buf1, mirrored, in the middle of the run of three
+
+    def bias_jog_drawn(self, t):
+        """The copy's masters are what bias-jog.patch says: cml_buf_x2's Metal3 bias rail's ends
+        (2 sites each) one track down, its middle, Via2, Metal2 and Metal1 where they were, its LEF
+        the main build's; the other masters byte for byte the main build's."""
+        import klayout.db as db
+        for m, lef, gds in zip(MASTERS, t.views["lef"], t.views["gds"]):
+            self.assertEqual(lef.read_bytes(), VIEWS["lef"][MASTERS.index(m)].read_bytes(), m)
+            if m != self.JOG:
+                self.assertEqual(gds.read_bytes(), VIEWS["gds"][MASTERS.index(m)].read_bytes(), m)
+        i = MASTERS.index(self.JOG)
+        regions = []
+        for p in (VIEWS["gds"][i], t.views["gds"][i]):
+            ly = db.Layout()
+            ly.read(str(p))
+            top = ly.cell(self.JOG)
+            regions.append({(li, dt): db.Region(top.begin_shapes_rec(ly.layer(li, dt))).merged()
+                            for li, dt in ((30, 0), (30, 2), (29, 0), (10, 0), (8, 0))})
+        before, after = regions
+        for key in ((29, 0), (10, 0), (8, 0)):  # Via2, Metal2, Metal1 untouched
+            self.assertTrue((before[key] ^ after[key]).is_empty(), key)
+        width = int(round(run_block.liberty.lef_size(self.JOG, VIEWS["lef"][i])[0] * 1000))
+        for r in (db.Region(db.Box(0, -1, 1, 10000)), db.Region(db.Box(width - 1, -1, width, 10000))):  # the edges
+            ys_before = sorted((q.bbox().bottom, q.bbox().top) for q in (before[(30, 0)] & r).each())
+            ys_after = sorted((q.bbox().bottom, q.bbox().top) for q in (after[(30, 0)] & r).each())
+            self.assertIn((740, 940), ys_before)
+            self.assertNotIn((740, 940), ys_after)
+            self.assertIn((320, 520), ys_after)
+        # the middle of the rail (where the tails' Via2 land) is where it was, one piece with the ends
+        mid = db.Region(db.Box(2000, 700, width - 2000, 1000))
+        self.assertTrue(((before[(30, 0)] & mid) ^ (after[(30, 0)] & mid)).is_empty())
+        self.assertEqual(len([q for q in after[(30, 0)].each() if q.bbox().bottom == 320]), 1)
+        # the Metal3 pin shape on the middle piece only
+        self.assertTrue((after[(30, 2)] - after[(30, 0)]).is_empty())
 
 
 if __name__ == "__main__":
