@@ -165,6 +165,9 @@ class Tree:
             shutil.rmtree(self.engine.parent)
             shutil.copytree(release, self.engine.parent, symlinks=True)
             self.engine.unlink(missing_ok=True)  # it must come from this copy's source
+            if self.patch is None:  # unchanged sources keep their times: compile them all the same
+                for f in (self.src / "engine" / "src").rglob("*.rs"):
+                    os.utime(f)
             rc, out = _run(["cargo", "build", "--release", "--locked", "--offline"], self.src / "engine",
                            self.run / "logs" / "cargo.log")
             if rc != 0 or not self.engine.is_file():
