@@ -7,7 +7,8 @@
 #               block gate: an OpenROAD block holding the cells, routed, power-checked, its
 #               merged GDS through kit DRC and LVS (make block)
 #   make test   everything `make` does, then the engine's and every gate's own tests, the planted
-#               faults and the damaged copies, and the fixed-seed sweep of every PCell (make sweep)
+#               faults (patches of tests/faults/ applied to a copy of the source) and the damaged
+#               copies, and the fixed-seed sweep of every PCell (make sweep)
 #   make new CELL=<name>
 #               a new cell from its folder cells/<name>/: its views written from the build (only
 #               the missing ones), signed off, its datasheet rows and the unmet list written, the

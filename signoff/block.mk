@@ -14,8 +14,10 @@
 #                     CML nets / vbias), crossing (no foreign net over a CML cell on Metal1..Metal3),
 #                     drc (kit DRC on the merged GDS), lvs (kit LVS against openroad's write_cdl).
 #                     signoff/block/run_block.py; about 3 minutes.
-#   make test-block   `block`, then tests/test_block.py: the gate passed; damaged LEFs, GDS,
-#                     placements and power hook fail at the gate that names them (real flow runs
+#   make test-block   `block`, then tests/test_block.py: the gate passed; planted faults (patches of
+#                     tests/faults/ applied to a copy of the source: the LEFs without OBS or PIN
+#                     VDD, cml_buf_x2's bias rail jogged, config.mk without the power or abut
+#                     hooks) and bad placements fail at the gate that names them (real flow runs
 #                     from the synthesized netlist); a Liberty without static power fails at
 #                     sta_power; GDS files sharing a cell name fail at flow; the old views, a scaled
 #                     Liberty table and a doubled SPEF net fail at timing (about 5 more minutes).

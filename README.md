@@ -38,7 +38,9 @@ listed in `spec/pitail.toml` `[deliverables]`, each with what shows it built:
   every corner, its datasheet rows at every corner, make's stamps of its gates and view checks,
   and the block gate's last run passed with the cell in it;
 - tables (`reports/<name>.tsv`): the report with a data row, and its check;
-- planted faults and damaged copies: a test method in a TestCase that names the gate catching it;
+- planted faults (deliberate test bugs, patches a test applies to a copy of the source) and damaged
+  copies (test inputs written by `tests/damage.py`): a test method in a TestCase that names the
+  gate catching it;
 - the library: 10 to 20 built cells.
 
 One line per row, the column names on a `#` line (`item corner figure stated measured`): a figure
@@ -307,10 +309,39 @@ hand CDL serves as shipped (the cells' substrate is VSS, as in the kit's cells).
 | `pcell/` | the KLayout library (`pitail_lib.py`), the kit-device wrapper (`kitdev.py`), build scripts |
 | `cells/<name>/` | recipe, hand-written CDL, Verilog model, stated datasheet |
 | `bench/` | ngspice benches (DC, delay, PRBS7 eye and data rate), characterization, Liberty writer |
-| `signoff/` | the gates: template, DRC, LVS, abutment (with itself and with kit cells), XOR, LEF, PEX, views, reports, damaged copies; `signoff/block/` the block gate |
+| `signoff/` | the gates: template, DRC, LVS, abutment (with itself and with kit cells), XOR, LEF, PEX, views, reports; `signoff/block/` the block gate |
 | `views/` | committed LEF, Liberty (typ, slow), Verilog view |
 | `reports/` | `datasheet.tsv`, `unmet.tsv`, `kit_compare.tsv` |
-| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block), `fixtures/` (files from elsewhere), the unittest files |
+| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block), `fixtures/` (files from elsewhere), `faults/` (the planted faults, below), `damage.py` (writes damaged copies of a GDS, LEF or Liberty for the gates' tests), the unittest files |
+
+### Planted faults
+
+No command of the product plants a fault: `pitail` refuses an option its command does not take
+(`pitail build --fault ...` ends with `unknown option --fault`), `build_cell.py` and
+`build_chain.py` a `-rd` name they do not take (`unknown key fault`), and `run_block.py` and
+`run_bench.py` an unknown option; nothing is written then. The bench reads a cell's polarity from
+its `datasheet.toml` only. A fault the gates must catch is a deliberate test bug kept as a patch,
+`tests/faults/<name>.patch`, a unified diff against the committed source whose first lines say
+that it is one, what it breaks and which gate (in which test) catches it; each change it makes
+carries the comment `DELIBERATE TEST BUG`. `tests/patched.py` holds the one list of them and
+applies a patch to a copy of the tracked files in `build/tests/faults/<name>/src` (`git apply`),
+where the engine is compiled (the main tree's `engine/target` copied in, so only the crate is
+rebuilt) and the cells built; the tests put the result through the same gates as the product's own
+build. An unpatched copy made the same way is the control: its cml_buf_x1 is byte for byte the one
+`make` builds, and passes. `tests/test_fault_patches.py` checks, without the kit, that every patch still
+applies to the current source:
+
+| patch | what it breaks | caught by |
+|---|---|---|
+| `cut-tail` | the engine leaves the tail's drain net unrouted | `lvs` |
+| `bias-off-track` | the bias rail one Metal3 track up | `template` |
+| `cross-outputs` | the output pins' names exchanged (an inverting cell) | `lvs`, `bench/function` |
+| `chain-swap` | a chain's stage 2 inputs crossed | `lvs` |
+| `old-rails` | VDD on the top edge (template v1) | `abutkit` |
+| `no-vdd`, `no-obs` | the LEF writer drops PIN VDD, or OBS | the block's `power`/`lvs`, `crossing` |
+| `bias-jog` | cml_buf_x2's bias rail ends one track down | the block's `lvs` |
+| `no-rails`, `no-abut` | the block's config.mk without `POST_PDN_TCL`, or the abut hooks | the block's `power`, `route` |
+| `other-polarity`, `unknown-polarity` | cml_buf_x1's datasheet states "inverting", or a word no bench knows | `bench/function`, the bench's error |
 
 ## Using the PCell
 

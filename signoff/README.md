@@ -1,7 +1,7 @@
 # signoff/ — the sign-off gates
 
-Each gate is a small script that takes what it checks as arguments, so a damaged copy goes through
-the same command as the good cell. Each ends with one line naming itself, `PASS <gate>: …` (exit 0)
+Each gate is a small script that takes what it checks as arguments, so a damaged copy (a test
+input written by `tests/damage.py`) goes through the same command as the good cell. Each ends with one line naming itself, `PASS <gate>: …` (exit 0)
 or `FAIL <gate>: …` (exit 1). Without the kit (`PDK_ROOT` unset) each prints `nokit` and fails.
 Make targets: `signoff/signoff.mk` (`make -f signoff/signoff.mk drc GDS=… TOP=… OUT=…`).
 
@@ -15,12 +15,14 @@ Make targets: `signoff/signoff.mk` (`make -f signoff/signoff.mk drc GDS=… TOP=
 | xor | `xor_kit.py --gds G --top T` | XOR of Activ, GatPoly, Metal1 against each kit standard cell: at the origin, and lower-left aligned (all layers / each layer; R0, MX, MY, R180) | any kit cell equal on all three; a kit cell name inside our layout |
 | abutkit | `abut_kit.py --gds G --top T --cdl C --out DIR [--shift DX]` | T (R0) and T mirrored (MY) spanning kit rows 0 (R0) and 1 (MX) between kit cells from the kit's own GDS (fill_1, decaps, inv_1, nand2_1; slgcp_1, the furthest-reaching, abutting each edge in both rows), kit rows below (MX) and above (R0) across the width, all on the 0.48 site grid; Metal2 straps join the supply rails; every signal pin labelled at the top; the gate writes the top CDL (kit CDL subckts + C) | kit DRC items > `limits.drc_errors`; LVS mismatch or a port not matched by name; a cell's VDD/VSS pin on another supply's net (short) or on an unnamed one (open); outline not 2 rows / not whole sites |
 | lefcheck | `lef_check.py --lef L --gds G --top T [--out DIR]` | OpenROAD reads the kit tech LEF and the kit's SITE definitions, then L; pins checked against the GDS both ways; OBS | any LEFPARS/ODB error or warning, a macro missing after read, a PIN shape not within one GDS shape of its layer carrying the pin's label, a labelled GDS pin (top-level text on 8/25, 10/25, 30/25, 50/25, 67/25, 126/25, 134/25 lying on its metal) that is no LEF pin or has no PORT shape on its labelled shape, no OBS on a metal layer the GDS draws, SIZE ≠ prBoundary |
-| block | `block/run_block.py [--work DIR] [--damage no-vdd\|no-obs]` (`make block`) | OpenROAD-flow-scripts block of `tests/cases/block` (see `block/README.md`): the three drives in a tapered chain x1 → x2 → x4 → x4 | two masters' GDS sharing a sub-cell name; the flow not ending; route violations, DRT-0419/0073; the flow's power check; a resizer cell on a CML net; a foreign net over a cell on Metal1-3; merged-GDS kit DRC or LVS; OpenSTA `report_power` not giving each CML instance its Liberty static power (`sta_power`) |
+| block | `block/run_block.py [--work DIR] [--lef L.. --gds G.. ...] [--place P]` (`make block`) | OpenROAD-flow-scripts block of `tests/cases/block` (see `block/README.md`): the three drives in a tapered chain x1 → x2 → x4 → x4 | two masters' GDS sharing a sub-cell name; the flow not ending; route violations, DRT-0419/0073; the flow's power check; a resizer cell on a CML net; a foreign net over a cell on Metal1-3; merged-GDS kit DRC or LVS; OpenSTA `report_power` not giving each CML instance its Liberty static power (`sta_power`) |
 | reports | `reports_check.py --datasheet D --fresh D2` / `--unmet U --fresh-unmet U2` | the committed datasheet against the one the benches give now; the committed unmet list against the one `deliverables.py` writes after every cell's gates and the datasheet | a figure more than `limits.views_rel` from the benches; the unmet lists not holding the same (item, corner, figure) rows |
 | unmet list | `deliverables.py --figures F --datasheet D --build B --out U [--root R]` (make: `build/reports/unmet.tsv`) | spec `[deliverables]`: each cell (folder, views, datasheet rows at every corner, in the Makefile's `CELLS`, the stamps `B/signoff/<cell>/gates.ok` and `B/views/<cell>/checks.ok`), table (report with a data row, its check) and planted fault (its test method, in a TestCase, naming its gate; read with `ast`, not run); writes U: the figure rows of F, then one row per deliverable not built and a `library` row while the built cells are not within `cell_count` | nothing: a list, not a gate (exit 0); the reports gate compares it |
 
-`damage.py --kind spacing|contact|cut|swap|lefpin|lefdrop|lefobs|libdelay|libpower` writes damaged copies
-(see its docstring); `tests/test_signoff_damage.py` runs each through its gate.
+The test tool `tests/damage.py --kind spacing|contact|cut|swap|lefpin|lefdrop|lefobs|lefclass|libdelay|libpower|libtable|libthresh`
+writes damaged copies (see its docstring); `tests/test_signoff_damage.py` runs each through its
+gate. No gate takes a switch that plants a fault: the planted faults are patches applied to a copy
+of the source (`tests/faults/`, the README's "Planted faults").
 
 `kit_reach.py` prints (JSON) how far the kit's standard cells draw past their own outline, per
 layer and side; `tests/test_abut_kit.py` checks spec `template.kit_reach` against it. Measured

@@ -19,14 +19,13 @@ to the example by hand.
 
 | file | what |
 |---|---|
-| `run_block.py` | the driver: ORFS `make finish` into `--work`, then the gates below in order; `--cells` the library's cells (the extra stages above); `--lef/--gds/--lib/--cdl/--spice` one file per master; `--damage no-vdd\|no-obs` builds with every master's LEF damaged, `--damage bias-jog` with cml_buf_x2's GDS damaged; `--place` replaces the placement list; `--no-rails` runs without `POST_PDN_TCL`, `--no-abut` without the abut hooks; `--synth-netlist` reuses a netlist (ORFS `SYNTH_NETLIST_FILES`) |
+| `run_block.py` | the driver: ORFS `make finish` into `--work`, then the gates below in order; `--cells` the library's cells (the extra stages above); `--lef/--gds/--lib/--cdl/--spice` one file per master; `--place` replaces the placement list; `--synth-netlist` reuses a netlist (ORFS `SYNTH_NETLIST_FILES`); any other option is refused, nothing written |
 | `placed.py` | (openroad -python) every CML instance a BLOCK, LOCKED, on the site grid and a VSS row line, R0/MY; no other cell within the keep-out beside the blocks kept alone |
 | `sta_power.py` | OpenSTA (`sta`) on the final netlist with the kit's typ Liberty and ours: `report_power -instances <CML cells> -format json` against each master's Liberty static power |
 | `crossing.py` | (openroad -python) no foreign net's wire/via on Metal1/Via1/Metal2/Via2/Metal3 over a CML cell's box; no supply via or Metal2/3 supply shape there either |
 | `timing.py`, `sta.tcl`, `spef.py` | the CML chain timed by OpenSTA (openroad, default delay calculator `dmp_ceff_elmore`, the flow's SDC and SPEF) against one ngspice run of the same routed path: the cells' extracted netlists joined by the SPEF's nets (R, ground C, coupling C between the chain's nets), the SDC's driving cell and load; per stage the delay (from the later of its two input edges) and the transitions at its output and load pins; `--reference` reuses a run's ngspice result |
 | `nobuf.py` | (openroad -python) every net on a CML signal pin joins only CML pins and ports, and is dont-touch |
 | `write_cdl.tcl` | `write_cdl -include_fillers -masters {kit stdcell CDL, our hand CDLs}` from the final ODB |
-| `lef_variant.py` | the damaged views: `no-vdd` (PIN VDD removed), `no-obs` (OBS removed) of a LEF; `bias-jog` of a GDS (the bias rail's ends one Metal3 track down, the LEF unchanged) |
 
 Gates (each prints `PASS <gate>: …` / `FAIL <gate>: …`; the first FAIL stops the run; the
 last line is `PASS block: …` / `FAIL block: <gate> …`; `WORK/summary.json` holds verdicts, times
@@ -45,16 +44,21 @@ and the input files' hashes; without the kit, ORFS or openroad: `nokit`, exit 1)
 | drc | `signoff/drc.py` on `6_final.gds` (kit `run_drc.py --no_density`, 0 errors) |
 | lvs | `signoff/lvs.py` on `6_final.gds` against kit stdcell CDL + our CDLs + the block CDL |
 
-Must-fail cases (`tests/test_block.py`): LEFs without OBS → `crossing` (foreign nets routed over
-the cells on Metal2/Metal3); LEFs without PIN VDD → `power` (`pdn_post.tcl` finds no VDD pin to
-join and stops the floorplan); cml_buf_x2's Liberty without its static power → `sta_power`
+Must-fail cases (`tests/test_block.py`). The planted faults are patches (`tests/faults/`) applied
+to a copy of the source in `build/tests/faults/<name>/src`, where the engine is compiled and the
+masters built when the patch changes the engine, and the copy's driver runs the flow with the
+copy's design folder: LEFs without OBS (`no-obs.patch`, the LEF writer) → `crossing` (foreign nets
+routed over the cells on Metal2/Metal3); LEFs without PIN VDD (`no-vdd.patch`) → `power`
+(`pdn_post.tcl` finds no VDD pin to join and stops the floorplan); cml_buf_x2's Liberty without its static power → `sta_power`
 (report_power gives u_buf1 0 W; sta_power.py alone on the main run's netlist, 0.3 s); two
 masters' GDS sharing a subcell name → `flow`, before ORFS runs; u_buf1 half a site off the grid,
 u_buf0 with its lower edge on a VDD row line → `place` (the script names that block); no
-`POST_PDN_TCL` → `power` (the final check names the VDD of u_buf2, u_buf1, u_buf0, the run with
-nothing beside it; u_buf3 is fed through the fillers beside it); cml_buf_x2's bias rail ends one
-track down → `lvs` (u_buf1's `vbias` no longer meets its neighbours', and the run takes vbias by
-abutment); no abut hooks → `route` (`DRT-0206` on vbias in the run of three). Against the main
+`POST_PDN_TCL` (`no-rails.patch`, config.mk) → `power` (the final check names the VDD of u_buf2,
+u_buf1, u_buf0, the run with nothing beside it; u_buf3 is fed through the fillers beside it);
+cml_buf_x2's bias rail ends one track down (`bias-jog.patch`, the engine) → `lvs` (u_buf1's
+`vbias` no longer meets its neighbours', and the run takes vbias by abutment); no abut hooks
+(`no-abut.patch`, config.mk) → `route` (`DRT-0206` on vbias in the run of three); the driver
+refuses `--damage`, `--no-rails`, `--no-abut`. Against the main
 run's ngspice result, OpenSTA only: the views with thresholds as percentages of VDD (tests/cases/
 liberty_vdd_form) → `timing` (the delay calculator diverges); one Liberty table of cml_buf_x2
 scaled by 1.2 → `timing` (that stage alone off); the longest chain net's capacitance doubled in
