@@ -24,10 +24,11 @@ header build and gate it):
 
 tree(name) makes build/tests/faults/<name>/src: every tracked file (`git ls-files`, as it stands
 in the working tree), made a repository of its own and the patch applied there with `git apply`
-(no fuzz); tree("control", patch=False) the same unpatched. When the patch touches engine/, the
-main tree's engine/target/release is copied in and `cargo build --release --locked --offline` run
-there, so cargo rebuilds the crate only (about 20 s), and what it needed besides the binary is then
-removed; otherwise the main tree's engine binary is copied in. The copy's tools are run with the
+(no fuzz); tree("control", patch=False) the same unpatched. When the patch touches engine/, and
+for the control, the main tree's engine/target/release is copied in (its binary left out) and
+`cargo build --release --locked --offline` run there, so cargo compiles the crate only (about 20 s
+on two cores), and what it needed besides the binary is then removed; otherwise the main tree's
+engine binary is copied in. The copy's tools are run with the
 copy's scripts (its pcell/, bench/, signoff/block/); gates the patch does not touch may be run from
 the main tree on the copy's outputs.
 """
