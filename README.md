@@ -376,7 +376,8 @@ Build a cell's GDS and LEF from the command line (`cell` any recipe cell or prim
 
 It writes `<cell>.gds` (no timestamps: the same parameters give the same bytes), `<cell>.lef`,
 `<cell>.cell.json` and `kit_abstracts.json` into `out`, or, on a refused parameter, nothing at all
-and exit 1 with the reason. The kit's library loader writes fixed-name files into the temp folder
+and exit 1 with the reason; so does a `-rd` name other than `cell`, `out` and `params` (`unknown
+key ...`). The kit's library loader writes fixed-name files into the temp folder
 (`<module>_pre.py`, and Python's byte code beside them) and deletes them, so KLayout processes
 sharing one can break each other's kit (reported as "the kit's device library SG13_dev failed to
 load"; no kit on `KLAYOUT_PATH` is reported as `nokit`). With no `TMPDIR` of your own (or the
