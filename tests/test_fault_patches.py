@@ -79,7 +79,7 @@ class FaultPatches(unittest.TestCase):
                 continue
             p = ROOT / rel
             try:
-                if patched.MARK in p.read_text(errors="strict"):
+                if f"{patched.MARK} (tests/faults/" in p.read_text(errors="strict"):
                     hits.append(rel)
             except (UnicodeDecodeError, OSError):
                 continue
