@@ -273,9 +273,12 @@ def _tokens(text):
 
 
 def parse(text):
-    """The top group (library) of a Liberty text."""
+    """The top group (library) of a Liberty text. ValueError (never an IndexError) on a text that
+    is empty, not Liberty, or ends inside a group or statement (a file cut short): the message
+    names the group it ends in."""
     toks = list(_tokens(text))
     pos = 0
+    open_groups = []
 
     def unq(t):
         return t[1:-1] if t.startswith('"') else t
@@ -305,9 +308,11 @@ def parse(text):
         if toks[pos] == "{":
             pos += 1
             g = Group(name, args)
+            open_groups.append(f"{name}({','.join(args)})")
             while toks[pos] != "}":
                 statement(g)
             pos += 1
+            open_groups.pop()
             parent.groups.append(g)
         else:
             if toks[pos] == ";":
@@ -315,16 +320,86 @@ def parse(text):
             parent.attrs.append((name, args))
 
     root = Group("<root>", [])
-    while pos < len(toks):
-        statement(root)
+    try:
+        while pos < len(toks):
+            statement(root)
+    except IndexError:
+        inside = " > ".join(open_groups) or "a statement"
+        raise ValueError(f"liberty: the text ends inside {inside} (cut short)") from None
     libs = root.find("library")
     if len(libs) != 1:
-        raise ValueError("liberty: one library group expected")
+        raise ValueError(f"liberty: one library group expected, found {len(libs)}"
+                         + (" (the text is empty)" if not toks else ""))
     return libs[0]
 
 
 def read(path):
-    return parse(pathlib.Path(path).read_text())
+    """parse() of a file; ValueError naming the file when it cannot be read or parsed."""
+    try:
+        return parse(pathlib.Path(path).read_text())
+    except (OSError, UnicodeDecodeError) as e:
+        raise ValueError(f"Liberty {path}: cannot read it ({e})") from None
+    except ValueError as e:
+        raise ValueError(f"Liberty {path}: {e}") from None
+
+
+def non_finite(lib):
+    """Where a parsed library writes a figure that is nan or inf: ['group > ... attr value'], []
+    when every number in it is finite (text such as `when` or a unit is not a number)."""
+    import math
+    out = []
+
+    def walk(g, where):
+        for n, v in g.attrs:
+            for s in (v if isinstance(v, list) else [v]):
+                for x in str(s).replace('"', "").split(","):
+                    try:
+                        f = float(x)
+                    except ValueError:
+                        continue
+                    if not math.isfinite(f):
+                        out.append(f"{where} {n} {x.strip()}")
+        for sub in g.groups:
+            walk(sub, f"{where} > {sub.type}({','.join(sub.args)})")
+    walk(lib, f"library({','.join(lib.args)})")
+    return out
+
+
+# the levels a CML view declares, low to high: each (low, high) pair must rise (vimin <= vil <
+# vih <= vimax), every figure a finite number
+LEVEL_ORDER = {"input_voltage": ("vimin", "vil", "vih", "vimax"),
+               "output_voltage": ("vomin", "vol", "voh", "vomax")}
+
+
+def level_misses(lib):
+    """[] when every input_voltage / output_voltage group of a parsed library declares levels that
+    rise from VL to VH (vil < vih, vol < voh; vimin <= vil, vih <= vimax and vimin < vimax, the
+    same for vo*, where given), each a finite number; else one line per level that does not,
+    naming it."""
+    import math
+    misses = []
+    for kind, (mn, lo, hi, mx) in LEVEL_ORDER.items():
+        for grp in lib.find(kind):
+            where = f"{kind}({','.join(grp.args)})"
+            v = {}
+            for k in (mn, lo, hi, mx):
+                s = grp.attr(k)
+                if s is None:
+                    if k in (lo, hi):
+                        misses.append(f"{where}: no {k}")
+                    continue
+                try:
+                    v[k] = float(s)
+                except (TypeError, ValueError):
+                    misses.append(f"{where}: {k} {s!r} is not a number")
+                    continue
+                if not math.isfinite(v[k]):
+                    misses.append(f"{where}: {k} {s} is not finite")
+                    del v[k]
+            for a, b, strict in ((lo, hi, True), (mn, mx, True), (mn, lo, False), (hi, mx, False)):
+                if a in v and b in v and not (v[a] < v[b] if strict else v[a] <= v[b]):
+                    misses.append(f"{where}: {a} {v[a]:g} {'>=' if strict else '>'} {b} {v[b]:g}")
+    return misses
 
 
 def netlist_of(text):
@@ -370,6 +445,9 @@ def levels(lib, cell_name):
     """(VL, VH) in V that the thresholds of a CML view are percentages of: the output_voltage
     group (vol, voh) its cell's output pins name, and the input_voltage group (vil, vih) its
     inputs name, which must agree. ValueError when the view declares none or they differ."""
+    bad = level_misses(lib)
+    if bad:
+        raise ValueError(f"{cell_name}: the declared levels do not rise from VL to VH: " + "; ".join(bad))
     c = cell(lib, cell_name)
     got = {}
     for p in c.find("pin"):

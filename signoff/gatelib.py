@@ -1,12 +1,16 @@
 """Shared pieces of the sign-off gates (signoff/*.py).
 
 - Every gate ends in one line naming it: `PASS <gate>: ...` (exit 0) or `FAIL <gate>: ...` (exit 1).
+  Every gate's main() goes through gate_main(): whatever its check raises (a missing, empty, cut
+  or unreadable input, a bad argument, a crash, a time-out) becomes `FAIL <gate>: <what could not
+  be read or done>`, exit 1 -- never a traceback as the last word, never a pass.
 - Without the kit a gate prints `nokit` and exits 1 (spec.require_kit()): never a silent pass.
 - Kit layers are looked up by name ("Metal1", "drawing") in the kit's own layer properties
   (libs.tech/klayout/tech/sg13g2.lyp); LEF layer names map to GDS through the kit's sg13g2.map.
 - One run folder per run: `run_dir()` makes OUT, and clears it only if an earlier gate run made it
   (marker file), so a mistyped OUT never wipes anything else.
 """
+import argparse
 import os
 import pathlib
 import re
@@ -14,6 +18,7 @@ import shutil
 import subprocess
 import sys
 import time
+import traceback
 import xml.etree.ElementTree as ET
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -27,6 +32,27 @@ class GateFail(Exception):
     """Raised inside a gate; main() turns it into `FAIL <gate>: <msg>` and exit 1."""
 
 
+class _Usage(Exception):
+    """argparse asked to stop (--help: status 0) without a gate run."""
+
+    def __init__(self, status):
+        super().__init__(status)
+        self.status = status
+
+
+class ArgumentParser(argparse.ArgumentParser):
+    """argparse for a gate: a bad or missing argument is the gate's failure (`FAIL <gate>:
+    arguments: ...`, exit 1, through gate_main), not argparse's usage message and exit 2."""
+
+    def error(self, message):
+        raise GateFail(f"arguments: {message} (usage: {' '.join(self.format_usage().split()[1:])})")
+
+    def exit(self, status=0, message=None):
+        if message:
+            sys.stderr.write(message)
+        raise _Usage(status)
+
+
 def say_pass(gate, msg):
     print(f"PASS {gate}: {msg}", flush=True)
 
@@ -35,28 +61,115 @@ def say_fail(gate, msg):
     print(f"FAIL {gate}: {msg}", flush=True)
 
 
-def gate_main(gate, fn):
-    """Run fn() -> pass message; print the closing line and exit 0/1 (no kit: `nokit`, exit 1)."""
-    try:
-        spec.kit_root()
-    except spec.NoKit as e:
-        print(str(e), file=sys.stderr)
-        print("nokit", flush=True)
-        say_fail(gate, "nokit")
-        sys.exit(1)
+def _one_line(s):
+    return " ".join(str(s).split())
+
+
+def describe(e):
+    """What could not be read or done, from an exception a gate did not catch: the file and the
+    system's reason for an OSError, else the exception and the line of the project's code it
+    came from."""
+    if isinstance(e, GateFail):
+        return _one_line(e)
+    if isinstance(e, OSError) and e.filename is not None:
+        other = f" -> {e.filename2}" if e.filename2 is not None else ""
+        return f"cannot open {e.filename}{other}: {e.strerror or type(e).__name__}"
+    if isinstance(e, subprocess.TimeoutExpired):
+        return f"timed out after {e.timeout:g} s: {' '.join(str(c) for c in e.cmd) if isinstance(e.cmd, (list, tuple)) else e.cmd}"
+    where = ""
+    for f in reversed(traceback.extract_tb(e.__traceback__)):
+        try:
+            rel = pathlib.Path(f.filename).resolve().relative_to(ROOT)
+        except ValueError:
+            continue
+        where = f" (at {rel}:{f.lineno}, in {f.name})"
+        break
+    return _one_line(f"{type(e).__name__}: {e}") + where
+
+
+def run_gate(gate, fn, needs_kit=True, verdict=True):
+    """Run fn() -> pass message; print exactly one closing line naming the gate and return the exit
+    status: `PASS <gate>: <msg>` 0, or `FAIL <gate>: <why>` 1. Anything fn raises is a failure
+    that names what could not be read or done: GateFail its message, an OSError its file, an
+    argument error, an exit from inside, a time-out, any other exception its type, message and the
+    line it came from (its traceback goes to stderr first, so the verdict stays the last line).
+    Without the kit (needs_kit): `nokit` and a failure. verdict=False (a writer, not a check): on
+    success fn's message is printed as it is, not as a PASS line; a failure is still `FAIL`."""
     t0 = time.monotonic()
+
+    def fail(msg):
+        sys.stdout.flush()
+        sys.stderr.flush()
+        say_fail(gate, f"{msg} [{time.monotonic() - t0:.1f} s]")
+        return 1
+
+    if needs_kit:
+        try:
+            spec.kit_root()
+        except spec.NoKit as e:
+            print(str(e), file=sys.stderr)
+            print("nokit", flush=True)
+            say_fail(gate, "nokit")
+            return 1
     try:
         msg = fn()
+    except _Usage as e:
+        if e.status == 0:
+            return 0          # --help: no gate run, no verdict
+        return fail(f"arguments: exit {e.status}")
     except GateFail as e:
-        say_fail(gate, f"{e} [{time.monotonic() - t0:.1f} s]")
-        sys.exit(1)
-    except Exception as e:  # a crash is a failure that still names the gate
-        import traceback
-        traceback.print_exc()
-        say_fail(gate, f"internal error {type(e).__name__}: {e} [{time.monotonic() - t0:.1f} s]")
-        sys.exit(1)
-    say_pass(gate, f"{msg} [{time.monotonic() - t0:.1f} s]")
-    sys.exit(0)
+        return fail(describe(e))
+    except spec.NoKit as e:   # the kit needed further in
+        print(str(e), file=sys.stderr)
+        print("nokit", flush=True)
+        return fail("nokit")
+    except SystemExit as e:   # an exit from inside the gate is no verdict of its own
+        code = e.code
+        if isinstance(code, str):
+            m = re.match(rf"(?:FAIL|PASS) {re.escape(gate)}: (.*)", code, re.S)
+            return fail(_one_line(m.group(1) if m else code))
+        return fail(f"stopped with exit status {code} before its verdict")
+    except KeyboardInterrupt:
+        return fail("interrupted")
+    except Exception as e:  # a crash is a failure that still names the gate and what failed
+        if not isinstance(e, (OSError, ValueError)):
+            traceback.print_exc()
+        return fail(describe(e))
+    if not isinstance(msg, str) or not msg.strip():
+        return fail(f"no verdict: the check returned {msg!r}")
+    sys.stdout.flush()
+    if verdict:
+        say_pass(gate, f"{msg} [{time.monotonic() - t0:.1f} s]")
+    else:
+        print(msg, flush=True)
+    return 0
+
+
+def gate_main(gate, fn, needs_kit=True, verdict=True):
+    """run_gate(), then exit with its status: every gate's main() goes through here."""
+    sys.exit(run_gate(gate, fn, needs_kit, verdict))
+
+
+def read_input(path, what, binary=False):
+    """The text (or bytes) of an input file; GateFail naming it when it is missing, not a file,
+    unreadable, empty, or (text) not UTF-8."""
+    p = pathlib.Path(path)
+    if not p.exists():
+        raise GateFail(f"no {what} {p}")
+    if not p.is_file():
+        raise GateFail(f"{what} {p} is not a file")
+    try:
+        data = p.read_bytes()
+    except OSError as e:
+        raise GateFail(f"cannot read {what} {p}: {e.strerror}") from None
+    if not data.strip():
+        raise GateFail(f"{what} {p} is empty")
+    if binary:
+        return data
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise GateFail(f"{what} {p} is not text (byte {e.start}: {e.reason})") from None
 
 
 def kit():
@@ -156,13 +269,25 @@ def lef_layer_map():
 
 # ---------------------------------------------------------------- layouts
 
-def read_layout(gds, top):
+def read_gds(gds, what="GDS"):
+    """The layout of a GDS file; GateFail naming it when it is missing, empty or unreadable (KLayout
+    stops on a file cut short)."""
     import klayout.db as db
     gds = pathlib.Path(gds)
     if not gds.is_file():
-        raise GateFail(f"no GDS {gds}")
+        raise GateFail(f"no {what} {gds}")
+    if gds.stat().st_size == 0:
+        raise GateFail(f"{what} {gds} is empty")
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise GateFail(f"cannot read {what} {gds}: {_one_line(e)}") from None
+    return ly
+
+
+def read_layout(gds, top):
+    ly = read_gds(gds)
     cell = ly.cell(top)
     if cell is None:
         raise GateFail(f"no cell {top} in {gds} (top cells: {[c.name for c in ly.top_cells()]})")
@@ -207,9 +332,11 @@ def outline(ly, cell):
 
 
 def parse_cdl_ports(cdl, top):
-    """Ports of `.SUBCKT top ...` in a CDL/SPICE file (continuations joined, params dropped)."""
+    """Ports of `.SUBCKT top ...` in a CDL/SPICE file (continuations joined, params dropped).
+    GateFail when the file is missing or empty, holds no such subckt, or that subckt has no
+    `.ENDS` (a file cut short)."""
     lines, cur = [], None
-    for raw in pathlib.Path(cdl).read_text(errors="replace").splitlines():
+    for raw in read_input(cdl, "CDL").splitlines():
         s = raw.rstrip()
         if s.startswith("+") and cur is not None:
             cur += " " + s[1:]
@@ -219,7 +346,7 @@ def parse_cdl_ports(cdl, top):
         cur = s
     if cur is not None:
         lines.append(cur)
-    for s in lines:
+    for k, s in enumerate(lines):
         toks = s.split()
         if len(toks) >= 2 and toks[0].upper() == ".SUBCKT" and toks[1].lower() == top.lower():
             ports = []
@@ -227,5 +354,7 @@ def parse_cdl_ports(cdl, top):
                 if "=" in t or t.upper().startswith("PARAM"):
                     break
                 ports.append(t)
+            if not any(ln.split()[:1] and ln.split()[0].upper() == ".ENDS" for ln in lines[k + 1:]):
+                raise GateFail(f"CDL {cdl}: .SUBCKT {top} has no .ENDS (the file is cut short)")
             return ports
     raise GateFail(f"no .SUBCKT {top} in {cdl}")

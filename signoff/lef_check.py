@@ -51,20 +51,53 @@ def _values(toks, j):
         if toks[j] == "MASK":
             j += 2
             continue
-        vals.append(float(toks[j]))
+        vals.append(_number(toks[j], "RECT / POLYGON"))
         j += 1
     return vals, j + 1
 
 
 def parse_lef(path):
     """{macro: {'size':(w,h), 'origin':(x,y), 'foreign':(name,(x,y)), 'class': C, 'site': S,
-    'pins':{name:[(layer, kind, coords)]}, 'obs': {layer: [(kind, coords)]}}}."""
-    return parse_lef_text(pathlib.Path(path).read_text(errors="replace"))
+    'pins':{name:[(layer, kind, coords)]}, 'obs': {layer: [(kind, coords)]}}}.
+    ValueError naming the file when it ends inside a MACRO or holds a figure that is no number."""
+    try:
+        return parse_lef_text(pathlib.Path(path).read_text(errors="replace"))
+    except ValueError as e:
+        raise ValueError(f"LEF {path}: {e}") from None
+
+
+def read_lef(path):
+    """parse_lef() of a whole LEF file given to a gate: GateFail naming the file when it is
+    missing, empty or unreadable, ends inside a MACRO, has a figure that is no number, or lacks
+    its closing `END LIBRARY` (the file is cut short)."""
+    text = g.read_input(path, "LEF")
+    try:
+        macros = parse_lef_text(text)
+    except ValueError as e:
+        raise g.GateFail(f"LEF {path}: {e}") from None
+    toks = _tokens(text)
+    if toks[-2:] != ["END", "LIBRARY"]:
+        raise g.GateFail(f"LEF {path}: does not end with END LIBRARY (the file is cut short)")
+    return macros
 
 
 def parse_lef_text(text):
     """parse_lef() on LEF text."""
     toks = _tokens(text)
+    try:
+        return _parse_tokens(toks)
+    except IndexError:
+        raise ValueError("the text ends inside a statement (cut short)") from None
+
+
+def _number(tok, what):
+    try:
+        return float(tok)
+    except ValueError:
+        raise ValueError(f"{what}: {tok!r} is not a number") from None
+
+
+def _parse_tokens(toks):
     macros, i = {}, 0
     while i < len(toks):
         if toks[i] == "MACRO" and i + 1 < len(toks):
@@ -80,15 +113,17 @@ def parse_lef_text(text):
                     m[t.lower()] = toks[i + 1]
                     i += 2
                 elif t == "SIZE" and pin is None:
-                    m["size"] = (float(toks[i + 1]), float(toks[i + 3]))
+                    if toks[i + 2] != "BY":
+                        raise ValueError(f"MACRO {name}: SIZE {toks[i + 1]} {toks[i + 2]}: BY expected")
+                    m["size"] = (_number(toks[i + 1], f"MACRO {name} SIZE"), _number(toks[i + 3], f"MACRO {name} SIZE"))
                     i += 4
                 elif t == "ORIGIN" and pin is None:
-                    m["origin"] = (float(toks[i + 1]), float(toks[i + 2]))
+                    m["origin"] = (_number(toks[i + 1], f"MACRO {name} ORIGIN"), _number(toks[i + 2], f"MACRO {name} ORIGIN"))
                     i += 3
                 elif t == "FOREIGN" and pin is None:
                     pt = (0.0, 0.0)
                     if i + 3 < len(toks) and toks[i + 2] != ";":
-                        pt = (float(toks[i + 2]), float(toks[i + 3]))
+                        pt = (_number(toks[i + 2], f"MACRO {name} FOREIGN"), _number(toks[i + 3], f"MACRO {name} FOREIGN"))
                     m["foreign"] = (toks[i + 1], pt)
                     i += 2
                 elif t == "PIN" and pin is None and not in_obs:
@@ -123,6 +158,8 @@ def parse_lef_text(text):
                     m["pins"][pin].append((layer, t, vals))
                 else:
                     i += 1
+            if i >= len(toks):
+                raise ValueError(f"MACRO {name} has no END {name} (the text is cut short)")
             i += 2
         else:
             i += 1
@@ -278,12 +315,10 @@ def obs_check(macro, ly, cell):
 
 def gate(lef, gds, top, out=None):
     lef = pathlib.Path(lef).resolve()
-    if not lef.is_file():
-        raise g.GateFail(f"no LEF {lef}")
+    macros = read_lef(lef)
     ly, cell = g.read_layout(gds, top)
     out = g.run_dir(out or g.ROOT / "build" / "lef_check" / top)
     problems, names, secs = openroad_read(lef, out)
-    macros = parse_lef(lef)
     if top not in macros:
         problems.append(f"no MACRO {top} in {lef.name} (macros: {sorted(macros)})")
         n_shapes = 0
@@ -318,13 +353,16 @@ def gate(lef, gds, top, out=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lef", required=True)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", help="run folder (default build/lef_check/<top>)")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.lef, a.gds, a.top, a.out))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.lef, a.gds, a.top, a.out)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

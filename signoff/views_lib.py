@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "signoff"))
 import pitail_spec as spec  # noqa: E402
 import liberty  # noqa: E402
+import gatelib  # noqa: E402
 
 VIEWS = ROOT / "views"
 TIME_TABLES = liberty.TABLES
@@ -39,6 +40,28 @@ POWER_ATTRS = {"cell": ("cell_leakage_power",), "leakage_power": ("value",)}   #
 
 def lib_path(cell, corner):
     return VIEWS / f"{cell}_{corner}.lib"
+
+
+def read_lib(path, what="Liberty view", cell=None):
+    """(text, parsed library) of a Liberty file a gate is given. GateFail naming the file when it
+    is missing, empty or unreadable, does not parse (cut short: the group it ends in), has no
+    cell `cell` (when given), writes a figure that is nan or inf, or declares levels (input_voltage / output_voltage) that do not rise
+    from VL to VH (bench/liberty.level_misses: vil >= vih, vol >= voh, vimin/vimax, vomin/vomax),
+    naming them."""
+    text = gatelib.read_input(path, what)
+    try:
+        lib = liberty.parse(text)
+    except ValueError as e:
+        raise gatelib.GateFail(f"{what} {path}: {e}") from None
+    if cell is not None and len(lib.find("cell", cell)) != 1:
+        raise gatelib.GateFail(f"{what} {path}: {len(lib.find('cell', cell))} cell({cell}) groups, one expected")
+    bad = liberty.non_finite(lib)
+    if bad:
+        raise gatelib.GateFail(f"{what} {path}: {len(bad)} figure(s) not finite: " + "; ".join(bad[:4]))
+    bad = liberty.level_misses(lib)
+    if bad:
+        raise gatelib.GateFail(f"{what} {path}: the declared levels do not rise from VL to VH: " + "; ".join(bad))
+    return text, lib
 
 
 def view_netlist(lib):
