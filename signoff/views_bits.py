@@ -18,11 +18,10 @@ it bit by bit with
 Exit 0 when both are equal; a miss names (a) or (b). One stage, not two: a driver and a DUT
 that both invert give back the source bits, so an inverting model would pass a two-stage check.
 """
-import argparse
 import json
+import math
 import pathlib
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
@@ -86,7 +85,10 @@ endmodule
 def simulate(view, cell, rate, out, stages=1):
     """(Verilog bits, source bits, latency ps) of `stages` instances (the gate: 1)."""
     out = pathlib.Path(out)
-    d = views_verilog.view_delays(pathlib.Path(view).read_text())
+    d = views_verilog.view_delays(gatelib.read_input(view, "Verilog view"))
+    need = ("D_INP_OUTP_RISE", "D_INP_OUTP_FALL")
+    if any(k not in d or not math.isfinite(d[k]) for k in need):
+        raise gatelib.GateFail(f"Verilog view {view}: no finite {' / '.join(need)} parameters (cut short?)")
     latency = stages * 0.5 * (d["D_INP_OUTP_RISE"] + d["D_INP_OUTP_FALL"])
     ui = 1000.0 / rate
     bits = prbs.spec_bits()
@@ -113,7 +115,13 @@ def source_bits(bits, pol):
 
 
 def read_bits(path):
-    return pathlib.Path(path).read_text().split()
+    """The bits of a bits file (one 0 or 1 a line); GateFail naming it when it is missing, empty or
+    holds anything else."""
+    bits = gatelib.read_input(path, "bits file").split()
+    bad = [k for k, b in enumerate(bits) if b not in ("0", "1")]
+    if bad:
+        raise gatelib.GateFail(f"bits file {path}: line {bad[0] + 1} is {bits[bad[0]]!r}, not 0 or 1")
+    return bits
 
 
 def compare(vbits, ref, what="analog"):
@@ -128,46 +136,49 @@ def compare(vbits, ref, what="analog"):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--rate", required=True, help="Gb/s, or 'max': the bench's maximum data rate (results.json)")
     ap.add_argument("--bits-dir", required=True, help="bench/run_bench.py --out folder")
     ap.add_argument("--out", required=True)
     ap.add_argument("--view")
-    a = ap.parse_args(argv)
-    view = pathlib.Path(a.view or vl.VIEWS / f"{a.cell}.v")
-    t0 = time.monotonic()
-    try:
+
+    def body():
+        a = ap.parse_args(argv)
+        view = pathlib.Path(a.view or vl.VIEWS / f"{a.cell}.v")
         if a.rate == "max":
             res = pathlib.Path(a.bits_dir) / "results.json"
-            if not res.is_file():
-                raise gatelib.GateFail(f"no {res} (run bench/run_bench.py first)")
-            a.rate = json.loads(res.read_text())["max_rate_gbps"]
+            try:
+                r = json.loads(gatelib.read_input(res, "bench results"))
+                a.rate = r["max_rate_gbps"]
+            except (ValueError, KeyError, TypeError) as e:
+                raise gatelib.GateFail(f"bench results {res}: no max_rate_gbps ({type(e).__name__}: {e})") from None
             if not a.rate:
                 raise gatelib.GateFail(f"{res}: no passing data rate")
-        a.rate = float(a.rate)
-        out = gatelib.run_dir(a.out)
+        try:
+            a.rate = float(a.rate)
+        except (TypeError, ValueError):
+            raise gatelib.GateFail(f"rate {a.rate!r} is not a number") from None
+        if not (math.isfinite(a.rate) and a.rate > 0):
+            raise gatelib.GateFail(f"rate {a.rate} is not a finite rate > 0")
         abits_file = pathlib.Path(a.bits_dir) / f"bits_{rate_tag(a.rate)}.txt"
-        if not abits_file.is_file():
-            raise gatelib.GateFail(f"no analog bits {abits_file} (run bench/run_bench.py first)")
+        abits = read_bits(abits_file)
+        gatelib.read_input(view, "Verilog view")
         try:
             pol = views_verilog.polarity(a.cell)
         except (ValueError, OSError) as e:
             raise gatelib.GateFail(str(e))
+        out = gatelib.run_dir(a.out)
         vbits, bits, lat = simulate(view, a.cell, a.rate, out)
-        misses = [f"(a) vs the analog bits {abits_file}: {m}" for m in compare(vbits, read_bits(abits_file))]
+        misses = [f"(a) vs the analog bits {abits_file}: {m}" for m in compare(vbits, abits)]
         misses += [f"(b) vs the source at the stated polarity ({pol}, cells/{a.cell}/datasheet.toml): {m}"
                    for m in compare(vbits, source_bits(bits, pol), "source")]
         if misses:
             raise gatelib.GateFail(f"{view}, one stage at {a.rate:g} Gb/s: " + "; ".join(misses))
-    except gatelib.GateFail as e:
-        gatelib.say_fail(GATE, f"{e} [{time.monotonic() - t0:.1f} s]")
-        return 1
-    gatelib.say_pass(GATE, f"{view}, one stage at {a.rate:g} Gb/s: {len(vbits)} bits equal (a) {abits_file} "
-                     f"and (b) the source at the stated polarity ({pol}) (stage latency {lat:.2f} ps) "
-                     f"[{time.monotonic() - t0:.1f} s]")
-    return 0
+        return (f"{view}, one stage at {a.rate:g} Gb/s: {len(vbits)} bits equal (a) {abits_file} "
+                f"and (b) the source at the stated polarity ({pol}) (stage latency {lat:.2f} ps)")
+    gatelib.gate_main(GATE, body, needs_kit=False)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

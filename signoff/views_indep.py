@@ -37,7 +37,6 @@ tolerance at some points of every table: tests/test_views_model.py checks that t
 swapped sense and a swapped index order (smallest and largest load) -- tests/test_views_gates.py
 shows each on a damaged copy of the view.
 """
-import argparse
 import concurrent.futures
 import json
 import pathlib
@@ -158,7 +157,7 @@ class Indep:
         vh, vl_ = float(w[f"v({last[0]})"][0]), float(w[f"v({last[1]})"][0])
         vhp, vlp = float(w[f"v({prev[0]})"][0]), float(w[f"v({prev[1]})"][0])
         hi, lo = max(vh, vl_), min(vh, vl_)
-        if abs(max(vhp, vlp) - hi) > LEVEL_TOL_V or abs(min(vhp, vlp) - lo) > LEVEL_TOL_V:
+        if not (abs(max(vhp, vlp) - hi) <= LEVEL_TOL_V and abs(min(vhp, vlp) - lo) <= LEVEL_TOL_V):
             raise gatelib.GateFail(f"levels: chain not converged ({vhp},{vlp}) vs ({vh},{vl_})")
         self.vh, self.vl = hi, lo
         return {"vh": hi, "vl": lo}
@@ -413,27 +412,28 @@ def check(lib_text, cell, sim):
     w, h = sim["lef_size_um"]
     a = vl.area_um2(lib_text, cell)
     n += 1
-    if abs(a - w * h) > AREA_TOL_UM2:
+    if not abs(a - w * h) <= AREA_TOL_UM2:   # nan: a miss
         misses.append(f"area: {a} um2 in the view, LEF SIZE {w:g} x {h:g} = {w * h:.6f} um2")
     return misses, n
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--lib", required=True)
     ap.add_argument("--netlist", help="default: the view header's Netlist: line")
     ap.add_argument("--cell", required=True)
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2))
-    a = ap.parse_args(argv)
-    a.netlist = a.netlist or vl.view_netlist(a.lib)
-    if not a.netlist:
-        ap.error("no --netlist, and the view names none")
 
     def body():
+        a = ap.parse_args(argv)
+        text, _ = vl.read_lib(a.lib, cell=a.cell)
+        a.netlist = a.netlist or vl.view_netlist(a.lib)
+        if not a.netlist:
+            raise gatelib.GateFail(f"no --netlist, and {a.lib} names none in its header")
+        gatelib.read_input(a.netlist, "netlist")
         out = gatelib.run_dir(a.out)
-        text = pathlib.Path(a.lib).read_text()
         sim = simulate(text, a.netlist, a.cell, a.corner, out, a.jobs)
         misses, n = check(text, a.cell, sim)
         if misses:

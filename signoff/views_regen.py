@@ -17,11 +17,9 @@ source the characterization reads (CHAR_SOURCES, the spec); else it is regenerat
 --write PATH (instead of --lib) the regenerated view is copied to PATH and nothing is compared:
 `make views` writes the committed views so, and the gate then compares them with the same run.
 """
-import argparse
 import pathlib
 import shutil
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
@@ -63,7 +61,7 @@ def compare(committed, regenerated):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     what = ap.add_mutually_exclusive_group(required=True)
     what.add_argument("--lib", help="the committed view")
     what.add_argument("--write", help="write the regenerated view here instead of comparing")
@@ -74,44 +72,43 @@ def main(argv=None):
     ap.add_argument("--out")
     ap.add_argument("--jobs", type=int, default=1, choices=(1, 2))
     ap.add_argument("--reuse", action="store_true", help="take OUT's view when it is up to date")
-    a = ap.parse_args(argv)
-    if a.write and a.regenerated:
-        ap.error("--write regenerates; --regenerated compares two files")
-    a.netlist = a.netlist or (None if a.regenerated or a.write else vl.view_netlist(a.lib))
-    t0 = time.monotonic()
-    if a.lib and not pathlib.Path(a.lib).is_file():
-        gatelib.say_fail(GATE, f"no committed view {a.lib}")
-        return 1
-    if a.regenerated:
-        other, what = a.regenerated, a.regenerated
-    else:
-        if not (a.netlist and a.cell and a.corner and a.out):
-            ap.error("--netlist, --cell, --corner and --out are needed to regenerate")
-        other = reusable(a.out, a.netlist, a.cell, a.corner) if a.reuse else None
-        if other is not None:
-            what = f"{other} (regenerated from {a.netlist} earlier in this build, reused)"
+    argv = sys.argv[1:] if argv is None else argv
+
+    def body():
+        a = ap.parse_args(argv)
+        if a.write and a.regenerated:
+            ap.error("--write regenerates; --regenerated compares two files")
+        if a.lib:
+            # the committed view read first: missing, empty, cut short, a figure nan or inf, or
+            # levels that do not rise from VL to VH fail here, naming it
+            vl.read_lib(a.lib, "committed view", cell=a.cell)
+        a.netlist = a.netlist or (None if a.regenerated or a.write else vl.view_netlist(a.lib))
+        if a.regenerated:
+            other, what = a.regenerated, a.regenerated
         else:
-            vl.spec.require_kit()
-            try:
+            if not (a.netlist and a.cell and a.corner and a.out):
+                ap.error("--netlist (or a view that names one), --cell, --corner and --out are needed to regenerate")
+            gatelib.read_input(a.netlist, "netlist")
+            other = reusable(a.out, a.netlist, a.cell, a.corner) if a.reuse else None
+            if other is not None:
+                what = f"{other} (regenerated from {a.netlist} earlier in this build, reused)"
+            else:
+                vl.spec.kit_root()     # NoKit: `nokit` and a failure
                 other, ch = regenerate(a.netlist, a.cell, a.corner, a.out, a.jobs)
-            except gatelib.GateFail as e:
-                gatelib.say_fail(GATE, str(e))
-                return 1
-            what = f"{other} (regenerated from {a.netlist}, {ch['run_s']['total']} s)"
-    if a.write:
-        pathlib.Path(a.write).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(other, a.write)
-        print(f"views: wrote {a.write} = {what}")
-        return 0
-    misses = compare(a.lib, other)
-    dt = time.monotonic() - t0
-    if misses:
-        gatelib.say_fail(GATE, f"{a.lib} vs {what}: {len(misses)} figures off: " + "; ".join(misses[:8])
-                         + (" ..." if len(misses) > 8 else "") + f" [{dt:.1f} s]")
-        return 1
-    gatelib.say_pass(GATE, f"{a.lib} = {what} within the view tolerance [{dt:.1f} s]")
-    return 0
+                what = f"{other} (regenerated from {a.netlist}, {ch['run_s']['total']} s)"
+        vl.read_lib(other, "regenerated view", cell=a.cell)
+        if a.write:
+            pathlib.Path(a.write).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(other, a.write)
+            return f"views: wrote {a.write} = {what}"
+        misses = compare(a.lib, other)
+        if misses:
+            raise gatelib.GateFail(f"{a.lib} vs {what}: {len(misses)} figures off: " + "; ".join(misses[:8])
+                                   + (" ..." if len(misses) > 8 else ""))
+        return f"{a.lib} = {what} within the view tolerance"
+    # --write is a writer (its success not a verdict; a failure still a FAIL line)
+    gatelib.gate_main(GATE, body, needs_kit=False, verdict="--write" not in argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -10,7 +10,6 @@ index j; default the middle of the table). The arc's cell_rise, cell_fall and it
 rise_transition, fall_transition must each be within max(limits.resim_rel * |view|,
 limits.resim_abs_ps) of the re-simulation.
 """
-import argparse
 import pathlib
 import sys
 
@@ -56,7 +55,7 @@ def check(lib_text, cell, arc, point, sim, rel=None, abs_ps=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--lib", required=True)
     ap.add_argument("--netlist", help="default: the view header's Netlist: line")
     ap.add_argument("--cell", required=True)
@@ -64,15 +63,16 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--arc", default="inp,outp")
     ap.add_argument("--point", default=None, help="i,j table indices (default: the middle)")
-    a = ap.parse_args(argv)
-    a.netlist = a.netlist or vl.view_netlist(a.lib)
-    if not a.netlist:
-        ap.error("no --netlist, and the view names none")
-    arc = tuple(a.arc.split(","))
 
     def body():
+        a = ap.parse_args(argv)
+        text, _ = vl.read_lib(a.lib, cell=a.cell)
+        a.netlist = a.netlist or vl.view_netlist(a.lib)
+        if not a.netlist:
+            raise gatelib.GateFail(f"no --netlist, and {a.lib} names none in its header")
+        gatelib.read_input(a.netlist, "netlist")
+        arc = tuple(a.arc.split(","))
         out = gatelib.run_dir(a.out)
-        text = pathlib.Path(a.lib).read_text()
         f = views_indep.lib_facts(text, a.cell)
         point = (tuple(int(x) for x in a.point.split(",")) if a.point
                  else (len(f["slews"]) // 2, len(f["loads"]) // 2))

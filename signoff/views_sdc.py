@@ -7,13 +7,14 @@ Units: the Liberty views' (1 ns, 1 pF), which OpenSTA takes as the SDC units; sp
 ps / fF and are converted here. The clock is virtual (the CML cells are combinational): it sets
 the period the input and output delays refer to.
 """
-import argparse
+import math
 import pathlib
 import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
+import gatelib  # noqa: E402
 
 GATE = "views_sdc"
 SDC = vl.ROOT / "signoff" / "sta.sdc"
@@ -60,41 +61,60 @@ PATTERNS = {
 }
 
 
-def read(sdc_text):
-    """{figure: [values]} of the commands the spec sets (comments ignored)."""
+def _written(sdc_text):
+    """{figure: [values as written]} of the commands the spec sets (comments ignored)."""
     body = "\n".join(ln for ln in sdc_text.splitlines() if not ln.lstrip().startswith("#"))
-    return {k: [float(v) for v in re.findall(p, body, re.M)] for k, p in PATTERNS.items()}
+    return {k: re.findall(p, body, re.M) for k, p in PATTERNS.items()}
+
+
+def _finite(s):
+    try:
+        x = float(s)
+    except ValueError:
+        return None
+    return x if math.isfinite(x) else None
+
+
+def read(sdc_text):
+    """{figure: [values]} of the commands the spec sets (a value that is no finite number: nan)."""
+    return {k: [math.nan if _finite(v) is None else _finite(v) for v in vs] for k, vs in _written(sdc_text).items()}
 
 
 def check(sdc_text):
     misses = []
-    got = read(sdc_text)
+    got = _written(sdc_text)
     for k, v in expected().items():
         if len(got[k]) != 1:
             misses.append(f"{k}: {len(got[k])} commands, one expected")
-        elif abs(got[k][0] - v) > 1e-12 * max(1.0, abs(v)):
+        elif _finite(got[k][0]) is None:
+            misses.append(f"{k}: {got[k][0]!r} in the SDC is not a finite number")
+        elif not abs(_finite(got[k][0]) - v) <= 1e-12 * max(1.0, abs(v)):
             misses.append(f"{k}: {got[k][0]} in the SDC, {v} from the spec")
     return misses
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--out", default=str(SDC))
     ap.add_argument("--check", action="store_true")
     ap.add_argument("--sdc", default=str(SDC))
-    a = ap.parse_args(argv)
-    if a.check:
+    argv = sys.argv[1:] if argv is None else argv
+
+    def body():
+        a = ap.parse_args(argv)
         p = pathlib.Path(a.sdc)
-        misses = check(p.read_text()) if p.is_file() else [f"no {p}"]
+        misses = check(gatelib.read_input(p, "SDC"))
         if misses:
-            print(f"FAIL {GATE}: {p}: " + "; ".join(misses))
-            return 1
-        print(f"PASS {GATE}: {p} matches spec [sta]")
-        return 0
-    pathlib.Path(a.out).write_text(text())
-    print(f"views_sdc: {a.out}")
-    return 0
+            raise gatelib.GateFail(f"{p}: " + "; ".join(misses))
+        return f"{p} matches spec [sta]"
+
+    def write():
+        a = ap.parse_args(argv)
+        pathlib.Path(a.out).write_text(text())
+        return f"views_sdc: {a.out}"
+    # --check is the gate; without it a writer (its failure still a FAIL line)
+    gatelib.gate_main(GATE, body if "--check" in argv else write, needs_kit=False, verdict="--check" in argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -4,6 +4,9 @@
 
 Runs `sta -no_init -exit signoff/sta.tcl` on the Liberty with a one-instance netlist (written
 to DIR) and the SDC. Fails when
+  - the Liberty is missing, empty or cut short, holds no cell C, or declares levels that do not
+    rise from VL to VH (vil >= vih, vol >= voh, vimin/vimax, vomin/vomax: OpenSTA reads them
+    without a word), naming the file and the levels; the SDC or --view is missing or empty,
   - sta exits non-zero or prints a Warning / Error (a table naming a missing template only warns),
   - the file's arcs and senses are not the cell's (bench/characterize.ARCS),
   - the arc sets after read_liberty are not the file's timing groups, or an arc set is not the
@@ -23,7 +26,6 @@ Power (a second sta run, DIR/power.tcl on DIR/power.v: two instances of the cell
   Compared within POWER_REL (OpenSTA's float figures and its 9 printed digits); DIR/power.json
   holds the figures.
 """
-import argparse
 import json
 import os
 import pathlib
@@ -33,6 +35,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
+import gatelib  # noqa: E402
 import views_sdc  # noqa: E402
 import views_verilog  # noqa: E402
 import characterize  # noqa: E402  (bench/characterize.py: the arcs a cell has)
@@ -138,10 +141,10 @@ def power_check(lib, cell, out, sdc):
     for sec in ("default", "states"):
         for u, w in want[sec].items():
             h = got[sec].get(u)
-            if h is None or abs(h - w) > POWER_REL * w:
+            if h is None or not abs(h - w) <= POWER_REL * w:   # nan: a miss
                 what = "the mean of the file's states" if sec == "default" else f"the file's {wh[insts[u]]}"
                 misses.append(f"report_power ({sec} activity) {u}: leakage {h} uW, {what} {w:.6f} uW")
-    if got["total"] is None or abs(got["total"] - want["total"]) > POWER_REL * want["total"]:
+    if got["total"] is None or not abs(got["total"] - want["total"]) <= POWER_REL * want["total"]:
         misses.append(f"report_power total leakage {got['total']} uW, the file's states sum to {want['total']:.6f} uW")
     figs = {"file_uw": lk, "want_uw": want, "sta_uw": got}
     (out / "power.json").write_text(json.dumps(figs, indent=1) + "\n")
@@ -169,7 +172,8 @@ def run(lib, cell, out, sdc):
 
 def check(lib, cell, out, sdc, view=None):
     rc, log, arcs = run(lib, cell, out, sdc)
-    misses = []
+    misses = [f"the declared levels do not rise from VL to VH: {m}"
+              for m in vl.liberty.level_misses(vl.liberty.parse(pathlib.Path(lib).read_text()))]
     want = {(r, p): s for r, p, s in characterize.ARCS}
     have = {k: d["sense"] for k, d in arcs.items()}
     if have != want:
@@ -211,7 +215,7 @@ def check(lib, cell, out, sdc, view=None):
             have = got.get((rel, pin, tab))
             if have is None:
                 misses.append(f"{rel}->{pin} {tab}: OpenSTA computed none")
-            elif abs(have - want) > RES_PS:
+            elif not abs(have - want) <= RES_PS:   # nan: a miss
                 misses.append(f"{rel}->{pin} {tab}: OpenSTA {have:.4f} ps, table look-up {want:.4f} ps")
     if view is not None:
         vd = views_verilog.view_delays(pathlib.Path(view).read_text())
@@ -219,32 +223,39 @@ def check(lib, cell, out, sdc, view=None):
             for edge in ("rise", "fall"):
                 n = views_verilog.pname(rel, pin, edge)
                 have = got.get((rel, pin, "cell_" + edge))
-                if n not in vd or have is None or abs(vd[n] - have) > views_verilog.ROUND_PS + RES_PS:
+                if n not in vd or have is None or not abs(vd[n] - have) <= views_verilog.ROUND_PS + RES_PS:
                     misses.append(f"view {n} = {vd.get(n)} ps, OpenSTA {have} ps")
     misses += power_check(lib, cell, pathlib.Path(out) / "power", sdc)[0]
     return misses, got
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--lib", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--sdc", default=str(views_sdc.SDC))
     ap.add_argument("--view", help="Verilog view whose delays must equal OpenSTA's")
-    a = ap.parse_args(argv)
-    misses, got = check(a.lib, a.cell, a.out, a.sdc, a.view)
-    if misses:
-        print(f"FAIL {GATE}: {a.lib}: " + "; ".join(misses[:12]) + (" ..." if len(misses) > 12 else ""))
-        return 1
-    d = got.get(("inp", "outp", "cell_rise"))
-    pw = json.loads((pathlib.Path(a.out) / "power" / "power.json").read_text())["sta_uw"]
-    print(f"PASS {GATE}: {a.lib}: OpenSTA read {len(got) // 4} arcs (rise and fall each) as the "
-          f"file has them; inp->outp cell_rise {d:.3f} ps at the SDC point; report_power leakage "
-          f"u1 (inp&!inn) {pw['states']['u1']:.3f} uW + u0 (!inp&inn) {pw['states']['u0']:.3f} uW "
-          f"= {pw['total']:.3f} uW, as the file gives")
-    return 0
+
+    def body():
+        a = ap.parse_args(argv)
+        # the file read first: missing, empty, cut short, without the cell, or with levels that do
+        # not rise from VL to VH (OpenSTA accepts vil above vih without a word) fails here
+        vl.read_lib(a.lib, cell=a.cell)
+        gatelib.read_input(a.sdc, "SDC")
+        if a.view is not None:
+            gatelib.read_input(a.view, "Verilog view")
+        misses, got = check(a.lib, a.cell, a.out, a.sdc, a.view)
+        if misses:
+            raise gatelib.GateFail(f"{a.lib}: " + "; ".join(misses[:12]) + (" ..." if len(misses) > 12 else ""))
+        d = got.get(("inp", "outp", "cell_rise"))
+        pw = json.loads((pathlib.Path(a.out) / "power" / "power.json").read_text())["sta_uw"]
+        return (f"{a.lib}: OpenSTA read {len(got) // 4} arcs (rise and fall each) as the "
+                f"file has them; inp->outp cell_rise {d:.3f} ps at the SDC point; report_power leakage "
+                f"u1 (inp&!inn) {pw['states']['u1']:.3f} uW + u0 (!inp&inn) {pw['states']['u0']:.3f} uW "
+                f"= {pw['total']:.3f} uW, as the file gives")
+    gatelib.gate_main(GATE, body, needs_kit=False)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -23,7 +23,6 @@ does) at the spec [sta] input_transition_ps and load_ff, in ps rounded to 1 fs (
             1 fs before it (old value) and at it (new value); x or z on an input gives x on both
             outputs. Outputs exchanged in the module's assigns or in its port list fail.
 """
-import argparse
 import pathlib
 import re
 import subprocess
@@ -32,6 +31,7 @@ import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import views_lib as vl  # noqa: E402
+import gatelib  # noqa: E402
 import spice  # noqa: E402  (bench/spice.py)
 import limits  # noqa: E402  (bench/limits.py)
 
@@ -72,7 +72,7 @@ def generate(cell, lib, src=None):
     d = lib_delays(pathlib.Path(lib).read_text(), cell)
     have = view_delays(text)
     if set(have) != set(d):
-        raise SystemExit(f"FAIL {GATE}: model parameters {sorted(have)} vs Liberty arcs {sorted(d)}")
+        raise gatelib.GateFail(f"model parameters {sorted(have)} vs Liberty arcs {sorted(d)}")
     s = vl.spec.load()["sta"]
 
     def sub(m):
@@ -199,7 +199,7 @@ def check(cell, lib, view):
     if set(have) != set(d):
         misses.append(f"parameters {sorted(have)} vs Liberty arcs {sorted(d)}")
     for k in sorted(set(have) & set(d)):
-        if abs(have[k] - d[k]) > ROUND_PS + 1e-9:
+        if not abs(have[k] - d[k]) <= ROUND_PS + 1e-9:      # nan in either: a miss
             misses.append(f"{k} = {have[k]} ps in the view, {d[k]:.4f} ps from the Liberty")
     if set(have) == set(d):
         misses += function_misses(cell, view)
@@ -207,29 +207,37 @@ def check(cell, lib, view):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--lib")
     ap.add_argument("--out")
     ap.add_argument("--view")
     ap.add_argument("--model", help="the hand model to write the view from (default cells/C/C.v)")
     ap.add_argument("--check", action="store_true")
-    a = ap.parse_args(argv)
-    lib = a.lib or vl.lib_path(a.cell, "typ")
-    if a.check:
+    argv = sys.argv[1:] if argv is None else argv
+
+    def body():
+        a = ap.parse_args(argv)
+        lib = a.lib or vl.lib_path(a.cell, "typ")
         view = a.view or vl.VIEWS / f"{a.cell}.v"
+        vl.read_lib(lib, cell=a.cell)                 # missing, cut short, non-finite, levels
+        gatelib.read_input(view, "Verilog view")       # missing, empty, not text
         misses, d = check(a.cell, lib, view)
         if misses:
-            print(f"FAIL {GATE}: {view} vs {lib}: " + "; ".join(misses))
-            return 1
-        print(f"PASS {GATE}: {view}: {len(d)} delays equal {lib} at the [sta] point; function "
-              f"at the stated polarity ({polarity(a.cell)}) in Icarus, by name and by position")
-        return 0
-    out = pathlib.Path(a.out or vl.VIEWS / f"{a.cell}.v")
-    out.write_text(generate(a.cell, lib, a.model))
-    print(f"views_verilog: {out}")
-    return 0
+            raise gatelib.GateFail(f"{view} vs {lib}: " + "; ".join(misses))
+        return (f"{view}: {len(d)} delays equal {lib} at the [sta] point; function "
+                f"at the stated polarity ({polarity(a.cell)}) in Icarus, by name and by position")
+
+    def write():
+        a = ap.parse_args(argv)
+        lib = a.lib or vl.lib_path(a.cell, "typ")
+        vl.read_lib(lib, cell=a.cell)
+        out = pathlib.Path(a.out or vl.VIEWS / f"{a.cell}.v")
+        out.write_text(generate(a.cell, lib, a.model))
+        return f"views_verilog: {out}"
+    # --check is the gate; without it a writer (its failure still a FAIL line)
+    gatelib.gate_main(GATE, body if "--check" in argv else write, needs_kit=False, verdict="--check" in argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
