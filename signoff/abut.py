@@ -165,7 +165,7 @@ def gate(gds, top, out_gds, top2, width=None, count=3, flip=False, drc_out=None,
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True, nargs="+")
     ap.add_argument("--top", required=True, nargs="+")
     ap.add_argument("--out", required=True, help="GDS to write (the array)")
@@ -175,9 +175,11 @@ def main(argv=None):
     ap.add_argument("--flip", action="store_true", help="every other column mirrored in x")
     ap.add_argument("--drc-out", help="DRC run folder")
     ap.add_argument("--threads", type=int, default=1)
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.top, a.out, a.top2, a.width, a.count, a.flip,
-                                   a.drc_out, a.threads))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.top, a.out, a.top2, a.width, a.count, a.flip, a.drc_out, a.threads)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

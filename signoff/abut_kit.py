@@ -198,8 +198,7 @@ def build(gds, top, out_gds, top2, shift=0.0):
         raise g.GateFail(f"{top} outline {box.height()} um tall: not 2 kit rows of {row} um")
     cell_sites = round(n_sites)
 
-    kit = db.Layout()
-    kit.read(str(kit_gds()))
+    kit = g.read_gds(kit_gds(), "kit GDS")
     if abs(kit.dbu - dbu) > 1e-12:
         raise g.GateFail(f"database unit {dbu} differs from the kit's {kit.dbu}")
     pr = kit.find_layer(*g.layer("prBoundary", "boundary"))
@@ -479,8 +478,8 @@ def kit_neighbours_check(info):
 def gate(gds, top, cdl, out, top2=None, shift=0.0, threads=1):
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()
-    if not cdl.is_file():
-        raise g.GateFail(f"no CDL {cdl}")
+    g.parse_cdl_ports(cdl, top)  # GateFail: no CDL, no .SUBCKT T, or cut short
+    g.read_layout(gds, top)      # GateFail: no GDS, unreadable, or no cell T
     top2 = top2 or f"{top}_abutkit"
     out = g.run_dir(out)
     tmp = pathlib.Path(tempfile.mkdtemp(prefix="tmp_", dir=out))
@@ -533,7 +532,7 @@ def gate(gds, top, cdl, out, top2=None, shift=0.0, threads=1):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--cdl", required=True, help="our cell's hand-written CDL")
@@ -541,8 +540,11 @@ def main(argv=None):
     ap.add_argument("--top2", help="name of the assembly cell (default <top>_abutkit)")
     ap.add_argument("--shift", type=float, default=0.0, help="move our cells by this many um in x (off the grid)")
     ap.add_argument("--threads", type=int, default=1)
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.top, a.cdl, a.out, a.top2, a.shift, a.threads))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.top, a.cdl, a.out, a.top2, a.shift, a.threads)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

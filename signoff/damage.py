@@ -655,7 +655,7 @@ def damage(a):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--kind", required=True, choices=["spacing", "contact", "cut", "swap", "lefpin", "lefdrop",
                                                            "lefobs", "lefclass", "libdelay", "libpower",
                                                            "libtable", "libthresh"])
@@ -675,9 +675,9 @@ def main(argv=None):
     ap.add_argument("--table", default="cell_rise", help="libtable: the table")
     ap.add_argument("--factor", type=float, default=1.2, help="libtable: the scale")
     ap.add_argument("--shift", type=float, default=5.0, help="libthresh: percent of the swing")
-    a = ap.parse_args(argv)
 
     def run():
+        a = ap.parse_args(argv)
         lines = damage(a)
         for ln in lines:
             print("  " + ln)

@@ -17,7 +17,6 @@ themselves deliverable rows are dropped first, so --out may be --figures (mergin
 same list). It is a list, not a gate: exit 0 whatever it holds; signoff/reports_check.py compares
 it with the committed reports/unmet.tsv.
 """
-import argparse
 import ast
 import json
 import pathlib
@@ -27,7 +26,9 @@ import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "spec"))
+sys.path.insert(0, str(HERE))
 import pitail_spec as spec  # noqa: E402
+import gatelib  # noqa: E402
 
 HEADER = ["item", "corner", "figure", "stated", "measured"]
 NONE = "-"                 # the corner column of a deliverable row
@@ -373,22 +374,28 @@ def merge(figures_path, rows, s=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--figures", required=True, help="bench/datasheet.py's unmet figures (may be --out)")
     ap.add_argument("--datasheet", required=True, help="the datasheet TSV the cells' rows are looked up in")
     ap.add_argument("--build", default=str(spec.ROOT / "build"), help="make's build folder (its stamps)")
     ap.add_argument("--root", default=str(spec.ROOT), help="the tree (default: this repository)")
     ap.add_argument("--out", required=True, help="the unmet list to write")
-    a = ap.parse_args(argv)
-    rows = unmet_rows(a.root, a.build, a.datasheet)
-    text, nfig = merge(a.figures, rows)
-    out = pathlib.Path(a.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    for r in rows:
-        print(f"unmet: {r['item']}: {r['figure']} ({r['stated']}): {r['measured']}")
-    print(f"{nfig} figure(s) not met, {len(rows)} deliverable row(s) -> {a.out}")
-    return 0
+
+    def body():
+        a = ap.parse_args(argv)
+        # the figures not met come from bench/datasheet.py, which always writes its column line:
+        # a figures file missing or empty is a step that did not run, never an empty list
+        gatelib.read_input(a.figures, "unmet figures")
+        rows = unmet_rows(a.root, a.build, a.datasheet)
+        text, nfig = merge(a.figures, rows)
+        out = pathlib.Path(a.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        for r in rows:
+            print(f"unmet: {r['item']}: {r['figure']} ({r['stated']}): {r['measured']}")
+        return f"{nfig} figure(s) not met, {len(rows)} deliverable row(s) -> {a.out}"
+    # a list, not a gate: its success is no verdict; a failure is still a FAIL line
+    return gatelib.run_gate("deliverables", body, needs_kit=False, verdict=False)
 
 
 if __name__ == "__main__":

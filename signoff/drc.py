@@ -128,13 +128,16 @@ def gate(gds, top, out, threads=1):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True, help="run folder (made fresh)")
     ap.add_argument("--threads", type=int, default=1, help="KLayout threads, 1 or 2")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.top, a.out, a.threads))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.top, a.out, a.threads)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

@@ -112,9 +112,7 @@ def gate(gds, cdl, top, out):
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()
     g.read_layout(gds, top)
-    if not cdl.is_file():
-        raise g.GateFail(f"no CDL {cdl}")
-    ports = g.parse_cdl_ports(cdl, top)
+    ports = g.parse_cdl_ports(cdl, top)  # GateFail: no CDL, no .SUBCKT T, or cut short
     out = g.run_dir(out)
     runner = g.kit_klayout_tech() / "lvs" / "run_lvs.py"
     cmd = [g.python_exe(), runner, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
@@ -153,13 +151,16 @@ def gate(gds, cdl, top, out):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cdl", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True, help="run folder (made fresh)")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.cdl, a.top, a.out))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.cdl, a.top, a.out)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

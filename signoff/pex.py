@@ -67,15 +67,18 @@ def gate(gds, top, out, mode="RC", cdl=None, kpex=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True, help="run folder (made fresh)")
     ap.add_argument("--mode", default="RC", help="RC (default) or CC")
     ap.add_argument("--cdl", help="schematic for kpex's net naming (optional)")
     ap.add_argument("--kpex", help="kpex executable (default build/venv-kpex/bin/kpex)")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.top, a.out, a.mode, a.cdl, a.kpex))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.top, a.out, a.mode, a.cdl, a.kpex)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 """Primitive gate: each primitive PCell alone, at its defaults and at its parameter limits.
 
-    $PYTHON_EXE signoff/prims.py --out DIR [--sets all|defaults] [--jobs N]
+    $PYTHON_EXE signoff/prims.py --out DIR [--sets all|defaults] [--jobs N] [--hand CDLDIR]
 
 For diff_pair, load_pair, tail and tap_strip (spec.PRIMITIVES):
 - defaults: built alone with pcell/build_cell.py, kit DRC 0 errors, and kit LVS (signoff/lvs.py:
-  deep mode, port names) against the hand CDL tests/cases/prims/<prim>.cdl. tap_strip holds no
+  deep mode, port names) against the hand CDL tests/cases/prims/<prim>.cdl (--hand: another
+  folder; each is read before anything is built, and one missing or cut short fails). tap_strip holds no
   device: the kit LVS extracts no circuit from it, so it is checked by DRC only, and by the DRC of
   its copies abutting (signoff/abut.py's array: side by side and in rows mirrored about the rails,
   at its default and its least length);
@@ -475,13 +476,17 @@ def limit_sets(prim):
     return out, problems
 
 
-def gate(out, which="all", jobs=None):
+def gate(out, which="all", jobs=None, hand=None):
+    hand = pathlib.Path(hand) if hand else HAND
+    # every hand CDL read before anything is built: missing, empty, without its .SUBCKT or cut
+    # short (no .ENDS) fails here, naming the file
+    for p in spec.PRIMITIVES:
+        if p not in NO_LVS:
+            g.parse_cdl_ports(hand / f"{p}.cdl", p)
     out = g.run_dir(out)
     sets, problems = [], []
     for p in spec.PRIMITIVES:
-        cdl = None if p in NO_LVS else HAND / f"{p}.cdl"
-        if cdl is not None and not cdl.is_file():
-            raise g.GateFail(f"no hand CDL {cdl}")
+        cdl = None if p in NO_LVS else hand / f"{p}.cdl"
         sets.append(Set(f"{p}.default", p, {}, cdl=cdl, must_build=True, note="defaults"))
         if which == "all":
             ls, pr = limit_sets(p)
@@ -533,12 +538,16 @@ def gate(out, which="all", jobs=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", required=True, help="run folder (made fresh)")
     ap.add_argument("--sets", choices=["all", "defaults"], default="all")
     ap.add_argument("--jobs", type=int, help="workers (at most min(4, cores))")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.out, a.sets, a.jobs))
+    ap.add_argument("--hand", help=f"folder of the hand CDLs <prim>.cdl (default {HAND.relative_to(ROOT)})")
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.out, a.sets, a.jobs, a.hand)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,10 @@ reports/datasheet.tsv (never typed by hand).
     python signoff/readme_template.py            # print the table
     python signoff/readme_template.py --write    # replace it in README.md between the markers
     python signoff/readme_template.py --check    # exit 1 if README.md's table is not the spec's
+    [--readme README.md] [--datasheet reports/datasheet.tsv]
+
+--check is the readme gate: `PASS readme: ...` (exit 0) or `FAIL readme: ...` (exit 1), also when
+the README or the datasheet is missing, empty, cut short or lacks a block's markers (named).
 """
 import pathlib
 import sys
@@ -13,8 +17,10 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "signoff"))
 import pitail_spec as spec  # noqa: E402
 import liberty  # noqa: E402  (bench/liberty.py: lef_size)
+import gatelib  # noqa: E402
 
 BEGIN = "<!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->"
 END = "<!-- end template -->"
@@ -44,9 +50,12 @@ def cells():
     return "\n".join(out)
 
 
-def datasheet():
-    lines = [ln.split("\t") for ln in (ROOT / "reports" / "datasheet.tsv").read_text().splitlines()
+def datasheet(path=None):
+    path = path or ROOT / "reports" / "datasheet.tsv"
+    lines = [ln.split("\t") for ln in gatelib.read_input(path, "datasheet").splitlines()
              if ln.strip() and not ln.startswith("#")]
+    if len(lines) < 2 or any(len(r) != len(lines[0]) for r in lines[1:]):
+        raise gatelib.GateFail(f"datasheet {path}: no column line and figure rows of its length (cut short?)")
     head, body = lines[0], lines[1:]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(r) + " |" for r in body]
@@ -114,34 +123,45 @@ def table():
     return "\n".join(out)
 
 
-def main():
-    readme = ROOT / "README.md"
-    blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
-              (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
-              (CELLS_BEGIN, CELLS_END, f"{CELLS_BEGIN}\n{cells()}\n{CELLS_END}"),
-              (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}")]
-    if "--write" in sys.argv or "--check" in sys.argv:
-        text = readme.read_text()
+def main(argv=None):
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--write", action="store_true")
+    mode.add_argument("--check", action="store_true")
+    ap.add_argument("--readme", default=str(ROOT / "README.md"))
+    ap.add_argument("--datasheet", default=str(ROOT / "reports" / "datasheet.tsv"))
+    argv = sys.argv[1:] if argv is None else argv
+
+    def body():
+        a = ap.parse_args(argv)
+        readme = pathlib.Path(a.readme)
+        blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
+                  (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
+                  (CELLS_BEGIN, CELLS_END, f"{CELLS_BEGIN}\n{cells()}\n{CELLS_END}"),
+                  (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet(a.datasheet)}\n{DS_END}")]
+        if not (a.write or a.check):
+            return "\n".join(block for _, _, block in blocks)
+        text = gatelib.read_input(readme, "README")
         bad = []
         for b, e, block in blocks:
-            i, j = text.index(b), text.index(e) + len(e)
+            i, j = text.find(b), text.find(e)
+            if i < 0 or j < i:
+                raise gatelib.GateFail(f"README {readme}: no block {b} ... {e} (cut short?)")
+            j += len(e)
             if text[i:j] != block:
                 bad.append(b)
             text = text[:i] + block + text[j:]
-        if "--check" in sys.argv:
+        if a.check:
             if bad:
-                print("FAIL readme: README.md's generated blocks are not the spec's, the cells' and the datasheet's "
-                      "(run signoff/readme_template.py --write)")
-                return 1
-            print("PASS readme: template table and bench conditions equal the spec, the table of cells the "
-                  "folders under cells/, datasheet table equals reports/datasheet.tsv")
-            return 0
+                raise gatelib.GateFail(f"{readme}'s generated blocks are not the spec's, the cells' and the "
+                                       "datasheet's (run signoff/readme_template.py --write)")
+            return ("template table and bench conditions equal the spec, the table of cells the "
+                    f"folders under cells/, datasheet table equals {a.datasheet}")
         readme.write_text(text)
-        return 0
-    for _, _, block in blocks:
-        print(block)
-    return 0
+        return f"readme_template: wrote {readme}"
+    # --check is the readme gate; otherwise it prints or writes (a failure still a FAIL line)
+    gatelib.gate_main("readme", body, needs_kit=False, verdict="--check" in argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -24,9 +24,11 @@ Checks, from spec/pitail.toml [template] (v2: two kit rows, VSS on both edges, V
   lef         SIZE W x H; CLASS and SITE as the spec says; the pins exactly these names, each PIN's
               rects exactly its GDS pin shapes; OBS on every spec obs layer, no OBS on a pin, and
               each pin stripe with a Metal3 window (no OBS) over it on each access track
-Prints one line per check; exits 1 naming each check that failed (`FAIL template/<check>`).
+Prints one line per check that failed (`  template/<check>: ...`), then one closing line: `PASS
+template: ...` (exit 0), or `FAIL template: <n> check(s) failed: template/<check>: ...` naming
+each (exit 1). A GDS or LEF missing, empty or cut short (a LEF without its END LIBRARY, a MACRO
+without its END) fails naming the file; without the kit: `nokit`, exit 1.
 """
-import argparse
 import pathlib
 import re
 import sys
@@ -37,6 +39,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
 import pitail_spec as spec  # noqa: E402
 sys.path.insert(0, str(ROOT / "signoff"))
+import gatelib  # noqa: E402
 import lef_check  # noqa: E402
 
 LAYERS = {  # kit layer numbers by name, as the kit's layer map gives them
@@ -150,7 +153,7 @@ def line_margins(tp, rules):
 def lef_macro(path, top):
     """The macro `top` of a LEF (signoff/lef_check's reader), its rects as nm boxes: SIZE, CLASS,
     SITE, each PIN's [(layer, box)] and the OBS [(layer, box)]."""
-    m = lef_check.parse_lef(path).get(top)
+    m = lef_check.read_lef(path).get(top)
     if m is None:
         return {"size": None, "class": None, "site": None, "pins": {}, "obs": []}
     box = lambda v: db.Box(*(nm(x) for x in v[:4]))  # noqa: E731
@@ -166,8 +169,9 @@ def check(gds, top, lef):
     sp = spec.load()
     tp = sp["template"]
     rules = spec.rules()
-    ly = db.Layout()
-    ly.read(gds)
+    ly = gatelib.read_gds(gds)    # GateFail: missing, empty, cut short
+    if lef:
+        lef_check.read_lef(lef)   # GateFail: missing, empty, cut short, a figure no number
     cell = ly.cell(top)
     if cell is None:
         return {"outline": f"no cell {top} in {gds}"}
@@ -362,20 +366,24 @@ def check(gds, top, lef):
     return fails
 
 
-def main():
-    ap = argparse.ArgumentParser()
+def main(argv=None):
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--lef")
-    a = ap.parse_args()
-    fails = check(a.gds, a.top, a.lef)
-    for k, v in sorted(fails.items()):
-        print(f"FAIL template/{k}: {v}")
-    if fails:
-        return 1
-    print(f"PASS template: {a.top} outline, rails, ties, bias track, pin tracks, implants, side and line keep-outs" + (", LEF" if a.lef else ""))
-    return 0
+
+    def body():
+        a = ap.parse_args(argv)
+        fails = check(a.gds, a.top, a.lef)
+        for k, v in sorted(fails.items()):
+            print(f"  template/{k}: {v}")
+        if fails:
+            raise gatelib.GateFail(f"{len(fails)} check(s) failed: " +
+                                   "; ".join(f"template/{k}: {v}" for k, v in sorted(fails.items())))
+        return (f"{a.top} outline, rails, ties, bias track, pin tracks, implants, side and line keep-outs"
+                + (", LEF" if a.lef else ""))
+    gatelib.gate_main("template", body)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

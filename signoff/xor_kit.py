@@ -48,8 +48,7 @@ def gate(gds, top, kit_gds=None):
     import klayout.db as db
     ly, cell = g.read_layout(gds, top)
     kit_gds = pathlib.Path(kit_gds or g.kit() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds")
-    kly = db.Layout()
-    kly.read(str(kit_gds))
+    kly = g.read_gds(kit_gds, "kit GDS")
     if abs(kly.dbu - ly.dbu) > 1e-12:
         raise g.GateFail(f"dbu {ly.dbu} differs from the kit's {kly.dbu}")
     ours = layer_regions(ly, cell)
@@ -97,12 +96,15 @@ def gate(gds, top, kit_gds=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--kit-gds", help="standard-cell GDS (default: the kit's sg13g2_stdcell.gds)")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.top, a.kit_gds))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.top, a.kit_gds)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

@@ -101,7 +101,8 @@ class PlantedFaults(unittest.TestCase):
         ok, line = gate("template", "--gds", out / f"{CELL}.gds", "--top", CELL, "--lef", out / f"{CELL}.lef")
         self.assertFalse(ok, "a bias rail off its track passed the template gate")
         p = run([PY, ROOT / "signoff" / "template.py", "--gds", out / f"{CELL}.gds", "--top", CELL])
-        self.assertIn("FAIL template/bias", p.stdout)
+        self.assertIn("FAIL template: ", p.stdout)
+        self.assertIn("template/bias: ", p.stdout.strip().splitlines()[-1])
         print(f"\nplanted fault bias rail off track: caught by template: {p.stdout.splitlines()[0]}")
 
     def test_lef_of_class_core_caught_by_template(self):
@@ -115,7 +116,8 @@ class PlantedFaults(unittest.TestCase):
         self.assertTrue(ok, line)  # the cell's own LEF, CLASS BLOCK
         ok, line = gate("template", "--gds", self.cellgds, "--top", CELL, "--lef", out)
         self.assertFalse(ok, "a LEF of CLASS CORE passed the template gate")
-        self.assertIn("FAIL template/lef: LEF CLASS CORE is not BLOCK", line)
+        self.assertTrue(line.startswith("FAIL template: "), line)
+        self.assertIn("template/lef: LEF CLASS CORE is not BLOCK", line)
         print(f"\ndamaged LEF class CORE: caught by template: {line}")
         # each term alone: the class without the site, the site without the class
         text = out.read_text()
@@ -126,7 +128,8 @@ class PlantedFaults(unittest.TestCase):
             one.write_text(variant)
             ok, line = gate("template", "--gds", self.cellgds, "--top", CELL, "--lef", one)
             self.assertFalse(ok, f"{name} passed the template gate")
-            self.assertIn(f"FAIL template/lef: {said}", line)
+            self.assertTrue(line.startswith("FAIL template: "), line)
+            self.assertIn(f"template/lef: {said}", line)
 
     def test_crossed_outputs_caught_by_lvs_and_bench_function(self):
         """The outputs crossed in the layout (engine fault cross-outputs: the outp and outn labels

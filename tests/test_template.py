@@ -225,7 +225,9 @@ class TemplateLimits(unittest.TestCase):
         p = subprocess.run([spec.python_exe(), str(ROOT / "signoff" / "template.py"), "--gds", bad, "--top", CELL],
                            capture_output=True, text=True)
         self.assertEqual(p.returncode, 1)
-        self.assertIn("FAIL template/nwell", p.stdout)
+        last = p.stdout.strip().splitlines()[-1]
+        self.assertTrue(last.startswith("FAIL template: "), last)
+        self.assertIn("template/nwell: ", last)
 
 
 if __name__ == "__main__":
