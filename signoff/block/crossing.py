@@ -14,8 +14,6 @@ A via counts with each of its layers (metal below, cut, metal above) as its own 
 Ends with `PASS crossing: ...` (exit 0) or `FAIL crossing: ...` (exit 1); the found shapes are
 listed (and written to --out).
 """
-import sys
-
 import odb
 import odbargs
 
@@ -113,31 +111,30 @@ def main(argv=None):
     ap = odbargs.parser(__doc__)
     ap.add_argument("--layers", nargs="+", default=["Metal1", "Via1", "Metal2", "Via2", "Metal3"])
     ap.add_argument("--out", help="write the findings here")
-    a = ap.parse_args(argv)
-    block, _keep = odbargs.read_block(a.odb)
-    insts, findings, own_seen = check(block, set(a.masters), set(a.layers))
-    if a.out:
-        with open(a.out, "w") as f:
-            f.write("".join(s + "\n" for s in findings))
-    for s in findings[:50]:
-        print("  " + s)
-    if len(findings) > 50:
-        print(f"  ... +{len(findings) - 50} more")
-    n_routed = sum(1 for n in block.getNets() if n.getWire() is not None)
-    if len(insts) < a.min_insts:
-        print(f"FAIL {GATE}: {len(insts)} instances of {sorted(a.masters)} in {a.odb} (< {a.min_insts})")
-        sys.exit(1)
-    if n_routed == 0:
-        print(f"FAIL {GATE}: no routed net in {a.odb}")
-        sys.exit(1)
-    if findings:
-        hit = sorted({s.split(" ", 1)[0] for s in findings})
-        print(f"FAIL {GATE}: {len(findings)} shapes on {'/'.join(a.layers)} over {len(hit)} CML cell(s) "
-              f"({', '.join(hit)}) belong to no pin of the cell")
-        sys.exit(1)
-    print(f"PASS {GATE}: {len(insts)} CML cells, {n_routed} routed nets: no foreign shape on "
-          f"{'/'.join(a.layers)} over any cell ({own_seen} shapes of the cells' own nets there)")
-    sys.exit(0)
+
+    def body():
+        a = ap.parse_args(argv)
+        block, _keep = odbargs.read_block(a.odb)
+        insts, findings, own_seen = check(block, set(a.masters), set(a.layers))
+        if a.out:
+            with open(a.out, "w") as f:
+                f.write("".join(s + "\n" for s in findings))
+        for s in findings[:50]:
+            print("  " + s)
+        if len(findings) > 50:
+            print(f"  ... +{len(findings) - 50} more")
+        n_routed = sum(1 for n in block.getNets() if n.getWire() is not None)
+        if len(insts) < a.min_insts:
+            raise odbargs.gatelib.GateFail(f"{len(insts)} instances of {sorted(a.masters)} in {a.odb} (< {a.min_insts})")
+        if n_routed == 0:
+            raise odbargs.gatelib.GateFail(f"no routed net in {a.odb}")
+        if findings:
+            hit = sorted({s.split(" ", 1)[0] for s in findings})
+            raise odbargs.gatelib.GateFail(f"{len(findings)} shapes on {'/'.join(a.layers)} over {len(hit)} CML cell(s) "
+                                           f"({', '.join(hit)}) belong to no pin of the cell")
+        return (f"{len(insts)} CML cells, {n_routed} routed nets: no foreign shape on "
+                f"{'/'.join(a.layers)} over any cell ({own_seen} shapes of the cells' own nets there)")
+    odbargs.main(GATE, body)
 
 
 if __name__ == "__main__":

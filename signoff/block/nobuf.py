@@ -8,8 +8,6 @@ buffer, no inverter, no other cell between them) and must carry the dont-touch f
 tests/cases/block/keep_nets.tcl set before the first resizer step.
 Ends with `PASS nobuf: ...` (exit 0) or `FAIL nobuf: ...` (exit 1).
 """
-import sys
-
 import odbargs
 
 GATE = "nobuf"
@@ -17,35 +15,35 @@ GATE = "nobuf"
 
 def main(argv=None):
     ap = odbargs.parser(__doc__)
-    a = ap.parse_args(argv)
-    block, _keep = odbargs.read_block(a.odb)
-    masters = set(a.masters)
-    insts = [i for i in block.getInsts() if i.getMaster().getName() in masters]
-    nets = {}
-    for inst in insts:
-        for it in inst.getITerms():
-            n = it.getNet()
-            if n is not None and n.getSigType() not in ("POWER", "GROUND"):
-                nets[n.getName()] = n
-    problems = []
-    for name, n in sorted(nets.items()):
-        others = [f"{it.getInst().getName()} ({it.getInst().getMaster().getName()}/{it.getMTerm().getName()})"
-                  for it in n.getITerms() if it.getInst().getMaster().getName() not in masters]
-        if others:
-            problems.append(f"net {name}: non-CML cells on it: {', '.join(others)}")
-        if not n.isDoNotTouch():
-            problems.append(f"net {name}: not dont-touch")
-    for s in problems:
-        print("  " + s)
-    if len(insts) < a.min_insts:
-        print(f"FAIL {GATE}: {len(insts)} instances of {sorted(masters)} (< {a.min_insts})")
-        sys.exit(1)
-    if problems:
-        print(f"FAIL {GATE}: {len(problems)} problem(s) on the {len(nets)} CML nets")
-        sys.exit(1)
-    print(f"PASS {GATE}: {len(nets)} CML nets ({', '.join(sorted(nets))}) join only CML pins and ports, "
-          f"all dont-touch")
-    sys.exit(0)
+
+    def body():
+        a = ap.parse_args(argv)
+        block, _keep = odbargs.read_block(a.odb)
+        masters = set(a.masters)
+        insts = [i for i in block.getInsts() if i.getMaster().getName() in masters]
+        nets = {}
+        for inst in insts:
+            for it in inst.getITerms():
+                n = it.getNet()
+                if n is not None and n.getSigType() not in ("POWER", "GROUND"):
+                    nets[n.getName()] = n
+        problems = []
+        for name, n in sorted(nets.items()):
+            others = [f"{it.getInst().getName()} ({it.getInst().getMaster().getName()}/{it.getMTerm().getName()})"
+                      for it in n.getITerms() if it.getInst().getMaster().getName() not in masters]
+            if others:
+                problems.append(f"net {name}: non-CML cells on it: {', '.join(others)}")
+            if not n.isDoNotTouch():
+                problems.append(f"net {name}: not dont-touch")
+        for s in problems:
+            print("  " + s)
+        if len(insts) < a.min_insts:
+            raise odbargs.gatelib.GateFail(f"{len(insts)} instances of {sorted(masters)} (< {a.min_insts})")
+        if problems:
+            raise odbargs.gatelib.GateFail(f"{len(problems)} problem(s) on the {len(nets)} CML nets")
+        return (f"{len(nets)} CML nets ({', '.join(sorted(nets))}) join only CML pins and ports, "
+                f"all dont-touch")
+    odbargs.main(GATE, body)
 
 
 if __name__ == "__main__":

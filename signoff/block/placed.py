@@ -14,8 +14,6 @@ For every instance named by --alone: no other cell (kit cell or filler) overlaps
 sites left or right of it on its rows, unless that cell is itself a CML block.
 Ends with `PASS place: ...` (exit 0) or `FAIL place: ...` (exit 1).
 """
-import sys
-
 import odbargs
 
 GATE = "place"
@@ -78,20 +76,20 @@ def main(argv=None):
     ap = odbargs.parser(__doc__)
     ap.add_argument("--alone", nargs="*", default=[], help="instances with no kit cell beside them")
     ap.add_argument("--keep-sites", type=int, default=4)
-    a = ap.parse_args(argv)
-    block, _keep = odbargs.read_block(a.odb)
-    lines, problems = check(block, set(a.masters), a.alone, a.keep_sites)
-    for s in lines + problems:
-        print("  " + s)
-    if len(lines) < a.min_insts:
-        print(f"FAIL {GATE}: {len(lines)} instances of {sorted(a.masters)} (< {a.min_insts})")
-        sys.exit(1)
-    if problems:
-        print(f"FAIL {GATE}: {problems[0]}" + (f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""))
-        sys.exit(1)
-    print(f"PASS {GATE}: {len(lines)} CML blocks LOCKED on the site grid and on VSS row lines, R0/MY; "
-          f"no kit cell within {a.keep_sites} sites beside {', '.join(a.alone) or 'none'}")
-    sys.exit(0)
+
+    def body():
+        a = ap.parse_args(argv)
+        block, _keep = odbargs.read_block(a.odb)
+        lines, problems = check(block, set(a.masters), a.alone, a.keep_sites)
+        for s in lines + problems:
+            print("  " + s)
+        if len(lines) < a.min_insts:
+            raise odbargs.gatelib.GateFail(f"{len(lines)} instances of {sorted(a.masters)} (< {a.min_insts})")
+        if problems:
+            raise odbargs.gatelib.GateFail(f"{problems[0]}" + (f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""))
+        return (f"{len(lines)} CML blocks LOCKED on the site grid and on VSS row lines, R0/MY; "
+                f"no kit cell within {a.keep_sites} sites beside {', '.join(a.alone) or 'none'}")
+    odbargs.main(GATE, body)
 
 
 if __name__ == "__main__":

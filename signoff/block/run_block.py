@@ -194,11 +194,9 @@ def gds_clashes(paths):
     """{cell name: [file names]} of the cells defined in more than one of the GDS files. The flow's
     merge (KLayout, 6_1_merge) reads them all into one layout, one cell per name, silently:
     two masters' subcells of one name ("nmos", "rppd" of different PCell variants) become one."""
-    import klayout.db as db
     seen = {}
     for p in paths:
-        ly = db.Layout()
-        ly.read(str(p))
+        ly = g.read_gds(p)          # GateFail naming a file missing, empty or cut short
         for c in ly.each_cell():
             seen.setdefault(c.name, []).append(pathlib.Path(p).name)
     return {n: f for n, f in seen.items() if len(f) > 1}
@@ -223,7 +221,7 @@ def say(gate, ok, msg):
 
 
 def kit_paths():
-    """(kit root, FLOW_HOME) or raise SystemExit after printing nokit."""
+    """(kit root, FLOW_HOME); NoKit naming what is missing (the kit, the flow, openroad)."""
     pdk = os.environ.get("PDK_ROOT", "")
     kit = pathlib.Path(pdk) / "ihp-sg13g2" if pdk else None
     flow = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -235,19 +233,14 @@ def kit_paths():
     if shutil.which("openroad") is None:
         missing.append("openroad on PATH")
     if missing:
-        print("missing: " + "; ".join(missing), file=sys.stderr, flush=True)
-        print("nokit", flush=True)
-        say("block", False, "nokit")
-        sys.exit(1)
+        raise spec.NoKit("missing: " + "; ".join(missing))   # gate_main: `nokit`, FAIL block: nokit
     return kit, flow
 
 
 def fresh_dir(path):
-    """A fresh run folder (signoff/gatelib.run_dir: it clears only a folder a gate made)."""
-    try:
-        return g.run_dir(path)
-    except g.GateFail as e:
-        raise SystemExit(str(e)) from None
+    """A fresh run folder (signoff/gatelib.run_dir: it clears only a folder a gate made; GateFail
+    for any other)."""
+    return g.run_dir(path)
 
 
 run = g.run
@@ -284,11 +277,34 @@ class Block:
         return p.read_text(errors="replace") if p.exists() else ""
 
     # ---- flow, route, power --------------------------------------------------------------
-    def flow_gate(self):
+    def check_views(self):
+        """Every view read before the flow runs, each failure naming its file: missing, empty, cut
+        short or unreadable (the LEF through the LEF reader, the Liberty through views_lib.read_lib
+        with its levels, the CDL and extracted netlist their .SUBCKT to its .ENDS, the GDS through
+        KLayout in gds_clashes)."""
+        import lef_check
+        import views_lib
         for p in [p for v in VIEWS for p in self.views[v]]:
             if not p.is_file():
                 raise GateFail("flow", f"missing input {p}")
-        clash = gds_clashes([self.flow / "platforms" / PLATFORM / "gds" / "sg13g2_stdcell.gds", *self.views["gds"]])
+        try:
+            for m, lef in zip(self.masters, self.views["lef"]):
+                if m not in lef_check.read_lef(lef):
+                    raise g.GateFail(f"LEF {lef}: no MACRO {m}")
+            for m, lib in zip(self.masters, self.views["lib"]):
+                views_lib.read_lib(lib, cell=m)
+            for v in ("cdl", "spice"):
+                for m, p in zip(self.masters, self.views[v]):
+                    g.parse_cdl_ports(p, m)
+        except g.GateFail as e:
+            raise GateFail("flow", str(e)) from None
+
+    def flow_gate(self):
+        self.check_views()
+        try:
+            clash = gds_clashes([self.flow / "platforms" / PLATFORM / "gds" / "sg13g2_stdcell.gds", *self.views["gds"]])
+        except g.GateFail as e:
+            raise GateFail("flow", str(e)) from None
         if clash:
             names = "; ".join(f"{n} in {' and '.join(f)}" for n, f in sorted(clash.items()))
             raise GateFail("flow", f"{len(clash)} cell names defined in more than one GDS (the merge makes one "
@@ -509,7 +525,7 @@ class Block:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--work", default=str(ROOT / "build" / "block" / "main"))
     ap.add_argument("--cells", nargs="+", help="the library's cells, each in the block at least once "
                                               "(default: every folder under cells/ with a recipe)")
@@ -525,52 +541,54 @@ def main(argv=None):
     ncpu = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
     ap.add_argument("--cores", type=int, default=min(4, ncpu), help="NUM_CORES for the flow (default: min(4, cores given))")
     ap.add_argument("--drc-threads", type=int, default=min(2, ncpu))
-    a = ap.parse_args(argv)
-    gates = [g.strip() for g in a.gates.split(",") if g.strip()]
-    unknown = [g for g in gates if g not in GATES]
-    if unknown or "flow" not in gates:
-        ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
-    try:
-        extras = extra_stages(a.cells or sorted(spec.recipes()))
-    except (ValueError, OSError, AttributeError) as e:
-        say("block", False, f"the block design: {e}")
-        return 1
-    masters = CML_MASTERS + [m for _, m, *_ in extras]
-    for v, paths in default_views(ROOT, masters).items():
-        if getattr(a, v) is None:
-            setattr(a, v, paths)
-        if len(getattr(a, v)) != len(masters):
-            ap.error(f"--{v}: one file per master ({' '.join(masters)}), got {len(getattr(a, v))}")
-    kit, flow = kit_paths()
-    sys.path.insert(0, str(HERE))
-    b = Block(a, kit, flow, extras)
-    t0 = time.monotonic()
-    summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "damage": a.damage, "place": a.place,
-               "no_rails": a.no_rails, "no_abut": a.no_abut, "gates": {}, "failed": None,
-               "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
-    failed = None
-    for g in GATES:
-        if g not in gates:
-            continue
+
+    def body():
+        a = ap.parse_args(argv)
+        gates = [x.strip() for x in a.gates.split(",") if x.strip()]
+        unknown = [x for x in gates if x not in GATES]
+        if unknown or "flow" not in gates:
+            ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
         try:
-            msg = getattr(b, f"{g}_gate")()
-            say(g, True, msg)
-            summary["gates"][g] = {"pass": True, "msg": msg}
-        except GateFail as e:
-            say(e.gate, False, str(e))
-            summary["gates"][e.gate] = {"pass": False, "msg": str(e)}
-            failed = e.gate
-            break
-    total = time.monotonic() - t0
-    summary.update(failed=failed, seconds=b.seconds, total_seconds=round(total, 1))
-    (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
-    times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items()) or "no tool run"
-    if failed:
-        say("block", False, f"{failed} (damage: {a.damage or 'none'}; {times}; total {total:.0f} s)")
-        return 1
-    say("block", True, f"{', '.join(gates)} passed ({times}; total {total:.0f} s)")
-    return 0
+            extras = extra_stages(a.cells or sorted(spec.recipes()))
+        except (ValueError, OSError, AttributeError) as e:
+            raise g.GateFail(f"the block design: {e}") from None
+        masters = CML_MASTERS + [m for _, m, *_ in extras]
+        for v, paths in default_views(ROOT, masters).items():
+            if getattr(a, v) is None:
+                setattr(a, v, paths)
+            if len(getattr(a, v)) != len(masters):
+                ap.error(f"--{v}: one file per master ({' '.join(masters)}), got {len(getattr(a, v))}")
+        kit, flow = kit_paths()
+        sys.path.insert(0, str(HERE))
+        b = Block(a, kit, flow, extras)
+        t0 = time.monotonic()
+        summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "damage": a.damage,
+                   "place": a.place, "no_rails": a.no_rails, "no_abut": a.no_abut, "gates": {}, "failed": None,
+                   "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
+        failed = None
+        for gate in GATES:
+            if gate not in gates:
+                continue
+            try:
+                msg = getattr(b, f"{gate}_gate")()
+                say(gate, True, msg)
+                summary["gates"][gate] = {"pass": True, "msg": msg}
+            except (Exception, SystemExit) as e:   # GateFail names its gate; anything else fails the gate running
+                name, msg = (e.gate, str(e)) if isinstance(e, GateFail) else (gate, g.describe(e))
+                say(name, False, msg)
+                summary["gates"][name] = {"pass": False, "msg": msg}
+                failed = name
+                break
+        total = time.monotonic() - t0
+        summary.update(failed=failed, seconds=b.seconds, total_seconds=round(total, 1))
+        (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
+        times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items()) or "no tool run"
+        if failed:
+            raise g.GateFail(f"{failed} (damage: {a.damage or 'none'}; {times}; total {total:.0f} s)")
+        return f"{', '.join(gates)} passed ({times}; total {total:.0f} s)"
+    # the kit, the flow and openroad: kit_paths() (NoKit: `nokit`, FAIL block: nokit)
+    g.gate_main("block", body, needs_kit=False)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -29,6 +29,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent.parent / "bench"))
 import gatelib as g  # noqa: E402
 import liberty  # noqa: E402
+import views_lib as vl  # noqa: E402
 
 GATE = "sta_power"
 # OpenSTA keeps Liberty values as 32-bit floats (24-bit mantissa, 6e-8 relative).
@@ -64,10 +65,10 @@ def static_power(lib_path, master):
     total = float(cell_leak) if cell_leak is not None else sum(values)
     if values:
         from_groups = sum(values) / len(values) if any(conds) else sum(values)
-        if abs(from_groups - total) > REL_TOL * abs(total):
+        if not abs(from_groups - total) <= REL_TOL * abs(total):   # nan: a miss
             return None, (f"{master}: leakage_power groups give {from_groups:g} ({'mean' if any(conds) else 'sum'}), "
                           f"cell_leakage_power {total:g} in {lib_path}")
-    if total <= 0:
+    if not total > 0:     # nan: a miss
         return None, f"{master}: static power {total} <= 0 in {lib_path}"
     return total * unit, None
 
@@ -108,14 +109,22 @@ def compare(masters, want, got, min_insts):
             rows.append(f"{r['name']} {m} {mw(r['total'])}")
             if want[m] is None:
                 problems.append(f"{r['name']} ({m}): report_power {r['total']:.6e} W, no Liberty static power")
-            elif abs(r["total"] - want[m]) > REL_TOL * want[m]:
+            elif not abs(r["total"] - want[m]) <= REL_TOL * want[m]:   # nan: a miss
                 problems.append(f"{r['name']} ({m}): report_power {r['total']:.6e} W, Liberty static {want[m]:.6e} W")
-    if not problems and abs(sum_got - sum_want) > REL_TOL * sum_want:
+    if not problems and not abs(sum_got - sum_want) <= REL_TOL * sum_want:
         problems.append(f"CML power reported {sum_got:.6e} W, Liberty static sum {sum_want:.6e} W")
     return problems, rows, sum_got, sum_want
 
 
 def check(a):
+    # every input read first, each failure naming its file: the netlist, the SDC, the kit Liberty,
+    # and ours (missing, empty, cut short, a figure nan or inf, levels that do not rise)
+    g.read_input(a.netlist, "netlist")
+    if a.sdc:
+        g.read_input(a.sdc, "SDC")
+    g.read_input(a.kit_lib, "kit Liberty")
+    for m, lib in zip(a.masters, a.lib):
+        vl.read_lib(lib, cell=m)
     out = g.run_dir(a.out)
     problems = []
     want = {}
@@ -147,7 +156,7 @@ def check(a):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--sdc")
@@ -156,10 +165,13 @@ def main(argv=None):
     ap.add_argument("--masters", nargs="+", required=True)
     ap.add_argument("--min-insts", type=int, default=1)
     ap.add_argument("--out", default="sta_power")
-    a = ap.parse_args(argv)
-    if len(a.lib) != len(a.masters):
-        ap.error(f"--lib: one per master ({len(a.masters)}), got {len(a.lib)}")
-    g.gate_main(GATE, lambda: check(a))
+
+    def body():
+        a = ap.parse_args(argv)
+        if len(a.lib) != len(a.masters):
+            ap.error(f"--lib: one per master ({len(a.masters)}), got {len(a.lib)}")
+        return check(a)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "spec"))
 import gatelib as g  # noqa: E402
+import views_lib as vl  # noqa: E402
 import pitail_spec as spec  # noqa: E402
 import spice  # noqa: E402
 import spef as spefmod  # noqa: E402
@@ -355,7 +356,7 @@ def non_finite(sta_pins):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--results", required=True)
     ap.add_argument("--kit-lib", required=True)
     ap.add_argument("--lib", nargs="+", required=True)
@@ -365,23 +366,41 @@ def main(argv=None):
     ap.add_argument("--spef")
     ap.add_argument("--reference")
     ap.add_argument("--corner", default="typ")
-    a = ap.parse_args(argv)
-    results = pathlib.Path(a.results)
 
     def body():
+        a = ap.parse_args(argv)
+        results = pathlib.Path(a.results)
         if len(a.lib) != len(a.masters) or len(a.netlist) != len(a.masters):
             raise g.GateFail("--lib and --netlist: one file per master")
+        spef = pathlib.Path(a.spef) if a.spef else results / "6_final.spef"
+        # every input read first, each failure naming its file: the flow's database, SDC and SPEF,
+        # the kit Liberty and ours (missing, empty, cut short, a figure nan or inf, levels that do
+        # not rise), the extracted netlists, the reference
+        g.read_input(results / "6_final.odb", "database", binary=True)
+        g.read_input(results / "6_final.sdc", "SDC")
+        spef_text = g.read_input(spef, "SPEF")
+        n_net, n_end = (len(re.findall(rf"^\*{k}\b", spef_text, flags=re.M)) for k in ("D_NET", "END"))
+        if n_net == 0 or n_end != n_net:
+            raise g.GateFail(f"SPEF {spef}: {n_net} *D_NET, {n_end} *END (no net, or the file is cut short)")
+        g.read_input(a.kit_lib, "kit Liberty")
+        for m, lib in zip(a.masters, a.lib):
+            vl.read_lib(lib, cell=m)
+        for m, n in zip(a.masters, a.netlist):
+            g.parse_cdl_ports(n, m)
+        if a.reference:
+            try:
+                ref = json.loads(g.read_input(a.reference, "reference"))
+                ref["pins"].items()
+            except (ValueError, KeyError, TypeError, AttributeError) as e:
+                raise g.GateFail(f"reference {a.reference}: not a timing reference ({type(e).__name__}: {e})") from None
         out = g.run_dir(a.out)
         lim = spec.load()["limits"]
         rel, abs_ps = float(lim["block_timing_rel"]), float(lim["block_timing_abs_ps"])
-        spef = pathlib.Path(a.spef) if a.spef else results / "6_final.spef"
         topo = sta(results, a.kit_lib, a.lib, spef, a.masters, out / "sta")
         topo.update(sdc_port_figures((results / "6_final.sdc").read_text(), topo["ports"]))
         order = stages(topo)
         loads = loads_of(order, topo)
-        if a.reference:
-            ref = json.loads(pathlib.Path(a.reference).read_text())
-        else:
+        if not a.reference:
             chain_nets = sorted({n for _, _, pins in order for n in pins.values()})
             nets = spefmod.read(results / "6_final.spef", chain_nets)
             netlists = dict(zip(a.masters, a.netlist))

@@ -30,11 +30,18 @@ to the example by hand.
 
 Gates (each prints `PASS <gate>: …` / `FAIL <gate>: …`; the first FAIL stops the run; the
 last line is `PASS block: …` / `FAIL block: <gate> …`; `WORK/summary.json` holds verdicts, times
-and the input files' hashes; without the kit, ORFS or openroad: `nokit`, exit 1):
+and the input files' hashes; without the kit, ORFS or openroad: `nokit`, exit 1). Each script
+ends with exactly one verdict line naming itself, its last line, also on an input it cannot read
+(`signoff/gatelib.py`'s gate_main; signoff/README.md): `placed.py`, `nobuf.py`, `crossing.py`
+name a database missing, empty or not an OpenDB database (a file cut short: `ORD-0054`);
+`sta_power.py` and `timing.py` read every input before OpenSTA runs (netlist, SDC, the kit
+Liberty, ours with its levels, and for timing the flow's `6_final.odb`, a SPEF whose every
+`*D_NET` is closed by `*END`, the extracted netlists to their `.ENDS`, the reference JSON); in
+`run_block.py` a step that raises fails that step by name, then `FAIL block: <step>`:
 
 | gate | fails on |
 |---|---|
-| flow | a cell name defined in two of the GDS files (kit stdcells, our cells: the flow's KLayout merge makes one cell of each name, silently); ORFS `make finish` not ending |
+| flow | a view missing, empty or cut short (each LEF through the LEF reader, each Liberty through views_lib.read_lib, each CDL and extracted netlist to its `.ENDS`, each GDS through KLayout), named, before ORFS runs; a cell name defined in two of the GDS files (kit stdcells, our cells: the flow's KLayout merge makes one cell of each name, silently); ORFS `make finish` not ending |
 | place | the placement script stopping the floorplan (a block off the site grid, on a VDD row line, of another orientation or class); fewer than 4 blocks placed; `placed.py`'s findings |
 | route | `DRT-0419` or `DRT-0073` in any log; detailed route ending with violations or stopping (`DRT-0206`); the abut hooks not both run, or joining back a count other than they left |
 | power | the floorplan's check (`pdn_post.tcl`: the followpins joined across the blocks' rails, then `check_power_grid` on VDD and VSS, before any kit cell or filler) missing or failing, or a master without a Metal1 VDD/VSS pin; the flow's final `analyze_power_grid`: `PSM-0039`/`PSM-0069`, or no `PSM-0040` for VDD and VSS |
