@@ -150,6 +150,19 @@ def gate_main(gate, fn, needs_kit=True, verdict=True):
     sys.exit(run_gate(gate, fn, needs_kit, verdict))
 
 
+def check_input(path, what):
+    """GateFail naming an input file that is missing, not a file or empty (a large binary input,
+    a database, is not read here: its reader says whether it is whole)."""
+    p = pathlib.Path(path)
+    if not p.exists():
+        raise GateFail(f"no {what} {p}")
+    if not p.is_file():
+        raise GateFail(f"{what} {p} is not a file")
+    if p.stat().st_size == 0:
+        raise GateFail(f"{what} {p} is empty")
+    return p
+
+
 def read_input(path, what, binary=False):
     """The text (or bytes) of an input file; GateFail naming it when it is missing, not a file,
     unreadable, empty, or (text) not UTF-8."""

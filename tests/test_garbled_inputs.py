@@ -493,7 +493,7 @@ class EachGate(Verdict, unittest.TestCase):
         rc, out = run("block/run_block.py", *self.block_args(lef=lefs))
         line = self.assertFails("block", rc, out, "flow")
         self.assertIn(f"FAIL flow: missing input {gone}", out)
-        print(f"\n{line}")
+        print(f"\n{self.id().rsplit('.', 1)[-1]}: {line}")
 
     def test_block_lef_cut(self):
         bad = cut(ROOT / "views" / f"{MASTERS[1]}.lef", self.d("block") / "cut.lef", n=1000)
@@ -501,7 +501,7 @@ class EachGate(Verdict, unittest.TestCase):
         rc, out = run("block/run_block.py", *self.block_args(lef=lefs))
         line = self.assertFails("block", rc, out, "flow")
         self.assertIn(f"FAIL flow: LEF {bad}: MACRO {MASTERS[1]} has no END", out)
-        print(f"\n{line}")
+        print(f"\n{self.id().rsplit('.', 1)[-1]}: {line}")
 
     def test_block_gds_cut(self):
         c = ts.cell_subject(CELL)

@@ -22,7 +22,7 @@ def parser(doc):
 def read_block(path):
     """(the block of the ODB file, the objects that must outlive it). GateFail naming the file
     when it is missing, empty, not a database or holds no block."""
-    gatelib.read_input(path, "database", binary=True)
+    gatelib.check_input(path, "database")
     tech = Tech()  # keep a reference: a temporary Tech crashes readDb
     design = Design(tech)
     try:

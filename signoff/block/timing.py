@@ -376,7 +376,7 @@ def main(argv=None):
         # every input read first, each failure naming its file: the flow's database, SDC and SPEF,
         # the kit Liberty and ours (missing, empty, cut short, a figure nan or inf, levels that do
         # not rise), the extracted netlists, the reference
-        g.read_input(results / "6_final.odb", "database", binary=True)
+        g.check_input(results / "6_final.odb", "database")
         g.read_input(results / "6_final.sdc", "SDC")
         spef_text = g.read_input(spef, "SPEF")
         n_net, n_end = (len(re.findall(rf"^\*{k}\b", spef_text, flags=re.M)) for k in ("D_NET", "END"))
