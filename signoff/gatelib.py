@@ -165,7 +165,8 @@ def check_input(path, what):
 
 def read_input(path, what, binary=False):
     """The text (or bytes) of an input file; GateFail naming it when it is missing, not a file,
-    unreadable, empty, or (text) not UTF-8."""
+    unreadable, empty, or (text) binary (a NUL byte). A byte that is not UTF-8 in a text file
+    (a comment in another encoding) is read as U+FFFD, as the readers did before."""
     p = pathlib.Path(path)
     if not p.exists():
         raise GateFail(f"no {what} {p}")
@@ -179,10 +180,10 @@ def read_input(path, what, binary=False):
         raise GateFail(f"{what} {p} is empty")
     if binary:
         return data
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as e:
-        raise GateFail(f"{what} {p} is not text (byte {e.start}: {e.reason})") from None
+    nul = data.find(b"\x00")
+    if nul >= 0:
+        raise GateFail(f"{what} {p} is not text (a NUL byte at {nul})")
+    return data.decode("utf-8", errors="replace")
 
 
 def kit():
