@@ -7,7 +7,7 @@ the same command as the good cell. Each ends with exactly one line naming itself
 read or done>` — an input missing, empty, cut short or unreadable (named with its path), a bad or
 missing argument (not argparse's exit 2), an exit from inside, a time-out, a crash (its type,
 message and the line of our code it came from; the traceback goes to stderr before the verdict).
-Lines a gate prints before its verdict (findings, one per line) are indented and name no verdict.
+Lines a gate prints before its verdict (findings, one per line; paths) are no verdict lines.
 Without the kit (`PDK_ROOT` unset) each gate that needs it prints `nokit` and fails.
 Make targets: `signoff/signoff.mk` (`make -f signoff/signoff.mk drc GDS=… TOP=… OUT=…`).
 
@@ -21,7 +21,7 @@ vih <= vimax, vimin < vimax, the same for vo*; OpenSTA accepts vil above vih wit
 ODB openroad cannot read, a SPEF with a `*D_NET` not closed by `*END`. `tests/test_garbled_inputs.py`
 runs every gate script of signoff/ and signoff/block/ with its input removed and with it garbled
 (each must end `FAIL <gate>:`, exit 1, no traceback), and the shared case
-`tests/fixtures/c-garbled-inputs/` as its `expected.tsv` says; about 12 s.
+`tests/fixtures/c-garbled-inputs/` as its `expected.tsv` says (12–16 s here).
 
 | gate | script | what it runs | fails on |
 |---|---|---|---|
