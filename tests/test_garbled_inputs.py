@@ -342,7 +342,7 @@ class EachGate(Verdict, unittest.TestCase):
                    "no report", gone)
 
     def test_reports_datasheet_cut_inside_a_row(self):
-        bad = cut_before(ROOT / "reports" / "datasheet.tsv", self.d("reports") / "cut.tsv", "\t0.804")
+        bad = cut_before(ROOT / "reports" / "datasheet.tsv", self.d("reports") / "cut.tsv", "\t")  # the last cell gone
         self.fails("reports", "reports_check.py", ["--datasheet", ROOT / "reports" / "datasheet.tsv", "--fresh", bad],
                    bad, "cells, the column line has")
 
@@ -353,11 +353,10 @@ class EachGate(Verdict, unittest.TestCase):
 
     def test_reports_unmet_figure_measured_nan(self):
         text = (ROOT / "reports" / "unmet.tsv").read_text()
-        bad = self.d("reports") / "nan_unmet.tsv"
-        bad.write_text(re.sub(r"^(cml_buf_x1\ttyp\tmax_rate_gbps\t>= 10\t)\S+$", r"\1nan", text, count=1, flags=re.M))
-        self.assertNotEqual(bad.read_text(), text)
+        bad = self.d("reports") / "nan_unmet.tsv"      # the committed list and one figure row measured nan
+        bad.write_text(text + f"{CELL}\ttyp\tdelay_ps\t<= 30\tnan\n")
         self.fails("reports", "reports_check.py", ["--unmet", ROOT / "reports" / "unmet.tsv", "--fresh-unmet", bad],
-                   "cml_buf_x1 typ max_rate_gbps measured 'nan' is not a finite number")
+                   f"{CELL} typ delay_ps measured 'nan' is not a finite number")
 
     # readme --------------------------------------------------------------------------------
     def test_readme_readme_removed(self):
@@ -365,7 +364,10 @@ class EachGate(Verdict, unittest.TestCase):
         self.fails("readme", "readme_template.py", ["--check", "--readme", gone], "no README", gone)
 
     def test_readme_readme_cut(self):
-        bad = cut(ROOT / "README.md", self.d("readme") / "cut.md", frac=0.3)
+        import readme_template as rt
+        text = (ROOT / "README.md").read_text()
+        last = max((rt.END, rt.BENCH_END, rt.CELLS_END, rt.DS_END), key=text.index)   # the block that ends last
+        bad = cut_before(ROOT / "README.md", self.d("readme") / "cut.md", last)
         self.fails("readme", "readme_template.py", ["--check", "--readme", bad], bad, "(cut short?)")
 
     def test_readme_datasheet_header_only(self):
