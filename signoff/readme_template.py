@@ -5,6 +5,10 @@ shared vbias sets in each drive, from reports/datasheet.tsv (never typed by hand
     python signoff/readme_template.py            # print the table
     python signoff/readme_template.py --write    # replace it in README.md between the markers
     python signoff/readme_template.py --check    # exit 1 if README.md's table is not the spec's
+    [--readme README.md] [--datasheet reports/datasheet.tsv]
+
+--check is the readme gate: `PASS readme: ...` (exit 0) or `FAIL readme: ...` (exit 1), also when
+the README or the datasheet is missing, empty, cut short or lacks a block's markers (named).
 """
 import pathlib
 import sys
@@ -13,8 +17,10 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spec"))
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "signoff"))
 import pitail_spec as spec  # noqa: E402
 import liberty  # noqa: E402  (bench/liberty.py: lef_size)
+import gatelib  # noqa: E402
 
 BEGIN = "<!-- template: generated from spec/pitail.toml by signoff/readme_template.py -->"
 END = "<!-- end template -->"
@@ -46,40 +52,47 @@ def cells():
     return "\n".join(out)
 
 
-def datasheet_rows():
-    """(column names, rows as lists of strings) of reports/datasheet.tsv."""
-    lines = [ln.split("\t") for ln in (ROOT / "reports" / "datasheet.tsv").read_text().splitlines()
+def datasheet_rows(path=None):
+    """(column names, rows as lists of strings) of the datasheet (default reports/datasheet.tsv);
+    GateFail when it is missing, empty or cut short."""
+    path = path or ROOT / "reports" / "datasheet.tsv"
+    lines = [ln.split("\t") for ln in gatelib.read_input(path, "datasheet").splitlines()
              if ln.strip() and not ln.startswith("#")]
+    if len(lines) < 2 or any(len(r) != len(lines[0]) for r in lines[1:]):
+        raise gatelib.GateFail(f"datasheet {path}: no column line and figure rows of its length (cut short?)")
     return lines[0], lines[1:]
 
 
-def bias():
+def bias(path=None):
     """What the one shared vbias sets in each drive, in the datasheet's tail currents: the unit
     cell's tail at each corner against the reference current, and each other drive's tail over
     the unit's."""
     s = spec.load()
     unit, iref = s["bias"]["unit_cell"], float(s["bias"]["iref_ua"])
-    head, body = datasheet_rows()
+    head, body = datasheet_rows(path)
     col = {n: i for i, n in enumerate(head)}
     tail = {(r[col["cell"]], r[col["corner"]]): float(r[col["tail_ua"]]) for r in body}
     corners = list(s["corners"])
     drives = {}
-    for name, path in spec.recipes().items():
+    for name, _ in spec.recipes().items():
         ds = spec.cell_dir(name) / "datasheet.toml"
         if name != unit and ds.is_file():
             with open(ds, "rb") as f:
                 drives[name] = tomllib.load(f).get("drive")
+    missing = [(c, k) for c in [unit, *drives] for k in corners if (c, k) not in tail]
+    if missing:
+        raise gatelib.GateFail(f"datasheet {path or 'reports/datasheet.tsv'}: no tail_ua of {missing}")
     unit_txt = ", ".join(f"{tail[(unit, k)]:.1f} uA at {k} ({tail[(unit, k)] / iref:.2f} of it)" for k in corners)
     others = "; ".join(
         f"{name} (drive {d}) " + ", ".join(f"{tail[(name, k)] / tail[(unit, k)]:.2f} x at {k}" for k in corners)
-        for name, d in sorted(drives.items()) if all((name, k) in tail for k in corners))
+        for name, d in sorted(drives.items()))
     return (f"One `vbias` on the abutted rail sets each tail to drive x {unit}'s tail current, not to "
             f"drive x the {iref:g} uA that makes vbias: {unit} carries {unit_txt}; " + (
                 f"the other drives carry, over {unit}'s: {others}." if others else "there is no other drive yet."))
 
 
-def datasheet():
-    head, body = datasheet_rows()
+def datasheet(path=None):
+    head, body = datasheet_rows(path)
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(r) + " |" for r in body]
     return "\n".join(out)
@@ -153,35 +166,46 @@ def table():
     return "\n".join(out)
 
 
-def main():
-    readme = ROOT / "README.md"
-    blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
-              (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
-              (CELLS_BEGIN, CELLS_END, f"{CELLS_BEGIN}\n{cells()}\n{CELLS_END}"),
-              (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet()}\n{DS_END}"),
-              (BIAS_BEGIN, BIAS_END, f"{BIAS_BEGIN}\n{bias()}\n{BIAS_END}")]
-    if "--write" in sys.argv or "--check" in sys.argv:
-        text = readme.read_text()
+def main(argv=None):
+    ap = gatelib.ArgumentParser(description=__doc__.split("\n\n")[0])
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--write", action="store_true")
+    mode.add_argument("--check", action="store_true")
+    ap.add_argument("--readme", default=str(ROOT / "README.md"))
+    ap.add_argument("--datasheet", default=str(ROOT / "reports" / "datasheet.tsv"))
+    argv = sys.argv[1:] if argv is None else argv
+
+    def body():
+        a = ap.parse_args(argv)
+        readme = pathlib.Path(a.readme)
+        blocks = [(BEGIN, END, f"{BEGIN}\n{table()}\n{END}"),
+                  (BENCH_BEGIN, BENCH_END, f"{BENCH_BEGIN}\n{bench()}\n{BENCH_END}"),
+                  (CELLS_BEGIN, CELLS_END, f"{CELLS_BEGIN}\n{cells()}\n{CELLS_END}"),
+                  (DS_BEGIN, DS_END, f"{DS_BEGIN}\n{datasheet(a.datasheet)}\n{DS_END}"),
+                  (BIAS_BEGIN, BIAS_END, f"{BIAS_BEGIN}\n{bias(a.datasheet)}\n{BIAS_END}")]
+        if not (a.write or a.check):
+            return "\n".join(block for _, _, block in blocks)
+        text = gatelib.read_input(readme, "README")
         bad = []
         for b, e, block in blocks:
-            i, j = text.index(b), text.index(e) + len(e)
+            i, j = text.find(b), text.find(e)
+            if i < 0 or j < i:
+                raise gatelib.GateFail(f"README {readme}: no block {b} ... {e} (cut short?)")
+            j += len(e)
             if text[i:j] != block:
                 bad.append(b)
             text = text[:i] + block + text[j:]
-        if "--check" in sys.argv:
+        if a.check:
             if bad:
-                print("FAIL readme: README.md's generated blocks are not the spec's, the cells' and the datasheet's "
-                      "(run signoff/readme_template.py --write)")
-                return 1
-            print("PASS readme: template table and bench conditions equal the spec, the table of cells the "
-                  "folders under cells/, datasheet table equals reports/datasheet.tsv")
-            return 0
+                raise gatelib.GateFail(f"{readme}'s generated blocks are not the spec's, the cells' and the "
+                                       "datasheet's (run signoff/readme_template.py --write)")
+            return ("template table and bench conditions equal the spec, the table of cells the "
+                    f"folders under cells/, datasheet table equals {a.datasheet}")
         readme.write_text(text)
-        return 0
-    for _, _, block in blocks:
-        print(block)
-    return 0
+        return f"readme_template: wrote {readme}"
+    # --check is the readme gate; otherwise it prints or writes (a failure still a FAIL line)
+    gatelib.gate_main("readme", body, needs_kit=False, verdict="--check" in argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
