@@ -17,8 +17,9 @@ header build and gate it):
   no-vdd            engine: the LEF without PIN VDD                          block power or lvs
   no-obs            engine: the LEF without OBS                              block crossing
   bias-jog          engine: cml_buf_x2's bias rail ends one track down       block lvs
-  no-rails          block config: no POST_PDN_TCL                            block power
+  no-rails          block config: no PRE_PDN_TCL, no POST_PDN_TCL            block power
   no-abut           block config: no abut hooks                              block route
+  gaps-to-pdngen    block: pdn_pre.tcl keeps no gap from pdngen              pdngen (floorplan)
   other-polarity    cml_buf_x1's datasheet: "inverting"                      bench/function
   unknown-polarity  cml_buf_x1's datasheet: a polarity no bench knows        the bench's error
 
@@ -47,7 +48,7 @@ RUNS = ROOT / "build" / "tests" / "faults"
 MARK = "DELIBERATE TEST BUG"
 HEAD = "Deliberate test bug, never part of the product: "
 FAULTS = ("cut-tail", "bias-off-track", "cross-outputs", "chain-swap", "old-rails", "no-vdd", "no-obs",
-          "bias-jog", "no-rails", "no-abut", "other-polarity", "unknown-polarity")
+          "bias-jog", "no-rails", "no-abut", "gaps-to-pdngen", "other-polarity", "unknown-polarity")
 # variables that would send a copy's build or tools back to the main tree
 _FOREIGN_ENV = ("PITAIL_ENGINE", "CARGO_TARGET_DIR", "CARGO_BUILD_TARGET_DIR", "MAKEFLAGS", "MAKELEVEL",
                 "MFLAGS", "MAKEOVERRIDES", "GIT_DIR", "GIT_WORK_TREE", "GIT_INDEX_FILE")

@@ -18,7 +18,7 @@ to pdngen. Every gap is powered: the floorplan ends with check_power_grid passed
   with the gap right of the run (u_buf0 R0 and MY, x2 | x1), left of it (u_buf2 MY, x4 | x2),
   between two x4 (MY | R0), on the one row line two blocks a row apart share, and a block one
   site from either core edge (the followpin piece there reaches the ring: nothing to keep).
-- test_3_no_keeping_fails_at_pdngen: a planted copy of the case whose pdn_pre.tcl keeps nothing
+- test_3_no_keeping_fails_at_pdngen: the planted fault gaps-to-pdngen (tests/faults/), whose pdn_pre.tcl keeps nothing
   from pdngen: one site still powered, two sites stop the floorplan in pdngen with PDN-0179
   (gate pdngen, before pdn_post.tcl).
 - test_4_limit_in_wider_core: a core of 400 sites (DIE_AREA / CORE_AREA on the make line): a gap
@@ -35,6 +35,8 @@ import re
 import shutil
 import subprocess
 import unittest
+
+import patched  # noqa: E402  (tests/patched.py: a planted fault applied to a copy)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "block"
@@ -224,16 +226,9 @@ class GapFlow(unittest.TestCase):
                     self.kept(r, what, left, right, x0, sites, lines)
 
     def test_3_no_keeping_fails_at_pdngen(self):
-        """The planted bug: pdn_pre.tcl's limit 0 (it keeps nothing from pdngen)."""
-        planted = WORK / "planted" / "case"
-        if planted.exists():
-            shutil.rmtree(planted)
-        shutil.copytree(CASE, planted)
-        pre = planted / "pdn_pre.tcl"
-        text = pre.read_text()
-        call = "[expr { $pitail_strap_pitch + $pitail_strap_width + 2 * $pitail_followpin_cutback }]"
-        self.assertEqual(text.count(call), 1, "pdn_pre.tcl: its limit's expression moved: mend the patch")
-        pre.write_text(text.replace(call, "0"))
+        """The planted bug tests/faults/gaps-to-pdngen.patch, applied to a copy: pdn_pre.tcl's limit
+        0 (it keeps nothing from pdngen)."""
+        planted = patched.tree("gaps-to-pdngen").src / "tests" / "cases" / "block"
         flow = Flow(WORK / "planted" / "work", config=planted / "config.mk", extra=[f"PITAIL_ROOT={ROOT}"])
         x2_end = BASE["u_buf1"][0] + lef_width("cml_buf_x2")
         one = flow.floorplan(place(u_buf0=right_of("u_buf0", 1)))
