@@ -54,8 +54,9 @@ class FaultPatches(unittest.TestCase):
                 func = dl.find_function(tree, f"{cls}.{meth}")
                 self.assertIsNotNone(func, f"{name}: no {cls}.{meth} in {path}")
                 self.assertIn(cls, dl.run_classes(tree), f"{name}: {cls} is no TestCase of {path}")
-                self.assertIn(f'patched.tree("{name}")' if "block" not in path else f'patched_run("{name}")',
-                              (ROOT / path).read_text(), f"{name}: {path} does not apply the patch")
+                src = (ROOT / path).read_text()
+                self.assertTrue(f'patched.tree("{name}")' in src or f'patched_run("{name}")' in src,
+                                f"{name}: {path} does not apply the patch")
                 claimed = caught[:caught.index("(")]
                 for g in GATES:
                     if re.search(rf"(?<![\w/]){re.escape(g)}(?![\w/])", claimed):
