@@ -224,18 +224,22 @@ test: all test-engine test-py sweep
 test-engine:
 	cd engine && cargo test --release --locked
 
-# the unit tests in two halves of about equal run time and the new-cell path (a make of its own
-# in a copy of the tree), side by side when MAKE_JOBS allows
+# the unit tests in three parts of about equal run time (the flow's and the long simulations in
+# A and D) and the new-cell path (a make of its own in a copy of the tree), side by side when
+# MAKE_JOBS allows
 PY_TESTS := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
 PY_TESTS_A := test_block test_signoff_gates test_faults test_kit_compare
 PY_TESTS_C := test_new_cell
-PY_TESTS_B := $(filter-out $(PY_TESTS_A) $(PY_TESTS_C),$(PY_TESTS))
-.PHONY: test-py-a test-py-b test-py-c
-test-py: test-py-a test-py-b test-py-c
+PY_TESTS_D := test_block_gap test_row_length test_lvs_ports
+PY_TESTS_B := $(filter-out $(PY_TESTS_A) $(PY_TESTS_C) $(PY_TESTS_D),$(PY_TESTS))
+.PHONY: test-py-a test-py-b test-py-c test-py-d
+test-py: test-py-a test-py-b test-py-c test-py-d
 test-py-a: all $(KPEX)
 	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_A)
 test-py-b: all $(KPEX)
 	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_B)
+test-py-d: all $(KPEX)
+	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_D)
 test-py-c: all $(KPEX) $(ENGINE)
 	PYTHONPATH=tests $(PY) -m unittest $(PY_TESTS_C)
 
