@@ -60,7 +60,7 @@ Benches (each in its own folder under DIR):
            are right, the eye is >= spec bench.eye_min_fraction and eye_loss <= spec
            bench.eye_loss_max (the loss has all but stopped).
            The rates: spec bench.rate_lo_gbps first (the function check), then the bisection
-           of [row_rate_min_gbps, row_rate_hi_gbps] in rate_steps halvings (chain.bisect_rate; a rate
+           of [row_rate_min_gbps, row_rate_hi_gbps] in row_rate_steps halvings (chain.bisect_rate; a rate
            already run is not run again; with --jobs 2 two runs at a time). max_rate_gbps is the
            highest rate that passed (0 when row_rate_min failed), eye_at_max and eye_loss_at_max its
            eye and loss.
@@ -464,7 +464,7 @@ class Bench:
         (chain.bisect_rate), each rate run once; only rate_lo when function_only."""
         lo = float(self.b["rate_lo_gbps"])
         rmin, hi = float(self.b["row_rate_min_gbps"]), float(self.b["row_rate_hi_gbps"])
-        steps = int(self.b["rate_steps"])
+        steps = int(self.b["row_rate_steps"])
         done = {}
 
         def run(rates):

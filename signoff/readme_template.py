@@ -102,7 +102,7 @@ def bench():
     """How the datasheet's figures are measured, in the spec's numbers ([bench], [bias])."""
     b = spec.load()["bench"]
     s = spec.load()
-    lo, n = b["rate_lo_gbps"], b["rate_steps"]
+    lo, n = b["rate_lo_gbps"], b["row_rate_steps"]
     rmin, hi = b["row_rate_min_gbps"], b["row_rate_hi_gbps"]
     grid = (hi - rmin) / 2 ** n
     ordinal = {2: "second", 3: "third", 4: "fourth", 5: "fifth"}.get(b["delay_stage"], f"#{b['delay_stage']}")

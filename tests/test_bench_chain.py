@@ -28,7 +28,7 @@ B = spec.load()["bench"]
 EYE_MIN = float(B["eye_min_fraction"])
 LOSS_MAX = float(B["eye_loss_max"])
 N, TAIL = int(B["rate_stages"]), int(B["eye_tail_stages"])
-LO, HI, STEPS = float(B["row_rate_min_gbps"]), float(B["row_rate_hi_gbps"]), int(B["rate_steps"])
+LO, HI, STEPS = float(B["row_rate_min_gbps"]), float(B["row_rate_hi_gbps"]), int(B["row_rate_steps"])
 GRID = chain.rate_grid(LO, HI, STEPS)
 EPS = 1e-6
 
@@ -120,7 +120,7 @@ class Bisection(unittest.TestCase):
         self.assertLess(LO, HI)
 
     def test_finds_the_highest_grid_rate_that_passes(self):
-        for thr in (LO, LO + 0.3, 7.0, 9.74, 9.75, 12.0, HI - GRID, HI - GRID / 2):
+        for thr in (LO, LO + 0.3, 5.0, 7.24, 7.25, 9.0, HI - GRID, HI - GRID / 2):
             for two in (False, True):
                 mx, trials, runs = self.search(thr, two)
                 want = LO + GRID * int((thr - LO) / GRID + 1e-9)

@@ -5,7 +5,7 @@ read again: no simulation.
   within spec bench.dc_settle_rel of the one before); the delay is the spec's delay_stage copy's;
   every PRBS run's row holds spec bench.rate_stages copies and its verdict is
   run_bench.rate_verdict() of its own copies' eyes; the runs are rate_lo (the function check) and
-  the bisection's (row_rate_min, then the halvings, 1 + rate_steps in all, or 1 when row_rate_min failed),
+  the bisection's (row_rate_min, then the halvings, 1 + row_rate_steps in all, or 1 when row_rate_min failed),
   each once, and max_rate_gbps is what chain.bisect_rate() gives on those verdicts; the max
   rate's eye and loss are that run's;
 - the swing the datasheet states is the one the Liberty is measured with: reports/datasheet.tsv's
@@ -91,7 +91,7 @@ class RowResults(unittest.TestCase):
                 self.assertEqual(r["conditions"]["source_edge_ps"], B["input_transition_ps"])
 
     def test_bisection_replayed(self):
-        lo, hi, steps = B["row_rate_min_gbps"], B["row_rate_hi_gbps"], B["rate_steps"]
+        lo, hi, steps = B["row_rate_min_gbps"], B["row_rate_hi_gbps"], B["row_rate_steps"]
         for cell in cells():
             for corner in CORNERS:
                 r = results(cell, corner)
