@@ -151,10 +151,8 @@ def gate(gds, cdl, top, out, ports=None, interface=None):
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()
     g.read_layout(gds, top)
-    if not cdl.is_file():
-        raise g.GateFail(f"no CDL {cdl}")
     declared, source = declared_interface(top, ports, interface)
-    ports = g.parse_cdl_ports(cdl, top)
+    ports = g.parse_cdl_ports(cdl, top)  # GateFail: no CDL, no .SUBCKT T, or cut short
     order = order_problems(ports, declared, source)
     out = g.run_dir(out)
     runner = g.kit_klayout_tech() / "lvs" / "run_lvs.py"
@@ -198,7 +196,7 @@ def gate(gds, cdl, top, out, ports=None, interface=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cdl", required=True)
     ap.add_argument("--top", required=True)
@@ -206,8 +204,11 @@ def main(argv=None):
     ap.add_argument("--interface", help="Verilog file whose `module TOP` port list is the interface "
                     "(default: cells/TOP/TOP.v)")
     ap.add_argument("--ports", help="the interface as names in order, for a top that is no cell")
-    a = ap.parse_args(argv)
-    g.gate_main(GATE, lambda: gate(a.gds, a.cdl, a.top, a.out, ports=a.ports, interface=a.interface))
+
+    def body():
+        a = ap.parse_args(argv)
+        return gate(a.gds, a.cdl, a.top, a.out, ports=a.ports, interface=a.interface)
+    g.gate_main(GATE, body)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Block gate: OpenROAD-flow-scripts builds a block that holds our CML cells, then signs it off.
 
     $PYTHON_EXE signoff/block/run_block.py [--work build/block/main] [--lef L.. --gds G.. --lib LIB.. --cdl C..]
-        [--damage no-vdd|no-obs|bias-jog] [--place "{inst x y orient} .."] [--no-rails] [--no-abut]
+        [--place "{inst x y orient} .."]
         [--gates flow,place,route,power,sta_power,nobuf,crossing,drc,lvs]
         [--synth-netlist build/block/main/.../1_2_yosys.v]
 
@@ -42,13 +42,11 @@ FAIL stops the run:
   lvs       kit LVS on the merged GDS against openroad's write_cdl -include_fillers
             -masters {kit stdcell CDL, our hand CDLs}, with all of them (signoff/lvs.py)
 
-The must-fail cases: --damage writes damaged views (lef_variant.py) into the run folder and builds
-the block with them (no-vdd, no-obs: every master's LEF; bias-jog: the GDS of cml_buf_x2, whose
-u_buf1 stands in the middle of the run of three); --place replaces the placement script's list
-(PITAIL_PLACE); --no-rails runs the flow without POST_PDN_TCL, so the blocks get only what abuts
-them; --no-abut without the abut_split / abut_join hooks, so the router routes vbias to every
-block of a run. --synth-netlist reuses a synthesized netlist (ORFS SYNTH_NETLIST_FILES) so such a
-run starts at the floorplan.
+--place replaces the placement script's list (PITAIL_PLACE). --synth-netlist reuses a synthesized
+netlist (ORFS SYNTH_NETLIST_FILES) so that a run starts at the floorplan. Any other option is
+refused (`unrecognized arguments`, exit 2) before anything is written. The gate's must-fail cases
+(tests/test_block.py) are deliberate bugs applied as patches to a copy of this repository and run
+there (tests/faults/), or views handed in through --lef/--gds/--lib.
 The last line is `PASS block: ...` or `FAIL block: <gate> ...`; a summary is written to
 WORK/summary.json. Without the kit (or ORFS, or openroad) it prints `nokit` and fails.
 """
@@ -128,7 +126,6 @@ N_CML = len(placement())   # the example's CML blocks
 STAGE_PINS = {"inp", "inn", "outp", "outn", "vbias"}
 EXTRA_Y = (56.70, 71.82, 86.94)
 EXTRA_X0, EXTRA_X1, EXTRA_GAP_SITES, SITE = 28.80, 108.0, 4, 0.48
-JOG_MASTER = "cml_buf_x2"  # bias-jog: u_buf1 (cml_buf_x2, MY) between u_buf2 and u_buf0
 
 
 def default_views(root=ROOT, masters=None):
@@ -194,11 +191,9 @@ def gds_clashes(paths):
     """{cell name: [file names]} of the cells defined in more than one of the GDS files. The flow's
     merge (KLayout, 6_1_merge) reads them all into one layout, one cell per name, silently:
     two masters' subcells of one name ("nmos", "rppd" of different PCell variants) become one."""
-    import klayout.db as db
     seen = {}
     for p in paths:
-        ly = db.Layout()
-        ly.read(str(p))
+        ly = g.read_gds(p)          # GateFail naming a file missing, empty or cut short
         for c in ly.each_cell():
             seen.setdefault(c.name, []).append(pathlib.Path(p).name)
     return {n: f for n, f in seen.items() if len(f) > 1}
@@ -223,7 +218,7 @@ def say(gate, ok, msg):
 
 
 def kit_paths():
-    """(kit root, FLOW_HOME) or raise SystemExit after printing nokit."""
+    """(kit root, FLOW_HOME); NoKit naming what is missing (the kit, the flow, openroad)."""
     pdk = os.environ.get("PDK_ROOT", "")
     kit = pathlib.Path(pdk) / "ihp-sg13g2" if pdk else None
     flow = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -235,19 +230,14 @@ def kit_paths():
     if shutil.which("openroad") is None:
         missing.append("openroad on PATH")
     if missing:
-        print("missing: " + "; ".join(missing), file=sys.stderr, flush=True)
-        print("nokit", flush=True)
-        say("block", False, "nokit")
-        sys.exit(1)
+        raise spec.NoKit("missing: " + "; ".join(missing))   # gate_main: `nokit`, FAIL block: nokit
     return kit, flow
 
 
 def fresh_dir(path):
-    """A fresh run folder (signoff/gatelib.run_dir: it clears only a folder a gate made)."""
-    try:
-        return g.run_dir(path)
-    except g.GateFail as e:
-        raise SystemExit(str(e)) from None
+    """A fresh run folder (signoff/gatelib.run_dir: it clears only a folder a gate made; GateFail
+    for any other)."""
+    return g.run_dir(path)
 
 
 run = g.run
@@ -284,29 +274,38 @@ class Block:
         return p.read_text(errors="replace") if p.exists() else ""
 
     # ---- flow, route, power --------------------------------------------------------------
-    def flow_gate(self):
+    def check_views(self):
+        """Every view read before the flow runs, each failure naming its file: missing, empty, cut
+        short or unreadable (the LEF through the LEF reader, the Liberty through views_lib.read_lib
+        with its levels, the CDL and extracted netlist their .SUBCKT to its .ENDS, the GDS through
+        KLayout in gds_clashes)."""
+        import lef_check
+        import views_lib
         for p in [p for v in VIEWS for p in self.views[v]]:
             if not p.is_file():
                 raise GateFail("flow", f"missing input {p}")
-        clash = gds_clashes([self.flow / "platforms" / PLATFORM / "gds" / "sg13g2_stdcell.gds", *self.views["gds"]])
+        try:
+            for m, lef in zip(self.masters, self.views["lef"]):
+                if m not in lef_check.read_lef(lef):
+                    raise g.GateFail(f"LEF {lef}: no MACRO {m}")
+            for m, lib in zip(self.masters, self.views["lib"]):
+                views_lib.read_lib(lib, cell=m)
+            for v in ("cdl", "spice"):
+                for m, p in zip(self.masters, self.views[v]):
+                    g.parse_cdl_ports(p, m)
+        except g.GateFail as e:
+            raise GateFail("flow", str(e)) from None
+
+    def flow_gate(self):
+        self.check_views()
+        try:
+            clash = gds_clashes([self.flow / "platforms" / PLATFORM / "gds" / "sg13g2_stdcell.gds", *self.views["gds"]])
+        except g.GateFail as e:
+            raise GateFail("flow", str(e)) from None
         if clash:
             names = "; ".join(f"{n} in {' and '.join(f)}" for n, f in sorted(clash.items()))
             raise GateFail("flow", f"{len(clash)} cell names defined in more than one GDS (the merge makes one "
                                    f"of each): {names}")
-        if self.a.damage == "bias-jog":
-            from lef_variant import bias_jog
-            i = self.masters.index(JOG_MASTER)
-            out = self.work / "cell" / f"{JOG_MASTER}_bias_jog.gds"
-            print(f"  damaged GDS: {bias_jog(self.views['gds'][i], out, JOG_MASTER)}: {out}")
-            self.views["gds"][i] = out
-        elif self.a.damage:
-            from lef_variant import damage
-            bad = [self.work / "cell" / f"{lef.stem}_{self.a.damage}.lef" for lef in self.views["lef"]]
-            bad[0].parent.mkdir(parents=True, exist_ok=True)
-            for m, lef, out in zip(self.masters, self.views["lef"], bad):
-                out.write_text(damage(lef.read_text(), self.a.damage, m))
-                print(f"  damaged LEF ({self.a.damage}): {out}")
-            self.views["lef"] = bad
         cmd = ["make", "-C", self.flow, f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={self.work}",
                f"NUM_CORES={self.a.cores}"] + [f"CML_{v.upper()}={' '.join(map(str, self.views[v]))}"
                                                for v in ("lef", "gds", "lib")]
@@ -322,12 +321,6 @@ class Block:
                   f"{', '.join(f'{i} {m} ({x}, {y})' for i, m, x, y, _ in self.extras)} ({design / 'block.v'})")
         if self.a.synth_netlist:
             cmd.append(f"SYNTH_NETLIST_FILES={pathlib.Path(self.a.synth_netlist).resolve()}")
-        if self.a.no_rails:
-            cmd.append("POST_PDN_TCL=")
-            print("  no POST_PDN_TCL: the followpins are not joined to the blocks' rails")
-        if self.a.no_abut:
-            cmd += ["PRE_GLOBAL_ROUTE_TCL=", "POST_DETAIL_ROUTE_TCL="]
-            print("  no PRE_GLOBAL_ROUTE_TCL / POST_DETAIL_ROUTE_TCL: vbias routed to every block")
         env = dict(self.env)
         if place:
             env["PITAIL_PLACE"] = place
@@ -512,68 +505,66 @@ class Block:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = g.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--work", default=str(ROOT / "build" / "block" / "main"))
     ap.add_argument("--cells", nargs="+", help="the library's cells, each in the block at least once "
                                               "(default: every folder under cells/ with a recipe)")
     for v in VIEWS:
         ap.add_argument(f"--{v}", nargs="+", help="one per master (default: the build's, views/, cells/)")
-    ap.add_argument("--damage", choices=["no-vdd", "no-obs", "bias-jog"])
     ap.add_argument("--place", help="the placement list for macro_place.tcl (PITAIL_PLACE)")
-    ap.add_argument("--no-rails", action="store_true", help="no POST_PDN_TCL (the followpins not joined)")
-    ap.add_argument("--no-abut", action="store_true",
-                    help="no PRE_GLOBAL_ROUTE_TCL / POST_DETAIL_ROUTE_TCL (vbias routed to every block of a run)")
     ap.add_argument("--gates", default=",".join(GATES))
     ap.add_argument("--synth-netlist")
     ncpu = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
     ap.add_argument("--cores", type=int, default=min(4, ncpu), help="NUM_CORES for the flow (default: min(4, cores given))")
     ap.add_argument("--drc-threads", type=int, default=min(2, ncpu))
-    a = ap.parse_args(argv)
-    gates = [g.strip() for g in a.gates.split(",") if g.strip()]
-    unknown = [g for g in gates if g not in GATES]
-    if unknown or "flow" not in gates:
-        ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
-    try:
-        extras = extra_stages(a.cells or sorted(spec.recipes()))
-    except (ValueError, OSError, AttributeError) as e:
-        say("block", False, f"the block design: {e}")
-        return 1
-    masters = CML_MASTERS + [m for _, m, *_ in extras]
-    for v, paths in default_views(ROOT, masters).items():
-        if getattr(a, v) is None:
-            setattr(a, v, paths)
-        if len(getattr(a, v)) != len(masters):
-            ap.error(f"--{v}: one file per master ({' '.join(masters)}), got {len(getattr(a, v))}")
-    kit, flow = kit_paths()
-    sys.path.insert(0, str(HERE))
-    b = Block(a, kit, flow, extras)
-    t0 = time.monotonic()
-    summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "damage": a.damage, "place": a.place,
-               "no_rails": a.no_rails, "no_abut": a.no_abut, "gates": {}, "failed": None,
-               "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
-    failed = None
-    for g in GATES:
-        if g not in gates:
-            continue
+
+    def body():
+        a = ap.parse_args(argv)
+        gates = [x.strip() for x in a.gates.split(",") if x.strip()]
+        unknown = [x for x in gates if x not in GATES]
+        if unknown or "flow" not in gates:
+            ap.error(f"--gates: known {GATES}, 'flow' first and always; got {gates}")
         try:
-            msg = getattr(b, f"{g}_gate")()
-            say(g, True, msg)
-            summary["gates"][g] = {"pass": True, "msg": msg}
-        except GateFail as e:
-            say(e.gate, False, str(e))
-            summary["gates"][e.gate] = {"pass": False, "msg": str(e)}
-            failed = e.gate
-            break
-    total = time.monotonic() - t0
-    summary.update(failed=failed, seconds=b.seconds, total_seconds=round(total, 1))
-    (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
-    times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items()) or "no tool run"
-    if failed:
-        say("block", False, f"{failed} (damage: {a.damage or 'none'}; {times}; total {total:.0f} s)")
-        return 1
-    say("block", True, f"{', '.join(gates)} passed ({times}; total {total:.0f} s)")
-    return 0
+            extras = extra_stages(a.cells or sorted(spec.recipes()))
+        except (ValueError, OSError, AttributeError) as e:
+            raise g.GateFail(f"the block design: {e}") from None
+        masters = CML_MASTERS + [m for _, m, *_ in extras]
+        for v, paths in default_views(ROOT, masters).items():
+            if getattr(a, v) is None:
+                setattr(a, v, paths)
+            if len(getattr(a, v)) != len(masters):
+                ap.error(f"--{v}: one file per master ({' '.join(masters)}), got {len(getattr(a, v))}")
+        kit, flow = kit_paths()
+        sys.path.insert(0, str(HERE))
+        b = Block(a, kit, flow, extras)
+        t0 = time.monotonic()
+        summary = {"work": str(b.work), "masters": b.masters, "extra_stages": extras, "place": a.place,
+                   "gates": {}, "failed": None,
+                   "inputs": {v: [{"path": str(p), "sha256": sha256(p)} for p in b.views[v]] for v in VIEWS}}
+        failed = None
+        for gate in GATES:
+            if gate not in gates:
+                continue
+            try:
+                msg = getattr(b, f"{gate}_gate")()
+                say(gate, True, msg)
+                summary["gates"][gate] = {"pass": True, "msg": msg}
+            except (Exception, SystemExit) as e:   # GateFail names its gate; anything else fails the gate running
+                name, msg = (e.gate, str(e)) if isinstance(e, GateFail) else (gate, g.describe(e))
+                say(name, False, msg)
+                summary["gates"][name] = {"pass": False, "msg": msg}
+                failed = name
+                break
+        total = time.monotonic() - t0
+        summary.update(failed=failed, seconds=b.seconds, total_seconds=round(total, 1))
+        (b.work / "summary.json").write_text(json.dumps(summary, indent=1))
+        times = ", ".join(f"{k} {v:.0f} s" for k, v in b.seconds.items()) or "no tool run"
+        if failed:
+            raise g.GateFail(f"{failed} ({times}; total {total:.0f} s)")
+        return f"{', '.join(gates)} passed ({times}; total {total:.0f} s)"
+    # the kit, the flow and openroad: kit_paths() (NoKit: `nokit`, FAIL block: nokit)
+    g.gate_main("block", body, needs_kit=False)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
