@@ -361,7 +361,7 @@ hand CDL serves as shipped (the cells' substrate is VSS, as in the kit's cells).
 | `signoff/` | the gates: template, DRC, LVS, abutment (with itself and with kit cells), XOR, LEF, PEX, views, reports; `signoff/block/` the block gate |
 | `views/` | committed LEF, Liberty (typ, slow), Verilog view |
 | `reports/` | `datasheet.tsv`, `unmet.tsv`, `kit_compare.tsv` |
-| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block), `fixtures/` (files from elsewhere), `faults/` (the planted faults, below), `damage.py` (writes damaged copies of a GDS, LEF or Liberty for the gates' tests), the unittest files |
+| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block), `fixtures/` (files from elsewhere, among them the cases handed over to be run, `c-*/`, which `.ci/run` checks are the handed-over ones), `faults/` (the planted faults, below) and `patched.py` (applies one to a copy), `damage.py` (writes damaged copies of a GDS, LEF or Liberty for the gates' tests), the unittest files |
 
 ### Planted faults
 
@@ -389,7 +389,8 @@ applies to the current source:
 | `old-rails` | VDD on the top edge (template v1) | `abutkit` |
 | `no-vdd`, `no-obs` | the LEF writer drops PIN VDD, or OBS | the block's `power`/`lvs`, `crossing` |
 | `bias-jog` | cml_buf_x2's bias rail ends one track down | the block's `lvs` |
-| `no-rails`, `no-abut` | the block's config.mk without `POST_PDN_TCL`, or the abut hooks | the block's `power`, `route` |
+| `no-rails`, `no-abut` | the block's config.mk without `PRE_PDN_TCL` and `POST_PDN_TCL`, or the abut hooks | the block's `power`, `route` |
+| `gaps-to-pdngen` | `pdn_pre.tcl` keeps no gap between two blocks' rails from pdngen | pdngen at the floorplan (PDN-0179) |
 | `other-polarity`, `unknown-polarity` | cml_buf_x1's datasheet states "inverting", or a word no bench knows | `bench/function`, the bench's error |
 
 ## Using the PCell
