@@ -151,8 +151,9 @@ def gate(gds, cdl, top, out, ports=None, interface=None):
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()
     g.read_layout(gds, top)
+    cdl_ports = g.parse_cdl_ports(cdl, top)  # GateFail: no CDL, no .SUBCKT T, or cut short
     declared, source = declared_interface(top, ports, interface)
-    ports = g.parse_cdl_ports(cdl, top)  # GateFail: no CDL, no .SUBCKT T, or cut short
+    ports = cdl_ports
     order = order_problems(ports, declared, source)
     out = g.run_dir(out)
     runner = g.kit_klayout_tech() / "lvs" / "run_lvs.py"

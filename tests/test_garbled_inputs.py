@@ -253,12 +253,23 @@ class EachGate(Verdict, unittest.TestCase):
     def test_lvs_cdl_removed(self):
         gone = self.d("lvs") / "gone.cdl"
         self.fails("lvs", "lvs.py", ["--gds", KIT["gds"], "--cdl", gone, "--top", KIT["top"],
-                                     "--out", self.d("lvs") / "run"], "no CDL", gone)
+                                     "--out", self.d("lvs") / "run", *KIT["lvs_args"]], "no CDL", gone)
 
     def test_lvs_cdl_cut_before_its_ends(self):
         bad = cut_before(KIT["cdl"], self.d("lvs") / "cut.cdl", ".ENDS")
         self.fails("lvs", "lvs.py", ["--gds", KIT["gds"], "--cdl", bad, "--top", KIT["top"],
-                                     "--out", self.d("lvs") / "run2"], bad, "no .ENDS")
+                                     "--out", self.d("lvs") / "run2", *KIT["lvs_args"]], bad, "no .ENDS")
+
+    def test_lvs_interface_removed(self):
+        gone = self.d("lvs") / "gone.v"
+        self.fails("lvs", "lvs.py", ["--gds", KIT["gds"], "--cdl", KIT["cdl"], "--top", KIT["top"],
+                                     "--out", self.d("lvs") / "run3", "--interface", gone], "no Verilog file", gone)
+
+    def test_lvs_interface_cut_short(self):
+        bad = self.d("lvs") / "cut.v"
+        bad.write_text(f"module {KIT['top']} (X, A")
+        self.fails("lvs", "lvs.py", ["--gds", KIT["gds"], "--cdl", KIT["cdl"], "--top", KIT["top"],
+                                     "--out", self.d("lvs") / "run4", "--interface", bad], "no `module", bad)
 
     # pex -----------------------------------------------------------------------------------
     def test_pex_gds_removed(self):
