@@ -778,8 +778,8 @@ class BlockGate(unittest.TestCase):
         for opt in (["--damage", "no-vdd"], ["--damage", "bias-jog"], ["--no-rails"], ["--no-abut"]):
             work = WORK / "refused"
             rc, text, _, _ = driver("--work", work, *opt)
-            self.assertEqual(rc, 2, text)
-            self.assertIn(f"unrecognized arguments: {' '.join(opt)}", text)
+            self.assertEqual(rc, 1, text)
+            self.assertIn(f"FAIL block: arguments: unrecognized arguments: {' '.join(opt)}", text)
             self.assertFalse(work.exists(), text)
 
     JOG = "cml_buf_x2"   # u_buf1, mirrored, in the middle of the run of three
