@@ -125,8 +125,10 @@ def bench():
         "faster further down the row. A rate "
         f"passes when every copy's eye is {b['eye_min_fraction']:g} or more (eye_at_max: the "
         f"smallest) and over the row's last {b['eye_tail_stages']} copies the eye loses "
-        f"{b['eye_loss_max']:g} of the swing a copy or less (eye_loss): the loss has all but stopped, "
-        f"so a row n copies longer keeps about eye_at_max - n x eye_loss. The rate is bisected: "
+        f"{b['eye_loss_max']:g} of the swing a copy or less (eye_loss): the loss has all but stopped. "
+        f"The rate is stated for a row of {b['rate_stages']}: a longer row closes further, slowly "
+        f"(`tests/test_row_length.py` runs the unit cell at typ at its rate through a row of "
+        f"{2 * b['rate_stages']}: every bit right, every eye {b['eye_min_fraction']:g} or more). The rate is bisected: "
         f"{rmin:g} Gb/s first, then {n} halvings of [{rmin:g}, {hi:g}] Gb/s, {grid:g} Gb/s apart "
         f"(and {lo:g} Gb/s, the function check);",
         f"- vbias from a diode-connected copy of {s['bias']['unit_cell']}'s tail device fed "

@@ -84,14 +84,16 @@ copies of itself, each driven by one copy (fan-in one) and loading it with its o
 pattern-dependent jitter to what it receives). At low rates the loss dies out within the first
 copies; at higher ones it goes on down the row, faster once the eye has lost some of its opening,
 until bits are lost (every PRBS run's copy eyes are in its `results.json`). So the stated max
-rate is the one at which a row of copies has all but stopped losing eye (below): well below what
-one copy after an ideal source, or a short row, reaches. `tests/test_row_length.py` runs the unit
-cell at typ at its stated rate through a row twice the bench's.
+rate is the one at which a row of 24 copies has all but stopped losing eye (below), stated for a
+row of that length: well below what one copy after an ideal source, or a short row, reaches. A
+longer row closes further, slowly: `tests/test_row_length.py` runs the unit cell at typ at its
+stated rate through a row of 48, which must carry every bit with its eye at the spec's fraction
+or more, and prints what the eye lost a copy past the 24th.
 
 <!-- bench: generated from spec/pitail.toml by signoff/readme_template.py -->
 - swing, tail current and power: DC, at the copy of a row of 10 (fed rail to rail) from which the static swing changes by less than 0.2 % a copy; power: VDD x that copy's supply current, static;
 - delay (the worse edge) and fo4 (the same copy into four copies of itself): the third copy of a row of 5, from its input's differential crossing to its output's; the source swings between the settled levels with 20 ps 20-80 % linear edges, one bit each at 5 Gb/s (`delay_source_edge` in each `results.json`: the same with the source's edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;
-- max rate: PRBS7 from the spec's seed (127 bits after their own last 16) through a row of 24 copies (two more load the last), every bit of every copy decoded; a copy's eye is its smallest opening over the bits at its best sampling phase, as a fraction of the static swing. Along a row the eye closes copy by copy (each copy adds its pattern-dependent jitter to what it receives): at low rates the loss dies out within the first copies, at higher ones it goes on, faster and faster further down the row. A rate passes when every copy's eye is 0.5 or more (eye_at_max: the smallest) and over the row's last 8 copies the eye loses 0.0005 of the swing a copy or less (eye_loss): the loss has all but stopped, so a row n copies longer keeps about eye_at_max - n x eye_loss. The rate is bisected: 3 Gb/s first, then 4 halvings of [3, 11] Gb/s, 0.5 Gb/s apart (and 5 Gb/s, the function check);
+- max rate: PRBS7 from the spec's seed (127 bits after their own last 16) through a row of 24 copies (two more load the last), every bit of every copy decoded; a copy's eye is its smallest opening over the bits at its best sampling phase, as a fraction of the static swing. Along a row the eye closes copy by copy (each copy adds its pattern-dependent jitter to what it receives): at low rates the loss dies out within the first copies, at higher ones it goes on, faster and faster further down the row. A rate passes when every copy's eye is 0.5 or more (eye_at_max: the smallest) and over the row's last 8 copies the eye loses 0.0005 of the swing a copy or less (eye_loss): the loss has all but stopped. The rate is stated for a row of 24: a longer row closes further, slowly (`tests/test_row_length.py` runs the unit cell at typ at its rate through a row of 48: every bit right, every eye 0.5 or more). The rate is bisected: 3 Gb/s first, then 4 halvings of [3, 11] Gb/s, 0.5 Gb/s apart (and 5 Gb/s, the function check);
 - vbias from a diode-connected copy of cml_buf_x1's tail device fed 300 uA, not counted in the power.
 <!-- end bench -->
 
