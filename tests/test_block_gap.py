@@ -107,7 +107,10 @@ class Flow:
         tmp = ROOT / "build" / "tmp" / "block_gap"
         tmp.mkdir(parents=True, exist_ok=True)
         env = dict(os.environ, TMPDIR=str(tmp))
-        env.pop("PITAIL_PLACE", None)
+        # the flow's make runs on its own: not as a job of the make that runs the tests (its -j and
+        # jobserver would run the flow's steps out of order)
+        for k in ("PITAIL_PLACE", "MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES"):
+            env.pop(k, None)
         if place is not None:
             env["PITAIL_PLACE"] = place
         cmd = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={self.config}", f"WORK_HOME={self.work}",
