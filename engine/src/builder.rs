@@ -558,6 +558,26 @@ fn place_loads(d: &mut Draw, f: &Frame, t: &Tech, kit: &KitAbstracts, inst: &Ins
     Ok(())
 }
 
+/// The least x (relative to the axis) at which every MOS column the router must reach keeps a
+/// grid line: for each column (a device's Metal1 over its Activ, with the tabs the builder joined
+/// to it), the right-most track or added line through it; the least of those over the columns.
+/// A pin stripe left of this x by a Via1's Metal2 landing and a Metal2 space leaves every column
+/// a landing.
+fn column_landing(d: &Draw, act_l: Nm, pitch: Nm) -> Option<Nm> {
+    let routed = |s: &Shape| s.layer == M1 && s.net.as_deref().is_some_and(|n| n != "VSS" && n != "VDD" && n != "?");
+    d.device_shapes
+        .iter()
+        .filter(|s| routed(s) && s.rect.x0 >= act_l)
+        .filter_map(|c| {
+            let span = d.shapes.iter().filter(|s| routed(s) && s.net == c.net && s.rect.touches(&c.rect))
+                .fold(c.rect, |a, s| a.union(&s.rect));
+            let track = span.x1.div_euclid(pitch) * pitch;
+            let line = d.extra_x.iter().copied().filter(|&x| x >= span.x0 && x <= span.x1).max();
+            [Some(track).filter(|&x| x >= span.x0), line].into_iter().flatten().max()
+        })
+        .min()
+}
+
 /// Which spec pin offset (tracks from the axis) a pin net has.
 fn pin_offset(spec: &Spec, net: &str) -> Result<i64, String> {
     let p = &spec.template.pins;
@@ -612,7 +632,22 @@ fn frame(spec: &Spec, t: &Tech) -> Result<Frame, String> {
     })
 }
 
+/// Build a plan: the pin stripes clear of the devices' Activ; when the router then finds no path,
+/// once more with the stripes also clear of every column's landing (`column_landing`: a short
+/// column fenced in by its neighbours is reached from Metal2 alone). A set the router cannot
+/// route either way is refused, naming the sizes of the instances on the net, with the nearest
+/// other sizes (`recipe::route_refusal`). The drawn cell passes the engine's own cut check.
 pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Result<Cell, String> {
+    let cell = match build_once(spec, kit, plan, fault, false) {
+        Err(e) if e.starts_with("route: ") => build_once(spec, kit, plan, fault, true)
+            .map_err(|e| if e.starts_with("route: ") { crate::recipe::route_refusal(spec, plan, &e) } else { e })?,
+        r => r?,
+    };
+    crate::check::cuts(kit, &cell)?;
+    Ok(cell)
+}
+
+fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, landings: bool) -> Result<Cell, String> {
     let t = Tech::new(spec, kit)?;
     let tp = &spec.template;
     let g5 = t.grid;
@@ -671,9 +706,11 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
     for net in &plan.pins {
         pin_off.push((net.clone(), pin_offset(spec, net)?));
     }
+    // (`landings`: nor within a Metal2 space of the Via1 landing each device column keeps)
     let mut pin_shift = 0i64;
     if let (Some(act_l), Some(inner)) = (d.left_edge("Activ.drawing"), pin_off.iter().map(|(_, o)| o.abs()).min()) {
-        while -(inner + pin_shift) * x_pitch + pw / 2 >= act_l {
+        let land_l = if landings { column_landing(&d, act_l, x_pitch).map(|x| x - t.m2.width / 2 - t.m2.space) } else { None };
+        while -(inner + pin_shift) * x_pitch + pw / 2 >= act_l.min(land_l.map_or(act_l, |l| l + 1)) {
             pin_shift += 1;
         }
     }
@@ -830,6 +867,7 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
         let mut tries = 0;
         loop {
             router = Router::new(grid.clone(), &fixed);
+            router.own_aware = landings;
             let mut failed = None;
             for (k, (net, partner)) in order.iter().enumerate() {
                 let r = match partner {

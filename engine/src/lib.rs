@@ -9,6 +9,7 @@
 
 pub mod builder;
 pub mod cell;
+pub mod check;
 pub mod chain;
 pub mod gds;
 pub mod geom;

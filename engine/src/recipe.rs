@@ -4,8 +4,8 @@
 //! are the instances' sizes, `<instance>_<size>` (the recipe's values are the defaults).
 //! A primitive drawn alone is a one-instance plan of the same kind.
 
-use crate::params::{echo, resolve_at, Decl};
-use crate::prim::{fit_sizes_ranked, net_decls, size_decls, with_fit, Fit, Inst, PrimKind};
+use crate::params::{echo, fmt_len, parse_len_strict, resolve_at, Decl};
+use crate::prim::{fit_sizes_ranked, net_decls, size_decls, take_text, with_fit, Fit, Inst, PrimKind};
 use crate::spec::Spec;
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -154,7 +154,10 @@ pub fn set_fit(spec: &Spec, sized: &[(String, PrimKind)], decls: &[Decl], given:
 }
 
 /// `set_fit`, up to `n` change sets, nearest first: every instance at its nearest, then each
-/// instance that must change in turn at its next nearest (the others at their nearest).
+/// instance that must change in turn at its next nearest (the others at their nearest). A set that
+/// passes every check made before building (every instance at its nearest unchanged) comes first,
+/// as no change, then the other sizes of every instance, one instance changed at a time, the
+/// least change first (`relative_change`): what to try when the builder cannot hold it.
 pub fn set_fit_ranked(
     spec: &Spec,
     sized: &[(String, PrimKind)],
@@ -180,6 +183,18 @@ pub fn set_fit_ranked(
     }
     let join = |pick: &[usize]| -> Vec<(String, String)> { per.iter().zip(pick).flat_map(|(alts, &k)| alts[k].clone()).collect() };
     let mut out = vec![join(&vec![0; per.len()])];
+    if out[0].is_empty() {
+        let mut others: Vec<(f64, usize, Vec<(String, String)>)> = per
+            .iter()
+            .enumerate()
+            .flat_map(|(i, alts)| alts.iter().skip(1).map(move |ch| (i, ch)))
+            .map(|(i, ch)| (relative_change(decls, given, ch), i, ch.clone()))
+            .collect();
+        others.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+        out.extend(others.into_iter().map(|(_, _, ch)| ch));
+        out.truncate(n.max(1));
+        return Some(Ok(out));
+    }
     // alternatives only for the instances that must change: one that passes keeps its sizes
     for (i, alts) in per.iter().enumerate().filter(|(_, a)| !a[0].is_empty()) {
         for k in 1..alts.len() {
@@ -193,6 +208,67 @@ pub fn set_fit_ranked(
     }
     out.truncate(n.max(1));
     Some(Ok(out))
+}
+
+/// How far a change set moves a set: the sum over the sizes it changes of |new - old| / old, the
+/// old value as given (or its default). A size that cannot be read counts 1.
+pub fn relative_change(decls: &[Decl], given: &BTreeMap<String, String>, ch: &[(String, String)]) -> f64 {
+    let num = |v: &str| -> Option<f64> { parse_len_strict(v).ok().map(|x| x as f64).or_else(|| v.parse::<f64>().ok()) };
+    ch.iter()
+        .map(|(k, v)| {
+            let old = given.get(k).cloned().or_else(|| decls.iter().find(|d| &d.name == k).map(|d| d.default.clone()));
+            match (old.as_deref().and_then(num), num(v)) {
+                (Some(a), Some(b)) if a != 0.0 => (b - a).abs() / a.abs(),
+                _ => 1.0,
+            }
+        })
+        .sum()
+}
+
+/// A set the router cannot route on the template (`e`: the builder's `route: net <net>: ...`),
+/// refused: the sizes of the instances with a terminal on that net (every instance when none has),
+/// what the router met, and the nearest other sizes of those instances that pass every check made
+/// before building (`take ...`, the least change first; the PCell library builds the candidates of
+/// `pitail fit` in turn and offers the first that builds).
+pub fn route_refusal(spec: &Spec, plan: &Plan, e: &str) -> String {
+    let why = e.strip_prefix("route: ").unwrap_or(e);
+    let net = why.strip_prefix("net ").and_then(|r| r.split(':').next()).unwrap_or("");
+    let on_net = |i: &&Inst| i.nets.values().any(|n| n == net) || (i.kind == PrimKind::Tail && net == spec.template.bias.net);
+    let sized = |i: &&Inst| !i.kind.sizes().is_empty();
+    let mut insts: Vec<&Inst> = plan.insts.iter().filter(sized).filter(on_net).collect();
+    if insts.is_empty() {
+        insts = plan.insts.iter().filter(sized).collect();
+    }
+    let value = |i: &Inst, p: &str| if p == "ng" || p == "sites" { i.size[p].to_string() } else { fmt_len(i.size[p]) };
+    let mut decls = Vec::new();
+    let mut given = BTreeMap::new();
+    let mut sizes = Vec::new();
+    let mut cands: Vec<(f64, usize, Vec<(String, String)>)> = Vec::new();
+    for (k, i) in insts.iter().enumerate() {
+        let raw: BTreeMap<String, String> = i.kind.sizes().iter().map(|(p, _, _)| (p.to_string(), value(i, p))).collect();
+        for (p, v) in &raw {
+            given.insert(format!("{}{p}", i.prefix), v.clone());
+        }
+        decls.extend(size_decls(spec, i.kind, &i.prefix, &BTreeMap::new()).unwrap_or_default());
+        sizes.extend(i.kind.sizes().iter().map(|(p, _, _)| format!("{}{p} = {:?}", i.prefix, raw[*p])));
+        if let Some(Ok(alts)) = fit_sizes_ranked(spec, i.kind, &i.prefix, &raw, None, 8) {
+            cands.extend(alts.into_iter().filter(|ch| !ch.is_empty()).map(|ch| (0.0, k, ch)));
+        }
+    }
+    for c in cands.iter_mut() {
+        c.0 = relative_change(&decls, &given, &c.2);
+    }
+    cands.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+    let msg = format!(
+        "{}: the two-row template cannot hold this set: the router finds no way for net {net} between the terminals of {} ({why})",
+        sizes.join(", "),
+        insts.iter().map(|i| i.name.as_str()).collect::<Vec<_>>().join(" and ")
+    );
+    match cands.into_iter().next() {
+        Some((_, _, ch)) => format!("{msg}: {}", take_text(&ch)),
+        None => format!("{msg}: nothing in range fits: no other sizes of {} pass the checks made before building",
+                        insts.iter().map(|i| i.name.as_str()).collect::<Vec<_>>().join(" or ")),
+    }
 }
 
 /// The nearest change sets for a cell's given sizes (`set_fit_ranked`): a recipe's instances, or a

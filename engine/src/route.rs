@@ -18,6 +18,13 @@
 //! Symmetry (ALIGN's way): a net with a partner is routed once and its partner gets the mirror
 //! image; a self-symmetric net is routed on the left half (x <= axis), reaching the axis when no
 //! terminal lies on it, and united with its mirror. The mirrored geometry is checked like any other.
+//!
+//! A route is then judged as a whole against its own net: two parts of its metal nearer than the
+//! spacing rule with the gap between them not filled by the net's own metal (a notch) are joined
+//! by a fill (the gap, at least a wire wide, clear of every other net), as a router patches a
+//! notch; two of its cuts on one via layer nearer than the via spacing (or overlapping, which
+//! the kit reads as one cut of the wrong size) cannot be filled. What stays is torn up: the
+//! offending wire or via is banned for the net and the net routed again.
 
 use crate::geom::{snap_up, Nm, Rect};
 use crate::shape::Shape;
@@ -66,6 +73,25 @@ pub type Node = (usize, usize, usize); // (layer, i, j)
 /// Tear-up-and-reroute rounds per net: a count, not a time.
 pub const MAX_ATTEMPTS: usize = 24;
 
+/// Rounds of notch fills on one route (a fill may leave a notch of its own): a count.
+pub const FILL_ROUNDS: usize = 4;
+
+/// What the wave adds to a move whose metal comes nearer than the spacing to the net's own metal
+/// without touching it (a notch to fill or tear up): a path clear of its own net is taken when
+/// there is one.
+pub const NOTCH_COST: u32 = 100;
+
+/// How many of the last cuts on a path the wave keeps to measure the next cut against: a count.
+pub const PATH_CUTS: usize = 8;
+
+/// The net's own geometry a wave measures its moves against: its terminals and the route so far
+/// (for a self-symmetric net with the route's mirror image), metal by layer and cuts by via layer.
+struct Own {
+    metal: Vec<Vec<Rect>>,
+    cuts: Vec<Vec<Rect>>,
+    mirror_axis: Option<Nm>,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Sym {
     /// no symmetry constraint
@@ -82,6 +108,8 @@ pub struct NetRoute {
     pub vias: BTreeSet<Node>,
     /// nodes used (for bookkeeping)
     pub nodes: BTreeSet<Node>,
+    /// metal that joins two parts of the route across a notch: (layer, rectangle)
+    pub fills: BTreeSet<(usize, Rect)>,
 }
 
 impl NetRoute {
@@ -158,6 +186,8 @@ impl Grid {
 pub enum Elem {
     Edge(Node, Node),
     Via(Node),
+    /// a notch fill (layer, rectangle)
+    Fill(usize, Rect),
 }
 
 impl Elem {
@@ -174,6 +204,7 @@ impl Elem {
         match *self {
             Elem::Edge(a, b) => Elem::of(g.mirror(a), g.mirror(b)),
             Elem::Via(n) => Elem::Via(g.mirror(n)),
+            Elem::Fill(l, r) => Elem::Fill(l, r.mirror_x(g.x(g.axis_i))),
         }
     }
 }
@@ -189,6 +220,9 @@ pub fn route_elements(grid: &Grid, r: &NetRoute, net: &str) -> Vec<(Elem, Shape)
         out.push((e, Shape::new(&grid.vias[l].name, grid.cut_rect(l, i, j), Some(net))));
         out.push((e, Shape::new(&grid.layers[l].name, grid.pad_rect(l, i, j), Some(net))));
         out.push((e, Shape::new(&grid.layers[l + 1].name, grid.pad_rect(l + 1, i, j), Some(net))));
+    }
+    for &(l, rect) in &r.fills {
+        out.push((Elem::Fill(l, rect), Shape::new(&grid.layers[l].name, rect, Some(net))));
     }
     out
 }
@@ -221,6 +255,9 @@ pub struct Router {
     /// every shape on a routing or via layer, with its net (None blocks every net)
     pub obstacles: Vec<Shape>,
     pub routes: BTreeMap<String, NetRoute>,
+    /// the wave measures each move against the net's own geometry too (`own_cost`): no cut near
+    /// another of the net's cuts, a path clear of its own metal preferred
+    pub own_aware: bool,
 }
 
 #[derive(Debug)]
@@ -235,7 +272,7 @@ impl Router {
             .chain(grid.vias.iter().map(|v| v.name.as_str()))
             .collect();
         let obstacles: Vec<Shape> = shapes.iter().filter(|s| names.contains(s.layer.as_str())).cloned().collect();
-        Router { grid, obstacles, routes: BTreeMap::new() }
+        Router { grid, obstacles, routes: BTreeMap::new(), own_aware: false }
     }
 
     fn spacing(&self, layer: &str, a: &Rect, b: &Rect) -> Nm {
@@ -361,8 +398,18 @@ impl Router {
     pub fn route(&mut self, net: &str, sym: Sym) -> Result<(), RouteError> {
         let mut banned: BTreeSet<Elem> = BTreeSet::new();
         for _attempt in 0..MAX_ATTEMPTS {
-            let route = self.route_once(net, sym, &banned)?;
-            let bad = self.notches(net, &route);
+            let mut route = self.route_once(net, sym, &banned)?;
+            let mut bad = self.notches(net, &route);
+            if !bad.is_empty() {
+                let mut filled = route.clone();
+                if self.fill_notches(net, sym, &mut filled) {
+                    route = filled;
+                    bad.clear();
+                } else {
+                    // tear up what the fills could not mend (never a fill: it goes with the route)
+                    bad.retain(|e| !matches!(e, Elem::Fill(..)));
+                }
+            }
             if bad.is_empty() {
                 if let Sym::SelfSym = sym {
                     self.check_legal(net, &route)?;
@@ -405,7 +452,8 @@ impl Router {
                 .enumerate()
                 .flat_map(|(gi, s)| s.iter().map(move |n| (*n, gi)))
                 .collect();
-            let (path, hit) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
+            let own = self.own(net, sym, &route);
+            let (path, hit) = self.wave(net, &tree, &targets, limit, banned, &own).ok_or_else(|| {
                 RouteError(format!("net {net}: no legal path to {} more terminal group(s)", groups.len()))
             })?;
             route.add_path(&path);
@@ -419,7 +467,8 @@ impl Router {
                 .flat_map(|l| (0..self.grid.ys.len()).map(move |j| (l, j)))
                 .map(|(l, j)| ((l, self.grid.axis_i, j), 0))
                 .collect();
-            let (path, _) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
+            let own = self.own(net, sym, &route);
+            let (path, _) = self.wave(net, &tree, &targets, limit, banned, &own).ok_or_else(|| {
                 RouteError(format!("net {net}: its left half cannot reach the mirror axis"))
             })?;
             route.add_path(&path);
@@ -434,12 +483,45 @@ impl Router {
     }
 
     /// Route elements whose metal comes nearer than the spacing to another part of the same net
-    /// without the gap between them being filled by the net's own metal.
+    /// without the gap between them being filled by the net's own metal, and route vias whose cut
+    /// comes nearer than the via spacing to another cut of the net (or overlaps it).
     pub fn notches(&self, net: &str, r: &NetRoute) -> Vec<Elem> {
+        let mut bad: BTreeSet<Elem> = self.notch_pairs(net, r).into_iter().map(|(e, _, _, _)| e).collect();
+        bad.extend(self.close_cuts(net, r));
+        bad.into_iter().collect()
+    }
+
+    /// Route vias whose cut lies nearer than the via layer's spacing to another cut of the same
+    /// net on that layer (fixed or routed), or overlaps it without being the same cut.
+    pub fn close_cuts(&self, net: &str, r: &NetRoute) -> Vec<Elem> {
         let g = &self.grid;
-        let mut bad = BTreeSet::new();
         let elems = route_elements(g, r, net);
-        for ly in &g.layers {
+        let mut bad = BTreeSet::new();
+        for v in &g.vias {
+            let sp = v.space as i128;
+            let own: Vec<Rect> = self
+                .obstacles
+                .iter()
+                .filter(|s| s.layer == v.name && s.net.as_deref() == Some(net))
+                .map(|s| s.rect)
+                .chain(elems.iter().filter(|(_, s)| s.layer == v.name).map(|(_, s)| s.rect))
+                .collect();
+            for (e, s) in elems.iter().filter(|(_, s)| s.layer == v.name) {
+                if own.iter().any(|o| *o != s.rect && s.rect.dist2(o) < sp * sp) {
+                    bad.insert(*e);
+                }
+            }
+        }
+        bad.into_iter().collect()
+    }
+
+    /// Notches of a route: (the route element, its layer, its metal, the own metal it comes too
+    /// near), the gap between them not filled by the net's own metal.
+    fn notch_pairs(&self, net: &str, r: &NetRoute) -> Vec<(Elem, usize, Rect, Rect)> {
+        let g = &self.grid;
+        let mut bad = Vec::new();
+        let elems = route_elements(g, r, net);
+        for (li, ly) in g.layers.iter().enumerate() {
             let own: Vec<Rect> = self
                 .obstacles
                 .iter()
@@ -465,11 +547,89 @@ impl Router {
                     if gap.area() > 0 && union_area(&clipped) >= gap.area() {
                         continue;
                     }
-                    bad.insert(*e);
+                    bad.push((*e, li, s.rect, *o));
                 }
             }
         }
-        bad.into_iter().collect()
+        bad
+    }
+
+    /// Join the notches of `r` by fills (`notch_fill`), each clear of every other net, and for a
+    /// self-symmetric net with its mirror image too; a fill may leave a notch of its own, filled in
+    /// the next round. true when no notch and no close cut is left (r then holds the fills).
+    pub fn fill_notches(&self, net: &str, sym: Sym, r: &mut NetRoute) -> bool {
+        let axis = self.grid.x(self.grid.axis_i);
+        for _ in 0..FILL_ROUNDS {
+            if !self.close_cuts(net, r).is_empty() {
+                if std::env::var("PITAIL_DEBUG").is_ok() {
+                    eprintln!("fill {net}: close cuts {:?}", self.close_cuts(net, r));
+                }
+                return false;
+            }
+            let pairs = self.notch_pairs(net, r);
+            if pairs.is_empty() {
+                return true;
+            }
+            let before = r.fills.len();
+            for (_, li, a, b) in pairs {
+                let Some(f) = self.notch_fill(li, &a, &b) else {
+                    if std::env::var("PITAIL_DEBUG").is_ok() {
+                        eprintln!("fill {net}: no fill for {a:?} {b:?}");
+                    }
+                    return false;
+                };
+                let mut add = vec![f];
+                if sym == Sym::SelfSym {
+                    add.push(f.mirror_x(axis));
+                }
+                for f in add {
+                    if let Some(x) = self.blocker(&self.grid.layers[li].name, &f, net) {
+                        if std::env::var("PITAIL_DEBUG").is_ok() {
+                            eprintln!("fill {net}: fill {f:?} between {a:?} {b:?} blocked by {x:?}");
+                        }
+                        return false;
+                    }
+                    r.fills.insert((li, f));
+                }
+            }
+            if r.fills.len() == before {
+                return false;
+            }
+        }
+        self.notches(net, r).is_empty()
+    }
+
+    /// The metal that joins a and b (same layer, same net) across the gap between them: the gap
+    /// over the span where they face each other, at least a wire of the layer wide; for two
+    /// corners, the corner gap grown by a wire's width into both. On the manufacturing grid.
+    pub fn notch_fill(&self, li: usize, a: &Rect, b: &Rect) -> Option<Rect> {
+        let w = self.grid.layers[li].width;
+        let m = self.grid.mfg_grid;
+        let widen = |lo: Nm, hi: Nm| -> (Nm, Nm) {
+            if hi - lo >= w {
+                (lo, hi)
+            } else {
+                let c = lo + hi;
+                ((c - w).div_euclid(2), (c + w + 1).div_euclid(2))
+            }
+        };
+        let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+        let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+        let (gx0, gx1) = (a.x1.min(b.x1), a.x0.max(b.x0));
+        let (gy0, gy1) = (a.y1.min(b.y1), a.y0.max(b.y0));
+        let f = if ox0 <= ox1 && gy0 < gy1 {
+            let (x0, x1) = widen(ox0, ox1);
+            Rect::new(x0, gy0, x1, gy1)
+        } else if oy0 <= oy1 && gx0 < gx1 {
+            let (y0, y1) = widen(oy0, oy1);
+            Rect::new(gx0, y0, gx1, y1)
+        } else if gx0 < gx1 && gy0 < gy1 {
+            Rect::new(gx0 - w, gy0 - w, gx1 + w, gy1 + w)
+        } else {
+            return None;
+        };
+        let snap = |v: Nm, up: bool| if up { snap_up(v, m) } else { v - v.rem_euclid(m) };
+        Some(Rect::new(snap(f.x0, false), snap(f.y0, false), snap(f.x1, true), snap(f.y1, true)))
     }
 
     /// Give `partner` the mirror image of `net`'s route (and check it).
@@ -499,6 +659,10 @@ impl Router {
         for &n in &r.nodes {
             m.nodes.insert(g.mirror(n));
         }
+        let axis = g.x(g.axis_i);
+        for &(l, f) in &r.fills {
+            m.fills.insert((l, f.mirror_x(axis)));
+        }
         m
     }
 
@@ -522,6 +686,60 @@ impl Router {
         }
     }
 
+    /// The net's own geometry: its fixed shapes and the route so far (with its mirror image for a
+    /// self-symmetric net, whose left half is being routed).
+    fn own(&self, net: &str, sym: Sym, route: &NetRoute) -> Own {
+        let g = &self.grid;
+        let mut shapes: Vec<Shape> = self.obstacles.iter().filter(|s| s.net.as_deref() == Some(net)).cloned().collect();
+        shapes.extend(route_shapes(g, route, net));
+        let mirror_axis = if sym == Sym::SelfSym { Some(g.x(g.axis_i)) } else { None };
+        if sym == Sym::SelfSym {
+            shapes.extend(route_shapes(g, &self.mirrored(route), net));
+        }
+        let on = |name: &str| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == name).map(|s| s.rect).collect() };
+        Own {
+            metal: g.layers.iter().map(|l| on(&l.name)).collect(),
+            cuts: g.vias.iter().map(|v| on(&v.name)).collect(),
+            mirror_axis,
+        }
+    }
+
+    /// The extra cost of a legal move against the net's own geometry: None when its cut would lie
+    /// nearer than the via spacing to another of the net's cuts (or to its own mirror image), which
+    /// nothing mends; `NOTCH_COST` when its metal comes nearer than the spacing to the net's own
+    /// metal (or its mirror image) without touching it; else 0.
+    fn own_cost(&self, a: Node, b: Node, is_via: bool, own: &Own, path_cuts: &[(usize, Rect)]) -> Option<u32> {
+        let g = &self.grid;
+        let near = |r: &Rect, o: &Rect, sp: Nm| {
+            let d2 = r.dist2(o);
+            d2 > 0 && d2 < (sp as i128).pow(2)
+        };
+        let mut metal: Vec<(usize, Rect)> = Vec::new();
+        if is_via {
+            let lo = a.0.min(b.0);
+            let cut = g.cut_rect(lo, a.1, a.2);
+            let sp = g.vias[lo].space as i128;
+            let close = |o: &Rect| *o != cut && cut.dist2(o) < sp * sp;
+            if own.cuts[lo].iter().any(close)
+                || path_cuts.iter().any(|(l, c)| *l == lo && close(c))
+                || own.mirror_axis.is_some_and(|x| close(&cut.mirror_x(x)) || path_cuts.iter().any(|(l, c)| *l == lo && close(&c.mirror_x(x))))
+            {
+                return None;
+            }
+            metal.push((lo, g.pad_rect(lo, a.1, a.2)));
+            metal.push((lo + 1, g.pad_rect(lo + 1, a.1, a.2)));
+        } else {
+            metal.push((a.0, g.edge_rect(a, b)));
+        }
+        for (l, r) in metal {
+            let sp = self.grid.layers[l].space;
+            if own.metal[l].iter().any(|o| near(&r, o, sp)) || own.mirror_axis.is_some_and(|x| near(&r, &r.mirror_x(x), sp)) {
+                return Some(NOTCH_COST);
+            }
+        }
+        Some(0)
+    }
+
     /// Dijkstra from the tree to the nearest target; returns the node path and the target's group.
     fn wave(
         &self,
@@ -530,9 +748,12 @@ impl Router {
         targets: &BTreeMap<Node, usize>,
         limit: Option<usize>,
         banned: &BTreeSet<Elem>,
+        own: &Own,
     ) -> Option<(Vec<Node>, usize)> {
         let mut dist: BTreeMap<Node, u32> = BTreeMap::new();
         let mut prev: BTreeMap<Node, Node> = BTreeMap::new();
+        // the last cuts on the best path to each node (`own_aware`)
+        let mut path_cuts: BTreeMap<Node, Vec<(usize, Rect)>> = BTreeMap::new();
         let mut heap = BinaryHeap::new();
         for &n in tree {
             dist.insert(n, 0);
@@ -553,11 +774,31 @@ impl Router {
                 return Some((path, gi));
             }
             for (m, c, is_via) in self.grid.neighbours(n) {
-                let nd = d + c;
-                if nd >= dist.get(&m).copied().unwrap_or(u32::MAX) {
+                if d + c >= dist.get(&m).copied().unwrap_or(u32::MAX) {
                     continue;
                 }
                 if !self.move_ok(n, m, is_via, net, limit, banned) {
+                    continue;
+                }
+                let mut extra = 0;
+                if self.own_aware {
+                    let pc = path_cuts.get(&n).map(Vec::as_slice).unwrap_or(&[]);
+                    let Some(x) = self.own_cost(n, m, is_via, own, pc) else { continue };
+                    extra = x;
+                    let mut mc: Vec<(usize, Rect)> = pc.to_vec();
+                    if is_via {
+                        let lo = n.0.min(m.0);
+                        mc.push((lo, self.grid.cut_rect(lo, n.1, n.2)));
+                        if mc.len() > PATH_CUTS {
+                            mc.remove(0);
+                        }
+                    }
+                    if d + c + extra < dist.get(&m).copied().unwrap_or(u32::MAX) {
+                        path_cuts.insert(m, mc);
+                    }
+                }
+                let nd = d + c + extra;
+                if nd >= dist.get(&m).copied().unwrap_or(u32::MAX) {
                     continue;
                 }
                 dist.insert(m, nd);
