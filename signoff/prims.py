@@ -20,7 +20,8 @@ Built sets are checked in one kit DRC run (signoff/drc.py's runner and lyrdb rea
 holding every set as its own cell, placed apart; each item is mapped back to its set by where it
 lies. Builds and LVS runs go through a pool of min(4, cores, --jobs) workers, each process with
 its own TMPDIR and run folder. DIR/prims.tsv lists every set and its outcome.
-The machinery (build, judge a refusal, merged DRC, LVS, pool) is shared with tests/sweep.py.
+The machinery (build, judge a refusal, merged DRC, LVS, pool, the set a refusal offers built
+and checked in turn) is shared with tests/sweep.py and tests/test_pcell_sets.py.
 """
 import argparse
 import concurrent.futures as cf
@@ -171,6 +172,7 @@ class Set:
         self.drc = None           # {rule: count} once checked
         self.lvs = None           # closing line of the lvs gate
         self.problems = []
+        self.offer = None         # the Set a refusal offers, once built and checked (run_offers)
 
     def params_text(self):
         return " ".join(f"{k}={v}" for k, v in self.overrides.items()) or "(defaults)"
@@ -262,6 +264,58 @@ def build(s, run):
         s.outcome = "refused"
     shutil.rmtree(tmp, ignore_errors=True)
     return s
+
+
+# ---------------------------------------------------------------- what a refusal offers
+
+TAKE = re.compile(r': take ((?:[A-Za-z0-9_]+ = "(?:[^"\\]|\\.)*"(?:, )?)+)$')
+TAKE_PAIR = re.compile(r'([A-Za-z0-9_]+) = "((?:[^"\\]|\\.)*)"')
+NOTHING_FITS = ": nothing in range fits: "
+
+
+def offered(message):
+    """The changes a refusal ends with (`...: take pair_ng = "8", pair_w = "6u"`) as a dict, or None
+    when it ends with none."""
+    m = TAKE.search((message or "").strip())
+    if m is None:
+        return None
+    return {k: json.loads(f'"{v}"') for k, v in TAKE_PAIR.findall(m.group(1))}
+
+
+def run_offers(sets, run, cdl_for, jobs=None, log=print):
+    """The set each refusal offers (its overrides with the changes it ends with), built and checked
+    like any other set (run_sets) in run/offers, as a set that must build: cdl_for(cell, values,
+    name) gives its CDL (or None: no LVS). A refused set fails when its offer is not clean, and when
+    it offers nothing without saying that nothing in range fits. Returns the offered Sets."""
+    follow = []
+    for s in sets:
+        if s.outcome != "refused":
+            continue
+        ch = offered(s.message)
+        if ch is None:
+            if NOTHING_FITS not in s.message:
+                s.outcome = "failed"
+                s.problems.append("the refusal offers no set that builds and does not say that nothing in range fits")
+                s.message += f" [{s.problems[-1]}]"
+            continue
+        unknown = sorted(set(ch) - {d["name"] for d in declarations(s.cell)})
+        if unknown:
+            s.outcome = "failed"
+            s.message += f" [the offered set names no parameter of {s.cell}: {unknown}]"
+            continue
+        vals = dict(s.overrides, **ch)
+        t = Set(f"{s.name}.take", s.cell, vals, must_build=True, note=f"what the refusal of {s.name} offers")
+        t.cdl = cdl_for(s.cell, vals, t.name)
+        follow.append((s, t))
+    if follow:
+        run_sets([t for _, t in follow], pathlib.Path(run) / "offers", jobs=jobs, log=log)
+    for s, t in follow:
+        s.offer = t
+        if t.outcome != "clean":
+            s.outcome = "failed"
+            s.problems.append(f"its offered set ({t.params_text()}) is {t.outcome}: {t.message}")
+            s.message += f" [{s.problems[-1]}]"
+    return [t for _, t in follow]
 
 
 # ---------------------------------------------------------------- merged DRC

@@ -1,6 +1,7 @@
 """Fixed-seed sweep of the Pitail PCells: the four primitives and every recipe cell.
 
     $PYTHON_EXE tests/sweep.py --out DIR [--count N] [--cells a,b] [--jobs N]
+    $PYTHON_EXE tests/sweep.py --out DIR --grid INST [--finger-widths 0.6u,0.8u,...] [--cells a,b]
 
 For each cell, COUNT parameter sets (a fixed count; the seed below is fixed) drawn uniformly over
 the range `pitail params` states for each length/int parameter: lengths on the 5 nm grid, a
@@ -15,7 +16,13 @@ cells/<cell>/<cell>.cdl for a recipe cell) with each device's sizes replaced by 
 recipe's devices are matched to its instances by the circuit of each instance's primitive (the
 primitive's hand CDL, its nets renamed as the recipe names them). tap_strip holds no device: DRC
 only. Outcome per set: clean; or refused (build_cell exit 1 with the engine's message naming a
-parameter and a value, nothing written); anything else fails. DIR/sweep.tsv gets one row a set.
+parameter and a value, nothing written) ending with a set to take that itself builds clean (built
+and checked in turn: prims.run_offers), or saying that nothing in range fits; anything else
+fails. DIR/sweep.tsv gets one row a set (the offered sets after them).
+
+--grid INST: instead of the draw, the finger grid of the MOS instance INST (`pair`, `tail`; a
+primitive alone: `-`) of each cell: every finger count in its range by each finger width of
+--finger-widths (w = ng x width, inside w's range), every other size at its default.
 """
 import argparse
 import pathlib
@@ -84,6 +91,31 @@ def draw(cell, rng, count=COUNT):
             else:
                 vals[n] = str(_grid_pick(rng, *_half(int(d["min"]), int(d["max"]), k), 2 if d.get("even") else 1))
         out.append({n: vals[n] for n in names})  # in declaration order
+    return out
+
+
+GRID_WIDTHS = "0.6u,0.8u,1.2u,1.6u,2.0u,2.2u"
+
+
+def grid_sets(inst, widths=GRID_WIDTHS, which=None):
+    """[(cell, i, overrides)] of the finger grid of instance `inst` ("-": a primitive alone) of each
+    cell: every allowed finger count by each finger width, w = ng x width inside w's range."""
+    out = []
+    for cell in (which or cells()):
+        pre = "" if inst == "-" else f"{inst}_"
+        names = prims.sized(cell)
+        if f"{pre}w" not in names or f"{pre}ng" not in names:
+            raise g.GateFail(f"{cell} has no {pre}w and {pre}ng")
+        wd, nd = names[f"{pre}w"], names[f"{pre}ng"]
+        i = 0
+        for ng in range(int(nd["min"]), int(nd["max"]) + 1, 2 if nd.get("even") else 1):
+            for fw in widths.split(","):
+                w = prims.nm(fw) * ng
+                if prims.nm(wd["min"]) <= w <= prims.nm(wd["max"]):
+                    vals = {n: d["default"] for n, d in names.items()}
+                    vals.update({f"{pre}w": prims.fmt_um(w), f"{pre}ng": str(ng)})
+                    out.append((cell, i, vals))
+                    i += 1
     return out
 
 
@@ -181,11 +213,27 @@ def cdl_text(cell, values):
 
 # ---------------------------------------------------------------- the sweep
 
-def make_sets(run, count=COUNT, which=None):
+def cdl_writer(run):
+    """cdl_for(cell, values, name) for prims.run_offers: the CDL from the parameters (None for a
+    cell the kit LVS finds no device in)."""
+    cdls = pathlib.Path(run) / "cdl"
+
+    def cdl_for(cell, vals, name):
+        if cell in prims.NO_LVS:
+            return None
+        cdls.mkdir(parents=True, exist_ok=True)
+        full = {k: vals.get(k, d["default"]) for k, d in prims.sized(cell).items()}
+        p = cdls / f"{name}.cdl"
+        p.write_text(cdl_text(cell, full))
+        return p
+    return cdl_for
+
+
+def make_sets(run, count=COUNT, which=None, grid=None):
     sets = []
     cdls = run / "cdl"
     cdls.mkdir(parents=True, exist_ok=True)
-    for cell, i, vals in all_sets(count, which):
+    for cell, i, vals in (grid_sets(*grid, which=which) if grid else all_sets(count, which)):
         s = prims.Set(f"{cell}.{i:02d}", cell, vals, note="sweep")
         if cell not in prims.NO_LVS:
             s.cdl = cdls / f"{s.name}.cdl"
@@ -202,12 +250,14 @@ def counts(sets):
     return out
 
 
-def sweep(out, count=COUNT, which=None, jobs=None):
+def sweep(out, count=COUNT, which=None, jobs=None, grid=None):
     out = g.run_dir(out)
-    sets = make_sets(out, count, which)
-    print(f"  {len(sets)} sets (seed {SEED}, {count} per cell): {', '.join(sorted({s.cell for s in sets}))}")
+    sets = make_sets(out, count, which, grid)
+    what = f"the finger grid of {grid[0]} ({grid[1]})" if grid else f"seed {SEED}, {count} per cell"
+    print(f"  {len(sets)} sets ({what}): {', '.join(sorted({s.cell for s in sets}))}")
     _, times = prims.run_sets(sets, out, jobs=jobs)
-    prims.write_tsv(out / "sweep.tsv", sets)
+    offers = prims.run_offers(sets, out, cdl_writer(out), jobs=jobs)
+    prims.write_tsv(out / "sweep.tsv", sets + offers)
     for s in sets:
         print(f"  {s.outcome:8s} {s.name}: {s.params_text()}" + (f"  -- {s.message}" if s.message else ""))
     per = counts(sets)
@@ -231,9 +281,13 @@ def main(argv=None):
     ap.add_argument("--count", type=int, default=COUNT, help=f"sets per cell (default {COUNT}; keep it fixed)")
     ap.add_argument("--cells", help="comma-separated subset of the cells (default: all)")
     ap.add_argument("--jobs", type=int, help="workers (at most min(4, cores))")
+    ap.add_argument("--grid", metavar="INST", help="the finger grid of this MOS instance (pair, tail; - for a "
+                    "primitive alone) instead of the seeded draw")
+    ap.add_argument("--finger-widths", default=GRID_WIDTHS, help=f"the grid's finger widths (default {GRID_WIDTHS})")
     a = ap.parse_args(argv)
     which = a.cells.split(",") if a.cells else None
-    g.gate_main(GATE, lambda: sweep(a.out, a.count, which, a.jobs))
+    grid = (a.grid, a.finger_widths) if a.grid else None
+    g.gate_main(GATE, lambda: sweep(a.out, a.count, which, a.jobs, grid))
 
 
 if __name__ == "__main__":

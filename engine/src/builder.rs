@@ -24,7 +24,7 @@ use crate::kit::{DeviceAbstract, KitAbstracts};
 use crate::params::fmt_len;
 use crate::prim::{with_fit, Inst, PrimKind};
 use crate::recipe::Plan;
-use crate::route::{route_shapes, Router, Sym};
+use crate::route::{route_shapes, Access, Router, Sym};
 use crate::shape::{Label, Shape};
 use crate::spec::Spec;
 use crate::tech::{Tech, M1, M2, M3};
@@ -632,22 +632,54 @@ fn frame(spec: &Spec, t: &Tech) -> Result<Frame, String> {
     })
 }
 
-/// Build a plan: the pin stripes clear of the devices' Activ; when the router then finds no path,
-/// once more with the stripes also clear of every column's landing (`column_landing`: a short
-/// column fenced in by its neighbours is reached from Metal2 alone). A set the router cannot
-/// route either way is refused, naming the sizes of the instances on the net, with the nearest
-/// other sizes (`recipe::route_refusal`). The drawn cell passes the engine's own cut check.
-pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Result<Cell, String> {
-    let cell = match build_once(spec, kit, plan, fault, false) {
-        Err(e) if e.starts_with("route: ") => build_once(spec, kit, plan, fault, true)
-            .map_err(|e| if e.starts_with("route: ") { crate::recipe::route_refusal(spec, plan, &e) } else { e })?,
-        r => r?,
-    };
-    crate::check::cuts(kit, &cell)?;
-    Ok(cell)
+/// One way of placing the pins and routing (`WAYS`).
+#[derive(Clone, Copy, Debug)]
+struct Way {
+    /// the pin stripes clear of every device column's Via1 landing too (`column_landing`: a short
+    /// column fenced in by its neighbours is reached from Metal2 alone), not only of the Activ
+    landings: bool,
+    /// the wave measures its moves against the net's own geometry (`Router::own_aware`)
+    own_aware: bool,
+    /// each net's way out of its Metal1 terminals kept for it (`Router::reserve_access`)
+    access: Access,
+    /// a notch filled before the route is torn up (`Router::fill`)
+    fill: bool,
 }
 
-fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, landings: bool) -> Result<Cell, String> {
+/// The ways tried in turn until one routes; the first is the plain one every default cell takes.
+const WAYS: [Way; 10] = [
+    Way { landings: false, own_aware: false, access: Access::None, fill: true },
+    Way { landings: true, own_aware: true, access: Access::None, fill: true },
+    Way { landings: true, own_aware: true, access: Access::Zone, fill: true },
+    Way { landings: true, own_aware: true, access: Access::Node, fill: true },
+    Way { landings: true, own_aware: true, access: Access::Zone, fill: false },
+    Way { landings: true, own_aware: true, access: Access::Node, fill: false },
+    Way { landings: true, own_aware: true, access: Access::None, fill: false },
+    Way { landings: false, own_aware: true, access: Access::Zone, fill: true },
+    Way { landings: false, own_aware: true, access: Access::None, fill: true },
+    Way { landings: false, own_aware: false, access: Access::None, fill: false },
+];
+
+/// Build a plan: each way of `WAYS` in turn until the router finds every path. A set no way
+/// routes is refused, naming the sizes of the instances on the net that found no path, with the
+/// nearest other sizes (`recipe::route_refusal`). The drawn cell passes the engine's own cut
+/// check (`check::cuts`).
+pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Result<Cell, String> {
+    let mut last = String::new();
+    for way in WAYS {
+        match build_once(spec, kit, plan, fault, way) {
+            Err(e) if e.starts_with("route: ") => last = e,
+            Err(e) => return Err(e),
+            Ok(cell) => {
+                crate::check::cuts(kit, &cell)?;
+                return Ok(cell);
+            }
+        }
+    }
+    Err(crate::recipe::route_refusal(spec, plan, &last))
+}
+
+fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, way: Way) -> Result<Cell, String> {
     let t = Tech::new(spec, kit)?;
     let tp = &spec.template;
     let g5 = t.grid;
@@ -706,10 +738,10 @@ fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, landin
     for net in &plan.pins {
         pin_off.push((net.clone(), pin_offset(spec, net)?));
     }
-    // (`landings`: nor within a Metal2 space of the Via1 landing each device column keeps)
+    // (`Way::landings`: nor within a Metal2 space of the Via1 landing each device column keeps)
     let mut pin_shift = 0i64;
     if let (Some(act_l), Some(inner)) = (d.left_edge("Activ.drawing"), pin_off.iter().map(|(_, o)| o.abs()).min()) {
-        let land_l = if landings { column_landing(&d, act_l, x_pitch).map(|x| x - t.m2.width / 2 - t.m2.space) } else { None };
+        let land_l = if way.landings { column_landing(&d, act_l, x_pitch).map(|x| x - t.m2.width / 2 - t.m2.space) } else { None };
         while -(inner + pin_shift) * x_pitch + pw / 2 >= act_l.min(land_l.map_or(act_l, |l| l + 1)) {
             pin_shift += 1;
         }
@@ -867,7 +899,12 @@ fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, landin
         let mut tries = 0;
         loop {
             router = Router::new(grid.clone(), &fixed);
-            router.own_aware = landings;
+            router.own_aware = way.own_aware;
+            router.fill = way.fill;
+            if way.access != Access::None {
+                let nets: Vec<String> = order.iter().flat_map(|(a, b)| std::iter::once(a.clone()).chain(b.clone())).collect();
+                router.reserve_access(&nets, way.access).map_err(|e| format!("route: {}", e.0))?;
+            }
             let mut failed = None;
             for (k, (net, partner)) in order.iter().enumerate() {
                 let r = match partner {
@@ -875,6 +912,9 @@ fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, landin
                     Some(b) => router.route(net, Sym::None).and_then(|_| router.mirror_to(net, b)),
                 };
                 if let Err(e) = r {
+                    if std::env::var("PITAIL_DEBUG").is_ok() {
+                        eprintln!("route failed: {}", e.0);
+                    }
                     failed = Some((k, e.0));
                     break;
                 }

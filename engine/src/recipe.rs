@@ -156,8 +156,8 @@ pub fn set_fit(spec: &Spec, sized: &[(String, PrimKind)], decls: &[Decl], given:
 /// `set_fit`, up to `n` change sets, nearest first: every instance at its nearest, then each
 /// instance that must change in turn at its next nearest (the others at their nearest). A set that
 /// passes every check made before building (every instance at its nearest unchanged) comes first,
-/// as no change, then the other sizes of every instance, one instance changed at a time, the
-/// least change first (`relative_change`): what to try when the builder cannot hold it.
+/// as no change, then the other sizes of every instance, one instance changed at a time, in
+/// `builder_order`: what to try when the builder cannot hold it.
 pub fn set_fit_ranked(
     spec: &Spec,
     sized: &[(String, PrimKind)],
@@ -190,7 +190,7 @@ pub fn set_fit_ranked(
             .flat_map(|(i, alts)| alts.iter().skip(1).map(move |ch| (i, ch)))
             .map(|(i, ch)| (relative_change(decls, given, ch), i, ch.clone()))
             .collect();
-        others.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+        others.sort_by(|a, b| builder_order(&a.2, a.0, a.1).partial_cmp(&builder_order(&b.2, b.0, b.1)).unwrap());
         out.extend(others.into_iter().map(|(_, _, ch)| ch));
         out.truncate(n.max(1));
         return Some(Ok(out));
@@ -208,6 +208,15 @@ pub fn set_fit_ranked(
     }
     out.truncate(n.max(1));
     Some(Ok(out))
+}
+
+/// The order in which other sizes of a set the builder cannot hold are offered: those with another
+/// finger count first (what the template holds depends on the fingers: a width a few grid steps
+/// away keeps every column where it was), then the least change (`relative_change`), then the
+/// instance's level.
+fn builder_order(ch: &[(String, String)], change: f64, inst: usize) -> (u8, f64, usize) {
+    let fingers = ch.iter().any(|(k, _)| k == "ng" || k.ends_with("_ng"));
+    (if fingers { 0 } else { 1 }, change, inst)
 }
 
 /// How far a change set moves a set: the sum over the sizes it changes of |new - old| / old, the
@@ -228,7 +237,7 @@ pub fn relative_change(decls: &[Decl], given: &BTreeMap<String, String>, ch: &[(
 /// A set the router cannot route on the template (`e`: the builder's `route: net <net>: ...`),
 /// refused: the sizes of the instances with a terminal on that net (every instance when none has),
 /// what the router met, and the nearest other sizes of those instances that pass every check made
-/// before building (`take ...`, the least change first; the PCell library builds the candidates of
+/// before building (`take ...`, in `builder_order`; the PCell library builds the candidates of
 /// `pitail fit` in turn and offers the first that builds).
 pub fn route_refusal(spec: &Spec, plan: &Plan, e: &str) -> String {
     let why = e.strip_prefix("route: ").unwrap_or(e);
@@ -258,7 +267,7 @@ pub fn route_refusal(spec: &Spec, plan: &Plan, e: &str) -> String {
     for c in cands.iter_mut() {
         c.0 = relative_change(&decls, &given, &c.2);
     }
-    cands.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+    cands.sort_by(|a, b| builder_order(&a.2, a.0, a.1).partial_cmp(&builder_order(&b.2, b.0, b.1)).unwrap());
     let msg = format!(
         "{}: the two-row template cannot hold this set: the router finds no way for net {net} between the terminals of {} ({why})",
         sizes.join(", "),

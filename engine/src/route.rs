@@ -84,12 +84,25 @@ pub const NOTCH_COST: u32 = 100;
 /// How many of the last cuts on a path the wave keeps to measure the next cut against: a count.
 pub const PATH_CUTS: usize = 8;
 
+/// What a move pays for taking the Metal2 or Metal3 node over another net's Metal1 terminal.
+pub const ACCESS_COST: u32 = 60;
+
 /// The net's own geometry a wave measures its moves against: its terminals and the route so far
 /// (for a self-symmetric net with the route's mirror image), metal by layer and cuts by via layer.
 struct Own {
     metal: Vec<Vec<Rect>>,
     cuts: Vec<Vec<Rect>>,
     mirror_axis: Option<Nm>,
+}
+
+/// How the wave keeps each net's way out of its Metal1 terminals (`Router::access`).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Access {
+    None,
+    /// the Metal2 and Metal3 nodes over the terminal's nodes
+    Node,
+    /// Metal2 a spacing clear of the Via1 landings on the terminal's nodes
+    Zone,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -258,6 +271,14 @@ pub struct Router {
     /// the wave measures each move against the net's own geometry too (`own_cost`): no cut near
     /// another of the net's cuts, a path clear of its own metal preferred
     pub own_aware: bool,
+    /// the Metal2 landing of a Via1 on each node of a net's Metal1 terminal (its way out where its
+    /// neighbours fence it in on Metal1), kept for that net (`own_aware` only; `reserve_access`):
+    /// another net pays `ACCESS_COST` for a Metal2 or Metal3 node at one (`Access::Node`), or for
+    /// Metal2 nearer than the spacing to one (`Access::Zone`)
+    pub access: Vec<(String, usize, usize, Rect)>,
+    pub access_kind: Access,
+    /// a notch is filled (`fill_notches`) before the route is torn up
+    pub fill: bool,
 }
 
 #[derive(Debug)]
@@ -272,7 +293,7 @@ impl Router {
             .chain(grid.vias.iter().map(|v| v.name.as_str()))
             .collect();
         let obstacles: Vec<Shape> = shapes.iter().filter(|s| names.contains(s.layer.as_str())).cloned().collect();
-        Router { grid, obstacles, routes: BTreeMap::new(), own_aware: false }
+        Router { grid, obstacles, routes: BTreeMap::new(), own_aware: false, access: Vec::new(), access_kind: Access::None, fill: true }
     }
 
     fn spacing(&self, layer: &str, a: &Rect, b: &Rect) -> Nm {
@@ -400,7 +421,7 @@ impl Router {
         for _attempt in 0..MAX_ATTEMPTS {
             let mut route = self.route_once(net, sym, &banned)?;
             let mut bad = self.notches(net, &route);
-            if !bad.is_empty() {
+            if !bad.is_empty() && self.fill {
                 let mut filled = route.clone();
                 if self.fill_notches(net, sym, &mut filled) {
                     route = filled;
@@ -453,7 +474,11 @@ impl Router {
                 .flat_map(|(gi, s)| s.iter().map(move |n| (*n, gi)))
                 .collect();
             let own = self.own(net, sym, &route);
-            let (path, hit) = self.wave(net, &tree, &targets, limit, banned, &own).ok_or_else(|| {
+            let found = self.wave(net, &tree, &targets, limit, banned, &own);
+            if found.is_none() && std::env::var("PITAIL_DEBUG").is_ok() {
+                self.explain(net, &groups, limit);
+            }
+            let (path, hit) = found.ok_or_else(|| {
                 RouteError(format!("net {net}: no legal path to {} more terminal group(s)", groups.len()))
             })?;
             route.add_path(&path);
@@ -572,23 +597,27 @@ impl Router {
             }
             let before = r.fills.len();
             for (_, li, a, b) in pairs {
-                let Some(f) = self.notch_fill(li, &a, &b) else {
-                    if std::env::var("PITAIL_DEBUG").is_ok() {
-                        eprintln!("fill {net}: no fill for {a:?} {b:?}");
+                let name = &self.grid.layers[li].name;
+                let mut chosen = None;
+                for cand in self.notch_fills(li, &a, &b) {
+                    let mut all: Vec<Rect> = cand.clone();
+                    if sym == Sym::SelfSym {
+                        all.extend(cand.iter().map(|f| f.mirror_x(axis)));
                     }
-                    return false;
-                };
-                let mut add = vec![f];
-                if sym == Sym::SelfSym {
-                    add.push(f.mirror_x(axis));
-                }
-                for f in add {
-                    if let Some(x) = self.blocker(&self.grid.layers[li].name, &f, net) {
-                        if std::env::var("PITAIL_DEBUG").is_ok() {
-                            eprintln!("fill {net}: fill {f:?} between {a:?} {b:?} blocked by {x:?}");
+                    match all.iter().find_map(|f| self.blocker(name, f, net)) {
+                        None => {
+                            chosen = Some(all);
+                            break;
                         }
-                        return false;
+                        Some(x) => {
+                            if std::env::var("PITAIL_DEBUG").is_ok() {
+                                eprintln!("fill {net}: fill {cand:?} between {a:?} {b:?} blocked by {x:?}");
+                            }
+                        }
                     }
+                }
+                let Some(all) = chosen else { return false };
+                for f in all {
                     r.fills.insert((li, f));
                 }
             }
@@ -599,10 +628,12 @@ impl Router {
         self.notches(net, r).is_empty()
     }
 
-    /// The metal that joins a and b (same layer, same net) across the gap between them: the gap
-    /// over the span where they face each other, at least a wire of the layer wide; for two
-    /// corners, the corner gap grown by a wire's width into both. On the manufacturing grid.
-    pub fn notch_fill(&self, li: usize, a: &Rect, b: &Rect) -> Option<Rect> {
+    /// The metal that may join a and b (same layer, same net) across the gap between them, the
+    /// candidates in turn: facing each other, the gap over the span where they face, at least a
+    /// wire of the layer wide; corner to corner, an L: one of them carried on to the other's far
+    /// side and a bridge as wide as the other (either way round, the smaller first). On the
+    /// manufacturing grid.
+    pub fn notch_fills(&self, li: usize, a: &Rect, b: &Rect) -> Vec<Vec<Rect>> {
         let w = self.grid.layers[li].width;
         let m = self.grid.mfg_grid;
         let widen = |lo: Nm, hi: Nm| -> (Nm, Nm) {
@@ -617,19 +648,32 @@ impl Router {
         let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
         let (gx0, gx1) = (a.x1.min(b.x1), a.x0.max(b.x0));
         let (gy0, gy1) = (a.y1.min(b.y1), a.y0.max(b.y0));
-        let f = if ox0 <= ox1 && gy0 < gy1 {
+        let cands: Vec<Vec<Rect>> = if ox0 <= ox1 && gy0 < gy1 {
             let (x0, x1) = widen(ox0, ox1);
-            Rect::new(x0, gy0, x1, gy1)
+            vec![vec![Rect::new(x0, gy0, x1, gy1)]]
         } else if oy0 <= oy1 && gx0 < gx1 {
             let (y0, y1) = widen(oy0, oy1);
-            Rect::new(gx0, y0, gx1, y1)
+            vec![vec![Rect::new(gx0, y0, gx1, y1)]]
         } else if gx0 < gx1 && gy0 < gy1 {
-            Rect::new(gx0 - w, gy0 - w, gx1 + w, gy1 + w)
+            // p the one on the left, q the other: an L round the corner at q's x and p's y (p
+            // carried on to q's far side, then down or up to q with q's width), or at p's x and q's
+            // y; the smaller first
+            let (p, q) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
+            let (by0, by1) = if p.y1 <= q.y0 { (p.y1, q.y0) } else { (q.y1, p.y0) };
+            let at_q = vec![Rect::new(p.x1, p.y0, q.x1, p.y1), Rect::new(q.x0, by0, q.x1, by1)];
+            let at_p = vec![Rect::new(p.x0, by0, p.x1, by1), Rect::new(p.x0, q.y0, q.x0, q.y1)];
+            let area = |l: &Vec<Rect>| union_area(l);
+            let mut ls = vec![at_q, at_p];
+            ls.sort_by_key(area);
+            ls
         } else {
-            return None;
+            vec![]
         };
         let snap = |v: Nm, up: bool| if up { snap_up(v, m) } else { v - v.rem_euclid(m) };
-        Some(Rect::new(snap(f.x0, false), snap(f.y0, false), snap(f.x1, true), snap(f.y1, true)))
+        cands
+            .into_iter()
+            .map(|c| c.into_iter().map(|f| Rect::new(snap(f.x0, false), snap(f.y0, false), snap(f.x1, true), snap(f.y1, true))).collect())
+            .collect()
     }
 
     /// Give `partner` the mirror image of `net`'s route (and check it).
@@ -684,6 +728,71 @@ impl Router {
                 self.obstacles.push(s);
             }
         }
+    }
+
+    /// Debug (PITAIL_DEBUG): each move out of the nodes of the groups a wave did not reach, and
+    /// the shape that blocks it.
+    fn explain(&self, net: &str, groups: &[BTreeSet<Node>], limit: Option<usize>) {
+        let g = &self.grid;
+        let at = |n: Node| (n.0, g.x(n.1), g.y(n.2));
+        for grp in groups {
+            eprintln!("unreached {net}: {:?}", grp.iter().map(|&n| at(n)).collect::<Vec<_>>());
+            for &n in grp {
+                for (m, _, is_via) in g.neighbours(n) {
+                    if limit.is_some_and(|li| m.1 > li) {
+                        continue;
+                    }
+                    let lo = n.0.min(m.0);
+                    let tests: Vec<(String, Rect)> = if is_via {
+                        vec![(g.vias[lo].name.clone(), g.cut_rect(lo, n.1, n.2)), (g.layers[lo].name.clone(), g.pad_rect(lo, n.1, n.2)),
+                             (g.layers[lo + 1].name.clone(), g.pad_rect(lo + 1, n.1, n.2))]
+                    } else {
+                        vec![(g.layers[n.0].name.clone(), g.edge_rect(n, m))]
+                    };
+                    let why = tests.iter().find_map(|(l, r)| self.blocker(l, r, net).map(|b| format!("{l} {r:?} by {b:?}")));
+                    eprintln!("  {:?} -> {:?}: {}", at(n), at(m), why.unwrap_or_else(|| "free".into()));
+                }
+            }
+        }
+    }
+
+    /// `ACCESS_COST` when the move's Metal2 comes nearer than the spacing to another net's kept
+    /// landing (`access`), else 0.
+    fn access_cost(&self, a: Node, b: Node, is_via: bool, net: &str) -> u32 {
+        let g = &self.grid;
+        match self.access_kind {
+            Access::None => return 0,
+            Access::Node => {
+                let at = |(l, i, j): Node| l > 0 && self.access.iter().any(|(n, ai, aj, _)| n != net && *ai == i && *aj == j);
+                return if at(b) { ACCESS_COST } else { 0 };
+            }
+            Access::Zone => {}
+        }
+        let m2 = if is_via {
+            if a.0.max(b.0) < 1 { return 0; }
+            g.pad_rect(1, a.1, a.2)
+        } else if a.0 == 1 {
+            g.edge_rect(a, b)
+        } else {
+            return 0;
+        };
+        let sp = g.layers[1].space as i128;
+        if self.access.iter().any(|(n, _, _, r)| n != net && m2.dist2(r) < sp * sp) { ACCESS_COST } else { 0 }
+    }
+
+    /// Note the Metal2 landings over the Metal1 terminal nodes of each of `nets` (`access`).
+    pub fn reserve_access(&mut self, nets: &[String], kind: Access) -> Result<(), RouteError> {
+        self.access_kind = kind;
+        for net in nets {
+            for grp in self.terminal_groups(net, None)? {
+                for (l, i, j) in grp {
+                    if l == 0 && self.grid.layers.len() > 1 {
+                        self.access.push((net.clone(), i, j, self.grid.pad_rect(1, i, j)));
+                    }
+                }
+            }
+        }
+        Ok(())
     }
 
     /// The net's own geometry: its fixed shapes and the route so far (with its mirror image for a
@@ -785,6 +894,7 @@ impl Router {
                     let pc = path_cuts.get(&n).map(Vec::as_slice).unwrap_or(&[]);
                     let Some(x) = self.own_cost(n, m, is_via, own, pc) else { continue };
                     extra = x;
+                    extra += self.access_cost(n, m, is_via, net);
                     let mut mc: Vec<(usize, Rect)> = pc.to_vec();
                     if is_via {
                         let lo = n.0.min(m.0);

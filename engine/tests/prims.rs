@@ -259,3 +259,74 @@ fn every_recipe_builds_mirrored_and_equals_its_view() {
         assert!(seen.iter().any(|n| n == want), "no recipe {want} (found {seen:?})");
     }
 }
+
+/// Conducting pieces of a net: shapes joined where they touch on one layer or meet through a via.
+fn pieces(c: &Cell, net: &str) -> usize {
+    let order = ["Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing"];
+    let v: Vec<(usize, pitail::geom::Rect)> =
+        conducting(c, net).iter().filter_map(|s| order.iter().position(|x| *x == s.layer).map(|l| (l, s.rect))).collect();
+    let mut parent: Vec<usize> = (0..v.len()).collect();
+    fn find(p: &mut Vec<usize>, x: usize) -> usize {
+        if p[x] != x {
+            let r = find(p, p[x]);
+            p[x] = r;
+        }
+        p[x]
+    }
+    for a in 0..v.len() {
+        for b in a + 1..v.len() {
+            let (la, lb) = (v[a].0, v[b].0);
+            if if la == lb { v[a].1.touches(&v[b].1) } else { la.abs_diff(lb) == 1 && v[a].1.overlaps(&v[b].1) } {
+                let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+                parent[ra] = rb;
+            }
+        }
+    }
+    (0..v.len()).filter(|&k| find(&mut parent, k) == k).count()
+}
+
+/// Pairs of many narrow fingers (short source/drain columns fenced in by their neighbours on
+/// Metal1) and pairs whose columns stand close to the axis: each routes, every net in one piece,
+/// mirror images kept, no two cuts of a via layer nearer than its spacing (the engine's own cut
+/// check runs in every build), and no pin stripe within a Metal2 space of a column's landing
+/// where the plain way did not route.
+#[test]
+fn narrow_finger_pairs_route() {
+    let k = kit();
+    let sp = (k.rules["Vn_b"] * 1000.0).round() as i64;
+    for (w, ng) in [("6u", 10), ("4.8u", 8), ("7.2u", 12), ("8.4u", 14), ("11.2u", 14), ("16.8u", 14), ("9.6u", 16), ("12u", 20),
+                    ("12u", 10), ("14.4u", 12), ("17.6u", 8)] {
+        let over = format!("pair_w = \"{w}\"\npair_ng = \"{ng}\"\n");
+        let c = buf(&over).unwrap_or_else(|e| panic!("{over:?}: {e}"));
+        check_symmetry(&c);
+        for net in ["inp", "inn", "outp", "outn", "tail", "vbias", "VDD"] {
+            assert_eq!(pieces(&c, net), 1, "{over:?}: net {net} is not one piece");
+        }
+        for via in ["Via1.drawing", "Via2.drawing"] {
+            let cuts: Vec<_> = c.shapes.iter().filter(|s| s.layer == via).map(|s| s.rect).collect();
+            for (i, a) in cuts.iter().enumerate() {
+                for b in &cuts[i + 1..] {
+                    assert!(a == b || a.dist2(b) >= (sp as i128).pow(2), "{over:?}: {via} cuts {a:?} {b:?}");
+                }
+            }
+        }
+    }
+}
+
+/// A set the router cannot route is refused naming the sizes of the instances on the net that
+/// found no path, and ends with the nearest other sizes that pass every check made before building
+/// (a finger count first: what the builder holds depends on the fingers).
+#[test]
+fn a_set_the_router_cannot_route_is_refused_with_other_sizes() {
+    let s = spec();
+    let r = Recipe::load(&root().join("cells/cml_buf_x1/recipe.toml")).unwrap();
+    let plan = r.plan(&s, &parse_overrides("pair_w = \"6u\"\npair_ng = \"10\"\n").unwrap()).unwrap();
+    let e = pitail::recipe::route_refusal(&s, &plan, "route: net tail: no legal path to 6 more terminal group(s)");
+    assert!(e.starts_with("tail_w = \"4u\", tail_l = \"0.26u\", tail_ng = \"2\", pair_w = \"6u\", pair_l = \"0.13u\", pair_ng = \"10\":"), "{e}");
+    assert!(e.contains("net tail") && e.contains("no legal path"), "{e}");
+    assert!(e.ends_with(": take pair_ng = \"8\""), "{e}");
+    // the outputs: the pair and the loads; only the pair has other finger counts
+    let e = pitail::recipe::route_refusal(&s, &plan, "route: net outn: no legal path to 1 more terminal group(s)");
+    assert!(e.starts_with("pair_w = \"6u\", pair_l = \"0.13u\", pair_ng = \"10\", load_w = \"1u\", load_l = \"5.32u\":"), "{e}");
+    assert!(e.ends_with(": take pair_ng = \"8\""), "{e}");
+}

@@ -145,6 +145,25 @@ alone is DRC clean at its defaults and limits and matches its hand CDL (`tests/c
 the kit LVS (`make prims`); the kit LVS finds no device in a `tap_strip`, so that one is checked by
 DRC alone and in abutment.
 
+Routing a set. Many narrow fingers make short source and drain columns that their neighbours fence
+in on Metal1: such a column is reached from Metal2 only, through a Via1 on it. The builder places
+the pin stripes clear of the devices' Activ and routes the plain way first (every default cell is
+drawn so); where the router then finds no path it tries other ways in turn (`WAYS` in
+`engine/src/builder.rs`): the stripes also a Metal2 space clear of each column's Via1 landing,
+each move measured against the net's own metal and cuts, the Metal2 over each net's Metal1
+terminals kept for that net, notches filled or torn up. Every route is judged as a whole against
+its own net: two parts of its metal nearer than the spacing with the gap not filled by its own
+metal are joined by a fill (at least a wire wide, clear of every other net) or torn up, and two
+of its cuts on one via layer nearer than the via spacing are torn up (two overlapping cuts read
+as one cut of the wrong size: `V2.a`). A set that no way routes is refused like any set the
+template cannot hold, naming the sizes of the instances on the net that found no path, and ends
+with other sizes, another finger count first (`tail_w = "4u", ..., pair_ng = "10": the two-row
+template cannot hold this set: the router finds no way for net tail ...: take pair_ng = "8"`); the
+PCells offer the first of those that builds. Before anything is written the engine checks every
+Via1 and Via2 cut of the whole cell (the kit's devices, its own shapes and the routes) against the
+kit's `V1_a`, `V1_b`, `Vn_a` and `Vn_b`, read by name from the kit's tech JSON: a cut of the wrong
+size or two cuts too near is the engine's fault, said so (`check: ...`), and nothing is written.
+
 Inside a cell (template v2, two kit rows): the tie strips and VSS rails on both edges, the VDD
 rail on the middle row line. Bottom row: the tail device centred on the axis, its gate contact on
 the bias track so that vbias is a via stack onto the Metal3 rail, its source columns strapped
