@@ -77,6 +77,30 @@ class Draw(unittest.TestCase):
                     self.assertTrue(any(x >= (lo + hi) / 2 for x in xs), xs)
 
 
+class Grid(unittest.TestCase):
+    def test_finger_grid(self):
+        """--grid pair: every even finger count by each finger width, w = ng x width inside w's range,
+        every other size at its default."""
+        sets = sweep.grid_sets("pair", which=["cml_buf_x1"])
+        self.assertEqual(len(sets), 70)  # 16 counts by 6 widths, less the widths past 32u
+        d = prims.defaults("cml_buf_x1")
+        widths = {prims.nm(w) for w in sweep.GRID_WIDTHS.split(",")}
+        for _, _, vals in sets:
+            w, ng = prims.nm(vals["pair_w"]), int(vals["pair_ng"])
+            self.assertIn(w // ng, widths)
+            self.assertEqual(w % ng, 0)
+            self.assertTrue(1200 <= w <= 32000 and ng % 2 == 0, vals)
+            self.assertEqual({k: v for k, v in vals.items() if not k.startswith("pair_")},
+                             {k: v for k, v in d.items() if k in vals and not k.startswith("pair_")})
+        self.assertIn({"pair_w": "6u", "pair_ng": "10"}, [{k: v[k] for k in ("pair_w", "pair_ng")} for _, _, v in sets])
+
+    def test_offered_set_read_from_a_refusal(self):
+        self.assertEqual(prims.offered('pitail: pair_w = "10u" with pair_ng = "4": ...: take pair_ng = "8"'), {"pair_ng": "8"})
+        self.assertEqual(prims.offered('x: take pair_w = "17.3u", pair_ng = "10"'), {"pair_w": "17.3u", "pair_ng": "10"})
+        self.assertIsNone(prims.offered("x: nothing in range fits: no pair_w in 1.2u..32u ..."))
+        self.assertIsNone(prims.offered('take pair_ng = "8" and more'))
+
+
 class Cdl(unittest.TestCase):
     def test_defaults_give_the_hand_cdl(self):
         for cell in sweep.cells():

@@ -276,6 +276,7 @@ pub struct Router {
     /// another net pays `ACCESS_COST` for a Metal2 or Metal3 node at one (`Access::Node`), or for
     /// Metal2 nearer than the spacing to one (`Access::Zone`)
     pub access: Vec<(String, usize, usize, Rect)>,
+    /// how `access` is kept (`reserve_access`)
     pub access_kind: Access,
     /// a notch is filled (`fill_notches`) before the route is torn up
     pub fill: bool,
@@ -579,7 +580,7 @@ impl Router {
         bad
     }
 
-    /// Join the notches of `r` by fills (`notch_fill`), each clear of every other net, and for a
+    /// Join the notches of `r` by fills (`notch_fills`), each clear of every other net, and for a
     /// self-symmetric net with its mirror image too; a fill may leave a notch of its own, filled in
     /// the next round. true when no notch and no close cut is left (r then holds the fills).
     pub fn fill_notches(&self, net: &str, sym: Sym, r: &mut NetRoute) -> bool {
@@ -919,8 +920,9 @@ impl Router {
         None
     }
 
-    /// Lengthen wire runs and lone via landings on layers with a minimum area until they meet it.
-    /// A run that touches a fixed shape of its own net is part of a larger polygon and is left be.
+    /// Lengthen wire runs and lone via landings on layers with a minimum area until they meet it,
+    /// each clear of every other net and making no notch with its own (`own_notch`). A run that
+    /// touches a fixed shape of its own net is part of a larger polygon and is left be.
     pub fn fix_min_area(&mut self, fixed: &[Shape]) -> Result<Vec<Shape>, RouteError> {
         let mut extra = Vec::new();
         let nets: Vec<String> = self.routes.keys().cloned().collect();
@@ -957,7 +959,7 @@ impl Router {
                         } else {
                             Rect::new(bbox.x0, bbox.y0 - lo, bbox.x1, bbox.y1 + hi)
                         };
-                        if self.clear(&ly.name, &r, &net) {
+                        if self.clear(&ly.name, &r, &net) && !self.own_notch(&ly.name, &r, &net) {
                             let s = Shape::new(&ly.name, r, Some(&net));
                             self.obstacles.push(s.clone());
                             extra.push(s);
@@ -974,6 +976,25 @@ impl Router {
             }
         }
         Ok(extra)
+    }
+}
+
+impl Router {
+    /// Would `r` on `layer` come nearer than the spacing to a shape of its own net (fixed or
+    /// routed) without touching it, the gap between them not filled by the net's own metal?
+    pub fn own_notch(&self, layer: &str, r: &Rect, net: &str) -> bool {
+        let own: Vec<Rect> =
+            self.obstacles.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+        own.iter().any(|o| {
+            let d2 = r.dist2(o);
+            let sp = self.spacing(layer, r, o) as i128;
+            if d2 == 0 || d2 >= sp * sp {
+                return false;
+            }
+            let gap = gap_rect(r, o);
+            let clipped: Vec<Rect> = own.iter().filter_map(|x| clip(x, &gap)).collect();
+            !(gap.area() > 0 && union_area(&clipped) >= gap.area())
+        })
     }
 }
 
