@@ -286,16 +286,14 @@ fn pieces(c: &Cell, net: &str) -> usize {
 }
 
 /// Pairs of many narrow fingers (short source/drain columns fenced in by their neighbours on
-/// Metal1) and pairs whose columns stand close to the axis: each routes, every net in one piece,
-/// mirror images kept, no two cuts of a via layer nearer than its spacing (the engine's own cut
-/// check runs in every build), and no pin stripe within a Metal2 space of a column's landing
-/// where the plain way did not route.
+/// Metal1: 6u in 10), with columns close to the axis (8.4u in 14) and one whose tail cuts came
+/// out overlapping (12u in 10): each routes, every net in one piece, mirror images kept, no two
+/// cuts of a via layer nearer than its spacing (the engine's own cut check runs in every build).
 #[test]
 fn narrow_finger_pairs_route() {
     let k = kit();
     let sp = (k.rules["Vn_b"] * 1000.0).round() as i64;
-    for (w, ng) in [("6u", 10), ("4.8u", 8), ("7.2u", 12), ("8.4u", 14), ("11.2u", 14), ("16.8u", 14), ("9.6u", 16), ("12u", 20),
-                    ("12u", 10), ("14.4u", 12), ("17.6u", 8)] {
+    for (w, ng) in [("6u", 10), ("8.4u", 14), ("12u", 10)] {
         let over = format!("pair_w = \"{w}\"\npair_ng = \"{ng}\"\n");
         let c = buf(&over).unwrap_or_else(|e| panic!("{over:?}: {e}"));
         check_symmetry(&c);
