@@ -668,7 +668,12 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault) -> Resu
     let mut last = String::new();
     for way in WAYS {
         match build_once(spec, kit, plan, fault, way) {
-            Err(e) if e.starts_with("route: ") => last = e,
+            Err(e) if e.starts_with("route: ") => {
+                if std::env::var("PITAIL_DEBUG").is_ok() {
+                    eprintln!("way {way:?}: {e}");
+                }
+                last = e
+            }
             Err(e) => return Err(e),
             Ok(cell) => {
                 crate::check::cuts(kit, &cell)?;
@@ -933,6 +938,8 @@ fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, fault: Fault, way: W
         }
         let fixed_nets: Vec<Shape> = fixed.iter().filter(|s| s.net.is_some()).cloned().collect();
         extra_shapes = router.fix_min_area(&fixed_nets).map_err(|e| format!("route: {}", e.0))?;
+        let routed: Vec<String> = router.routes.keys().cloned().collect();
+        router.check_own(&routed).map_err(|e| format!("route: {}", e.0))?;
         for (net, r) in &router.routes {
             routes_shapes.extend(route_shapes(&router.grid, r, net));
         }

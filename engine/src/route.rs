@@ -36,6 +36,9 @@ pub struct RouteLayer {
     /// kit layer name of the metal, e.g. "Metal1.drawing"
     pub name: String,
     pub width: Nm,
+    /// the kit's least width of a shape on the layer (a neck where two shapes of a net meet
+    /// corner to corner must not be narrower)
+    pub min_width: Nm,
     /// extension of a wire past a node (half a via + end-cap enclosure)
     pub ext: Nm,
     pub space: Nm,
@@ -83,6 +86,10 @@ pub const NOTCH_COST: u32 = 100;
 
 /// How many of the last cuts on a path the wave keeps to measure the next cut against: a count.
 pub const PATH_CUTS: usize = 8;
+
+/// How many of its own net's nearest shapes a run below the minimum area may be joined to when it
+/// cannot grow alone: a count.
+pub const JOIN_TRIES: usize = 4;
 
 /// What a move pays for taking the Metal2 or Metal3 node over another net's Metal1 terminal.
 pub const ACCESS_COST: u32 = 60;
@@ -280,6 +287,8 @@ pub struct Router {
     pub access_kind: Access,
     /// a notch is filled (`fill_notches`) before the route is torn up
     pub fill: bool,
+    /// what `fix_min_area` added
+    pub extra: Vec<Shape>,
 }
 
 #[derive(Debug)]
@@ -294,7 +303,7 @@ impl Router {
             .chain(grid.vias.iter().map(|v| v.name.as_str()))
             .collect();
         let obstacles: Vec<Shape> = shapes.iter().filter(|s| names.contains(s.layer.as_str())).cloned().collect();
-        Router { grid, obstacles, routes: BTreeMap::new(), own_aware: false, access: Vec::new(), access_kind: Access::None, fill: true }
+        Router { grid, obstacles, routes: BTreeMap::new(), own_aware: false, access: Vec::new(), access_kind: Access::None, fill: true, extra: Vec::new() }
     }
 
     fn spacing(&self, layer: &str, a: &Rect, b: &Rect) -> Nm {
@@ -921,8 +930,10 @@ impl Router {
     }
 
     /// Lengthen wire runs and lone via landings on layers with a minimum area until they meet it,
-    /// each clear of every other net and making no notch with its own (`own_notch`). A run that
-    /// touches a fixed shape of its own net is part of a larger polygon and is left be.
+    /// each clear of every other net and making no notch with its own (`own_notch`); a run that
+    /// cannot grow alone is joined to one of the nearest shapes of its own net by one rectangle
+    /// over both. A run that touches a fixed shape of its own net is part of a larger polygon and
+    /// is left be.
     pub fn fix_min_area(&mut self, fixed: &[Shape]) -> Result<Vec<Shape>, RouteError> {
         let mut extra = Vec::new();
         let nets: Vec<String> = self.routes.keys().cloned().collect();
@@ -962,9 +973,31 @@ impl Router {
                         if self.clear(&ly.name, &r, &net) && !self.own_notch(&ly.name, &r, &net) {
                             let s = Shape::new(&ly.name, r, Some(&net));
                             self.obstacles.push(s.clone());
+                            self.extra.push(s.clone());
                             extra.push(s);
                             done = true;
                             break;
+                        }
+                    }
+                    if !done {
+                        // else joined to the nearest metal of its own net by one rectangle over both
+                        let mut near: Vec<Rect> = self
+                            .obstacles
+                            .iter()
+                            .filter(|s| s.layer == ly.name && s.net.as_deref() == Some(net.as_str()) && !comp.iter().any(|r| r.touches(&s.rect)))
+                            .map(|s| s.rect)
+                            .collect();
+                        near.sort_by_key(|o| (bbox.dist2(o), *o));
+                        for o in near.into_iter().take(JOIN_TRIES) {
+                            let r = bbox.union(&o);
+                            if self.clear(&ly.name, &r, &net) && !self.own_notch(&ly.name, &r, &net) {
+                                let s = Shape::new(&ly.name, r, Some(&net));
+                                self.obstacles.push(s.clone());
+                                self.extra.push(s.clone());
+                                extra.push(s);
+                                done = true;
+                                break;
+                            }
                         }
                     }
                     if !done {
@@ -980,15 +1013,65 @@ impl Router {
 }
 
 impl Router {
+    /// The finished routes of every net, with what `fix_min_area` added, judged against their own
+    /// net as the kit's deck would: no two parts of a net's metal nearer than the spacing with the
+    /// gap not filled by its own metal, and none meeting another corner to corner through a neck
+    /// (`pinch`); the devices' and the builder's own shapes are judged only where a route touches
+    /// or nears them.
+    pub fn check_own(&self, nets: &[String]) -> Result<(), RouteError> {
+        for net in nets {
+            let Some(r) = self.routes.get(net) else { continue };
+            let routed: BTreeSet<(String, Rect)> = route_shapes(&self.grid, r, net).into_iter().map(|s| (s.layer, s.rect)).collect();
+            for ly in &self.grid.layers {
+                let own: Vec<(Rect, bool)> = self
+                    .obstacles
+                    .iter()
+                    .filter(|s| s.layer == ly.name && s.net.as_deref() == Some(net.as_str()))
+                    .map(|s| (s.rect, routed.contains(&(s.layer.clone(), s.rect)) || self.extra.contains(s)))
+                    .collect();
+                let rects: Vec<Rect> = own.iter().map(|(r, _)| *r).collect();
+                for (i, (a, ra)) in own.iter().enumerate() {
+                    for (b, rb) in &own[i + 1..] {
+                        if !(ra | rb) || a == b {
+                            continue;
+                        }
+                        let d2 = a.dist2(b);
+                        let sp = self.spacing(&ly.name, a, b) as i128;
+                        let bad = if d2 == 0 {
+                            pinch(a, b, ly.min_width, &rects)
+                        } else if d2 < sp * sp {
+                            let gap = gap_rect(a, b);
+                            let clipped: Vec<Rect> = rects.iter().filter_map(|x| clip(x, &gap)).collect();
+                            !(gap.area() > 0 && union_area(&clipped) >= gap.area())
+                        } else {
+                            false
+                        };
+                        if bad {
+                            return Err(RouteError(format!(
+                                "net {net}: {} {a:?} and {b:?} meet through a neck or leave a notch", ly.name
+                            )));
+                        }
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
     /// Would `r` on `layer` come nearer than the spacing to a shape of its own net (fixed or
-    /// routed) without touching it, the gap between them not filled by the net's own metal?
+    /// routed) without touching it, the gap between them not filled by the net's own metal, or
+    /// meet one corner to corner through a neck (`pinch`)?
     pub fn own_notch(&self, layer: &str, r: &Rect, net: &str) -> bool {
         let own: Vec<Rect> =
             self.obstacles.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+        let minw = self.grid.layers.iter().find(|l| l.name == layer).map_or(0, |l| l.min_width);
         own.iter().any(|o| {
             let d2 = r.dist2(o);
             let sp = self.spacing(layer, r, o) as i128;
-            if d2 == 0 || d2 >= sp * sp {
+            if d2 == 0 {
+                return pinch(r, o, minw, &own);
+            }
+            if d2 >= sp * sp {
                 return false;
             }
             let gap = gap_rect(r, o);
@@ -996,6 +1079,45 @@ impl Router {
             !(gap.area() > 0 && union_area(&clipped) >= gap.area())
         })
     }
+}
+
+/// Do a and b (one net, one layer) meet corner to corner (each holds a corner of the other, neither
+/// spans the other in x or y) through a neck narrower than `min_width`? The neck lies between the
+/// two points where their outlines cross; a point whose outer corner the net's other metal (`own`)
+/// covers is no corner of the merged shape, and leaves no neck.
+pub fn pinch(a: &Rect, b: &Rect, min_width: Nm, own: &[Rect]) -> bool {
+    let spans = |a0: Nm, a1: Nm, b0: Nm, b1: Nm| (a0 <= b0 && b1 <= a1) || (b0 <= a0 && a1 <= b1);
+    if spans(a.x0, a.x1, b.x0, b.x1) || spans(a.y0, a.y1, b.y0, b.y1) {
+        return false;
+    }
+    let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    if ox0 > ox1 || oy0 > oy1 {
+        return false;
+    }
+    let corner_of = |r: &Rect, x: Nm, y: Nm| (x == r.x0 || x == r.x1) && (y == r.y0 || y == r.y1);
+    let inside = |r: &Rect, q: &Rect| r.contains_rect(q);
+    let mut crossings = Vec::new();
+    for (x, y) in [(ox0, oy0), (ox0, oy1), (ox1, oy0), (ox1, oy1)] {
+        if corner_of(a, x, y) || corner_of(b, x, y) {
+            continue;
+        }
+        // the outer corner: the unit square beside the point that neither a nor b covers
+        let outer = [(x - 1, y - 1), (x, y - 1), (x - 1, y), (x, y)]
+            .into_iter()
+            .map(|(qx, qy)| Rect::new(qx, qy, qx + 1, qy + 1))
+            .find(|q| !inside(a, q) && !inside(b, q));
+        if let Some(q) = outer {
+            if !own.iter().any(|o| inside(o, &q)) {
+                crossings.push((x, y));
+            }
+        }
+    }
+    if crossings.len() != 2 {
+        return false;
+    }
+    let (dx, dy) = ((crossings[0].0 - crossings[1].0) as i128, (crossings[0].1 - crossings[1].1) as i128);
+    dx * dx + dy * dy < (min_width as i128).pow(2)
 }
 
 /// Touching components of a set of rectangles.
@@ -1047,7 +1169,7 @@ mod tests {
 
     fn grid() -> Grid {
         let l = |name: &str, h: bool, v: bool| RouteLayer {
-            name: name.into(), width: 200, ext: 145, space: 210, wide_width: 390, wide_space: 240,
+            name: name.into(), width: 200, min_width: 200, ext: 145, space: 210, wide_width: 390, wide_space: 240,
             min_area: 144_000, horizontal: h, vertical: v, cost_h: 10, cost_v: 10,
         };
         Grid {
@@ -1084,6 +1206,20 @@ mod tests {
         for s in route_shapes(&r.grid, ra, "a") {
             assert!(r.clear(&s.layer, &s.rect, "a"));
         }
+    }
+
+    #[test]
+    fn a_corner_to_corner_neck_is_a_pinch_unless_covered() {
+        // two grown Metal2 landings of one net meeting corner to corner: a neck of 0.103 um
+        let (a, b) = (Rect::new(11260, 1320, 11460, 2040), Rect::new(11420, 1945, 11620, 2665));
+        assert!(pinch(&a, &b, 200, &[a, b]));
+        // the same overlap wide enough, or one spanning the other, or the outer corner covered
+        assert!(!pinch(&a, &Rect::new(11280, 1900, 11480, 2665), 200, &[]));
+        assert!(!pinch(&Rect::new(0, 0, 1000, 200), &Rect::new(400, 100, 600, 900), 200, &[]));
+        let (c, w) = (Rect::new(8110, 4180, 8270, 6180), Rect::new(8055, 6155, 8265, 6865));
+        assert!(pinch(&c, &w, 160, &[c, w]));
+        let under = Rect::new(8055, 5735, 8265, 6445);
+        assert!(!pinch(&c, &w, 160, &[c, w, under]));
     }
 
     #[test]

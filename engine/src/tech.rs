@@ -61,13 +61,13 @@ impl Tech {
         let m3_w = r("Mn_a")?.max(v2.size + 2 * r("Mn_c")?);
         let m3_ext = v2.size / 2 + r("Mn_c1")?;
         let m1 = RouteLayer {
-            name: M1.into(), width: m1_w, ext: m1_ext, space: r("M1_b")?, wide_width: r("M1_e_w")?,
+            name: M1.into(), width: m1_w, min_width: r("M1_a")?, ext: m1_ext, space: r("M1_b")?, wide_width: r("M1_e_w")?,
             wide_space: r("M1_e")?, min_area: um2("M1_d")?, horizontal: true, vertical: true,
             cost_h: 10, cost_v: 14,
         };
         let mk = |name: &str, w: Nm, e: Nm, h: bool| -> Result<RouteLayer, String> {
             Ok(RouteLayer {
-                name: name.into(), width: w, ext: e, space: r("Mn_b")?, wide_width: r("Mn_e_w")?,
+                name: name.into(), width: w, min_width: r("Mn_a")?, ext: e, space: r("Mn_b")?, wide_width: r("Mn_e_w")?,
                 wide_space: r("Mn_e")?, min_area: um2("Mn_d")?, horizontal: h, vertical: !h,
                 cost_h: 10, cost_v: 10,
             })
