@@ -614,10 +614,25 @@ impl Router {
                     if sym == Sym::SelfSym {
                         all.extend(cand.iter().map(|f| f.mirror_x(axis)));
                     }
+                    let own: Vec<Rect> = self
+                        .obstacles
+                        .iter()
+                        .filter(|s| &s.layer == name && s.net.as_deref() == Some(net))
+                        .map(|s| s.rect)
+                        .chain(route_elements(&self.grid, r, net).into_iter().filter(|(_, s)| &s.layer == name).map(|(_, s)| s.rect))
+                        .chain(all.iter().copied())
+                        .collect();
+                    let minw = self.grid.layers[li].min_width;
+                    let necked = all.iter().any(|f| own.iter().any(|o| o != f && f.dist2(o) == 0 && pinch(f, o, minw, &own)));
                     match all.iter().find_map(|f| self.blocker(name, f, net)) {
-                        None => {
+                        None if !necked => {
                             chosen = Some(all);
                             break;
+                        }
+                        None => {
+                            if std::env::var("PITAIL_DEBUG").is_ok() {
+                                eprintln!("fill {net}: fill {cand:?} between {a:?} {b:?} meets its own net through a neck");
+                            }
                         }
                         Some(x) => {
                             if std::env::var("PITAIL_DEBUG").is_ok() {
@@ -640,7 +655,8 @@ impl Router {
 
     /// The metal that may join a and b (same layer, same net) across the gap between them, the
     /// candidates in turn: facing each other, the gap over the span where they face, at least a
-    /// wire of the layer wide; corner to corner, an L: one of them carried on to the other's far
+    /// wire of the layer wide and long (reaching into both, and within their joint span where
+    /// that is a wire wide: no thin flap); corner to corner, an L: one of them carried on to the other's far
     /// side and a bridge as wide as the other (either way round, the smaller first). On the
     /// manufacturing grid.
     pub fn notch_fills(&self, li: usize, a: &Rect, b: &Rect) -> Vec<Vec<Rect>> {
@@ -658,12 +674,24 @@ impl Router {
         let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
         let (gx0, gx1) = (a.x1.min(b.x1), a.x0.max(b.x0));
         let (gy0, gy1) = (a.y1.min(b.y1), a.y0.max(b.y0));
+        // within the span of the two where that is a wire wide (no flap beside both)
+        let within = |(lo, hi): (Nm, Nm), span0: Nm, span1: Nm| -> (Nm, Nm) {
+            if span1 - span0 < w || (lo >= span0 && hi <= span1) {
+                (lo, hi)
+            } else if lo < span0 {
+                (span0, span0 + (hi - lo))
+            } else {
+                (span1 - (hi - lo), span1)
+            }
+        };
         let cands: Vec<Vec<Rect>> = if ox0 <= ox1 && gy0 < gy1 {
-            let (x0, x1) = widen(ox0, ox1);
-            vec![vec![Rect::new(x0, gy0, x1, gy1)]]
+            let (x0, x1) = within(widen(ox0, ox1), a.x0.min(b.x0), a.x1.max(b.x1));
+            let (y0, y1) = widen(gy0, gy1);
+            vec![vec![Rect::new(x0, y0, x1, y1)]]
         } else if oy0 <= oy1 && gx0 < gx1 {
-            let (y0, y1) = widen(oy0, oy1);
-            vec![vec![Rect::new(gx0, y0, gx1, y1)]]
+            let (y0, y1) = within(widen(oy0, oy1), a.y0.min(b.y0), a.y1.max(b.y1));
+            let (x0, x1) = widen(gx0, gx1);
+            vec![vec![Rect::new(x0, y0, x1, y1)]]
         } else if gx0 < gx1 && gy0 < gy1 {
             // p the one on the left, q the other: an L round the corner at q's x and p's y (p
             // carried on to q's far side, then down or up to q with q's width), or at p's x and q's
