@@ -24,7 +24,7 @@ use crate::kit::{DeviceAbstract, KitAbstracts};
 use crate::params::fmt_len;
 use crate::prim::{with_fit, Inst, PrimKind};
 use crate::recipe::Plan;
-use crate::route::{route_shapes, Router, Sym};
+use crate::route::{route_shapes, Access, Router, Sym};
 use crate::shape::{Label, Shape};
 use crate::spec::Spec;
 use crate::tech::{Tech, M1, M2, M3};
@@ -543,6 +543,26 @@ fn place_loads(d: &mut Draw, f: &Frame, t: &Tech, kit: &KitAbstracts, inst: &Ins
     Ok(())
 }
 
+/// The least x (relative to the axis) at which every MOS column the router must reach keeps a
+/// grid line: for each column (a device's Metal1 over its Activ, with the tabs the builder joined
+/// to it), the right-most track or added line through it; the least of those over the columns.
+/// A pin stripe left of this x by a Via1's Metal2 landing and a Metal2 space leaves every column
+/// a landing.
+fn column_landing(d: &Draw, act_l: Nm, pitch: Nm) -> Option<Nm> {
+    let routed = |s: &Shape| s.layer == M1 && s.net.as_deref().is_some_and(|n| n != "VSS" && n != "VDD" && n != "?");
+    d.device_shapes
+        .iter()
+        .filter(|s| routed(s) && s.rect.x0 >= act_l)
+        .filter_map(|c| {
+            let span = d.shapes.iter().filter(|s| routed(s) && s.net == c.net && s.rect.touches(&c.rect))
+                .fold(c.rect, |a, s| a.union(&s.rect));
+            let track = span.x1.div_euclid(pitch) * pitch;
+            let line = d.extra_x.iter().copied().filter(|&x| x >= span.x0 && x <= span.x1).max();
+            [Some(track).filter(|&x| x >= span.x0), line].into_iter().flatten().max()
+        })
+        .min()
+}
+
 /// Which spec pin offset (tracks from the axis) a pin net has.
 fn pin_offset(spec: &Spec, net: &str) -> Result<i64, String> {
     let p = &spec.template.pins;
@@ -597,7 +617,59 @@ fn frame(spec: &Spec, t: &Tech) -> Result<Frame, String> {
     })
 }
 
+/// One way of placing the pins and routing (`WAYS`).
+#[derive(Clone, Copy, Debug)]
+struct Way {
+    /// the pin stripes clear of every device column's Via1 landing too (`column_landing`: a short
+    /// column fenced in by its neighbours is reached from Metal2 alone), not only of the Activ
+    landings: bool,
+    /// the wave measures its moves against the net's own geometry (`Router::own_aware`)
+    own_aware: bool,
+    /// each net's way out of its Metal1 terminals kept for it (`Router::reserve_access`)
+    access: Access,
+    /// a notch filled before the route is torn up (`Router::fill`)
+    fill: bool,
+}
+
+/// The ways tried in turn until one routes; the first is the plain one every default cell takes.
+const WAYS: [Way; 10] = [
+    Way { landings: false, own_aware: false, access: Access::None, fill: true },
+    Way { landings: true, own_aware: true, access: Access::None, fill: true },
+    Way { landings: true, own_aware: true, access: Access::Zone, fill: true },
+    Way { landings: true, own_aware: true, access: Access::Node, fill: true },
+    Way { landings: true, own_aware: true, access: Access::Zone, fill: false },
+    Way { landings: true, own_aware: true, access: Access::Node, fill: false },
+    Way { landings: true, own_aware: true, access: Access::None, fill: false },
+    Way { landings: false, own_aware: true, access: Access::Zone, fill: true },
+    Way { landings: false, own_aware: true, access: Access::None, fill: true },
+    Way { landings: false, own_aware: false, access: Access::None, fill: false },
+];
+
+/// Build a plan: each way of `WAYS` in turn until the router finds every path. A set no way
+/// routes is refused, naming the sizes of the instances on the net that found no path, with the
+/// nearest other sizes (`recipe::route_refusal`). The drawn cell passes the engine's own cut
+/// check (`check::cuts`).
 pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, String> {
+    let mut last = String::new();
+    for way in WAYS {
+        match build_once(spec, kit, plan, way) {
+            Err(e) if e.starts_with("route: ") => {
+                if std::env::var("PITAIL_DEBUG").is_ok() {
+                    eprintln!("way {way:?}: {e}");
+                }
+                last = e
+            }
+            Err(e) => return Err(e),
+            Ok(cell) => {
+                crate::check::cuts(kit, &cell)?;
+                return Ok(cell);
+            }
+        }
+    }
+    Err(crate::recipe::route_refusal(spec, plan, &last))
+}
+
+fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, way: Way) -> Result<Cell, String> {
     let t = Tech::new(spec, kit)?;
     let tp = &spec.template;
     let g5 = t.grid;
@@ -656,9 +728,11 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, Strin
     for net in &plan.pins {
         pin_off.push((net.clone(), pin_offset(spec, net)?));
     }
+    // (`Way::landings`: nor within a Metal2 space of the Via1 landing each device column keeps)
     let mut pin_shift = 0i64;
     if let (Some(act_l), Some(inner)) = (d.left_edge("Activ.drawing"), pin_off.iter().map(|(_, o)| o.abs()).min()) {
-        while -(inner + pin_shift) * x_pitch + pw / 2 >= act_l {
+        let land_l = if way.landings { column_landing(&d, act_l, x_pitch).map(|x| x - t.m2.width / 2 - t.m2.space) } else { None };
+        while -(inner + pin_shift) * x_pitch + pw / 2 >= act_l.min(land_l.map_or(act_l, |l| l + 1)) {
             pin_shift += 1;
         }
     }
@@ -801,6 +875,12 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, Strin
         let mut tries = 0;
         loop {
             router = Router::new(grid.clone(), &fixed);
+            router.own_aware = way.own_aware;
+            router.fill = way.fill;
+            if way.access != Access::None {
+                let nets: Vec<String> = order.iter().flat_map(|(a, b)| std::iter::once(a.clone()).chain(b.clone())).collect();
+                router.reserve_access(&nets, way.access).map_err(|e| format!("route: {}", e.0))?;
+            }
             let mut failed = None;
             for (k, (net, partner)) in order.iter().enumerate() {
                 let r = match partner {
@@ -808,6 +888,9 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, Strin
                     Some(b) => router.route(net, Sym::None).and_then(|_| router.mirror_to(net, b)),
                 };
                 if let Err(e) = r {
+                    if std::env::var("PITAIL_DEBUG").is_ok() {
+                        eprintln!("route failed: {}", e.0);
+                    }
                     failed = Some((k, e.0));
                     break;
                 }
@@ -826,6 +909,8 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, Strin
         }
         let fixed_nets: Vec<Shape> = fixed.iter().filter(|s| s.net.is_some()).cloned().collect();
         extra_shapes = router.fix_min_area(&fixed_nets).map_err(|e| format!("route: {}", e.0))?;
+        let routed: Vec<String> = router.routes.keys().cloned().collect();
+        router.check_own(&routed).map_err(|e| format!("route: {}", e.0))?;
         for (net, r) in &router.routes {
             routes_shapes.extend(route_shapes(&router.grid, r, net));
         }

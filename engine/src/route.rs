@@ -18,6 +18,13 @@
 //! Symmetry (ALIGN's way): a net with a partner is routed once and its partner gets the mirror
 //! image; a self-symmetric net is routed on the left half (x <= axis), reaching the axis when no
 //! terminal lies on it, and united with its mirror. The mirrored geometry is checked like any other.
+//!
+//! A route is then judged as a whole against its own net: two parts of its metal nearer than the
+//! spacing rule with the gap between them not filled by the net's own metal (a notch) are joined
+//! by a fill (the gap, at least a wire wide, clear of every other net), as a router patches a
+//! notch; two of its cuts on one via layer nearer than the via spacing (or overlapping, which
+//! the kit reads as one cut of the wrong size) cannot be filled. What stays is torn up: the
+//! offending wire or via is banned for the net and the net routed again.
 
 use crate::geom::{snap_up, Nm, Rect};
 use crate::shape::Shape;
@@ -29,6 +36,9 @@ pub struct RouteLayer {
     /// kit layer name of the metal, e.g. "Metal1.drawing"
     pub name: String,
     pub width: Nm,
+    /// the kit's least width of a shape on the layer (a neck where two shapes of a net meet
+    /// corner to corner must not be narrower)
+    pub min_width: Nm,
     /// extension of a wire past a node (half a via + end-cap enclosure)
     pub ext: Nm,
     pub space: Nm,
@@ -66,6 +76,42 @@ pub type Node = (usize, usize, usize); // (layer, i, j)
 /// Tear-up-and-reroute rounds per net: a count, not a time.
 pub const MAX_ATTEMPTS: usize = 24;
 
+/// Rounds of notch fills on one route (a fill may leave a notch of its own): a count.
+pub const FILL_ROUNDS: usize = 4;
+
+/// What the wave adds to a move whose metal comes nearer than the spacing to the net's own metal
+/// without touching it (a notch to fill or tear up): a path clear of its own net is taken when
+/// there is one.
+pub const NOTCH_COST: u32 = 100;
+
+/// How many of the last cuts on a path the wave keeps to measure the next cut against: a count.
+pub const PATH_CUTS: usize = 8;
+
+/// How many of its own net's nearest shapes a run below the minimum area may be joined to when it
+/// cannot grow alone: a count.
+pub const JOIN_TRIES: usize = 4;
+
+/// What a move pays for taking the Metal2 or Metal3 node over another net's Metal1 terminal.
+pub const ACCESS_COST: u32 = 60;
+
+/// The net's own geometry a wave measures its moves against: its terminals and the route so far
+/// (for a self-symmetric net with the route's mirror image), metal by layer and cuts by via layer.
+struct Own {
+    metal: Vec<Vec<Rect>>,
+    cuts: Vec<Vec<Rect>>,
+    mirror_axis: Option<Nm>,
+}
+
+/// How the wave keeps each net's way out of its Metal1 terminals (`Router::access`).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Access {
+    None,
+    /// the Metal2 and Metal3 nodes over the terminal's nodes
+    Node,
+    /// Metal2 a spacing clear of the Via1 landings on the terminal's nodes
+    Zone,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Sym {
     /// no symmetry constraint
@@ -82,6 +128,8 @@ pub struct NetRoute {
     pub vias: BTreeSet<Node>,
     /// nodes used (for bookkeeping)
     pub nodes: BTreeSet<Node>,
+    /// metal that joins two parts of the route across a notch: (layer, rectangle)
+    pub fills: BTreeSet<(usize, Rect)>,
 }
 
 impl NetRoute {
@@ -158,6 +206,8 @@ impl Grid {
 pub enum Elem {
     Edge(Node, Node),
     Via(Node),
+    /// a notch fill (layer, rectangle)
+    Fill(usize, Rect),
 }
 
 impl Elem {
@@ -174,6 +224,7 @@ impl Elem {
         match *self {
             Elem::Edge(a, b) => Elem::of(g.mirror(a), g.mirror(b)),
             Elem::Via(n) => Elem::Via(g.mirror(n)),
+            Elem::Fill(l, r) => Elem::Fill(l, r.mirror_x(g.x(g.axis_i))),
         }
     }
 }
@@ -189,6 +240,9 @@ pub fn route_elements(grid: &Grid, r: &NetRoute, net: &str) -> Vec<(Elem, Shape)
         out.push((e, Shape::new(&grid.vias[l].name, grid.cut_rect(l, i, j), Some(net))));
         out.push((e, Shape::new(&grid.layers[l].name, grid.pad_rect(l, i, j), Some(net))));
         out.push((e, Shape::new(&grid.layers[l + 1].name, grid.pad_rect(l + 1, i, j), Some(net))));
+    }
+    for &(l, rect) in &r.fills {
+        out.push((Elem::Fill(l, rect), Shape::new(&grid.layers[l].name, rect, Some(net))));
     }
     out
 }
@@ -221,6 +275,20 @@ pub struct Router {
     /// every shape on a routing or via layer, with its net (None blocks every net)
     pub obstacles: Vec<Shape>,
     pub routes: BTreeMap<String, NetRoute>,
+    /// the wave measures each move against the net's own geometry too (`own_cost`): no cut near
+    /// another of the net's cuts, a path clear of its own metal preferred
+    pub own_aware: bool,
+    /// the Metal2 landing of a Via1 on each node of a net's Metal1 terminal (its way out where its
+    /// neighbours fence it in on Metal1), kept for that net (`own_aware` only; `reserve_access`):
+    /// another net pays `ACCESS_COST` for a Metal2 or Metal3 node at one (`Access::Node`), or for
+    /// Metal2 nearer than the spacing to one (`Access::Zone`)
+    pub access: Vec<(String, usize, usize, Rect)>,
+    /// how `access` is kept (`reserve_access`)
+    pub access_kind: Access,
+    /// a notch is filled (`fill_notches`) before the route is torn up
+    pub fill: bool,
+    /// what `fix_min_area` added
+    pub extra: Vec<Shape>,
 }
 
 #[derive(Debug)]
@@ -235,7 +303,7 @@ impl Router {
             .chain(grid.vias.iter().map(|v| v.name.as_str()))
             .collect();
         let obstacles: Vec<Shape> = shapes.iter().filter(|s| names.contains(s.layer.as_str())).cloned().collect();
-        Router { grid, obstacles, routes: BTreeMap::new() }
+        Router { grid, obstacles, routes: BTreeMap::new(), own_aware: false, access: Vec::new(), access_kind: Access::None, fill: true, extra: Vec::new() }
     }
 
     fn spacing(&self, layer: &str, a: &Rect, b: &Rect) -> Nm {
@@ -361,8 +429,18 @@ impl Router {
     pub fn route(&mut self, net: &str, sym: Sym) -> Result<(), RouteError> {
         let mut banned: BTreeSet<Elem> = BTreeSet::new();
         for _attempt in 0..MAX_ATTEMPTS {
-            let route = self.route_once(net, sym, &banned)?;
-            let bad = self.notches(net, &route);
+            let mut route = self.route_once(net, sym, &banned)?;
+            let mut bad = self.notches(net, &route);
+            if !bad.is_empty() && self.fill {
+                let mut filled = route.clone();
+                if self.fill_notches(net, sym, &mut filled) {
+                    route = filled;
+                    bad.clear();
+                } else {
+                    // tear up what the fills could not mend (never a fill: it goes with the route)
+                    bad.retain(|e| !matches!(e, Elem::Fill(..)));
+                }
+            }
             if bad.is_empty() {
                 if let Sym::SelfSym = sym {
                     self.check_legal(net, &route)?;
@@ -405,7 +483,12 @@ impl Router {
                 .enumerate()
                 .flat_map(|(gi, s)| s.iter().map(move |n| (*n, gi)))
                 .collect();
-            let (path, hit) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
+            let own = self.own(net, sym, &route);
+            let found = self.wave(net, &tree, &targets, limit, banned, &own);
+            if found.is_none() && std::env::var("PITAIL_DEBUG").is_ok() {
+                self.explain(net, &groups, limit);
+            }
+            let (path, hit) = found.ok_or_else(|| {
                 RouteError(format!("net {net}: no legal path to {} more terminal group(s)", groups.len()))
             })?;
             route.add_path(&path);
@@ -419,7 +502,8 @@ impl Router {
                 .flat_map(|l| (0..self.grid.ys.len()).map(move |j| (l, j)))
                 .map(|(l, j)| ((l, self.grid.axis_i, j), 0))
                 .collect();
-            let (path, _) = self.wave(net, &tree, &targets, limit, banned).ok_or_else(|| {
+            let own = self.own(net, sym, &route);
+            let (path, _) = self.wave(net, &tree, &targets, limit, banned, &own).ok_or_else(|| {
                 RouteError(format!("net {net}: its left half cannot reach the mirror axis"))
             })?;
             route.add_path(&path);
@@ -434,12 +518,45 @@ impl Router {
     }
 
     /// Route elements whose metal comes nearer than the spacing to another part of the same net
-    /// without the gap between them being filled by the net's own metal.
+    /// without the gap between them being filled by the net's own metal, and route vias whose cut
+    /// comes nearer than the via spacing to another cut of the net (or overlaps it).
     pub fn notches(&self, net: &str, r: &NetRoute) -> Vec<Elem> {
+        let mut bad: BTreeSet<Elem> = self.notch_pairs(net, r).into_iter().map(|(e, _, _, _)| e).collect();
+        bad.extend(self.close_cuts(net, r));
+        bad.into_iter().collect()
+    }
+
+    /// Route vias whose cut lies nearer than the via layer's spacing to another cut of the same
+    /// net on that layer (fixed or routed), or overlaps it without being the same cut.
+    pub fn close_cuts(&self, net: &str, r: &NetRoute) -> Vec<Elem> {
         let g = &self.grid;
-        let mut bad = BTreeSet::new();
         let elems = route_elements(g, r, net);
-        for ly in &g.layers {
+        let mut bad = BTreeSet::new();
+        for v in &g.vias {
+            let sp = v.space as i128;
+            let own: Vec<Rect> = self
+                .obstacles
+                .iter()
+                .filter(|s| s.layer == v.name && s.net.as_deref() == Some(net))
+                .map(|s| s.rect)
+                .chain(elems.iter().filter(|(_, s)| s.layer == v.name).map(|(_, s)| s.rect))
+                .collect();
+            for (e, s) in elems.iter().filter(|(_, s)| s.layer == v.name) {
+                if own.iter().any(|o| *o != s.rect && s.rect.dist2(o) < sp * sp) {
+                    bad.insert(*e);
+                }
+            }
+        }
+        bad.into_iter().collect()
+    }
+
+    /// Notches of a route: (the route element, its layer, its metal, the own metal it comes too
+    /// near), the gap between them not filled by the net's own metal.
+    fn notch_pairs(&self, net: &str, r: &NetRoute) -> Vec<(Elem, usize, Rect, Rect)> {
+        let g = &self.grid;
+        let mut bad = Vec::new();
+        let elems = route_elements(g, r, net);
+        for (li, ly) in g.layers.iter().enumerate() {
             let own: Vec<Rect> = self
                 .obstacles
                 .iter()
@@ -465,11 +582,136 @@ impl Router {
                     if gap.area() > 0 && union_area(&clipped) >= gap.area() {
                         continue;
                     }
-                    bad.insert(*e);
+                    bad.push((*e, li, s.rect, *o));
                 }
             }
         }
-        bad.into_iter().collect()
+        bad
+    }
+
+    /// Join the notches of `r` by fills (`notch_fills`), each clear of every other net, and for a
+    /// self-symmetric net with its mirror image too; a fill may leave a notch of its own, filled in
+    /// the next round. true when no notch and no close cut is left (r then holds the fills).
+    pub fn fill_notches(&self, net: &str, sym: Sym, r: &mut NetRoute) -> bool {
+        let axis = self.grid.x(self.grid.axis_i);
+        for _ in 0..FILL_ROUNDS {
+            if !self.close_cuts(net, r).is_empty() {
+                if std::env::var("PITAIL_DEBUG").is_ok() {
+                    eprintln!("fill {net}: close cuts {:?}", self.close_cuts(net, r));
+                }
+                return false;
+            }
+            let pairs = self.notch_pairs(net, r);
+            if pairs.is_empty() {
+                return true;
+            }
+            let before = r.fills.len();
+            for (_, li, a, b) in pairs {
+                let name = &self.grid.layers[li].name;
+                let mut chosen = None;
+                for cand in self.notch_fills(li, &a, &b) {
+                    let mut all: Vec<Rect> = cand.clone();
+                    if sym == Sym::SelfSym {
+                        all.extend(cand.iter().map(|f| f.mirror_x(axis)));
+                    }
+                    let own: Vec<Rect> = self
+                        .obstacles
+                        .iter()
+                        .filter(|s| &s.layer == name && s.net.as_deref() == Some(net))
+                        .map(|s| s.rect)
+                        .chain(route_elements(&self.grid, r, net).into_iter().filter(|(_, s)| &s.layer == name).map(|(_, s)| s.rect))
+                        .chain(all.iter().copied())
+                        .collect();
+                    let minw = self.grid.layers[li].min_width;
+                    let necked = all.iter().any(|f| own.iter().any(|o| o != f && f.dist2(o) == 0 && pinch(f, o, minw, &own)));
+                    match all.iter().find_map(|f| self.blocker(name, f, net)) {
+                        None if !necked => {
+                            chosen = Some(all);
+                            break;
+                        }
+                        None => {
+                            if std::env::var("PITAIL_DEBUG").is_ok() {
+                                eprintln!("fill {net}: fill {cand:?} between {a:?} {b:?} meets its own net through a neck");
+                            }
+                        }
+                        Some(x) => {
+                            if std::env::var("PITAIL_DEBUG").is_ok() {
+                                eprintln!("fill {net}: fill {cand:?} between {a:?} {b:?} blocked by {x:?}");
+                            }
+                        }
+                    }
+                }
+                let Some(all) = chosen else { return false };
+                for f in all {
+                    r.fills.insert((li, f));
+                }
+            }
+            if r.fills.len() == before {
+                return false;
+            }
+        }
+        self.notches(net, r).is_empty()
+    }
+
+    /// The metal that may join a and b (same layer, same net) across the gap between them, the
+    /// candidates in turn: facing each other, the gap over the span where they face, at least a
+    /// wire of the layer wide and long (reaching into both, and within their joint span where
+    /// that is a wire wide: no thin flap); corner to corner, an L: one of them carried on to the other's far
+    /// side and a bridge as wide as the other (either way round, the smaller first). On the
+    /// manufacturing grid.
+    pub fn notch_fills(&self, li: usize, a: &Rect, b: &Rect) -> Vec<Vec<Rect>> {
+        let w = self.grid.layers[li].width;
+        let m = self.grid.mfg_grid;
+        let widen = |lo: Nm, hi: Nm| -> (Nm, Nm) {
+            if hi - lo >= w {
+                (lo, hi)
+            } else {
+                let c = lo + hi;
+                ((c - w).div_euclid(2), (c + w + 1).div_euclid(2))
+            }
+        };
+        let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+        let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+        let (gx0, gx1) = (a.x1.min(b.x1), a.x0.max(b.x0));
+        let (gy0, gy1) = (a.y1.min(b.y1), a.y0.max(b.y0));
+        // within the span of the two where that is a wire wide (no flap beside both)
+        let within = |(lo, hi): (Nm, Nm), span0: Nm, span1: Nm| -> (Nm, Nm) {
+            if span1 - span0 < w || (lo >= span0 && hi <= span1) {
+                (lo, hi)
+            } else if lo < span0 {
+                (span0, span0 + (hi - lo))
+            } else {
+                (span1 - (hi - lo), span1)
+            }
+        };
+        let cands: Vec<Vec<Rect>> = if ox0 <= ox1 && gy0 < gy1 {
+            let (x0, x1) = within(widen(ox0, ox1), a.x0.min(b.x0), a.x1.max(b.x1));
+            let (y0, y1) = widen(gy0, gy1);
+            vec![vec![Rect::new(x0, y0, x1, y1)]]
+        } else if oy0 <= oy1 && gx0 < gx1 {
+            let (y0, y1) = within(widen(oy0, oy1), a.y0.min(b.y0), a.y1.max(b.y1));
+            let (x0, x1) = widen(gx0, gx1);
+            vec![vec![Rect::new(x0, y0, x1, y1)]]
+        } else if gx0 < gx1 && gy0 < gy1 {
+            // p the one on the left, q the other: an L round the corner at q's x and p's y (p
+            // carried on to q's far side, then down or up to q with q's width), or at p's x and q's
+            // y; the smaller first
+            let (p, q) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
+            let (by0, by1) = if p.y1 <= q.y0 { (p.y1, q.y0) } else { (q.y1, p.y0) };
+            let at_q = vec![Rect::new(p.x1, p.y0, q.x1, p.y1), Rect::new(q.x0, by0, q.x1, by1)];
+            let at_p = vec![Rect::new(p.x0, by0, p.x1, by1), Rect::new(p.x0, q.y0, q.x0, q.y1)];
+            let area = |l: &Vec<Rect>| union_area(l);
+            let mut ls = vec![at_q, at_p];
+            ls.sort_by_key(area);
+            ls
+        } else {
+            vec![]
+        };
+        let snap = |v: Nm, up: bool| if up { snap_up(v, m) } else { v - v.rem_euclid(m) };
+        cands
+            .into_iter()
+            .map(|c| c.into_iter().map(|f| Rect::new(snap(f.x0, false), snap(f.y0, false), snap(f.x1, true), snap(f.y1, true))).collect())
+            .collect()
     }
 
     /// Give `partner` the mirror image of `net`'s route (and check it).
@@ -499,6 +741,10 @@ impl Router {
         for &n in &r.nodes {
             m.nodes.insert(g.mirror(n));
         }
+        let axis = g.x(g.axis_i);
+        for &(l, f) in &r.fills {
+            m.fills.insert((l, f.mirror_x(axis)));
+        }
         m
     }
 
@@ -522,6 +768,125 @@ impl Router {
         }
     }
 
+    /// Debug (PITAIL_DEBUG): each move out of the nodes of the groups a wave did not reach, and
+    /// the shape that blocks it.
+    fn explain(&self, net: &str, groups: &[BTreeSet<Node>], limit: Option<usize>) {
+        let g = &self.grid;
+        let at = |n: Node| (n.0, g.x(n.1), g.y(n.2));
+        for grp in groups {
+            eprintln!("unreached {net}: {:?}", grp.iter().map(|&n| at(n)).collect::<Vec<_>>());
+            for &n in grp {
+                for (m, _, is_via) in g.neighbours(n) {
+                    if limit.is_some_and(|li| m.1 > li) {
+                        continue;
+                    }
+                    let lo = n.0.min(m.0);
+                    let tests: Vec<(String, Rect)> = if is_via {
+                        vec![(g.vias[lo].name.clone(), g.cut_rect(lo, n.1, n.2)), (g.layers[lo].name.clone(), g.pad_rect(lo, n.1, n.2)),
+                             (g.layers[lo + 1].name.clone(), g.pad_rect(lo + 1, n.1, n.2))]
+                    } else {
+                        vec![(g.layers[n.0].name.clone(), g.edge_rect(n, m))]
+                    };
+                    let why = tests.iter().find_map(|(l, r)| self.blocker(l, r, net).map(|b| format!("{l} {r:?} by {b:?}")));
+                    eprintln!("  {:?} -> {:?}: {}", at(n), at(m), why.unwrap_or_else(|| "free".into()));
+                }
+            }
+        }
+    }
+
+    /// `ACCESS_COST` when the move's Metal2 comes nearer than the spacing to another net's kept
+    /// landing (`access`), else 0.
+    fn access_cost(&self, a: Node, b: Node, is_via: bool, net: &str) -> u32 {
+        let g = &self.grid;
+        match self.access_kind {
+            Access::None => return 0,
+            Access::Node => {
+                let at = |(l, i, j): Node| l > 0 && self.access.iter().any(|(n, ai, aj, _)| n != net && *ai == i && *aj == j);
+                return if at(b) { ACCESS_COST } else { 0 };
+            }
+            Access::Zone => {}
+        }
+        let m2 = if is_via {
+            if a.0.max(b.0) < 1 { return 0; }
+            g.pad_rect(1, a.1, a.2)
+        } else if a.0 == 1 {
+            g.edge_rect(a, b)
+        } else {
+            return 0;
+        };
+        let sp = g.layers[1].space as i128;
+        if self.access.iter().any(|(n, _, _, r)| n != net && m2.dist2(r) < sp * sp) { ACCESS_COST } else { 0 }
+    }
+
+    /// Note the Metal2 landings over the Metal1 terminal nodes of each of `nets` (`access`).
+    pub fn reserve_access(&mut self, nets: &[String], kind: Access) -> Result<(), RouteError> {
+        self.access_kind = kind;
+        for net in nets {
+            for grp in self.terminal_groups(net, None)? {
+                for (l, i, j) in grp {
+                    if l == 0 && self.grid.layers.len() > 1 {
+                        self.access.push((net.clone(), i, j, self.grid.pad_rect(1, i, j)));
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// The net's own geometry: its fixed shapes and the route so far (with its mirror image for a
+    /// self-symmetric net, whose left half is being routed).
+    fn own(&self, net: &str, sym: Sym, route: &NetRoute) -> Own {
+        let g = &self.grid;
+        let mut shapes: Vec<Shape> = self.obstacles.iter().filter(|s| s.net.as_deref() == Some(net)).cloned().collect();
+        shapes.extend(route_shapes(g, route, net));
+        let mirror_axis = if sym == Sym::SelfSym { Some(g.x(g.axis_i)) } else { None };
+        if sym == Sym::SelfSym {
+            shapes.extend(route_shapes(g, &self.mirrored(route), net));
+        }
+        let on = |name: &str| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == name).map(|s| s.rect).collect() };
+        Own {
+            metal: g.layers.iter().map(|l| on(&l.name)).collect(),
+            cuts: g.vias.iter().map(|v| on(&v.name)).collect(),
+            mirror_axis,
+        }
+    }
+
+    /// The extra cost of a legal move against the net's own geometry: None when its cut would lie
+    /// nearer than the via spacing to another of the net's cuts (or to its own mirror image), which
+    /// nothing mends; `NOTCH_COST` when its metal comes nearer than the spacing to the net's own
+    /// metal (or its mirror image) without touching it; else 0.
+    fn own_cost(&self, a: Node, b: Node, is_via: bool, own: &Own, path_cuts: &[(usize, Rect)]) -> Option<u32> {
+        let g = &self.grid;
+        let near = |r: &Rect, o: &Rect, sp: Nm| {
+            let d2 = r.dist2(o);
+            d2 > 0 && d2 < (sp as i128).pow(2)
+        };
+        let mut metal: Vec<(usize, Rect)> = Vec::new();
+        if is_via {
+            let lo = a.0.min(b.0);
+            let cut = g.cut_rect(lo, a.1, a.2);
+            let sp = g.vias[lo].space as i128;
+            let close = |o: &Rect| *o != cut && cut.dist2(o) < sp * sp;
+            if own.cuts[lo].iter().any(close)
+                || path_cuts.iter().any(|(l, c)| *l == lo && close(c))
+                || own.mirror_axis.is_some_and(|x| close(&cut.mirror_x(x)) || path_cuts.iter().any(|(l, c)| *l == lo && close(&c.mirror_x(x))))
+            {
+                return None;
+            }
+            metal.push((lo, g.pad_rect(lo, a.1, a.2)));
+            metal.push((lo + 1, g.pad_rect(lo + 1, a.1, a.2)));
+        } else {
+            metal.push((a.0, g.edge_rect(a, b)));
+        }
+        for (l, r) in metal {
+            let sp = self.grid.layers[l].space;
+            if own.metal[l].iter().any(|o| near(&r, o, sp)) || own.mirror_axis.is_some_and(|x| near(&r, &r.mirror_x(x), sp)) {
+                return Some(NOTCH_COST);
+            }
+        }
+        Some(0)
+    }
+
     /// Dijkstra from the tree to the nearest target; returns the node path and the target's group.
     fn wave(
         &self,
@@ -530,9 +895,12 @@ impl Router {
         targets: &BTreeMap<Node, usize>,
         limit: Option<usize>,
         banned: &BTreeSet<Elem>,
+        own: &Own,
     ) -> Option<(Vec<Node>, usize)> {
         let mut dist: BTreeMap<Node, u32> = BTreeMap::new();
         let mut prev: BTreeMap<Node, Node> = BTreeMap::new();
+        // the last cuts on the best path to each node (`own_aware`)
+        let mut path_cuts: BTreeMap<Node, Vec<(usize, Rect)>> = BTreeMap::new();
         let mut heap = BinaryHeap::new();
         for &n in tree {
             dist.insert(n, 0);
@@ -553,11 +921,32 @@ impl Router {
                 return Some((path, gi));
             }
             for (m, c, is_via) in self.grid.neighbours(n) {
-                let nd = d + c;
-                if nd >= dist.get(&m).copied().unwrap_or(u32::MAX) {
+                if d + c >= dist.get(&m).copied().unwrap_or(u32::MAX) {
                     continue;
                 }
                 if !self.move_ok(n, m, is_via, net, limit, banned) {
+                    continue;
+                }
+                let mut extra = 0;
+                if self.own_aware {
+                    let pc = path_cuts.get(&n).map(Vec::as_slice).unwrap_or(&[]);
+                    let Some(x) = self.own_cost(n, m, is_via, own, pc) else { continue };
+                    extra = x;
+                    extra += self.access_cost(n, m, is_via, net);
+                    let mut mc: Vec<(usize, Rect)> = pc.to_vec();
+                    if is_via {
+                        let lo = n.0.min(m.0);
+                        mc.push((lo, self.grid.cut_rect(lo, n.1, n.2)));
+                        if mc.len() > PATH_CUTS {
+                            mc.remove(0);
+                        }
+                    }
+                    if d + c + extra < dist.get(&m).copied().unwrap_or(u32::MAX) {
+                        path_cuts.insert(m, mc);
+                    }
+                }
+                let nd = d + c + extra;
+                if nd >= dist.get(&m).copied().unwrap_or(u32::MAX) {
                     continue;
                 }
                 dist.insert(m, nd);
@@ -568,8 +957,11 @@ impl Router {
         None
     }
 
-    /// Lengthen wire runs and lone via landings on layers with a minimum area until they meet it.
-    /// A run that touches a fixed shape of its own net is part of a larger polygon and is left be.
+    /// Lengthen wire runs and lone via landings on layers with a minimum area until they meet it,
+    /// each clear of every other net and making no notch with its own (`own_notch`); a run that
+    /// cannot grow alone is joined to one of the nearest shapes of its own net by one rectangle
+    /// over both. A run that touches a fixed shape of its own net is part of a larger polygon and
+    /// is left be.
     pub fn fix_min_area(&mut self, fixed: &[Shape]) -> Result<Vec<Shape>, RouteError> {
         let mut extra = Vec::new();
         let nets: Vec<String> = self.routes.keys().cloned().collect();
@@ -606,12 +998,34 @@ impl Router {
                         } else {
                             Rect::new(bbox.x0, bbox.y0 - lo, bbox.x1, bbox.y1 + hi)
                         };
-                        if self.clear(&ly.name, &r, &net) {
+                        if self.clear(&ly.name, &r, &net) && !self.own_notch(&ly.name, &r, &net) {
                             let s = Shape::new(&ly.name, r, Some(&net));
                             self.obstacles.push(s.clone());
+                            self.extra.push(s.clone());
                             extra.push(s);
                             done = true;
                             break;
+                        }
+                    }
+                    if !done {
+                        // else joined to the nearest metal of its own net by one rectangle over both
+                        let mut near: Vec<Rect> = self
+                            .obstacles
+                            .iter()
+                            .filter(|s| s.layer == ly.name && s.net.as_deref() == Some(net.as_str()) && !comp.iter().any(|r| r.touches(&s.rect)))
+                            .map(|s| s.rect)
+                            .collect();
+                        near.sort_by_key(|o| (bbox.dist2(o), *o));
+                        for o in near.into_iter().take(JOIN_TRIES) {
+                            let r = bbox.union(&o);
+                            if self.clear(&ly.name, &r, &net) && !self.own_notch(&ly.name, &r, &net) {
+                                let s = Shape::new(&ly.name, r, Some(&net));
+                                self.obstacles.push(s.clone());
+                                self.extra.push(s.clone());
+                                extra.push(s);
+                                done = true;
+                                break;
+                            }
                         }
                     }
                     if !done {
@@ -624,6 +1038,114 @@ impl Router {
         }
         Ok(extra)
     }
+}
+
+impl Router {
+    /// The finished routes of every net, with what `fix_min_area` added, judged against their own
+    /// net as the kit's deck would: no two parts of a net's metal nearer than the spacing with the
+    /// gap not filled by its own metal, and none meeting another corner to corner through a neck
+    /// (`pinch`); the devices' and the builder's own shapes are judged only where a route touches
+    /// or nears them.
+    pub fn check_own(&self, nets: &[String]) -> Result<(), RouteError> {
+        for net in nets {
+            let Some(r) = self.routes.get(net) else { continue };
+            let routed: BTreeSet<(String, Rect)> = route_shapes(&self.grid, r, net).into_iter().map(|s| (s.layer, s.rect)).collect();
+            for ly in &self.grid.layers {
+                let own: Vec<(Rect, bool)> = self
+                    .obstacles
+                    .iter()
+                    .filter(|s| s.layer == ly.name && s.net.as_deref() == Some(net.as_str()))
+                    .map(|s| (s.rect, routed.contains(&(s.layer.clone(), s.rect)) || self.extra.contains(s)))
+                    .collect();
+                let rects: Vec<Rect> = own.iter().map(|(r, _)| *r).collect();
+                for (i, (a, ra)) in own.iter().enumerate() {
+                    for (b, rb) in &own[i + 1..] {
+                        if !(ra | rb) || a == b {
+                            continue;
+                        }
+                        let d2 = a.dist2(b);
+                        let sp = self.spacing(&ly.name, a, b) as i128;
+                        let bad = if d2 == 0 {
+                            pinch(a, b, ly.min_width, &rects)
+                        } else if d2 < sp * sp {
+                            let gap = gap_rect(a, b);
+                            let clipped: Vec<Rect> = rects.iter().filter_map(|x| clip(x, &gap)).collect();
+                            !(gap.area() > 0 && union_area(&clipped) >= gap.area())
+                        } else {
+                            false
+                        };
+                        if bad {
+                            return Err(RouteError(format!(
+                                "net {net}: {} {a:?} and {b:?} meet through a neck or leave a notch", ly.name
+                            )));
+                        }
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Would `r` on `layer` come nearer than the spacing to a shape of its own net (fixed or
+    /// routed) without touching it, the gap between them not filled by the net's own metal, or
+    /// meet one corner to corner through a neck (`pinch`)?
+    pub fn own_notch(&self, layer: &str, r: &Rect, net: &str) -> bool {
+        let own: Vec<Rect> =
+            self.obstacles.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+        let minw = self.grid.layers.iter().find(|l| l.name == layer).map_or(0, |l| l.min_width);
+        own.iter().any(|o| {
+            let d2 = r.dist2(o);
+            let sp = self.spacing(layer, r, o) as i128;
+            if d2 == 0 {
+                return pinch(r, o, minw, &own);
+            }
+            if d2 >= sp * sp {
+                return false;
+            }
+            let gap = gap_rect(r, o);
+            let clipped: Vec<Rect> = own.iter().filter_map(|x| clip(x, &gap)).collect();
+            !(gap.area() > 0 && union_area(&clipped) >= gap.area())
+        })
+    }
+}
+
+/// Do a and b (one net, one layer) meet corner to corner (each holds a corner of the other, neither
+/// spans the other in x or y) through a neck narrower than `min_width`? The neck lies between the
+/// two points where their outlines cross; a point whose outer corner the net's other metal (`own`)
+/// covers is no corner of the merged shape, and leaves no neck.
+pub fn pinch(a: &Rect, b: &Rect, min_width: Nm, own: &[Rect]) -> bool {
+    let spans = |a0: Nm, a1: Nm, b0: Nm, b1: Nm| (a0 <= b0 && b1 <= a1) || (b0 <= a0 && a1 <= b1);
+    if spans(a.x0, a.x1, b.x0, b.x1) || spans(a.y0, a.y1, b.y0, b.y1) {
+        return false;
+    }
+    let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    if ox0 > ox1 || oy0 > oy1 {
+        return false;
+    }
+    let corner_of = |r: &Rect, x: Nm, y: Nm| (x == r.x0 || x == r.x1) && (y == r.y0 || y == r.y1);
+    let inside = |r: &Rect, q: &Rect| r.contains_rect(q);
+    let mut crossings = Vec::new();
+    for (x, y) in [(ox0, oy0), (ox0, oy1), (ox1, oy0), (ox1, oy1)] {
+        if corner_of(a, x, y) || corner_of(b, x, y) {
+            continue;
+        }
+        // the outer corner: the unit square beside the point that neither a nor b covers
+        let outer = [(x - 1, y - 1), (x, y - 1), (x - 1, y), (x, y)]
+            .into_iter()
+            .map(|(qx, qy)| Rect::new(qx, qy, qx + 1, qy + 1))
+            .find(|q| !inside(a, q) && !inside(b, q));
+        if let Some(q) = outer {
+            if !own.iter().any(|o| inside(o, &q)) {
+                crossings.push((x, y));
+            }
+        }
+    }
+    if crossings.len() != 2 {
+        return false;
+    }
+    let (dx, dy) = ((crossings[0].0 - crossings[1].0) as i128, (crossings[0].1 - crossings[1].1) as i128);
+    dx * dx + dy * dy < (min_width as i128).pow(2)
 }
 
 /// Touching components of a set of rectangles.
@@ -675,7 +1197,7 @@ mod tests {
 
     fn grid() -> Grid {
         let l = |name: &str, h: bool, v: bool| RouteLayer {
-            name: name.into(), width: 200, ext: 145, space: 210, wide_width: 390, wide_space: 240,
+            name: name.into(), width: 200, min_width: 200, ext: 145, space: 210, wide_width: 390, wide_space: 240,
             min_area: 144_000, horizontal: h, vertical: v, cost_h: 10, cost_v: 10,
         };
         Grid {
@@ -712,6 +1234,20 @@ mod tests {
         for s in route_shapes(&r.grid, ra, "a") {
             assert!(r.clear(&s.layer, &s.rect, "a"));
         }
+    }
+
+    #[test]
+    fn a_corner_to_corner_neck_is_a_pinch_unless_covered() {
+        // two grown Metal2 landings of one net meeting corner to corner: a neck of 0.103 um
+        let (a, b) = (Rect::new(11260, 1320, 11460, 2040), Rect::new(11420, 1945, 11620, 2665));
+        assert!(pinch(&a, &b, 200, &[a, b]));
+        // the same overlap wide enough, or one spanning the other, or the outer corner covered
+        assert!(!pinch(&a, &Rect::new(11280, 1900, 11480, 2665), 200, &[]));
+        assert!(!pinch(&Rect::new(0, 0, 1000, 200), &Rect::new(400, 100, 600, 900), 200, &[]));
+        let (c, w) = (Rect::new(8110, 4180, 8270, 6180), Rect::new(8055, 6155, 8265, 6865));
+        assert!(pinch(&c, &w, 160, &[c, w]));
+        let under = Rect::new(8055, 5735, 8265, 6445);
+        assert!(!pinch(&c, &w, 160, &[c, w, under]));
     }
 
     #[test]
