@@ -526,6 +526,16 @@ impl Router {
         bad.into_iter().collect()
     }
 
+    /// The net's own shapes on one layer: its fixed shapes and the route's elements there.
+    fn own_rects(&self, net: &str, layer: &str, elems: &[(Elem, Shape)]) -> Vec<Rect> {
+        self.obstacles
+            .iter()
+            .filter(|s| s.layer == layer && s.net.as_deref() == Some(net))
+            .map(|s| s.rect)
+            .chain(elems.iter().filter(|(_, s)| s.layer == layer).map(|(_, s)| s.rect))
+            .collect()
+    }
+
     /// Route vias whose cut lies nearer than the via layer's spacing to another cut of the same
     /// net on that layer (fixed or routed), or overlaps it without being the same cut.
     pub fn close_cuts(&self, net: &str, r: &NetRoute) -> Vec<Elem> {
@@ -534,13 +544,7 @@ impl Router {
         let mut bad = BTreeSet::new();
         for v in &g.vias {
             let sp = v.space as i128;
-            let own: Vec<Rect> = self
-                .obstacles
-                .iter()
-                .filter(|s| s.layer == v.name && s.net.as_deref() == Some(net))
-                .map(|s| s.rect)
-                .chain(elems.iter().filter(|(_, s)| s.layer == v.name).map(|(_, s)| s.rect))
-                .collect();
+            let own = self.own_rects(net, &v.name, &elems);
             for (e, s) in elems.iter().filter(|(_, s)| s.layer == v.name) {
                 if own.iter().any(|o| *o != s.rect && s.rect.dist2(o) < sp * sp) {
                     bad.insert(*e);
@@ -557,13 +561,7 @@ impl Router {
         let mut bad = Vec::new();
         let elems = route_elements(g, r, net);
         for (li, ly) in g.layers.iter().enumerate() {
-            let own: Vec<Rect> = self
-                .obstacles
-                .iter()
-                .filter(|s| s.layer == ly.name && s.net.as_deref() == Some(net))
-                .map(|s| s.rect)
-                .chain(elems.iter().filter(|(_, s)| s.layer == ly.name).map(|(_, s)| s.rect))
-                .collect();
+            let own = self.own_rects(net, &ly.name, &elems);
             for (e, s) in elems.iter().filter(|(_, s)| s.layer == ly.name) {
                 for o in &own {
                     let d2 = s.rect.dist2(o);
