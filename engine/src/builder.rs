@@ -653,12 +653,7 @@ pub fn build(spec: &Spec, kit: &KitAbstracts, plan: &Plan) -> Result<Cell, Strin
     let mut last = String::new();
     for way in WAYS {
         match build_once(spec, kit, plan, way) {
-            Err(e) if e.starts_with("route: ") => {
-                if std::env::var("PITAIL_DEBUG").is_ok() {
-                    eprintln!("way {way:?}: {e}");
-                }
-                last = e
-            }
+            Err(e) if e.starts_with("route: ") => last = e,
             Err(e) => return Err(e),
             Ok(cell) => {
                 crate::check::cuts(kit, &cell)?;
@@ -888,9 +883,6 @@ fn build_once(spec: &Spec, kit: &KitAbstracts, plan: &Plan, way: Way) -> Result<
                     Some(b) => router.route(net, Sym::None).and_then(|_| router.mirror_to(net, b)),
                 };
                 if let Err(e) = r {
-                    if std::env::var("PITAIL_DEBUG").is_ok() {
-                        eprintln!("route failed: {}", e.0);
-                    }
                     failed = Some((k, e.0));
                     break;
                 }

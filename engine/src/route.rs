@@ -445,15 +445,9 @@ impl Router {
                 if let Sym::SelfSym = sym {
                     self.check_legal(net, &route)?;
                 }
-                if std::env::var("PITAIL_DEBUG").is_ok() {
-                    eprintln!("route {net}: edges {:?} vias {:?}", route.edges, route.vias);
-                }
                 self.commit_shapes(net, &route);
                 self.routes.insert(net.to_string(), route);
                 return Ok(());
-            }
-            if std::env::var("PITAIL_DEBUG").is_ok() {
-                eprintln!("route {net}: tearing up {:?}", bad);
             }
             let before = banned.len();
             for e in bad {
@@ -485,9 +479,6 @@ impl Router {
                 .collect();
             let own = self.own(net, sym, &route);
             let found = self.wave(net, &tree, &targets, limit, banned, &own);
-            if found.is_none() && std::env::var("PITAIL_DEBUG").is_ok() {
-                self.explain(net, &groups, limit);
-            }
             let (path, hit) = found.ok_or_else(|| {
                 RouteError(format!("net {net}: no legal path to {} more terminal group(s)", groups.len()))
             })?;
@@ -594,9 +585,6 @@ impl Router {
         let axis = self.grid.x(self.grid.axis_i);
         for _ in 0..FILL_ROUNDS {
             if !self.close_cuts(net, r).is_empty() {
-                if std::env::var("PITAIL_DEBUG").is_ok() {
-                    eprintln!("fill {net}: close cuts {:?}", self.close_cuts(net, r));
-                }
                 return false;
             }
             let pairs = self.notch_pairs(net, r);
@@ -612,31 +600,13 @@ impl Router {
                     if sym == Sym::SelfSym {
                         all.extend(cand.iter().map(|f| f.mirror_x(axis)));
                     }
-                    let own: Vec<Rect> = self
-                        .obstacles
-                        .iter()
-                        .filter(|s| &s.layer == name && s.net.as_deref() == Some(net))
-                        .map(|s| s.rect)
-                        .chain(route_elements(&self.grid, r, net).into_iter().filter(|(_, s)| &s.layer == name).map(|(_, s)| s.rect))
-                        .chain(all.iter().copied())
-                        .collect();
+                    let mut own = self.own_rects(net, name, &route_elements(&self.grid, r, net));
+                    own.extend(all.iter().copied());
                     let minw = self.grid.layers[li].min_width;
                     let necked = all.iter().any(|f| own.iter().any(|o| o != f && f.dist2(o) == 0 && pinch(f, o, minw, &own)));
-                    match all.iter().find_map(|f| self.blocker(name, f, net)) {
-                        None if !necked => {
-                            chosen = Some(all);
-                            break;
-                        }
-                        None => {
-                            if std::env::var("PITAIL_DEBUG").is_ok() {
-                                eprintln!("fill {net}: fill {cand:?} between {a:?} {b:?} meets its own net through a neck");
-                            }
-                        }
-                        Some(x) => {
-                            if std::env::var("PITAIL_DEBUG").is_ok() {
-                                eprintln!("fill {net}: fill {cand:?} between {a:?} {b:?} blocked by {x:?}");
-                            }
-                        }
+                    if all.iter().find_map(|f| self.blocker(name, f, net)).is_none() && !necked {
+                        chosen = Some(all);
+                        break;
                     }
                 }
                 let Some(all) = chosen else { return false };
@@ -762,32 +732,6 @@ impl Router {
         for s in route_shapes(&self.grid, r, net) {
             if have.insert(s.clone()) {
                 self.obstacles.push(s);
-            }
-        }
-    }
-
-    /// Debug (PITAIL_DEBUG): each move out of the nodes of the groups a wave did not reach, and
-    /// the shape that blocks it.
-    fn explain(&self, net: &str, groups: &[BTreeSet<Node>], limit: Option<usize>) {
-        let g = &self.grid;
-        let at = |n: Node| (n.0, g.x(n.1), g.y(n.2));
-        for grp in groups {
-            eprintln!("unreached {net}: {:?}", grp.iter().map(|&n| at(n)).collect::<Vec<_>>());
-            for &n in grp {
-                for (m, _, is_via) in g.neighbours(n) {
-                    if limit.is_some_and(|li| m.1 > li) {
-                        continue;
-                    }
-                    let lo = n.0.min(m.0);
-                    let tests: Vec<(String, Rect)> = if is_via {
-                        vec![(g.vias[lo].name.clone(), g.cut_rect(lo, n.1, n.2)), (g.layers[lo].name.clone(), g.pad_rect(lo, n.1, n.2)),
-                             (g.layers[lo + 1].name.clone(), g.pad_rect(lo + 1, n.1, n.2))]
-                    } else {
-                        vec![(g.layers[n.0].name.clone(), g.edge_rect(n, m))]
-                    };
-                    let why = tests.iter().find_map(|(l, r)| self.blocker(l, r, net).map(|b| format!("{l} {r:?} by {b:?}")));
-                    eprintln!("  {:?} -> {:?}: {}", at(n), at(m), why.unwrap_or_else(|| "free".into()));
-                }
             }
         }
     }
