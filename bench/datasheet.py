@@ -14,8 +14,8 @@ row of copies of the cell (bench/run_bench.py): swing_v, tail_ua and power_uw at
 the static swing has settled; delay_ps and fo4_delay_ps are the worse of the rising and falling
 delays of the row's delay_stage copy at fan-out one and four (what the stated delay_ps_max and
 fo4_delay_ps_max are compared with); max_rate_gbps the bisected highest rate at which a row of
-spec bench.rate_stages copies carries every bit with every copy's eye at spec
-bench.eye_min_fraction or more and the eye's loss a copy over the row's last spec
+spec bench.rate_stages copies carries every bit of the PRBS period (the lead-in before it is its
+history, not judged) with every copy's eye over those bits at spec bench.eye_min_fraction or more and the eye's loss a copy over the row's last spec
 bench.eye_tail_stages copies at spec bench.eye_loss_max or less; eye_at_max the smallest eye of
 that row and eye_loss that loss (a fraction of the static swing a copy). power_uw is a copy's
 static power (corner VDD x the larger

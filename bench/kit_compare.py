@@ -363,7 +363,9 @@ def prbs_of(dut, raw, bits, rate, latency):
     g, (ip, inn, op, on) = dut.grid(raw)
     vd = op - on
     swing = abs(vd[0])          # static swing at t = 0 (operating point, first bit)
-    e = measure.eye(g, vd, bits, ui, 0.0, latency, swing, s["tstep_ps"])["best"]
+    # judged over the period after the lead-in, as the benches' rows are
+    e = measure.eye(g, vd, bits, ui, 0.0, latency, swing, s["tstep_ps"],
+                    first=prbs.lead_bits())["best"]
     # supply energy over one PRBS period in the middle of the run
     period = int(s["prbs_bits"])
     t0 = 0.5 * (len(bits) - period) * ui

@@ -122,17 +122,23 @@ def xcorr_delay(t, vin, vout, dt, max_lag_ps):
     return (k + off) * dt
 
 
-def eye(t, vdiff, bits, ui_ps, t0_ps, latency_ps, swing, phase_step_ps):
+def eye(t, vdiff, bits, ui_ps, t0_ps, latency_ps, swing, phase_step_ps, first=0):
     """Sample vdiff at bit centres t0 + (k + 1/2) ui + latency + phase, for phases from -ui/2 to
-    +ui/2 in steps of phase_step_ps. At each phase: decoded bits (vdiff > 0 is a 1) and the
-    opening min_k (2 b_k - 1) vdiff(t_k) / swing (negative when a bit is wrong).
+    +ui/2 in steps of phase_step_ps. Bit k holds from t0 + k ui; only bits k >= first are judged
+    (those before are the stream's lead-in, history for the judged ones). At each phase: the
+    judged bits decoded (vdiff > 0 is a 1) and the opening min_k (2 b_k - 1) vdiff(t_k) / swing
+    over them (negative when a bit is wrong).
 
-    Returns dict: centre {eye, bits_ok, bits}, best {eye, bits_ok, bits, phase_ps}."""
+    Returns dict: centre {eye, bits_ok, bits}, best {eye, bits_ok, bits, phase_ps}; bits are the
+    judged bits, decoded."""
     t = np.asarray(t, float)
     v = np.asarray(vdiff, float)
     b = np.asarray(bits, int)
+    if not 0 <= int(first) < len(b):
+        raise ValueError(f"eye: first judged bit {first} of {len(b)} bits")
+    k = np.arange(int(first), len(b))
+    b = b[k]
     sgn = 2 * b - 1
-    k = np.arange(len(b))
     nstep = int(np.floor((ui_ps / 2) / phase_step_ps))
     phases = np.arange(-nstep, nstep + 1) * phase_step_ps
 

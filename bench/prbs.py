@@ -7,6 +7,9 @@ Stable API -- other parts import these; keep names, arguments and results as the
                                                  bench.prbs_periods bits from spec bench.seed,
                                                  after their own last bench.prbs_lead_bits bits
                                                  (one period's every pattern with its history)
+    lead_bits()                   -> int         how many bits of spec_bits() are that lead-in
+                                                 (spec bench.prbs_lead_bits): history for the
+                                                 period, never judged by an eye
     full_ramp_ps(transition_ps)   -> float       0-100 % length of a linear edge whose 20-80 %
                                                  time is transition_ps
     pwl_points(bits, ui_ps, v_hi, v_lo, transition_ps, t0_ps=0.0)
@@ -50,11 +53,18 @@ def prbs7(nbits, seed):
 def spec_bits():
     b = spec.load()["bench"]
     seq = prbs7(b["prbs_bits"] * b["prbs_periods"], b["seed"])
-    lead = int(b.get("prbs_lead_bits", 0))
-    if not 0 <= lead <= len(seq):
-        raise ValueError(f"spec bench.prbs_lead_bits {lead}: 0 .. {len(seq)}")
+    lead = lead_bits()
     # the sequence is periodic: its last `lead` bits run straight into its first
     return seq[len(seq) - lead:] + seq
+
+
+def lead_bits():
+    b = spec.load()["bench"]
+    n = int(b["prbs_bits"]) * int(b["prbs_periods"])
+    lead = b["prbs_lead_bits"]
+    if isinstance(lead, bool) or not isinstance(lead, int) or not 0 <= lead <= n:
+        raise ValueError(f"spec bench.prbs_lead_bits {lead!r}: a whole number 0 .. {n}")
+    return lead
 
 
 def full_ramp_ps(transition_ps):

@@ -50,13 +50,14 @@ Benches (each in its own folder under DIR):
            centres after its latency (copies of the delay/ row: theirs; further copies: the one
            before's plus the lag that maximises the cross-correlation of the two copies' outputs),
            at phases from -UI/2 to +UI/2 in steps of spec bench.tstep_ps; its eye is the best
-           phase's min_k |v_diff| / swing_v with every bit equal to what the copy must carry
-           (stage_eyes). The rate's eye is the smallest over the row (eye); eye_loss is what the
+           phase's min_k |v_diff| / swing_v over the bits of the PRBS period (the spec
+           bench.prbs_lead_bits before it are its history, not judged), with every one of those
+           bits equal to what the copy must carry (stage_eyes). The rate's eye is the smallest over the row (eye); eye_loss is what the
            eye loses a copy over the row's last spec bench.eye_tail_stages copies (their first
            one's eye minus the last's, over eye_tail_stages). One stage: the first copy's output
            (x_p1/x_n1) is decoded at bit centres + stage_latency_ps, raw (1 when outp > outn),
-           into DIR/bits_<rate>.txt (one bit a line) and compared with the source bits at the
-           stated polarity. A rate passes when the one-stage bits are right, every copy's bits
+           into DIR/bits_<rate>.txt (one bit a line, the lead-in too) and compared with the
+           source bits at the stated polarity, every bit of the stream. A rate passes when the one-stage bits are right, every copy's bits
            are right, the eye is >= spec bench.eye_min_fraction and eye_loss <= spec
            bench.eye_loss_max (the loss has all but stopped).
            The rates: spec bench.rate_lo_gbps first (the function check), then the bisection
@@ -418,6 +419,7 @@ class Bench:
     def prbs_one(self, rate):
         ui = 1000.0 / rate
         bits = prbs.spec_bits()
+        lead = prbs.lead_bits()
         d = self.out / f"prbs_{rate_tag(rate)}"
         d.mkdir(exist_ok=True)
         n = self.rate_stages
@@ -442,8 +444,9 @@ class Bench:
                                                          self.pol * (w[f"p{k}"] - w[f"n{k}"]),
                                                          step, 3.0 * d_last))
             want = chain.stage_bits(bits, self.pol, k)
+            # judged over the period after the lead-in (the lead-in is its history)
             e = measure.eye(w["t"], w[f"p{k}"] - w[f"n{k}"], want, ui, 0.0, lat[k - 1],
-                            self.swing, step)
+                            self.swing, step, first=lead)
             stage_eyes.append({"stage": k, "eye": e["best"]["eye"], "bits_ok": e["best"]["bits_ok"],
                                "phase_ps": e["best"]["phase_ps"], "eye_centre": e["centre"]["eye"],
                                "latency_ps": lat[k - 1]})

@@ -118,8 +118,11 @@ def bench():
         "edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;",
         f"- max rate: PRBS7 from the spec's seed ({b['prbs_periods'] * b['prbs_bits']} bits after "
         f"their own last {b['prbs_lead_bits']}) through a row of {b['rate_stages']} copies (two more "
-        "load the last), every bit of every copy decoded; a copy's eye is its smallest opening over "
-        "the bits at its best sampling phase, as a fraction of the static swing. Along a row the eye "
+        f"load the last). Every copy's eye and bits are judged over the {b['prbs_periods'] * b['prbs_bits']} "
+        f"bits; the {b['prbs_lead_bits']} before them are their history and are not judged (the "
+        "function check decodes the first copy's bits at the lowest rate, those too). A copy's eye "
+        "is its smallest opening over those bits at its best sampling phase, as a fraction of the "
+        "static swing, with every one of them decoded right. Along a row the eye "
         "closes copy by copy (each copy adds its pattern-dependent jitter to what it receives): at "
         "low rates the loss dies out within the first copies, at higher ones it goes on, faster and "
         "faster further down the row. A rate "

@@ -90,6 +90,14 @@ longer row closes further, slowly: `tests/test_row_length.py` runs the unit cell
 stated rate through a row of 48, which must carry every bit with its eye at the spec's fraction
 or more, and prints what the eye lost a copy past the 24th.
 
+Each PRBS run starts from the row's DC operating point, so its first bits do not have the
+history that the period after them is given: the 16 lead-in bits are that history and no eye
+or copy's bit is judged on them (the function check, one copy at 5 Gb/s, decodes them too).
+`tests/test_eye_independent.py` checks the eye figures apart from the benches' code: it reads
+every copy's eye again from each bench's own waveforms (its own PRBS, reader and sampling), and
+it simulates each cell at typ, and x1 at slow, at the stated rate in a deck of its own written
+from the conditions below (SIM_RESULTS).
+
 <!-- bench: generated from spec/pitail.toml by signoff/readme_template.py -->
 - swing, tail current and power: DC, at the copy of a row of 10 (fed rail to rail) from which the static swing changes by less than 0.2 % a copy; power: VDD x that copy's supply current, static;
 - delay (the worse edge) and fo4 (the same copy into four copies of itself): the third copy of a row of 5, from its input's differential crossing to its output's; the source swings between the settled levels with 20 ps 20-80 % linear edges, one bit each at 5 Gb/s (`delay_source_edge` in each `results.json`: the same with the source's edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;
