@@ -5,6 +5,15 @@ names resolved through *NAME_MAP and values in farads and ohms.
                                   [(node, node or None, F)], ress [(node, node, ohm)], total_f
     scale_net_caps(text, net, k)  the SPEF text with every capacitance of one net (its ground
                                   and coupling entries and its *D_NET total) times k
+    scale_net_res(text, net, k)   the SPEF text with every resistance of one net times k
+    driver(net)                   the node that drives a net: its one output instance pin or
+                                  input port
+    elmore(net, pin_f)            {load node: (Elmore delay s, resistance ohm)} from the driver to
+                                  each other pin of the net: the first moment of the net's RC
+                                  network (every capacitance to ground, coupling ones too, as
+                                  OpenSTA takes them without a crosstalk analysis; pin_f adds the
+                                  pins' own capacitance at their nodes), and the resistance
+                                  between the driver and that pin
 
 Node names are as the SPEF writes them after the map: `inst:pin` for an instance pin, the port
 name for a port, `net:k` for an inner node. A coupling capacitance is listed in both nets' *CAP
@@ -13,6 +22,8 @@ net came first): in each Net's caps it is (this net's node, the other net's node
 """
 import pathlib
 import re
+
+import numpy as np
 
 UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6,
          "OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}
@@ -100,6 +111,29 @@ def read(path_or_text, names=None):
     return out
 
 
+def scale_net_res(text, net, k):
+    """The SPEF text with net's resistances (its *RES section) multiplied by k; other nets' stay."""
+    nm = name_map(text)
+    key = {v: kk for kk, v in nm.items()}.get(net, net)
+    out, inside, sec, hit = [], False, None, False
+    for ln in text.splitlines(keepends=True):
+        t = ln.split()
+        if t and t[0] == "*D_NET":
+            inside = t[1] == key
+            hit = hit or inside
+        elif t and t[0] in ("*CONN", "*CAP", "*RES"):
+            sec = t[0]
+        elif t and t[0] == "*END":
+            inside = False
+        elif inside and sec == "*RES" and len(t) == 4:
+            t[-1] = f"{float(t[-1]) * k:.6g}"
+            ln = " ".join(t) + "\n"
+        out.append(ln)
+    if not hit:
+        raise ValueError(f"SPEF: no *D_NET {net}")
+    return "".join(out)
+
+
 def scale_net_caps(text, net, k):
     """The SPEF text with net's capacitances (ground and coupling entries of its *CAP section
     and its *D_NET total) multiplied by k; other nets' entries stay."""
@@ -125,3 +159,71 @@ def scale_net_caps(text, net, k):
     if not hit:
         raise ValueError(f"SPEF: no *D_NET {net}")
     return "".join(out)
+
+
+def driver(n):
+    """The node that drives net n: its one output instance pin (*I ... O) or input port (*P ... I);
+    ValueError naming the net when it has none or more than one."""
+    drv = [node for kind, node, d in n.conn if (kind, d) in (("I", "O"), ("P", "I"))]
+    if len(drv) != 1:
+        raise ValueError(f"SPEF: *D_NET {n.name}: {len(drv)} drivers in its *CONN ({' '.join(drv) or 'none'})")
+    return drv[0]
+
+
+def elmore(n, pin_f=None):
+    """{load node: (Elmore delay in s, resistance in ohm)} of net n from its driver to each of its
+    other *CONN pins. The Elmore delay is the first moment of the net's RC network driven at the
+    driver: with the driver's node held, G x = c (G the conductances among the other nodes, c each
+    node's capacitance to ground: its ground entries, its coupling entries grounded, and pin_f's
+    {node: F} of the pins themselves), x at a pin; for a tree it is the sum over the resistors on
+    the path of R times the capacitance beyond it. The resistance is the one between the driver
+    and the pin with the other pins open (the path's sum on a tree). ValueError naming the net
+    and the pins when a pin is not joined to the driver by the net's resistors (a net cut, a
+    resistor missing), or when the net has a resistor of no positive value."""
+    pin_f = pin_f or {}
+    src = driver(n)
+    loads = [node for _, node, _ in n.conn if node != src]
+    nodes = {src, *loads}
+    for a, b, ohm in n.ress:
+        if not (ohm > 0 and np.isfinite(ohm)):
+            raise ValueError(f"SPEF: *D_NET {n.name}: resistor {a} - {b} of {ohm} ohm")
+        nodes.update((a, b))
+    for a, _, _ in n.caps:
+        nodes.add(a)
+    adj = {k: set() for k in nodes}
+    for a, b, _ in n.ress:
+        adj[a].add(b)
+        adj[b].add(a)
+    seen, todo = {src}, [src]
+    while todo:
+        for m in adj[todo.pop()] - seen:
+            seen.add(m)
+            todo.append(m)
+    cut = [p for p in loads if p not in seen]
+    if cut:
+        raise ValueError(f"SPEF: *D_NET {n.name}: {' '.join(cut)} not joined to its driver {src} by the net's "
+                         f"resistors (the net is cut)")
+    inner = sorted(seen - {src})        # nodes not reached carry no current from the driver: left out
+    idx = {k: i for i, k in enumerate(inner)}
+    g = np.zeros((len(inner), len(inner)))
+    c = np.zeros(len(inner))
+    for a, b, ohm in n.ress:
+        for u, v in ((a, b), (b, a)):
+            if u in idx:
+                g[idx[u], idx[u]] += 1.0 / ohm
+                if v in idx:
+                    g[idx[u], idx[v]] -= 1.0 / ohm
+    for a, _, f in n.caps:
+        if a in idx:
+            c[idx[a]] += f
+    for node, f in pin_f.items():
+        if node in idx:
+            c[idx[node]] += f
+    out = {}
+    if inner:
+        x = np.linalg.solve(g, c)
+        for p in loads:
+            e = np.zeros(len(inner))
+            e[idx[p]] = 1.0
+            out[p] = (float(x[idx[p]]), float(np.linalg.solve(g, e)[idx[p]]))
+    return out
