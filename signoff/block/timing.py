@@ -26,6 +26,17 @@ spice   the same routed path in ngspice (one deck, one thread): each CML instanc
         reference reads nothing of the Liberty but the driving cell's levels (its source's
         swing). Without --reference the simulation runs (RES/6_final.spef) and is written to
         DIR/reference.json; with it, that file is the reference (tests reuse make's run).
+routes  every net of the chain, from the SPEF OpenSTA reads: the Elmore delay from its driver
+        (a stage's output, or the input port the SDC's driving cell drives) to each load pin (the
+        next stage's input, with its Liberty capacitance, or an output port with the SDC's load),
+        every capacitance to ground; DIR/routes.tsv. OpenSTA's default calculator carries the
+        driver's transition to a load pin nearly unchanged, while a CML input behind a route's
+        resistance slows its own edge (it draws its charge mid-swing): past
+        limits.block_timing_elmore_ps on a route into a CML input the load pin's transition is not
+        shown to agree, and the gate fails naming the net, its Elmore delay and the limit, whatever
+        the figures say. A route into an output port (the SDC's capacitance, a linear load) is
+        compared, not bounded. A net whose pin the SPEF's resistors do not join to its driver
+        fails, named.
 compare per stage, output pin and edge: the delay to the pin the output's net loads (the next
         stage's input or the output port) from the stage's inputs, in OpenSTA from the later of
         its two input edges (the latest arc wins), in ngspice from their mean (the differential
@@ -180,6 +191,41 @@ def loads_of(order, topo):
                     raise ValueError(f"{inst}/{pin} (net {net}) drives {len(port)} ports")
                 out[(inst, pin)] = port[0]
     return out
+
+
+# ------------------------------------------------------------------------------------ routes
+def routes(order, topo, nets, caps_ff):
+    """[(net, driver, load, elmore_ps, r_ohm, pin_ff, cml)] of every net of the chain (the input
+    ports' nets, driven by the SDC's driving cell; the nets between the stages; the output ports'
+    nets), one row per load pin: the Elmore delay of the SPEF's network from the net's driver to
+    that pin, with the pin's own capacitance at its node (a stage's input from its master's
+    Liberty, caps_ff {master: {pin: fF}}; an output port the SDC's set_load), the resistance
+    between them, and whether the load is a CML input (cml) or an output port. ValueError naming
+    the net when its driver or a pin is missing or cut off."""
+    cap = {}
+    for inst, master, pins in order:
+        for pin in INS:
+            cap[f"{inst}:{pin}"] = caps_ff[master][pin]
+    for port, ff in topo.get("load_ff", {}).items():
+        cap[port] = ff
+    rows = []
+    for net in sorted({n for _, _, pins in order for p, n in pins.items() if p in (*INS, *OUTS)}):
+        n = nets[net]
+        figs = spefmod.elmore(n, {k: v * 1e-15 for k, v in cap.items()})
+        drv = spefmod.driver(n)
+        for load, (e, r) in sorted(figs.items()):
+            if load not in cap:
+                raise ValueError(f"net {net}: {load} is neither a stage's input nor a loaded output port")
+            rows.append((net, drv.replace(":", "/"), load.replace(":", "/"), e * 1e12, r, cap[load], ":" in load))
+    return rows
+
+
+def route_misses(rows, limit_ps, name="block_timing_elmore_ps"):
+    """The routes into a CML input whose Elmore delay is past the spec's bound, each as the gate
+    says it. A route into an output port (the SDC's capacitance, a linear load) is not bounded."""
+    return [f"net {net} ({drv} -> {load}) Elmore delay {e:.2f} ps past the spec's {name} {limit_ps:g} ps "
+            f"(route {r:.0f} ohm, pin {c:.1f} fF)" for net, drv, load, e, r, c, cml in rows
+            if cml and not e <= limit_ps]
 
 
 # ------------------------------------------------------------------------------------ spice
@@ -400,8 +446,25 @@ def main(argv=None):
         topo.update(sdc_port_figures((results / "6_final.sdc").read_text(), topo["ports"]))
         order = stages(topo)
         loads = loads_of(order, topo)
+        # the bound of the views' agreement: every net of the chain, from the SPEF OpenSTA reads
+        chain_nets = sorted({n for _, _, pins in order for n in pins.values()})
+        try:
+            route_rows = routes(order, topo, spefmod.read(spef_text, chain_nets),
+                                {m: {k: v["capacitance"] for k, v in vl.input_caps_ff(
+                                    pathlib.Path(lib).read_text(), m).items()} for m, lib in zip(a.masters, a.lib)})
+        except (ValueError, KeyError) as e:
+            raise g.GateFail(f"{e} ({spef})") from None
+        elmore_limit = float(lim["block_timing_elmore_ps"])
+        with open(out / "routes.tsv", "w") as f:
+            f.write("net\tdriver\tload\telmore_ps\troute_ohm\tpin_ff\tlimit_ps\tok\n")
+            for r in route_rows:
+                f.write(f"{r[0]}\t{r[1]}\t{r[2]}\t{r[3]:.3f}\t{r[4]:.1f}\t{r[5]:.2f}\t"
+                        f"{f'{elmore_limit:g}' if r[6] else 'port'}\t{r[3] <= elmore_limit or not r[6]}\n")
+        for r in route_rows:
+            print(f"  net {r[0]} {r[1]} -> {r[2]}: Elmore {r[3]:.2f} ps (route {r[4]:.0f} ohm, "
+                  f"{'pin' if r[6] else 'port load'} {r[5]:.1f} fF)")
+        past = route_misses(route_rows, elmore_limit)
         if not a.reference:
-            chain_nets = sorted({n for _, _, pins in order for n in pins.values()})
             nets = spefmod.read(results / "6_final.spef", chain_nets)
             netlists = dict(zip(a.masters, a.netlist))
             cell = topo["driver"]["cell"]
@@ -421,12 +484,19 @@ def main(argv=None):
         bad = non_finite(sta_pins)
         if bad:
             raise g.GateFail(f"OpenSTA gives non-finite figures at {len(bad)} pin edges of the chain ({', '.join(bad[:4])})")
+        off = f"{len(misses)} of {len(rows)} figures off: " + "; ".join(misses[:4])
+        if past:
+            # past the bound the views' agreement is not shown: the gate fails whatever the figures say
+            raise g.GateFail("; ".join(past[:4]) + (f" ({len(past)} pins)" if len(past) > 4 else "") + "; "
+                             + (off if misses else f"the {len(rows)} figures themselves within the limits"))
         if misses:
-            raise g.GateFail(f"{len(misses)} of {len(rows)} figures off: " + "; ".join(misses[:4]))
+            raise g.GateFail(off)
         worst = max(rows, key=lambda r: abs(r[5] - r[6]) / r[7])
+        far = max((r for r in route_rows if r[6]), key=lambda r: r[3])
         return (f"{len(order)} stages and the driving cell, {len(rows)} figures (delay, transition at the output "
                 f"and load pins, rise and fall) within {rel:g} or {abs_ps:g} ps of ngspice on the routed path; worst "
-                f"{worst[1]} {worst[2]} {worst[3]} {worst[4]} {worst[5]:.2f} vs {worst[6]:.2f} ps")
+                f"{worst[1]} {worst[2]} {worst[3]} {worst[4]} {worst[5]:.2f} vs {worst[6]:.2f} ps; every route "
+                f"into a CML input within {elmore_limit:g} ps Elmore (longest: net {far[0]} -> {far[2]} {far[3]:.2f} ps)")
 
     g.gate_main(GATE, body)
 
