@@ -394,6 +394,72 @@ class SmallTiming(unittest.TestCase):
         self.assertEqual(len([ln for ln in lines if ln.startswith("R")]), 4)
         self.assertEqual(set(node_of), {"u_a/outp", "u_b/inp", "u_a/outn", "u_b/inn"})
 
+    ROUTES = ROOT / "tests" / "cases" / "spef" / "route_bound_spef.txt"   # a chain's nets about the bound
+    CAPS_FF = {"cml_buf_x1": {"inp": 10.0, "inn": 10.0}, "cml_buf_x2": {"inp": 20.0, "inn": 20.0}}
+
+    def routes(self, text=None):
+        topo = {"load_ff": {"outp": 50.0, "outn": 50.0}}
+        nets = spef.read(text or self.ROUTES.read_text(), ["inp", "inn", "p1", "n1", "outp", "outn"])
+        return timing.routes(self.ORDER, topo, nets, self.CAPS_FF)
+
+    def test_route_elmore_hand_values(self):
+        """The fixture's Elmore delays by hand (ohm x fF = fs): p1 100 x (3 + 20) + 171.5 x 20 = 5730,
+        n1 100 x 23 + 173.5 x 20 = 5770 (each :1 node 2 fF to ground and 1 fF of coupling, grounded),
+        inp 20 x 10.5 + 30 x 10 = 510, outp 100 x 52 + 100 x 50 = 10200 (the SDC's 50 fF)."""
+        rows = {(r[0], r[2]): r for r in self.routes()}
+        want = {("p1", "u_b/inp"): (5.73, 271.5, 20.0, True), ("n1", "u_b/inn"): (5.77, 273.5, 20.0, True),
+                ("inp", "u_a/inp"): (0.51, 50.0, 10.0, True), ("inn", "u_a/inn"): (0.51, 50.0, 10.0, True),
+                ("outp", "outp"): (10.2, 200.0, 50.0, False), ("outn", "outn"): (10.2, 200.0, 50.0, False)}
+        self.assertEqual(set(rows), set(want))
+        for key, (e, r, c, cml) in want.items():
+            self.assertAlmostEqual(rows[key][3], e, places=9, msg=key)
+            self.assertAlmostEqual(rows[key][4], r, places=6, msg=key)
+            self.assertEqual((rows[key][5], rows[key][6]), (c, cml), key)
+        self.assertEqual(rows[("p1", "u_b/inp")][1], "u_a/outp")
+        self.assertEqual(rows[("inp", "u_a/inp")][1], "inp")
+
+    def test_route_bound_both_sides(self):
+        """The spec's bound between the fixture's p1 (0.02 ps inside) and n1 (0.02 ps past): n1
+        alone is named, with its Elmore delay and the limit; the output ports' 10.2 ps routes into
+        the SDC's capacitance are not bounded."""
+        limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
+        rows = self.routes()
+        e = {r[0]: r[3] for r in rows}
+        self.assertAlmostEqual(e["p1"], limit - 0.02, places=9, msg="the fixture straddles the spec's bound")
+        self.assertAlmostEqual(e["n1"], limit + 0.02, places=9, msg="the fixture straddles the spec's bound")
+        m = timing.route_misses(rows, limit)
+        self.assertEqual(len(m), 1, m)
+        self.assertTrue(m[0].startswith(f"net n1 (u_a/outn -> u_b/inn) Elmore delay {limit + 0.02:.2f} ps past "
+                                        f"the spec's block_timing_elmore_ps {limit:g} ps"), m[0])
+        self.assertEqual(timing.route_misses(rows, e["n1"]), [])            # on the limit: inside
+        self.assertEqual(len(timing.route_misses(rows, e["p1"] - 1e-9)), 2)  # both past
+
+    def test_route_cut_or_garbled(self):
+        """A SPEF with a net cut (the resistor into u_b:inn gone), without a driver, or with a
+        resistance that is not a positive number: refused, naming the net."""
+        text = self.ROUTES.read_text()
+        cut = text.replace("2 *2:1 *8:inn 173.5\n", "")
+        self.assertNotEqual(cut, text)
+        with self.assertRaisesRegex(ValueError, r"n1: u_b:inn not joined to its driver u_a:outn .*cut"):
+            self.routes(cut)
+        no_drv = text.replace("*I *7:outn O *D cml_buf_x1", "*I *7:outn I *D cml_buf_x1")
+        with self.assertRaisesRegex(ValueError, r"n1: 0 drivers"):
+            self.routes(no_drv)
+        for bad in ("0.0", "-173.5"):
+            with self.assertRaisesRegex(ValueError, r"n1: resistor"):
+                self.routes(text.replace("*8:inn 173.5", f"*8:inn {bad}"))
+        with self.assertRaises(ValueError):
+            self.routes(text.replace("*8:inn 173.5", "*8:inn 1x3.5"))
+
+    def test_scale_net_res(self):
+        text = self.ROUTES.read_text()
+        e = {r[0]: r[3] for r in self.routes(spef.scale_net_res(text, "n1", 2.0))}
+        base = {r[0]: r[3] for r in self.routes()}
+        self.assertAlmostEqual(e["n1"], 2 * base["n1"], places=9)   # every resistance x 2: the delay x 2
+        self.assertEqual({k: v for k, v in e.items() if k != "n1"}, {k: v for k, v in base.items() if k != "n1"})
+        with self.assertRaises(ValueError):
+            spef.scale_net_res(text, "nosuch", 2.0)
+
     ORDER = [("u_a", "cml_buf_x1", {"inp": "inp", "inn": "inn", "outp": "p1", "outn": "n1"}),
              ("u_b", "cml_buf_x2", {"inp": "p1", "inn": "n1", "outp": "outp", "outn": "outn"})]
     LOADS = {("u_a", "outp"): "u_b/inp", ("u_a", "outn"): "u_b/inn", ("u_b", "outp"): "outp",
@@ -553,6 +619,53 @@ class TimingCases(unittest.TestCase):
         self.assertFalse(ok, line)
         self.assertIn("driver", {i for i, _ in self.off_stages("doubled")}, line)   # the stage driving it
         print(f"\nnet {self.DOUBLED}'s capacitance x 2 in the SPEF: caught by timing: {line}")
+
+
+    def cut_or_stretched(self, name, how):
+        """timing.py on the main run with net n3 (u_buf2 -> u_buf3, both cml_buf_x4) changed in the
+        SPEF given to OpenSTA: 'cut' (the resistor into u_buf3's input gone) or 'stretched' (every
+        resistance of the net x 2); (passed, verdict line)."""
+        text = (results() / "6_final.spef").read_text()
+        net = spef.read(text, [self.STRETCHED])[self.STRETCHED]
+        load = next(node for kind, node, d in net.conn if d == "I")
+        if how == "cut":
+            nm = {v: k for k, v in spef.name_map(text).items()}
+            inst, pin = load.split(":")
+            tok = f"{nm.get(inst, inst)}:{pin}"
+            out, inside, sec, dropped = [], False, None, 0
+            for ln in text.splitlines(keepends=True):
+                w = ln.split()
+                if w[:1] == ["*D_NET"]:
+                    inside = w[1] == nm.get(net.name, net.name)
+                elif w[:1] and w[0] in ("*CONN", "*CAP", "*RES", "*END"):
+                    sec = w[0]
+                elif inside and sec == "*RES" and len(w) == 4 and tok in w[1:3]:
+                    dropped += 1
+                    continue
+                out.append(ln)
+            self.assertEqual(dropped, 1, f"resistors into {load} in *D_NET {net.name}")
+            bad = "".join(out)
+        else:
+            bad = spef.scale_net_res(text, self.STRETCHED, 2.0)
+        path = self.work / f"{name}.spef"
+        path.write_text(bad)
+        ok, out, line = self.timing(name, spef_path=path)
+        return ok, line, load
+
+    STRETCHED = "n3"      # u_buf2/outn -> u_buf3/inn: the example's route into a cml_buf_x4 input
+
+    def test_route_past_bound_in_spef_fails_timing(self):
+        ok, line, load = self.cut_or_stretched("stretched", "stretched")
+        self.assertFalse(ok, line)
+        self.assertIn(f"net {self.STRETCHED} (u_buf2/outn -> {load.replace(':', '/')}) Elmore delay ", line)
+        self.assertIn("past the spec's block_timing_elmore_ps", line)
+        print(f"\nnet {self.STRETCHED}'s resistance x 2 in the SPEF: caught by timing: {line}")
+
+    def test_net_cut_in_spef_fails_timing(self):
+        ok, line, load = self.cut_or_stretched("cut", "cut")
+        self.assertFalse(ok, line)
+        self.assertIn(f"{self.STRETCHED}: {load} not joined to its driver", line)
+        print(f"\nnet {self.STRETCHED} cut in the SPEF: caught by timing: {line}")
 
 
 class ExtraStages(unittest.TestCase):
