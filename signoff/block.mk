@@ -10,7 +10,8 @@
 #                     kit cell, and the flow's final PSM check), sta_power (OpenSTA report_power of
 #                     the CML cells = their Liberty static power), timing (OpenSTA's default delay
 #                     calculator with the flow's SPEF: each CML stage's delay and transitions
-#                     against ngspice on the routed path, within the spec's limit), nobuf (no resizer buffer on the
+#                     against ngspice on the routed path, within the spec's limit, every route into
+#                     a CML input within the spec's Elmore bound), nobuf (no resizer buffer on the
 #                     CML nets / vbias), crossing (no foreign net over a CML cell on Metal1..Metal3),
 #                     drc (kit DRC on the merged GDS), lvs (kit LVS against openroad's write_cdl).
 #                     signoff/block/run_block.py; about 3 minutes.

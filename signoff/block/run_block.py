@@ -33,9 +33,11 @@ FAIL stops the run:
   sta_power OpenSTA report_power on the final netlist (kit Liberty + our Liberty files): each CML
             instance's power equals its master's Liberty static power (sta_power.py)
   timing    the CML chain timed by OpenSTA's default delay calculator with the flow's SPEF and
-            SDC: every stage's delay and transitions within the spec's limit of ngspice on the
-            same routed path (the cells' extracted netlists joined by the SPEF's nets), no
-            non-finite figure on the chain, and no -INF / NaN in the flow's logs (timing.py)
+            SDC: every route into a CML input within the spec's Elmore bound
+            (block_timing_elmore_ps: where the views' agreement is shown), every stage's delay and
+            transitions within the spec's limit of ngspice on the same routed path (the cells'
+            extracted netlists joined by the SPEF's nets), no non-finite figure on the chain, and
+            no -INF / NaN in the flow's logs (timing.py)
   nobuf     the CML nets and vbias join only CML pins and ports, all dont-touch (nobuf.py)
   crossing  no foreign net over a CML cell on Metal1..Metal3 (crossing.py)
   drc       kit DRC on the merged GDS (signoff/drc.py: run_drc.py --no_density, 0 errors)

@@ -328,8 +328,17 @@ on to the ring. `tests/test_block_gap.py` runs this through the flow to the floo
 one and two sites apart on either side of a run, R0 and MY, between x1, x2 and x4, on a shared row
 line, at the core's edges, 163 and 164 sites apart in a core 400 sites wide); with two such gaps, 2
 sites and 20 sites, fillers standing in the wider one, the block gate's flow, place, route, power
-(the final check too), sta_power, nobuf, crossing, DRC and LVS passed. The hooks know only the CML
-masters: a gap between a CML block and another macro is the user's to keep clear of pdngen.
+(the final check too), sta_power, nobuf, crossing, DRC and LVS passed; its timing step was not run
+on that placement then. The power rule is not a timing rule: a gap moves blocks apart and the
+router then takes longer routes between them, and the timing the views give holds only on routes
+within the bound of *Timing* (below). Run through the gates up to timing (the runs listed there),
+u_buf2 20 sites left of u_buf1 with u_buf0 2 sites right of it failed timing: the route from u_buf2
+to u_buf3 (net n3) had 8.99 ps of Elmore delay, past the bound (and its falling transition at
+u_buf3 was off too: OpenSTA 80.62 ps, ngspice 90.31 ps); so did gaps of 5 and 7 sites (6.96 ps on
+the same net) and u_buf2 4 sites left of u_buf1 (6.99 ps), while u_buf2 2 sites left of it, u_buf0
+3 or 52 sites right of it passed. `tests/test_block.py` runs one placement past the bound (it fails
+timing, naming the net) and one inside it (it passes). The hooks know only the CML masters: a gap
+between a CML block and another macro is the user's to keep clear of pdngen.
 
 **A block with no kit cell beside it** (a quiet receiver, say) needs nothing more: it is fed
 through its rails by `pdn_post.tcl`. The example keeps kit cells and fillers off the sides of its
@@ -339,7 +348,9 @@ run of three with placement blockages (`pitail_keepout` in `macro_place.tcl`: `c
 **Timing.** Time the block with OpenSTA's default delay calculator (`dmp_ceff_elmore`, what the
 flow and `openroad` use), the flow's SPEF (`6_final.spef`) and the views as shipped: the block
 gate's `timing` step shows that each CML stage's delay and transitions then agree with ngspice on
-the same routed path within 10 % or 3 ps (spec `block_timing_rel`, `block_timing_abs_ps`). What
+the same routed path within 10 % or 3 ps (spec `block_timing_rel`, `block_timing_abs_ps`) where
+every route into a CML input has an Elmore delay of at most 5.75 ps (spec `block_timing_elmore_ps`;
+below: *Where the agreement ends*); past that the gate fails, naming the route. What
 the views mean: their thresholds are percentages of the CML swing (50 %; 20-80 % for
 transitions), not of VDD, between the levels each file declares (`input_voltage` /
 `output_voltage`, VL to VH); their tables were measured the way a chain uses a cell (inputs with
@@ -361,6 +372,58 @@ between the chain's own nets (a pair routed side by side, a stage's input beside
 speeds or slows an edge by the way the neighbour switches: in the example, counted as it is, it
 moved the input ports' fall transitions by 13 %. The gate's ngspice reference grounds it as
 OpenSTA does; keep the pair's wires apart where that matters.
+
+**Where the agreement ends.** OpenSTA's default calculator carries a driver's transition to the
+load pin nearly unchanged: it takes the driver's ramp through the route's pole, and in the runs
+below it added at most 0.04 ps per ps of the route's Elmore delay. A CML input behind a route slows
+its own edge: it draws its charge mid-swing, through the route's resistance. The gate's ngspice
+reference shows the load pin's 20-80 % time growing 0.66-0.78 ps per ps of Elmore delay on a
+falling edge into a `cml_buf_x4` input (0.23-0.47 on a rising one), on top of the views' own error
+at the driver pin (up to 4.6 ps at `cml_buf_x4`'s outputs in these runs), so the falling
+transition at u_buf3's input is the first figure to leave its limit. A transition-degradation
+table in the views cannot mend this: the default calculator does not read one (a library-level
+`rise_transition_degradation` / `fall_transition_degradation` table added to each view, 20 ps
+and more at any connect delay, left every OpenSTA figure of the example's run unchanged). So the
+gate bounds the routes. From the SPEF it computes, for every net of the chain, the Elmore delay
+from the driver to each load pin (the net's resistors; all its capacitance to ground, coupling
+capacitance too, as OpenSTA takes it; the pin's Liberty capacitance at its node) and fails every
+route into a CML input past `block_timing_elmore_ps`, whatever the figures say, naming the net,
+the quantity and the limit: `FAIL timing: net n3 (u_buf2/outn -> u_buf3/inn) Elmore delay 6.96 ps
+past the spec's block_timing_elmore_ps 5.75 ps (route 176 ohm, pin 38.3 fF)`. A net whose pin the
+SPEF's resistors do not reach fails too, named. `WORK/timing/routes.tsv` lists every route. A
+route into an output port loads the SDC's capacitance, a linear load: its transition grew 0.4-1.0
+ps at 4.7-7.7 ps of Elmore delay and OpenSTA's stayed within 0.45 of its limit; such a route is
+compared, not bounded. 5.75 ps is about 145 ohm of route into a `cml_buf_x4` input (38.3 fF);
+the example's own routes reached 5.40 ps (135 ohm) in its run below. Keep a stage's load beside it: the router's
+detours around the blocks (170-220 ohm in these runs) are past the bound.
+
+The runs that set the bound: the block gate (`run_block.py --place ... --cores 1`, gates flow to
+timing) on 15 placements of the example, every corner on the site grid and a VSS row line; for
+each the longest route into a CML input, the worst figure as a fraction of its limit and the
+gate's verdict. Every route up to 5.75 ps agreed (the worst figure 0.93 of its limit); the
+shortest route whose figures failed had 6.96 ps; past the bound some placements' figures still
+agreed (0.92-0.99 of the limit), which the gate does not take as shown.
+
+| placement (the example's, with) | longest route into a CML input | worst figure / limit | timing |
+|---|---|---|---|
+| nothing moved | n2 5.40 ps (135 ohm) | 0.90 | PASS |
+| u_buf2 at 27.84 (2 sites left of u_buf1) | n2 5.42 ps | 0.84 | PASS |
+| u_buf0 at 62.88 (3 sites right of u_buf1) | n2 5.41 ps | 0.85 | PASS |
+| u_buf0 at 86.40 (52 sites right of u_buf1) | n2 5.49 ps | 0.83 | PASS |
+| u_buf3 at (36.48, 41.58) | p3 6.70 ps (171 ohm) | 0.92 | FAIL, route |
+| u_buf3 at (44.16, 41.58) | p3 8.51 ps (214 ohm) | 0.93 | FAIL, route |
+| u_buf3 at (51.36, 41.58) | p3 7.60 ps (182 ohm) | 0.93 | FAIL, route |
+| u_buf3 at (53.76, 41.58) | p3 7.61 ps (184 ohm) | 0.98 | FAIL, route |
+| u_buf3 at (48.96, 49.14) | n3 7.51 ps (184 ohm) | 1.05 | FAIL, route and figure |
+| u_buf3 at (71.04, 34.02) | p3 8.12 ps (188 ohm) | 0.96 | FAIL, route |
+| u_buf2 at 26.88 (4 sites left of u_buf1) | n3 6.99 ps (176 ohm) | 1.05 | FAIL, route and figure |
+| u_buf2 at 26.40, u_buf0 at 64.80 (gaps of 5 and 7 sites) | n3 6.96 ps (176 ohm) | 1.06 | FAIL, route and figure |
+| the same, u_buf3 at (74.40, 34.02) | p3 8.33 ps (190 ohm) | 1.03 | FAIL, route and figure |
+| the same, u_buf3 at (20.16, 56.70) | n3 6.97 ps (176 ohm) | 0.99 | FAIL, route |
+| u_buf2 at 19.20, u_buf0 at 62.40 (gaps of 20 and 2 sites) | n3 8.99 ps (220 ohm) | 1.07 | FAIL, route and figure |
+
+A moved block keeps its orientation (u_buf2 MY; u_buf0 and u_buf3 R0). The figure off is
+always the falling transition at u_buf3's input (OpenSTA 77.0-80.6 ps, ngspice 86.0-90.3 ps).
 
 **Block LVS.** The kit's `run_lvs.py` takes one netlist: write the block's with `write_cdl
 -include_fillers -masters {kit stdcell CDL, cells/<cell>/<cell>.cdl ...}` from the final ODB

@@ -23,7 +23,7 @@ to the example by hand.
 | `placed.py` | (openroad -python) every CML instance a BLOCK, LOCKED, on the site grid and a VSS row line, R0/MY; no other cell within the keep-out beside the blocks kept alone |
 | `sta_power.py` | OpenSTA (`sta`) on the final netlist with the kit's typ Liberty and ours: `report_power -instances <CML cells> -format json` against each master's Liberty static power |
 | `crossing.py` | (openroad -python) no foreign net's wire/via on Metal1/Via1/Metal2/Via2/Metal3 over a CML cell's box; no supply via or Metal2/3 supply shape there either |
-| `timing.py`, `sta.tcl`, `spef.py` | the CML chain timed by OpenSTA (openroad, default delay calculator `dmp_ceff_elmore`, the flow's SDC and SPEF) against one ngspice run of the same routed path: the cells' extracted netlists joined by the SPEF's nets (R, ground C, coupling C between the chain's nets), the SDC's driving cell and load; per stage the delay (from the later of its two input edges) and the transitions at its output and load pins; `--reference` reuses a run's ngspice result |
+| `timing.py`, `sta.tcl`, `spef.py` | the CML chain timed by OpenSTA (openroad, default delay calculator `dmp_ceff_elmore`, the flow's SDC and SPEF) against one ngspice run of the same routed path: the cells' extracted netlists joined by the SPEF's nets (R, ground C, coupling C between the chain's nets), the SDC's driving cell and load; per stage the delay (from the later of its two input edges) and the transitions at its output and load pins; first, every route's Elmore delay from the SPEF (`routes.tsv`), bounded into a CML input; `--reference` reuses a run's ngspice result |
 | `nobuf.py` | (openroad -python) every net on a CML signal pin joins only CML pins and ports, and is dont-touch |
 | `write_cdl.tcl` | `write_cdl -include_fillers -masters {kit stdcell CDL, our hand CDLs}` from the final ODB |
 
@@ -45,7 +45,7 @@ Liberty, ours with its levels, and for timing the flow's `6_final.odb`, a SPEF w
 | route | `DRT-0419` or `DRT-0073` in any log; detailed route ending with violations or stopping (`DRT-0206`); the abut hooks not both run, or joining back a count other than they left |
 | power | the floorplan's check (`pdn_post.tcl`: the followpins joined across the blocks' rails, then `check_power_grid` on VDD and VSS, before any kit cell or filler) missing or failing, or a master without a Metal1 VDD/VSS pin; the flow's final `analyze_power_grid`: `PSM-0039`/`PSM-0069`, or no `PSM-0040` for VDD and VSS |
 | sta_power | a master's Liberty without static power (`cell_leakage_power` / `leakage_power`, in its `leakage_power_unit`) or with groups that disagree with it (unconditional ones must sum to `cell_leakage_power`, the per-state `when` ones average to it, as bench/liberty.py writes them); a CML instance whose `report_power` total differs from its master's Liberty static power by more than 1e-6 relative (OpenSTA's 32-bit floats); a master without an instance |
-| timing | a non-finite figure (`INF`, `-INF`, `NaN`) in any of the flow's logs or reports; `timing.py`: a CML stage's delay or transition from OpenSTA off ngspice on the routed path by more than 10 % or 3 ps, whichever is larger (spec `block_timing_rel`, `block_timing_abs_ps`), or not finite and positive |
+| timing | a non-finite figure (`INF`, `-INF`, `NaN`) in any of the flow's logs or reports; `timing.py`: a route into a CML input (a net of the chain, from its driver to that pin) whose Elmore delay from the SPEF (the pin's Liberty capacitance at its node, all capacitance to ground) is past 5.75 ps (spec `block_timing_elmore_ps`), named with its net, value and the limit, whatever the figures say: past it OpenSTA's default calculator does not follow the CML input's slower edge (README, "Where the agreement ends"); a net whose pin the SPEF's resistors do not join to its driver; a CML stage's delay or transition from OpenSTA off ngspice on the routed path by more than 10 % or 3 ps, whichever is larger (spec `block_timing_rel`, `block_timing_abs_ps`), or not finite and positive |
 | nobuf | a non-CML cell (resizer buffer) on a CML net or vbias; a CML net not dont-touch |
 | crossing | any shape found by `crossing.py` |
 | drc | `signoff/drc.py` on `6_final.gds` (kit `run_drc.py --no_density`, 0 errors) |
@@ -69,7 +69,12 @@ refuses `--damage`, `--no-rails`, `--no-abut`. Against the main
 run's ngspice result, OpenSTA only: the views with thresholds as percentages of VDD (tests/cases/
 liberty_vdd_form) → `timing` (the delay calculator diverges); one Liberty table of cml_buf_x2
 scaled by 1.2 → `timing` (that stage alone off); the longest chain net's capacitance doubled in
-the SPEF → `timing` (the stage driving it off).
+the SPEF → `timing` (the stage driving it off); net n3's (u_buf2 → u_buf3) resistances doubled in the
+SPEF → `timing` (its Elmore delay past the bound, named); n3's resistor into u_buf3 removed → `timing`
+(the net cut, named). A placement with a route past the bound (u_buf2 five sites left of u_buf1,
+u_buf0 seven sites right of it: the route u_buf2 → u_buf3 176 ohm, 6.96 ps in the runs that set the
+bound) → `timing`, naming that net; one inside it (u_buf0 52 sites right of u_buf1, longest route
+5.49 ps) passes every gate up to timing.
 Blocks a few sites apart in one row (`tests/test_block_gap.py`, case c-block-gap; the flow up to
 floorplan, one synthesis, then about 10 s a placement): every row of the case's placement list
 and one site and two sites apart on either side of a run, R0 and MY, x2 | x1, x4 | x2, x4 | x4, on
@@ -81,7 +86,10 @@ Without a flow: the place gate's two checks one step past each limit, one block 
 off the site grid or a row line either way, a VDD row line, MX, not LOCKED, a kit cell at the
 keep-out's edge and 5 nm inside it), on the main run's databases; the power and route gates'
 verdicts on written logs, each term failing alone; the timing comparison one step past its limit
-either way for each figure, in the relative and the absolute regime; the SPEF reader.
+either way for each figure, in the relative and the absolute regime; the SPEF reader; the route
+bound on a hand SPEF (tests/cases/spef/route_bound_spef.txt: Elmore delays by hand, one route 0.02 ps
+inside the spec's bound and one 0.02 ps past it, output-port routes past it and not bounded), a net
+cut, without a driver, or with a resistance of 0, below 0 or not a number.
 Small tests take the Liberty reading (sum, per-state mean) and the comparison one step past
 1e-6 either way. With per-state groups 1 % apart (stand-in), OpenSTA's report still equals
 `cell_leakage_power` within 2e-8 on every instance: the two states weigh the same here.
