@@ -37,6 +37,11 @@ into build/tests/faults/<name>/block; each patched copy is first held to what it
   (checkConnectivity), gate route.
 - test_11_fault_options_refused: the driver takes no option that plants a fault (--damage,
   --no-rails, --no-abut): each refused, exit 2, its work folder not made.
+- test_12_route_past_bound_fails_at_timing: u_buf2 five sites left of u_buf1 and u_buf0 seven
+  sites right of it (README, "Where the agreement ends"): the route u_buf2 -> u_buf3 past the
+  spec's block_timing_elmore_ps; the gates up to sta_power pass, timing fails naming that net.
+- test_13_route_inside_bound_passes_timing: u_buf0 52 sites right of u_buf1: every route into a
+  CML input within the bound, the longest above 0.8 of it; the gates up to timing pass.
 - test_0_nokit: without the kit the driver prints `nokit` and fails.
 - PlaceLimits: the place gate's checks one step past each limit, one block at a time, on the main
   run's databases without a flow: the placement script (5 nm off the site grid or a row line,
@@ -48,10 +53,13 @@ into build/tests/faults/<name>/block; each patched copy is first held to what it
 - TimingCases: the timing gate on the main run, OpenSTA only, against that run's ngspice result:
   the control passes; the views with thresholds as percentages of VDD (tests/cases/
   liberty_vdd_form), one of cml_buf_x2's tables x 1.2, the input port net inn's capacitance x 2
-  in the SPEF each fail at timing.
+  in the SPEF, net n3's resistances x 2 (its route past the bound, named) and n3 cut in the SPEF
+  (named) each fail at timing.
 - SmallTiming, NonFinite: the timing comparison one step past its limit either way for each
   figure (relative and absolute regime), where its delays start, non-finite and non-positive
   figures, the chain's order; the SPEF reader and its one-net scaling (tests/cases/spef); the
+  routes' Elmore delays by hand and the bound one step either side of the spec's limit, a net
+  cut, without a driver or with a bad resistance (tests/cases/spef/route_bound_spef.txt); the
   scan of the flow's logs for INF / NaN.
 - small: sta_power's Liberty reading and comparison one step past REL_TOL either way.
 Run: $PYTHON_EXE -m unittest discover -s tests -p test_block.py -v   (from the repo root)
@@ -894,6 +902,50 @@ class BlockGate(unittest.TestCase):
             self.assertEqual(rc, 1, text)
             self.assertIn(f"FAIL block: arguments: unrecognized arguments: {' '.join(opt)}", text)
             self.assertFalse(work.exists(), text)
+
+    # Routes and the timing bound (README, "Timing"): placements of the example with every corner on
+    # the site grid and a VSS row line, as the placement rules allow, run through the gates up to timing.
+    PAST_BOUND = {"u_buf2": ("26.40", "MY"), "u_buf0": ("64.80", "R0")}   # gaps of 5 and 7 sites in the run
+    INSIDE_BOUND = {"u_buf0": ("86.40", "R0")}                            # u_buf0 52 sites right of u_buf1
+
+    def moved(self, moves):
+        return " ".join(f"{{{i} {moves[i][0] if i in moves else x} {y} {moves[i][1] if i in moves else o}}}"
+                        for i, x, y, o in PLACE)
+
+    def test_12_route_past_bound_fails_at_timing(self):
+        """u_buf2 five sites left of u_buf1, u_buf0 seven sites right of it: the router takes u_buf2's
+        output to u_buf3 a longer way (176 ohm, 6.96 ps of Elmore delay in the runs that set the
+        bound) and the gate fails timing naming that net and the spec's bound."""
+        failed, text, gates = self.must_fail("route_past_bound", "--place", self.moved(self.PAST_BOUND),
+                                             "--gates", "flow,place,route,power,sta_power,timing")
+        self.assertEqual(failed, "timing", text)
+        self.assertTrue(all(gates.get(g) for g in ("flow", "place", "route", "power", "sta_power")), text)
+        said = [ln for ln in text.splitlines() if ln.startswith("FAIL timing:")][0]
+        limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
+        hits = re.findall(r"net (\S+) \((u_buf\d)/out[pn] -> (u_buf\d)/in[pn]\) Elmore delay ([\d.]+) ps past the "
+                          r"spec's block_timing_elmore_ps ([\d.]+) ps", said)
+        self.assertTrue(hits, said)
+        self.assertIn(("u_buf2", "u_buf3"), {(a, b) for _, a, b, _, _ in hits}, said)
+        self.assertTrue(all(float(e) > limit and float(lim) == limit for *_, e, lim in hits), said)
+        print(f"\nroute past the bound: {said[:300]}")
+
+    def test_13_route_inside_bound_passes_timing(self):
+        """u_buf0 52 sites right of u_buf1 (long input-port routes and u_buf0 -> u_buf1): every
+        route into a CML input within the bound, the longest near it, and timing passes."""
+        if not kit_present():
+            self.fail("nokit: PDK_ROOT has no ihp-sg13g2")
+        work = WORK / "route_inside_bound"
+        rc, text, gates, failed = driver("--work", work, *cell_args(), "--place", self.moved(self.INSIDE_BOUND),
+                                         "--gates", "flow,place,route,power,sta_power,timing", *synth_netlist())
+        self.assertEqual(rc, 0, text)
+        self.assertTrue(all(gates.get(g) for g in ("flow", "place", "route", "power", "sta_power", "timing")), text)
+        limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
+        rows = [ln.split("\t") for ln in (work / "timing" / "routes.tsv").read_text().splitlines()[1:]]
+        cml = [float(r[3]) for r in rows if r[6] != "port"]
+        self.assertEqual(len(cml), 10, rows)     # two input ports and three pairs between stages
+        self.assertLessEqual(max(cml), limit)
+        self.assertGreater(max(cml), 0.8 * limit, "not near the bound: the case shows nothing about it")
+        print(f"\nroute inside the bound: longest {max(cml):.2f} ps of {limit:g} ps; timing passed")
 
     JOG = "cml_buf_x2"   # u_buf1, mirrored, in the middle of the run of three
 
