@@ -264,7 +264,7 @@ your design (`VERILOG_FILES`, `SDC_FILE` with its `current_design`, `DESIGN_NAME
 | `ADDITIONAL_LEFS` | `views/<cell>.lef` for each master (or the build's `build/cells/<cell>/<cell>.lef`) |
 | `ADDITIONAL_GDS` | `build/cells/<cell>/<cell>.gds` (`make` writes it; GDS is never committed; each cell's sub-cells carry its name, so the drives merge without clashes) |
 | `ADDITIONAL_TYP_LIBS` | `views/<cell>_typ.lib` (plain `ADDITIONAL_LIBS` is ignored on this platform) |
-| `MACRO_PLACEMENT_TCL` | `macro_place.tcl`: your list `{instance x y orientation}` (lower-left corner in um). It refuses, naming the block, a corner off the site grid (x = core x + k x 0.48) or on a VDD row line (a row line whose rail is VSS is the bottom of an `R0` row: the core's bottom line and every 7.56 um above it), an orientation other than `R0` or `MY`, a master that is not a block of whole sites by two rows; then `place_macro -exact` locks each block there. Blocks side by side at the same y abut: their rails and their `vbias` rails meet. Blocks may also stand any whole number of sites apart on a row line (below: *Blocks a few sites apart*) |
+| `MACRO_PLACEMENT_TCL` | `macro_place.tcl`: your list `{instance x y orientation}` (lower-left corner in um). It refuses, naming the block, a corner off the site grid (x = core x + k x 0.48) or on a VDD row line (a row line whose rail is VSS is the bottom of an `R0` row: the core's bottom line and every 7.56 um above it), an orientation other than `R0` or `MY`, a master that is not a block of whole sites by two rows; then `place_macro -exact` locks each block there. Blocks side by side at the same y abut: their rails and their `vbias` rails meet. Blocks may also stand any whole number of sites apart on a row line, powered, with their routes within the timing bound (below: *Blocks a few sites apart*, *Timing*) |
 | `MACRO_PLACE_HALO` | `0 0`: the halo around a block. The default (40 um) does not fit the blocks into a small core (`MPL-0006`) |
 | `TAPCELL_TCL` | `tapcell.tcl`: `cut_rows -halo_width_x 0 -halo_width_y 0`. The platform's own step cuts with a 2 um halo whatever `MACRO_PLACE_HALO` says. With no halo, kit cells stand right beside a block; the cells' DRC alone, in an array and between kit cells (`abutkit`), and the block's DRC show that this is clean |
 | `PRE_PDN_TCL` | `pdn_pre.tcl` (procs in `pdn_rails.tcl`): keeps the gaps between blocks on a row line from pdngen (below: *Blocks a few sites apart*) |
@@ -299,7 +299,9 @@ block with kit cells and fillers beside it is fed through them only after the fi
 u_buf2/VDD` (and u_buf1, u_buf0).
 
 **Blocks a few sites apart.** Two blocks on one row line may stand any whole number of sites apart
-(a row line: two blocks at the same y share three, a block and one a row above it share one). Since
+(a row line: two blocks at the same y share three, a block and one a row above it share one) and
+be powered; the routes a gap lengthens must still stay within the timing bound (end of this
+paragraph, and *Timing*). Since
 pdngen stops each followpin 0.44 um short of a block, it draws nothing in a gap of one site (0.48
 um) and, from two sites (0.96 um) on, a piece of followpin between the two blocks that reaches
 neither the ring nor another followpin: only a TopMetal1 strap of its net crossing it can feed it
@@ -328,17 +330,17 @@ on to the ring. `tests/test_block_gap.py` runs this through the flow to the floo
 one and two sites apart on either side of a run, R0 and MY, between x1, x2 and x4, on a shared row
 line, at the core's edges, 163 and 164 sites apart in a core 400 sites wide); with two such gaps, 2
 sites and 20 sites, fillers standing in the wider one, the block gate's flow, place, route, power
-(the final check too), sta_power, nobuf, crossing, DRC and LVS passed; its timing step was not run
-on that placement then. The power rule is not a timing rule: a gap moves blocks apart and the
-router then takes longer routes between them, and the timing the views give holds only on routes
-within the bound of *Timing* (below). Run through the gates up to timing (the runs listed there),
-u_buf2 20 sites left of u_buf1 with u_buf0 2 sites right of it failed timing: the route from u_buf2
-to u_buf3 (net n3) had 8.99 ps of Elmore delay, past the bound (and its falling transition at
-u_buf3 was off too: OpenSTA 80.62 ps, ngspice 90.31 ps); so did gaps of 5 and 7 sites (6.96 ps on
-the same net) and u_buf2 4 sites left of u_buf1 (6.99 ps), while u_buf2 2 sites left of it, u_buf0
-3 or 52 sites right of it passed. `tests/test_block.py` runs one placement past the bound (it fails
-timing, naming the net) and one inside it (it passes). The hooks know only the CML masters: a gap
-between a CML block and another macro is the user's to keep clear of pdngen.
+(the final check too), sta_power, nobuf, crossing, DRC and LVS passed; timing is not among them.
+The power rule is not a timing rule: a gap moves blocks apart and the router then takes longer
+routes between them, and the timing the views give holds only on routes within the bound of
+*Timing* (below). Run through the gates up to timing (the runs listed there), u_buf2 20 sites left
+of u_buf1 with u_buf0 2 sites right of it failed timing: the route from u_buf2 to u_buf3 (net n3)
+had 8.99 ps of Elmore delay, past the bound (and its falling transition at u_buf3 was off too:
+OpenSTA 80.62 ps, ngspice 90.31 ps); so did gaps of 5 and 7 sites (6.96 ps on the same net) and
+u_buf2 4 sites left of u_buf1 (6.99 ps), while u_buf2 2 sites left of it, u_buf0 3 or 52 sites
+right of it passed. `tests/test_block.py` runs one placement past the bound (it fails timing,
+naming the net) and one inside it (it passes). The hooks know only the CML masters: a gap between a
+CML block and another macro is the user's to keep clear of pdngen.
 
 **A block with no kit cell beside it** (a quiet receiver, say) needs nothing more: it is fed
 through its rails by `pdn_post.tcl`. The example keeps kit cells and fillers off the sides of its
