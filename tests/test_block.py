@@ -150,6 +150,30 @@ def kit_present():
     return bool(pdk) and (pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout").is_dir()
 
 
+def scale_net_res(text, net, k):
+    """The SPEF text with net's resistances (its *RES section) multiplied by k; other nets' stay (a
+    damaged SPEF for the timing gate's route bound)."""
+    nm = spef.name_map(text)
+    key = {v: kk for kk, v in nm.items()}.get(net, net)
+    out, inside, sec, hit = [], False, None, False
+    for ln in text.splitlines(keepends=True):
+        t = ln.split()
+        if t and t[0] == "*D_NET":
+            inside = t[1] == key
+            hit = hit or inside
+        elif t and t[0] in ("*CONN", "*CAP", "*RES"):
+            sec = t[0]
+        elif t and t[0] == "*END":
+            inside = False
+        elif inside and sec == "*RES" and len(t) == 4:
+            t[-1] = f"{float(t[-1]) * k:.6g}"
+            ln = " ".join(t) + "\n"
+        out.append(ln)
+    if not hit:
+        raise ValueError(f"SPEF: no *D_NET {net}")
+    return "".join(out)
+
+
 class GateLogs(unittest.TestCase):
     """run_block's power and route gates on written logs, without the flow: the passing set, then
     one term at a time failing while the rest pass."""
@@ -461,12 +485,12 @@ class SmallTiming(unittest.TestCase):
 
     def test_scale_net_res(self):
         text = self.ROUTES.read_text()
-        e = {r[0]: r[3] for r in self.routes(spef.scale_net_res(text, "n1", 2.0))}
+        e = {r[0]: r[3] for r in self.routes(scale_net_res(text, "n1", 2.0))}
         base = {r[0]: r[3] for r in self.routes()}
         self.assertAlmostEqual(e["n1"], 2 * base["n1"], places=9)   # every resistance x 2: the delay x 2
         self.assertEqual({k: v for k, v in e.items() if k != "n1"}, {k: v for k, v in base.items() if k != "n1"})
         with self.assertRaises(ValueError):
-            spef.scale_net_res(text, "nosuch", 2.0)
+            scale_net_res(text, "nosuch", 2.0)
 
     ORDER = [("u_a", "cml_buf_x1", {"inp": "inp", "inn": "inn", "outp": "p1", "outn": "n1"}),
              ("u_b", "cml_buf_x2", {"inp": "p1", "inn": "n1", "outp": "outp", "outn": "outn"})]
@@ -654,7 +678,7 @@ class TimingCases(unittest.TestCase):
             self.assertEqual(dropped, 1, f"resistors into {load} in *D_NET {net.name}")
             bad = "".join(out)
         else:
-            bad = spef.scale_net_res(text, self.STRETCHED, 2.0)
+            bad = scale_net_res(text, self.STRETCHED, 2.0)
         path = self.work / f"{name}.spef"
         path.write_text(bad)
         ok, out, line = self.timing(name, spef_path=path)

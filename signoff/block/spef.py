@@ -5,7 +5,6 @@ names resolved through *NAME_MAP and values in farads and ohms.
                                   [(node, node or None, F)], ress [(node, node, ohm)], total_f
     scale_net_caps(text, net, k)  the SPEF text with every capacitance of one net (its ground
                                   and coupling entries and its *D_NET total) times k
-    scale_net_res(text, net, k)   the SPEF text with every resistance of one net times k
     driver(net)                   the node that drives a net: its one output instance pin or
                                   input port
     elmore(net, pin_f)            {load node: (Elmore delay s, resistance ohm)} from the driver to
@@ -109,29 +108,6 @@ def read(path_or_text, names=None):
         if missing:
             raise ValueError(f"SPEF: no *D_NET for {sorted(missing)}")
     return out
-
-
-def scale_net_res(text, net, k):
-    """The SPEF text with net's resistances (its *RES section) multiplied by k; other nets' stay."""
-    nm = name_map(text)
-    key = {v: kk for kk, v in nm.items()}.get(net, net)
-    out, inside, sec, hit = [], False, None, False
-    for ln in text.splitlines(keepends=True):
-        t = ln.split()
-        if t and t[0] == "*D_NET":
-            inside = t[1] == key
-            hit = hit or inside
-        elif t and t[0] in ("*CONN", "*CAP", "*RES"):
-            sec = t[0]
-        elif t and t[0] == "*END":
-            inside = False
-        elif inside and sec == "*RES" and len(t) == 4:
-            t[-1] = f"{float(t[-1]) * k:.6g}"
-            ln = " ".join(t) + "\n"
-        out.append(ln)
-    if not hit:
-        raise ValueError(f"SPEF: no *D_NET {net}")
-    return "".join(out)
 
 
 def scale_net_caps(text, net, k):
