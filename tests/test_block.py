@@ -468,7 +468,8 @@ class SmallTiming(unittest.TestCase):
 
     def test_route_cut_or_garbled(self):
         """A SPEF with a net cut (the resistor into u_b:inn gone), without a driver, or with a
-        resistance that is not a positive number: refused, naming the net."""
+        resistance that is not a positive number: refused, naming the net; a master's Liberty
+        without an input's capacitance: refused, naming the master and the pin."""
         text = self.ROUTES.read_text()
         cut = text.replace("2 *2:1 *8:inn 173.5\n", "")
         self.assertNotEqual(cut, text)
@@ -482,6 +483,10 @@ class SmallTiming(unittest.TestCase):
                 self.routes(text.replace("*8:inn 173.5", f"*8:inn {bad}"))
         with self.assertRaises(ValueError):
             self.routes(text.replace("*8:inn 173.5", "*8:inn 1x3.5"))
+        nets = spef.read(text, ["inp", "inn", "p1", "n1", "outp", "outn"])
+        for caps in ({"cml_buf_x1": self.CAPS_FF["cml_buf_x1"]}, dict(self.CAPS_FF, cml_buf_x2={"inp": 20.0})):
+            with self.assertRaisesRegex(ValueError, r"cml_buf_x2: its Liberty gives input in[pn] no capacitance"):
+                timing.routes(self.ORDER, {"load_ff": {"outp": 50.0, "outn": 50.0}}, nets, caps)
 
     def test_scale_net_res(self):
         text = self.ROUTES.read_text()

@@ -205,7 +205,10 @@ def routes(order, topo, nets, caps_ff):
     cap = {}
     for inst, master, pins in order:
         for pin in INS:
-            cap[f"{inst}:{pin}"] = caps_ff[master][pin]
+            ff = caps_ff.get(master, {}).get(pin)
+            if ff is None or not math.isfinite(ff) or ff <= 0:
+                raise ValueError(f"{master}: its Liberty gives input {pin} no capacitance ({ff})")
+            cap[f"{inst}:{pin}"] = ff
     for port, ff in topo.get("load_ff", {}).items():
         cap[port] = ff
     rows = []
@@ -448,12 +451,16 @@ def main(argv=None):
         loads = loads_of(order, topo)
         # the bound of the views' agreement: every net of the chain, from the SPEF OpenSTA reads
         chain_nets = sorted({n for _, _, pins in order for n in pins.values()})
+        caps_ff = {m: {k: v.get("capacitance") for k, v in vl.input_caps_ff(pathlib.Path(lib).read_text(), m).items()}
+                   for m, lib in zip(a.masters, a.lib)}
         try:
-            route_rows = routes(order, topo, spefmod.read(spef_text, chain_nets),
-                                {m: {k: v["capacitance"] for k, v in vl.input_caps_ff(
-                                    pathlib.Path(lib).read_text(), m).items()} for m, lib in zip(a.masters, a.lib)})
+            nets_read = spefmod.read(spef_text, chain_nets)
         except (ValueError, KeyError) as e:
             raise g.GateFail(f"{e} ({spef})") from None
+        try:
+            route_rows = routes(order, topo, nets_read, caps_ff)
+        except ValueError as e:
+            raise g.GateFail(f"{e} ({spef})" if str(e).startswith("SPEF") else str(e)) from None
         elmore_limit = float(lim["block_timing_elmore_ps"])
         with open(out / "routes.tsv", "w") as f:
             f.write("net\tdriver\tload\telmore_ps\troute_ohm\tpin_ff\tlimit_ps\tok\n")
@@ -487,7 +494,7 @@ def main(argv=None):
         off = f"{len(misses)} of {len(rows)} figures off: " + "; ".join(misses[:4])
         if past:
             # past the bound the views' agreement is not shown: the gate fails whatever the figures say
-            raise g.GateFail("; ".join(past[:4]) + (f" ({len(past)} pins)" if len(past) > 4 else "") + "; "
+            raise g.GateFail("; ".join(past[:4]) + (f" ({len(past)} routes past it)" if len(past) > 4 else "") + "; "
                              + (off if misses else f"the {len(rows)} figures themselves within the limits"))
         if misses:
             raise g.GateFail(off)
