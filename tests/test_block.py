@@ -971,7 +971,7 @@ class BlockGate(unittest.TestCase):
         limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
         rows = [ln.split("\t") for ln in (work / "timing" / "routes.tsv").read_text().splitlines()[1:]]
         cml = [float(r[3]) for r in rows if r[6] != "port"]
-        self.assertEqual(len(cml), 10, rows)     # two input ports and three pairs between stages
+        self.assertEqual(len(cml), 8, rows)      # the two input ports and three pairs between stages
         self.assertLessEqual(max(cml), limit)
         self.assertGreater(max(cml), 0.8 * limit, "not near the bound: the case shows nothing about it")
         print(f"\nroute inside the bound: longest {max(cml):.2f} ps of {limit:g} ps; timing passed")

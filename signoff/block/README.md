@@ -97,7 +97,10 @@ Small tests take the Liberty reading (sum, per-state mean) and the comparison on
 Measured here (8 cores shared with other jobs, NUM_CORES=4), the three-master block: flow 71 s
 (synthesis to final report), place/nobuf/crossing 1 s each, sta_power 0.2 s, drc 80 s (2
 threads), lvs 12 s; whole gate 167 s. The must-fail runs start from the synthesized netlist: the
-placement cases stop after 13 s, no-rails 66 s, bias-jog 93 s (with its LVS).
+placement cases stop after 13 s, no-rails 66 s, bias-jog 93 s (with its LVS). The two route-bound
+placements (NUM_CORES=2, gates flow to timing, on a machine loaded by other jobs): past the bound
+136 s (flow 94 s, timing 39 s with its ngspice run), inside it 155 s (flow 103 s, timing 49 s); the
+SPEF cases against the main run's reference about 1 s each.
 
 ## For a user's flow (what tests/cases/block ships)
 The README's "In your own OpenROAD block" is the recipe; the folder holds, and config.mk names:
