@@ -393,18 +393,18 @@ route into a CML input past `block_timing_elmore_ps`, whatever the figures say, 
 the quantity and the limit: `FAIL timing: net n3 (u_buf2/outn -> u_buf3/inn) Elmore delay 6.96 ps
 past the spec's block_timing_elmore_ps 5.75 ps (route 176 ohm, pin 38.3 fF)`. A net whose pin the
 SPEF's resistors do not reach fails too, named. `WORK/timing/routes.tsv` lists every route. A
-route into an output port loads the SDC's capacitance, a linear load: its transition grew 0.4-1.0
-ps at 4.7-7.7 ps of Elmore delay and OpenSTA's stayed within 0.45 of its limit; such a route is
+route into an output port loads the SDC's capacitance, a linear load: its transition grew 0.4-1.2
+ps at 4.7-8.0 ps of Elmore delay and OpenSTA's stayed within 0.45 of its limit; such a route is
 compared, not bounded. 5.75 ps is about 145 ohm of route into a `cml_buf_x4` input (38.3 fF);
 the example's own routes reached 5.40 ps (135 ohm) in its run below. Keep a stage's load beside it: the router's
 detours around the blocks (170-220 ohm in these runs) are past the bound.
 
 The runs that set the bound: the block gate (`run_block.py --place ... --cores 1`, gates flow to
-timing) on 15 placements of the example, every corner on the site grid and a VSS row line; for
+timing) on 16 placements of the example, every corner on the site grid and a VSS row line; for
 each the longest route into a CML input, the worst figure as a fraction of its limit and the
 gate's verdict. Every route up to 5.75 ps agreed (the worst figure 0.93 of its limit); the
 shortest route whose figures failed had 6.96 ps; past the bound some placements' figures still
-agreed (0.92-0.99 of the limit), which the gate does not take as shown.
+agreed (0.85-0.99 of the limit), which the gate does not take as shown.
 
 | placement (the example's, with) | longest route into a CML input | worst figure / limit | timing |
 |---|---|---|---|
@@ -418,6 +418,7 @@ agreed (0.92-0.99 of the limit), which the gate does not take as shown.
 | u_buf3 at (53.76, 41.58) | p3 7.61 ps (184 ohm) | 0.98 | FAIL, route |
 | u_buf3 at (48.96, 49.14) | n3 7.51 ps (184 ohm) | 1.05 | FAIL, route and figure |
 | u_buf3 at (71.04, 34.02) | p3 8.12 ps (188 ohm) | 0.96 | FAIL, route |
+| u_buf3 at (80.16, 49.14) | p3 8.09 ps (193 ohm) | 0.85 | FAIL, route |
 | u_buf2 at 26.88 (4 sites left of u_buf1) | n3 6.99 ps (176 ohm) | 1.05 | FAIL, route and figure |
 | u_buf2 at 26.40, u_buf0 at 64.80 (gaps of 5 and 7 sites) | n3 6.96 ps (176 ohm) | 1.06 | FAIL, route and figure |
 | the same, u_buf3 at (74.40, 34.02) | p3 8.33 ps (190 ohm) | 1.03 | FAIL, route and figure |
