@@ -397,7 +397,7 @@ route into an output port loads the SDC's capacitance, a linear load: its transi
 ps at 4.7-8.0 ps of Elmore delay and OpenSTA's stayed within 0.45 of its limit; such a route is
 compared, not bounded. 5.75 ps is about 145 ohm of route into a `cml_buf_x4` input (38.3 fF);
 the example's own routes reached 5.40 ps (135 ohm) in its run below. Keep a stage's load beside it: the router's
-detours around the blocks (170-220 ohm in these runs) are past the bound.
+detours around the blocks (150-220 ohm in these runs) are past the bound.
 
 The runs that set the bound: the block gate (`run_block.py --place ... --cores 1`, gates flow to
 timing) on 16 placements of the example, every corner on the site grid and a VSS row line; for
