@@ -54,7 +54,8 @@ into build/tests/faults/<name>/block; each patched copy is first held to what it
   the control passes; the views with thresholds as percentages of VDD (tests/cases/
   liberty_vdd_form), one of cml_buf_x2's tables x 1.2, the input port net inn's capacitance x 2
   in the SPEF, net n3's resistances x 2 (its route past the bound, named) and n3 cut in the SPEF
-  (named) each fail at timing.
+  (named) each fail at timing; every route's Elmore delay equals the area above its step response
+  in ngspice (the main run's SPEF) within 1 %.
 - SmallTiming, NonFinite: the timing comparison one step past its limit either way for each
   figure (relative and absolute regime), where its delays start, non-finite and non-positive
   figures, the chain's order; the SPEF reader and its one-net scaling (tests/cases/spef); the
@@ -688,6 +689,49 @@ class TimingCases(unittest.TestCase):
         path.write_text(bad)
         ok, out, line = self.timing(name, spef_path=path)
         return ok, line, load
+
+    def test_route_elmore_against_ngspice(self):
+        """The routes' Elmore delays (timing.routes, the first moment of each net's RC network)
+        against ngspice on the main run's SPEF: every net of the chain as the gate's deck has it
+        (timing.net_elements: R, every capacitance to ground), a 1 V step at its driver, the pin's
+        capacitance at each load (the Liberty's, the SDC's 50 fF at an output port); the area
+        above the load's response, integral of (1 - v) dt, is its Elmore delay: within 1 %."""
+        import numpy as np
+        sys.path.insert(0, str(ROOT / "bench"))
+        import spice
+        import views_lib
+        topo = json.loads((MAIN / "timing" / "sta" / "sta.json").read_text())
+        topo.update(timing.sdc_port_figures((results() / "6_final.sdc").read_text(), topo["ports"]))
+        order = timing.stages(topo)
+        names = sorted({n for _, _, p in order for n in p.values()})
+        nets = spef.read(results() / "6_final.spef", names)
+        caps = {m: {k: v["capacitance"] for k, v in views_lib.input_caps_ff(lib.read_text(), m).items()}
+                for m, lib in zip(MASTERS, VIEWS["lib"])}
+        rows = timing.routes(order, topo, nets, caps)
+        lines, node_of = timing.net_elements(nets)
+        step = 1.0
+        for k, net in enumerate(names):
+            drv = spef.driver(nets[net]).replace(":", "/")
+            lines.append(f"Vstep{k} {node_of[drv]} 0 PWL(0 0 {step}p 0 {step + 0.001}p 1)")
+        for k, (net, drv, load, e, r, ff, cml) in enumerate(rows):
+            lines.append(f"Cpin{k} {node_of[load]} 0 {ff}f")
+        probes = [node_of[load] for _, _, load, *_ in rows]
+        deck = ["* the chain's nets, a step at each driver", *lines, ".option num_threads=1",
+                ".tran 0.005p 400p 0 0.02p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                "wrdata w.txt " + " ".join(f"v({n})" for n in probes), ".endc", ".end"]
+        out = self.work / "elmore_ngspice"
+        spice.run("\n".join(deck) + "\n", out, name="elmore")
+        w = {k: np.array(v) for k, v in spice.read_wrdata(out / "w.txt").items()}
+        tt = w["time"] * 1e12
+        worst = 0.0
+        for net, drv, load, e, r, ff, cml in rows:
+            v = w[f"v({node_of[load]})"]
+            keep = tt >= step
+            area = float(np.trapezoid(1.0 - v[keep], tt[keep]))
+            self.assertAlmostEqual(area, e, delta=0.01 * e, msg=f"{net} {drv} -> {load}")
+            worst = max(worst, abs(area - e) / e)
+        print(f"\n{len(rows)} routes' Elmore delays equal ngspice's step response areas within 1 % "
+              f"(largest difference {100 * worst:.2f} %)")
 
     STRETCHED = "n3"      # u_buf2/outn -> u_buf3/inn: the example's route into a cml_buf_x4 input
 

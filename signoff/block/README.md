@@ -71,7 +71,8 @@ liberty_vdd_form) → `timing` (the delay calculator diverges); one Liberty tabl
 scaled by 1.2 → `timing` (that stage alone off); the longest chain net's capacitance doubled in
 the SPEF → `timing` (the stage driving it off); net n3's (u_buf2 → u_buf3) resistances doubled in the
 SPEF → `timing` (its Elmore delay past the bound, named); n3's resistor into u_buf3 removed → `timing`
-(the net cut, named). A placement with a route past the bound (u_buf2 five sites left of u_buf1,
+(the net cut, named); every route's Elmore delay of the main run against ngspice (the area above its
+step response, within 1 %). A placement with a route past the bound (u_buf2 five sites left of u_buf1,
 u_buf0 seven sites right of it: the route u_buf2 → u_buf3 176 ohm, 6.96 ps in the runs that set the
 bound) → `timing`, naming that net; one inside it (u_buf0 52 sites right of u_buf1, longest route
 5.49 ps) passes every gate up to timing.
