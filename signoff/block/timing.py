@@ -31,7 +31,7 @@ routes  every net of the chain, from the SPEF OpenSTA reads: the Elmore delay fr
         next stage's input, with its Liberty capacitance, or an output port with the SDC's load),
         every capacitance to ground; DIR/routes.tsv. OpenSTA's default calculator carries the
         driver's transition to a load pin nearly unchanged, while a CML input behind a route's
-        resistance slows its own edge (it draws its charge mid-swing): past
+        resistance slows its own edge far more than a plain capacitance would: past
         limits.block_timing_elmore_ps on a route into a CML input the load pin's transition is not
         shown to agree, and the gate fails naming the net, its Elmore delay and the limit, whatever
         the figures say. A route into an output port (the SDC's capacitance, a linear load) is
