@@ -380,26 +380,27 @@ load pin nearly unchanged: it takes the driver's ramp through the route's pole, 
 below it added at most 0.04 ps per ps of the route's Elmore delay. A CML input behind a route slows
 its own edge far more than a plain capacitance does: the gate's ngspice reference shows the load
 pin's 20-80 % time growing 0.66-0.78 ps per ps of Elmore delay on a falling edge into a
-`cml_buf_x4` input (0.23-0.47 on a rising one), against 0.09-0.14 into an output port's
-capacitance (the SDC's 50 fF). That comes on top of the views' own error
-at the driver pin (up to 4.6 ps at `cml_buf_x4`'s outputs in these runs), so the falling
-transition at u_buf3's input is the first figure to leave its limit. A transition-degradation
-table in the views cannot mend this: the default calculator does not read one (a library-level
-`rise_transition_degradation` / `fall_transition_degradation` table added to each view, 20 ps
-and more at any connect delay, left every OpenSTA figure of the example's run unchanged). So the
-gate bounds the routes. From the SPEF it computes, for every net of the chain, the Elmore delay
-from the driver to each load pin (the net's resistors; all its capacitance to ground, coupling
-capacitance too, as OpenSTA takes it; the pin's Liberty capacitance at its node) and fails every
-route into a CML input past `block_timing_elmore_ps`, whatever the figures say, naming the net,
-the quantity and the limit: `FAIL timing: net n3 (u_buf2/outn -> u_buf3/inn) Elmore delay 6.96 ps
-past the spec's block_timing_elmore_ps 5.75 ps (route 176 ohm, pin 38.3 fF)`. A net whose pin the
-SPEF's resistors do not reach fails too, named. `WORK/timing/routes.tsv` lists every route. A
-route into an output port loads the SDC's capacitance, a linear load: its transition grew 0.4-1.2
-ps at 4.7-8.0 ps of Elmore delay and OpenSTA's stayed within 0.45 of its limit; such a route is
-compared, not bounded. The Elmore delays are the first moments of the nets: on the example's run
-each equals the area above its load's step response in ngspice within 0.03 %. 5.75 ps is about 145 ohm of route into a `cml_buf_x4` input (38.3 fF);
-the example's own routes reached 5.40 ps (135 ohm) in its run below. Keep a stage's load beside it: the router's
-detours around the blocks (150-220 ohm in these runs) are past the bound.
+`cml_buf_x4` input (0.23-0.47 on a rising one), against 0.09-0.14 into an output port's capacitance
+(the SDC's 50 fF). That comes on top of the views' own error at the driver pin (up to 4.6 ps at
+`cml_buf_x4`'s outputs in these runs), so the falling transition at u_buf3's input is the first
+figure to leave its limit. A transition-degradation table in the views cannot mend this: the
+default calculator does not read one (a library-level `rise_transition_degradation` /
+`fall_transition_degradation` table added to each view, 20 ps and more at any connect delay, left
+every OpenSTA figure of the example's run unchanged). So the gate bounds the routes. From the SPEF
+it computes, for every net of the chain, the Elmore delay from the driver to each load pin (the
+net's resistors; all its capacitance to ground, coupling capacitance too, as OpenSTA takes it; the
+pin's Liberty capacitance at its node) and fails every route into a CML input past
+`block_timing_elmore_ps`, whatever the figures say, naming the net, the quantity and the limit:
+`FAIL timing: net n3 (u_buf2/outn -> u_buf3/inn) Elmore delay 6.96 ps past the spec's
+block_timing_elmore_ps 5.75 ps (route 176 ohm, pin 38.3 fF)`. A net whose pin the SPEF's resistors
+do not reach fails too, named. `WORK/timing/routes.tsv` lists every route. A route into an output
+port loads the SDC's capacitance, a linear load: its transition grew 0.4-1.2 ps at 4.7-8.0 ps of
+Elmore delay and OpenSTA's stayed within 0.45 of its limit; such a route is compared, not bounded.
+The Elmore delays are the first moments of the nets: on the example's run each equals the area
+above its load's step response in ngspice within 0.03 %. 5.75 ps is about 145 ohm of route into a
+`cml_buf_x4` input (38.3 fF); the example's own routes reached 5.40 ps (135 ohm) in its run below.
+Keep a stage's load beside it: the router's detours around the blocks (150-220 ohm in these runs)
+are past the bound.
 
 The runs that set the bound: the block gate (`run_block.py --place ... --cores 1`, gates flow to
 timing) on 16 placements of the example, every corner on the site grid and a VSS row line; for
