@@ -37,6 +37,11 @@ into build/tests/faults/<name>/block; each patched copy is first held to what it
   (checkConnectivity), gate route.
 - test_11_fault_options_refused: the driver takes no option that plants a fault (--damage,
   --no-rails, --no-abut): each refused, exit 2, its work folder not made.
+- test_12_route_past_bound_fails_at_timing: u_buf2 five sites left of u_buf1 and u_buf0 seven
+  sites right of it (README, "Where the agreement ends"): the route u_buf2 -> u_buf3 past the
+  spec's block_timing_elmore_ps; the gates up to sta_power pass, timing fails naming that net.
+- test_13_route_inside_bound_passes_timing: u_buf0 52 sites right of u_buf1: every route into a
+  CML input within the bound, the longest above 0.8 of it; the gates up to timing pass.
 - test_0_nokit: without the kit the driver prints `nokit` and fails.
 - PlaceLimits: the place gate's checks one step past each limit, one block at a time, on the main
   run's databases without a flow: the placement script (5 nm off the site grid or a row line,
@@ -48,10 +53,14 @@ into build/tests/faults/<name>/block; each patched copy is first held to what it
 - TimingCases: the timing gate on the main run, OpenSTA only, against that run's ngspice result:
   the control passes; the views with thresholds as percentages of VDD (tests/cases/
   liberty_vdd_form), one of cml_buf_x2's tables x 1.2, the input port net inn's capacitance x 2
-  in the SPEF each fail at timing.
+  in the SPEF, net n3's resistances x 2 (its route past the bound, named) and n3 cut in the SPEF
+  (named) each fail at timing; every route's Elmore delay equals the area above its step response
+  in ngspice (the main run's SPEF) within 1 %.
 - SmallTiming, NonFinite: the timing comparison one step past its limit either way for each
   figure (relative and absolute regime), where its delays start, non-finite and non-positive
   figures, the chain's order; the SPEF reader and its one-net scaling (tests/cases/spef); the
+  routes' Elmore delays by hand and the bound one step either side of the spec's limit, a net
+  cut, without a driver or with a bad resistance (tests/cases/spef/route_bound_spef.txt); the
   scan of the flow's logs for INF / NaN.
 - small: sta_power's Liberty reading and comparison one step past REL_TOL either way.
 Run: $PYTHON_EXE -m unittest discover -s tests -p test_block.py -v   (from the repo root)
@@ -140,6 +149,30 @@ def no_power(text):
 def kit_present():
     pdk = os.environ.get("PDK_ROOT", "")
     return bool(pdk) and (pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout").is_dir()
+
+
+def scale_net_res(text, net, k):
+    """The SPEF text with net's resistances (its *RES section) multiplied by k; other nets' stay (a
+    damaged SPEF for the timing gate's route bound)."""
+    nm = spef.name_map(text)
+    key = {v: kk for kk, v in nm.items()}.get(net, net)
+    out, inside, sec, hit = [], False, None, False
+    for ln in text.splitlines(keepends=True):
+        t = ln.split()
+        if t and t[0] == "*D_NET":
+            inside = t[1] == key
+            hit = hit or inside
+        elif t and t[0] in ("*CONN", "*CAP", "*RES"):
+            sec = t[0]
+        elif t and t[0] == "*END":
+            inside = False
+        elif inside and sec == "*RES" and len(t) == 4:
+            t[-1] = f"{float(t[-1]) * k:.6g}"
+            ln = " ".join(t) + "\n"
+        out.append(ln)
+    if not hit:
+        raise ValueError(f"SPEF: no *D_NET {net}")
+    return "".join(out)
 
 
 class GateLogs(unittest.TestCase):
@@ -394,6 +427,77 @@ class SmallTiming(unittest.TestCase):
         self.assertEqual(len([ln for ln in lines if ln.startswith("R")]), 4)
         self.assertEqual(set(node_of), {"u_a/outp", "u_b/inp", "u_a/outn", "u_b/inn"})
 
+    ROUTES = ROOT / "tests" / "cases" / "spef" / "route_bound_spef.txt"   # a chain's nets about the bound
+    CAPS_FF = {"cml_buf_x1": {"inp": 10.0, "inn": 10.0}, "cml_buf_x2": {"inp": 20.0, "inn": 20.0}}
+
+    def routes(self, text=None):
+        topo = {"load_ff": {"outp": 50.0, "outn": 50.0}}
+        nets = spef.read(text or self.ROUTES.read_text(), ["inp", "inn", "p1", "n1", "outp", "outn"])
+        return timing.routes(self.ORDER, topo, nets, self.CAPS_FF)
+
+    def test_route_elmore_hand_values(self):
+        """The fixture's Elmore delays by hand (ohm x fF = fs): p1 100 x (3 + 20) + 171.5 x 20 = 5730,
+        n1 100 x 23 + 173.5 x 20 = 5770 (each :1 node 2 fF to ground and 1 fF of coupling, grounded),
+        inp 20 x 10.5 + 30 x 10 = 510, outp 100 x 52 + 100 x 50 = 10200 (the SDC's 50 fF)."""
+        rows = {(r[0], r[2]): r for r in self.routes()}
+        want = {("p1", "u_b/inp"): (5.73, 271.5, 20.0, True), ("n1", "u_b/inn"): (5.77, 273.5, 20.0, True),
+                ("inp", "u_a/inp"): (0.51, 50.0, 10.0, True), ("inn", "u_a/inn"): (0.51, 50.0, 10.0, True),
+                ("outp", "outp"): (10.2, 200.0, 50.0, False), ("outn", "outn"): (10.2, 200.0, 50.0, False)}
+        self.assertEqual(set(rows), set(want))
+        for key, (e, r, c, cml) in want.items():
+            self.assertAlmostEqual(rows[key][3], e, places=9, msg=key)
+            self.assertAlmostEqual(rows[key][4], r, places=6, msg=key)
+            self.assertEqual((rows[key][5], rows[key][6]), (c, cml), key)
+        self.assertEqual(rows[("p1", "u_b/inp")][1], "u_a/outp")
+        self.assertEqual(rows[("inp", "u_a/inp")][1], "inp")
+
+    def test_route_bound_both_sides(self):
+        """The spec's bound between the fixture's p1 (0.02 ps inside) and n1 (0.02 ps past): n1
+        alone is named, with its Elmore delay and the limit; the output ports' 10.2 ps routes into
+        the SDC's capacitance are not bounded."""
+        limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
+        rows = self.routes()
+        e = {r[0]: r[3] for r in rows}
+        self.assertAlmostEqual(e["p1"], limit - 0.02, places=9, msg="the fixture straddles the spec's bound")
+        self.assertAlmostEqual(e["n1"], limit + 0.02, places=9, msg="the fixture straddles the spec's bound")
+        m = timing.route_misses(rows, limit)
+        self.assertEqual(len(m), 1, m)
+        self.assertTrue(m[0].startswith(f"net n1 (u_a/outn -> u_b/inn) Elmore delay {limit + 0.02:.2f} ps past "
+                                        f"the spec's block_timing_elmore_ps {limit:g} ps"), m[0])
+        self.assertEqual(timing.route_misses(rows, e["n1"]), [])            # on the limit: inside
+        self.assertEqual(len(timing.route_misses(rows, e["p1"] - 1e-9)), 2)  # both past
+
+    def test_route_cut_or_garbled(self):
+        """A SPEF with a net cut (the resistor into u_b:inn gone), without a driver, or with a
+        resistance that is not a positive number: refused, naming the net; a master's Liberty
+        without an input's capacitance: refused, naming the master and the pin."""
+        text = self.ROUTES.read_text()
+        cut = text.replace("2 *2:1 *8:inn 173.5\n", "")
+        self.assertNotEqual(cut, text)
+        with self.assertRaisesRegex(ValueError, r"n1: u_b:inn not joined to its driver u_a:outn .*cut"):
+            self.routes(cut)
+        no_drv = text.replace("*I *7:outn O *D cml_buf_x1", "*I *7:outn I *D cml_buf_x1")
+        with self.assertRaisesRegex(ValueError, r"n1: 0 drivers"):
+            self.routes(no_drv)
+        for bad in ("0.0", "-173.5"):
+            with self.assertRaisesRegex(ValueError, r"n1: resistor"):
+                self.routes(text.replace("*8:inn 173.5", f"*8:inn {bad}"))
+        with self.assertRaises(ValueError):
+            self.routes(text.replace("*8:inn 173.5", "*8:inn 1x3.5"))
+        nets = spef.read(text, ["inp", "inn", "p1", "n1", "outp", "outn"])
+        for caps in ({"cml_buf_x1": self.CAPS_FF["cml_buf_x1"]}, dict(self.CAPS_FF, cml_buf_x2={"inp": 20.0})):
+            with self.assertRaisesRegex(ValueError, r"cml_buf_x2: its Liberty gives input in[pn] no capacitance"):
+                timing.routes(self.ORDER, {"load_ff": {"outp": 50.0, "outn": 50.0}}, nets, caps)
+
+    def test_scale_net_res(self):
+        text = self.ROUTES.read_text()
+        e = {r[0]: r[3] for r in self.routes(scale_net_res(text, "n1", 2.0))}
+        base = {r[0]: r[3] for r in self.routes()}
+        self.assertAlmostEqual(e["n1"], 2 * base["n1"], places=9)   # every resistance x 2: the delay x 2
+        self.assertEqual({k: v for k, v in e.items() if k != "n1"}, {k: v for k, v in base.items() if k != "n1"})
+        with self.assertRaises(ValueError):
+            scale_net_res(text, "nosuch", 2.0)
+
     ORDER = [("u_a", "cml_buf_x1", {"inp": "inp", "inn": "inn", "outp": "p1", "outn": "n1"}),
              ("u_b", "cml_buf_x2", {"inp": "p1", "inn": "n1", "outp": "outp", "outn": "outn"})]
     LOADS = {("u_a", "outp"): "u_b/inp", ("u_a", "outn"): "u_b/inn", ("u_b", "outp"): "outp",
@@ -553,6 +657,96 @@ class TimingCases(unittest.TestCase):
         self.assertFalse(ok, line)
         self.assertIn("driver", {i for i, _ in self.off_stages("doubled")}, line)   # the stage driving it
         print(f"\nnet {self.DOUBLED}'s capacitance x 2 in the SPEF: caught by timing: {line}")
+
+
+    def cut_or_stretched(self, name, how):
+        """timing.py on the main run with net n3 (u_buf2 -> u_buf3, both cml_buf_x4) changed in the
+        SPEF given to OpenSTA: 'cut' (the resistor into u_buf3's input gone) or 'stretched' (every
+        resistance of the net x 2); (passed, verdict line)."""
+        text = (results() / "6_final.spef").read_text()
+        net = spef.read(text, [self.STRETCHED])[self.STRETCHED]
+        load = next(node for kind, node, d in net.conn if d == "I")
+        if how == "cut":
+            nm = {v: k for k, v in spef.name_map(text).items()}
+            inst, pin = load.split(":")
+            tok = f"{nm.get(inst, inst)}:{pin}"
+            out, inside, sec, dropped = [], False, None, 0
+            for ln in text.splitlines(keepends=True):
+                w = ln.split()
+                if w[:1] == ["*D_NET"]:
+                    inside = w[1] == nm.get(net.name, net.name)
+                elif w[:1] and w[0] in ("*CONN", "*CAP", "*RES", "*END"):
+                    sec = w[0]
+                elif inside and sec == "*RES" and len(w) == 4 and tok in w[1:3]:
+                    dropped += 1
+                    continue
+                out.append(ln)
+            self.assertEqual(dropped, 1, f"resistors into {load} in *D_NET {net.name}")
+            bad = "".join(out)
+        else:
+            bad = scale_net_res(text, self.STRETCHED, 2.0)
+        path = self.work / f"{name}.spef"
+        path.write_text(bad)
+        ok, out, line = self.timing(name, spef_path=path)
+        return ok, line, load
+
+    def test_route_elmore_against_ngspice(self):
+        """The routes' Elmore delays (timing.routes, the first moment of each net's RC network)
+        against ngspice on the main run's SPEF: every net of the chain as the gate's deck has it
+        (timing.net_elements: R, every capacitance to ground), a 1 V step at its driver, the pin's
+        capacitance at each load (the Liberty's, the SDC's 50 fF at an output port); the area
+        above the load's response, integral of (1 - v) dt, is its Elmore delay: within 1 %."""
+        import numpy as np
+        sys.path.insert(0, str(ROOT / "bench"))
+        import spice
+        import views_lib
+        topo = json.loads((MAIN / "timing" / "sta" / "sta.json").read_text())
+        topo.update(timing.sdc_port_figures((results() / "6_final.sdc").read_text(), topo["ports"]))
+        order = timing.stages(topo)
+        names = sorted({n for _, _, p in order for n in p.values()})
+        nets = spef.read(results() / "6_final.spef", names)
+        caps = {m: {k: v["capacitance"] for k, v in views_lib.input_caps_ff(lib.read_text(), m).items()}
+                for m, lib in zip(MASTERS, VIEWS["lib"])}
+        rows = timing.routes(order, topo, nets, caps)
+        lines, node_of = timing.net_elements(nets)
+        step = 1.0
+        for k, net in enumerate(names):
+            drv = spef.driver(nets[net]).replace(":", "/")
+            lines.append(f"Vstep{k} {node_of[drv]} 0 PWL(0 0 {step}p 0 {step + 0.001}p 1)")
+        for k, (net, drv, load, e, r, ff, cml) in enumerate(rows):
+            lines.append(f"Cpin{k} {node_of[load]} 0 {ff}f")
+        probes = [node_of[load] for _, _, load, *_ in rows]
+        deck = ["* the chain's nets, a step at each driver", *lines, ".option num_threads=1",
+                ".tran 0.005p 400p 0 0.02p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                "wrdata w.txt " + " ".join(f"v({n})" for n in probes), ".endc", ".end"]
+        out = self.work / "elmore_ngspice"
+        spice.run("\n".join(deck) + "\n", out, name="elmore")
+        w = {k: np.array(v) for k, v in spice.read_wrdata(out / "w.txt").items()}
+        tt = w["time"] * 1e12
+        worst = 0.0
+        for net, drv, load, e, r, ff, cml in rows:
+            v = w[f"v({node_of[load]})"]
+            keep = tt >= step
+            area = float(np.trapezoid(1.0 - v[keep], tt[keep]))
+            self.assertAlmostEqual(area, e, delta=0.01 * e, msg=f"{net} {drv} -> {load}")
+            worst = max(worst, abs(area - e) / e)
+        print(f"\n{len(rows)} routes' Elmore delays equal ngspice's step response areas within 1 % "
+              f"(largest difference {100 * worst:.2f} %)")
+
+    STRETCHED = "n3"      # u_buf2/outn -> u_buf3/inn: the example's route into a cml_buf_x4 input
+
+    def test_route_past_bound_in_spef_fails_timing(self):
+        ok, line, load = self.cut_or_stretched("stretched", "stretched")
+        self.assertFalse(ok, line)
+        self.assertIn(f"net {self.STRETCHED} (u_buf2/outn -> {load.replace(':', '/')}) Elmore delay ", line)
+        self.assertIn("past the spec's block_timing_elmore_ps", line)
+        print(f"\nnet {self.STRETCHED}'s resistance x 2 in the SPEF: caught by timing: {line}")
+
+    def test_net_cut_in_spef_fails_timing(self):
+        ok, line, load = self.cut_or_stretched("cut", "cut")
+        self.assertFalse(ok, line)
+        self.assertIn(f"{self.STRETCHED}: {load} not joined to its driver", line)
+        print(f"\nnet {self.STRETCHED} cut in the SPEF: caught by timing: {line}")
 
 
 class ExtraStages(unittest.TestCase):
@@ -781,6 +975,50 @@ class BlockGate(unittest.TestCase):
             self.assertEqual(rc, 1, text)
             self.assertIn(f"FAIL block: arguments: unrecognized arguments: {' '.join(opt)}", text)
             self.assertFalse(work.exists(), text)
+
+    # Routes and the timing bound (README, "Timing"): placements of the example with every corner on
+    # the site grid and a VSS row line, as the placement rules allow, run through the gates up to timing.
+    PAST_BOUND = {"u_buf2": ("26.40", "MY"), "u_buf0": ("64.80", "R0")}   # gaps of 5 and 7 sites in the run
+    INSIDE_BOUND = {"u_buf0": ("86.40", "R0")}                            # u_buf0 52 sites right of u_buf1
+
+    def moved(self, moves):
+        return " ".join(f"{{{i} {moves[i][0] if i in moves else x} {y} {moves[i][1] if i in moves else o}}}"
+                        for i, x, y, o in PLACE)
+
+    def test_12_route_past_bound_fails_at_timing(self):
+        """u_buf2 five sites left of u_buf1, u_buf0 seven sites right of it: the router takes u_buf2's
+        output to u_buf3 a longer way (176 ohm, 6.96 ps of Elmore delay in the runs that set the
+        bound) and the gate fails timing naming that net and the spec's bound."""
+        failed, text, gates = self.must_fail("route_past_bound", "--place", self.moved(self.PAST_BOUND),
+                                             "--gates", "flow,place,route,power,sta_power,timing")
+        self.assertEqual(failed, "timing", text)
+        self.assertTrue(all(gates.get(g) for g in ("flow", "place", "route", "power", "sta_power")), text)
+        said = [ln for ln in text.splitlines() if ln.startswith("FAIL timing:")][0]
+        limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
+        hits = re.findall(r"net (\S+) \((u_buf\d)/out[pn] -> (u_buf\d)/in[pn]\) Elmore delay ([\d.]+) ps past the "
+                          r"spec's block_timing_elmore_ps ([\d.]+) ps", said)
+        self.assertTrue(hits, said)
+        self.assertIn(("u_buf2", "u_buf3"), {(a, b) for _, a, b, _, _ in hits}, said)
+        self.assertTrue(all(float(e) > limit and float(lim) == limit for *_, e, lim in hits), said)
+        print(f"\nroute past the bound: {said[:300]}")
+
+    def test_13_route_inside_bound_passes_timing(self):
+        """u_buf0 52 sites right of u_buf1 (long input-port routes and u_buf0 -> u_buf1): every
+        route into a CML input within the bound, the longest near it, and timing passes."""
+        if not kit_present():
+            self.fail("nokit: PDK_ROOT has no ihp-sg13g2")
+        work = WORK / "route_inside_bound"
+        rc, text, gates, failed = driver("--work", work, *cell_args(), "--place", self.moved(self.INSIDE_BOUND),
+                                         "--gates", "flow,place,route,power,sta_power,timing", *synth_netlist())
+        self.assertEqual(rc, 0, text)
+        self.assertTrue(all(gates.get(g) for g in ("flow", "place", "route", "power", "sta_power", "timing")), text)
+        limit = float(run_block.spec.load()["limits"]["block_timing_elmore_ps"])
+        rows = [ln.split("\t") for ln in (work / "timing" / "routes.tsv").read_text().splitlines()[1:]]
+        cml = [float(r[3]) for r in rows if r[6] != "port"]
+        self.assertEqual(len(cml), 8, rows)      # the two input ports and three pairs between stages
+        self.assertLessEqual(max(cml), limit)
+        self.assertGreater(max(cml), 0.8 * limit, "not near the bound: the case shows nothing about it")
+        print(f"\nroute inside the bound: longest {max(cml):.2f} ps of {limit:g} ps; timing passed")
 
     JOG = "cml_buf_x2"   # u_buf1, mirrored, in the middle of the run of three
 
