@@ -230,7 +230,7 @@ test-engine:
 PY_TESTS := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
 PY_TESTS_A := test_block test_signoff_gates test_faults test_kit_compare
 PY_TESTS_C := test_new_cell
-PY_TESTS_D := test_block_gap test_row_length test_lvs_ports
+PY_TESTS_D := test_block_gap test_row_length test_lvs_ports test_drc_families
 PY_TESTS_B := $(filter-out $(PY_TESTS_A) $(PY_TESTS_C) $(PY_TESTS_D),$(PY_TESTS))
 .PHONY: test-py-a test-py-b test-py-c test-py-d
 test-py: test-py-a test-py-b test-py-c test-py-d

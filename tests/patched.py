@@ -22,6 +22,7 @@ header build and gate it):
   gaps-to-pdngen    block: pdn_pre.tcl keeps no gap from pdngen              pdngen (floorplan)
   other-polarity    cml_buf_x1's datasheet: "inverting"                      bench/function
   unknown-polarity  cml_buf_x1's datasheet: a polarity no bench knows        the bench's error
+  no-feol           signoff/drc.py: the kit run given --no_feol               drc (every table ran)
 
 tree(name) makes build/tests/faults/<name>/src: every tracked file (`git ls-files`, as it stands
 in the working tree), made a repository of its own and the patch applied there with `git apply`
@@ -48,7 +49,7 @@ RUNS = ROOT / "build" / "tests" / "faults"
 MARK = "DELIBERATE TEST BUG"
 HEAD = "Deliberate test bug, never part of the product: "
 FAULTS = ("cut-tail", "bias-off-track", "cross-outputs", "chain-swap", "old-rails", "no-vdd", "no-obs",
-          "bias-jog", "no-rails", "no-abut", "gaps-to-pdngen", "other-polarity", "unknown-polarity")
+          "bias-jog", "no-rails", "no-abut", "gaps-to-pdngen", "other-polarity", "unknown-polarity", "no-feol")
 # variables that would send a copy's build or tools back to the main tree
 _FOREIGN_ENV = ("PITAIL_ENGINE", "CARGO_TARGET_DIR", "CARGO_BUILD_TARGET_DIR", "MAKEFLAGS", "MAKELEVEL",
                 "MFLAGS", "MAKEOVERRIDES", "GIT_DIR", "GIT_WORK_TREE", "GIT_INDEX_FILE")
