@@ -382,7 +382,7 @@ hand CDL serves as shipped (the cells' substrate is VSS, as in the kit's cells).
 | `signoff/` | the gates: template, DRC, LVS, abutment (with itself and with kit cells), XOR, LEF, PEX, views, reports; `signoff/block/` the block gate |
 | `views/` | committed LEF, Liberty (typ, slow), Verilog view |
 | `reports/` | `datasheet.tsv`, `unmet.tsv`, `kit_compare.tsv` |
-| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block), `fixtures/` (files from elsewhere, among them the cases handed over to be run, `c-*/`, which `.ci/run` checks are the handed-over ones), `faults/` (the planted faults, below) and `patched.py` (applies one to a copy), `damage.py` (writes damaged copies of a GDS, LEF or Liberty for the gates' tests), the unittest files |
+| `tests/` | `cases/` (inputs we write: `chain2/`, `block/` the OpenROAD block, `drc_families/` one rule break per family of the kit's DRC deck), `fixtures/` (files from elsewhere, among them the cases handed over to be run, `c-*/`, which `.ci/run` checks are the handed-over ones), `faults/` (the planted faults, below) and `patched.py` (applies one to a copy), `damage.py` (writes damaged copies of a GDS, LEF or Liberty for the gates' tests), the unittest files |
 
 ### Planted faults
 
@@ -413,6 +413,7 @@ applies to the current source:
 | `no-rails`, `no-abut` | the block's config.mk without `PRE_PDN_TCL` and `POST_PDN_TCL`, or the abut hooks | the block's `power`, `route` |
 | `gaps-to-pdngen` | `pdn_pre.tcl` keeps no gap between two blocks' rails from pdngen | pdngen at the floorplan (PDN-0179) |
 | `other-polarity`, `unknown-polarity` | cml_buf_x1's datasheet states "inverting", or a word no bench knows | `bench/function`, the bench's error |
+| `no-feol` | the drc gate hands the kit's `run_drc.py` `--no_feol`: its front-end rule tables are dropped | `drc`: its check that every rule table ran (and the front-end plants of `tests/fixtures/c-drc-feol/` are then not named) |
 
 ## Using the PCell
 
