@@ -19,8 +19,9 @@ check every rule table fails the gate.
   (`FAIL abutkit:`), each naming both rules; and the block's drc step: a copy of the block's
   merged GDS (build/block/main, `make block`) with the same two plants added at the place of one
   cml_buf_x1 instance, through run_block.py's own drc step (Block.drc_gate, the same command on a
-  results folder of its own): `FAIL drc:` naming both rules. The unchanged block passed it in
-  make's own run (build/block/main/summary.json, and its drc folder held to every table again).
+  results folder of its own): `FAIL drc:` naming both rules. The three runs go two at a time
+  (about 100 s here, the block's DRC the longest). The unchanged block passed the step in make's
+  own run (build/block/main/summary.json, and its drc folder held to every table again).
 - TableCheck: the gate's check that every rule table ran (drc.verify_run) on make's run of
   cml_buf_x1, copied, with its inputs removed or garbled: the main deck's log without one
   table's start line, cut before its closing line, removed, a switch logged false; the lyrdb
@@ -272,7 +273,8 @@ class Families(Verdict, unittest.TestCase):
 # ------------------------------------------------------------------------------ the gates that count kit items
 
 class CountGates(Verdict, unittest.TestCase):
-    """abut, abutkit and the block's drc step on a front-end and a back-end plant."""
+    """abut, abutkit and the block's drc step on a front-end and a back-end plant (the three runs
+    two at a time)."""
 
     @classmethod
     def setUpClass(cls):
@@ -280,47 +282,64 @@ class CountGates(Verdict, unittest.TestCase):
         cls.dir = ts.fresh(RUNS / "count_gates")
         cls.shapes = read_case()[0]["shapes"] + parse_shapes(M2_PLANT, "M2_PLANT")
         cls.copy = plant(CELL_GDS, CELL, cls.shapes, cls.dir / "cell" / f"{CELL}.gds")
+        cls.res = two_at_a_time({"block": (cls.block_drc_step, ()), "abut": (cls.abut, ()), "abutkit": (cls.abutkit, ())})
 
-    def test_abut_fails_on_front_and_back_end_plants(self):
-        res = ts.gate("abut.py", "--gds", self.copy, "--top", CELL, "--out", self.dir / "abut" / f"{CELL}_abut.gds",
-                      "--top2", f"{CELL}_abut", "--drc-out", self.dir / "abut" / "drc",
-                      env=tmp_env(self.dir / "abut_tmp"))
-        line = self.assertFailsNaming(res, "abut", "Gat.b", "M2.b")
-        print(f"abut: {line}")
+    @classmethod
+    def abut(cls):
+        return ts.gate("abut.py", "--gds", cls.copy, "--top", CELL, "--out", cls.dir / "abut" / f"{CELL}_abut.gds",
+                       "--top2", f"{CELL}_abut", "--drc-out", cls.dir / "abut" / "drc", env=tmp_env(cls.dir / "abut_tmp"))
 
-    def test_abutkit_fails_on_front_and_back_end_plants(self):
-        res = ts.gate("abut_kit.py", "--gds", self.copy, "--top", CELL, "--cdl", ROOT / "cells" / CELL / f"{CELL}.cdl",
-                      "--out", self.dir / "abutkit", env=tmp_env(self.dir / "abutkit_tmp"))
-        line = self.assertFailsNaming(res, "abutkit", "Gat.b", "M2.b")
-        print(f"abutkit: {line}")
+    @classmethod
+    def abutkit(cls):
+        return ts.gate("abut_kit.py", "--gds", cls.copy, "--top", CELL, "--cdl", ROOT / "cells" / CELL / f"{CELL}.cdl",
+                       "--out", cls.dir / "abutkit", env=tmp_env(cls.dir / "abutkit_tmp"))
 
-    def test_block_drc_step_fails_on_front_and_back_end_plants(self):
+    @classmethod
+    def block_drc_step(cls):
+        """A copy of the block's merged GDS with the plants at the first cml_buf_x1 instance, through
+        run_block.py's own drc step (Block.drc_gate: the same command, its verdict read the same way)
+        in a work folder of its own: (where, the step's GateFail or its pass message)."""
         import klayout.db as kdb
         import run_block
         merged = BLOCK_WORK.joinpath(*BLOCK_RESULTS) / "6_final.gds"
-        self.assertTrue(merged.is_file(), f"no {merged}: run the block gate first (make block)")
+        if not merged.is_file():
+            return None, f"no {merged}: run the block gate first (make block)"
         ly = kdb.Layout()
         ly.read(str(merged))
         top = ly.cell(run_block.TOP)
-        self.assertIsNotNone(top, f"no cell {run_block.TOP} in {merged}")
-        insts = [i for i in top.each_inst() if i.cell.name == CELL]
-        self.assertTrue(insts, f"no {CELL} instance in {run_block.TOP}")
-        work = self.dir / "block"
-        copy = plant(merged, run_block.TOP, self.shapes, work.joinpath(*BLOCK_RESULTS) / "6_final.gds",
+        insts = [i for i in top.each_inst() if i.cell.name == CELL] if top is not None else []
+        if not insts:
+            return None, f"no {CELL} instance in {run_block.TOP} of {merged}"
+        work = cls.dir / "block"
+        copy = plant(merged, run_block.TOP, cls.shapes, work.joinpath(*BLOCK_RESULTS) / "6_final.gds",
                      trans=insts[0].dcplx_trans)
-        # run_block.py's own drc step (the same command and reading of its verdict) on the copy
         b = run_block.Block.__new__(run_block.Block)
         b.a = types.SimpleNamespace(drc_threads=1)
         b.work, b.results, b.seconds = work, copy.parent, {}
-        with self.assertRaises(run_block.GateFail) as cm:
-            b.drc_gate()
-        self.assertEqual(cm.exception.gate, "drc")
-        msg = str(cm.exception)
+        try:
+            return insts[0].dcplx_trans, b.drc_gate()
+        except run_block.GateFail as e:
+            return insts[0].dcplx_trans, e
+
+    def test_abut_fails_on_front_and_back_end_plants(self):
+        line = self.assertFailsNaming(self.res["abut"], "abut", "Gat.b", "M2.b")
+        print(f"abut: {line}")
+
+    def test_abutkit_fails_on_front_and_back_end_plants(self):
+        line = self.assertFailsNaming(self.res["abutkit"], "abutkit", "Gat.b", "M2.b")
+        print(f"abutkit: {line}")
+
+    def test_block_drc_step_fails_on_front_and_back_end_plants(self):
+        import run_block
+        where, e = self.res["block"]
+        self.assertIsNotNone(where, e)
+        self.assertIsInstance(e, run_block.GateFail, f"the block's drc step passed the plants: {e}")
+        self.assertEqual(e.gate, "drc")
         for r in ("Gat.b", "M2.b"):
-            self.assertRegex(msg, rf"(?<![\w.]){re.escape(r)}:\d+", msg)
-        log = (work / "drc.log").read_text()
+            self.assertRegex(str(e), rf"(?<![\w.]){re.escape(r)}:\d+", str(e))
+        log = (self.dir / "block" / "drc.log").read_text()
         self.assertTrue(log.rstrip().splitlines()[-1].startswith("FAIL drc:"), log[-2000:])
-        print(f"block drc (plants at {insts[0].dcplx_trans}): FAIL drc: {msg}")
+        print(f"block drc (plants at {where}): FAIL drc: {e}")
 
     def test_unchanged_block_passed_drc_in_makes_own_run(self):
         summ = BLOCK_WORK / "summary.json"
