@@ -12,7 +12,8 @@ Three rows of N (>= 3) copies:
     row  0: as drawn (R0),
     row -1: mirrored about the bottom edge (MX), sharing the VSS rail.
 --flip makes every other column mirrored in x (MY), as a placer may put a cell.
-G2 holds T2 (the array) and T with its sub-cells; then the drc gate runs on (G2, T2) into
+G2 holds T2 (the array) and T with its sub-cells; then the drc gate (its items, and its check that
+every rule table of the kit's deck ran) runs on (G2, T2) into
 --drc-out (default: <G2 without suffix>_drc/).
 
 With several cells (the drives of one template side by side, each with its prBoundary): each

@@ -29,7 +29,8 @@ subckts of the kit cells used (read at run time), our hand CDL C, and `.SUBCKT T
 placed cell. The extracted layout therefore has to match net by net and name by name.
 
 Checks, all run, then the verdict:
-  - kit DRC on (DIR/<T2>.gds, T2): signoff/drc.py (run_drc.py --no_density --mp=1), items <= limit;
+  - kit DRC on (DIR/<T2>.gds, T2): signoff/drc.py (run_drc.py --no_density --mp=1), items <= limit,
+    and every rule table of the kit's deck ran (drc.check fails the gate naming one that did not);
   - kit LVS (signoff/lvs.py, deep mode, port names cross-referenced) against DIR/<T2>.cdl;
   - supplies by name: a top net carrying both the VDD and the VSS label (short), and every placed
     cell's own VDD / VSS pin on the top net of that name (else: short, or open).
