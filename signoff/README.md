@@ -77,3 +77,5 @@ xor 1.3 s, lefcheck 0.3 s, abutkit 37–44 s (kit DRC of the 58.6 × 15.1 um ass
 ~5.5 s); `test_signoff_damage` 75 s, `test_signoff_gates` 65 s, `test_abut_kit` 95 s (four
 abutkit runs, two at a time; the built cell's own run is `make`'s, kept in
 build/signoff/<cell>/abutkit.txt, and read, not run again).
+`test_drc_families` 7 min 47 s on a machine shared with other runs (25 kit DRC runs two at a
+time, 20–44 s each; the block's merged GDS 87–95 s on one thread).
