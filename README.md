@@ -96,24 +96,27 @@ or copy's bit is judged on them (the function check, one copy at 5 Gb/s, decodes
 `tests/test_eye_independent.py` checks the eye figures apart from the benches' code: it reads
 every copy's eye again from each bench's own waveforms (its own PRBS, reader and sampling), and
 it simulates each cell at typ, and x1 at slow, at the stated rate in a deck of its own written
-from the conditions below (SIM_RESULTS).
+from the conditions below. In its runs here (the commit that added it, 8 cores shared with
+other runs) the two agreed within 0.0003 of the swing on every copy's eye and within 0.00002 on
+eye_loss (x1 typ at 6 Gb/s: 0.935 and 0.0003 a copy; x4 typ at 5.5: 0.963 and 0.0002); the
+test's limits (0.003 on the eye, 30 % on the loss) reject either figure doubled or halved.
 
 <!-- bench: generated from spec/pitail.toml by signoff/readme_template.py -->
 - swing, tail current and power: DC, at the copy of a row of 10 (fed rail to rail) from which the static swing changes by less than 0.2 % a copy; power: VDD x that copy's supply current, static;
 - delay (the worse edge) and fo4 (the same copy into four copies of itself): the third copy of a row of 5, from its input's differential crossing to its output's; the source swings between the settled levels with 20 ps 20-80 % linear edges, one bit each at 5 Gb/s (`delay_source_edge` in each `results.json`: the same with the source's edge doubled); delay_vs_unit: the delay over the unit cell's at the same corner;
-- max rate: PRBS7 from the spec's seed (127 bits after their own last 16) through a row of 24 copies (two more load the last), every bit of every copy decoded; a copy's eye is its smallest opening over the bits at its best sampling phase, as a fraction of the static swing. Along a row the eye closes copy by copy (each copy adds its pattern-dependent jitter to what it receives): at low rates the loss dies out within the first copies, at higher ones it goes on, faster and faster further down the row. A rate passes when every copy's eye is 0.5 or more (eye_at_max: the smallest) and over the row's last 8 copies the eye loses 0.0005 of the swing a copy or less (eye_loss): the loss has all but stopped. The rate is stated for a row of 24: a longer row closes further, slowly (`tests/test_row_length.py` runs the unit cell at typ at its rate through a row of 48: every bit right, every eye 0.5 or more). The rate is bisected: 3 Gb/s first, then 4 halvings of [3, 11] Gb/s, 0.5 Gb/s apart (and 5 Gb/s, the function check);
+- max rate: PRBS7 from the spec's seed (127 bits after their own last 16) through a row of 24 copies (two more load the last). Every copy's eye and bits are judged over the 127 bits; the 16 before them are their history and are not judged (the function check decodes the first copy's bits at the lowest rate, those too). A copy's eye is its smallest opening over those bits at its best sampling phase, as a fraction of the static swing, with every one of them decoded right. Along a row the eye closes copy by copy (each copy adds its pattern-dependent jitter to what it receives): at low rates the loss dies out within the first copies, at higher ones it goes on, faster and faster further down the row. A rate passes when every copy's eye is 0.5 or more (eye_at_max: the smallest) and over the row's last 8 copies the eye loses 0.0005 of the swing a copy or less (eye_loss): the loss has all but stopped. The rate is stated for a row of 24: a longer row closes further, slowly (`tests/test_row_length.py` runs the unit cell at typ at its rate through a row of 48: every bit right, every eye 0.5 or more). The rate is bisected: 3 Gb/s first, then 4 halvings of [3, 11] Gb/s, 0.5 Gb/s apart (and 5 Gb/s, the function check);
 - vbias from a diode-connected copy of cml_buf_x1's tail device fed 300 uA, not counted in the power.
 <!-- end bench -->
 
 <!-- datasheet: generated from reports/datasheet.tsv by signoff/readme_template.py -->
 | cell | corner | swing_v | tail_ua | power_uw | delay_ps | fo4_delay_ps | delay_vs_unit | max_rate_gbps | eye_at_max | eye_loss | area_um2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cml_buf_x1 | typ | 0.3783 | 267.0 | 320.4 | 23.15 | 56.11 | 1.000 | 6 | 0.935 | 0.0002 | 58.061 |
+| cml_buf_x1 | typ | 0.3783 | 267.0 | 320.4 | 23.15 | 56.11 | 1.000 | 6 | 0.935 | 0.0003 | 58.061 |
 | cml_buf_x1 | slow | 0.3432 | 230.1 | 248.5 | 26.50 | 62.92 | 1.000 | 4.5 | 0.923 | 0.0003 | 58.061 |
-| cml_buf_x2 | typ | 0.3811 | 532.4 | 638.8 | 21.99 | 52.90 | 0.950 | 6.5 | 0.916 | 0.0004 | 94.349 |
-| cml_buf_x2 | slow | 0.3437 | 458.1 | 494.7 | 24.94 | 58.78 | 0.941 | 4.5 | 0.931 | 0.0002 | 94.349 |
-| cml_buf_x4 | typ | 0.3898 | 1059.5 | 1271.4 | 22.50 | 52.64 | 0.972 | 6.5 | 0.920 | 0.0004 | 152.410 |
-| cml_buf_x4 | slow | 0.3525 | 909.0 | 981.7 | 25.36 | 58.49 | 0.957 | 4.5 | 0.938 | 0.0002 | 152.410 |
+| cml_buf_x2 | typ | 0.3811 | 532.4 | 638.8 | 21.99 | 52.90 | 0.950 | 6 | 0.941 | 0.0005 | 94.349 |
+| cml_buf_x2 | slow | 0.3437 | 458.1 | 494.7 | 24.94 | 58.78 | 0.941 | 4.5 | 0.932 | 0.0004 | 94.349 |
+| cml_buf_x4 | typ | 0.3898 | 1059.5 | 1271.4 | 22.50 | 52.64 | 0.972 | 5.5 | 0.963 | 0.0002 | 152.410 |
+| cml_buf_x4 | slow | 0.3525 | 909.0 | 981.7 | 25.36 | 58.49 | 0.957 | 4.5 | 0.941 | 0.0004 | 152.410 |
 <!-- end datasheet -->
 
 Comparison with the kit's own buffers: `reports/kit_compare.tsv`.
