@@ -19,8 +19,8 @@
 # unmet (print the unmet list: stated figures not met and deliverables of the spec not built),
 # clean.
 # Variables: CELLS (default: every folder under cells/ with a recipe), PYTHON_EXE, PDK_ROOT, JOBS
-# (ngspice runs at once per bench: 2 from 4 cores up, else 1), MAKE_JOBS (targets at once: 3 from
-# 6 cores up, 2 from 2, else 1).
+# (ngspice runs at once per bench: 2 from 4 cores up, else 1), MAKE_JOBS (targets at once: 4 from
+# 8 cores up, 3 from 6, 2 from 2, else 1).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -33,9 +33,10 @@ export PYTHON_EXE PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 JOBS ?= $(shell [ "$$(nproc)" -ge 4 ] && echo 2 || echo 1)
-# targets at once (the cells' pipelines side by side; each target's tools run one thread): 3 from
-# 6 cores up, 2 from 2 cores, else 1; each target's output is printed together when it ends
-MAKE_JOBS ?= $(shell n=$$(nproc); [ "$$n" -ge 6 ] && echo 3 || { [ "$$n" -ge 2 ] && echo 2 || echo 1; })
+# targets at once (the cells' pipelines side by side; each target's tools run one thread, a bench
+# JOBS ngspice runs): 4 from 8 cores up (the four test groups side by side), 3 from 6 cores up,
+# 2 from 2 cores, else 1; each target's output is printed together when it ends
+MAKE_JOBS ?= $(shell n=$$(nproc); [ "$$n" -ge 8 ] && echo 4 || { [ "$$n" -ge 6 ] && echo 3 || { [ "$$n" -ge 2 ] && echo 2 || echo 1; }; })
 MAKEFLAGS += -j$(MAKE_JOBS) --output-sync=target
 # every cell of the library: each folder under cells/ with a recipe
 ALL_CELLS := $(patsubst cells/%/recipe.toml,%,$(sort $(wildcard cells/*/recipe.toml)))
@@ -224,9 +225,8 @@ test: all test-engine test-py sweep
 test-engine:
 	cd engine && cargo test --release --locked
 
-# the unit tests in three parts of about equal run time (the flow's and the long simulations in
-# A and D) and the new-cell path (a make of its own in a copy of the tree), side by side when
-# MAKE_JOBS allows
+# the unit tests in three parts (the flow's and the long simulations in A and D) and the new-cell
+# path (a make of its own in a copy of the tree), side by side when MAKE_JOBS allows
 PY_TESTS := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
 PY_TESTS_A := test_block test_signoff_gates test_faults test_kit_compare
 PY_TESTS_C := test_new_cell

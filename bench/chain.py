@@ -13,7 +13,7 @@ the fixed-step bisection of the data rate.
                                         carry: the source bits, complemented when polarity is -1
                                         and k is odd.
     rate_grid(lo, hi, steps)         -> float   the bisection's resolution (hi - lo) / 2^steps.
-    bisect_rate(run, lo, hi, steps, first_two=False)
+    bisect_rate(run, lo, hi, steps, first_two=False, ahead=False, known=None)
                                      -> (max_rate, trials)
         run(rates) -> {rate: passed} runs the given rates (several at once when it can). lo runs
         first (with the first midpoint when first_two: two runs at once); if lo fails the result
@@ -21,7 +21,10 @@ the fixed-step bisection of the data rate.
         midpoint becomes lo, a failing one hi. max_rate is the final lo: the highest rate seen
         to pass, within one grid step of the highest passing rate below hi (hi is never run: a
         cell that passes every step is reported as hi - one step, a lower bound). trials lists
-        (rate, passed) in the order run.
+        (rate, passed) of the bisection's own steps in the order judged. known: {rate: passed}
+        already run (not run again). ahead: each midpoint runs together with the next rate
+        the bisection needs if that midpoint fails (two at once; when it passes, that run is
+        spare: in no trial). The verdicts, max_rate and trials are the same either way.
 """
 
 
@@ -64,12 +67,15 @@ def rate_grid(lo, hi, steps):
     return (hi - lo) / 2 ** steps
 
 
-def bisect_rate(run, lo, hi, steps, first_two=False):
+def bisect_rate(run, lo, hi, steps, first_two=False, ahead=False, known=None):
     rate_grid(lo, hi, steps)
     trials = []
+    got = {float(r): bool(v) for r, v in (known or {}).items()}
     mid = 0.5 * (lo + hi)
     first = [lo, mid] if first_two and steps > 0 else [lo]
-    got = run(first)
+    new = [r for r in first if r not in got]
+    if new:
+        got.update(run(new))
     trials += [(r, bool(got[r])) for r in first]
     if not got[lo]:
         return 0.0, trials
@@ -77,10 +83,29 @@ def bisect_rate(run, lo, hi, steps, first_two=False):
     for k in range(steps):
         m = 0.5 * (a + b)
         if m not in got:
-            got.update(run([m]))
+            batch = [m]
+            nxt = _next_if_fails(got, a, m, steps - k - 1) if ahead else None
+            if nxt is not None:
+                batch.append(nxt)
+            got.update(run(batch))
+        if m not in [r for r, _ in trials]:
             trials.append((m, bool(got[m])))
         if got[m]:
             a = m
         else:
             b = m
     return a, trials
+
+
+def _next_if_fails(got, a, b, left):
+    """The first rate not yet known on the bisection's path from [a, b] (b failing) within the
+    `left` halvings that remain; None when that path needs no other run."""
+    for _ in range(left):
+        m = 0.5 * (a + b)
+        if m not in got:
+            return m
+        if got[m]:
+            a = m
+        else:
+            b = m
+    return None

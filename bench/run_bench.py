@@ -62,7 +62,9 @@ Benches (each in its own folder under DIR):
            bench.eye_loss_max (the loss has all but stopped).
            The rates: spec bench.rate_lo_gbps first (the function check), then the bisection
            of [row_rate_min_gbps, row_rate_hi_gbps] in row_rate_steps halvings (chain.bisect_rate; a rate
-           already run is not run again; with --jobs 2 two runs at a time). max_rate_gbps is the
+           already run is not run again; with --jobs 2 two runs at a time, each step beside the
+           step that follows it if it fails: when it passes, that run is spare, kept in rates but
+           in no trial). max_rate_gbps is the
            highest rate that passed (0 when row_rate_min failed), eye_at_max and eye_loss_at_max its
            eye and loss.
 
@@ -483,7 +485,9 @@ class Bench:
         else:
             # rate_lo beside the bracket's bottom when two run at once
             run([lo, rmin] if jobs > 1 and lo != rmin else [lo])
-            max_rate, trials = chain.bisect_rate(run, rmin, hi, steps)
+            # two at once: each step beside the one that follows if it fails
+            max_rate, trials = chain.bisect_rate(run, rmin, hi, steps, ahead=jobs > 1,
+                                                 known={r: v[0]["pass"] for r, v in done.items()})
             trials = [(lo, done[lo][0]["pass"])] + [t for t in trials if t[0] != lo]
         per = {rate_tag(r): done[r][0] for r in sorted(done)}
         at = done.get(max_rate, ({}, None))[0]

@@ -145,6 +145,30 @@ class Bisection(unittest.TestCase):
         with self.assertRaises(ValueError):
             chain.rate_grid(10.0, 5.0, 3)
 
+    def test_ahead_and_known_change_no_verdict(self):
+        """Running each step beside the one that follows if it fails, with some rates already
+        known (as the benches' rate_lo): the same max_rate and trials, at most two rates a run,
+        no rate run twice, no known rate run again, no more runs than one at a time."""
+        known_rate = 5.0
+        for thr in (LO - 0.1, LO, LO + 0.3, 4.4, 5.0, 5.6, 6.0, 7.24, 9.0, HI - GRID / 2, 1e9):
+            with self.subTest(threshold=thr):
+                known = {known_rate: known_rate <= thr}
+                base, base_trials, base_runs = self.search(thr)
+                runs = []
+
+                def run(rates):
+                    runs.append(list(rates))
+                    return {r: r <= thr for r in rates}
+
+                mx, trials = chain.bisect_rate(run, LO, HI, STEPS, ahead=True, known=known)
+                self.assertEqual(mx, base)
+                self.assertEqual(trials, base_trials)
+                flat = [r for b in runs for r in b]
+                self.assertTrue(all(len(b) <= 2 for b in runs), runs)
+                self.assertEqual(len(flat), len(set(flat)), runs)
+                self.assertNotIn(known_rate, flat)
+                self.assertLessEqual(len(runs), len(base_runs))
+
 
 class TailLoss(unittest.TestCase):
     def test_loss_over_the_tail(self):

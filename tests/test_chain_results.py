@@ -6,7 +6,8 @@ read again: no simulation.
   every PRBS run's row holds spec bench.rate_stages copies and its verdict is
   run_bench.rate_verdict() of its own copies' eyes; the runs are rate_lo (the function check) and
   the bisection's (row_rate_min, then the halvings, 1 + row_rate_steps in all, or 1 when row_rate_min failed),
-  each once, and max_rate_gbps is what chain.bisect_rate() gives on those verdicts; the max
+  each once (results.json's rates may hold spare runs besides: run ahead of a step that then
+  passed, in no trial), and max_rate_gbps is what chain.bisect_rate() gives on those verdicts; the max
   rate's eye and loss are that run's;
 - the swing the datasheet states is the one the Liberty is measured with: reports/datasheet.tsv's
   swing_v within spec limits.views_rel of VH - VL in views/<cell>_<corner>.lib (both are a copy's
