@@ -154,25 +154,7 @@ def kit_present():
 def scale_net_res(text, net, k):
     """The SPEF text with net's resistances (its *RES section) multiplied by k; other nets' stay (a
     damaged SPEF for the timing gate's route bound)."""
-    nm = spef.name_map(text)
-    key = {v: kk for kk, v in nm.items()}.get(net, net)
-    out, inside, sec, hit = [], False, None, False
-    for ln in text.splitlines(keepends=True):
-        t = ln.split()
-        if t and t[0] == "*D_NET":
-            inside = t[1] == key
-            hit = hit or inside
-        elif t and t[0] in ("*CONN", "*CAP", "*RES"):
-            sec = t[0]
-        elif t and t[0] == "*END":
-            inside = False
-        elif inside and sec == "*RES" and len(t) == 4:
-            t[-1] = f"{float(t[-1]) * k:.6g}"
-            ln = " ".join(t) + "\n"
-        out.append(ln)
-    if not hit:
-        raise ValueError(f"SPEF: no *D_NET {net}")
-    return "".join(out)
+    return spef.scale_net(text, net, k, "*RES")
 
 
 class GateLogs(unittest.TestCase):

@@ -171,6 +171,16 @@ def two_at_a_time(jobs):
         return {k: f.result() for k, f in futs.items()}
 
 
+def planted_runs(rows, folder):
+    """Each row's shapes planted in its own copy of the built cell (folder(i, row)/<cell>.gds),
+    through the drc gate, two at a time: {row index: (exit, output, verdict line)}."""
+    jobs = {}
+    for i, r in enumerate(rows):
+        d = folder(i, r)
+        jobs[i] = (drc_gate, (plant(CELL_GDS, CELL, r["shapes"], d / f"{CELL}.gds"), d / "drc"))
+    return two_at_a_time(jobs)
+
+
 def need_cell():
     ts.require_kit()
     if not CELL_GDS.is_file():
@@ -213,11 +223,7 @@ class FeolCase(Verdict, unittest.TestCase):
         need_cell()
         cls.dir = ts.fresh(RUNS / "c-drc-feol")
         cls.rows = read_case()
-        jobs = {}
-        for i, r in enumerate(cls.rows):
-            copy = plant(CELL_GDS, CELL, r["shapes"], cls.dir / f"row{i + 1}" / f"{CELL}.gds")
-            jobs[i] = (drc_gate, (copy, cls.dir / f"row{i + 1}" / "drc"))
-        cls.res = two_at_a_time(jobs)
+        cls.res = planted_runs(cls.rows, lambda i, r: cls.dir / f"row{i + 1}")
 
     def test_each_plant_fails_drc_naming_its_rule(self):
         self.assertEqual([r["rule"] for r in self.rows], ["Gat.b", "Act.b", "Cnt.b"])
@@ -240,12 +246,7 @@ class Families(Verdict, unittest.TestCase):
         need_cell()
         cls.dir = ts.fresh(RUNS / "families")
         cls.rows = read_plants()
-        jobs = {}
-        for i, r in enumerate(cls.rows):
-            d = cls.dir / f"{i + 1:02d}_{r['rule']}"
-            copy = plant(CELL_GDS, CELL, r["shapes"], d / f"{CELL}.gds")
-            jobs[i] = (drc_gate, (copy, d / "drc"))
-        cls.res = two_at_a_time(jobs)
+        cls.res = planted_runs(cls.rows, lambda i, r: cls.dir / f"{i + 1:02d}_{r['rule']}")
 
     def test_table_names_the_kits_families_and_rules(self):
         tables = {t["name"]: t for t in drc.kit_tables()}

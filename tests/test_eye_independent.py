@@ -161,7 +161,6 @@ def simulate(cell, corner):
                        ports, c, float(c["vdd"]), float(S["bias"]["iref_ua"]), model,
                        {k: params[k] for k in ("w", "l", "ng", "m") if k in params}, bits, ui, hi,
                        lo, float(B["input_transition_ps"]), N, tstop, STEP_UI * ui)
-    os.environ["TMPDIR"] = str(out)
     (out / "tran.txt").unlink(missing_ok=True)
     spice.run(deck, out, name="row")            # raises on an ngspice error or a non-zero exit
     if not (out / "tran.txt").is_file():

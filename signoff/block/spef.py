@@ -5,6 +5,7 @@ names resolved through *NAME_MAP and values in farads and ohms.
                                   [(node, node or None, F)], ress [(node, node, ohm)], total_f
     scale_net_caps(text, net, k)  the SPEF text with every capacitance of one net (its ground
                                   and coupling entries and its *D_NET total) times k
+    scale_net(text, net, k, section)  the same for "*CAP" or "*RES" (its resistances)
     driver(net)                   the node that drives a net: its one output instance pin or
                                   input port
     elmore(net, pin_f)            {load node: (Elmore delay s, resistance ohm)} from the driver to
@@ -113,6 +114,16 @@ def read(path_or_text, names=None):
 def scale_net_caps(text, net, k):
     """The SPEF text with net's capacitances (ground and coupling entries of its *CAP section
     and its *D_NET total) multiplied by k; other nets' entries stay."""
+    return scale_net(text, net, k, "*CAP")
+
+
+def scale_net(text, net, k, section):
+    """The SPEF text with the values of net's `section` ("*CAP": its ground and coupling
+    capacitances and its *D_NET total; "*RES": its resistances) multiplied by k; other nets'
+    entries stay. ValueError when the text has no *D_NET net."""
+    if section not in ("*CAP", "*RES"):
+        raise ValueError(f"SPEF: scale_net section {section!r}: *CAP or *RES")
+    widths = (3, 4) if section == "*CAP" else (4,)
     nm = name_map(text)
     inv = {v: key for key, v in nm.items()}
     key = inv.get(net, net)
@@ -123,12 +134,13 @@ def scale_net_caps(text, net, k):
             inside = t[1] == key
             if inside:
                 hit = True
-                ln = ln.replace(t[2], f"{float(t[2]) * k:.6g}", 1)
+                if section == "*CAP":
+                    ln = ln.replace(t[2], f"{float(t[2]) * k:.6g}", 1)
         elif t and t[0] in ("*CONN", "*CAP", "*RES"):
             sec = t[0]
         elif t and t[0] == "*END":
             inside = False
-        elif inside and sec == "*CAP" and len(t) in (3, 4):
+        elif inside and sec == section and len(t) in widths:
             t[-1] = f"{float(t[-1]) * k:.6g}"
             ln = " ".join(t) + "\n"
         out.append(ln)
