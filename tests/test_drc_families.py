@@ -397,6 +397,34 @@ class TableCheck(unittest.TestCase):
         log.write_text("".join(ln for ln in log.read_text().splitlines(True) if "Starting 5.8. GatPoly table" not in ln))
         self.assertFails(d, lyrdb, "1 rule table(s) of the kit's deck did not run", "gatpoly (feol/5_8_gatpoly.drc)")
 
+    def test_each_tables_start_line_removed_alone(self):
+        """Every table of the kit's deck, one at a time: its start line gone from the log, the
+        gate names that table and no other."""
+        tables = drc.kit_tables()
+        for t in tables:
+            with self.subTest(table=t["name"]):
+                d, lyrdb, log = self.copy()
+                text = log.read_text()
+                self.assertIn(t["start"], text)
+                log.write_text("".join(ln for ln in text.splitlines(True) if t["start"] not in ln))
+                short = t["file"].split("/", 1)[1]          # as the gate names it: under rule_decks/
+                line = self.assertFails(d, lyrdb, "1 rule table(s) of the kit's deck did not run",
+                                        f"{t['name']} ({short})")
+                for other in tables:
+                    if other["file"] != t["file"]:
+                        self.assertNotIn(f"({other['file'].split('/', 1)[1]})", line)
+
+    def test_each_switch_turned_alone(self):
+        """Every switch of the main deck, one at a time, logged at the value that drops rules."""
+        for name, want in drc.SWITCHES.items():
+            with self.subTest(switch=name):
+                d, lyrdb, log = self.copy()
+                text = log.read_text()
+                turned = {"true": "false", "false": "true"}[want]
+                self.assertIn(f"{name} enabled: {want}", text)
+                log.write_text(text.replace(f"{name} enabled: {want}", f"{name} enabled: {turned}"))
+                self.assertFails(d, lyrdb, f"{name} enabled: {turned}")
+
     def test_main_log_cut_before_its_closing_line(self):
         d, lyrdb, log = self.copy()
         text = log.read_text()
